@@ -1,0 +1,71 @@
+# Netlist to GDS and LEF for each library cell
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from valley import check, draw, graph, netlist, place, route, write
+from valley.tech import TemplateError
+
+CELLS = {
+    "INV_1": "logic",
+    "TAP_1": "tap",
+}
+ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.InvariantError, TemplateError)
+
+
+def layout_cell(name, role, source):
+    cell = netlist.read(source, name)
+    networks = graph.build(cell)
+    placement = place.place(networks, role)
+    routing = route.route(placement) if role != "tap" else None
+    layout = draw.draw(placement, routing) if routing else draw.draw_tap(cell)
+    check.check(layout)
+    return cell, layout
+
+
+def build_cell(name, role, source, out):
+    cell, layout = layout_cell(name, role, source)
+    write.write_gds(layout, out / "gds" / f"{name}.gds")
+    write.write_lef(layout, cell, out / "lef" / f"{name}.lef", source)
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m valley.build", description="Lay out library cells.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every library cell)")
+    parser.add_argument("--cells-dir", default="cells", help="folder of the cell netlists")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--role", choices=("logic", "tap"), help="role of a cell outside the library table")
+    arguments = parser.parse_args(argv)
+
+    names = arguments.cells or list(CELLS)
+    out = Path(arguments.out)
+    failed = []
+    for name in names:
+        role = arguments.role or CELLS.get(name)
+        if role is None:
+            print(f"valley: error: {name} is not a library cell; give --role", file=sys.stderr)
+            failed.append(name)
+            continue
+        source = f"{arguments.cells_dir}/{name}.spice"
+        start = time.perf_counter()
+        try:
+            layout = build_cell(name, role, source, out)
+        except ERRORS as error:
+            print(f"valley: error: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
+        seconds = time.perf_counter() - start
+        sites = round(layout.width / 0.46)
+        print(f"{name}: {sites} sites, {layout.width:.2f} x {layout.height:.2f} um, {seconds:.2f} s")
+    write.write_text(out / "lef" / "unitvs.lef", write.site_lef_text())
+    if failed:
+        print(f"valley: {len(failed)} of {len(names)} cells failed: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,265 @@
+# SKY130 rules and the cell template
+
+from dataclasses import dataclass
+
+
+class TemplateError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    value: float
+    text: str
+
+
+# GDS layer and datatype of every layer that the cells draw
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "npc": (95, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "nwell": (64, 20),
+    "nwell.label": (64, 5),
+    "nwell.pin": (64, 16),
+    "pwell.label": (64, 59),
+    "pwell.pin": (122, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvtp": (78, 44),
+    "areaid.sc": (81, 4),
+}
+
+# names as the kit's KLayout deck or Magic's sky130A.tech write them
+_RULES = [
+    Rule("difftap.1", 0.15, "diff and tap width"),
+    Rule("difftap.3", 0.27, "diff and tap spacing"),
+    Rule("difftap.8", 0.18, "n-well enclosure of p diffusion"),
+    Rule("difftap.9", 0.34, "n-well spacing to n diffusion"),
+    Rule("difftap.10", 0.18, "n-well enclosure of n tap"),
+    Rule("difftap.11", 0.13, "n-well spacing to p tap"),
+    Rule("poly.1a", 0.15, "poly width"),
+    Rule("poly.2", 0.21, "poly spacing"),
+    Rule("poly.4", 0.075, "poly spacing to diffusion"),
+    Rule("poly.7", 0.25, "diffusion overhang of a gate"),
+    Rule("poly.8", 0.13, "poly overhang of a gate"),
+    Rule("npc.1", 0.27, "npc width"),
+    Rule("npc.2", 0.27, "npc spacing"),
+    Rule("licon.1", 0.17, "licon size"),
+    Rule("licon.2", 0.17, "licon spacing"),
+    Rule("licon.5a", 0.04, "diffusion enclosure of licon"),
+    Rule("licon.5c", 0.06, "diffusion enclosure of licon in one direction"),
+    Rule("licon.6", 0.1, "npc enclosure of a poly licon"),
+    Rule("licon.7", 0.12, "tap enclosure of licon in one direction"),
+    Rule("licon.8", 0.05, "poly enclosure of a poly licon"),
+    Rule("licon.8a", 0.08, "poly enclosure of a poly licon in one direction"),
+    Rule("licon.11", 0.055, "diffusion licon spacing to a gate"),
+    Rule("licon.14", 0.19, "poly licon spacing to diffusion"),
+    Rule("licon.14p", 0.235, "poly licon spacing to p diffusion (Magic)"),
+    Rule("li.1", 0.17, "li1 width"),
+    Rule("li.3", 0.17, "li1 spacing"),
+    Rule("li.5", 0.08, "li1 enclosure of licon in one direction"),
+    Rule("li.6", 0.0561, "li1 area"),
+    Rule("ct.1", 0.17, "mcon size"),
+    Rule("ct.2", 0.19, "mcon spacing"),
+    Rule("m1.1", 0.14, "met1 width"),
+    Rule("m1.2", 0.14, "met1 spacing"),
+    Rule("m1.4", 0.03, "met1 enclosure of mcon"),
+    Rule("m1.5", 0.06, "met1 enclosure of mcon in one direction"),
+    Rule("m1.6", 0.083, "met1 area"),
+    Rule("nwell.1", 0.84, "n-well width"),
+    Rule("nwell.2a", 1.27, "n-well spacing"),
+    Rule("nsd.1", 0.38, "nsdm spacing"),
+    Rule("nsd.2", 0.38, "nsdm width"),
+    Rule("nsd.5a", 0.125, "nsdm enclosure of n diffusion"),
+    Rule("nsd.10b", 0.07011, "n tap area"),
+    Rule("psd.1", 0.38, "psdm spacing"),
+    Rule("psd.2", 0.38, "psdm width"),
+    Rule("psd.5a", 0.125, "psdm enclosure of p diffusion"),
+    Rule("psd.10b", 0.07011, "p tap area"),
+    Rule("hvtp.1", 0.38, "hvtp width"),
+    Rule("hvtp.2", 0.38, "hvtp spacing"),
+    Rule("hvtp.3", 0.18, "hvtp enclosure of a p gate"),
+    Rule("device.w", 0.42, "least W of nfet_01v8 and pfet_01v8_hvt (model bins)"),
+    Rule("device.w_special", 0.36, "least W of special_nfet_01v8 (model bins)"),
+    Rule("device.l", 0.15, "gate length of every device"),
+]
+
+RULES = {rule.name: rule for rule in _RULES}
+
+
+def rule(name):
+    return RULES[name].value
+
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Template:
+    pitch: float
+    tracks: int
+    site_width: float
+    site_name: str
+    rail_met1: float
+    rail_li1: float
+    n_row_height: float
+    nwell_bottom: float
+    nwell_overhang: float
+    implant_overhang: float
+
+    @property
+    def height(self):
+        return snap(self.pitch * self.tracks)
+
+    @property
+    def gate_margin(self):
+        return snap(rule("poly.8") + rule("poly.2") / 2)
+
+    @property
+    def edge_margin(self):
+        return snap(rule("difftap.3") / 2)
+
+    @property
+    def n_row(self):
+        bottom = self.gate_margin
+        return (bottom, snap(bottom + self.n_row_height))
+
+    @property
+    def contact_row(self):
+        bottom = snap(self.n_row[1] + rule("licon.14"))
+        return (bottom, snap(bottom + rule("licon.1")))
+
+    @property
+    def p_row(self):
+        bottom = snap(self.contact_row[1] + rule("licon.14p"))
+        return (bottom, snap(self.height - self.gate_margin))
+
+    @property
+    def poly_pad(self):
+        low, high = self.contact_row
+        return (snap(low - rule("licon.8a")), snap(high + rule("licon.8a")))
+
+    @property
+    def npc(self):
+        low, high = self.contact_row
+        return (snap(low - rule("licon.6")), snap(high + rule("licon.6")))
+
+    @property
+    def nsdm(self):
+        return (-self.implant_overhang, snap(self.n_row[1] + rule("nsd.5a")))
+
+    @property
+    def psdm(self):
+        return (snap(self.p_row[0] - rule("psd.5a")), snap(self.height + self.implant_overhang))
+
+    @property
+    def hvtp(self):
+        return (snap(self.p_row[0] - rule("hvtp.3")), self.height)
+
+    @property
+    def nwell(self):
+        return (self.nwell_bottom, snap(self.height + self.nwell_overhang))
+
+    @property
+    def li1_span(self):
+        half = self.rail_li1 / 2
+        return (snap(half + rule("li.3")), snap(self.height - half - rule("li.3")))
+
+    def track_x(self, index):
+        return snap(self.site_width / 2 + self.site_width * index)
+
+    def track_y(self, index):
+        return snap(self.pitch / 2 + self.pitch * index)
+
+    def li1_tracks(self, sites):
+        return [self.track_x(k) for k in range(sites)]
+
+    def met1_tracks(self):
+        return [self.track_y(j) for j in range(self.tracks)]
+
+    def check(self):
+        # derive the row budget and fail where it does not fit
+        problems = []
+        n_low, n_high = self.n_row
+        p_low, p_high = self.p_row
+        least = rule("device.w")
+        if n_high - n_low < least - 1e-9:
+            problems.append(f"n row {n_high - n_low:.3f} um is under device.w {least}")
+        if p_high - p_low < least - 1e-9:
+            problems.append(f"p row {p_high - p_low:.3f} um is under device.w {least}")
+        if self.nwell_bottom < n_high + rule("difftap.9") - 1e-9:
+            problems.append("n-well edge is too close to the n row (difftap.9)")
+        if self.nwell_bottom > p_low - rule("difftap.8") + 1e-9:
+            problems.append("n-well edge does not enclose the p row (difftap.8)")
+        if self.nsdm[1] > self.psdm[0] + 1e-9:
+            problems.append("nsdm and psdm overlap in the logic profile")
+        if self.hvtp[1] - self.hvtp[0] < rule("hvtp.1") - 1e-9:
+            problems.append("hvtp band is under hvtp.1")
+        if self.npc[0] - n_high < 0.09 - 1e-9:
+            problems.append("npc strip is too close to the n gates")
+        if self.rail_li1 < rule("li.1") - 1e-9:
+            problems.append("li1 rail is under li.1")
+        if problems:
+            raise TemplateError("template does not fit: " + "; ".join(problems))
+        return self
+
+
+TEMPLATE = Template(
+    pitch=0.34,
+    tracks=7,
+    site_width=0.46,
+    site_name="unitvs",
+    rail_met1=0.48,
+    rail_li1=0.17,
+    n_row_height=0.52,
+    nwell_bottom=1.135,
+    nwell_overhang=0.19,
+    implant_overhang=0.19,
+).check()
+
+
+# TAP_1 profile, with nsdm and psdm swapped about the well edge
+@dataclass(frozen=True)
+class TapProfile:
+    p_tap: tuple = (0.30, 0.72)
+    n_tap: tuple = (1.40, 2.06)
+    width: float = 0.17
+    nsdm: tuple = ((-0.19, 0.19), (1.265, 2.19))
+    psdm: tuple = ((0.19, 0.845), (2.19, 2.57))
+
+
+TAP_PROFILE = TapProfile()
+
+
+def check_tap_profile(template=TEMPLATE, profile=TAP_PROFILE):
+    problems = []
+    p_area = (profile.p_tap[1] - profile.p_tap[0]) * profile.width
+    n_area = (profile.n_tap[1] - profile.n_tap[0]) * profile.width
+    if p_area < rule("psd.10b") - 1e-9:
+        problems.append(f"p tap area {p_area:.4f} um2 is under psd.10b")
+    if n_area < rule("nsd.10b") - 1e-9:
+        problems.append(f"n tap area {n_area:.4f} um2 is under nsd.10b")
+    if profile.p_tap[1] > template.nwell_bottom - rule("difftap.11") + 1e-9:
+        problems.append("p tap is too close to the n-well (difftap.11)")
+    if profile.n_tap[0] < template.nwell_bottom + rule("difftap.10") - 1e-9:
+        problems.append("n tap is not enclosed by the n-well (difftap.10)")
+    if problems:
+        raise TemplateError("tap profile does not fit: " + "; ".join(problems))
+    return profile
+
+
+check_tap_profile()
