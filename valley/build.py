@@ -27,8 +27,14 @@ def layout_cell(name, role, source):
 
 def build_cell(name, role, source, out):
     cell, layout = layout_cell(name, role, source)
-    write.write_gds(layout, out / "gds" / f"{name}.gds")
-    write.write_lef(layout, cell, out / "lef" / f"{name}.lef", source)
+    lef = write.lef_text(layout, cell, source)
+    gds = out / "gds" / f"{name}.gds"
+    write.write_gds(layout, gds)
+    try:
+        write.write_text(out / "lef" / f"{name}.lef", lef)
+    except OSError:
+        gds.unlink(missing_ok=True)
+        raise
     return layout
 
 
@@ -57,10 +63,18 @@ def main(argv=None):
             print(f"valley: error: {error}", file=sys.stderr)
             failed.append(name)
             continue
+        except OSError as error:
+            print(f"valley: error: {name}: cannot write its views: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
         seconds = time.perf_counter() - start
         sites = round(layout.width / 0.46)
         print(f"{name}: {sites} sites, {layout.width:.2f} x {layout.height:.2f} um, {seconds:.2f} s")
-    write.write_text(out / "lef" / "unitvs.lef", write.site_lef_text())
+    try:
+        write.write_text(out / "lef" / "unitvs.lef", write.site_lef_text())
+    except OSError as error:
+        print(f"valley: error: cannot write the site LEF: {error}", file=sys.stderr)
+        return 1
     if failed:
         print(f"valley: {len(failed)} of {len(names)} cells failed: {' '.join(failed)}", file=sys.stderr)
         return 1

@@ -122,7 +122,10 @@ def read(path, name):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file")
-    text = path.read_text()
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path}: not UTF-8 text (byte {error.start})") from None
     cells = {}
     current = None
     for number, line in _logical_lines(path, text):

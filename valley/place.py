@@ -1,6 +1,5 @@
 # Column placement of the dual networks
 
-import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -51,27 +50,40 @@ def _ends(device, flipped):
     return (device.d, device.s) if flipped else (device.s, device.d)
 
 
-def _chain_cost(chain):
-    # count diffusion breaks in either row
-    breaks = 0
-    for (p_a, n_a, flip_a), (p_b, n_b, flip_b) in zip(chain, chain[1:]):
-        if _ends(p_a, flip_a)[1] != _ends(p_b, flip_b)[0] or _ends(n_a, flip_a)[1] != _ends(n_b, flip_b)[0]:
-            breaks += 1
-    return breaks
-
-
-def _order(pairs, limit=8):
+def _order(pairs, limit=6):
+    # branch and bound over pair order and the flip of each row
     if len(pairs) > limit:
         raise PlaceError(f"{len(pairs)} gate pairs is more than the {limit} that the order search takes")
-    best = None
-    for order in itertools.permutations(pairs):
-        for flips in itertools.product((False, True), repeat=len(order)):
-            chain = [(p, n, flip) for (p, n), flip in zip(order, flips)]
-            first_p, first_n = _ends(chain[0][0], chain[0][2])[0], _ends(chain[0][1], chain[0][2])[0]
+    pairs = sorted(pairs, key=lambda pair: (pair[0].name, pair[1].name))
+    orientations = [(p_flip, n_flip) for p_flip in (False, True) for n_flip in (False, True)]
+    best = [None, None]
+
+    def extend(chain, used, breaks):
+        if best[0] is not None and breaks > best[0][0]:
+            return
+        if len(chain) == len(pairs):
+            first_p, first_n = _ends(chain[0][0], chain[0][2])[0], _ends(chain[0][1], chain[0][3])[0]
             starts_on_supply = first_p in SUPPLIES and first_n in SUPPLIES
-            key = (_chain_cost(chain), not starts_on_supply, [(p.name, flip) for p, _, flip in chain])
-            if best is None or key < best[0]:
-                best = (key, chain)
+            key = (breaks, not starts_on_supply,
+                   [(p.name, p_flip, n_flip) for p, _, p_flip, n_flip in chain])
+            if best[0] is None or key < best[0]:
+                best[0], best[1] = key, list(chain)
+            return
+        for index, (p_device, n_device) in enumerate(pairs):
+            if index in used:
+                continue
+            for p_flip, n_flip in orientations:
+                step = 0
+                if chain:
+                    last_p, last_n = chain[-1][0], chain[-1][1]
+                    joined_p = _ends(last_p, chain[-1][2])[1] == _ends(p_device, p_flip)[0]
+                    joined_n = _ends(last_n, chain[-1][3])[1] == _ends(n_device, n_flip)[0]
+                    step = 0 if joined_p and joined_n else 1
+                chain.append((p_device, n_device, p_flip, n_flip))
+                extend(chain, used | {index}, breaks + step)
+                chain.pop()
+
+    extend([], frozenset(), 0)
     return best[1]
 
 
@@ -79,14 +91,22 @@ def place(networks, role="logic", template=TEMPLATE):
     cell = networks.cell
     placement = Placement(cell, role)
     if role == "tap":
-        if cell.devices:
-            raise PlaceError(f"{cell.name}: a well-tie cell has no devices")
+        if cell.devices or cell.signal_ports:
+            raise PlaceError(f"{cell.name}: a well-tie cell has no devices and no signal ports")
         return placement
     if networks.unpaired:
         names = ", ".join(device.name for device in networks.unpaired)
         raise PlaceError(f"{cell.name}: devices {names} have no partner on the same gate net")
     if not networks.pairs:
         raise PlaceError(f"{cell.name}: a logic cell needs at least one device pair")
+
+    # refuse devices wider than their row until the folder exists
+    rows = {"n": template.n_row, "p": template.p_row}
+    for device in cell.devices:
+        low, high = rows[device.kind]
+        if device.w > high - low + 1e-9:
+            raise PlaceError(f"{cell.name}: device {device.name} is {device.w} um wide, "
+                             f"over the {high - low:.3f} um {device.kind} row, and folding is not built")
 
     placement.picks = {device.name: pick_device(device) for device in cell.devices}
     chain = _order(networks.pairs)
@@ -96,9 +116,9 @@ def place(networks, role="logic", template=TEMPLATE):
     to_gate = contact_half + rule("licon.11") + rule("device.l") / 2
     x = snap(template.edge_margin + rule("licon.5a") + contact_half)
     previous = None
-    for p_device, n_device, flip in chain:
-        p_left, p_right = _ends(p_device, flip)
-        n_left, n_right = _ends(n_device, flip)
+    for p_device, n_device, p_flip, n_flip in chain:
+        p_left, p_right = _ends(p_device, p_flip)
+        n_left, n_right = _ends(n_device, n_flip)
         if previous is not None and (previous[0] != p_left or previous[1] != n_left):
             x = snap(x + contact_half + rule("licon.5a") + rule("difftap.3") + rule("licon.5a") + contact_half)
             placement.columns.append(Column("contact", x, p_net=p_left, n_net=n_left))

@@ -130,9 +130,11 @@ def route(placement, sites=None, template=TEMPLATE):
         for track in sorted(tracks, key=lambda t: (abs(t - column.x), t)):
             pad_x = min(max(track, edge_keep + pad_half), width - edge_keep - pad_half)
             pad_x = snap(pad_x)
-            poly = Rect.of(min(column.x - rule("device.l") / 2, pad_x - pad_half), pad_low,
-                           max(column.x + rule("device.l") / 2, pad_x + pad_half), pad_high)
-            if any(poly.spacing(Rect.of(g.x - 0.075, pad_low, g.x + 0.075, pad_high)) < rule("poly.2") - 1e-9 for g in other_gates):
+            half_l = rule("device.l") / 2
+            poly = Rect.of(min(column.x - half_l, pad_x - pad_half), pad_low,
+                           max(column.x + half_l, pad_x + pad_half), pad_high)
+            gates = [Rect.of(g.x - half_l, pad_low, g.x + half_l, pad_high) for g in other_gates]
+            if any(poly.spacing(gate) < rule("poly.2") - 1e-9 for gate in gates):
                 continue
             licon = Rect.of(pad_x - half, contact_low, pad_x + half, contact_high)
             x0, x1 = min(track, pad_x) - half, max(track, pad_x) + half

@@ -257,6 +257,12 @@ def check_tap_profile(template=TEMPLATE, profile=TAP_PROFILE):
         problems.append("p tap is too close to the n-well (difftap.11)")
     if profile.n_tap[0] < template.nwell_bottom + rule("difftap.10") - 1e-9:
         problems.append("n tap is not enclosed by the n-well (difftap.10)")
+    for layer, spans, logic, least in (("nsdm", profile.nsdm, template.nsdm, rule("nsd.1")),
+                                        ("psdm", profile.psdm, template.psdm, rule("psd.1"))):
+        for span in spans:
+            gap = max(span[0], logic[0]) - min(span[1], logic[1])
+            if 1e-9 < gap < least - 1e-9:
+                problems.append(f"tap {layer} {span} is {gap:.3f} um from the logic {layer} beside it")
     if problems:
         raise TemplateError("tap profile does not fit: " + "; ".join(problems))
     return profile

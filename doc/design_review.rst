@@ -1,0 +1,87 @@
+Design review
+=============
+
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, and S1 to S3 from a second reading of the plan and the specification. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 27 30 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - A diffusion 0.135 um above VGND, mirrored across the rail, leaves facing poly ends 0.01 um apart against poly.2 (0.21 um).
+     - high
+     - Every diffusion that a gate crosses stays 0.235 um (poly.8 plus half of poly.2) inside the top and bottom edges. The template derives both rows from this margin, and the product's invariant "gate margin" refuses a cell that breaks it.
+     - ``tests/test_tech.py`` mirrors INV_1, whose gates reach the margin in both rows, about both rails. The abutment check of ``signoff run signoff/valley.toml`` places every cell above and below itself.
+     - built
+   * - R2
+     - An nfet_01v8 of 0.36 um under areaid.sc extracts as special_nfet_01v8, and ngspice has no nfet_01v8 bin below 0.42 um.
+     - high
+     - The netlist reader takes special_nfet_01v8 from 0.36 up to 0.42 um and nfet_01v8 from 0.42 um, and names the device otherwise. The folder, which is not built yet, must never cut an nfet_01v8 finger below 0.42 um.
+     - ``tests/test_netlist.py`` at 0.35, 0.36, 0.41 and 0.42 um. No cell has a narrow device yet, so lvs of one is not run.
+     - reader built, folder not built
+   * - R3
+     - A one-site tap needs nsdm over its n tap inside the n-well, where logic cells have psdm.
+     - high
+     - TAP_1 has its own edge profile with nsdm and psdm swapped about the well edge. Rails and n-well are those of the logic profile, and the tap's implants keep 0.38 um from the same implant of a logic cell beside it.
+     - ``tests/test_tech.py`` compares the two profiles. The abutment check of ``signoff run`` places TAP_1 beside INV_1 in every flip, and its drc check runs TAP_1 alone.
+     - built
+   * - R4
+     - If hvtp were drawn whatever the device, the picker fault would leave the GDS unchanged and lvs would pass.
+     - high
+     - hvtp is drawn over a logic cell only where the picked p devices are pfet_01v8_hvt.
+     - The fault ``tests/faults/picker_regular_pfet.patch`` makes the picker emit pfet_01v8. Its dry run on a copy failed lvs of INV_1 on the device kind, and its [[fault]] entry runs in every ``signoff run``.
+     - built
+   * - R5
+     - If the drawer took each device's own gate and split poly where p and n differ, a reversed but valid Euler path would still match its netlist.
+     - high
+     - The placer gives each column one gate net and the drawer runs that net's poly through both rows. Invariant failures are clean errors.
+     - The euler_p_row_reversed fault comes with the Euler stage and XOR2_1.
+     - partly built
+   * - R6
+     - At the default gmin a leakage bench reads 1.92 pA against 0.125 pA, VPWR alone misses the well current, and a plain .op of a latch settles at mid-rail.
+     - high
+     - gmin = 1e-15 in [spice] options for every simulation. Leakage is the current from VPWR plus VPB, and flip-flop states are set by a transient or .nodeset and checked at the rails.
+     - gmin is set in ``signoff/valley.toml``. The leakage bench and its hand sum are not built yet.
+     - not built
+   * - R7
+     - Contacted gates at the 0.46 um site pitch leave poly pads 0.19 um apart, and separate NPC squares break npc.2.
+     - high
+     - One row of poly contacts with pads at least 0.48 um apart, NPC as one strip across the cell, and transmission gates on two neighbouring columns.
+     - INV_1 has one pad under a full-width NPC strip and passes drc. Several pads in one cell come with XOR2_1.
+     - partly built
+   * - R8
+     - About 3,400 points at 4 to 5 s of model loading each take about 128 minutes on 2 cores.
+     - high
+     - All the points of one cell and corner in one ngspice process for each worker, with the point count printed.
+     - The characteriser is not built yet.
+     - not built
+   * - R9
+     - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
+     - high
+     - A project OpenROAD script without resizing, tie repair or clock tree, filled with TAP_1 until FILL_1 and FILL_2 exist.
+     - The block flow is not built yet.
+     - not built
+   * - S1
+     - A pass-transistor XOR2_1 holds X from its input pin A, so current enters at the inputs, and VPWR plus VPB misses part of its leakage and energy.
+     - high
+     - Leakage and energy of every cell are the sum of voltage times current over VPWR, VPB and every input pin, in Liberty and on both sides of the kit comparison.
+     - Not simulated. XOR2_1, FA_1 and the characteriser are not built yet.
+     - not built
+   * - S2
+     - XOR2_1 without an output stage puts its output load on the gate that drives A, which a single Liberty pin capacitance cannot express.
+     - high
+     - XOR2_1 drives X from an inverter on its inner XNOR node, and FA_1 isolates every output fed from an input. The kit comparison drives every input through the same real gate.
+     - Not simulated. XOR2_1 and FA_1 are not built yet.
+     - not built
+   * - S3
+     - A logic cell and a tap placed diagonally across a VPWR rail, with TAP_1 drawing no hvtp, leave two hvtp regions that meet only at a corner.
+     - high
+     - TAP_1 draws the hvtp band across its full width, as the kit's own tap cells do. FILL_1 and FILL_2 must draw it too.
+     - ``tests/test_hvtp_corner.py`` places INV_1 and TAP_1 on two mirrored rows that meet at such a corner and runs the kit's KLayout deck. Without the band it reported hvtp.1 and hvtp.2 markers, and with it none. The abutment check of ``signoff run`` passed both, because it places cells side by side and each above itself only.
+     - built for TAP_1

@@ -1,0 +1,57 @@
+# Shared cells and netlist writers
+
+from pathlib import Path
+
+import pytest
+
+from valley.build import layout_cell
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def inverter_text(name, n_width=0.52, p_width=0.79, n_model="nfet_01v8", p_model="pfet_01v8_hvt", length=0.15):
+    return (
+        f"* {name} inverter\n"
+        f".subckt {name} A VGND VNB VPB VPWR Y\n"
+        f"XMN Y A VGND VNB sky130_fd_pr__{n_model} w={n_width} l={length}\n"
+        f"XMP Y A VPWR VPB sky130_fd_pr__{p_model} w={p_width} l={length}\n"
+        ".ends\n"
+    )
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def cases():
+    return ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def write_cell(tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+
+    def write(name, text):
+        path = folder / f"{name}.spice"
+        path.write_bytes(text if isinstance(text, bytes) else text.encode())
+        return path
+
+    return write
+
+
+@pytest.fixture
+def inverter():
+    return inverter_text
+
+
+@pytest.fixture(scope="session")
+def inv_1():
+    return layout_cell("INV_1", "logic", ROOT / "cells" / "INV_1.spice")
+
+
+@pytest.fixture(scope="session")
+def tap_1():
+    return layout_cell("TAP_1", "tap", ROOT / "cells" / "TAP_1.spice")

@@ -1,0 +1,67 @@
+# valley-stack
+
+valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1, and writes the layout as GDS (through gdstk) together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, so the cells leak less than those of the kit's high-density library.
+
+The library is being built in stages. This release holds INV_1 and TAP_1. The arithmetic cells, the flip-flop, the routed block, Liberty, Verilog and the datasheets follow, and every part that is not built yet has a row in `signoff/pending`.
+
+## Cells
+
+| Cell | Function | Width (sites) | Size (um) | Area (um2) | Devices |
+| --- | --- | --- | --- | --- | --- |
+| INV_1 | Y = !A | 3 | 1.38 x 2.38 | 3.2844 | nfet_01v8 W = 0.52 um, pfet_01v8_hvt W = 0.79 um, L = 0.15 um |
+| TAP_1 | ties the n-well to VPWR and the substrate to VGND | 1 | 0.46 x 2.38 | 1.0948 | none |
+
+The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures INV_1.area_um2 and TAP_1.area_um2) on 2026-12-19. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
+
+Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
+
+## Template
+
+| Item | Value |
+| --- | --- |
+| Site | `unitvs`, 0.46 x 2.38 um, CLASS CORE, SYMMETRY Y (lef/unitvs.lef) |
+| Rails | met1, 0.48 um wide, centred on the bottom (VGND) and top (VPWR) edges, over li1 rails |
+| Signal pins | li1, centred on the tracks at x = 0.23 + 0.46 k, each with an mcon and met1 landing on a met1 track (y = 0.17 + 0.34 j) |
+| n row, p row | diffusion from 0.235 to 0.755 um and from 1.35 to 2.145 um |
+| Poly contacts | one row between the n and p diffusions, under a full-width NPC strip |
+| hvtp | a band from 1.17 um to the top edge, across the full width of every cell with hvt devices and of TAP_1 |
+
+Rows are mirrored about the rails, and any two cells abut in any order and flip. The numbers above are given once, in `valley/tech.py`, which also holds the rule table with each rule's name from the kit's decks.
+
+## Set-up and use
+
+You need the SKY130 kit (sky130A under `$PDK_ROOT`), KLayout, Magic, Netgen, ngspice, GNU Make, Python 3.11 with venv, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
+
+    make          # builds every view that exists into build/
+    make check    # runs the tests, rebuilds every cell and signs off
+
+`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints the time each cell took. The GDS goes to `build/gds/`, and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
+
+To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, VPB and VNB and run
+
+    .venv/bin/python -m valley.build MYCELL --cells-dir mycells --role logic --out build
+
+A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, and nothing is written for that cell. A garbled line is named by file and line number, an unknown model or a width under the minimum by device, and a pin that cannot reach a free track by pin. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
+
+## Sign-off
+
+The project is judged by the sign-off command `signoff`, which must be installed on your machine. `make check` runs `signoff run signoff/valley.toml` on the whole library after the unit tests and fails when it fails. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds a row, the best verdict is SIGNOFF OPEN, and `make check` prints the list at the end.
+
+`signoff/valley.limits.toml` is the locked specification and is never edited. Whenever the specification changes, copy it again from the shared lock folder with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists and LEF, the [[rebuilt]] comparison of `lef/*.lef`, gmin = 1e-15 for every simulation, and the planted fault `tests/faults/picker_regular_pfet.patch`, which must make lvs fail.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| cells/ | the hand-written SPICE netlists, one per cell |
+| valley/ | the package, one module per stage: tech, netlist, graph, place, route, draw, check, write, and build to run them |
+| lef/ | the generated LEF views and the site |
+| doc/ | the design review |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| tests/ | unit tests, netlists written for them in cases/, and planted faults in faults/ |
+
+GDS and every other output stay in `build/` and are never committed.
