@@ -4,8 +4,8 @@ import pytest
 
 from valley import graph
 from valley.access import access_points, rails
-from valley.netlist import Device, read
-from valley.place import Column, place
+from valley.netlist import Cell, Device, read
+from valley.place import Column, Placement, place
 from valley.route import RouteError, _column_width, contact_stack, route
 from valley.tech import TEMPLATE
 
@@ -70,3 +70,23 @@ def test_unconnected_port(write_cell, inverter):
     text = inverter("INV_Z").replace(" Y\n", " Y Z\n", 1)
     with pytest.raises(RouteError, match="INV_Z: ports with no connection in the cell: Z"):
         route(placement_of(write_cell("INV_Z", text), "INV_Z"))
+
+
+def test_inner_strip_beside_a_widened_pin():
+    # Y at x = 0.47 widens right onto track 0.69, which leaves 0.04 um to the strip of m at 0.90
+    p_device = Device("XP", "pfet_01v8_hvt", "m", "A", "Y", "VPB", 0.79, 0.15)
+    n_device = Device("XN", "nfet_01v8", "m", "A", "Y", "VNB", 0.52, 0.15)
+    cell = Cell("CROWD", ["A", "Y", "VGND", "VNB", "VPB", "VPWR"], [p_device, n_device])
+    columns = [
+        Column("contact", 0.47, p_net="Y", n_net="Y"),
+        Column("gate", 0.685, gate="A", p=p_device, n=n_device),
+        Column("contact", 0.90, p_net="m", n_net="m"),
+    ]
+    placement = Placement(cell, "logic", columns, sites=3)
+    with pytest.raises(RouteError, match="CROWD: the contact strip of m crowds another net; unrouted nets: m"):
+        route(placement)
+
+    # with m 0.13 um further right, and a fourth site for the pin of A, the cell routes
+    columns[2] = Column("contact", 1.03, p_net="m", n_net="m")
+    routing = route(Placement(cell, "logic", columns, sites=4))
+    assert {net for net, _ in routing.li1} >= {"Y", "m"}

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from valley import check, draw, graph, netlist, place, route, write
-from valley.tech import TemplateError
+from valley.tech import TEMPLATE, TemplateError
 
 CELLS = {
     "INV_1": "logic",
@@ -19,8 +19,8 @@ def layout_cell(name, role, source):
     cell = netlist.read(source, name)
     networks = graph.build(cell)
     placement = place.place(networks, role)
-    routing = route.route(placement) if role != "tap" else None
-    layout = draw.draw(placement, routing) if routing else draw.draw_tap(cell)
+    routing = route.route(placement) if role == "logic" else None
+    layout = draw.draw(placement, routing)
     check.check(layout)
     return cell, layout
 
@@ -68,7 +68,7 @@ def main(argv=None):
             failed.append(name)
             continue
         seconds = time.perf_counter() - start
-        sites = round(layout.width / 0.46)
+        sites = round(layout.width / TEMPLATE.site_width)
         print(f"{name}: {sites} sites, {layout.width:.2f} x {layout.height:.2f} um, {seconds:.2f} s")
     try:
         write.write_text(out / "lef" / "unitvs.lef", write.site_lef_text())

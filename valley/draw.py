@@ -72,7 +72,7 @@ def draw_tap(cell, template=TEMPLATE, profile=TAP_PROFILE):
     return layout
 
 
-def draw(placement, routing, template=TEMPLATE):
+def draw(placement, routing=None, template=TEMPLATE):
     cell = placement.cell
     if placement.role == "tap":
         return draw_tap(cell, template)

@@ -109,6 +109,8 @@ def route(placement, sites=None, template=TEMPLATE):
                     break
             else:
                 raise RouteError(f"{cell.name}: pin {net} cannot reach a free li1 track")
+        elif not _clear(strip, [rect for other, rect in routing.li1 if other != net], li_space):
+            raise RouteError(f"{cell.name}: the contact strip of {net} crowds another net; unrouted nets: {net}")
         routing.li1.append((net, strip))
 
     # gate nets through the contact row to a pin track
