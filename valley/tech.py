@@ -58,13 +58,13 @@ _RULES = [
     Rule("licon.2", 0.17, "licon spacing"),
     Rule("licon.5a", 0.04, "diffusion enclosure of licon"),
     Rule("licon.5c", 0.06, "diffusion enclosure of licon in one direction"),
-    Rule("licon.6", 0.1, "npc enclosure of a poly licon"),
+    Rule("licon.6", 0.1, "npc enclosure of a poly licon, as Magic grows NPC; the KLayout deck asks 0.045 um in the core"),
     Rule("licon.7", 0.12, "tap enclosure of licon in one direction"),
     Rule("licon.8", 0.05, "poly enclosure of a poly licon"),
     Rule("licon.8a", 0.08, "poly enclosure of a poly licon in one direction"),
     Rule("licon.11", 0.055, "diffusion licon spacing to a gate"),
     Rule("licon.14", 0.19, "poly licon spacing to diffusion"),
-    Rule("licon.14p", 0.235, "poly licon spacing to p diffusion (Magic)"),
+    Rule("licon.9 + psdm.5a", 0.235, "poly licon spacing to p diffusion"),
     Rule("li.1", 0.17, "li1 width"),
     Rule("li.3", 0.17, "li1 spacing"),
     Rule("li.5", 0.08, "li1 enclosure of licon in one direction"),
@@ -88,7 +88,7 @@ _RULES = [
     Rule("psd.10b", 0.07011, "p tap area"),
     Rule("hvtp.1", 0.38, "hvtp width"),
     Rule("hvtp.2", 0.38, "hvtp spacing"),
-    Rule("hvtp.3", 0.18, "hvtp enclosure of a p gate"),
+    Rule("hvtp.3", 0.18, "hvtp enclosure of a p gate, from the kit's rule manual; neither deck checks it"),
     Rule("device.w", 0.42, "least W of nfet_01v8 and pfet_01v8_hvt (model bins)"),
     Rule("device.w_special", 0.36, "least W of special_nfet_01v8 (model bins)"),
     Rule("device.l", 0.15, "gate length of every device"),
@@ -145,7 +145,7 @@ class Template:
 
     @property
     def p_row(self):
-        bottom = snap(self.contact_row[1] + rule("licon.14p"))
+        bottom = snap(self.contact_row[1] + rule("licon.9 + psdm.5a"))
         return (bottom, snap(self.height - self.gate_margin))
 
     @property
