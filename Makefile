@@ -4,8 +4,13 @@ PYTHON ?= python3.11
 VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/valley.toml
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+BLOCK_VERILOG ?= block/valley_block.v
+BLOCK_TOP ?= valley_block
+BLOCK_OUT ?= build/block
+BLOCK_REPORT ?= doc/block.md
 
-.PHONY: all venv cells lef test signoff pending check clean
+.PHONY: all venv cells lef block test signoff pending check clean
 
 all: cells
 
@@ -25,6 +30,27 @@ cells: venv
 lef: cells
 	cp build/lef/*.lef lef/
 
+# place, route and stream the block, then write its report
+block: cells
+	@start=$$(date +%s%N); \
+	rm -rf $(BLOCK_OUT); mkdir -p $(BLOCK_OUT); \
+	echo "block: placing and routing $(BLOCK_TOP) from $(BLOCK_VERILOG)"; \
+	if ! BLOCK_VERILOG=$(BLOCK_VERILOG) BLOCK_TOP=$(BLOCK_TOP) BLOCK_OUT=$(BLOCK_OUT) TECH_LEF=$(TECH_LEF) \
+		openroad -exit -no_init -no_splash block/flow.tcl > $(BLOCK_OUT)/flow.log; then \
+		grep -E "^flow: error|\[ERROR|^Error" $(BLOCK_OUT)/flow.log >&2; \
+		echo "block: OpenROAD failed; see $(BLOCK_OUT)/flow.log" >&2; exit 1; \
+	fi; \
+	$(PY) -m valley.stream --def $(BLOCK_OUT)/$(BLOCK_TOP).def --top $(BLOCK_TOP) \
+		--gds build/gds/*.gds --tech-lef $(TECH_LEF) --lef build/lef/unitvs.lef $$(ls build/lef/*.lef | grep -v /unitvs.lef) \
+		--flow-lyt $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt --def2stream $(FLOW_HOME)/util/def2stream.py \
+		--out $(BLOCK_OUT)/$(BLOCK_TOP).gds || exit 1; \
+	$(PY) -m valley.block --def $(BLOCK_OUT)/$(BLOCK_TOP).def --lef build/lef/*.lef \
+		--violations $(BLOCK_OUT)/route_drc.rpt --netlist $(BLOCK_VERILOG) \
+		--tools "$$(openroad -version 2>/dev/null | head -1 | sed 's/^/OpenROAD /; s/ *$$//'), $$(klayout -v)" \
+		--out $(BLOCK_REPORT) || exit 1; \
+	end=$$(date +%s%N); \
+	echo "block: done in $$(( (end - start) / 1000000000 )).$$(( (end - start) / 100000000 % 10 )) s"
+
 test: venv
 	$(PY) -m pytest -q tests
 
@@ -35,7 +61,7 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
-check: test cells
+check: test cells block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -65,8 +65,8 @@ This table follows each finding of the review of the library plan to its fix and
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
      - high
      - A project OpenROAD script without resizing, tie repair or clock tree, filled with TAP_1 until FILL_1 and FILL_2 exist.
-     - The block flow is not built yet.
-     - not built
+     - ``block/flow.tcl`` places and routes 64 INV_1 cells with taps every 14 um and TAP_1 in every gap, and signoff's routed check passes on the streamed GDS (DRC in both decks and LVS). The platform folder waits for buffers, ties and fillers.
+     - built
    * - S1
      - A pass-transistor XOR2_1 holds X from its input pin A, so current enters at the inputs, and VPWR plus VPB misses part of its leakage and energy.
      - high

@@ -1,5 +1,7 @@
 # Shared cells and netlist writers
 
+import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -55,3 +57,26 @@ def inv_1():
 @pytest.fixture(scope="session")
 def tap_1():
     return layout_cell("TAP_1", "tap", ROOT / "cells" / "TAP_1.spice")
+
+
+@pytest.fixture
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    assert Path(root, "sky130A").is_dir(), f"{root} has no sky130A"
+    return Path(root)
+
+
+@pytest.fixture
+def tech_lef(pdk_root):
+    path = pdk_root / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    assert path.is_file(), f"{path} is missing"
+    return path
+
+
+@pytest.fixture
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    assert home, "FLOW_HOME is not set"
+    assert shutil.which("klayout"), "klayout is not installed"
+    return Path(home)

@@ -5,14 +5,15 @@ import sys
 import time
 from pathlib import Path
 
-from valley import check, draw, graph, netlist, place, route, write
+from valley import check, draw, graph, mag, netlist, place, route, write
 from valley.tech import TEMPLATE, TemplateError
 
 CELLS = {
     "INV_1": "logic",
     "TAP_1": "tap",
 }
-ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.InvariantError, TemplateError)
+ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.InvariantError, TemplateError,
+          mag.MagError)
 
 
 def layout_cell(name, role, source):
@@ -28,12 +29,16 @@ def layout_cell(name, role, source):
 def build_cell(name, role, source, out):
     cell, layout = layout_cell(name, role, source)
     lef = write.lef_text(layout, cell, source)
+    magic = mag.mag_text(layout)
     gds = out / "gds" / f"{name}.gds"
+    view = out / "mag" / f"{name}.mag"
     write.write_gds(layout, gds)
     try:
+        write.write_text(view, magic)
         write.write_text(out / "lef" / f"{name}.lef", lef)
     except OSError:
         gds.unlink(missing_ok=True)
+        view.unlink(missing_ok=True)
         raise
     return layout
 

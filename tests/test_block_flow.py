@@ -1,0 +1,42 @@
+# Bad input to the block flow
+
+import shutil
+import subprocess
+
+import pytest
+
+
+def _block(root, tmp_path, **settings):
+    assert shutil.which("openroad"), "openroad is not installed"
+    out = tmp_path / "block"
+    report = tmp_path / "block.md"
+    variables = [f"BLOCK_OUT={out}", f"BLOCK_REPORT={report}"] + [f"{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(["make", "--no-print-directory", "block", *variables], cwd=root, capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    return result, out, report
+
+
+def _nothing_written(out, report):
+    written = [path.name for path in out.iterdir() if path.suffix in (".gds", ".def", ".odb")]
+    assert written == [], f"a failed flow left {written}"
+    assert not report.exists()
+
+
+def test_a_cell_with_no_lef_stops_the_flow(root, tmp_path):
+    result, out, report = _block(root, tmp_path, BLOCK_VERILOG=root / "tests/cases/block_unknown_cell.v", BLOCK_TOP="unknown_cell")
+    assert result.returncode != 0
+    assert "instantiates NAND2_9, which no LEF defines" in result.stderr
+    _nothing_written(out, report)
+
+
+@pytest.mark.parametrize("die, message", [
+    ("0 0 12 12", "the cells need 210.20 um2 but the rows hold 52.55 um2"),
+    ("0 0 27.3 14", "the cells need 210.20 um2 but the rows hold 218.96 um2"),
+    ("0 0 5 5", "the die 0 0 5 5 is too small for the cells of valley_block"),
+    ("0 0 5", "DIE_AREA must be four numbers"),
+])
+def test_a_small_die_stops_the_flow(root, tmp_path, die, message):
+    result, out, report = _block(root, tmp_path, DIE_AREA=die)
+    assert result.returncode != 0
+    assert message in result.stderr
+    _nothing_written(out, report)

@@ -1,8 +1,8 @@
 # valley-stack
 
-valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1, and writes the layout as GDS (through gdstk) together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, so the cells leak less than those of the kit's high-density library.
+valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, so the cells leak less than those of the kit's high-density library.
 
-The library is being built in stages. This release holds INV_1 and TAP_1. The arithmetic cells, the flip-flop, the routed block, Liberty, Verilog and the datasheets follow, and every part that is not built yet has a row in `signoff/pending`.
+The library is being built in stages. This release holds INV_1 and TAP_1 and a block routed from them. The arithmetic cells, the flip-flop, Liberty, Verilog and the datasheets follow, and every part that is not built yet has a row in `signoff/pending`.
 
 ## Cells
 
@@ -30,12 +30,12 @@ Rows are mirrored about the rails, and any two cells abut in any order and flip.
 
 ## Set-up and use
 
-You need the SKY130 kit (sky130A under `$PDK_ROOT`), KLayout, Magic, Netgen, ngspice, GNU Make, Python 3.11 with venv, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
+You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout, Magic, Netgen, ngspice, GNU Make, Python 3.11 with venv, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
 
     make          # builds every view that exists into build/
-    make check    # runs the tests, rebuilds every cell and signs off
+    make check    # runs the tests, rebuilds every cell, routes the block and signs off
 
-`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints the time each cell took. The GDS goes to `build/gds/`, and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
+`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints the time each cell took. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
 
 To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, VPB and VNB and run
 
@@ -43,24 +43,46 @@ To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, V
 
 A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, and nothing is written for that cell. A garbled line is named by file and line number, an unknown model or a width under the minimum by device, and a pin that cannot reach a free track by pin. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
 
+## The Magic view
+
+`build/mag/CELL.mag` holds the same shapes as the GDS in Magic's sky130A types (for example `nmos`, `pmoshvt`, `ndiffc`, `polycont`, `locali`, `viali`, `metal1`), with every pin as a port label. An nfet under 0.42 um is written as `scnmos`, which Magic extracts as sky130_fd_pr__special_nfet_01v8. Magic makes the implants and NPC itself from the device types, so the drawn nsdm, psdm, hvtp, NPC and areaid.sc bands go into the view's mask hints. Open it with
+
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/mag/INV_1.mag
+
+`tests/test_mag.py` has Magic write GDS from each view and compares it with the gdstk GDS in KLayout on diff, tap, poly, licon, li1, mcon, met1 and nwell, and on the implants. All of these agree for INV_1 and TAP_1 but one, TAP_1's psdm. Magic grows psdm 0.125 um around the p tap, which reaches 0.015 um past the drawn psdm edge where it butts nsdm at y = 0.19 um. That case stays in the tests as an expected failure.
+
+## The routed block
+
+`make block` places and routes the block netlist `block/valley_block.v` on rows of `unitvs` and streams it to GDS. Until the adder's cells exist the block is eight chains of eight INV_1 cells, and TAP_1 goes in as the tap cell and in every gap. The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology LEF (`sky130_fd_sc_hd__nom.tlef`, read where the kit keeps it) and the built LEF of each cell. It makes the floorplan at 40% utilisation, the tracks of the flow's sky130hd platform, the pins, taps at most 14 um apart, met1 rails 0.48 um wide joined by met4 stripes, then placement, fillers and routing. No resizing, tie insertion or clock tree runs, because the library has no buffer or tie cell yet. KLayout then merges the DEF with the cells' GDS through the flow's `def2stream.py`, using a merged LEF and a technology file that are written into `build/block/` at run time.
+
+| Output | Contents |
+| --- | --- |
+| build/block/valley_block.def, .odb | the routed block |
+| build/block/valley_block.gds | the streamed layout that signoff's routed check judges |
+| build/block/flow.log, route_drc.rpt | the OpenROAD log and the detailed router's violations |
+| doc/block.md | die and core size, utilisation, instances by cell, wire length by layer and router violations |
+
+`make block` prints its time (about 7 s on this machine). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, or a die whose rows cannot hold the cells, stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
+
 ## Sign-off
 
-The project is judged by the sign-off command `signoff`, which must be installed on your machine. `make check` runs `signoff run signoff/valley.toml` on the whole library after the unit tests and fails when it fails. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds a row, the best verdict is SIGNOFF OPEN, and `make check` prints the list at the end.
+The project is judged by the sign-off command `signoff`, which must be installed on your machine. `make check` runs `signoff run signoff/valley.toml` on the whole library after the unit tests and `make block`, and fails when it fails. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds a row, the best verdict is SIGNOFF OPEN, and `make check` prints the list at the end.
 
 `signoff/valley.limits.toml` is the locked specification and is never edited. Whenever the specification changes, copy it again from the shared lock folder with
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-The configuration `signoff/valley.toml` lists the cells, their GDS, netlists and LEF, the [[rebuilt]] comparison of `lef/*.lef`, gmin = 1e-15 for every simulation, and the planted fault `tests/faults/picker_regular_pfet.patch`, which must make lvs fail.
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists and LEF, the routed block's ODB and GDS, the [[rebuilt]] comparison of `lef/*.lef`, gmin = 1e-15 for every simulation, and the planted fault `tests/faults/picker_regular_pfet.patch`, which must make lvs fail.
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
 | cells/ | the hand-written SPICE netlists, one per cell |
-| valley/ | the package, one module per stage: tech, netlist, graph, place, route, draw, check, write, and build to run them |
+| valley/ | the package, one module per stage: tech, netlist, graph, place, route, draw, check, write, and build to run them, then stream and block for the routed block |
 | lef/ | the generated LEF views and the site |
-| doc/ | the design review |
+| block/ | the block flow script and the block netlist |
+| doc/ | the design review and the block report |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, netlists written for them in cases/, and planted faults in faults/ |
 
