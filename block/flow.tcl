@@ -41,30 +41,9 @@ foreach path $cell_lefs {
 }
 read_verilog $netlist
 
-# refuse cells with no LEF before linking
-set masters {}
-foreach lib [[ord::get_db] getLibs] {
-  foreach master [$lib getMasters] {
-    lappend masters [$master getName]
-  }
-}
-set source [open $netlist]
-set text [read $source]
-close $source
-set missing {}
-foreach {match cell} [regexp -all -inline -line {^\s*([A-Za-z_][A-Za-z0-9_$]*)\s+[A-Za-z_\\][^\s(]*\s*\(} $text] {
-  if {$cell in {module input output inout wire}} {
-    continue
-  }
-  if {$cell ni $masters && $cell ni $missing} {
-    lappend missing $cell
-  }
-}
-if {[llength $missing] > 0} {
-  fail "$netlist instantiates [join $missing {, }], which no LEF defines (read: [join $cell_lefs {, }])"
-}
+# a cell with no LEF stops the link, and OpenROAD names it in its ERROR line
 if {[catch {link_design $top} message]} {
-  fail "cannot link $top from $netlist: $message"
+  fail "cannot link $top from $netlist ($message); the cell LEFs read were [join $cell_lefs {, }]"
 }
 
 # floorplan

@@ -25,7 +25,8 @@ def _nothing_written(out, report):
 def test_a_cell_with_no_lef_stops_the_flow(root, tmp_path):
     result, out, report = _block(root, tmp_path, BLOCK_VERILOG=root / "tests/cases/block_unknown_cell.v", BLOCK_TOP="unknown_cell")
     assert result.returncode != 0
-    assert "instantiates NAND2_9, which no LEF defines" in result.stderr
+    assert "instance second LEF master NAND2_9 not found" in result.stderr
+    assert "flow: error: cannot link unknown_cell" in result.stderr
     _nothing_written(out, report)
 
 

@@ -1,10 +1,9 @@
 # Magic layout view
 
 from bisect import bisect_left
-from pathlib import Path
 
 from valley.tech import TEMPLATE, rule
-from valley.write import _atomic
+from valley.write import write_text
 
 UNIT = 0.005
 CONTACTS = {"ndiff": "ndiffc", "pdiff": "pdiffc", "psubdiff": "psubdiffcont",
@@ -290,5 +289,4 @@ def mag_text(layout):
 
 
 def write_mag(layout, path):
-    text = mag_text(layout)
-    _atomic(path, lambda temporary: Path(temporary).write_text(text))
+    write_text(path, mag_text(layout))
