@@ -9,8 +9,12 @@ BLOCK_VERILOG ?= block/valley_block.v
 BLOCK_TOP ?= valley_block
 BLOCK_OUT ?= build/block
 BLOCK_REPORT ?= doc/block.md
+LIBRARY_CELLS := $(shell sed -n 's/^\[\([A-Z0-9_]*\)\]$$/\1/p' cells/library.toml)
+KIT_CELLS := sky130_fd_sc_hd__inv_1
+LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1
+LEAKAGE_REPORT ?= doc/leakage.md
 
-.PHONY: all venv cells lef block test signoff pending check clean
+.PHONY: all venv cells lef extract characterise liberty lib views leakage block test signoff pending check clean
 
 all: cells
 
@@ -29,6 +33,31 @@ cells: venv
 # copy the built LEF over the committed views
 lef: cells
 	cp build/lef/*.lef lef/
+
+# extract the library cells and the kit cells they are compared with
+extract: cells
+	signoff extract $(CONFIG) $(LIBRARY_CELLS) $(KIT_CELLS)
+
+# simulate every cell at every corner into build/char
+characterise: extract
+	$(PY) -m valley.characterise --jobs 2
+
+# write build/lib from the characterisation results
+liberty: characterise
+	$(PY) -m valley.liberty
+
+# copy the built Liberty over the committed views
+lib: liberty
+	cp build/lib/*.lib lib/
+
+# Verilog models and datasheets from the committed Liberty
+views: venv
+	$(PY) -m valley.verilog
+	$(PY) -m valley.datasheet
+
+# leakage of each library cell beside its kit counterpart
+leakage: extract
+	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --jobs 2 --out $(LEAKAGE_REPORT)
 
 # place, route and stream the block, then write its report
 block: cells
@@ -61,7 +90,8 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
-check: test cells block
+check: LEAKAGE_REPORT = build/leakage/leakage.md
+check: test cells liberty leakage block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -47,8 +47,8 @@ This table follows each finding of the review of the library plan to its fix and
      - At the default gmin a leakage bench reads 1.92 pA against 0.125 pA, VPWR alone misses the well current, and a plain .op of a latch settles at mid-rail.
      - high
      - gmin = 1e-15 in [spice] options for every simulation. Leakage is the current from VPWR plus VPB, and flip-flop states are set by a transient or .nodeset and checked at the rails.
-     - gmin is set in ``signoff/valley.toml``. The leakage bench and its hand sum are not built yet.
-     - not built
+     - gmin is set in ``signoff/valley.toml``, which ``valley.characterise`` and ``valley.leakage`` read too. Both take leakage as the sum of voltage times current over VPWR, VPB and every input pin. ``doc/leakage.md`` compares INV_1 at tt_025C_1v80 with A = 1 with the power of every device current that the operating point prints (2.63524 against 2.63527 pW), and ``tests/test_leakage.py`` repeats that sum in every state and works the pfet's gate-induced drain current out from the model's formula. The flip-flop bench waits for DFSR_1.
+     - built for INV_1
    * - R7
      - Contacted gates at the 0.46 um site pitch leave poly pads 0.19 um apart, and separate NPC squares break npc.2.
      - high
@@ -59,8 +59,8 @@ This table follows each finding of the review of the library plan to its fix and
      - About 3,400 points at 4 to 5 s of model loading each take about 128 minutes on 2 cores.
      - high
      - All the points of one cell and corner in one ngspice process for each worker, with the point count printed.
-     - The characteriser is not built yet.
-     - not built
+     - ``valley.characterise`` runs all the points of one cell and corner in one ngspice process, two processes at once, and prints the count and the time. INV_1 has 100 points a corner (98 transients and 2 operating points), and both corners took about 20 s together on 2 cores in ``make check``.
+     - built
    * - R9
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
      - high
@@ -71,8 +71,8 @@ This table follows each finding of the review of the library plan to its fix and
      - A pass-transistor XOR2_1 holds X from its input pin A, so current enters at the inputs, and VPWR plus VPB misses part of its leakage and energy.
      - high
      - Leakage and energy of every cell are the sum of voltage times current over VPWR, VPB and every input pin, in Liberty and on both sides of the kit comparison.
-     - Not simulated. XOR2_1, FA_1 and the characteriser are not built yet.
-     - not built
+     - The characteriser and the leakage bench count the input pins in leakage. Energy is taken from VPWR and VPB, because an input that drives gates only takes the charge that the pin capacitance already states. No cell with current at its inputs exists yet, so nothing tests the input terms, and the test waits for XOR2_1.
+     - partly built
    * - S2
      - XOR2_1 without an output stage puts its output load on the gate that drives A, which a single Liberty pin capacitance cannot express.
      - high

@@ -5,13 +5,9 @@ import sys
 import time
 from pathlib import Path
 
-from valley import check, draw, graph, mag, netlist, place, route, write
+from valley import check, draw, graph, library, mag, netlist, place, route, write
 from valley.tech import TEMPLATE, TemplateError
 
-CELLS = {
-    "INV_1": "logic",
-    "TAP_1": "tap",
-}
 ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.InvariantError, TemplateError,
           mag.MagError)
 
@@ -48,14 +44,20 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names (default: every library cell)")
     parser.add_argument("--cells-dir", default="cells", help="folder of the cell netlists")
     parser.add_argument("--out", default="build", help="build folder")
-    parser.add_argument("--role", choices=("logic", "tap"), help="role of a cell outside the library table")
+    parser.add_argument("--library", default="cells/library.toml", help="library cell table")
+    parser.add_argument("--role", choices=library.ROLES, help="role of a cell outside the library table")
     arguments = parser.parse_args(argv)
 
-    names = arguments.cells or list(CELLS)
+    try:
+        cells = library.load(arguments.library)
+    except library.LibraryError as error:
+        print(f"valley: error: {error}", file=sys.stderr)
+        return 1
+    names = arguments.cells or list(cells)
     out = Path(arguments.out)
     failed = []
     for name in names:
-        role = arguments.role or CELLS.get(name)
+        role = arguments.role or (cells[name].role if name in cells else None)
         if role is None:
             print(f"valley: error: {name} is not a library cell; give --role", file=sys.stderr)
             failed.append(name)

@@ -19,6 +19,8 @@ def _atomic(path, write):
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     os.close(handle)
+    # give the view the usual mode, not mkstemp's owner-only one
+    os.chmod(temporary, 0o644)
     try:
         write(temporary)
         os.replace(temporary, path)

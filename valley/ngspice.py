@@ -1,0 +1,111 @@
+# ngspice runs: corners, model lines, one batch process per deck
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+VALUE = re.compile(r"^(\S+) = (\S+)$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def _toml(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: {error}") from None
+
+
+def corners(limits="signoff/valley.limits.toml"):
+    """The specification's corners by name."""
+    found = {}
+    for entry in _toml(limits).get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpiceError(f"{limits}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
+        found[corner.name] = corner
+    if not found:
+        raise SpiceError(f"{limits}: no [[corner]]")
+    return found
+
+
+def options(config="signoff/valley.toml"):
+    """The [spice] options that every deck of the project and of signoff uses."""
+    text = _toml(config).get("spice", {}).get("options")
+    if not text:
+        raise SpiceError(f"{config}: no [spice] options")
+    return text
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, MODELS).is_file():
+        raise SpiceError(f"PDK_ROOT does not hold {MODELS}")
+    return root
+
+
+def header(corner, spice_options):
+    """Model, option and temperature lines of a deck at a corner."""
+    return [
+        f".lib {pdk_root()}/{MODELS} {corner.process}",
+        f".option {spice_options}",
+        f".temp {corner.temp:g}",
+    ]
+
+
+def version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-(\S+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise SpiceError("ngspice -v printed no version")
+    return f"ngspice-{match.group(1)}"
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode in its own folder; return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                env=environment)
+    except OSError as error:
+        raise SpiceError(f"cannot start ngspice for {path}: {error.strerror}") from None
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*(Error|ERROR)\b", line) or "no such vector" in line]
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise SpiceError(f"ngspice failed on {path} ({first}); see {log}")
+    return result.stdout
+
+
+def values(text):
+    """Every 'name = number' line that a deck printed, in order."""
+    found = []
+    for line in text.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            found.append((match.group(1), match.group(2)))
+    return found

@@ -2,7 +2,7 @@
 
 valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, so the cells leak less than those of the kit's high-density library.
 
-The library is being built in stages. This release holds INV_1 and TAP_1 and a block routed from them. The arithmetic cells, the flip-flop, Liberty, Verilog and the datasheets follow, and every part that is not built yet has a row in `signoff/pending`.
+The library is being built in stages. This release holds INV_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a block routed from them. The arithmetic cells and the flip-flop follow, and every part that is not built yet has a row in `signoff/pending`.
 
 ## Cells
 
@@ -13,7 +13,7 @@ The library is being built in stages. This release holds INV_1 and TAP_1 and a b
 
 The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures INV_1.area_um2 and TAP_1.area_um2) on 2026-12-19. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
 
-Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
+The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
 
 ## Template
 
@@ -33,7 +33,7 @@ Rows are mirrored about the rails, and any two cells abut in any order and flip.
 You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout, Magic, Netgen, ngspice, GNU Make, Python 3.11 with venv, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
 
     make          # builds every view that exists into build/
-    make check    # runs the tests, rebuilds every cell, routes the block and signs off
+    make check    # runs the tests, rebuilds and characterises every cell, routes the block and signs off
 
 `make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints the time each cell took. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
 
@@ -64,6 +64,51 @@ A netlist that cannot be laid out stops with one line that starts with `valley: 
 
 `make block` prints its time (about 7 s on this machine). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, or a die whose rows cannot hold the cells, stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
 
+## Characterisation and views
+
+Each cell is characterised on the netlist that `signoff extract` writes from its layout (`build/extracted/CELL.spice`), with the kit's models from libs.tech/combined and gmin = 1e-15, at the two corners of the specification.
+
+| Corner | Models | Supply | Temperature | Liberty |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | tt | 1.8 V | 25 C | lib/valley__tt_025C_1v80.lib |
+| ss_100C_1v60 | ss | 1.6 V | 100 C | lib/valley__ss_100C_1v60.lib |
+
+The whole library uses one index grid and one set of thresholds, which the Liberty header repeats.
+
+| Item | Value |
+| --- | --- |
+| Input transition (ns) | 0.01, 0.03, 0.07, 0.15, 0.35, 0.75, 1.5 |
+| Output load (pF) | 0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15 |
+| Delay thresholds | 50% of the supply at input and output |
+| Transition thresholds | 20% and 80% of the supply, with a straight input ramp |
+| Max transition | 1.5 ns |
+
+For every arc, edge and grid point, `valley.characterise` runs a transient and measures the delay, the output transition and the energy drawn from VPWR and VPB. Where other inputs can hold more than one state that lets the arc switch, every such state is run, and the table takes the slowest one at each point, with its transition. The internal energy is the supplied energy less the leakage over the same time and, on a rising output, less the energy that charges the load, so a falling edge can give a small negative figure. The pin capacitance is the charge that an input takes over its swing, at an input transition of 0.15 ns and the smallest load. The leakage of each input state is the sum of voltage times current over VPWR, VPB and every input pin, from an operating point. An output's max capacitance is the load at which its slowest transition reaches 1.5 ns, read from its tables.
+
+All the points of one cell at one corner run in one ngspice process in `build/char/CORNER/CELL/`, and two such processes run at once. The command prints the number of points and the time of each run. A failed run, a measurement that is missing or an output that does not settle stops that cell with a line that starts with `characterise: error:` and names the deck and the log, and nothing is written for it.
+
+    make liberty    # extract, characterise and write build/lib/
+    make lib        # copy build/lib/*.lib over the committed lib/
+    make views      # write verilog/ and doc/datasheets/ from the committed lib/
+    make leakage    # write doc/leakage.md
+
+The Verilog model of a cell takes each specify delay from the tt_025C_1v80 Liberty table at an input transition of 0.07 ns and a load of 4 fF, and says so in its header. The datasheets in `doc/datasheets/` give the function, pins, size, devices, delay, transition and energy at two stated points for both corners, and the leakage of each state, all read from the Liberty, the LEF and the layout, with a picture of the layout that gdstk writes as SVG. After a change to a cell, run `make lib` and then `make views`, and commit `lib/`, `verilog/` and `doc/datasheets/`.
+
+TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and has no Verilog logic. Because it has no logic, signoff judges it by the bench `benches/tap.sp`, which measures the power that one TAP_1 draws from VPWR and VPB between the rails. The specification row `tap_leakage` bounds it at 0.01 pW, a tenth of INV_1's smallest state.
+
+## Leakage
+
+`make leakage` solves an operating point in every input state of each library cell and of its counterpart in the kit's hd library, both extracted by `signoff extract`, at both corners, and writes `doc/leakage.md`. The figures below come from that run on 2026-12-19 (ngspice-45).
+
+| Corner | Cell | Worst state | Worst (pW) | Mean (pW) |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | INV_1 | A=1 | 2.635 | 1.378 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A=1 | 2.711 | 1.460 |
+| ss_100C_1v60 | INV_1 | A=1 | 3.518 | 3.427 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A=0 | 6.554 | 5.187 |
+
+The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. Its worst state is set by gate-induced drain current in the off pfet_01v8_hvt (2.62 of 2.64 pW). The report also sums the power of every device current that the operating point prints for one state and compares it with the total from the sources.
+
 ## Sign-off
 
 The project is judged by the sign-off command `signoff`, which must be installed on your machine. `make check` runs `signoff run signoff/valley.toml` on the whole library after the unit tests and `make block`, and fails when it fails. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds a row, the best verdict is SIGNOFF OPEN, and `make check` prints the list at the end.
@@ -72,17 +117,20 @@ The project is judged by the sign-off command `signoff`, which must be installed
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-The configuration `signoff/valley.toml` lists the cells, their GDS, netlists and LEF, the routed block's ODB and GDS, the [[rebuilt]] comparison of `lef/*.lef`, gmin = 1e-15 for every simulation, and the planted fault `tests/faults/picker_regular_pfet.patch`, which must make lvs fail.
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Two planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, and `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail.
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | the hand-written SPICE netlists, one per cell |
-| valley/ | the package, one module per stage: tech, netlist, graph, place, route, draw, check, write, and build to run them, then stream and block for the routed block |
+| cells/ | the hand-written SPICE netlists, one per cell, and library.toml with each cell's role and function |
+| valley/ | the package, one module per stage: tech, netlist, graph, place, route, draw, check, write, and build to run them, stream and block for the routed block, then characterise, liberty, verilog, datasheet and leakage |
 | lef/ | the generated LEF views and the site |
+| lib/ | the generated Liberty files, one per corner |
+| verilog/ | the generated Verilog models |
+| benches/ | the SPICE bench of TAP_1 that signoff runs |
 | block/ | the block flow script and the block netlist |
-| doc/ | the design review and the block report |
+| doc/ | the design review, the block report, the leakage report and the datasheets |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, netlists written for them in cases/, and planted faults in faults/ |
 
