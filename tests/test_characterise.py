@@ -2,7 +2,7 @@
 
 import pytest
 
-from valley import characterise, library, logic, ngspice
+from valley import characterise, library, liberty, logic, ngspice
 from valley.characterise import LOADS_PF, SLEWS_NS, Point
 
 CORNER = ngspice.Corner("tt_025C_1v80", "tt", 1.8, 25)
@@ -221,3 +221,30 @@ def test_command_refuses_unknown_cell_and_corner(root, monkeypatch, capsys):
     assert "NOCELL is not in cells/library.toml" in error
     assert "no corner nokit_corner" in error
 
+
+
+def test_failed_run_leaves_no_result(cases, tmp_path, root, monkeypatch):
+    monkeypatch.chdir(root)
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "INV_1.spice").write_text(".subckt INV_1 A VGND VNB VPB VPWR Z\n.ends\n")
+    stale = tmp_path / "char" / "tt_025C_1v80" / "INV_1.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}\n")
+    assert characterise.main(["INV_1", "--corner", "tt_025C_1v80", "--extracted", str(extracted),
+                              "--out", str(tmp_path / "char")]) == 1
+    assert not stale.exists()
+
+
+def test_committed_max_capacitance_by_hand(root):
+    # INV_1 at tt: the slowest transition of Y passes 1.5 ns between the last two loads of the grid
+    pin = liberty.read(root / "lib" / "valley__tt_025C_1v80.lib").one("cell", "INV_1").one("pin", "Y")
+    timing = pin.one("timing")
+    _, loads, rise = liberty.table(timing.one("rise_transition"))
+    _, _, fall = liberty.table(timing.one("fall_transition"))
+    low = max(max(row[-2] for row in rise), max(row[-2] for row in fall))
+    high = max(max(row[-1] for row in rise), max(row[-1] for row in fall))
+    assert low < 1.5 < high
+    by_hand = loads[-2] + (1.5 - low) / (high - low) * (loads[-1] - loads[-2])
+    print(f"characterise: INV_1 max_capacitance {pin.attributes['max_capacitance']} pF, by hand {by_hand:.6f} pF")
+    assert float(pin.attributes["max_capacitance"]) == pytest.approx(by_hand, rel=1e-4)

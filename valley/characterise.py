@@ -340,8 +340,12 @@ def run_job(cell, corner, extracted, out, spice_options):
     start = time.perf_counter()
     netlist = Path(extracted) / f"{cell.name}.spice"
     folder = Path(out) / corner.name / cell.name
+    target = Path(out) / corner.name / f"{cell.name}.json"
+
+    # drop the last result first, so a failed run leaves none for the Liberty writer
+    target.unlink(missing_ok=True)
     result = characterise(cell, corner, netlist, folder, spice_options)
-    write_text(Path(out) / corner.name / f"{cell.name}.json", json.dumps(result, indent=1) + "\n")
+    write_text(target, json.dumps(result, indent=1) + "\n")
     return result["points"], time.perf_counter() - start
 
 
