@@ -163,6 +163,16 @@ def _at(group, table_name, point, where):
     return rows[point[0]][point[1]]
 
 
+def _expression(group, attribute, where):
+    text = group.attributes.get(attribute)
+    if not isinstance(text, str):
+        raise DatasheetError(f"{where}: no {attribute}")
+    try:
+        return logic.Expression(text)
+    except logic.LogicError as error:
+        raise DatasheetError(f"{where}: {attribute} {text!r}: {error}") from None
+
+
 def _same_function(first, second):
     pins = sorted(set(first.inputs) | set(second.inputs))
     return all(first.value(state) == second.value(state) for state in logic.states(pins))
@@ -193,13 +203,8 @@ def _pins(cell, groups):
                 row["capacitance"].append(_number(entry, "capacitance", here))
                 continue
             row["max_capacitance"].append(_number(entry, "max_capacitance", here))
-            text = entry.attributes.get("function")
-            if not isinstance(text, str):
-                raise DatasheetError(f"{here}: no function")
-            try:
-                function = logic.Expression(text)
-            except logic.LogicError as error:
-                raise DatasheetError(f"{here}: {error}") from None
+            function = _expression(entry, "function", here)
+            text = function.text
             if not _same_function(function, cell.functions[pin]):
                 raise DatasheetError(f"{here}: function {text!r} differs from {cell.functions[pin].text!r} "
                                      f"in the library cell table")
@@ -284,13 +289,8 @@ def _leakage(cell, groups):
             continue
         values = [None] * len(states)
         for entry in found:
-            text = entry.attributes.get("when")
-            if not isinstance(text, str):
-                raise DatasheetError(f"{where}: a leakage_power group has no when")
-            try:
-                condition = logic.Expression(text)
-            except logic.LogicError as error:
-                raise DatasheetError(f"{where}: leakage_power when {text!r}: {error}") from None
+            condition = _expression(entry, "when", f"{where} leakage_power")
+            text = condition.text
             matches = [index for index, state in enumerate(states)
                        if set(condition.inputs) <= set(state) and condition.value(state)]
             if len(matches) != 1 or values[matches[0]] is not None:
