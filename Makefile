@@ -50,8 +50,8 @@ liberty: characterise
 lib: liberty
 	cp build/lib/*.lib lib/
 
-# Verilog models and datasheets from the committed Liberty
-views: venv
+# Verilog models and datasheets from the committed Liberty and the built layouts
+views: cells
 	$(PY) -m valley.verilog
 	$(PY) -m valley.datasheet
 

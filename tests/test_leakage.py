@@ -68,17 +68,12 @@ def test_no_states_fails():
         leakage.summary([])
 
 
-def test_states_count_every_input():
-    found = leakage.states(["A", "B"])
-    assert found == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
-
-
 def test_power_counts_delivered_current():
     currents = {"VPWR": -1e-12, "VPB": -2e-12, "VGND": 3e-12, "VNB": 0.0, "A": -1e-15}
-    total, inputs = leakage.power({"A": 1}, currents, 1.8)
+    total, inputs = ngspice.delivered({"A": 1}, currents, 1.8)
     assert total == pytest.approx(1.8 * (3e-12 + 1e-15), rel=1e-12, abs=0)
     assert inputs == pytest.approx(1.8e-15, rel=1e-12, abs=0)
-    total, inputs = leakage.power({"A": 0}, currents, 1.8)
+    total, inputs = ngspice.delivered({"A": 0}, currents, 1.8)
     assert total == pytest.approx(1.8 * 3e-12, rel=1e-12, abs=0)
     assert inputs == 0
 

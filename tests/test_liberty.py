@@ -160,4 +160,4 @@ def test_committed_liberty_is_slower_at_ss(root):
         slow_rows = liberty.table(slow.one("pin", "Y").one("timing").one(name))[2]
         for fast_row, slow_row in zip(fast_rows, slow_rows):
             for fast, slower in zip(fast_row, slow_row):
-                assert slower > fast or fast < 0, name
+                assert slower > fast, name

@@ -193,12 +193,10 @@ def pick_worst(candidates):
 def leakage(states, printed, corner, deck_path, log_path):
     table = []
     for index, state in enumerate(states):
-        key = f"s{index}"
-        supply = -(_number(printed, f"{key}.vpwr", deck_path, log_path)
-                   + _number(printed, f"{key}.vpb", deck_path, log_path)) * corner.vdd
-        inputs = sum(-_number(printed, f"{key}.{pin.lower()}", deck_path, log_path) * _level(value, corner.vdd)
-                     for pin, value in state.items())
-        table.append({"state": state, "supply_w": supply, "input_w": inputs, "power_w": supply + inputs})
+        currents = {pin: _number(printed, f"s{index}.{pin.lower()}", deck_path, log_path)
+                    for pin in ["VPWR", "VPB", *state]}
+        total, inputs = ngspice.delivered(state, currents, corner.vdd)
+        table.append({"state": state, "supply_w": total - inputs, "input_w": inputs, "power_w": total})
     return table
 
 

@@ -1,7 +1,6 @@
 # Leakage bench: library cells beside kit cells
 
 import argparse
-import itertools
 import math
 import re
 import shlex
@@ -12,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from valley import library, ngspice
+from valley import library, logic, ngspice
 from valley.write import write_text
 
 GENERATOR = "valley.leakage (python -m valley.leakage)"
@@ -180,10 +179,6 @@ def drive(circuit, inputs, own):
 
 # write the deck
 
-def states(inputs):
-    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
-
-
 def _names(index, circuit):
     prefix = f"s{index}"
     names = {}
@@ -211,7 +206,7 @@ def deck_text(circuit, inputs, corner, spice_options):
     lines += ["", ".control", "set num_threads=1", "set numdgt=12"]
 
     # solve every state
-    for index, levels in enumerate(states(inputs)):
+    for index, levels in enumerate(logic.states(inputs)):
         lines.append(f"echo state {index}: {' '.join(f'{pin}={level}' for pin, level in levels.items())}")
         for pin, level in levels.items():
             lines.append(f"alter V{pin} dc={corner.vdd * level:g}")
@@ -254,14 +249,6 @@ def read_values(text, names, deck, log):
     return found
 
 
-def power(levels, currents, vdd):
-    """Power that the supply and input sources deliver, and the inputs' part of it."""
-    # ngspice gives a source's current from its + node through it, so a delivering source reads negative
-    supplies = sum(-vdd * currents[pin] for pin in SUPPLIES)
-    inputs = sum(-vdd * level * currents[pin] for pin, level in levels.items())
-    return supplies + inputs, inputs
-
-
 def summary(figures):
     """Worst label, its value and the mean of (label, value) pairs."""
     if not figures:
@@ -275,7 +262,7 @@ def simulate(cell, circuit, inputs, corner, spice_options, folder):
     folder = Path(folder)
     run = Run(cell, corner, circuit, folder / "leakage.sp", folder / "leakage.log")
     printed = ngspice.run(deck_text(circuit, inputs, corner, spice_options), folder, "leakage")
-    every = states(inputs)
+    every = list(logic.states(inputs))
     names = [_names(index, circuit) for index in range(len(every))]
     values = read_values(printed, [name for group in names for name in group.values()], run.deck, run.log)
 
@@ -286,7 +273,7 @@ def simulate(cell, circuit, inputs, corner, spice_options, folder):
         devices = [{quantity: values[group[(number, quantity)]] for quantity in QUANTITIES}
                    for number in range(len(circuit.devices))]
         state = State(levels, currents, voltages, devices)
-        state.total, state.inputs = power(levels, currents, corner.vdd)
+        state.total, state.inputs = ngspice.delivered(levels, currents, corner.vdd, SUPPLIES)
         run.states.append(state)
     write_text(folder / "currents.md", currents_text(run))
     run.seconds = time.monotonic() - started
@@ -546,7 +533,7 @@ def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progr
 
     def one(task):
         circuit, inputs, corner = task
-        report(f"{circuit.name} at {corner.name}: {len(states(inputs))} states")
+        report(f"{circuit.name} at {corner.name}: {2 ** len(inputs)} states")
         run = simulate(circuit.name, circuit, inputs, corner, spice_options, folder / circuit.name / corner.name)
         label, value, mean = summary([(state.label, state.total) for state in run.states])
         report(f"{circuit.name} at {corner.name}: worst {label} {value * 1e12:.3f} pW, "

@@ -101,6 +101,14 @@ def run(deck, folder, name):
     return result.stdout
 
 
+def delivered(levels, currents, vdd, supplies=("VPWR", "VPB")):
+    """Power that the supply and input sources deliver, and the inputs' part of it."""
+    # ngspice gives a source's current from its + node through it, so a delivering source reads negative
+    supply = sum(-vdd * currents[pin] for pin in supplies)
+    inputs = sum(-vdd * level * currents[pin] for pin, level in levels.items())
+    return supply + inputs, inputs
+
+
 def values(text):
     """Every 'name = number' line that a deck printed, in order."""
     found = []
