@@ -10,11 +10,14 @@ BLOCK_TOP ?= valley_block
 BLOCK_OUT ?= build/block
 BLOCK_REPORT ?= doc/block.md
 LIBRARY_CELLS := $(shell sed -n 's/^\[\([A-Z0-9_]*\)\]$$/\1/p' cells/library.toml)
-KIT_CELLS := sky130_fd_sc_hd__inv_1
-LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1
+LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1 XOR2_1:sky130_fd_sc_hd__xor2_1
+LEAKAGE_HAND := XOR2_1:A=1,B=0
 LEAKAGE_REPORT ?= doc/leakage.md
+CASES := CASE_NAND2 CASE_NOR2 CASE_NAND3 CASE_AOI21 CASE_OAI21 CASE_AOI22 CASE_MUX2
+CASES_OUT := build/cases
 
-.PHONY: all venv cells lef extract characterise liberty lib views leakage block test signoff pending check clean
+.PHONY: all venv cells lef extract characterise liberty lib relib views leakage block test signoff cases pending check clean
 
 all: cells
 
@@ -50,6 +53,11 @@ liberty: characterise
 lib: liberty
 	cp build/lib/*.lib lib/
 
+# rewrite the Liberty from the results already in build/char and copy it over lib/
+relib: venv
+	$(PY) -m valley.liberty
+	cp build/lib/*.lib lib/
+
 # Verilog models and datasheets from the committed Liberty and the built layouts
 views: cells
 	$(PY) -m valley.verilog
@@ -57,7 +65,7 @@ views: cells
 
 # leakage of each library cell beside its kit counterpart
 leakage: extract
-	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --jobs 2 --out $(LEAKAGE_REPORT)
+	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --hand $(LEAKAGE_HAND) --jobs 2 --out $(LEAKAGE_REPORT)
 
 # place, route and stream the block, then write its report
 block: cells
@@ -86,6 +94,18 @@ test: venv
 signoff: cells
 	signoff run $(CONFIG)
 
+# lay out the layout cases, judge them in drc and lvs and count the clean ones
+cases: venv
+	@rm -rf $(CASES_OUT); \
+	$(PY) -m valley.build TAP_1 --out $(CASES_OUT) || exit 1; \
+	refused=""; \
+	for name in $(CASES); do \
+		$(PY) -m valley.build $$name --cells-dir tests/cases --out $(CASES_OUT) --role logic || refused="$$refused --refused $$name"; \
+	done; \
+	status=0; signoff run signoff/cases.toml --only drc,lvs || status=$$?; \
+	$(PY) -m valley.cases --report build/signoff/cases/report.json $$refused $(CASES) || status=1; \
+	exit $$status
+
 pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
@@ -93,6 +113,7 @@ pending:
 check: LEAKAGE_REPORT = build/leakage/leakage.md
 check: test cells liberty leakage block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory cases || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -1,8 +1,9 @@
-// Inverter chains of the library's row cells, placed and routed on unitvs rows
+// Inverter chains and a parity tree of the library's row cells, placed and routed on unitvs rows
 
-module valley_block (a, y);
+module valley_block (a, y, parity);
   input [7:0] a;
   output [7:0] y;
+  output parity;
 
   wire [7:0] n1;
   wire [7:0] n2;
@@ -84,4 +85,14 @@ module valley_block (a, y);
   INV_1 chain7_stage7 (.A(n6[7]), .Y(n7[7]));
   INV_1 chain7_stage8 (.A(n7[7]), .Y(y[7]));
 
+  wire [3:0] p1;
+  wire [1:0] p2;
+
+  XOR2_1 parity1_0 (.A(y[0]), .B(y[1]), .X(p1[0]));
+  XOR2_1 parity1_1 (.A(y[2]), .B(y[3]), .X(p1[1]));
+  XOR2_1 parity1_2 (.A(y[4]), .B(y[5]), .X(p1[2]));
+  XOR2_1 parity1_3 (.A(y[6]), .B(y[7]), .X(p1[3]));
+  XOR2_1 parity2_0 (.A(p1[0]), .B(p1[1]), .X(p2[0]));
+  XOR2_1 parity2_1 (.A(p1[2]), .B(p1[3]), .X(p2[1]));
+  XOR2_1 parity3 (.A(p2[0]), .B(p2[1]), .X(parity));
 endmodule

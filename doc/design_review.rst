@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, and S1 to S3 from a second reading of the plan and the specification. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, and T1 to T4 from a review of the revised plan. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,9 @@ This table follows each finding of the review of the library plan to its fix and
    * - R2
      - An nfet_01v8 of 0.36 um under areaid.sc extracts as special_nfet_01v8, and ngspice has no nfet_01v8 bin below 0.42 um.
      - high
-     - The netlist reader takes special_nfet_01v8 from 0.36 up to 0.42 um and nfet_01v8 from 0.42 um, and names the device otherwise. The folder, which is not built yet, must never cut an nfet_01v8 finger below 0.42 um.
-     - ``tests/test_netlist.py`` at 0.35, 0.36, 0.41 and 0.42 um. No cell has a narrow device yet, so lvs of one is not run.
-     - reader built, folder not built
+     - The netlist reader takes special_nfet_01v8 from 0.36 up to 0.42 um and nfet_01v8 from 0.42 um, and names the device otherwise. The fold stage never cuts an nfet_01v8 finger below 0.42 um and refuses the device instead, naming it.
+     - ``tests/test_netlist.py`` at 0.35, 0.36, 0.41 and 0.42 um, and ``tests/test_fold.py`` on a fold that would cut an nfet_01v8 under 0.42 um. No library cell and no case has a narrow or a folded device yet, so lvs of one has not been run.
+     - reader and folder built, lvs not run
    * - R3
      - A one-site tap needs nsdm over its n tap inside the n-well, where logic cells have psdm.
      - high
@@ -40,9 +40,9 @@ This table follows each finding of the review of the library plan to its fix and
    * - R5
      - If the drawer took each device's own gate and split poly where p and n differ, a reversed but valid Euler path would still match its netlist.
      - high
-     - The placer gives each column one gate net and the drawer runs that net's poly through both rows. Invariant failures are clean errors.
-     - The euler_p_row_reversed fault comes with the Euler stage and XOR2_1.
-     - partly built
+     - The placer gives each gate column one gate net, and the drawer runs that net's poly through the column's rows. Devices whose p and n gates differ take neighbouring columns. The invariant "series stacks stay series" compares the placed device graph with the netlist before routing and stops the build with a clean message.
+     - The fault ``tests/faults/euler_p_row_reversed.patch`` reverses the p row in the place stage. Its dry run on a copy stopped ``make cells`` on XOR2_1 with "invariant 'series stacks stay series' failed: device XOP has gate XNOR in the netlist but sits under the B gate", so its [[fault]] entry names that message with command and says. INV_1 has one column and cannot catch it.
+     - built
    * - R6
      - At the default gmin a leakage bench reads 1.92 pA against 0.125 pA, VPWR alone misses the well current, and a plain .op of a latch settles at mid-rail.
      - high
@@ -52,9 +52,9 @@ This table follows each finding of the review of the library plan to its fix and
    * - R7
      - Contacted gates at the 0.46 um site pitch leave poly pads 0.19 um apart, and separate NPC squares break npc.2.
      - high
-     - One row of poly contacts with pads at least 0.48 um apart, NPC as one strip across the cell, and transmission gates on two neighbouring columns.
-     - INV_1 has one pad under a full-width NPC strip and passes drc. Several pads in one cell come with XOR2_1.
-     - partly built
+     - One row of poly contacts. Each pad may shift sideways between its neighbouring gates, and the router picks the shift from a set of places that keep every pad and its poly bridge 0.21 um from the others. NPC is one strip across the cell, and transmission gates take two neighbouring columns.
+     - XOR2_1 has nine pads in one row and passes drc in both decks. Its width is 14 sites against the estimate of 10 to 11 (see the README, "Cells").
+     - built, width over the estimate
    * - R8
      - About 3,400 points at 4 to 5 s of model loading each take about 128 minutes on 2 cores.
      - high
@@ -70,18 +70,42 @@ This table follows each finding of the review of the library plan to its fix and
    * - S1
      - A pass-transistor XOR2_1 holds X from its input pin A, so current enters at the inputs, and VPWR plus VPB misses part of its leakage and energy.
      - high
-     - Leakage and energy of every cell are the sum of voltage times current over VPWR, VPB and every input pin, in Liberty and on both sides of the kit comparison.
-     - The characteriser and the leakage bench count the input pins in leakage. Energy is taken from VPWR and VPB, because an input that drives gates only takes the charge that the pin capacitance already states. No cell with current at its inputs exists yet, so nothing tests the input terms, and the test waits for XOR2_1.
-     - partly built
+     - Leakage and energy of every cell are the sum of voltage times current over VPWR, VPB and every input pin, in Liberty and on both sides of the kit comparison. Since T2 no input pin reaches a source or drain, so the input terms are gate currents only.
+     - ``valley.characterise`` and ``valley.leakage`` count every input pin, and ``doc/leakage.md`` prints the input term of XOR2_1 apart in every state (0.000 pW, because the kit's models print zero gate current). The report compares XOR2_1 at tt_025C_1v80 with A = 1 and B = 0 with the power of every device current.
+     - built
    * - S2
      - XOR2_1 without an output stage puts its output load on the gate that drives A, which a single Liberty pin capacitance cannot express.
      - high
-     - XOR2_1 drives X from an inverter on its inner XNOR node, and FA_1 isolates every output fed from an input. The kit comparison drives every input through the same real gate.
-     - Not simulated. XOR2_1 and FA_1 are not built yet.
-     - not built
+     - XOR2_1 drives X from an inverter on its inner XNOR node and, after T2, takes A and B through inverters as well.
+     - ``tests/test_netlist.py`` refuses the bare 8-transistor circuit (``tests/cases/XOR2_BARE.spice``) and names the pin and the device. The arcs check of ``signoff run`` passes XOR2_1 at both corners.
+     - built
    * - S3
      - A logic cell and a tap placed diagonally across a VPWR rail, with TAP_1 drawing no hvtp, leave two hvtp regions that meet only at a corner.
      - high
      - TAP_1 draws the hvtp band across its full width, as the kit's own tap cells do. FILL_1 and FILL_2 must draw it too.
      - ``tests/test_hvtp_corner.py`` places INV_1 and TAP_1 on two mirrored rows that meet at such a corner and runs the kit's KLayout deck. Without the band it reported hvtp.1 and hvtp.2 markers, and with it none. The abutment check of ``signoff run`` passed both, because it places cells side by side and each above itself only.
      - built for TAP_1
+   * - T1
+     - COUT = A H' + CIN H is a multiplexer of the inputs A and CIN, and its complement needs A' and CIN', which modules I to III never make.
+     - high
+     - Inverters on A, B and CIN; module III fed A' and CIN' gives COUT', module II fed CIN' gives SUM', and each is inverted (28 transistors).
+     - Waits for FA_1: its netlist header, lvs and width against the estimate.
+     - not built
+   * - T2
+     - With an output inverter only, B held at 0 and A rising, the XNOR node discharges through N2 into net B, so B's driver sits in series with the only path.
+     - high
+     - Input pins drive gates only. XOR2_1 has inverters on A and B, and the netlist stage checks the rule before placement.
+     - ``tests/test_netlist.py`` refuses ``tests/cases/XOR2_OUTINV.spice`` (the core on A and B with an output inverter only), naming pin A and device XP1, and accepts XOR2_1 and INV_1. The arcs check passes XOR2_1 at both corners.
+     - built for XOR2_1
+   * - T3
+     - With pass inputs, A falling with B held at 1 charges the XOR node from B's driver, energy that no supply, switching pin or pin capacitance counts.
+     - medium
+     - Removed by T2: the inputs take only gate charge, which the pin capacitance counts.
+     - The arcs check compares XOR2_1's internal energy with signoff's own simulation at both corners, and passes.
+     - built
+   * - T4
+     - At ss_100C_1v60 an off pfet_01v8_hvt with drain areas draws mostly junction current, so splitting leakage by terminal mislabels the mechanism.
+     - medium
+     - The leakage study splits each state per device and mechanism from the operating point, checks the parts against the terminal total, and compares one state with a hand sum.
+     - ``valley.leakage`` splits every state of INV_1, XOR2_1 and the kit's cells into channel, gate-induced drain and source, junction, gate and impact ionisation, checks each against the terminal total within 2%, and shows XOR2_1 with A = 1 and B = 0 term by term. XOR2_1 was sized from single-device runs of the schematic, and the device floor has not been repeated on extracted netlists.
+     - partly built

@@ -2,11 +2,14 @@
 
 import os
 import shutil
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from valley.build import layout_cell
+from valley import check, draw, fold, graph, netlist
+from valley.build import arrange, layout_cell
+from valley.tech import TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -52,6 +55,28 @@ def inverter():
 @pytest.fixture(scope="session")
 def inv_1():
     return layout_cell("INV_1", "logic", ROOT / "cells" / "INV_1.spice")
+
+
+@dataclass
+class Built:
+    cell: object
+    placement: object
+    routing: object
+    layout: object
+
+
+@pytest.fixture(scope="session")
+def xor2_1():
+    # lay out XOR2_1 once, as layout_cell does, keeping the placement and routing
+    print("laying out XOR2_1")
+    cell = netlist.read(ROOT / "cells" / "XOR2_1.spice", "XOR2_1")
+    netlist.check_convention(cell)
+    placement, routing = arrange(fold.fold(graph.build(cell)), "logic")
+    layout = draw.draw(placement, routing)
+    check.check(layout)
+    print(f"XOR2_1: {placement.sites} sites placed, {round(routing.width / TEMPLATE.site_width)} sites routed, "
+          f"{routing.iterations} iterations")
+    return Built(cell, placement, routing, layout)
 
 
 @pytest.fixture(scope="session")

@@ -76,6 +76,53 @@ def test_tables_take_delay_and_slew_of_the_slowest_side_state(order):
     assert arc["rise_power"][2][3] == pytest.approx(0.003)
 
 
+def _edge_tables(function, order=0):
+    """Tables of a made-up cell whose delay tells the side state and the input edge apart."""
+    cell = logic_cell(function)
+    points = characterise.timing_points(cell)
+    measured = {}
+    for point in points:
+        side = dict(point.side)
+        delay = 1e-11 * (1 + 2 * abs(sum(side.values()) - order) + point.rising)
+        measured[point.index] = candidate(side, delay, delay / 2, delay * 1e-4)
+    return characterise.tables(points, measured)
+
+
+def test_xor_tables_keep_each_side_state():
+    arc = next(entry for entry in _edge_tables("A^B") if entry["pin"] == "A")
+    states = {entry["when"]: entry for entry in arc["states"]}
+    print(f"characterise: A to Y has side states {', '.join(states)}")
+    assert list(states) == ["!B", "B"]
+    assert [entry["state"] for entry in arc["states"]] == [{"B": 0}, {"B": 1}]
+    # B=0: A rising makes Y rise (0.02 ns), A falling makes it fall (0.01 ns); B=1 the other way round
+    assert states["!B"]["cell_rise"][4][1] == pytest.approx(0.02)
+    assert states["!B"]["cell_fall"][4][1] == pytest.approx(0.01)
+    assert states["B"]["cell_rise"][4][1] == pytest.approx(0.03)
+    assert states["B"]["cell_fall"][4][1] == pytest.approx(0.04)
+    assert states["B"]["fall_transition"][4][1] == pytest.approx(0.02)
+    assert states["!B"]["rise_power"][4][1] == pytest.approx(0.002)
+    assert states["B"]["fall_power"][4][1] == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("order, rise, fall", [(0, (0.03, "A"), (0.04, "A")), (1, (0.04, "!A"), (0.03, "!A"))])
+def test_xor_default_tables_take_the_slower_state_of_each_edge(order, rise, fall):
+    arc = next(entry for entry in _edge_tables("A^B", order) if entry["pin"] == "B")
+    assert (arc["cell_rise"][0][6], arc["rise_state"][0][6]) == (pytest.approx(rise[0]), rise[1])
+    assert (arc["cell_fall"][0][6], arc["fall_state"][0][6]) == (pytest.approx(fall[0]), fall[1])
+    # energy of the default tables is the mean of the side states
+    assert arc["rise_power"][0][6] == pytest.approx(0.0025)
+
+
+def test_inverter_has_no_side_states():
+    assert "states" not in _edge_tables("!A")[0]
+
+
+def test_unate_pin_with_several_side_states_keeps_them():
+    arc = next(entry for entry in _edge_tables("A&(B|C)") if entry["pin"] == "A")
+    assert [entry["when"] for entry in arc["states"]] == ["!B&C", "B&!C", "B&C"]
+    assert arc["states"][2]["cell_rise"][0][0] == pytest.approx(0.06)
+
+
 def _transition(values):
     table = [[0.01] * len(LOADS_PF) for _ in SLEWS_NS]
     table[-1] = list(values)

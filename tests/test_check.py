@@ -5,7 +5,8 @@ import dataclasses
 
 import pytest
 
-from valley.check import InvariantError, check
+from valley import fold, graph, place
+from valley.check import InvariantError, check, check_devices, covered
 from valley.shapes import Rect
 
 WHOLE = "width is whole sites"
@@ -13,6 +14,7 @@ MARKER = "marker present"
 ABUT = "rails and wells abut in any order"
 MARGIN = "gate margin"
 PIN = "every pin reachable on its track"
+SERIES = "series stacks stay series"
 
 
 def test_good_cells(inv_1, tap_1):
@@ -142,9 +144,13 @@ def test_poly_in_margin(inv_1, side, at):
 
 
 def move_pin(layout, net, rect):
+    # replace the li1 under the pin, which may be a pad and an access square, by the one rectangle
     old = layout.pins[net]
-    strip = next(shape for layer, shape in layout.nets[net] if layer == "li1" and shape.contains(old))
-    replace_shape(layout, "li1", strip, rect)
+    under = [shape for layer, shape in layout.nets[net] if layer == "li1" and old.contains(shape)]
+    assert under, f"pin {net} has no li1 of its own"
+    replace_shape(layout, "li1", under[0], rect)
+    for shape in under[1:]:
+        replace_shape(layout, "li1", shape, None)
     replace_shape(layout, "li1.pin", old, rect)
     layout.pins[net] = rect
 
@@ -167,6 +173,95 @@ def test_pin_without_access(inv_1, net):
 
 def test_pin_off_own_li1(inv_1):
     layout = copy.deepcopy(inv_1[1])
-    strip = next(shape for layer, shape in layout.nets["A"] if layer == "li1")
-    replace_shape(layout, "li1", strip, dataclasses.replace(strip, y1=strip.y1 - 0.005))
+    pin = layout.pins["A"]
+    top = [shape for layer, shape in layout.nets["A"] if layer == "li1" and abs(shape.y1 - pin.y1) < 1e-9]
+    for strip in top:
+        replace_shape(layout, "li1", strip, dataclasses.replace(strip, y1=strip.y1 - 0.005))
     expect(layout, PIN)
+
+
+# placed devices against the netlist
+
+def inverter_placement(cell):
+    return place.place(fold.fold(graph.build(cell)))
+
+
+def expect_devices(placement, *words):
+    with pytest.raises(InvariantError) as error:
+        check_devices(placement)
+    print(error.value)
+    assert error.value.cell == placement.cell.name
+    assert error.value.invariant == SERIES
+    assert str(error.value).startswith(f"{placement.cell.name}: invariant '{SERIES}' failed")
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_good_placements(inv_1, xor2_1):
+    assert check_devices(inverter_placement(inv_1[0])) is None
+    assert check_devices(xor2_1.placement) is None
+
+
+def column_of(placement, row, name):
+    return next(column for column in placement.columns
+                if column.kind == "gate" and getattr(column, row) is not None and getattr(column, row).name == name)
+
+
+def test_p_device_under_another_gate(xor2_1):
+    # trade the p devices of two columns whose gate nets differ
+    placement = copy.deepcopy(xor2_1.placement)
+    first, second = column_of(placement, "p", "XP3"), column_of(placement, "p", "XP4")
+    assert first.gate != second.gate
+    first.p, second.p = second.p, first.p
+    expect_devices(placement, "sits under the")
+
+
+def test_series_device_moved_from_its_stack(xor2_1):
+    # move XP5 of the XP4 and XP5 stack to the column and diffusion of XP1, which has the same gate net
+    placement = copy.deepcopy(xor2_1.placement)
+    stacked, other = column_of(placement, "p", "XP5"), column_of(placement, "p", "XP1")
+    assert stacked.gate == other.gate
+    stacked.p, other.p = other.p, stacked.p
+    for diffusion in placement.diffusions:
+        if diffusion.row == "p" and diffusion.device.name in ("XP1", "XP5"):
+            diffusion.device = stacked.p if diffusion.device.name == "XP5" else other.p
+    expect_devices(placement, "which is neither its source nor drain")
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_p_device_placed_wrongly_often(inv_1, count):
+    placement = inverter_placement(inv_1[0])
+    (column,) = [column for column in placement.columns if column.kind == "gate"]
+    if count == 0:
+        column.p = None
+    else:
+        placement.columns.append(dataclasses.replace(column, x=column.x + 0.43, n=None))
+    expect_devices(placement, f"device XMP is placed {count} times")
+
+
+def test_p_device_in_the_n_row(inv_1):
+    placement = inverter_placement(inv_1[0])
+    (column,) = [column for column in placement.columns if column.kind == "gate"]
+    column.p, column.n = column.n, column.p
+    expect_devices(placement, "sits in the")
+
+
+# area cover
+
+HALVES = [Rect.of(0, 0, 0.5, 1), Rect.of(0.5, 0, 1, 1)]
+
+
+@pytest.mark.parametrize("rects", [HALVES, HALVES[::-1]])
+def test_covered_by_abutting_rects(rects):
+    assert covered(Rect.of(0, 0, 1, 1), rects)
+    assert covered(Rect.of(0.2, 0.2, 0.8, 0.8), rects)
+
+
+@pytest.mark.parametrize("rects", [
+    [Rect.of(0, 0, 0.5, 1), Rect.of(0.505, 0, 1, 1)],
+    [Rect.of(0.505, 0, 1, 1), Rect.of(0, 0, 0.5, 1)],
+    [Rect.of(0, 0, 1, 0.995)],
+    [],
+])
+def test_not_covered(rects):
+    assert not covered(Rect.of(0, 0, 1, 1), rects)

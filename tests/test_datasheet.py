@@ -1,13 +1,14 @@
 # Datasheet pages against their Liberty entries
 
 import copy
+import json
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import pytest
 
-from valley import characterise, datasheet, liberty, verilog, write
+from valley import characterise, datasheet, liberty, library, ngspice, verilog, write
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = ROOT / "lib" / "valley__tt_025C_1v80.lib"
@@ -73,6 +74,13 @@ def devices(path):
 def header_run(path):
     text = Path(path).read_text()
     return " ".join(text[text.index("/*") + 2:text.index("*/")].split())
+
+
+def related(cell, output, kind, pin, row):
+    """The groups of a kind from pin to output whose when is the row's side state (none where it has none)."""
+    when = row.get("Side state", "any")
+    return [group for group in cell.one("pin", output).find(kind) if group.attributes["related_pin"] == pin
+            and group.attributes.get("when", "any") == when]
 
 
 class Checker:
@@ -164,7 +172,7 @@ class Checker:
             return float(found[0].attributes["value"]) if len(found) == 1 else None
         pin, output = row["Arc"].split(" to ")
         kind = "internal_power" if quantity == "Energy" else "timing"
-        groups = [group for group in cell.one("pin", output).find(kind) if group.attributes["related_pin"] == pin]
+        groups = related(cell, output, kind, pin, row)
         if len(groups) != 1:
             return None
         name = {"Delay": "cell_{}", "Transition": "{}_transition", "Energy": "{}_power"}[quantity]
@@ -197,13 +205,17 @@ class Checker:
             pin, _, output = text.partition(" to ")
             found = [group for group in any_cell.one("pin", output).find("timing")
                      if group.attributes["related_pin"] == pin]
-            self.expect(key, text, text if len(found) == 1 else "an arc of the Liberty cell")
+            self.expect(key, text, text if found else "an arc of the Liberty cell")
+        elif column == "Side state":
+            pin, output = row["Arc"].split(" to ")
+            kind = "timing" if "Sense" in row else "internal_power"
+            found = related(any_cell, output, kind, pin, row)
+            self.expect(key, text, text if len(found) == 1 else f"the when of one {kind} group")
         elif column == "Sense":
             pin, output = row["Arc"].split(" to ")
             for cell in self.cells.values():
-                timing = [group for group in cell.one("pin", output).find("timing")
-                          if group.attributes["related_pin"] == pin]
-                self.expect(key, text, timing[0].attributes["timing_sense"])
+                timing = related(cell, output, "timing", pin, row)
+                self.expect(key, text, timing[0].attributes["timing_sense"] if len(timing) == 1 else "one group")
         elif column in ("Edge", "Input transition (ns)", "Load (fF)", "State"):
             self.checked.add(key)
         elif column == "Figure":
@@ -240,9 +252,9 @@ class Checker:
 # fixtures
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory, inv_1, tap_1):
+def gds(tmp_path_factory, inv_1, tap_1, xor2_1):
     folder = tmp_path_factory.mktemp("gds")
-    for name, (_, layout) in (("INV_1", inv_1), ("TAP_1", tap_1)):
+    for name, layout in (("INV_1", inv_1[1]), ("TAP_1", tap_1[1]), ("XOR2_1", xor2_1.layout)):
         write.write_gds(layout, folder / f"{name}.gds")
     return folder
 
@@ -491,3 +503,151 @@ def test_committed_pages_are_current(tmp_path, gds, monkeypatch):
         assert committed.is_file(), f"{committed} is missing; run python -m valley.datasheet"
         expected = path.read_text().replace(str(gds), "build/gds")
         assert committed.read_text() == expected, f"{committed} is out of date; run python -m valley.datasheet"
+
+
+# a cell with side states
+
+XOR_CASE = CASES / "VIEWS_XOR2_1_tt_025C_1v80.json"
+XOR_SITES = 11
+SLOWER = 1.5
+
+
+def _slower(entry):
+    """A copy of a result's tables with every time scaled, for a made-up slow corner."""
+    if isinstance(entry, dict):
+        return {key: [[value * SLOWER for value in row] for row in value]
+                if key.startswith("cell_") or key.endswith("_transition") else _slower(value)
+                for key, value in entry.items()}
+    if isinstance(entry, list):
+        return [_slower(value) for value in entry]
+    return entry
+
+
+@pytest.fixture(scope="module")
+def xor_page(tmp_path_factory):
+    # the tt result was characterised on cells/XOR2_1.spice as a stand-in for its extraction
+    folder = tmp_path_factory.mktemp("xor")
+    cell = library.load(ROOT / "cells" / "library.toml")["XOR2_1"]
+    typical = json.loads(XOR_CASE.read_text())
+    slow = _slower(typical)
+    slow["corner"] = {"name": "ss_100C_1v60"}
+    width = XOR_SITES * 0.46
+    height = 2.38
+    paths = []
+    for corner, result in ((ngspice.Corner("tt_025C_1v80", "tt", 1.8, 25), typical),
+                           (ngspice.Corner("ss_100C_1v60", "ss", 1.6, 100), slow)):
+        path = folder / f"valley__{corner.name}.lib"
+        path.write_text(liberty.library_text(corner, {"XOR2_1": cell}, {"XOR2_1": result},
+                                             {"XOR2_1": width * height}))
+        paths.append(path)
+    lef = folder / "XOR2_1.lef"
+    lef.write_text(f"MACRO XOR2_1\n  SIZE {width:.3f} BY {height:.3f} ;\nEND XOR2_1\n")
+    netlist = ROOT / "cells" / "XOR2_1.spice"
+
+    corners = [datasheet.read_corner(paths[0], "tt"), datasheet.read_corner(paths[1], "ss")]
+    groups = [datasheet._cell_group(corner, cell) for corner in corners]
+    figures = {
+        "size": {"width": width, "height": height, "sites": XOR_SITES,
+                 "area": [float(group.attributes["area"]) for group, _ in groups]},
+        "pins": datasheet._pins(cell, groups),
+        "power": datasheet._power_pins(corners, groups),
+        "devices": datasheet.read_devices(netlist, "XOR2_1"),
+        "timing": datasheet._timing(cell, groups),
+        "leakage": datasheet._leakage(cell, groups),
+    }
+    text = datasheet.page_text(cell, corners, paths + [lef, folder / "XOR2_1.gds", netlist], figures)
+    return {"text": text, "paths": paths, "lef": lef, "netlist": netlist, "cell": cell, "corners": corners}
+
+
+def xor_checker(page):
+    return Checker("XOR2_1", page["paths"], page["lef"], page["netlist"])
+
+
+def test_xor_every_figure_matches_liberty(xor_page):
+    tables = page_tables(xor_page["text"])
+    found = xor_checker(xor_page)
+    misses = found.check(tables)
+    print(f"XOR2_1: compared {found.figures} figures in {len(tables)} tables")
+    assert not misses, "\n".join(misses)
+
+
+def test_xor_page_has_each_side_state(xor_page):
+    tables = page_tables(xor_page["text"])
+    timing = next(table for table in tables if table["section"] == "Timing")
+    energy = next(table for table in tables if table["section"] == "Internal energy")
+    states = sorted({(row["Arc"], row["Side state"], row["Sense"]) for row in timing["rows"]})
+    print(f"XOR2_1: {len(timing['rows'])} timing rows, {len(energy['rows'])} energy rows")
+    assert states == [("A to X", "!B", "positive_unate"), ("A to X", "B", "negative_unate"),
+                      ("A to X", "any", "non_unate"), ("B to X", "!A", "positive_unate"),
+                      ("B to X", "A", "negative_unate"), ("B to X", "any", "non_unate")]
+    assert len(timing["rows"]) == 2 * 3 * 2 * 2
+    assert sorted({(row["Arc"], row["Side state"]) for row in energy["rows"]}) == [
+        ("A to X", "!B"), ("A to X", "B"), ("B to X", "!A"), ("B to X", "A")]
+    assert len(energy["rows"]) == 2 * 2 * 2 * 2
+    assert "one without a condition, which holds the slowest side state at each entry" in xor_page["text"]
+
+
+def test_xor_checker_catches_a_swapped_side_state(xor_page):
+    tables = page_tables(xor_page["text"])
+    swaps = {"!B": "B", "B": "!B", "!A": "A", "A": "!A"}
+    count = 0
+    for number, table in enumerate(tables):
+        if table["section"] not in ("Timing", "Internal energy"):
+            continue
+        for row_number, row in enumerate(table["rows"]):
+            if row["Side state"] not in swaps:
+                continue
+            changed = _tampered(tables, number, row_number, "Side state", swaps[row["Side state"]])
+            assert xor_checker(xor_page).check(changed), f"swapping the side state of {row} went unseen"
+            count += 1
+    print(f"XOR2_1: {count} swapped side states caught")
+    assert count == 16 + 16
+
+
+def test_xor_checker_catches_a_doubled_figure(xor_page):
+    tables = page_tables(xor_page["text"])
+    count = 0
+    for number, table in enumerate(tables):
+        if table["section"] not in ("Timing", "Internal energy", "Pins", "Leakage"):
+            continue
+        for row_number, row in enumerate(table["rows"]):
+            for column, text in row.items():
+                if not COLUMN.match(column) or column.startswith("Voltage") or text == "n/a":
+                    continue
+                value = float(text)
+                if value == 0:
+                    continue
+                changed = _tampered(tables, number, row_number, column, f"{value * 2:g}")
+                assert xor_checker(xor_page).check(changed), f"doubling {column} of {row} went unseen"
+                count += 1
+    print(f"XOR2_1: {count} doubled figures caught")
+    assert count == 24 * 4 + 16 * 2 + 6 + 10
+
+
+def _xor_groups(xor_page):
+    return [(liberty.read(path).one("cell", "XOR2_1"), str(path)) for path in xor_page["paths"]]
+
+
+def test_xor_side_states_that_differ_between_corners_fail(xor_page):
+    groups = _xor_groups(xor_page)
+    output = groups[1][0].one("pin", "X")
+    output.groups = [group for group in output.groups if group.attributes.get("when") != "B"]
+    with pytest.raises(datasheet.DatasheetError, match="when conditions related to A differ between the corners"):
+        datasheet._timing(xor_page["cell"], groups)
+
+
+def test_xor_without_a_default_arc_fails(xor_page):
+    groups = _xor_groups(xor_page)
+    output = groups[0][0].one("pin", "X")
+    output.groups = [group for group in output.groups
+                     if group.kind != "timing" or group.attributes["related_pin"] != "B" or "when" in group.attributes]
+    with pytest.raises(datasheet.DatasheetError, match="pin X: no timing group related to B without a when"):
+        datasheet._timing(xor_page["cell"], groups)
+
+
+def test_xor_two_groups_of_one_side_state_fail(xor_page):
+    groups = _xor_groups(xor_page)
+    output = groups[0][0].one("pin", "X")
+    output.groups.append(next(group for group in output.groups if group.attributes.get("when") == "!B"))
+    with pytest.raises(datasheet.DatasheetError, match="two timing groups related to A when '!B'"):
+        datasheet._timing(xor_page["cell"], groups)

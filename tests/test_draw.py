@@ -54,3 +54,26 @@ def test_labels(inv_1, tap_1):
         texts = {(label.layer, label.text) for label in layout.labels}
         assert {("met1.label", "VGND"), ("met1.label", "VPWR"), ("nwell.label", "VPB"), ("pwell.label", "VNB")} <= texts
         assert {text for layer, text in texts if layer == "li1.label"} == signals
+
+
+def test_gate_lines_follow_their_devices(xor2_1):
+    # a gate line runs through both rows only where its column holds a p and an n device
+    layout = xor2_1.layout
+    half = rule("device.l") / 2
+    cap = rule("poly.8")
+    pad_low, pad_high = TEMPLATE.poly_pad
+    columns = [column for column in xor2_1.placement.columns if column.kind == "gate"]
+    assert any(column.p is None or column.n is None for column in columns)
+    for column in columns:
+        lines = [rect for layer, rect in layout.nets[column.gate] if layer == "poly"
+                 and rect.x0 == pytest.approx(column.x - half) and rect.x1 == pytest.approx(column.x + half)]
+        (line,) = lines
+        low = route.diffusion_span("n", column.n.w)[0] - cap if column.n else pad_low
+        high = route.diffusion_span("p", column.p.w)[1] + cap if column.p else pad_high
+        rows = "".join(row for row in ("p", "n") if getattr(column, row) is not None)
+        print(f"{column.gate} at x = {column.x} ({rows}): poly from {line.y0} to {line.y1}")
+        assert (line.y0, line.y1) == pytest.approx((low, high))
+        if column.n is None:
+            assert line.y0 >= TEMPLATE.n_row[1] + rule("poly.4") - 1e-9
+        if column.p is None:
+            assert line.y1 <= TEMPLATE.p_row[0] - rule("poly.4") + 1e-9

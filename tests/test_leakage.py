@@ -1,6 +1,7 @@
 # Leakage bench
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -11,6 +12,8 @@ from valley import leakage, library, ngspice
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "leakage"
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "sky130_fd_sc_hd__inv_1"
+XOR = "sky130_fd_sc_hd__xor2_1"
+GIDL = "gate-induced drain and source"
 
 
 def _corner(name="tt_025C_1v80"):
@@ -145,7 +148,7 @@ def test_unknown_element_fails(tmp_path):
 
 
 def test_fixtures_keep_their_first_line():
-    for name in ("INV_1", KIT):
+    for name in ("INV_1", KIT, XOR):
         title = (FIXTURES / f"{name}.spice").read_text().splitlines()[0]
         assert title == f"* {name}, extracted by Magic"
 
@@ -229,6 +232,7 @@ def test_gidl_by_hand(inverter_run):
           f"vdd times GIDL {vdd * gidl * 1e12:.4f} pW of {state.total * 1e12:.4f} pW")
     assert pfet["igidl"] == pytest.approx(gidl, rel=1e-4, abs=0)
     assert vdd * gidl == pytest.approx(state.total, rel=0.01, abs=0)
+    assert leakage.split(inverter_run, state).mechanisms[GIDL] == pytest.approx(vdd * gidl, rel=1e-4, abs=0)
 
 
 @pytest.mark.xfail(strict=True, reason="under the default abstol of 1 pA ngspice accepts an operating point at "
@@ -239,3 +243,266 @@ def test_on_transistor_carries_the_supply_current(inverter_run):
     pfet = _device(inverter_run, state, "pfet_01v8_hvt")
     print(f"A=0: on pfet {pfet['id'] * 1e15:.4f} fA, VPWR delivers {-state.currents['VPWR'] * 1e15:.4f} fA")
     assert pfet["id"] == pytest.approx(-state.currents["VPWR"], rel=1e-3, abs=0)
+
+
+# mechanisms on synthetic states
+
+NFET = leakage.Device("X0", "sky130_fd_pr__nfet_01v8", {"d": "Y", "g": "A", "s": "VGND", "b": "VNB"}, {"w": "0.52"})
+PFET = leakage.Device("X1", "sky130_fd_pr__pfet_01v8_hvt", {"d": "Y", "g": "A", "s": "VPWR", "b": "VPB"},
+                      {"w": "0.79"})
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+HIGH = {"A": 1.8, "Y": 0.0, "VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
+LOW = {"A": 0.0, "Y": 1.8, "VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
+
+
+def _printed(**values):
+    quantities = dict.fromkeys(leakage.QUANTITIES, 0.0)
+    quantities.update(values)
+    return quantities
+
+
+def _run(states, devices=(NFET, PFET), cell="INV_1"):
+    """A run built by hand from (levels, voltages, printed quantities per device, terminal total)."""
+    circuit = leakage.Subcircuit(cell, Path(f"{cell}.spice"), f"* {cell}", PORTS, list(devices), list(PORTS))
+    run = leakage.Run(cell, _corner(), circuit, Path("deck.sp"), Path("deck.log"))
+    for levels, voltages, printed, total in states:
+        run.states.append(leakage.State(levels, {}, voltages, printed, total=total))
+    return run
+
+
+def _high_state(total=1818.0018e-15):
+    # Off pfet with A high, in the n-type sense that ngspice prints: vds = -(Vd - Vs), and a junction
+    # current that flows from the body into the drain reads negative. The on nfet carries 1007.001 fA
+    # across 0 V and takes 3 fA of gate current from A.
+    pfet = _printed(vds=1.8, id=5e-15, igidl=1000e-15, ibd=-2e-15, isub=1e-18)
+    nfet = _printed(vds=0.0, id=1007.001e-15, igs=3e-15)
+    return {"A": 1}, HIGH, [nfet, pfet], total
+
+
+def _low_state(total=18e-15):
+    # Off nfet with A low: 10 fA of channel current from Y to VGND across 1.8 V
+    nfet = _printed(vds=1.8, id=10e-15)
+    pfet = _printed(vds=0.0, id=10e-15)
+    return {"A": 0}, LOW, [nfet, pfet], total
+
+
+def test_every_quantity_has_one_mechanism():
+    grouped = [quantity for _, quantities in leakage.MECHANISMS for quantity in quantities]
+    assert sorted(grouped) == sorted(quantity for quantity, *_ in leakage.PARTS)
+    assert len(grouped) == len(set(grouped))
+
+
+def test_mechanisms_by_hand():
+    # Every part sits across 1.8 V except the on nfet's channel, which sits across 0 V:
+    #   channel          5 fA     x 1.8 V =    9.0 fW
+    #   gate-induced  1000 fA     x 1.8 V = 1800.0 fW
+    #   junction         2 fA     x 1.8 V =    3.6 fW
+    #   gate             3 fA     x 1.8 V =    5.4 fW
+    #   impact           0.001 fA x 1.8 V =    0.0018 fW
+    # 1818.0018 fW in all, which is also 1.8 V times the 1010.001 fA that VPWR, VPB and A deliver.
+    run = _run([_high_state()])
+    result = leakage.check_split(run, run.states[0])
+    expected = {"channel": 9.0e-15, GIDL: 1800.0e-15, "junction": 3.6e-15, "gate": 5.4e-15,
+                "impact ionisation": 0.0018e-15}
+    print({name: f"{watts * 1e15:.6g} fW" for name, watts in result.mechanisms.items()})
+    assert result.mechanisms == pytest.approx(expected, rel=1e-9, abs=0)
+    assert result.power == pytest.approx(1818.0018e-15, rel=1e-9, abs=0)
+    assert result.devices[0] == pytest.approx({**dict.fromkeys(expected, 0.0), "gate": 5.4e-15}, rel=1e-9, abs=0)
+    assert result.devices[1] == pytest.approx({**expected, "gate": 0.0}, rel=1e-9, abs=0)
+
+
+def test_mechanisms_with_drain_and_source_swapped():
+    # The pfet drawn with drain on VPWR runs in reverse: vds reads negative, id still reads for the
+    # channel's own direction, and the gate-induced and junction currents move to the source side.
+    swapped = leakage.Device("X1", PFET.model, {"d": "VPWR", "g": "A", "s": "Y", "b": "VPB"}, PFET.parameters)
+    pfet = _printed(vds=-1.8, id=5e-15, igisl=1000e-15, ibs=-2e-15, isub=1e-18)
+    nfet = _printed(vds=0.0, id=1007.001e-15, igs=3e-15)
+    run = _run([({"A": 1}, HIGH, [nfet, pfet], 1818.0018e-15)], devices=(NFET, swapped))
+    result = leakage.check_split(run, run.states[0])
+    assert result.mechanisms == pytest.approx({"channel": 9.0e-15, GIDL: 1800.0e-15, "junction": 3.6e-15,
+                                               "gate": 5.4e-15, "impact ionisation": 0.0018e-15},
+                                              rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("ratio", [1.0199, 0.9801])
+def test_sum_just_inside_the_tolerance_passes(ratio):
+    run = _run([_high_state(total=1818.0018e-15 / ratio)])
+    assert leakage.check_sums([run]) == pytest.approx(abs(ratio - 1), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("ratio", [1.0201, 0.9799])
+def test_sum_just_past_the_tolerance_fails(ratio):
+    run = _run([_low_state(), _high_state(total=1818.0018e-15 / ratio)])
+    with pytest.raises(leakage.LeakageError, match=r"^deck\.sp: INV_1 at tt_025C_1v80 in state A=1: the mechanisms "
+                       r"add up to 1\.8180 pW but the sources deliver .* pW; see deck\.log$"):
+        leakage.check_sums([run])
+
+
+def test_missing_quantity_fails():
+    levels, voltages, devices, total = _high_state()
+    del devices[1]["igidl"]
+    run = _run([(levels, voltages, devices, total)])
+    with pytest.raises(leakage.LeakageError, match=r"deck\.sp: INV_1 at tt_025C_1v80 in state A=1: X1 has no igidl; "
+                       r"see deck\.log"):
+        leakage.check_sums([run])
+
+
+@pytest.mark.parametrize("value", ["1.0e-1x2", math.nan, None])
+def test_garbled_quantity_fails(value):
+    levels, voltages, devices, total = _high_state()
+    devices[1]["ibd"] = value
+    run = _run([(levels, voltages, devices, total)])
+    with pytest.raises(leakage.LeakageError, match=r"state A=1: X1 has ibd = .*, not a number; see deck\.log"):
+        leakage.check_sums([run])
+
+
+def test_missing_voltage_fails():
+    levels, voltages, devices, total = _high_state()
+    run = _run([(levels, {net: value for net, value in voltages.items() if net != "Y"}, devices, total)])
+    with pytest.raises(leakage.LeakageError, match=r"state A=1: no voltage of Y; see deck\.log"):
+        leakage.check_sums([run])
+
+
+@pytest.mark.parametrize("line", ["s0_d1_igidl = 1.0e-1x2", "s0_d1_igidl 1.0e-12", "s0_d1_igidl =",
+                                  "s0_d1_igidl = 1.0e-12 = 2"])
+def test_garbled_quantity_line_fails(line):
+    text = f"s0_d1_id = 5e-15\n{line}\n"
+    with pytest.raises(leakage.LeakageError, match=r"deck\.sp: (cannot read|ngspice printed no) s0_d1_igidl"):
+        leakage.read_values(text, ["s0_d1_id", "s0_d1_igidl"], "deck.sp", "deck.log")
+
+
+# largest mechanism and worst state
+
+def test_largest_in_either_order():
+    for figures in ([("channel", 1e-12), ("junction", 3e-12)], [("junction", 3e-12), ("channel", 1e-12)]):
+        assert leakage.largest(figures) == ("junction", 3e-12)
+    three = [("channel", 2e-12), (GIDL, 5e-12), ("junction", 4e-12)]
+    for order in (three, list(reversed(three))):
+        assert leakage.largest(order) == (GIDL, 5e-12)
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(leakage.LeakageError, match="nothing to compare"):
+        leakage.largest([])
+
+
+def test_leading_mechanism_in_either_order():
+    # A=1 gives 1800 fW of gate-induced current, A=0 18 fW of channel current (10 fA at 1.8 V).
+    for states in ([_low_state(), _high_state()], [_high_state(), _low_state()]):
+        name, share = leakage.leading(_run(states))
+        assert name == GIDL
+        assert share == pytest.approx(1800.0 / (1818.0018 + 18.0), rel=1e-9, abs=0)
+    for states in ([_low_state()], [_low_state(), _low_state()]):
+        assert leakage.leading(_run(states)) == ("channel", pytest.approx(1.0, rel=1e-12, abs=0))
+
+
+def test_hand_state_defaults_to_the_worst_in_either_order():
+    for states in ([_low_state(), _high_state()], [_high_state(), _low_state()]):
+        run = _run(states)
+        shown, state = leakage.hand_state([run], [("INV_1", KIT)], _corner())
+        assert shown is run
+        assert state.label == "A=1"
+        shown, state = leakage.hand_state([run], [("INV_1", KIT)], _corner(), ("INV_1", {"A": 0}))
+        assert state.label == "A=0"
+
+
+def test_hand_state_missing_from_the_run_fails():
+    run = _run([_high_state()])
+    with pytest.raises(leakage.LeakageError, match=r"INV_1 at tt_025C_1v80 has no state A=0; see deck\.log"):
+        leakage.hand_state([run], [("INV_1", KIT)], _corner(), ("INV_1", {"A": 0}))
+
+
+def test_leading_sentence_follows_the_figures():
+    figures = [("tt_025C_1v80", (GIDL, 0.95), (GIDL, 0.92)), ("ss_100C_1v60", ("junction", 0.6), ("channel", 0.5))]
+    assert leakage.leading_sentence("INV_1", KIT, figures) == (
+        "At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both "
+        f"cells (95% in INV_1 and 92% in {KIT}), and at ss_100C_1v60 it is junction current in INV_1 (60%) "
+        f"and channel current in {KIT} (50%).")
+    swapped = [("tt_025C_1v80", ("channel", 0.7), (GIDL, 0.8))]
+    assert leakage.leading_sentence("INV_1", KIT, swapped) == (
+        f"At tt_025C_1v80 the largest part of the mean leakage is channel current in INV_1 (70%) and "
+        f"gate-induced drain and source current in {KIT} (80%).")
+
+
+def test_report_tables_name_cell_and_corner():
+    own = _run([_low_state(), _high_state()])
+    kit = _run([_low_state(), _high_state()], cell=KIT)
+    context = {"command": "python -m valley.leakage", "version": "ngspice", "options": "gmin=1e-15",
+               "corners": [_corner()], "netlists": {"INV_1": "INV_1.spice", KIT: f"{KIT}.spice"}, "largest": 0.0}
+    state = own.states[0]
+    text = leakage.report_text([("INV_1", KIT)], [own, kit], (own, state, leakage.hand_sum(own, state), True),
+                               context)
+    headers = [line for line in text.splitlines() if line.startswith("| ") and "(pW)" in line]
+    print("\n".join(headers))
+    assert "| INV_1 at tt_025C_1v80 | Channel (pW) |" in text
+    assert f"| {KIT} at tt_025C_1v80, A=1 | Channel (pW) |" in text
+    assert "| Transistor (INV_1 at tt_025C_1v80, A=0) |" in text
+    assert "chosen with `--hand` (the cell's worst state at this corner is A=1)" in text
+    assert "the largest part of the mean leakage is gate-induced drain and source current in both cells" in text
+    for line in headers:
+        assert "tt_025C_1v80" in line or line.startswith("| Corner | Cell |")
+
+
+# choosing the hand-sum state
+
+INPUTS = {"INV_1": ["A"], KIT: ["A"], "XOR2_1": ["A", "B"], XOR: ["A", "B"]}
+
+
+@pytest.mark.parametrize("text", ["XOR2_1:A=1,B=0", "XOR2_1:B=0,A=1", "XOR2_1:A=1 B=0", "XOR2_1: A=1, B=0 "])
+def test_hand_reads_a_state(text):
+    assert leakage.parse_hand(text, INPUTS) == ("XOR2_1", {"A": 1, "B": 0})
+
+
+def test_hand_reads_a_kit_cell():
+    assert leakage.parse_hand(f"{XOR}:A=0,B=1", INPUTS) == (XOR, {"A": 0, "B": 1})
+
+
+def test_hand_unknown_cell_fails():
+    with pytest.raises(leakage.LeakageError, match=r"--hand NAND9_1:A=1: NAND9_1 is not a cell of the pairs"):
+        leakage.parse_hand("NAND9_1:A=1", INPUTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("INV_1:B=1", "INV_1 has no state B=1; its states are A=0 and A=1"),
+    ("XOR2_1:A=1", "XOR2_1 has no state A=1; its states are A=0,B=0, A=0,B=1, A=1,B=0 and A=1,B=1"),
+    ("INV_1:A=1,B=0", "INV_1 has no state A=1,B=0"),
+    ("INV_1:A=2", "cannot read 'A=2' as PIN=0 or PIN=1"),
+    ("INV_1:A=1,A=0", "A is given twice"),
+    ("INV_1:A", "cannot read 'A' as PIN=0 or PIN=1"),
+    ("INV_1:", "expected CELL:STATE"),
+    ("INV_1", "expected CELL:STATE"),
+    (":A=1", "expected CELL:STATE"),
+])
+def test_hand_unknown_state_fails(text, message):
+    with pytest.raises(leakage.LeakageError, match=re.escape(f"--hand {text}: {message}")):
+        leakage.parse_hand(text, INPUTS)
+
+
+@pytest.mark.parametrize("hand, message", [("NAND9_1:A=1", "NAND9_1 is not a cell of the pairs"),
+                                           ("INV_1:A=1,B=1", "INV_1 has no state A=1,B=1")])
+def test_hand_fails_before_any_run(tmp_path, capsys, hand, message):
+    out = tmp_path / "leakage.md"
+    status = leakage.main(["--pair", f"INV_1:{KIT}", "--extracted", str(FIXTURES), "--run", str(tmp_path / "run"),
+                           "--library", str(ROOT / "cells/library.toml"), "--hand", hand, "--out", str(out)])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+    assert not (tmp_path / "run").exists()
+
+
+# ngspice run of the kit's xor2_1
+
+def test_two_input_cell_mechanisms_add_up(tmp_path):
+    corner = _corner()
+    circuit = leakage.read_subcircuit(FIXTURES / f"{XOR}.spice", XOR)
+    leakage.drive(circuit, ["A", "B"], "XOR2_1")
+    print(f"running {XOR} at {corner.name}")
+    run = leakage.simulate(XOR, circuit, ["A", "B"], corner, _options(), tmp_path)
+    assert [state.label for state in run.states] == ["A=0 B=0", "A=0 B=1", "A=1 B=0", "A=1 B=1"]
+    assert leakage.check_sums([run]) < 0.001
+    for state in run.states:
+        result = leakage.split(run, state)
+        by_device = sum(sum(figures.values()) for figures in result.devices)
+        print(f"{state.label}: {result.power * 1e12:.4f} pW, terminal {state.total * 1e12:.4f} pW, "
+              + ", ".join(f"{name} {watts * 1e12:.4f}" for name, watts in result.mechanisms.items()))
+        assert by_device == pytest.approx(result.power, rel=1e-12, abs=0)

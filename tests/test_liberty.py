@@ -1,6 +1,9 @@
 # Liberty writer and reader
 
 import json
+import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -161,3 +164,114 @@ def test_committed_liberty_is_slower_at_ss(root):
         for fast_row, slow_row in zip(fast_rows, slow_rows):
             for fast, slower in zip(fast_row, slow_row):
                 assert slower > fast, name
+
+
+# a cell with side states
+
+XOR_CASE = "VIEWS_XOR2_1_tt_025C_1v80.json"
+XOR_AREA = 11 * 0.46 * 2.38
+
+
+def xor_cell():
+    return {"XOR2_1": library.Cell("XOR2_1", "logic", "", {"X": logic.Expression("A ^ B")})}
+
+
+def xor_result(cases):
+    # characterised on cells/XOR2_1.spice as a stand-in for its extraction
+    return json.loads((cases / XOR_CASE).read_text())
+
+
+def xor_library(cases, result=None):
+    return liberty.library_text(CORNER, xor_cell(), {"XOR2_1": result or xor_result(cases)}, {"XOR2_1": XOR_AREA})
+
+
+def related(pin_group, kind, pin):
+    return {group.attributes.get("when", ""): group for group in pin_group.find(kind)
+            if group.attributes["related_pin"] == pin}
+
+
+def test_xor_has_a_default_arc_and_one_for_each_side_state(cases):
+    result = xor_result(cases)
+    output = liberty.parse(xor_library(cases)).one("cell", "XOR2_1").one("pin", "X")
+    for pin, other in (("A", "B"), ("B", "A")):
+        timing = related(output, "timing", pin)
+        print(f"liberty: {pin} to X timing groups when {', '.join(repr(when) for when in timing)}")
+        assert list(timing) == ["", f"!{other}", other]
+        assert timing[""].attributes["timing_sense"] == "non_unate"
+        assert "sdf_cond" not in timing[""].attributes
+        assert timing[f"!{other}"].attributes["timing_sense"] == "positive_unate"
+        assert timing[f"!{other}"].attributes["sdf_cond"] == f"{other} == 1'b0"
+        assert timing[other].attributes["timing_sense"] == "negative_unate"
+        assert timing[other].attributes["sdf_cond"] == f"{other} == 1'b1"
+
+        # each group holds its own tables, and the default the slower state at each entry
+        arc = next(entry for entry in result["arcs"] if entry["pin"] == pin)
+        states = {entry["when"]: entry for entry in arc["states"]}
+        for name in ("cell_rise", "fall_transition"):
+            for when in (f"!{other}", other):
+                written = liberty.table(timing[when].one(name))[2][3][3]
+                assert written == pytest.approx(states[when][name][3][3], rel=1e-5)
+        for edge in ("rise", "fall"):
+            default = liberty.table(timing[""].one(f"cell_{edge}"))[2]
+            first = liberty.table(timing[f"!{other}"].one(f"cell_{edge}"))[2]
+            second = liberty.table(timing[other].one(f"cell_{edge}"))[2]
+            assert default == [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
+
+
+def test_xor_internal_power_for_each_side_state(cases):
+    result = xor_result(cases)
+    output = liberty.parse(xor_library(cases)).one("cell", "XOR2_1").one("pin", "X")
+    power = related(output, "internal_power", "A")
+    assert list(power) == ["!B", "B"]
+    states = {entry["when"]: entry for entry in result["arcs"][0]["states"]}
+    for when, group in power.items():
+        rise = liberty.table(group.one("rise_power"))[2][0][6]
+        fall = liberty.table(group.one("fall_power"))[2][6][0]
+        assert rise == pytest.approx(states[when]["rise_power"][0][6], rel=1e-5)
+        assert fall == pytest.approx(states[when]["fall_power"][6][0], rel=1e-5)
+
+
+def test_xor_leakage_and_pins(cases):
+    cell = liberty.parse(xor_library(cases)).one("cell", "XOR2_1")
+    states = {leak.attributes["when"] for leak in cell.find("leakage_power")}
+    assert states == {"!A&!B", "!A&B", "A&!B", "A&B"}
+    for pin in ("A", "B"):
+        assert float(cell.one("pin", pin).attributes["capacitance"]) > 0
+
+
+def test_xor_without_a_side_state_fails(cases):
+    broken = xor_result(cases)
+    del broken["arcs"][1]["states"][1]
+    with pytest.raises(liberty.LibertyError, match="arc B to X has no tables when A"):
+        xor_library(cases, broken)
+
+
+def test_xor_side_state_without_a_table_fails(cases):
+    broken = xor_result(cases)
+    del broken["arcs"][0]["states"][1]["cell_fall"]
+    with pytest.raises(liberty.LibertyError, match="arc A to X when B has no cell_fall"):
+        xor_library(cases, broken)
+
+
+def test_xor_side_state_without_energy_fails(cases):
+    broken = xor_result(cases)
+    del broken["arcs"][0]["states"][0]["rise_power"]
+    with pytest.raises(liberty.LibertyError, match="arc A to X has no rise_power"):
+        xor_library(cases, broken)
+
+
+def test_opensta_and_yosys_read_the_xor_without_warning(cases, tmp_path):
+    assert shutil.which("sta") and shutil.which("yosys"), "OpenSTA (sta) and Yosys must be installed"
+    path = tmp_path / "valley__tt_025C_1v80.lib"
+    path.write_text(xor_library(cases))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"read XOR2_1\"\n")
+    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=120)
+    said = sta.stdout + sta.stderr
+    print(f"liberty: OpenSTA said {said.strip()!r}")
+    assert sta.returncode == 0 and "read XOR2_1" in said
+    assert not re.search(r"warning|error", said, re.IGNORECASE)
+    yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    assert yosys.returncode == 0, yosys.stdout + yosys.stderr
+    assert not re.search(r"warning", yosys.stdout + yosys.stderr, re.IGNORECASE)

@@ -83,3 +83,8 @@ def test_pin_that_switches_nothing_fails():
     function = logic.Expression("A|!A&B")
     with pytest.raises(logic.LogicError, match="switches no output"):
         logic.sense(logic.arcs(function, function.inputs), "C")
+
+
+def test_sdf_condition():
+    assert logic.sdf_condition({"B": 0}) == "B == 1'b0"
+    assert logic.sdf_condition({"A": 1, "CIN": 0}) == "A == 1'b1 && CIN == 1'b0"

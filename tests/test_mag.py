@@ -9,11 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from valley import build, mag
+from valley import build, mag, write
 from valley.shapes import Label, Layout, Rect
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = {"INV_1": "logic", "TAP_1": "tap"}
+CELLS = {"INV_1": "logic", "TAP_1": "tap", "XOR2_1": "logic"}
 DRAWN = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
          "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20)}
 HINTED = {"nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "npc": (95, 20), "areaid.sc": (81, 4)}
@@ -85,12 +85,18 @@ def _klayout_python():
     pytest.fail("no Python here has the klayout module (looked at this interpreter and $PYTHON_EXE)")
 
 
-def _views(folder, name):
-    # build the cell, then let Magic write its own GDS from the .mag
+def _views(folder, name, laid_out=None):
+    # build the cell, or write the views of one laid out already, then let Magic write its own GDS from the .mag
     out = folder / "build"
-    print(f"building {name} into {out}")
-    layout = build.build_cell(name, CELLS[name], ROOT / "cells" / f"{name}.spice", out)
     view = out / "mag" / f"{name}.mag"
+    if laid_out is None:
+        print(f"building {name} into {out}")
+        layout = build.build_cell(name, CELLS[name], ROOT / "cells" / f"{name}.spice", out)
+    else:
+        print(f"writing the views of {name} into {out}")
+        layout = laid_out
+        write.write_gds(layout, out / "gds" / f"{name}.gds")
+        mag.write_mag(layout, view)
     run = folder / "magic"
     run.mkdir()
     magic_gds = run / f"{name}.gds"
@@ -117,12 +123,14 @@ def _views(folder, name):
 
 
 @pytest.fixture(scope="module")
-def views(tmp_path_factory):
+def views(request, tmp_path_factory):
     made = {}
 
     def make(name):
         if name not in made:
-            made[name] = _views(tmp_path_factory.mktemp(name), name)
+            # reuse the session's XOR2_1, which takes several seconds to lay out
+            laid_out = request.getfixturevalue("xor2_1").layout if name == "XOR2_1" else None
+            made[name] = _views(tmp_path_factory.mktemp(name), name, laid_out)
         return made[name]
 
     return make

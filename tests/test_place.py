@@ -1,12 +1,16 @@
 # Networks and column placement
 
-import dataclasses
+import itertools
+import time
+from types import SimpleNamespace
 
 import pytest
 
-from valley import graph
+from valley import check, fold, graph
 from valley.netlist import read
-from valley.place import PlaceError, _order, pick_device, place
+from valley.place import (PlaceError, Placement, Slot, candidates, context_of, layout_rows, pick_device, place,
+                          search, wiring)
+from valley.tech import TEMPLATE, snap
 
 
 def networks_of(path, name):
@@ -15,6 +19,37 @@ def networks_of(path, name):
 
 def describe(placement):
     return [(column.kind, column.x, column.gate, column.p_net, column.n_net) for column in placement.columns]
+
+
+def gate_columns(placement):
+    return sorted((column for column in placement.columns if column.kind == "gate"), key=lambda column: column.x)
+
+
+def gaps(placement, row):
+    # stretches of a row between diffusions that do not touch
+    spans = sorted((diffusion.left, diffusion.right) for diffusion in placement.diffusions if diffusion.row == row)
+    found = []
+    reach = spans[0][1]
+    for left, right in spans[1:]:
+        if left > reach + 1e-9:
+            found.append((reach, left))
+        reach = max(reach, right)
+    return found
+
+
+def walks(network, order):
+    # whether one trail takes every device of the network in this gate order
+    ends = {data["gate"]: (a, b) for a, b, data in network.edges(data=True)}
+    for start in ends[order[0]]:
+        here = start
+        for gate in order:
+            a, b = ends[gate]
+            if here not in (a, b):
+                break
+            here = b if here == a else a
+        else:
+            return True
+    return False
 
 
 def test_inverter_columns(root):
@@ -30,22 +65,155 @@ def test_inverter_columns(root):
     assert placement.sites == 3
 
 
-def test_order_either_way(cases):
-    networks = networks_of(cases / "NAND2_ALIGNED.spice", "NAND2_ALIGNED")
-    reversed_networks = dataclasses.replace(networks, pairs=list(reversed(networks.pairs)))
-    results = []
-    for given in (networks, reversed_networks):
-        print("pairs given as", [(p.name, n.name) for p, n in given.pairs])
-        placement = place(given)
-        assert [column.kind for column in placement.columns].count("contact") == 3
-        results.append(describe(placement))
-    assert results[0] == results[1]
-
-
-def test_order_flips_rows_apart(cases):
-    placement = place(networks_of(cases / "NAND2.spice", "NAND2"))
+@pytest.mark.parametrize("name", ["NAND2", "NAND2_ALIGNED"])
+def test_common_euler_path_shares_diffusion(cases, name):
+    placement = place(networks_of(cases / f"{name}.spice", name))
+    print(name, describe(placement))
+    assert gaps(placement, "p") == [] and gaps(placement, "n") == []
     assert [column.kind for column in placement.columns].count("contact") == 3
     assert placement.sites == 3
+
+
+def test_no_common_euler_path_breaks_a_row(cases):
+    networks = networks_of(cases / "PLACE_NO_EULER.spice", "PLACE_NO_EULER")
+
+    # confirm that each network walks alone but no order walks both
+    gates = sorted({device.g for device in networks.cell.devices})
+    orders = list(itertools.permutations(gates))
+    assert any(walks(networks.p, order) for order in orders)
+    assert any(walks(networks.n, order) for order in orders)
+    assert not any(walks(networks.p, order) and walks(networks.n, order) for order in orders)
+
+    placement = place(networks)
+    found = {row: gaps(placement, row) for row in ("p", "n")}
+    print(f"PLACE_NO_EULER: {placement.sites} sites, p breaks {found['p']}, n breaks {found['n']}")
+    assert found["p"] or found["n"]
+    assert placement.breaks["total"] >= 1
+    check.check_devices(placement)
+
+
+def test_row_heights():
+    assert snap(TEMPLATE.n_row[1] - TEMPLATE.n_row[0]) == pytest.approx(0.52)
+    assert snap(TEMPLATE.p_row[1] - TEMPLATE.p_row[0]) == pytest.approx(0.795)
+
+
+def test_devices_at_the_row_height(cases):
+    placement = place(networks_of(cases / "INV_WIDE.spice", "INV_WIDE"))
+    widths = sorted(diffusion.device.w for diffusion in placement.diffusions)
+    print(f"INV_WIDE placed on {placement.sites} sites with widths {widths}")
+    assert widths == pytest.approx([0.52, 0.795])
+
+
+@pytest.mark.parametrize("n_width, p_width, message", [
+    (0.525, 0.79, "BAD: device XMN is 0.525 um wide, over the 0.520 um n row; fold it first"),
+    (0.52, 0.8, "BAD: device XMP is 0.8 um wide, over the 0.795 um p row; fold it first"),
+])
+def test_device_over_the_row_height(write_cell, inverter, n_width, p_width, message):
+    path = write_cell("BAD", inverter("BAD", n_width=n_width, p_width=p_width))
+    with pytest.raises(PlaceError) as caught:
+        place(networks_of(path, "BAD"))
+    print(caught.value)
+    assert str(caught.value) == message
+
+
+@pytest.mark.parametrize("path, name", [("tests/cases/NAND2.spice", "NAND2"), ("cells/XOR2_1.spice", "XOR2_1")])
+def test_search_either_device_order(root, path, name):
+    cell = read(root / path, name)
+    context = context_of(cell)
+    rankings = []
+    for devices in (list(cell.devices), list(reversed(cell.devices))):
+        print(f"{name}: devices given as {[device.name for device in devices]}")
+        rankings.append([state.order for state in search(devices, context)])
+    assert rankings[0][0] == rankings[1][0]
+    assert rankings[0] == rankings[1]
+
+
+def position(ranking, slots):
+    # first rank whose devices and flips are these slots, on a track or not
+    wanted = tuple((slot.p.name, slot.n.name, slot.p_flip, slot.n_flip) for slot in slots)
+    for index, state in enumerate(ranking):
+        if tuple(step[:4] for step in state.order) == wanted:
+            return index
+    return len(ranking)
+
+
+def test_ranking_prefers_the_narrower_order(cases):
+    cell = read(cases / "INV_PAIR.spice", "INV_PAIR")
+    devices = {device.name: device for device in cell.devices}
+    context = context_of(cell)
+
+    # share the supply contact between the inverters, or break the diffusion between them
+    first = (devices["XP1"], devices["XN1"])
+    second = (devices["XP2"], devices["XN2"])
+    shared = [Slot("A1", *first, True, True), Slot("A2", *second, False, False)]
+    broken = [Slot("A1", *first, False, False), Slot("A2", *second, False, False)]
+    sites = {}
+    for label, slots in (("shared", shared), ("broken", broken)):
+        placement = layout_rows(Placement(cell, "logic"), slots, context)
+        sites[label] = placement.sites
+        print(f"{label} order: {placement.sites} sites, {placement.breaks['total']} breaks")
+    assert sites["shared"] < sites["broken"]
+
+    for given in (list(cell.devices), list(reversed(cell.devices))):
+        ranking = search(given, context)
+        places = (position(ranking, shared), position(ranking, broken))
+        print(f"devices {[device.name for device in given]}: shared ranks {places[0]}, broken ranks {places[1]}")
+        assert places[0] < places[1]
+
+
+@pytest.mark.parametrize("name", ["NAND2", "PLACE_NO_EULER"])
+def test_wiring_of_a_mirrored_order(cases, name):
+    cell = read(cases / f"{name}.spice", name)
+    context = context_of(cell)
+    best = search(cell.devices, context)[0]
+    mirrored = [Slot(slot.gate, slot.p, slot.n, not slot.p_flip, not slot.n_flip) for slot in reversed(best.slots)]
+    found = wiring(best, context.private)
+    print(f"{name}: {found[0]} verticals, span {found[1]} slots, either way round")
+    assert wiring(SimpleNamespace(slots=tuple(mirrored)), context.private) == found
+
+
+def test_fourteen_gate_pairs(cases):
+    networks = fold.fold(networks_of(cases / "PLACE_CHAIN14.spice", "PLACE_CHAIN14"))
+    start = time.perf_counter()
+    placement = place(networks)
+    seconds = time.perf_counter() - start
+    columns = gate_columns(placement)
+    print(f"PLACE_CHAIN14: {len(columns)} gate columns on {placement.sites} sites in {seconds:.2f} s")
+    assert len(columns) == 14
+    assert all(column.p.g == column.n.g == column.gate for column in columns)
+    check.check_devices(placement)
+
+
+@pytest.mark.parametrize("name", ["CASE_MUX2", "GRAPH_MUX2"])
+def test_transmission_gate_on_neighbouring_columns(cases, name):
+    networks = fold.fold(networks_of(cases / f"{name}.spice", name))
+    placement = place(networks)
+    where = {}
+    for index, column in enumerate(gate_columns(placement)):
+        for device in (column.p, column.n):
+            if device is not None:
+                assert device.g == column.gate
+                where[device.name] = index
+    devices = {device.name: device for device in networks.cell.devices}
+    groups = [group for group in networks.groups if group.kind == "transmission"]
+    assert len(groups) == 2
+    for group in groups:
+        (p_name,), (n_name,) = group.p, group.n
+        print(f"{name}: {p_name} (gate {devices[p_name].g}) in column {where[p_name]}, "
+              f"{n_name} (gate {devices[n_name].g}) in column {where[n_name]}")
+        assert devices[p_name].g != devices[n_name].g
+        assert abs(where[p_name] - where[n_name]) == 1
+
+
+def test_candidates_best_first(cases):
+    networks = networks_of(cases / "NAND2.spice", "NAND2")
+    found = list(candidates(networks, limit=3))
+    print(f"NAND2: {len(found)} candidates, sites {[placement.sites for placement in found]}")
+    assert 1 <= len(found) <= 3
+    assert describe(found[0]) == describe(place(networks))
+    assert len(list(candidates(networks, limit=1))) == 1
+    for placement in found:
+        check.check_devices(placement)
 
 
 def test_pick_device(root):
@@ -62,35 +230,26 @@ def test_pick_special(write_cell, inverter):
     assert (picks["XMN"].model, picks["XMN"].hvt) == ("special_nfet_01v8", False)
 
 
-def test_unpaired_device(write_cell, inverter):
+def test_unpaired_devices_take_neighbouring_columns(write_cell, inverter):
     text = inverter("INV_U").replace("XMN Y A ", "XMN Y B ").replace("A VGND", "A B VGND", 1)
     networks = networks_of(write_cell("INV_U", text), "INV_U")
     assert [device.name for device in networks.unpaired] == ["XMP", "XMN"]
-    with pytest.raises(PlaceError, match="INV_U: devices XMP, XMN have no partner on the same gate net"):
-        place(networks)
+    placement = place(networks)
+    columns = gate_columns(placement)
+    print("INV_U", describe(placement))
+    assert len(columns) == 2
+    assert sorted((column.gate, column.p is None, column.n is None) for column in columns) == [
+        ("A", False, True), ("B", True, False)]
 
 
-def test_no_pairs(write_cell):
+def test_no_devices(write_cell):
     path = write_cell("EMPTY", "* EMPTY\n.subckt EMPTY A VGND VNB VPB VPWR Y\n.ends\n")
-    with pytest.raises(PlaceError, match="EMPTY: a logic cell needs at least one device pair"):
+    with pytest.raises(PlaceError, match="EMPTY: a logic cell needs at least one device"):
         place(networks_of(path, "EMPTY"))
 
 
-def test_tap_with_devices(root):
+def test_tap(root):
+    placement = place(networks_of(root / "cells" / "TAP_1.spice", "TAP_1"), role="tap")
+    assert placement.role == "tap" and placement.columns == []
     with pytest.raises(PlaceError, match="INV_1: a well-tie cell has no devices"):
         place(networks_of(root / "cells" / "INV_1.spice", "INV_1"), role="tap")
-
-
-def test_pair_limit(write_cell):
-    lines = ["* CHAIN seven inverters", ".subckt CHAIN VGND VNB VPB VPWR " + " ".join(f"A{k} Y{k}" for k in range(7))]
-    for k in range(7):
-        lines.append(f"XN{k} Y{k} A{k} VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15")
-        lines.append(f"XP{k} Y{k} A{k} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15")
-    networks = networks_of(write_cell("CHAIN", "\n".join(lines) + "\n.ends\n"), "CHAIN")
-    with pytest.raises(PlaceError, match="7 gate pairs is more than the 6"):
-        place(networks)
-
-    # run the same limit at two pairs, where the search is quick
-    assert len(_order(networks.pairs[:2], limit=2)) == 2
-    with pytest.raises(PlaceError, match="3 gate pairs is more than the 2"):
-        _order(networks.pairs[:3], limit=2)

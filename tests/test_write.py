@@ -26,6 +26,28 @@ def pin_blocks(text):
     return blocks
 
 
+def obstruction(text):
+    # rectangles of the OBS section by layer
+    layers = {}
+    current = None
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words == ["OBS"]:
+            inside = True
+        elif inside and words == ["END"]:
+            break
+        elif inside and words[:1] == ["LAYER"]:
+            current = layers.setdefault(words[1], [])
+        elif inside and words[:1] == ["RECT"]:
+            current.append(tuple(float(word) for word in words[1:5]))
+    return layers
+
+
+def corners(rect):
+    return (round(rect.x0, 3), round(rect.y0, 3), round(rect.x1, 3), round(rect.y1, 3))
+
+
 def value(block, keyword):
     (line,) = [line for line in block if line.startswith(keyword + " ")]
     return float(line.split()[1])
@@ -69,6 +91,22 @@ def test_committed_lef_matches(request, root, name):
     cell, layout = request.getfixturevalue(name.lower())
     committed = (root / "lef" / f"{name}.lef").read_text()
     assert write.lef_text(layout, cell, f"cells/{name}.spice") == committed
+
+
+def test_obstruction_holds_every_other_wire(inv_1, xor2_1):
+    for cell, layout in (inv_1, (xor2_1.cell, xor2_1.layout)):
+        text = write.lef_text(layout, cell, f"cells/{cell.name}.spice")
+        layers = obstruction(text)
+        rails = (layout.pins["VPWR"], layout.pins["VGND"])
+        wires = sorted({corners(rect) for rect in layout.on("met1") if rect not in rails})
+        signals = [net for net in layout.pins if net not in ("VPWR", "VGND")]
+        pins = {corners(rect) for net in signals for layer, rect in layout.nets[net] if layer == "li1"}
+        print(f"{cell.name}: OBS layers {sorted(layers)}, {len(wires)} met1 wires, {len(pins)} pin li1 shapes")
+        assert sorted(set(layers.get("met1", []))) == wires
+        assert not pins & set(layers["li1"])
+        assert {corners(rect) for rect in layout.on("li1")} - pins == set(layers["li1"])
+        assert sorted(layers["mcon"]) == sorted(corners(rect) for rect in layout.on("mcon"))
+    assert wires
 
 
 def test_committed_site_matches(root):

@@ -5,25 +5,47 @@ import sys
 import time
 from pathlib import Path
 
-from valley import check, draw, graph, library, mag, netlist, place, route, write
+from valley import check, draw, fold, graph, library, mag, netlist, place, route, write
 from valley.tech import TEMPLATE, TemplateError
 
 ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.InvariantError, TemplateError,
           mag.MagError)
 
 
-def layout_cell(name, role, source):
+SPREADS = (0.0, 0.25, 0.3, 0.45)
+TRIES = 2
+
+
+def layout_cell(name, role, source, inputs=None, outputs=None):
     cell = netlist.read(source, name)
-    networks = graph.build(cell)
-    placement = place.place(networks, role)
-    routing = route.route(placement) if role == "logic" else None
+    if role == "tap":
+        placement = place.place_tap(cell)
+        layout = draw.draw(placement)
+        check.check(layout)
+        return cell, layout
+    netlist.check_convention(cell, inputs, outputs)
+    networks = fold.fold(graph.build(cell))
+    placement, routing = arrange(networks, role)
     layout = draw.draw(placement, routing)
     check.check(layout)
     return cell, layout
 
 
-def build_cell(name, role, source, out):
-    cell, layout = layout_cell(name, role, source)
+def arrange(networks, role):
+    """The first placement that routes, trying the best two at each gate pitch, narrowest first."""
+    failure = None
+    for spread in SPREADS:
+        for placement in place.candidates(networks, role, spread=spread, limit=TRIES):
+            check.check_devices(placement)
+            try:
+                return placement, route.route(placement)
+            except route.RouteError as error:
+                failure = failure or error
+    raise failure
+
+
+def build_cell(name, role, source, out, inputs=None, outputs=None):
+    cell, layout = layout_cell(name, role, source, inputs, outputs)
     lef = write.lef_text(layout, cell, source)
     magic = mag.mag_text(layout)
     gds = out / "gds" / f"{name}.gds"
@@ -65,7 +87,9 @@ def main(argv=None):
         source = f"{arguments.cells_dir}/{name}.spice"
         start = time.perf_counter()
         try:
-            layout = build_cell(name, role, source, out)
+            known = cells.get(name)
+            layout = build_cell(name, role, source, out, known.inputs if known else None,
+                                known.outputs if known else None)
         except ERRORS as error:
             print(f"valley: error: {error}", file=sys.stderr)
             failed.append(name)

@@ -21,9 +21,10 @@ MAX_TRANSITION_NS = 1.5
 CAPACITANCE_POINT = (3, 0)
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
-# time scale of one run: ramp start, a drive resistance for the settling window, steps per edge
+# time scale of one run: ramp start, a drive resistance and a floor for the settling window, steps per edge
 START_NS = 0.02
 SETTLE_OHMS = 20e3
+SETTLE_NS = 2.0
 STEPS_PER_EDGE = 50
 SETTLED = 0.02
 
@@ -95,7 +96,7 @@ def point_lines(point, cell, corner):
     ramp = ramp_ns(SLEWS_NS[point.slew]) * 1e-9
     start = START_NS * 1e-9
     load = LOADS_PF[point.load] * 1e-12
-    settle = 0.5e-9 + 6 * SETTLE_OHMS * load
+    settle = SETTLE_NS * 1e-9 + 6 * SETTLE_OHMS * load
     stop = start + ramp + settle
     step = max(0.5e-12, min(ramp, 20e-12 + SETTLE_OHMS * load / 4) / STEPS_PER_EDGE)
     before, after = (0.0, vdd) if point.rising else (vdd, 0.0)
@@ -235,29 +236,52 @@ def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
     }
 
 
+def _edge_tables(grid, rows, columns):
+    """Delay, transition, state and energy tables of one output edge: the slowest candidate at each point."""
+    worst = [[pick_worst(grid[i][j]) for j in range(columns)] for i in range(rows)]
+    return (
+        [[entry["delay"] * 1e9 for entry in row] for row in worst],
+        [[entry["slew"] * 1e9 for entry in row] for row in worst],
+        [[logic.condition(entry["state"]) for entry in row] for row in worst],
+        [[sum(entry["energy"] for entry in grid[i][j]) / len(grid[i][j]) * 1e12 for j in range(columns)]
+         for i in range(rows)],
+    )
+
+
 def tables(points, measured):
-    """Liberty tables by arc: the slowest side state at each grid point."""
+    """Liberty tables by arc: the slowest side state at each grid point, and each side state's own."""
     rows = len(SLEWS_NS)
     columns = len(LOADS_PF)
     grouped = {}
     for point in points:
         edge = "rise" if point.output_rises else "fall"
-        arc = grouped.setdefault((point.pin, point.output), {})
-        cell = arc.setdefault(edge, [[[] for _ in range(columns)] for _ in range(rows)])
-        cell[point.slew][point.load].append(measured[point.index])
+        for key in ((point.pin, point.output, None), (point.pin, point.output, point.side)):
+            arc = grouped.setdefault(key, {})
+            cell = arc.setdefault(edge, [[[] for _ in range(columns)] for _ in range(rows)])
+            cell[point.slew][point.load].append(measured[point.index])
 
     arcs = []
-    for (pin, output), edges in sorted(grouped.items()):
+    for (pin, output, side), edges in grouped.items():
+        if side is not None:
+            continue
         arc = {"pin": pin, "output": output}
         for edge, grid in edges.items():
-            worst = [[pick_worst(grid[i][j]) for j in range(columns)] for i in range(rows)]
-            arc[f"cell_{edge}"] = [[entry["delay"] * 1e9 for entry in row] for row in worst]
-            arc[f"{edge}_transition"] = [[entry["slew"] * 1e9 for entry in row] for row in worst]
-            arc[f"{edge}_state"] = [[logic.condition(entry["state"]) for entry in row] for row in worst]
-            arc[f"{edge}_power"] = [[sum(entry["energy"] for entry in grid[i][j]) / len(grid[i][j]) * 1e12
-                                     for j in range(columns)] for i in range(rows)]
+            delay, transition, state, energy = _edge_tables(grid, rows, columns)
+            arc.update({f"cell_{edge}": delay, f"{edge}_transition": transition, f"{edge}_state": state,
+                        f"{edge}_power": energy})
+
+        # give each side state its own tables where the pin has more than one
+        sides = [key[2] for key in grouped if key[:2] == (pin, output) and key[2] is not None]
+        if len(sides) > 1:
+            arc["states"] = []
+            for side in sides:
+                entry = {"state": dict(side), "when": logic.condition(dict(side))}
+                for edge, grid in grouped[pin, output, side].items():
+                    delay, transition, _, energy = _edge_tables(grid, rows, columns)
+                    entry.update({f"cell_{edge}": delay, f"{edge}_transition": transition, f"{edge}_power": energy})
+                arc["states"].append(entry)
         arcs.append(arc)
-    return arcs
+    return sorted(arcs, key=lambda arc: (arc["pin"], arc["output"]))
 
 
 def pin_capacitance(points, measured):

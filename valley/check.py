@@ -26,6 +26,20 @@ def _cross_section(rects, x):
     return [(snap(low), snap(high)) for low, high in merged]
 
 
+def covered(target, rects):
+    """Whether the union of rects covers target, cut into bands at every edge."""
+    xs = sorted({target.x0, target.x1} | {r.x0 for r in rects if target.x0 < r.x0 < target.x1}
+                | {r.x1 for r in rects if target.x0 < r.x1 < target.x1})
+    ys = sorted({target.y0, target.y1} | {r.y0 for r in rects if target.y0 < r.y0 < target.y1}
+                | {r.y1 for r in rects if target.y0 < r.y1 < target.y1})
+    for x0, x1 in zip(xs, xs[1:]):
+        for y0, y1 in zip(ys, ys[1:]):
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+            if not any(r.x0 <= x <= r.x1 and r.y0 <= y <= r.y1 for r in rects):
+                return False
+    return True
+
+
 def edge_profiles(template=TEMPLATE, tap=TAP_PROFILE):
     rail_met1 = template.rail_met1 / 2
     rail_li1 = template.rail_li1 / 2
@@ -100,8 +114,42 @@ def check(layout, template=TEMPLATE):
         if not any(abs(centre - track) < 1e-9 for track in tracks):
             raise InvariantError(name, "every pin reachable on its track", f"pin {net} at x = {centre} is off the tracks")
         own = [rect for layer, rect in layout.nets.get(net, []) if layer == "li1"]
-        if not any(rect.contains(pin) for rect in own):
+        if not covered(pin, own):
             raise InvariantError(name, "every pin reachable on its track", f"pin {net} is not on its own li1")
         if not access_points(pin, met1, template):
             raise InvariantError(name, "every pin reachable on its track", f"pin {net} has no mcon and met1 landing on a met1 track")
     return matched[0]
+
+
+def check_devices(placement):
+    """Series stacks stay series: the placed device graph against the netlist's."""
+    cell = placement.cell
+    name = cell.name
+    invariant = "series stacks stay series"
+    placed = {}
+    for column in placement.columns:
+        if column.kind != "gate":
+            continue
+        for row in ("p", "n"):
+            device = getattr(column, row)
+            if device is None:
+                continue
+            placed[device.name] = placed.get(device.name, 0) + 1
+            if device.g != column.gate:
+                raise InvariantError(name, invariant, f"device {device.name} has gate {device.g} in the netlist "
+                                                      f"but sits under the {column.gate} gate at x = {column.x}")
+            if device.kind != row:
+                raise InvariantError(name, invariant, f"device {device.name} sits in the {row} row")
+    for device in cell.devices:
+        if placed.get(device.name, 0) != 1:
+            raise InvariantError(name, invariant, f"device {device.name} is placed {placed.get(device.name, 0)} times")
+
+    # every contact on a device's diffusion carries one of its source and drain nets
+    for diffusion in placement.diffusions:
+        ends = {diffusion.device.d, diffusion.device.s}
+        for column in placement.columns:
+            net = getattr(column, f"{diffusion.row}_net", None)
+            if column.kind == "contact" and net is not None and diffusion.left < column.x < diffusion.right:
+                if net not in ends:
+                    raise InvariantError(name, invariant, f"device {diffusion.device.name} joins {net} at "
+                                                          f"x = {column.x}, which is neither its source nor drain")

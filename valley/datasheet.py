@@ -245,35 +245,69 @@ def _power_pins(corners, groups):
     return [rows[name] for name in names]
 
 
+def _related(pin_group, kind, pin, here):
+    """The groups of a kind related to pin, by their when condition ("" for none)."""
+    found = {}
+    for entry in pin_group.find(kind):
+        if entry.attributes.get("related_pin") != pin:
+            continue
+        when = entry.attributes.get("when", "")
+        if when in found:
+            raise DatasheetError(f"{here}: two {kind} groups related to {pin} "
+                                 + (f"when {when!r}" if when else "without a when"))
+        found[when] = entry
+    return found
+
+
+def _where(here, pin, when):
+    return f"{here} related_pin {pin}" + (f" when {when!r}" if when else "")
+
+
 def _timing(cell, groups):
-    rows = []
+    """Timing rows and energy rows: each timing or internal_power group at both points and edges."""
+    timing_rows = []
+    energy_rows = []
     for output in cell.outputs:
         for pin in cell.functions[output].inputs:
-            timing = []
+            timings = []
+            powers = []
             for group, where in groups:
                 pin_group = _one(group, "pin", output, where)
                 here = f"{where} pin {output}"
-                arcs = [entry for entry in pin_group.find("timing") if entry.attributes.get("related_pin") == pin]
-                powers = [entry for entry in pin_group.find("internal_power")
-                          if entry.attributes.get("related_pin") == pin]
-                if len(arcs) != 1 or len(powers) != 1:
-                    raise DatasheetError(f"{here}: {len(arcs)} timing and {len(powers)} internal_power groups "
-                                         f"related to {pin}, expected one of each")
-                timing.append((arcs[0], powers[0], f"{here} related_pin {pin}"))
-            senses = {arc.attributes.get("timing_sense") for arc, _, _ in timing}
-            if len(senses) != 1 or None in senses:
-                raise DatasheetError(f"{timing[0][2]}: timing_sense missing or different between the corners")
-            sense = senses.pop()
-            for point in POINTS:
-                for edge, delay, transition, energy in EDGES:
-                    row = {"pin": pin, "output": output, "sense": sense, "edge": edge, "point": point,
-                           "delay": [], "transition": [], "energy": []}
-                    for arc, power, where in timing:
-                        row["delay"].append(_at(arc, delay, point, where))
-                        row["transition"].append(_at(arc, transition, point, where))
-                        row["energy"].append(_at(power, energy, point, f"{where} internal_power"))
-                    rows.append(row)
-    return rows
+                arcs = _related(pin_group, "timing", pin, here)
+                energies = _related(pin_group, "internal_power", pin, here)
+                if "" not in arcs:
+                    raise DatasheetError(f"{here}: no timing group related to {pin} without a when")
+                if not energies:
+                    raise DatasheetError(f"{here}: no internal_power group related to {pin}")
+                if timings and (set(arcs) != set(timings[0][0]) or set(energies) != set(powers[0][0])):
+                    raise DatasheetError(f"{here}: the when conditions related to {pin} differ between the corners")
+                timings.append((arcs, here))
+                powers.append((energies, here))
+
+            for when in timings[0][0]:
+                senses = {arcs[when].attributes.get("timing_sense") for arcs, _ in timings}
+                if len(senses) != 1 or None in senses:
+                    raise DatasheetError(f"{_where(timings[0][1], pin, when)}: timing_sense missing or different "
+                                         f"between the corners")
+                sense = senses.pop()
+                for point in POINTS:
+                    for edge, delay, transition, _ in EDGES:
+                        row = {"pin": pin, "output": output, "when": when, "sense": sense, "edge": edge,
+                               "point": point, "delay": [], "transition": []}
+                        for arcs, here in timings:
+                            row["delay"].append(_at(arcs[when], delay, point, _where(here, pin, when)))
+                            row["transition"].append(_at(arcs[when], transition, point, _where(here, pin, when)))
+                        timing_rows.append(row)
+            for when in powers[0][0]:
+                for point in POINTS:
+                    for edge, _, _, energy in EDGES:
+                        row = {"pin": pin, "output": output, "when": when, "edge": edge, "point": point,
+                               "energy": [_at(energies[when], energy, point,
+                                              f"{_where(here, pin, when)} internal_power")
+                                          for energies, here in powers]}
+                        energy_rows.append(row)
+    return timing_rows, energy_rows
 
 
 def _leakage(cell, groups):
@@ -453,7 +487,8 @@ def page_text(cell, corners, sources, figures):
         lines += [f"The netlist of {cell.name} holds no devices."]
 
     # timing and energy
-    if figures["timing"]:
+    timing, energy = figures["timing"]
+    if timing:
         delay = _library_figure(corners, [f"{side}_threshold_pct_{edge}" for side in ("input", "output")
                                           for edge in ("rise", "fall")])
         low = _library_figure(corners, ["slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"])
@@ -470,26 +505,37 @@ def page_text(cell, corners, sources, figures):
             if over:
                 lines[-1] += f" Note that the second load is above the max capacitance of {row['pin']} at " \
                              f"{_list(over)}."
-        header = ["Arc", "Sense", "Edge", "Input transition (ns)", "Load (fF)"]
-        lines += ["", _table(header + [f"Delay at {name} (ps)" for name in names]
+        conditional = any(row["when"] for row in timing + energy)
+        if conditional:
+            lines += ["", "Where an arc depends on the level of another input, Liberty gives a timing group for "
+                          "each side state (its when condition) and one without a condition, which holds the "
+                          "slowest side state at each entry. The side state of that group is shown as any."]
+
+        def arc(row):
+            return [f"{row['pin']} to {row['output']}"] + ([f"`{row['when']}`" if row["when"] else "any"]
+                                                           if conditional else [])
+
+        def point(row):
+            slew, load = row["point"]
+            return [f"{characterise.SLEWS_NS[slew]:g}", _figure(characterise.LOADS_PF[load], 1e3)]
+
+        header = ["Arc"] + (["Side state"] if conditional else [])
+        edges = ["Edge", "Input transition (ns)", "Load (fF)"]
+        lines += ["", _table(header + ["Sense"] + edges + [f"Delay at {name} (ps)" for name in names]
                              + [f"Transition at {name} (ps)" for name in names],
-                             [[f"{row['pin']} to {row['output']}", row["sense"], row["edge"],
-                               f"{characterise.SLEWS_NS[row['point'][0]]:g}",
-                               _figure(characterise.LOADS_PF[row["point"][1]], 1e3),
+                             [[*arc(row), row["sense"], row["edge"], *point(row),
                                *[_figure(value, 1e3) for value in row["delay"]],
                                *[_figure(value, 1e3) for value in row["transition"]]]
-                              for row in figures["timing"]])]
+                              for row in timing])]
         lines += ["", "## Internal energy", "",
                   "Internal energy is the energy drawn from VPWR and VPB in one output edge, less the leakage "
                   "over the same time and, on a rising output, less the energy that charges the load. Because "
                   "these are taken out, a figure can be negative. Each figure is the Liberty rise_power or "
-                  "fall_power entry at the two points above.", "",
-                  _table(header[:1] + header[2:] + [f"Energy at {name} (fJ)" for name in names],
-                         [[f"{row['pin']} to {row['output']}", row["edge"],
-                           f"{characterise.SLEWS_NS[row['point'][0]]:g}",
-                           _figure(characterise.LOADS_PF[row["point"][1]], 1e3),
-                           *[_figure(value, 1e3) for value in row["energy"]]]
-                          for row in figures["timing"]])]
+                  "fall_power entry at the two points above" + (", for each side state." if conditional else "."),
+                  "",
+                  _table(header + edges + [f"Energy at {name} (fJ)" for name in names],
+                         [[*arc(row), row["edge"], *point(row), *[_figure(value, 1e3) for value in row["energy"]]]
+                          for row in energy])]
 
     # leakage
     rows, means = figures["leakage"]

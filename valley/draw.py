@@ -81,32 +81,31 @@ def draw(placement, routing=None, template=TEMPLATE):
     _frame(layout, template)
 
     # diffusion of each device, from contact to contact
-    columns = placement.columns
-    reach = rule("licon.1") / 2 + rule("licon.5a")
-    for index, column in enumerate(columns):
-        if column.kind != "gate":
-            continue
-        left, right = columns[index - 1], columns[index + 1]
-        for row in ("n", "p"):
-            device = getattr(column, row)
-            low, high = diffusion_span(row, device.w, template)
-            layout.add("diff", Rect.of(left.x - reach, low, right.x + reach, high))
+    for diffusion in placement.diffusions:
+        low, high = diffusion_span(diffusion.row, diffusion.device.w, template)
+        layout.add("diff", Rect.of(diffusion.left, low, diffusion.right, high))
 
-    # one gate line through both rows
+    # gate lines, through both rows or from one row to the contact row
     half_l = rule("device.l") / 2
     cap = rule("poly.8")
-    for column in columns:
-        if column.kind == "gate":
-            low = diffusion_span("n", column.n.w, template)[0] - cap
-            high = diffusion_span("p", column.p.w, template)[1] + cap
-            layout.add("poly", Rect.of(column.x - half_l, low, column.x + half_l, high), column.gate)
+    pad_low, pad_high = template.poly_pad
+    for column in placement.columns:
+        if column.kind != "gate":
+            continue
+        low = diffusion_span("n", column.n.w, template)[0] - cap if column.n else pad_low
+        high = diffusion_span("p", column.p.w, template)[1] + cap if column.p else pad_high
+        layout.add("poly", Rect.of(column.x - half_l, low, column.x + half_l, high), column.gate)
 
-    for rect in routing.poly:
-        layout.add("poly", rect)
+    for net, rect in routing.poly:
+        layout.add("poly", rect, net)
     for net, rect in routing.diff_licon + routing.poly_licon:
         layout.add("licon", rect, net)
     for net, rect in routing.li1:
         layout.add("li1", rect, net)
+    for net, rect in routing.mcon:
+        layout.add("mcon", rect, net)
+    for net, rect in routing.met1:
+        layout.add("met1", rect, net)
 
     # implants, npc and the hvtp band
     _band(layout, "nsdm", template.nsdm)

@@ -39,6 +39,14 @@ PARTS = (
     ("igcs", "gate to channel, source side", "g", "s"),
     ("igcd", "gate to channel, drain side", "g", "d"),
 )
+MECHANISMS = (
+    ("channel", ("id",)),
+    ("gate-induced drain and source", ("igidl", "igisl")),
+    ("junction", ("ibd", "ibs")),
+    ("gate", ("igs", "igd", "igb", "igcs", "igcd")),
+    ("impact ionisation", ("isub",)),
+)
+MECHANISM = {quantity: name for name, quantities in MECHANISMS for quantity in quantities}
 
 
 class LeakageError(Exception):
@@ -297,6 +305,13 @@ def currents_text(run):
 
 def parts(device, quantities):
     """Each current of one transistor as (quantity, name, from node, to node, amperes)."""
+    missing = [quantity for quantity in QUANTITIES if quantity not in quantities]
+    if missing:
+        raise LeakageError(f"{device.name} has no {', '.join(missing)}")
+    for quantity in QUANTITIES:
+        value = quantities[quantity]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LeakageError(f"{device.name} has {quantity} = {value!r}, not a number")
     forward = quantities["vds"] >= 0
     terminals = dict(device.nodes)
     terminals["D"] = device.nodes["d" if forward else "s"]
@@ -329,8 +344,20 @@ def hand_sum(run, state):
     """Power that the transistors dissipate, from their printed currents and the node voltages."""
     rows = []
     net = {}
+    if len(state.devices) != len(run.circuit.devices):
+        raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label} has currents "
+                           f"for {len(state.devices)} of {len(run.circuit.devices)} transistors; see {run.log}")
     for device, quantities in zip(run.circuit.devices, state.devices):
-        for quantity, name, start, end, current in parts(device, quantities):
+        try:
+            found = parts(device, quantities)
+        except LeakageError as error:
+            raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label}: {error}; "
+                               f"see {run.log}") from None
+        for quantity, name, start, end, current in found:
+            missing = [node for node in (start, end) if node not in state.voltages]
+            if missing:
+                raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label}: "
+                                   f"no voltage of {', '.join(missing)}; see {run.log}")
             across = state.voltages[start] - state.voltages[end]
             rows.append((device, quantity, name, start, end, current, across, current * across))
             net[start] = net.get(start, 0.0) + current
@@ -340,26 +367,82 @@ def hand_sum(run, state):
     return HandSum(rows, drawn, returned, sum(row[-1] for row in rows), state.total)
 
 
+@dataclass
+class Split:
+    mechanisms: dict
+    devices: list
+    terminal: float
+
+    @property
+    def power(self):
+        return sum(self.mechanisms.values())
+
+
+def split(run, state):
+    """Power of each mechanism, in all and for each transistor, in one state."""
+    result = hand_sum(run, state)
+    mechanisms = {name: 0.0 for name, _ in MECHANISMS}
+    devices = [{name: 0.0 for name, _ in MECHANISMS} for _ in run.circuit.devices]
+    index = {device.name: number for number, device in enumerate(run.circuit.devices)}
+    for device, quantity, _, _, _, _, _, watts in result.rows:
+        mechanisms[MECHANISM[quantity]] += watts
+        devices[index[device.name]][MECHANISM[quantity]] += watts
+    return Split(mechanisms, devices, result.terminal)
+
+
+def check_split(run, state):
+    """The mechanisms of one state, which must add up to its terminal total."""
+    result = split(run, state)
+    gap = abs(result.power - result.terminal)
+    if gap > TOLERANCE * abs(result.terminal) + FLOOR:
+        raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label}: the mechanisms "
+                           f"add up to {result.power * 1e12:.4f} pW but the sources deliver "
+                           f"{result.terminal * 1e12:.4f} pW; see {run.log}")
+    return result
+
+
 def check_sums(runs):
-    """Largest relative gap between hand sum and terminal total over every state."""
+    """Largest relative gap between the mechanism sum and the terminal total over every state."""
     largest = 0.0
     for run in runs:
         for state in run.states:
-            result = hand_sum(run, state)
-            gap = abs(result.power - result.terminal)
-            if gap > TOLERANCE * abs(result.terminal) + FLOOR:
-                raise LeakageError(f"{run.deck}: in state {state.label} the transistors dissipate "
-                                   f"{result.power * 1e12:.4f} pW but the sources deliver "
-                                   f"{result.terminal * 1e12:.4f} pW; see {run.log}")
+            result = check_split(run, state)
             if result.terminal:
-                largest = max(largest, gap / abs(result.terminal))
+                largest = max(largest, abs(result.power - result.terminal) / abs(result.terminal))
     return largest
+
+
+def largest(figures):
+    """Name and value of the greatest of (name, value) pairs, the first on a tie."""
+    if not figures:
+        raise LeakageError("nothing to compare")
+    return max(figures, key=lambda figure: figure[1])
+
+
+def mean_split(run):
+    """Mean power of each mechanism over the states of a run."""
+    if not run.states:
+        raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} has no states; see {run.log}")
+    splits = [check_split(run, state) for state in run.states]
+    return {name: sum(result.mechanisms[name] for result in splits) / len(splits) for name, _ in MECHANISMS}
+
+
+def leading(run):
+    """The mechanism with the largest mean power in a run, and its share of the mean."""
+    means = mean_split(run)
+    total = sum(means.values())
+    if total <= 0:
+        raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} draws no power in any state; "
+                           f"see {run.log}")
+    name, value = largest(list(means.items()))
+    return name, value / total
 
 
 # write the report
 
 def _pw(watts):
-    return f"{watts * 1e12:.3f}"
+    text = f"{watts * 1e12:.3f}"
+    return text[1:] if text == "-0.000" else text
 
 
 def _listed(names):
@@ -367,9 +450,74 @@ def _listed(names):
     return " and ".join([", ".join(names[:-1]), names[-1]]) if len(names) > 1 else "".join(names)
 
 
+def _device(device):
+    return f"{device.name} {device.kind} W = {device.parameters.get('w', '?')} um"
+
+
 def _devices(circuit):
-    return ", ".join(f"{device.name} {device.kind} W = {device.parameters.get('w', '?')} um"
-                     for device in circuit.devices)
+    return ", ".join(_device(device) for device in circuit.devices)
+
+
+def _heading(name):
+    return name[0].upper() + name[1:]
+
+
+def _share(name, share):
+    return f"{name} ({share:.0%})"
+
+
+def leading_sentence(own, kit, figures):
+    """Which mechanism leads the mean leakage of a pair at each corner, from (corner, own, kit) leads."""
+    clauses = []
+    for corner, (mine, my_share), (theirs, their_share) in figures:
+        subject = "it" if clauses else "the largest part of the mean leakage"
+        if mine == theirs:
+            clauses.append(f"at {corner} {subject} is {mine} current in both cells "
+                           f"({my_share:.0%} in {own} and {their_share:.0%} in {kit})")
+        else:
+            clauses.append(f"at {corner} {subject} is {mine} current in {own} ({my_share:.0%}) "
+                           f"and {theirs} current in {kit} ({their_share:.0%})")
+    if not clauses:
+        raise LeakageError(f"{own} and {kit}: no corners to compare")
+    text = clauses[0] if len(clauses) == 1 else ", ".join(clauses[:-1]) + ", and " + clauses[-1]
+    return text[0].upper() + text[1:] + "."
+
+
+def _mechanism_tables(run):
+    """Mechanisms of every state of a run, and of its worst state per transistor."""
+    title = f"{run.cell} at {run.corner.name}"
+    columns = [f"{_heading(name)} (pW)" for name, _ in MECHANISMS]
+    splits = [check_split(run, state) for state in run.states]
+    lines = [
+        f"#### {title}",
+        "",
+        f"| {title} | {' | '.join(columns)} | Sum (pW) | Terminal total (pW) |",
+        f"|---|{'---|' * (len(columns) + 2)}",
+    ]
+    for state, result in zip(run.states, splits):
+        lines.append(f"| {state.label} | {' | '.join(_pw(result.mechanisms[name]) for name, _ in MECHANISMS)} | "
+                     f"{_pw(result.power)} | {_pw(result.terminal)} |")
+    means = mean_split(run)
+    terminal = sum(result.terminal for result in splits) / len(splits)
+    lines.append(f"| mean | {' | '.join(_pw(means[name]) for name, _ in MECHANISMS)} | "
+                 f"{_pw(sum(means.values()))} | {_pw(terminal)} |")
+
+    # the worst state per transistor
+    label = summary([(state.label, state.total) for state in run.states])[0]
+    worst = next(result for state, result in zip(run.states, splits) if state.label == label)
+    lines += [
+        "",
+        f"The worst state of {run.cell} at {run.corner.name} ({label}) splits over its transistors as follows.",
+        "",
+        f"| {title}, {label} | {' | '.join(columns)} | Sum (pW) |",
+        f"|---|{'---|' * (len(columns) + 1)}",
+    ]
+    for device, figures in zip(run.circuit.devices, worst.devices):
+        lines.append(f"| {_device(device)} | {' | '.join(_pw(figures[name]) for name, _ in MECHANISMS)} | "
+                     f"{_pw(sum(figures.values()))} |")
+    lines += [f"| all | {' | '.join(_pw(worst.mechanisms[name]) for name, _ in MECHANISMS)} | "
+              f"{_pw(worst.power)} |", ""]
+    return lines
 
 
 def report_text(pairs, runs, hand, context):
@@ -385,6 +533,9 @@ def report_text(pairs, runs, hand, context):
         "its own source at 0 V or vdd, and the outputs are left to the cell. The leakage of a state is the power "
         "that the sources deliver, the sum of V times the delivered current over VPWR, VPB and the inputs. "
         "The input term is the inputs' share of it. The mean assumes that every state is equally likely.",
+        "",
+        "Terminal currents do not name the mechanism behind them, so every state is also split by mechanism "
+        "from the currents of its transistors.",
         "",
         "## Run",
         "",
@@ -416,13 +567,39 @@ def report_text(pairs, runs, hand, context):
             lines.append(f"| {cell} | {context['netlists'][cell]} | {circuit.title.lstrip('* ')} | "
                          f"{_devices(circuit)} |")
 
+    # how the parts are grouped
+    lines += [
+        "",
+        "## Mechanisms",
+        "",
+        "ngspice prints the BSIM4 instance currents of every transistor at each operating point, and each is "
+        "taken as a current between two nodes. The channel current `id` flows from the effective drain to the "
+        "effective source, `igidl` and `isub` from the drain into the body, `igisl` from the source into the "
+        "body, the junction currents `ibd` and `ibs` from the body into the drain and the source, and the gate "
+        "currents from the gate, each in the n-type sense and reversed for a pfet. ngspice places gmin across "
+        "each junction, so the junction currents include gmin times the junction voltage. A part dissipates its "
+        "current times the voltage across it, and the parts are grouped by mechanism as below.",
+        "",
+        "| Mechanism | BSIM4 quantities |",
+        "|---|---|",
+    ]
+    for name, quantities in MECHANISMS:
+        lines.append(f"| {name} | {', '.join(f'`{quantity}`' for quantity in quantities)} |")
+    lines += [
+        "",
+        "The sum never uses the source currents. The mechanisms of a state must add up to its terminal total "
+        f"within {TOLERANCE:.0%}, and a state that does not stops the run. In every state of every run below "
+        f"they agree within {context['largest'] * 100:.4f}%.",
+    ]
+
     # worst and mean of every cell
     lines += [
         "",
         "## Results",
         "",
-        "| Corner | Cell | Worst state | Worst (pW) | Mean (pW) | Input term in the worst state (pW) |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Cell | Worst state | Worst (pW) | Mean (pW) | Input term in the worst state (pW) | "
+        "Largest part of the mean |",
+        "|---|---|---|---|---|---|---|",
     ]
     for own, kit in pairs:
         for corner in corners:
@@ -431,11 +608,13 @@ def report_text(pairs, runs, hand, context):
                 label, value, mean = summary([(state.label, state.total) for state in run.states])
                 worst = next(state for state in run.states if state.label == label)
                 lines.append(f"| {corner.name} | {cell} | {label} | {_pw(value)} | {_pw(mean)} | "
-                             f"{_pw(worst.inputs)} |")
+                             f"{_pw(worst.inputs)} | {_share(*leading(run))} |")
 
     # every state of every pair
     for own, kit in pairs:
-        lines += ["", f"## {own} and {kit}", ""]
+        figures = [(corner.name, leading(by_key[(own, corner.name)]), leading(by_key[(kit, corner.name)]))
+                   for corner in corners]
+        lines += ["", f"## {own} and {kit}", "", leading_sentence(own, kit, figures), ""]
         for corner in corners:
             mine = by_key[(own, corner.name)]
             theirs = by_key[(kit, corner.name)]
@@ -447,7 +626,7 @@ def report_text(pairs, runs, hand, context):
                 f"The mean of {own} is {my_mean / their_mean:.0%} of that of {kit}, and its worst state "
                 f"{my_worst / their_worst:.0%} of the kit cell's worst state.",
                 "",
-                f"| State | {own} (pW) | {own} inputs (pW) | {kit} (pW) | {kit} inputs (pW) |",
+                f"| State at {corner.name} | {own} (pW) | {own} inputs (pW) | {kit} (pW) | {kit} inputs (pW) |",
                 "|---|---|---|---|---|",
             ]
             for state, other in zip(mine.states, theirs.states):
@@ -456,27 +635,31 @@ def report_text(pairs, runs, hand, context):
             means = [summary([(state.label, getattr(state, key)) for state in run.states])[2]
                      for run in (mine, theirs) for key in ("total", "inputs")]
             lines += [f"| mean | {' | '.join(_pw(mean) for mean in means)} |", ""]
+            for run in (mine, theirs):
+                lines += _mechanism_tables(run)
 
     # the hand sum of one state
-    run, state, result = hand
+    run, state, result, chosen = hand
+    title = f"{run.cell} at {run.corner.name}, {state.label}"
+    worst = summary([(other.label, other.total) for other in run.states])[0]
+    if not chosen:
+        reason = "the worst state of the first library cell at the first corner"
+    elif worst == state.label:
+        reason = "chosen with `--hand`, which is also the cell's worst state at this corner"
+    else:
+        reason = f"chosen with `--hand` (the cell's worst state at this corner is {worst})"
     drawn = [pin for pin, current in result.drawn.items() if current > 0]
     lines += [
         "## Hand sum",
         "",
-        "The terminal totals are checked against the power that the transistors dissipate, summed from the "
-        "currents that ngspice printed for each transistor and from the node voltages of the same operating "
-        "point. The sum never uses the source currents. Each part is one BSIM4 instance quantity of one "
-        "transistor, taken as a current between two nodes. The channel current `id` flows from the effective "
-        "drain to the effective source, `igidl` and `isub` from the drain into the body, the junction currents "
-        "`ibd` and `ibs` from the body into the drain and the source, and the gate currents from the gate, each "
-        "in the n-type sense and reversed for a pfet. ngspice places gmin across each junction, so the junction "
-        "currents include gmin times the junction voltage. A part dissipates its current times the voltage "
-        "across it.",
+        "The split by mechanism rests on a power sum that is shown here part by part for one state. Each row "
+        "is one BSIM4 instance quantity of one transistor, taken as a current between two nodes as described "
+        "under Mechanisms, with the node voltages of the same operating point.",
         "",
-        f"The state shown is {run.cell} at {run.corner.name} with {state.label}, the cell's worst state at the "
-        f"first corner. In it the transistors draw current from {_listed(drawn) or 'no supply'}.",
+        f"The state shown is {run.cell} at {run.corner.name} with {state.label}, {reason}. In it the "
+        f"transistors draw current from {_listed(drawn) or 'no supply'}.",
         "",
-        "| Transistor | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |",
+        f"| Transistor ({title}) | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for device, quantity, name, start, end, current, across, watts in result.rows:
@@ -488,7 +671,7 @@ def report_text(pairs, runs, hand, context):
         lines += [f"The quantities {', '.join(f'`{quantity}`' for quantity in zero)} printed zero for every "
                   "transistor in this state.", ""]
     lines += [
-        "| Sum | Value |",
+        f"| Sum ({title}) | Value |",
         "|---|---|",
         f"| Current that the parts draw from {_listed(result.drawn)} | {sum(result.drawn.values()) * 1e15:.6g} fA |",
         f"| Current that the parts return to {' and '.join(GROUNDS)} | {result.returned * 1e15:.6g} fA |",
@@ -497,8 +680,7 @@ def report_text(pairs, runs, hand, context):
         f"| Difference | {result.difference * 100:+.4f}% |",
         "",
         "A transistor that is on has almost no voltage across it and adds little to the power, so the balance "
-        "of drawn and returned current covers it instead. The same power sum, made in every state of every run "
-        f"above, stays within {context['largest'] * 100:.4f}% of the terminal total.",
+        "of drawn and returned current covers it instead.",
         "",
     ]
     return "\n".join(lines)
@@ -506,15 +688,62 @@ def report_text(pairs, runs, hand, context):
 
 # run the bench
 
+def pair_inputs(pairs, cells):
+    """The input pins of every cell in the pairs, a kit cell taking those of its library cell."""
+    found = {}
+    for own, kit in pairs:
+        if own not in cells or cells[own].role != "logic":
+            raise LeakageError(f"{own} is not a logic cell of the library")
+        found.setdefault(own, cells[own].inputs)
+        found.setdefault(kit, cells[own].inputs)
+    return found
+
+
+def parse_hand(text, inputs):
+    """The cell and input levels that --hand CELL:STATE names."""
+    cell, colon, written = text.partition(":")
+    if not colon or not cell or not written.strip():
+        raise LeakageError(f"--hand {text}: expected CELL:STATE, such as INV_1:A=1")
+    if cell not in inputs:
+        raise LeakageError(f"--hand {text}: {cell} is not a cell of the pairs ({', '.join(inputs)})")
+    pins = inputs[cell]
+    labels = [",".join(f"{pin}={level}" for pin, level in levels.items()) for levels in logic.states(pins)]
+    levels = {}
+    for word in re.split(r"[,\s]+", written.strip()):
+        pin, equals, level = word.partition("=")
+        if not equals or level not in ("0", "1"):
+            raise LeakageError(f"--hand {text}: cannot read '{word}' as PIN=0 or PIN=1")
+        if pin in levels:
+            raise LeakageError(f"--hand {text}: {pin} is given twice")
+        levels[pin] = int(level)
+    if set(levels) != set(pins):
+        raise LeakageError(f"--hand {text}: {cell} has no state {written.strip()}; its states are "
+                           f"{_listed(labels)}")
+    return cell, {pin: levels[pin] for pin in pins}
+
+
+def hand_state(runs, pairs, corner, hand=None):
+    """The run and state that the hand sum shows: the chosen one, or the first library cell's worst."""
+    cell, levels = hand if hand else (pairs[0][0], None)
+    run = next(run for run in runs if run.cell == cell and run.corner.name == corner.name)
+    if levels is None:
+        label = summary([(state.label, state.total) for state in run.states])[0]
+        return run, next(state for state in run.states if state.label == label)
+    matches = [state for state in run.states if state.levels == levels]
+    if len(matches) != 1:
+        raise LeakageError(f"{run.deck}: {cell} at {corner.name} has no state "
+                           f"{' '.join(f'{pin}={level}' for pin, level in levels.items())}; see {run.log}")
+    return run, matches[0]
+
+
 def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progress=print):
     extracted = Path(extracted)
     folder = Path(folder)
     tasks = []
     seen = set()
+    pins = pair_inputs(pairs, cells)
     for own, kit in pairs:
-        if own not in cells or cells[own].role != "logic":
-            raise LeakageError(f"{own} is not a logic cell of the library")
-        inputs = cells[own].inputs
+        inputs = pins[own]
         circuits = [read_subcircuit(extracted / f"{cell}.spice", cell) for cell in (own, kit)]
         for circuit in circuits:
             drive(circuit, inputs, own)
@@ -536,8 +765,9 @@ def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progr
         report(f"{circuit.name} at {corner.name}: {2 ** len(inputs)} states")
         run = simulate(circuit.name, circuit, inputs, corner, spice_options, folder / circuit.name / corner.name)
         label, value, mean = summary([(state.label, state.total) for state in run.states])
+        name, share = leading(run)
         report(f"{circuit.name} at {corner.name}: worst {label} {value * 1e12:.3f} pW, "
-               f"mean {mean * 1e12:.3f} pW, {run.seconds:.1f} s")
+               f"mean {mean * 1e12:.3f} pW, {share:.0%} of it {name}, {run.seconds:.1f} s")
         return run
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -557,6 +787,9 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/valley.limits.toml", help="specification with the corners")
     parser.add_argument("--config", default="signoff/valley.toml", help="sign-off configuration with the spice options")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--hand", metavar="CELL:STATE",
+                        help="state of the hand sum at the first corner, such as XOR2_1:A=1,B=0 "
+                             "(default: the first library cell's worst state)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -568,16 +801,13 @@ def main(argv=None):
                 raise LeakageError(f"--pair {text}: expected OWN:KIT")
             pairs.append((own, kit))
         cells = library.load(arguments.library)
+        hand = parse_hand(arguments.hand, pair_inputs(pairs, cells)) if arguments.hand is not None else None
         corners = list(ngspice.corners(arguments.limits).values())
         spice_options = ngspice.options(arguments.config)
         version = ngspice.version()
         runs = bench(pairs, arguments.extracted, arguments.run, cells, corners, spice_options, arguments.jobs)
         largest = check_sums(runs)
-
-        # show the worst state of the first cell at the first corner
-        first = next(run for run in runs if run.cell == pairs[0][0] and run.corner.name == corners[0].name)
-        label = summary([(state.label, state.total) for state in first.states])[0]
-        state = next(state for state in first.states if state.label == label)
+        shown, state = hand_state(runs, pairs, corners[0], hand)
         context = {
             "command": " ".join(["python -m valley.leakage", *map(shlex.quote, argv)]),
             "version": version,
@@ -586,7 +816,8 @@ def main(argv=None):
             "netlists": {run.cell: str(Path(arguments.extracted) / run.circuit.path.name) for run in runs},
             "largest": largest,
         }
-        write_text(arguments.out, report_text(pairs, runs, (first, state, hand_sum(first, state)), context))
+        write_text(arguments.out, report_text(pairs, runs, (shown, state, hand_sum(shown, state), hand is not None),
+                                              context))
     except (LeakageError, ngspice.SpiceError, library.LibraryError) as error:
         print(f"valley: error: {error}", file=sys.stderr)
         return 1

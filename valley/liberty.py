@@ -145,6 +145,36 @@ def _table(name, template, table):
             f'          index_2 ("{_row(characterise.LOADS_PF)}");', _values(table, 10), "        }"]
 
 
+def _condition(side):
+    if not side:
+        return []
+    return [f'        when : "{logic.condition(side)}";', f'        sdf_cond : "{logic.sdf_condition(side)}";']
+
+
+def _timing(result, pin, output, sense, tables, side=None):
+    lines = ["      timing () {", f'        related_pin : "{pin}";', *_condition(side),
+             f"        timing_sense : {sense};", "        timing_type : combinational;"]
+    for name in TABLES:
+        if name not in tables:
+            when = f" when {logic.condition(side)}" if side else ""
+            raise LibertyError(f"{result['cell']} at {result['corner']['name']}: arc {pin} to {output}{when} "
+                               f"has no {name}")
+        lines += _table(name, "delay_7x7", tables[name])
+    return lines + ["      }"]
+
+
+def _internal_power(result, pin, output, tables, side=None):
+    lines = ["      internal_power () {", f'        related_pin : "{pin}";']
+    if side:
+        lines.append(f'        when : "{logic.condition(side)}";')
+    for name in ("rise_power", "fall_power"):
+        if name not in tables:
+            raise LibertyError(f"{result['cell']} at {result['corner']['name']}: arc {pin} to {output} "
+                               f"has no {name}")
+        lines += _table(name, "energy_7x7", tables[name])
+    return lines + ["      }"]
+
+
 def cell_text(cell, result, area):
     leakage = result["leakage"]
     mean = sum(row["power_w"] for row in leakage) / len(leakage)
@@ -181,18 +211,23 @@ def cell_text(cell, result, area):
                         if entry["pin"] == pin and entry["output"] == output), None)
             if arc is None:
                 raise LibertyError(f"{result['cell']} at {result['corner']['name']}: no arc {pin} to {output}")
-            lines += ["      timing () {", f'        related_pin : "{pin}";',
-                      f"        timing_sense : {logic.sense(arc_list, pin)};",
-                      "        timing_type : combinational;"]
-            for name in TABLES:
-                if name not in arc:
+            sides = [(side, high) for name, side, high in arc_list if name == pin]
+            lines += _timing(result, pin, output, logic.sense(arc_list, pin), arc)
+            if len(sides) == 1:
+                lines += _internal_power(result, pin, output, arc)
+                continue
+
+            # follow the default group with one group of each side state
+            states = {entry["when"]: entry for entry in arc.get("states", [])}
+            for side, high in sides:
+                when = logic.condition(side)
+                if when not in states:
                     raise LibertyError(f"{result['cell']} at {result['corner']['name']}: arc {pin} to {output} "
-                                       f"has no {name}")
-                lines += _table(name, "delay_7x7", arc[name])
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
-            for name in ("rise_power", "fall_power"):
-                lines += _table(name, "energy_7x7", arc[name])
-            lines.append("      }")
+                                       f"has no tables when {when}")
+                sense = "positive_unate" if high else "negative_unate"
+                lines += _timing(result, pin, output, sense, states[when], side)
+            for side, _ in sides:
+                lines += _internal_power(result, pin, output, states[logic.condition(side)], side)
         lines.append("    }")
     lines += ["  }", ""]
     return "\n".join(lines)

@@ -118,6 +118,11 @@ def condition(state):
     return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
 
 
+def sdf_condition(state):
+    """The same state as a Verilog and SDF condition, such as "A == 1'b1 && B == 1'b0"."""
+    return " && ".join(f"{pin} == 1'b{1 if value else 0}" for pin, value in state.items())
+
+
 def arcs(function, inputs):
     """Each (pin, side state, output after the pin rises) where the pin switches the output."""
     found = []

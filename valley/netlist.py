@@ -31,6 +31,7 @@ class Device:
     b: str
     w: float
     l: float
+    origin: str = None
 
     @property
     def kind(self):
@@ -49,18 +50,17 @@ class Cell:
         return [port for port in self.ports if port not in SUPPLIES]
 
 
-def _logical_lines(path, text):
-    # join continuation lines and keep the first physical line number
+def logical_lines(path, text, error=None):
+    """Lines of a SPICE file with continuations joined, each with its first physical line number."""
+    error = error or NetlistError
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.strip()
+        stripped = raw.split("$", 1)[0].strip()
         if not stripped or stripped.startswith("*"):
             continue
-        if "$" in stripped:
-            stripped = stripped.split("$", 1)[0].strip()
         if stripped.startswith("+"):
             if not lines:
-                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
+                raise error(f"{path}:{number}: continuation line with nothing to continue")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
             continue
         lines.append((number, stripped))
@@ -116,6 +116,8 @@ def _check_device(path, number, device):
         raise NetlistError(f"{where}: W = {device.w} um is under the {least} um minimum of {device.model}{hint}")
     if device.b != BODY[device.kind]:
         raise NetlistError(f"{where}: body is {device.b}, a {device.kind} device has body {BODY[device.kind]}")
+    if device.s == device.d:
+        raise NetlistError(f"{where}: source and drain are both on net {device.s}")
 
 
 def read(path, name):
@@ -128,7 +130,8 @@ def read(path, name):
         raise NetlistError(f"{path}: not UTF-8 text (byte {error.start})") from None
     cells = {}
     current = None
-    for number, line in _logical_lines(path, text):
+    lines = {}
+    for number, line in logical_lines(path, text):
         word = line.split()[0].lower()
         if word == ".subckt":
             if current is not None:
@@ -138,6 +141,7 @@ def read(path, name):
                 raise NetlistError(f"{path}:{number}: .subckt without a name")
             current = Cell(parts[1], parts[2:], source=str(path))
             cells[current.name] = current
+            lines = {}
         elif word == ".ends":
             if current is None:
                 raise NetlistError(f"{path}:{number}: .ends without .subckt")
@@ -147,6 +151,10 @@ def read(path, name):
                 raise NetlistError(f"{path}:{number}: device outside a .subckt")
             device, where = _device(path, number, line)
             _check_device(path, where, device)
+            if device.name in lines:
+                raise NetlistError(f"{path}:{where}: {current.name} names device {device.name} twice "
+                                   f"(lines {lines[device.name]} and {where})")
+            lines[device.name] = where
             current.devices.append(device)
         elif word.startswith("."):
             continue
@@ -163,7 +171,95 @@ def read(path, name):
         raise NetlistError(f"{path}: {name} lacks the supply ports {' '.join(missing)}")
     if len(set(cell.ports)) != len(cell.ports):
         raise NetlistError(f"{path}: {name} names a port twice")
-    names = [device.name for device in cell.devices]
-    if len(set(names)) != len(names):
-        raise NetlistError(f"{path}: {name} names a device twice")
     return cell
+
+
+def _pins(cell, role, pins, default):
+    if pins is None:
+        return list(default)
+    wrong = NetlistError(f"{cell.name}: {role} pins must be a list of pin names, not {pins!r}")
+    if isinstance(pins, str):
+        raise wrong
+    try:
+        pins = list(pins)
+    except TypeError:
+        raise wrong from None
+    if not all(isinstance(pin, str) for pin in pins):
+        raise wrong
+    for pin in pins:
+        if pin not in cell.signal_ports:
+            raise NetlistError(f"{cell.name}: {role} pin {pin} is not a signal port "
+                               f"(signal ports: {', '.join(cell.signal_ports) or 'none'})")
+        if pins.count(pin) > 1:
+            raise NetlistError(f"{cell.name}: {role} pin {pin} is listed twice")
+    return pins
+
+
+def _check_stage(cell, output):
+    gates = {}
+    for device in cell.devices:
+        gates.setdefault(device.g, device.name)
+    ports = set(cell.ports)
+    where = f"{cell.name}: output {output}"
+
+    # walk the channel-connected nets of the output
+    reached = {}
+    nets = [output]
+    seen = {output}
+    while nets:
+        net = nets.pop(0)
+        for device in cell.devices:
+            if net not in (device.s, device.d):
+                continue
+            other = device.d if net == device.s else device.s
+            if other in SUPPLIES:
+                if (other, device.kind) not in (("VPWR", "p"), ("VGND", "n")):
+                    raise NetlistError(f"{where} reaches {other} through {device.kind} device {device.name}; "
+                                       "an output stage reaches VPWR through p devices and VGND through n devices")
+                reached.setdefault(other, device.name)
+                continue
+            if other in seen:
+                continue
+            if other in ports:
+                raise NetlistError(f"{where} reaches net {other} through device {device.name}; "
+                                   f"{other} is a port, and the inner nets of an output stage are private")
+            if other in gates:
+                raise NetlistError(f"{where} reaches net {other} through device {device.name}; "
+                                   f"{other} is the gate of device {gates[other]}, "
+                                   "and the inner nets of an output stage are private")
+            seen.add(other)
+            nets.append(other)
+
+    # require both supplies
+    if not reached:
+        raise NetlistError(f"{where} is on the source or drain of no device that reaches VPWR or VGND; "
+                           "an output is driven by a static stage")
+    for supply, kind in (("VPWR", "p"), ("VGND", "n")):
+        if supply not in reached:
+            (other, device), = reached.items()
+            raise NetlistError(f"{where} reaches {other} through device {device} and {supply} through no "
+                               f"{kind} device; an output is driven by a static stage")
+
+
+def check_convention(cell, inputs=None, outputs=None):
+    on_channel = {net for device in cell.devices for net in (device.s, device.d)}
+    inputs = _pins(cell, "input", inputs, [pin for pin in cell.signal_ports if pin not in on_channel])
+    outputs = _pins(cell, "output", outputs, [pin for pin in cell.signal_ports if pin not in inputs])
+
+    # every signal port is an input or an output
+    for pin in inputs:
+        if pin in outputs:
+            raise NetlistError(f"{cell.name}: pin {pin} is listed as an input and as an output")
+    for pin in cell.signal_ports:
+        if pin not in inputs and pin not in outputs:
+            raise NetlistError(f"{cell.name}: signal port {pin} is neither an input nor an output")
+
+    # input pins drive gates only
+    for pin in inputs:
+        for device in cell.devices:
+            if pin in (device.s, device.d):
+                raise NetlistError(f"{cell.name}: input pin {pin} is on the source or drain of device "
+                                   f"{device.name}; input pins drive gates only")
+
+    for output in outputs:
+        _check_stage(cell, output)

@@ -1,10 +1,16 @@
-# Column placement of the dual networks
+# Column placement of the p and n rows
 
 import math
 from dataclasses import dataclass, field
 
-from valley.tech import TEMPLATE, rule, snap
 from valley.netlist import SUPPLIES
+from valley.tech import TEMPLATE, rule, snap
+
+BEAM = 100
+VERTICAL_COST = 0.2
+SPAN_COST = 0.02
+VERTICAL_SITES = 0.5
+CANDIDATES = 6
 
 
 class PlaceError(Exception):
@@ -27,6 +33,25 @@ class Column:
     n: object = None
     p_net: str = None
     n_net: str = None
+    pad: float = None
+
+
+@dataclass(frozen=True)
+class Slot:
+    gate: str
+    p: object
+    n: object
+    p_flip: bool
+    n_flip: bool
+    on_track: bool = False
+
+
+@dataclass
+class Diffusion:
+    row: str
+    device: object
+    left: float
+    right: float
 
 
 @dataclass
@@ -35,8 +60,11 @@ class Placement:
     role: str
     columns: list = field(default_factory=list)
     picks: dict = field(default_factory=dict)
+    diffusions: list = field(default_factory=list)
     diff_right: float = 0.0
     sites: int = 1
+    slots: list = field(default_factory=list)
+    breaks: dict = field(default_factory=dict)
 
 
 def pick_device(device):
@@ -50,86 +78,419 @@ def _ends(device, flipped):
     return (device.d, device.s) if flipped else (device.s, device.d)
 
 
-def _order(pairs, limit=6):
-    # branch and bound over pair order and the flip of each row
-    if len(pairs) > limit:
-        raise PlaceError(f"{len(pairs)} gate pairs is more than the {limit} that the order search takes")
-    pairs = sorted(pairs, key=lambda pair: (pair[0].name, pair[1].name))
-    orientations = [(p_flip, n_flip) for p_flip in (False, True) for n_flip in (False, True)]
-    best = [None, None]
+def private_nets(cell):
+    """Inner series nets: two sources or drains of one row and nothing else."""
+    count = {}
+    kinds = {}
+    gates = {device.g for device in cell.devices}
+    for device in cell.devices:
+        for net in (device.d, device.s):
+            count[net] = count.get(net, 0) + 1
+            kinds.setdefault(net, set()).add(device.kind)
+    ports = set(cell.ports)
+    return {net for net, number in count.items()
+            if number == 2 and len(kinds[net]) == 1 and net not in gates and net not in ports}
 
-    def extend(chain, used, breaks):
-        if best[0] is not None and breaks > best[0][0]:
-            return
-        if len(chain) == len(pairs):
-            first_p, first_n = _ends(chain[0][0], chain[0][2])[0], _ends(chain[0][1], chain[0][3])[0]
-            starts_on_supply = first_p in SUPPLIES and first_n in SUPPLIES
-            key = (breaks, not starts_on_supply,
-                   [(p.name, p_flip, n_flip) for p, _, p_flip, n_flip in chain])
-            if best[0] is None or key < best[0]:
-                best[0], best[1] = key, list(chain)
-            return
-        for index, (p_device, n_device) in enumerate(pairs):
-            if index in used:
+
+# pitches between neighbouring gates
+CONTACT_HALF = rule("licon.1") / 2
+TO_GATE = snap(CONTACT_HALF + rule("licon.11") + rule("device.l") / 2)
+CONTACTED = snap(2 * TO_GATE)
+UNCONTACTED = snap(rule("device.l") + rule("poly.2"))
+REACH = snap(CONTACT_HALF + rule("licon.5a"))
+ISLAND_GAP = snap(2 * REACH + rule("difftap.3"))
+PAD_HALF = snap(CONTACT_HALF + rule("licon.8"))
+POLY_HALF = snap(rule("device.l") / 2)
+POLY_SPACE = rule("poly.2")
+
+
+@dataclass(frozen=True)
+class RowState:
+    gate_x: float
+    net: str
+    adjacent: bool
+
+
+@dataclass(frozen=True)
+class State:
+    used_p: frozenset
+    used_n: frozenset
+    p: RowState
+    n: RowState
+    x: float
+    pad_right: float
+    slots: tuple
+    pads: tuple
+    breaks: int
+    order: tuple = ()
+    off_track: int = 0
+    cross: float = None
+
+
+def _row_step(row, device, flip, private, x_floor):
+    # least gate x that this row allows, and whether the row breaks
+    left, right = _ends(device, flip)
+    if row is None:
+        first = snap(TEMPLATE.edge_margin + REACH + TO_GATE)
+        return max(x_floor, first), 0, RowState(None, right, True)
+    if row.net == left:
+        pitch = UNCONTACTED if left in private and row.adjacent else CONTACTED
+        return max(x_floor, snap(row.gate_x + pitch)), 0, RowState(None, right, True)
+    return max(x_floor, snap(row.gate_x + CONTACTED + ISLAND_GAP)), 1, RowState(None, right, True)
+
+
+@dataclass(frozen=True)
+class Context:
+    private: frozenset
+    pins: frozenset
+    tracks: tuple
+    left_edge: float = POLY_SPACE / 2
+    spread: float = 0.0
+
+
+PAD_REACH = 0.3
+
+
+def context_of(cell, template=TEMPLATE, spread=0.0):
+    inputs = {device.g for device in cell.devices} & set(cell.signal_ports)
+    tracks = tuple(template.track_x(k) for k in range(4 * len(cell.devices) + 8))
+    return Context(frozenset(private_nets(cell)), frozenset(inputs), tracks, spread=spread)
+
+
+CROSS = snap(rule("li.1") + rule("li.3"))
+
+
+def _crossings(state, slot):
+    # contacts whose n and p nets are one signal net, which li1 joins through the contact row
+    left = right = None
+    if slot.p is not None and slot.n is not None:
+        p_left, p_right = _ends(slot.p, slot.p_flip)
+        n_left, n_right = _ends(slot.n, slot.n_flip)
+        if p_left == n_left and p_left not in SUPPLIES:
+            fresh = state.p is None or state.p.net != p_left
+            shared = (state.p is not None and state.n is not None and state.p.adjacent and state.n.adjacent
+                      and state.p.net == p_left and state.n.net == n_left)
+            n_fresh = state.n is None or state.n.net != n_left
+            p_runs = state.p is not None and state.p.adjacent and not fresh
+            n_runs = state.n is not None and state.n.adjacent and not n_fresh
+            if shared:
+                left = "shared"
+            elif fresh and n_fresh:
+                left = "edge"
+            elif (p_runs and n_fresh) or (n_runs and fresh):
+                left = "mixed"
+        if p_right == n_right and p_right not in SUPPLIES:
+            right = "edge"
+    return left, right
+
+
+def _advance(state, slot, context):
+    private = context.private
+    left_edge = context.left_edge
+    x = snap(state.pad_right + POLY_SPACE + POLY_HALF) if state.slots else 0.0
+    if state.slots:
+        x = max(x, snap(state.x + CONTACTED + context.spread))
+    breaks = state.breaks
+    rows = {"p": state.p, "n": state.n}
+    for name, device, flip in (("p", slot.p, slot.p_flip), ("n", slot.n, slot.n_flip)):
+        if device is None:
+            continue
+        x, broke, _ = _row_step(rows[name], device, flip, private, x)
+        breaks += broke
+
+    # keep pads clear of a li1 crossing on either side of the gate
+    low = snap(state.pad_right + POLY_SPACE + PAD_HALF) if state.slots else snap(left_edge + PAD_HALF)
+    left, right = _crossings(state, slot)
+    if left in ("shared", "mixed"):
+        x = max(x, snap(2 * (state.pads[-1] + CROSS) - state.x))
+        low = max(low, snap((state.x + x) / 2 + CROSS))
+    if left == "mixed":
+        low = max(low, snap(x - TO_GATE + CROSS))
+    elif left == "edge":
+        low = max(low, snap(x - TO_GATE + CROSS))
+    elif state.cross is not None:
+        low = max(low, snap(state.cross + CROSS))
+    pad = snap(max(low, x - (PAD_HALF - POLY_HALF)))
+    cross = None
+    if right and left is None:
+        x = max(x, snap(low + CROSS - TO_GATE))
+        pad = snap(x + TO_GATE - CROSS)
+        cross = snap(x + TO_GATE)
+
+    # put the pad of an input pin on a li1 track where one is in reach, so that the pad is the pin
+    off_track = state.off_track
+    if slot.gate in context.pins:
+        track = next((t for t in context.tracks if t >= max(low, x - PAD_REACH) - 1e-9
+                      and t <= x + PAD_REACH + 1e-9), None)
+        if slot.on_track and track is not None:
+            pad = track
+        else:
+            off_track += 1
+
+    new_rows = dict(rows)
+    for name, device, flip in (("p", slot.p, slot.p_flip), ("n", slot.n, slot.n_flip)):
+        if device is None:
+            if rows[name] is not None:
+                new_rows[name] = RowState(rows[name].gate_x, rows[name].net, False)
+            continue
+        new_rows[name] = RowState(x, _ends(device, flip)[1], True)
+    pad_right = snap(max(x + POLY_HALF, pad + PAD_HALF))
+    used_p = state.used_p | ({slot.p.name} if slot.p else frozenset())
+    used_n = state.used_n | ({slot.n.name} if slot.n else frozenset())
+    name = (slot.p.name if slot.p else "", slot.n.name if slot.n else "", slot.p_flip, slot.n_flip, slot.on_track)
+    return State(used_p, used_n, new_rows["p"], new_rows["n"], x, pad_right,
+                 state.slots + (slot,), state.pads + (pad,), breaks, state.order + (name,), off_track, cross)
+
+
+def _width(state):
+    right = state.pad_right + POLY_SPACE / 2
+    for row in (state.p, state.n):
+        if row is not None:
+            right = max(right, row.gate_x + TO_GATE + REACH + TEMPLATE.edge_margin)
+    return snap(right)
+
+
+def _span(state):
+    # total span of every net's terminals, a measure of the wiring left to the router
+    positions = {}
+    for index, slot in enumerate(state.slots):
+        positions.setdefault(slot.gate, []).append(index)
+        for device, flip in ((slot.p, slot.p_flip), (slot.n, slot.n_flip)):
+            if device is None:
                 continue
-            for p_flip, n_flip in orientations:
-                step = 0
-                if chain:
-                    last_p, last_n = chain[-1][0], chain[-1][1]
-                    joined_p = _ends(last_p, chain[-1][2])[1] == _ends(p_device, p_flip)[0]
-                    joined_n = _ends(last_n, chain[-1][3])[1] == _ends(n_device, n_flip)[0]
-                    step = 0 if joined_p and joined_n else 1
-                chain.append((p_device, n_device, p_flip, n_flip))
-                extend(chain, used | {index}, breaks + step)
-                chain.pop()
-
-    extend([], frozenset(), 0)
-    return best[1]
+            for net in _ends(device, flip):
+                if net not in SUPPLIES:
+                    positions.setdefault(net, []).append(index)
+    return sum(max(found) - min(found) for found in positions.values())
 
 
-def place(networks, role="logic", template=TEMPLATE):
-    cell = networks.cell
-    placement = Placement(cell, role)
-    if role == "tap":
-        if cell.devices or cell.signal_ports:
-            raise PlaceError(f"{cell.name}: a well-tie cell has no devices and no signal ports")
-        return placement
-    if networks.unpaired:
-        names = ", ".join(device.name for device in networks.unpaired)
-        raise PlaceError(f"{cell.name}: devices {names} have no partner on the same gate net")
-    if not networks.pairs:
-        raise PlaceError(f"{cell.name}: a logic cell needs at least one device pair")
+def _flips(row, device):
+    # keep only the orientation that shares diffusion, where one does
+    joined = [flip for flip in (False, True) if row is not None and _ends(device, flip)[0] == row.net]
+    return joined or [False, True]
 
-    # refuse devices wider than their row until the folder exists
+
+def wiring(state, private=frozenset()):
+    """Nets whose n and p contacts share no column, and the summed span of every net, in slots."""
+    terminals = {}
+    for index, slot in enumerate(state.slots):
+        terminals.setdefault(slot.gate, []).append(("pad", index))
+        for row, device, flip in (("p", slot.p, slot.p_flip), ("n", slot.n, slot.n_flip)):
+            if device is None:
+                continue
+            left, right = _ends(device, flip)
+            for net, where in ((left, index - 0.5), (right, index + 0.5)):
+                if net not in SUPPLIES and net not in private:
+                    terminals.setdefault(net, []).append((row, where))
+    verticals = 0
+    span = 0.0
+    for found in terminals.values():
+        places = [where for _, where in found]
+        span += max(places) - min(places)
+        p_side = {where for row, where in found if row == "p"}
+        n_side = {where for row, where in found if row == "n"}
+        if p_side and n_side and not p_side & n_side:
+            verticals += 1
+    return verticals, span
+
+
+def _moves(state, p_devices, n_devices):
+    free_p = [d for d in p_devices if d.name not in state.used_p]
+    free_n = [d for d in n_devices if d.name not in state.used_n]
+    for p_device in free_p:
+        for n_device in free_n:
+            if p_device.g != n_device.g:
+                continue
+            for p_flip in _flips(state.p, p_device):
+                for n_flip in _flips(state.n, n_device):
+                    yield Slot(p_device.g, p_device, n_device, p_flip, n_flip)
+
+    # a device alone in its column only where its gate has more devices in its row than in the other
+    count_p = {}
+    count_n = {}
+    for device in free_p:
+        count_p[device.g] = count_p.get(device.g, 0) + 1
+    for device in free_n:
+        count_n[device.g] = count_n.get(device.g, 0) + 1
+    for p_device in free_p:
+        if count_p[p_device.g] > count_n.get(p_device.g, 0):
+            for p_flip in _flips(state.p, p_device):
+                yield Slot(p_device.g, p_device, None, p_flip, False)
+    for n_device in free_n:
+        if count_n[n_device.g] > count_p.get(n_device.g, 0):
+            for n_flip in _flips(state.n, n_device):
+                yield Slot(n_device.g, None, n_device, False, n_flip)
+
+
+def _tracked(moves, pins):
+    # offer an input's pad both on a track and where it falls
+    for slot in moves:
+        yield slot
+        if slot.gate in pins:
+            yield Slot(slot.gate, slot.p, slot.n, slot.p_flip, slot.n_flip, True)
+
+
+def _signature(state):
+    return (state.used_p, state.used_n, state.p, state.n, state.off_track)
+
+
+def search(devices, context, beam=BEAM):
+    """Beam search over gate columns, least width first."""
+    p_devices = sorted((d for d in devices if d.kind == "p"), key=lambda d: d.name)
+    n_devices = sorted((d for d in devices if d.kind == "n"), key=lambda d: d.name)
+    total = len(p_devices) + len(n_devices)
+    states = [State(frozenset(), frozenset(), None, None, 0.0, 0.0, (), (), 0)]
+    finished = []
+    while states:
+        grown = {}
+        for state in states:
+            for slot in _tracked(_moves(state, p_devices, n_devices), context.pins):
+                child = _advance(state, slot, context)
+                key = _signature(child)
+                rank = _rank(child, p_devices, n_devices, context)
+                if key not in grown or rank < grown[key][0]:
+                    grown[key] = (rank, child)
+        ranked = sorted(grown.values(), key=lambda item: item[0])
+        states = []
+        for rank, child in ranked:
+            if len(child.used_p) + len(child.used_n) == total:
+                finished.append(child)
+            elif len(states) < beam:
+                states.append(child)
+    if not finished:
+        raise PlaceError("the column search found no placement")
+
+    # rank by sites, then by the wiring that the router will face
+    site = TEMPLATE.site_width
+    unique = {}
+    for state in finished:
+        unique.setdefault(state.order, state)
+
+    def key(state):
+        verticals, span = wiring(state, context.private)
+        return (math.ceil(_width(state) / site - 1e-9) + VERTICAL_SITES * verticals, state.off_track, span,
+                state.breaks, state.order)
+
+    return sorted(unique.values(), key=key)
+
+
+def _rank(state, p_devices, n_devices, context):
+    # reach so far plus the least that the devices left still need, and the wiring so far
+    left = max(len(p_devices) - len(state.used_p), len(n_devices) - len(state.used_n))
+    verticals, span = wiring(state, context.private)
+    reach = state.x + UNCONTACTED * left + VERTICAL_COST * verticals + SPAN_COST * span
+    return (round(reach, 3), state.breaks, state.order)
+
+
+def place_tap(cell):
+    if cell.devices or cell.signal_ports:
+        raise PlaceError(f"{cell.name}: a well-tie cell has no devices and no signal ports")
+    return Placement(cell, "tap")
+
+
+def _check_rows(cell, template):
+    if not cell.devices:
+        raise PlaceError(f"{cell.name}: a logic cell needs at least one device")
+
+    # refuse devices wider than their row, which the folder splits first
     rows = {"n": template.n_row, "p": template.p_row}
     for device in cell.devices:
         low, high = rows[device.kind]
         if device.w > high - low + 1e-9:
             raise PlaceError(f"{cell.name}: device {device.name} is {device.w} um wide, "
-                             f"over the {high - low:.3f} um {device.kind} row, and folding is not built")
+                             f"over the {high - low:.3f} um {device.kind} row; fold it first")
 
-    placement.picks = {device.name: pick_device(device) for device in cell.devices}
-    chain = _order(networks.pairs)
 
-    # walk the chain left to right, sharing diffusion where the nets agree
-    contact_half = rule("licon.1") / 2
-    to_gate = contact_half + rule("licon.11") + rule("device.l") / 2
-    x = snap(template.edge_margin + rule("licon.5a") + contact_half)
-    previous = None
-    for p_device, n_device, p_flip, n_flip in chain:
-        p_left, p_right = _ends(p_device, p_flip)
-        n_left, n_right = _ends(n_device, n_flip)
-        if previous is not None and (previous[0] != p_left or previous[1] != n_left):
-            x = snap(x + contact_half + rule("licon.5a") + rule("difftap.3") + rule("licon.5a") + contact_half)
-            placement.columns.append(Column("contact", x, p_net=p_left, n_net=n_left))
-        elif previous is None:
-            placement.columns.append(Column("contact", x, p_net=p_left, n_net=n_left))
-        x = snap(x + to_gate)
-        placement.columns.append(Column("gate", x, gate=p_device.g, p=p_device, n=n_device))
-        x = snap(x + to_gate)
-        placement.columns.append(Column("contact", x, p_net=p_right, n_net=n_right))
-        previous = (p_right, n_right)
+def place(networks, role="logic", template=TEMPLATE, spread=0.0):
+    """The best placement of a cell."""
+    return next(candidates(networks, role, template, spread))
 
-    placement.diff_right = snap(x + contact_half + rule("licon.5a"))
-    placement.sites = math.ceil((placement.diff_right + template.edge_margin) / template.site_width - 1e-9)
+
+def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CANDIDATES):
+    """Placements of a cell, best first, for the router to try in turn."""
+    cell = networks.cell
+    if role == "tap":
+        yield place_tap(cell)
+        return
+    _check_rows(cell, template)
+    context = context_of(cell, template, spread)
+    picks = {device.name: pick_device(device) for device in cell.devices}
+    for state in search(cell.devices, context)[:limit]:
+        placement = Placement(cell, role, picks=dict(picks))
+        layout_rows(placement, state.slots, context, template)
+        yield placement
+
+
+def layout_rows(placement, slots, context, template=TEMPLATE):
+    """Gate x, pads, contacts and diffusion of an ordered list of slots."""
+    p_row = [(slot.p, slot.p_flip) for slot in slots]
+    n_row = [(slot.n, slot.n_flip) for slot in slots]
+    state = State(frozenset(), frozenset(), None, None, 0.0, 0.0, (), (), 0)
+    for slot, (p_device, p_flip), (n_device, n_flip) in zip(slots, p_row, n_row):
+        slot = Slot(slot.gate, p_device, n_device, p_flip, n_flip, slot.on_track)
+        state = _advance(state, slot, context)
+    placement.slots = list(state.slots)
+    placement.breaks = {"total": state.breaks}
+
+    # gate x of every slot, replayed
+    xs = []
+    replay = State(frozenset(), frozenset(), None, None, 0.0, 0.0, (), (), 0)
+    for slot in state.slots:
+        replay = _advance(replay, slot, context)
+        xs.append(replay.x)
+
+    columns = []
+    diffusions = []
+    for row in ("p", "n"):
+        previous = None
+        for index, slot in enumerate(state.slots):
+            device = getattr(slot, row)
+            if device is None:
+                continue
+            left, right = _ends(device, getattr(slot, f"{row}_flip"))
+            x = xs[index]
+            if previous is not None and previous[1] == left:
+                last_index, _, last_x, last_diff = previous
+                if left in context.private and last_index == index - 1:
+                    middle = snap((last_x + x) / 2)
+                    last_diff.right = middle
+                    start = middle
+                else:
+                    contact = snap((last_x + x) / 2)
+                    columns.append((contact, row, left))
+                    last_diff.right = snap(contact + REACH)
+                    start = snap(contact - REACH)
+            else:
+                if previous is not None:
+                    last_index, last_net, last_x, last_diff = previous
+                    contact = snap(last_x + TO_GATE)
+                    columns.append((contact, row, last_net))
+                    last_diff.right = snap(contact + REACH)
+                contact = snap(x - TO_GATE)
+                columns.append((contact, row, left))
+                start = snap(contact - REACH)
+            diffusion = Diffusion(row, device, start, None)
+            diffusions.append(diffusion)
+            previous = (index, right, x, diffusion)
+        if previous is not None:
+            last_index, last_net, last_x, last_diff = previous
+            contact = snap(last_x + TO_GATE)
+            columns.append((contact, row, last_net))
+            last_diff.right = snap(contact + REACH)
+
+    # gate columns, then contact columns merged by x
+    result = []
+    for index, slot in enumerate(state.slots):
+        result.append(Column("gate", xs[index], gate=slot.gate, p=slot.p, n=slot.n, pad=state.pads[index]))
+    merged = {}
+    for x, row, net in columns:
+        column = merged.setdefault(x, Column("contact", x))
+        setattr(column, f"{row}_net", net)
+    result.extend(merged.values())
+    result.sort(key=lambda column: (column.x, column.kind))
+    placement.columns = result
+    placement.diffusions = diffusions
+    placement.diff_right = max(d.right for d in diffusions)
+    width = _width(state)
+    placement.sites = math.ceil(width / template.site_width - 1e-9)
     return placement

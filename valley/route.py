@@ -1,10 +1,27 @@
-# In-cell routing on li1 and the poly contact row
+# In-cell routing on li1 and met1 by negotiated congestion
 
+import heapq
+import random
 from dataclasses import dataclass, field
 
-from valley.access import access_points, rails
+from valley.access import landing as landing_of, rails
+from valley.netlist import SUPPLIES
 from valley.shapes import Rect
 from valley.tech import TEMPLATE, rule, snap
+
+ITERATIONS = 40
+VIA_COST = 0.6
+MET1_FACTOR = 1.2
+PRESENT_START = 0.5
+PRESENT_GROWTH = 1.3
+HISTORY_STEP = 0.3
+CLASH = 1.0
+NODE_COST = 0.01
+STALL = 6
+SEED = 1
+PRESENT_LIMIT = 1000.0
+HISTORY_COST = 0.0
+PAD_STEP = 0.04
 
 
 class RouteError(Exception):
@@ -15,10 +32,13 @@ class RouteError(Exception):
 class Routing:
     width: float
     li1: list = field(default_factory=list)
+    met1: list = field(default_factory=list)
+    mcon: list = field(default_factory=list)
     poly: list = field(default_factory=list)
     poly_licon: list = field(default_factory=list)
     diff_licon: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    iterations: int = 0
 
 
 def diffusion_span(row, w, template=TEMPLATE):
@@ -30,27 +50,172 @@ def diffusion_span(row, w, template=TEMPLATE):
     return (snap(high - w), high)
 
 
-def contact_stack(span):
+def contact_stack(span, row, template=TEMPLATE):
+    # licons as far from the contact row as the access tracks beside it need
     size = rule("licon.1")
     pitch = size + rule("licon.2")
-    room = span[1] - span[0] - 2 * rule("licon.5c")
-    count = max(1, int((room - size) / pitch + 1e-9) + 1)
-    middle = (span[0] + span[1]) / 2
-    first = middle - (count - 1) * pitch / 2
-    return [snap(first + k * pitch) for k in range(count)]
+    half = size / 2
+    over = rule("li.5")
+    low = span[0] + rule("licon.5c") + half
+    high = span[1] - rule("licon.5c") - half
+    span_low, span_high = template.li1_span
+    low = max(low, span_low + over + half)
+    high = min(high, span_high - over - half)
+    below, above = access_rows(template)
+    if row == "n":
+        high = min(high, below - rule("li.1") / 2 - rule("li.3") - over - half)
+    else:
+        low = max(low, above + rule("li.1") / 2 + rule("li.3") + over + half)
+    low, high = snap(low), snap(high)
+    if low > high + 1e-9:
+        raise RouteError(f"a {row} contact in {span} has no room for a licon")
+    # one licon at the outer edge of each row, covering the met1 track there for a via
+    tracks = template.met1_tracks()
+    if row == "n":
+        track = min(y for y in tracks if y - half >= span_low - 1e-9)
+        return [snap(min(high, max(low, track - over)))]
+    track = max(y for y in tracks if y + half <= span_high + 1e-9)
+    return [snap(max(low, min(high, track + over)))]
 
 
-def _column_width(columns, index, row):
-    # the narrowest device beside a contact column sets its diffusion
-    widths = []
-    for neighbour in (index - 1, index + 1):
-        if 0 <= neighbour < len(columns) and columns[neighbour].kind == "gate":
-            widths.append(getattr(columns[neighbour], row).w)
+def access_rows(template=TEMPLATE):
+    """The met1 tracks just below and above the contact row, where input pins are reached."""
+    low, high = template.contact_row
+    middle = (low + high) / 2
+    tracks = template.met1_tracks()
+    below = max(y for y in tracks if y < middle)
+    above = min(y for y in tracks if y > middle)
+    return below, above
+
+
+def contact_width(placement, x, row):
+    # the narrowest diffusion that reaches a contact sets its stack
+    widths = [d.device.w for d in placement.diffusions
+              if d.row == row and d.left - 1e-9 <= x <= d.right + 1e-9]
+    if not widths:
+        raise RouteError(f"{placement.cell.name}: no {row} diffusion under the contact at x = {x}")
     return min(widths)
 
 
-def _clear(rect, obstacles, spacing):
-    return all(rect.spacing(other) >= spacing - 1e-9 for other in obstacles)
+@dataclass
+class Terminal:
+    net: str
+    rect: Rect
+    kind: str
+
+
+# the routing grid
+
+LI1, MET1, VIA, ACCESS, PAD = range(5)
+SPACING = (("li1", "li.3"), ("met1", "m1.2"), ("mcon", "ct.2"), ("poly", "poly.2"))
+
+
+@dataclass(frozen=True)
+class Shape:
+    li1: Rect = None
+    met1: Rect = None
+    mcon: Rect = None
+    poly: Rect = None
+
+
+class Grid:
+    def __init__(self):
+        self.kind = []
+        self.where = []
+        self.shape = []
+        self.slot = []
+        self.index = {}
+        self.edges = []
+
+    def add(self, key, kind, x, y, shape, slot=None):
+        self.index[key] = len(self.kind)
+        self.kind.append(kind)
+        self.where.append((x, y))
+        self.shape.append(shape)
+        self.slot.append(slot)
+        self.edges.append([])
+        return self.index[key]
+
+    def join(self, a, b, cost):
+        self.edges[a].append((b, cost))
+        self.edges[b].append((a, cost))
+
+
+def node_shape(kind, x, y):
+    half_li = rule("li.1") / 2
+    half_m1 = rule("m1.1") / 2
+    half_ct = rule("ct.1") / 2
+    if kind == LI1:
+        return Shape(li1=Rect.of(x - half_li, y - half_li, x + half_li, y + half_li))
+    if kind == MET1:
+        return Shape(met1=Rect.of(x - half_m1, y - half_m1, x + half_m1, y + half_m1))
+    tall = half_ct + rule("m1.4")
+    wide = half_ct + rule("m1.5")
+    return Shape(met1=Rect.of(x - wide, y - tall, x + wide, y + tall),
+                 mcon=Rect.of(x - half_ct, y - half_ct, x + half_ct, y + half_ct))
+
+
+def pad_shape(gate_x, pad_x, template=TEMPLATE):
+    half = rule("licon.1") / 2
+    pad_half = half + rule("licon.8")
+    half_l = rule("device.l") / 2
+    pad_low, pad_high = template.poly_pad
+    contact_low, contact_high = template.contact_row
+    over = rule("li.5")
+    return Shape(li1=Rect.of(pad_x - half, contact_low - over, pad_x + half, contact_high + over),
+                 poly=Rect.of(min(gate_x - half_l, pad_x - pad_half), pad_low,
+                              max(gate_x + half_l, pad_x + pad_half), pad_high))
+
+
+def _clash(a, b):
+    for layer, name in SPACING:
+        mine, theirs = getattr(a, layer), getattr(b, layer)
+        if mine is not None and theirs is not None:
+            if mine.overlaps(theirs) or mine.spacing(theirs) < rule(name) - 1e-9:
+                return True
+    return False
+
+
+SPACING_VALUES = tuple(rule(name) for _, name in SPACING)
+
+
+def _boxes(shape):
+    # each layer's rectangle as a plain tuple, or None
+    found = []
+    for layer, _ in SPACING:
+        rect = getattr(shape, layer)
+        found.append(None if rect is None else (rect.x0, rect.y0, rect.x1, rect.y1))
+    return tuple(found)
+
+
+def _box_near(a, b, space):
+    dx = max(a[0], b[0]) - min(a[2], b[2])
+    dy = max(a[1], b[1]) - min(a[3], b[3])
+    if dx < -1e-9 and dy < -1e-9:
+        return True
+    dx, dy = max(dx, 0.0), max(dy, 0.0)
+    return dx * dx + dy * dy < (space - 1e-9) ** 2
+
+
+def _near(a, b):
+    for layer, space in enumerate(SPACING_VALUES):
+        if a[layer] and b[layer] and _box_near(a[layer], b[layer], space):
+            return True
+    return False
+
+
+def _inside(shape, width):
+    # keep half of each spacing to the cell sides
+    for layer, name in SPACING:
+        rect = getattr(shape, layer)
+        if rect is not None and (rect.x0 < rule(name) / 2 - 1e-9 or rect.x1 > width - rule(name) / 2 + 1e-9):
+            return False
+    return True
+
+
+def _bounds(shape):
+    rects = [getattr(shape, layer) for layer, _ in SPACING if getattr(shape, layer) is not None]
+    return min(r.x0 for r in rects), max(r.x1 for r in rects)
 
 
 def route(placement, sites=None, template=TEMPLATE):
@@ -60,118 +225,475 @@ def route(placement, sites=None, template=TEMPLATE):
     routing = Routing(width)
     half = rule("licon.1") / 2
     li_over = rule("li.5")
-    li_space = rule("li.3")
     supply = {"n": "VGND", "p": "VPWR"}
     rail_edge = {"n": 0.0, "p": template.height}
+    fixed = []
+    terminals = []
 
-    # diffusion contacts and their li1
-    strips = {}
-    for index, column in enumerate(placement.columns):
+    # rails as fixed shapes
+    rail_li = template.rail_li1 / 2
+    for net, y in (("VGND", 0.0), ("VPWR", template.height)):
+        fixed.append((net, Shape(li1=Rect.of(0, y - rail_li, width, y + rail_li))))
+    for net, rect in zip(("VGND", "VPWR"), rails(width, template)):
+        fixed.append((net, Shape(met1=rect)))
+    for x in template.li1_tracks(sites):
+        for net, y in (("VGND", 0.0), ("VPWR", template.height)):
+            fixed.append((net, Shape(mcon=Rect.of(x - half, y - half, x + half, y + half))))
+
+    # diffusion contacts
+    contact_ys = set()
+    for column in placement.columns:
         if column.kind != "contact":
             continue
         for row in ("n", "p"):
             net = getattr(column, f"{row}_net")
-            span = diffusion_span(row, _column_width(placement.columns, index, row), template)
-            centres = contact_stack(span)
+            if net is None:
+                continue
+            span = diffusion_span(row, contact_width(placement, column.x, row), template)
+            centres = contact_stack(span, row, template)
             for y in centres:
                 routing.diff_licon.append((net, Rect.of(column.x - half, y - half, column.x + half, y + half)))
             low, high = snap(centres[0] - half - li_over), snap(centres[-1] + half + li_over)
             if net == supply[row]:
                 edge = rail_edge[row]
-                routing.li1.append((net, Rect.of(column.x - half, min(low, edge), column.x + half, max(high, edge))))
-            elif net in supply.values():
+                strip = Rect.of(column.x - half, min(low, edge), column.x + half, max(high, edge))
+                routing.li1.append((net, strip))
+                fixed.append((net, Shape(li1=strip)))
+                continue
+            if net in SUPPLIES:
                 raise RouteError(f"{cell.name}: {net} reaches the {row} row, which has no {net} rail")
-            else:
-                strips.setdefault((net, column.x), []).append((low, high))
+            contact_ys.update(centres)
+            strip = Rect.of(column.x - half, low, column.x + half, high)
+            terminals.append(Terminal(net, strip, "contact"))
+            fixed.append((net, Shape(li1=strip)))
 
-    # one strip for each signal column, widened onto a pin track
-    tracks = template.li1_tracks(sites)
-    signal_ports = set(cell.signal_ports)
-    columns_of = {}
-    for net, x in strips:
-        columns_of.setdefault(net, []).append(x)
-    for net, xs in columns_of.items():
-        if len(xs) > 1:
-            raise RouteError(f"{cell.name}: net {net} joins {len(xs)} contact columns; unrouted nets: {net}")
-        x = xs[0]
-        spans = strips[(net, x)]
-        low, high = min(s[0] for s in spans), max(s[1] for s in spans)
-        strip = Rect.of(x - half, low, x + half, high)
-        if net in signal_ports:
-            others = [rect for other, rect in routing.li1 if other != net]
-            for track in sorted(tracks, key=lambda t: (abs(t - x), t)):
-                candidate = Rect.of(min(x, track) - half, low, max(x, track) + half, high)
-                pin = Rect.of(track - half, low, track + half, high)
-                if (_clear(candidate, others, li_space) and candidate.x0 >= 0 and candidate.x1 <= width
-                        and access_points(pin, rails(width, template), template)):
-                    strip = candidate
-                    routing.pins[net] = pin
-                    break
-            else:
-                raise RouteError(f"{cell.name}: pin {net} cannot reach a free li1 track")
-        elif not _clear(strip, [rect for other, rect in routing.li1 if other != net], li_space):
-            raise RouteError(f"{cell.name}: the contact strip of {net} crowds another net; unrouted nets: {net}")
-        routing.li1.append((net, strip))
-
-    # gate nets through the contact row to a pin track
+    # pad candidates between the neighbouring gates
+    gates = sorted((column for column in placement.columns if column.kind == "gate"), key=lambda c: c.x)
     pad_half = half + rule("licon.8")
-    pad_low, pad_high = template.poly_pad
-    contact_low, contact_high = template.contact_row
-    edge_keep = rule("poly.2") / 2
-    span_low, span_high = template.li1_span
-    gate_columns = [column for column in placement.columns if column.kind == "gate"]
-    for column in gate_columns:
-        net = column.gate
-        if net not in signal_ports:
-            raise RouteError(f"{cell.name}: inner gate net {net} needs the maze router; unrouted nets: {net}")
-        if net in routing.pins:
-            continue
-        others = [rect for other, rect in routing.li1 if other != net]
-        other_gates = [g for g in gate_columns if g.gate != net]
-        placed = False
-        for track in sorted(tracks, key=lambda t: (abs(t - column.x), t)):
-            pad_x = min(max(track, edge_keep + pad_half), width - edge_keep - pad_half)
-            pad_x = snap(pad_x)
-            half_l = rule("device.l") / 2
-            poly = Rect.of(min(column.x - half_l, pad_x - pad_half), pad_low,
-                           max(column.x + half_l, pad_x + pad_half), pad_high)
-            gates = [Rect.of(g.x - half_l, pad_low, g.x + half_l, pad_high) for g in other_gates]
-            if any(poly.spacing(gate) < rule("poly.2") - 1e-9 for gate in gates):
-                continue
-            licon = Rect.of(pad_x - half, contact_low, pad_x + half, contact_high)
-            x0, x1 = min(track, pad_x) - half, max(track, pad_x) + half
-            core = Rect.of(x0, contact_low - li_over, x1, contact_high + li_over)
-            if not _clear(core, others, li_space):
-                continue
-            low = _grow(x0, x1, core.y0, span_low, others, li_space, down=True)
-            high = _grow(x0, x1, core.y1, span_high, others, li_space, down=False)
-            strip = Rect.of(x0, low, x1, high)
-            pin = Rect.of(track - half, low, track + half, high)
-            if not access_points(pin, rails(width, template), template):
-                continue
-            routing.poly.append(poly)
-            routing.poly_licon.append((net, licon))
-            routing.li1.append((net, strip))
-            routing.pins[net] = pin
-            placed = True
-            break
-        if not placed:
-            raise RouteError(f"{cell.name}: pin {net} cannot reach a free li1 track")
+    reach = snap(rule("device.l") / 2 + rule("poly.2") + pad_half)
+    edge = snap(rule("poly.2") / 2 + pad_half)
+    tracks = template.li1_tracks(sites)
+    xs = {column.x for column in placement.columns} | set(tracks)
+    choices = []
+    for index, gate in enumerate(gates):
+        low = snap(gates[index - 1].x + reach) if index else edge
+        high = snap(gates[index + 1].x - reach) if index + 1 < len(gates) else snap(width - edge)
+        if gate.pad is not None and not low - 1e-9 <= gate.pad <= high + 1e-9:
+            raise RouteError(f"{cell.name}: the pad of the {gate.gate} gate at x = {gate.x} has no room; "
+                             f"unrouted nets: {gate.gate}")
+        found = {low, high, gate.pad} | {x for x in xs if low <= x <= high}
+        found |= {snap(gate.x + step * PAD_STEP) for step in range(-6, 7)
+                  if low - 1e-9 <= gate.x + step * PAD_STEP <= high + 1e-9}
+        choices.append(sorted(snap(x) for x in found if x is not None))
+        xs |= set(choices[-1])
 
-    missing = [port for port in cell.signal_ports if port not in routing.pins]
-    if missing:
-        raise RouteError(f"{cell.name}: ports with no connection in the cell: {' '.join(missing)}")
+    # the grid
+    keep = snap(rule("li.3") / 2 + rule("li.1") / 2)
+    xs = sorted(snap(x) for x in xs if keep - 1e-9 <= x <= width - keep + 1e-9)
+    span_low, span_high = template.li1_span
+    landing = node_shape(VIA, 0.0, 0.0).met1
+    met1_ys = [y for y in template.met1_tracks()
+               if all(abs(y - rect.y0) >= landing.height / 2 + rule("m1.2") - 1e-9 and
+                      abs(y - rect.y1) >= landing.height / 2 + rule("m1.2") - 1e-9 and
+                      not (rect.y0 < y < rect.y1) for rect in rails(width, template))]
+    pad_y = snap(sum(template.contact_row) / 2)
+    li1_ys = {snap(span_low + rule("li.1") / 2), snap(span_high - rule("li.1") / 2), pad_y}
+    li1_ys |= contact_ys | set(met1_ys)
+    li1_ys = sorted(y for y in li1_ys
+                    if span_low + rule("li.1") / 2 - 1e-9 <= y <= span_high - rule("li.1") / 2 + 1e-9)
+    grid = Grid()
+    for x in xs:
+        for y in li1_ys:
+            grid.add((LI1, x, y), LI1, x, y, node_shape(LI1, x, y))
+        for y in met1_ys:
+            grid.add((MET1, x, y), MET1, x, y, node_shape(MET1, x, y))
+            grid.add((VIA, x, y), VIA, x, y, node_shape(VIA, x, y))
+            grid.add((ACCESS, x, y), ACCESS, x, y, Shape(met1=landing_of(x, y), mcon=node_shape(VIA, x, y).mcon))
+    for i, x in enumerate(xs):
+        for j, y in enumerate(li1_ys):
+            node = grid.index[(LI1, x, y)]
+            if i + 1 < len(xs):
+                grid.join(node, grid.index[(LI1, xs[i + 1], y)], xs[i + 1] - x)
+            if j + 1 < len(li1_ys):
+                grid.join(node, grid.index[(LI1, x, li1_ys[j + 1])], li1_ys[j + 1] - y)
+        for j, y in enumerate(met1_ys):
+            node = grid.index[(MET1, x, y)]
+            if i + 1 < len(xs):
+                grid.join(node, grid.index[(MET1, xs[i + 1], y)], MET1_FACTOR * (xs[i + 1] - x))
+            if j + 1 < len(met1_ys):
+                grid.join(node, grid.index[(MET1, x, met1_ys[j + 1])], MET1_FACTOR * (met1_ys[j + 1] - y))
+            via = grid.index[(VIA, x, y)]
+            grid.join(grid.index[(LI1, x, y)], via, VIA_COST / 2)
+            grid.join(via, node, VIA_COST / 2)
+            grid.join(grid.index[(LI1, x, y)], grid.index[(ACCESS, x, y)], 0.0)
+    pad_groups = []
+    for index, (gate, found) in enumerate(zip(gates, choices)):
+        group = []
+        for x in found:
+            if (LI1, x, pad_y) not in grid.index:
+                continue
+            node = grid.add((PAD, index, x), PAD, x, pad_y, pad_shape(gate.x, x, template), slot=index)
+            grid.join(node, grid.index[(LI1, x, pad_y)], 0.0)
+            group.append(node)
+        if not group:
+            raise RouteError(f"{cell.name}: the pad of the {gate.gate} gate at x = {gate.x} has no room; "
+                             f"unrouted nets: {gate.gate}")
+        pad_groups.append((gate, group))
+
+    # nodes that other nets' fixed shapes forbid
+    boxes = [_boxes(shape) for shape in grid.shape]
+    fixed_boxes = [(net, _boxes(shape)) for net, shape in fixed]
+    forbidden = []
+    for shape, mine in zip(grid.shape, boxes):
+        blocked = set()
+        if not _inside(shape, width):
+            blocked.add("cell side")
+        for net, other in fixed_boxes:
+            if net not in blocked and _near(mine, other):
+                blocked.add(net)
+        forbidden.append(blocked)
+
+    # nodes close enough to clash, found layer by layer in x order
+    conflicts = [[node] for node in range(len(grid.kind))]
+    for layer in range(len(SPACING)):
+        space = SPACING_VALUES[layer]
+        members = sorted((boxes[node][layer][0], node) for node in range(len(grid.kind)) if boxes[node][layer])
+        for position, (left, a) in enumerate(members):
+            a_box = boxes[a][layer]
+            reach = a_box[2] + space
+            for left_b, b in members[position + 1:]:
+                if left_b >= reach - 1e-9:
+                    break
+                if grid.kind[a] == PAD and grid.kind[b] == PAD and grid.slot[a] == grid.slot[b]:
+                    continue
+                if _box_near(a_box, boxes[b][layer], space):
+                    conflicts[a].append(b)
+                    conflicts[b].append(a)
+    conflicts = [list(dict.fromkeys(found)) for found in conflicts]
+
+    # terminals of each net
+    groups = {}
+    for terminal in terminals:
+        held = [grid.index[(LI1, x, y)] for x in xs for y in li1_ys
+                if terminal.rect.contains(grid.shape[grid.index[(LI1, x, y)]].li1)]
+        if not held:
+            raise RouteError(f"{cell.name}: the contact of {terminal.net} at {terminal.rect} "
+                             f"is off the routing grid; unrouted nets: {terminal.net}")
+        groups.setdefault(terminal.net, []).append(("fixed", held))
+    for gate, group in pad_groups:
+        groups.setdefault(gate.gate, []).append(("choice", group))
+    ports = set(cell.signal_ports)
+    track_set = set(tracks)
+    for port in sorted(ports):
+        if port not in groups:
+            raise RouteError(f"{cell.name}: ports with no connection in the cell: {port}")
+        found = [grid.index[(ACCESS, x, y)] for x in xs if x in track_set for y in met1_ys
+                 if not (forbidden[grid.index[(LI1, x, y)]] - {port})
+                 and not (forbidden[grid.index[(ACCESS, x, y)]] - {port})]
+        if not found:
+            raise RouteError(f"{cell.name}: pin {port} has no free li1 track; unrouted nets: {port}")
+        groups[port].append(("choice", found))
+    names = sorted(groups)
+
+    # negotiated congestion
+    owners = [set() for _ in grid.kind]
+    history = [0.0] * len(grid.kind)
+    present = PRESENT_START
+    trees = {}
+    best = None
+    shuffle = random.Random(SEED)
+    order = sorted(names, key=lambda net: -sum(len(group) for _, group in groups[net]))
+    again = set(names)
+    for iteration in range(1, ITERATIONS + 1):
+        done = set()
+        stuck = []
+        for net in order:
+            if net in trees and net not in again:
+                done.add(net)
+                done.add(f"{net}/pin")
+                continue
+            if net in trees:
+                _occupy(owners, trees[net], remove=True)
+
+            # keep clear of the nets already routed in this pass where a path allows
+            try:
+                trees[net] = _steiner(grid, net, groups[net], forbidden, conflicts, owners, history, present,
+                                      cell.name, hard=done)
+            except RouteError:
+                stuck.append(net)
+                trees[net] = _steiner(grid, net, groups[net], forbidden, conflicts, owners, history, present,
+                                      cell.name)
+            _occupy(owners, trees[net])
+            done.add(net)
+            done.add(f"{net}/pin")
+        clashes = _clashes(owners, conflicts)
+        routing.iterations = iteration
+        if not clashes:
+            break
+        if best is None or len(clashes) < best[0]:
+            best = (len(clashes), iteration)
+        elif iteration - best[1] >= STALL:
+            break
+        for node in clashes:
+            history[node] += HISTORY_STEP
+        again = {owner.split("/")[0] for node in clashes for owner in owners[node]}
+
+        # route the stuck nets first next time, the rest in an order drawn from a fixed seed
+        rest = [net for net in order if net not in stuck]
+        shuffle.shuffle(rest)
+        order = stuck + rest
+        present = min(PRESENT_LIMIT, present * PRESENT_GROWTH)
+    if clashes:
+        crowded = sorted({owner.split("/")[0] for node in clashes for owner in owners[node]})
+        error = RouteError(f"{cell.name}: routing did not settle in {routing.iterations} iterations; "
+                           f"unrouted nets: {' '.join(crowded)}")
+
+        # keep the last attempt for a drawing of the clash
+        for net in names:
+            _draw_net(routing, grid, net, *trees[net], template)
+        error.routing = routing
+        error.clashes = sorted({grid.where[node][0] for node in clashes})
+        raise error
+
+    # shapes of each net
+    for terminal in terminals:
+        routing.li1.append((terminal.net, terminal.rect))
+    for net in names:
+        _draw_net(routing, grid, net, *trees[net], template)
+    _fill_notches(routing, cell.name)
+    for net, square in list(routing.pins.items()):
+        routing.pins[net] = _pin(routing, net, square)
     return routing
 
 
-def _grow(x0, x1, start, limit, obstacles, spacing, down):
-    # stretch a pin strip along its track until it meets another net
-    edge = limit
-    for other in obstacles:
-        if other.x1 + spacing <= x0 + 1e-9 or other.x0 - spacing >= x1 - 1e-9:
+def _occupy(owners, tree, remove=False):
+    nodes, _ = tree
+    for node, owner in nodes.items():
+        if remove:
+            owners[node].discard(owner)
+        else:
+            owners[node].add(owner)
+
+
+def _clashes(owners, conflicts):
+    found = set()
+    for node, here in enumerate(owners):
+        if not here:
             continue
-        if down and other.y1 <= start + 1e-9:
-            edge = max(edge, snap(other.y1 + spacing))
-        if not down and other.y0 >= start - 1e-9:
-            edge = min(edge, snap(other.y0 - spacing))
-    return edge
+        for other in conflicts[node]:
+            there = owners[other]
+            if not there:
+                continue
+            if len(here | there) > 1:
+                found.add(node)
+                found.add(other)
+    return found
+
+
+def _steiner(grid, net, groups, forbidden, conflicts, owners, history, present, cell, hard=frozenset()):
+    # grow a tree over the net's groups, taking one node from each choice group
+    pin = f"{net}/pin"
+
+    def owner_of(node):
+        return pin if grid.kind[node] == ACCESS else net
+
+    memo = {}
+
+    def cost(node):
+        if node in memo:
+            return memo[node]
+        if forbidden[node] and forbidden[node] - {net}:
+            memo[node] = None
+            return None
+        mine = owner_of(node)
+        others = set()
+        for other in conflicts[node]:
+            there = owners[other]
+            if there:
+                others.update(there)
+        others.discard(mine)
+        if others & hard:
+            memo[node] = None
+            return None
+        weight = 1.0 + history[node]
+        memo[node] = (weight, history[node] * HISTORY_COST + CLASH * present * len(others) * weight)
+        return memo[node]
+
+    pending = list(range(len(groups)))
+    tree = {}
+    links = []
+    fixed = [index for index in pending if groups[index][0] == "fixed"]
+    if fixed:
+        first = fixed[0]
+        for node in groups[first][1]:
+            tree[node] = net
+        pending.remove(first)
+    elif len(groups) == 1:
+        node = groups[0][1][0]
+        tree[node] = owner_of(node)
+        return tree, links
+    while pending:
+        targets = {}
+        for index in pending:
+            for node in groups[index][1]:
+                targets.setdefault(node, index)
+        heap = []
+        distance = {}
+        if tree:
+            for node in tree:
+                distance[node] = 0.0
+                heap.append((0.0, node))
+        else:
+            source = pending[0]
+            for node in groups[source][1]:
+                step = cost(node)
+                if step is not None:
+                    distance[node] = step[1]
+                    heap.append((step[1], node))
+        heapq.heapify(heap)
+        previous = {}
+        reached = None
+        while heap:
+            here_cost, node = heapq.heappop(heap)
+            if here_cost > distance.get(node, float("inf")) + 1e-12:
+                continue
+            if node in targets and node not in tree and (tree or targets[node] != pending[0]):
+                reached = node
+                break
+            for neighbour, length in grid.edges[node]:
+                kind = grid.kind[neighbour]
+                if kind in (ACCESS, PAD) and neighbour not in targets:
+                    continue
+                if kind == VIA and neighbour not in tree and any(
+                        other != neighbour and other in tree and grid.kind[other] == VIA
+                        for other in conflicts[neighbour]):
+                    continue
+                step = cost(neighbour)
+                if step is None:
+                    continue
+                total = here_cost + length * step[0] + NODE_COST + step[1]
+                if total < distance.get(neighbour, float("inf")) - 1e-12:
+                    distance[neighbour] = total
+                    previous[neighbour] = node
+                    heapq.heappush(heap, (total, neighbour))
+        if reached is None:
+            raise RouteError(f"{cell}: no path joins every terminal of {net}; unrouted nets: {net}")
+        if not tree:
+            start = reached
+            while start in previous:
+                start = previous[start]
+            pending.remove(pending[0])
+            tree[start] = owner_of(start)
+        pending.remove(targets[reached])
+        node = reached
+        while node not in tree:
+            tree[node] = owner_of(node)
+            links.append((previous[node], node))
+            node = previous[node]
+        kind, members = groups[targets[reached]]
+        if kind == "fixed":
+            for member in members:
+                tree.setdefault(member, net)
+    return tree, links
+
+
+def _draw_net(routing, grid, net, nodes, links, template):
+    half_li = rule("li.1") / 2
+    half_m1 = rule("m1.1") / 2
+    contact_low, contact_high = template.contact_row
+    half = rule("licon.1") / 2
+    for a, b in links:
+        kinds = {grid.kind[a], grid.kind[b]}
+        (ax, ay), (bx, by) = grid.where[a], grid.where[b]
+        if kinds == {LI1}:
+            routing.li1.append((net, Rect.of(min(ax, bx) - half_li, min(ay, by) - half_li,
+                                             max(ax, bx) + half_li, max(ay, by) + half_li)))
+        elif kinds == {MET1}:
+            routing.met1.append((net, Rect.of(min(ax, bx) - half_m1, min(ay, by) - half_m1,
+                                              max(ax, bx) + half_m1, max(ay, by) + half_m1)))
+    for node in nodes:
+        kind = grid.kind[node]
+        shape = grid.shape[node]
+        x, y = grid.where[node]
+        if kind == LI1:
+            routing.li1.append((net, shape.li1))
+        elif kind == MET1:
+            routing.met1.append((net, shape.met1))
+        elif kind == VIA:
+            routing.met1.append((net, shape.met1))
+            routing.mcon.append((net, shape.mcon))
+        elif kind == ACCESS:
+            routing.pins[net] = Rect.of(x - half_li, y - half_li, x + half_li, y + half_li)
+        elif kind == PAD:
+            routing.li1.append((net, shape.li1))
+            routing.poly.append((net, shape.poly))
+            routing.poly_licon.append((net, Rect.of(x - half, contact_low, x + half, contact_high)))
+
+
+def _pin(routing, net, square):
+    # the pin runs along its track over the net's own li1
+    pin = square
+    grown = True
+    while grown:
+        grown = False
+        for other, rect in routing.li1:
+            if other != net or abs(rect.x0 - pin.x0) > 1e-9 or abs(rect.x1 - pin.x1) > 1e-9:
+                continue
+            if rect.y0 <= pin.y1 + 1e-9 and rect.y1 >= pin.y0 - 1e-9 and not pin.contains(rect):
+                pin = Rect.of(pin.x0, min(pin.y0, rect.y0), pin.x1, max(pin.y1, rect.y1))
+                grown = True
+    return pin
+
+
+def _fill_notches(routing, cell):
+    # join same-net li1 and met1 shapes that sit closer than their spacing
+    for attribute, space in (("li1", rule("li.3")), ("met1", rule("m1.2"))):
+        shapes = _pruned(getattr(routing, attribute))
+        seen = set(shapes)
+        i = 0
+        while i < len(shapes):
+            net_a, a = shapes[i]
+            for j in range(i):
+                net_b, b = shapes[j]
+                if net_a != net_b or a.overlaps(b) or _touch(a, b) or a.spacing(b) >= space - 1e-9:
+                    continue
+                fill = _gap(a, b)
+                if (net_a, fill) in seen or any(other == net_a and rect.contains(fill) for other, rect in shapes):
+                    continue
+                if any(other != net_a and (fill.overlaps(rect) or fill.spacing(rect) < space - 1e-9)
+                       for other, rect in shapes):
+                    raise RouteError(f"{cell}: a gap in {net_a} on {attribute} cannot be filled; "
+                                     f"unrouted nets: {net_a}")
+                seen.add((net_a, fill))
+                shapes.append((net_a, fill))
+            i += 1
+        setattr(routing, attribute, _pruned(shapes))
+
+
+def _pruned(shapes):
+    # drop repeats and shapes that another of the same net covers
+    unique = list(dict.fromkeys(shapes))
+    kept = []
+    for index, (net, rect) in enumerate(unique):
+        covered = any(other == net and other_rect.contains(rect) and (other_rect != rect or other_index < index)
+                      for other_index, (other, other_rect) in enumerate(unique) if other_index != index)
+        if not covered:
+            kept.append((net, rect))
+    return kept
+
+
+def _gap(a, b):
+    # the rectangle between two shapes, over the span that both share
+    x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+    y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    if x0 > x1:
+        x0, x1 = min(a.x1, b.x1), max(a.x0, b.x0)
+    if y0 > y1:
+        y0, y1 = min(a.y1, b.y1), max(a.y0, b.y0)
+    if x0 == x1 or y0 == y1:
+        return Rect.of(min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
+    return Rect.of(x0, y0, x1, y1)
+
+
+def _touch(a, b):
+    return a.spacing(b) < 1e-9

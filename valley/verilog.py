@@ -31,19 +31,50 @@ def _assignment(node):
     return text[1:-1] if text.startswith("(") and text.endswith(")") else text
 
 
-def delays(cell_group, output, pin):
-    """(rise, fall) delay in ns of pin to output at the stated index point."""
+def timing_groups(cell_group, output, pin):
+    """The timing group from pin to output without a condition, and the others with their sdf_cond."""
     timing = [group for group in cell_group.one("pin", output).find("timing")
               if group.attributes.get("related_pin") == pin]
-    if len(timing) != 1:
-        raise VerilogError(f"{cell_group.name}: {len(timing)} timing groups from {pin} to {output}")
+    plain = [group for group in timing if "when" not in group.attributes]
+    if len(plain) != 1:
+        raise VerilogError(f"{cell_group.name}: {len(plain)} timing groups from {pin} to {output} without a when")
+    conditional = []
+    for group in timing:
+        if "when" not in group.attributes:
+            continue
+        condition = group.attributes.get("sdf_cond")
+        if not isinstance(condition, str) or not condition.strip():
+            raise VerilogError(f"{cell_group.name}: timing group from {pin} to {output} when "
+                               f"{group.attributes['when']} has no sdf_cond")
+        conditional.append((condition, group))
+    return plain[0], conditional
+
+
+def _at_point(cell_group, timing, output, pin):
     found = []
     for name in ("cell_rise", "cell_fall"):
-        first, second, rows = liberty.table(timing[0].one(name))
+        first, second, rows = liberty.table(timing.one(name))
         if (first[POINT[0]], second[POINT[1]]) != (characterise.SLEWS_NS[POINT[0]], characterise.LOADS_PF[POINT[1]]):
             raise VerilogError(f"{cell_group.name}: {name} of {pin} to {output} is not on the library's index grid")
         found.append(rows[POINT[0]][POINT[1]])
     return tuple(found)
+
+
+def delays(cell_group, output, pin):
+    """(rise, fall) delay in ns of pin to output at the stated index point, from the group without a condition."""
+    plain, _ = timing_groups(cell_group, output, pin)
+    return _at_point(cell_group, plain, output, pin)
+
+
+def paths(cell_group, output, pin):
+    """Specify lines from pin to output: one for each side state that has its own group, then the plain path."""
+    plain, conditional = timing_groups(cell_group, output, pin)
+    lines = []
+    for condition, timing in conditional:
+        rise, fall = _at_point(cell_group, timing, output, pin)
+        lines.append(f"        if ({condition}) ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
+    rise, fall = _at_point(cell_group, plain, output, pin)
+    return lines + [f"        ({pin} => {output}) = ({rise:.4f}, {fall:.4f});"]
 
 
 def module_text(cell, cell_group, source):
@@ -56,6 +87,13 @@ def module_text(cell, cell_group, source):
     if cell.functions:
         lines.append(f"// Each specify delay is the {CORNER} cell_rise or cell_fall entry at an input transition "
                      f"of {slew:g} ns and a load of {load:g} pF.")
+        if any(timing_groups(cell_group, output, pin)[1] for output, function in cell.functions.items()
+               for pin in function.inputs):
+            lines += ["// A path under if takes the timing group of that side state (its sdf_cond). The plain path "
+                      "beside it takes",
+                      "// the group without a condition, the slowest side state, which a simulator uses only where "
+                      "no condition holds,",
+                      "// because it takes the shortest of the paths that are active."]
     lines += ["`timescale 1ns / 1ps", "`celldefine", f"module {cell.name} ("]
     power = [f"    inout {pin}" for pin in POWER_PINS]
     if ports:
@@ -68,12 +106,11 @@ def module_text(cell, cell_group, source):
     for output, function in sorted(cell.functions.items()):
         lines.append(f"    assign {output} = {_assignment(function.tree)};")
     if cell.functions:
-        lines.append("    specify")
+        specify = []
         for output, function in sorted(cell.functions.items()):
             for pin in function.inputs:
-                rise, fall = delays(cell_group, output, pin)
-                lines.append(f"        ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
-        lines.append("    endspecify")
+                specify += paths(cell_group, output, pin)
+        lines += ["    specify", *specify, "    endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

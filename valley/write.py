@@ -138,6 +138,10 @@ def lef_text(layout, cell, source, template=TEMPLATE):
     lines.extend(f"      {_rect(rect)}" for rect in obstruction)
     lines.append("    LAYER mcon ;")
     lines.extend(f"      {_rect(rect)}" for rect in layout.on("mcon"))
+    wires = [rect for rect in layout.on("met1") if rect not in (layout.pins.get("VPWR"), layout.pins.get("VGND"))]
+    if wires:
+        lines.append("    LAYER met1 ;")
+        lines.extend(f"      {_rect(rect)}" for rect in wires)
     lines.append("  END")
     lines.append(f"END {layout.name}")
     lines.append("END LIBRARY")

@@ -1,7 +1,9 @@
 * INV_PAIR two inverters in one cell, a routing case
 *
-* The placer shares the supply column between the two inverters, so the
-* outputs take the outer tracks and no track is left for either gate pin.
+* The placer shares the supply column between the two inverters. The
+* router keeps every met1 landing, a pin's access landing too, half the
+* met1 spacing from the cell's sides, and routing does not settle at any
+* of the gate pitches that the build tries (unrouted nets: A1 Y1).
 
 .subckt INV_PAIR A1 A2 VGND VNB VPB VPWR Y1 Y2
 XN1 Y1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15

@@ -1,0 +1,111 @@
+# Fold wide devices into fingers
+
+from dataclasses import replace
+
+from valley import graph
+from valley.netlist import NetlistError
+from valley.tech import GRID, TEMPLATE, rule
+
+SPECIAL = "special_nfet_01v8"
+
+
+class FoldError(NetlistError):
+    # a netlist fault, so a caller that reports reader errors reports this too
+    pass
+
+
+def _units(value):
+    return round(value / GRID)
+
+
+def _grid_units(cell, device):
+    units = _units(device.w)
+    if abs(units * GRID - device.w) > 1e-9:
+        raise FoldError(f"{cell.name}: device {device.name}: W = {device.w} um is not on the "
+                        f"{GRID} um grid, so it cannot be split into fingers")
+    return units
+
+
+def _split(units, count, least, row):
+    # give the last finger the rest when equal fingers miss the grid
+    for width in (units // count, -(-units // count)):
+        fingers = [width] * (count - 1) + [units - width * (count - 1)]
+        if all(least <= finger <= row for finger in fingers):
+            return fingers
+    return None
+
+
+def _stacks(cell):
+    gates = {device.g for device in cell.devices}
+    ports = set(cell.ports)
+    ends = {}
+    for index, device in enumerate(cell.devices):
+        for net in (device.s, device.d):
+            ends.setdefault(net, []).append(index)
+
+    # join devices through their private inner nets
+    parent = list(range(len(cell.devices)))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    for net, indices in ends.items():
+        if net in ports or net in gates or len(indices) != 2:
+            continue
+        first, second = indices
+        if cell.devices[first].kind == cell.devices[second].kind:
+            parent[root(first)] = root(second)
+
+    stacks = {}
+    for index, device in enumerate(cell.devices):
+        stacks.setdefault(root(index), []).append(device)
+    return list(stacks.values())
+
+
+def _count(cell, device, row, least):
+    # find the fewest fingers that fit the row
+    if device.model == SPECIAL or device.w <= row * GRID + 1e-9:
+        return 1
+    units = _grid_units(cell, device)
+    for count in range(-(-units // row), units // least + 1):
+        if _split(units, count, least, row):
+            return count
+    raise FoldError(f"{cell.name}: device {device.name} ({device.model}, W = {device.w} um) does not fit the "
+                    f"{row * GRID:g} um {device.kind} row in fingers of at least {least * GRID:g} um")
+
+
+def fold(networks, template=TEMPLATE):
+    cell = networks.cell
+    rows = {kind: _units(high - low) for kind, (low, high) in (("n", template.n_row), ("p", template.p_row))}
+    least = _units(rule("device.w"))
+
+    # give every member of a stack the largest count
+    counts = {}
+    for stack in _stacks(cell):
+        count = max(_count(cell, device, rows[device.kind], least) for device in stack)
+        for device in stack:
+            counts[device.name] = (count, stack)
+
+    # replace each device by its fingers
+    devices = []
+    for device in cell.devices:
+        count, stack = counts[device.name]
+        if count == 1:
+            devices.append(device)
+            continue
+        names = ", ".join(member.name for member in stack)
+        if device.model == SPECIAL:
+            raise FoldError(f"{cell.name}: device {device.name} is {SPECIAL}, which is never folded, "
+                            f"but its series stack {names} takes {count} fingers")
+        widths = _split(_grid_units(cell, device), count, least, rows[device.kind])
+        if widths is None:
+            raise FoldError(f"{cell.name}: device {device.name} (W = {device.w} um) cannot take the {count} "
+                            f"fingers of its series stack {names} in fingers from {least * GRID:g} to "
+                            f"{rows[device.kind] * GRID:g} um")
+        for index, width in enumerate(widths):
+            devices.append(replace(device, name=f"{device.name}.{index}", w=round(width * GRID, 3),
+                                   origin=device.name))
+
+    return graph.build(replace(cell, devices=devices))

@@ -1,17 +1,28 @@
 # valley-stack
 
-valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, so the cells leak less than those of the kit's high-density library.
+valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, so the cells leak less than those of the kit's high-density library.
 
-The library is being built in stages. This release holds INV_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a block routed from them. The arithmetic cells and the flip-flop follow, and every part that is not built yet has a row in `signoff/pending`.
+The library is being built in stages. This release holds INV_1, XOR2_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a block routed from them. The full adder and the flip-flop follow, and every part that is not built yet has a row in `signoff/pending`.
 
 ## Cells
 
 | Cell | Function | Width (sites) | Size (um) | Area (um2) | Devices |
 | --- | --- | --- | --- | --- | --- |
 | INV_1 | Y = !A | 3 | 1.38 x 2.38 | 3.2844 | nfet_01v8 W = 0.52 um, pfet_01v8_hvt W = 0.79 um, L = 0.15 um |
+| XOR2_1 | X = A ^ B | 14 | 6.44 x 2.38 | 15.327 | 8 nfet_01v8 and pfet_01v8_hvt of the adder paper's XOR/XNOR core, with inverters on A, B and the output (14 in all, see `cells/XOR2_1.spice`) |
 | TAP_1 | ties the n-well to VPWR and the substrate to VGND | 1 | 0.46 x 2.38 | 1.0948 | none |
 
-The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures INV_1.area_um2 and TAP_1.area_um2) on 2026-12-19. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
+The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures CELL.area_um2) on 2026-12-19. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
+
+XOR2_1 is wider than it needs to be. Its netlist needs nine gate columns: five with an n and a p device on one gate net, three with a p device alone and one with an n device alone, since its eight p and six n devices share only five gate nets in pairs. Each network alone can be walked in one diffusion strip, so the netlist forces no diffusion break. With the poly pads 0.48 um apart, nine columns need at least 4.32 um, which is 10 sites, and the placer's most compact placement is 11 sites (5.06 um), the plan's estimate. The router settles on neither of the two best placements at that pitch, nor on the best one with 0.25 um added to every gate pitch, so the cell is built from the second-best placement at that pitch, with 0.25 um added between each pair of neighbouring gate columns (2.00 um over eight gaps), which makes 14 sites. The kit's sky130_fd_sc_hd__xor2_1 is 7 sites on its 2.72 um row (8.758 um2), so XOR2_1 takes 1.75 times its area. This stands in `signoff/pending` as an unmet figure.
+
+The input pins are only as long as their access needs: each is the li1 over its poly pad, or a short li1 run from the pad to the nearest free point on a track. The table gives each input's wiring capacitance in the netlist that `signoff extract` writes, as `python -m valley.wiring --cell CELL --kit KIT` printed it on 2026-12-19.
+
+| Cell | Pin | Wiring (fF) | Kit cell | Wiring (fF) |
+| --- | --- | --- | --- | --- |
+| INV_1 | A | 0.295 | sky130_fd_sc_hd__inv_1 | 0.319 |
+| XOR2_1 | A | 0.344 | sky130_fd_sc_hd__xor2_1 | 0.520 |
+| XOR2_1 | B | 0.390 | sky130_fd_sc_hd__xor2_1 | 0.823 |
 
 The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
 
@@ -35,13 +46,28 @@ You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow
     make          # builds every view that exists into build/
     make check    # runs the tests, rebuilds and characterises every cell, routes the block and signs off
 
-`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints the time each cell took. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
+`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints the time each cell took: on 2026-12-19 INV_1 took 0.12 s and XOR2_1 14.1 s, most of it in three placements that did not route. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
 
 To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, VPB and VNB and run
 
     .venv/bin/python -m valley.build MYCELL --cells-dir mycells --role logic --out build
 
-A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, and nothing is written for that cell. A garbled line is named by file and line number, an unknown model or a width under the minimum by device, and a pin that cannot reach a free track by pin. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
+A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, and nothing is written for that cell. A garbled line is named by file and line number, an unknown model or a width under the minimum by device, a device named twice by its name and lines, a device whose source and drain are one net by device and net, and a cell that the router cannot finish by its unrouted nets.
+
+The netlist must follow the library's convention: an input pin drives gates only, and an output is driven by a static stage whose source and drain paths end at VPWR or VGND. A cell that breaks it is refused with the pin and the device named, for example `XOR2_BARE: input pin A is on the source or drain of device XP1; input pins drive gates only`. For a library cell the pins' directions come from `cells/library.toml`; for a cell of your own, a port that touches no source or drain is taken as an input.
+
+The layout is made in stages, each a module of the package:
+
+| Stage | Module | What it does |
+| --- | --- | --- |
+| netlist | valley/netlist.py | reads the subcircuit and checks the convention |
+| graph | valley/graph.py | one networkx multigraph for each of the p and n networks, with static stages, pass devices and transmission gates marked |
+| fold | valley/fold.py | splits a device wider than its row into equal fingers, a series stack as a whole, never cutting an nfet_01v8 finger under 0.42 um |
+| place | valley/place.py | a beam search over gate columns, each with one gate net, that shares diffusion wherever the nets allow and breaks it elsewhere |
+| route | valley/route.py | a grid router on li1 and met1 with negotiated congestion, at most 40 passes, that also chooses where each poly pad sits in the contact row |
+| draw, check, write | valley/draw.py, check.py, write.py | kit layers, the invariants, GDS, .mag and LEF |
+
+Before a placement is routed, the invariant "series stacks stay series" compares the placed devices, their gates and their contacts with the netlist. When a placement does not route, the build places the cell again with a wider gate pitch, up to 0.45 um more, and gives up with the unrouted nets named. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
 
 ## The Magic view
 
@@ -53,7 +79,7 @@ A netlist that cannot be laid out stops with one line that starts with `valley: 
 
 ## The routed block
 
-`make block` places and routes the block netlist `block/valley_block.v` on rows of `unitvs` and streams it to GDS. Until the adder's cells exist the block is eight chains of eight INV_1 cells, and TAP_1 goes in as the tap cell and in every gap. The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology LEF (`sky130_fd_sc_hd__nom.tlef`, read where the kit keeps it) and the built LEF of each cell. It makes the floorplan at 40% utilisation, the tracks of the flow's sky130hd platform, the pins, taps at most 14 um apart, met1 rails 0.48 um wide joined by met4 stripes, then placement, fillers and routing. No resizing, tie insertion or clock tree runs, because the library has no buffer or tie cell yet. KLayout then merges the DEF with the cells' GDS through the flow's `def2stream.py`, using a merged LEF and a technology file that are written into `build/block/` at run time.
+`make block` places and routes the block netlist `block/valley_block.v` on rows of `unitvs` and streams it to GDS. Until the adder's cells exist the block is eight chains of eight INV_1 cells and a tree of seven XOR2_1 cells that gives the parity of the chains' outputs, and TAP_1 goes in as the tap cell and in every gap. The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology LEF (`sky130_fd_sc_hd__nom.tlef`, read where the kit keeps it) and the built LEF of each cell. It makes the floorplan at 40% utilisation, the tracks of the flow's sky130hd platform, the pins, taps at most 14 um apart, met1 rails 0.48 um wide joined by met4 stripes, then placement, fillers and routing. No resizing, tie insertion or clock tree runs, because the library has no buffer or tie cell yet. KLayout then merges the DEF with the cells' GDS through the flow's `def2stream.py`, using a merged LEF and a technology file that are written into `build/block/` at run time.
 
 | Output | Contents |
 | --- | --- |
@@ -106,8 +132,12 @@ TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A=1 | 2.711 | 1.460 |
 | ss_100C_1v60 | INV_1 | A=1 | 3.518 | 3.427 |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A=0 | 6.554 | 5.187 |
+| tt_025C_1v80 | XOR2_1 | A=1 B=0 | 10.541 | 8.588 |
+| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 | 3.126 | 2.423 |
+| ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.827 | 15.648 |
+| ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | A=1 B=0 | 17.330 | 15.026 |
 
-The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. Its worst state is set by gate-induced drain current in the off pfet_01v8_hvt (2.62 of 2.64 pW). The report also sums the power of every device current that the operating point prints for one state and compares it with the total from the sources.
+The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. At 25 C the leakage of both cells and of XOR2_1 is set by gate-induced drain current in off pfet_01v8_hvt devices whose gate is high and drain low. XOR2_1 has more such devices in every state than the kit's xor2_1, so it leaks 3.5 times as much on average at tt_025C_1v80. At ss_100C_1v60 junction current sets its leakage (72% of the mean), and its mean is 4% over that of xor2_1. The report splits every state by device and mechanism (channel, gate-induced drain and source, junction, gate and impact ionisation), checks that the parts add up to the total from the sources, and shows XOR2_1 with A=1 and B=0 term by term.
 
 ## Sign-off
 
@@ -117,14 +147,18 @@ The project is judged by the sign-off command `signoff`, which must be installed
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Two planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, and `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail.
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Three planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells` on XOR2_1 with the invariant "series stacks stay series".
+
+## Generator cases
+
+`make cases` lays out seven hand-written cells of `tests/cases/` that are not in the library (NAND2, NOR2, NAND3, AOI21, OAI21, AOI22 and a 2:1 multiplexer with a select inverter, transmission gates fed by input inverters and an output inverter), runs `signoff run signoff/cases.toml --only drc,lvs` on them, and prints how many are clean in both. `make check` runs it after the library's sign-off. In the run of 2026-12-19, 6 of the 7 were clean. The router does not settle on CASE_MUX2, so it has no layout, and its two rows in `signoff/pending` keep the miss open without failing CI.
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
 | cells/ | the hand-written SPICE netlists, one per cell, and library.toml with each cell's role and function |
-| valley/ | the package, one module per stage: tech, netlist, graph, place, route, draw, check, write, and build to run them, stream and block for the routed block, then characterise, liberty, verilog, datasheet and leakage |
+| valley/ | the package, one module per stage: tech, netlist, graph, fold, place, route, draw, check, write, and build to run them, stream and block for the routed block, then characterise, liberty, verilog, datasheet, leakage, wiring and the cases reader |
 | lef/ | the generated LEF views and the site |
 | lib/ | the generated Liberty files, one per corner |
 | verilog/ | the generated Verilog models |

@@ -5,10 +5,10 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 
 | Figure | Value |
 |---|---|
-| Die | 26.93 x 26.93 um |
-| Core | 22.54 x 21.42 um, 9 rows |
-| Core area | 482.8 um2 |
-| Utilisation (netlist cells and taps over core area) | 44.7% |
+| Die | 32.17 x 32.17 um |
+| Core | 27.60 x 26.18 um, 11 rows |
+| Core area | 722.6 um2 |
+| Utilisation (netlist cells and taps over core area) | 44.8% |
 | Router violations | 0 |
 
 ## Instances
@@ -16,8 +16,9 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 | Cell | Netlist | Taps | Fillers | Total |
 |---|---|---|---|---|
 | INV_1 | 64 | 0 | 0 | 64 |
-| TAP_1 | 0 | 5 | 244 | 249 |
-| all | 64 | 5 | 244 | 313 |
+| TAP_1 | 0 | 6 | 364 | 370 |
+| XOR2_1 | 7 | 0 | 0 | 7 |
+| all | 71 | 6 | 364 | 441 |
 
 ## Wire length
 
@@ -25,8 +26,8 @@ Lengths are the sums of the routed path segments in the DEF, signal nets apart f
 
 | Layer | Signal (um) | Power grid (um) |
 |---|---|---|
-| met1 | 95.52 | 225.40 |
-| met2 | 45.02 | 23.10 |
-| met3 | 27.14 | 23.70 |
-| met4 | 0.00 | 65.70 |
-| all | 167.68 | 337.90 |
+| met1 | 146.02 | 331.20 |
+| met2 | 149.04 | 36.96 |
+| met3 | 33.57 | 37.92 |
+| met4 | 0.00 | 106.64 |
+| all | 328.63 | 512.72 |

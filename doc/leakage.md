@@ -3,9 +3,11 @@
 
 Each logic cell of the library is compared here with its counterpart in the kit's sky130_fd_sc_hd library by the static power that it draws in every input state, at each corner of the specification. VPWR and VPB are held at vdd and VGND and VNB at 0 V, each by its own source, every input is driven by its own source at 0 V or vdd, and the outputs are left to the cell. The leakage of a state is the power that the sources deliver, the sum of V times the delivered current over VPWR, VPB and the inputs. The input term is the inputs' share of it. The mean assumes that every state is equally likely.
 
+Terminal currents do not name the mechanism behind them, so every state is also split by mechanism from the currents of its transistors.
+
 ## Run
 
-The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --jobs 2 --out doc/leakage.md` with ngspice-45. Each cell and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
+The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --jobs 2 --out doc/leakage.md` with ngspice-45. Each cell and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
 
 | Corner | Model section | vdd (V) | Temperature (C) |
 |---|---|---|---|
@@ -18,64 +20,342 @@ The netlists were extracted from layout by `signoff extract`, and the bench read
 |---|---|---|---|
 | INV_1 | build/extracted/INV_1.spice | INV_1, extracted by Magic | X0 nfet_01v8 W = 0.52 um, X1 pfet_01v8_hvt W = 0.79 um |
 | sky130_fd_sc_hd__inv_1 | build/extracted/sky130_fd_sc_hd__inv_1.spice | sky130_fd_sc_hd__inv_1, extracted by Magic | X0 nfet_01v8 W = 0.65 um, X1 pfet_01v8_hvt W = 1 um |
+| XOR2_1 | build/extracted/XOR2_1.spice | XOR2_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.55 um, X1 nfet_01v8 W = 0.42 um, X2 nfet_01v8 W = 0.42 um, X3 nfet_01v8 W = 0.42 um, X4 pfet_01v8_hvt W = 0.79 um, X5 nfet_01v8 W = 0.42 um, X6 pfet_01v8_hvt W = 0.55 um, X7 pfet_01v8_hvt W = 0.55 um, X8 pfet_01v8_hvt W = 0.55 um, X9 nfet_01v8 W = 0.42 um, X10 pfet_01v8_hvt W = 0.79 um, X11 pfet_01v8_hvt W = 0.55 um, X12 pfet_01v8_hvt W = 0.79 um, X13 nfet_01v8 W = 0.42 um |
+| sky130_fd_sc_hd__xor2_1 | build/extracted/sky130_fd_sc_hd__xor2_1.spice | sky130_fd_sc_hd__xor2_1, extracted by Magic | X0 pfet_01v8_hvt W = 1 um, X1 nfet_01v8 W = 0.65 um, X2 nfet_01v8 W = 0.65 um, X3 pfet_01v8_hvt W = 1 um, X4 pfet_01v8_hvt W = 1 um, X5 nfet_01v8 W = 0.65 um, X6 nfet_01v8 W = 0.65 um, X7 pfet_01v8_hvt W = 1 um, X8 pfet_01v8_hvt W = 1 um, X9 nfet_01v8 W = 0.65 um |
+
+## Mechanisms
+
+ngspice prints the BSIM4 instance currents of every transistor at each operating point, and each is taken as a current between two nodes. The channel current `id` flows from the effective drain to the effective source, `igidl` and `isub` from the drain into the body, `igisl` from the source into the body, the junction currents `ibd` and `ibs` from the body into the drain and the source, and the gate currents from the gate, each in the n-type sense and reversed for a pfet. ngspice places gmin across each junction, so the junction currents include gmin times the junction voltage. A part dissipates its current times the voltage across it, and the parts are grouped by mechanism as below.
+
+| Mechanism | BSIM4 quantities |
+|---|---|
+| channel | `id` |
+| gate-induced drain and source | `igidl`, `igisl` |
+| junction | `ibd`, `ibs` |
+| gate | `igs`, `igd`, `igb`, `igcs`, `igcd` |
+| impact ionisation | `isub` |
+
+The sum never uses the source currents. The mechanisms of a state must add up to its terminal total within 2%, and a state that does not stops the run. In every state of every run below they agree within 0.0332%.
 
 ## Results
 
-| Corner | Cell | Worst state | Worst (pW) | Mean (pW) | Input term in the worst state (pW) |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | INV_1 | A=1 | 2.635 | 1.378 | 0.000 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A=1 | 2.711 | 1.460 | 0.000 |
-| ss_100C_1v60 | INV_1 | A=1 | 3.518 | 3.427 | 0.000 |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A=0 | 6.554 | 5.187 | 0.000 |
+| Corner | Cell | Worst state | Worst (pW) | Mean (pW) | Input term in the worst state (pW) | Largest part of the mean |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | INV_1 | A=1 | 2.635 | 1.378 | 0.000 | gate-induced drain and source (95%) |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A=1 | 2.711 | 1.460 | 0.000 | gate-induced drain and source (92%) |
+| ss_100C_1v60 | INV_1 | A=1 | 3.518 | 3.427 | 0.000 | junction (60%) |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A=0 | 6.554 | 5.187 | 0.000 | channel (50%) |
+| tt_025C_1v80 | XOR2_1 | A=1 B=0 | 10.541 | 8.588 | 0.000 | gate-induced drain and source (97%) |
+| tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 | 3.126 | 2.423 | 0.000 | gate-induced drain and source (86%) |
+| ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.827 | 15.648 | 0.000 | junction (72%) |
+| ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | A=1 B=0 | 17.330 | 15.026 | 0.000 | channel (51%) |
 
 ## INV_1 and sky130_fd_sc_hd__inv_1
+
+At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both cells (95% in INV_1 and 92% in sky130_fd_sc_hd__inv_1), and at ss_100C_1v60 it is junction current in INV_1 (60%) and channel current in sky130_fd_sc_hd__inv_1 (50%).
 
 ### tt_025C_1v80
 
 The mean of INV_1 is 94% of that of sky130_fd_sc_hd__inv_1, and its worst state 97% of the kit cell's worst state.
 
-| State | INV_1 (pW) | INV_1 inputs (pW) | sky130_fd_sc_hd__inv_1 (pW) | sky130_fd_sc_hd__inv_1 inputs (pW) |
+| State at tt_025C_1v80 | INV_1 (pW) | INV_1 inputs (pW) | sky130_fd_sc_hd__inv_1 (pW) | sky130_fd_sc_hd__inv_1 inputs (pW) |
 |---|---|---|---|---|
 | A=0 | 0.122 | 0.000 | 0.208 | 0.000 |
 | A=1 | 2.635 | 0.000 | 2.711 | 0.000 |
 | mean | 1.378 | 0.000 | 1.460 | 0.000 |
 
+#### INV_1 at tt_025C_1v80
+
+| INV_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 | 0.117 | 0.000 | 0.004 | 0.000 | 0.000 | 0.122 | 0.122 |
+| A=1 | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 | 2.635 |
+| mean | 0.064 | 1.311 | 0.004 | 0.000 | 0.000 | 1.378 | 1.378 |
+
+The worst state of INV_1 at tt_025C_1v80 (A=1) splits over its transistors as follows.
+
+| INV_1 at tt_025C_1v80, A=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
+| all | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
+
+#### sky130_fd_sc_hd__inv_1 at tt_025C_1v80
+
+| sky130_fd_sc_hd__inv_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 | 0.204 | 0.000 | 0.004 | 0.000 | 0.000 | 0.208 | 0.208 |
+| A=1 | 0.008 | 2.698 | 0.004 | 0.000 | 0.000 | 2.711 | 2.711 |
+| mean | 0.106 | 1.349 | 0.004 | 0.000 | 0.000 | 1.460 | 1.460 |
+
+The worst state of sky130_fd_sc_hd__inv_1 at tt_025C_1v80 (A=1) splits over its transistors as follows.
+
+| sky130_fd_sc_hd__inv_1 at tt_025C_1v80, A=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 pfet_01v8_hvt W = 1 um | 0.008 | 2.698 | 0.004 | 0.000 | 0.000 | 2.711 |
+| all | 0.008 | 2.698 | 0.004 | 0.000 | 0.000 | 2.711 |
+
 ### ss_100C_1v60
 
 The mean of INV_1 is 66% of that of sky130_fd_sc_hd__inv_1, and its worst state 54% of the kit cell's worst state.
 
-| State | INV_1 (pW) | INV_1 inputs (pW) | sky130_fd_sc_hd__inv_1 (pW) | sky130_fd_sc_hd__inv_1 inputs (pW) |
+| State at ss_100C_1v60 | INV_1 (pW) | INV_1 inputs (pW) | sky130_fd_sc_hd__inv_1 (pW) | sky130_fd_sc_hd__inv_1 inputs (pW) |
 |---|---|---|---|---|
 | A=0 | 3.335 | 0.000 | 6.554 | 0.000 |
 | A=1 | 3.518 | 0.000 | 3.819 | 0.000 |
 | mean | 3.427 | 0.000 | 5.187 | 0.000 |
 
+#### INV_1 at ss_100C_1v60
+
+| INV_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 | 1.564 | 0.000 | 1.771 | 0.000 | 0.001 | 3.335 | 3.335 |
+| A=1 | 0.687 | 0.485 | 2.346 | 0.000 | 0.000 | 3.518 | 3.518 |
+| mean | 1.125 | 0.243 | 2.058 | 0.000 | 0.000 | 3.427 | 3.427 |
+
+The worst state of INV_1 at ss_100C_1v60 (A=1) splits over its transistors as follows.
+
+| INV_1 at ss_100C_1v60, A=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 pfet_01v8_hvt W = 0.79 um | 0.687 | 0.485 | 2.346 | 0.000 | 0.000 | 3.518 |
+| all | 0.687 | 0.485 | 2.346 | 0.000 | 0.000 | 3.518 |
+
+#### sky130_fd_sc_hd__inv_1 at ss_100C_1v60
+
+| sky130_fd_sc_hd__inv_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 | 4.505 | 0.000 | 2.047 | 0.000 | 0.002 | 6.554 | 6.554 |
+| A=1 | 0.706 | 0.410 | 2.702 | 0.000 | 0.000 | 3.819 | 3.819 |
+| mean | 2.605 | 0.205 | 2.375 | 0.000 | 0.001 | 5.187 | 5.187 |
+
+The worst state of sky130_fd_sc_hd__inv_1 at ss_100C_1v60 (A=0) splits over its transistors as follows.
+
+| sky130_fd_sc_hd__inv_1 at ss_100C_1v60, A=0 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 nfet_01v8 W = 0.65 um | 4.505 | 0.000 | 2.047 | 0.000 | 0.002 | 6.554 |
+| X1 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 4.505 | 0.000 | 2.047 | 0.000 | 0.002 | 6.554 |
+
+
+## XOR2_1 and sky130_fd_sc_hd__xor2_1
+
+At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both cells (97% in XOR2_1 and 86% in sky130_fd_sc_hd__xor2_1), and at ss_100C_1v60 it is junction current in XOR2_1 (72%) and channel current in sky130_fd_sc_hd__xor2_1 (51%).
+
+### tt_025C_1v80
+
+The mean of XOR2_1 is 354% of that of sky130_fd_sc_hd__xor2_1, and its worst state 337% of the kit cell's worst state.
+
+| State at tt_025C_1v80 | XOR2_1 (pW) | XOR2_1 inputs (pW) | sky130_fd_sc_hd__xor2_1 (pW) | sky130_fd_sc_hd__xor2_1 inputs (pW) |
+|---|---|---|---|---|
+| A=0 B=0 | 7.883 | 0.000 | 3.126 | 0.000 |
+| A=0 B=1 | 8.047 | 0.000 | 3.085 | 0.000 |
+| A=1 B=0 | 10.541 | 0.000 | 0.549 | 0.000 |
+| A=1 B=1 | 7.882 | 0.000 | 2.931 | 0.000 |
+| mean | 8.588 | 0.000 | 2.423 | 0.000 |
+
+#### XOR2_1 at tt_025C_1v80
+
+| XOR2_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 | 0.139 | 7.709 | 0.036 | 0.000 | 0.000 | 7.884 | 7.883 |
+| A=0 B=1 | 0.282 | 7.730 | 0.036 | 0.000 | 0.000 | 8.048 | 8.047 |
+| A=1 B=0 | 0.257 | 10.254 | 0.031 | 0.000 | 0.000 | 10.542 | 10.541 |
+| A=1 B=1 | 0.139 | 7.709 | 0.034 | 0.000 | 0.000 | 7.882 | 7.882 |
+| mean | 0.204 | 8.351 | 0.034 | 0.000 | 0.000 | 8.589 | 8.588 |
+
+The worst state of XOR2_1 at tt_025C_1v80 (A=1 B=0) splits over its transistors as follows.
+
+| XOR2_1 at tt_025C_1v80, A=1 B=0 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| X1 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X2 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X3 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X5 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X6 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| X7 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X8 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| X9 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X10 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X11 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X12 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
+| X13 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| all | 0.257 | 10.254 | 0.031 | 0.000 | 0.000 | 10.542 |
+
+#### sky130_fd_sc_hd__xor2_1 at tt_025C_1v80
+
+| sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 | 0.415 | 2.698 | 0.012 | 0.000 | 0.000 | 3.126 | 3.126 |
+| A=0 B=1 | 0.368 | 2.698 | 0.018 | 0.000 | 0.000 | 3.085 | 3.085 |
+| A=1 B=0 | 0.439 | 0.092 | 0.017 | 0.000 | 0.000 | 0.549 | 0.549 |
+| A=1 B=1 | 0.059 | 2.856 | 0.016 | 0.000 | 0.000 | 2.931 | 2.931 |
+| mean | 0.320 | 2.086 | 0.016 | 0.000 | 0.000 | 2.423 | 2.423 |
+
+The worst state of sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 (A=0 B=0) splits over its transistors as follows.
+
+| sky130_fd_sc_hd__xor2_1 at tt_025C_1v80, A=0 B=0 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 pfet_01v8_hvt W = 1 um | 0.008 | 2.698 | 0.004 | 0.000 | 0.000 | 2.711 |
+| X1 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X2 nfet_01v8 W = 0.65 um | 0.204 | 0.000 | 0.004 | 0.000 | 0.000 | 0.207 |
+| X3 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X5 nfet_01v8 W = 0.65 um | 0.204 | 0.000 | 0.004 | 0.000 | 0.000 | 0.207 |
+| X6 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X7 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X8 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X9 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 0.415 | 2.698 | 0.012 | 0.000 | 0.000 | 3.126 |
+
+### ss_100C_1v60
+
+The mean of XOR2_1 is 104% of that of sky130_fd_sc_hd__xor2_1, and its worst state 97% of the kit cell's worst state.
+
+| State at ss_100C_1v60 | XOR2_1 (pW) | XOR2_1 inputs (pW) | sky130_fd_sc_hd__xor2_1 (pW) | sky130_fd_sc_hd__xor2_1 inputs (pW) |
+|---|---|---|---|---|
+| A=0 B=0 | 16.306 | 0.000 | 14.395 | 0.000 |
+| A=0 B=1 | 16.827 | 0.000 | 17.157 | 0.000 |
+| A=1 B=0 | 14.633 | 0.000 | 17.330 | 0.000 |
+| A=1 B=1 | 14.824 | 0.000 | 11.222 | 0.000 |
+| mean | 15.648 | 0.000 | 15.026 | 0.000 |
+
+#### XOR2_1 at ss_100C_1v60
+
+| XOR2_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 | 1.924 | 1.799 | 12.583 | 0.000 | 0.000 | 16.306 | 16.306 |
+| A=0 B=1 | 2.974 | 1.985 | 11.868 | 0.000 | 0.000 | 16.827 | 16.827 |
+| A=1 B=0 | 2.694 | 2.456 | 9.483 | 0.000 | 0.000 | 14.633 | 14.633 |
+| A=1 B=1 | 1.924 | 1.799 | 11.101 | 0.000 | 0.000 | 14.824 | 14.824 |
+| mean | 2.379 | 2.010 | 11.259 | 0.000 | 0.000 | 15.647 | 15.648 |
+
+The worst state of XOR2_1 at ss_100C_1v60 (A=0 B=1) splits over its transistors as follows.
+
+| XOR2_1 at ss_100C_1v60, A=0 B=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.373 | 0.000 | 0.000 | 2.496 |
+| X1 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X2 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| X3 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| X4 pfet_01v8_hvt W = 0.79 um | 0.450 | 0.013 | 0.751 | 0.000 | 0.000 | 1.215 |
+| X5 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| X6 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X7 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 0.946 | 0.000 | 0.000 | 2.070 |
+| X8 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X9 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X10 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X11 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 0.946 | 0.000 | 0.000 | 2.070 |
+| X12 pfet_01v8_hvt W = 0.79 um | 0.517 | 0.000 | 1.700 | 0.000 | 0.000 | 2.217 |
+| X13 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| all | 2.974 | 1.985 | 11.868 | 0.000 | 0.000 | 16.827 |
+
+#### sky130_fd_sc_hd__xor2_1 at ss_100C_1v60
+
+| sky130_fd_sc_hd__xor2_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 | 9.715 | 0.410 | 4.264 | 0.000 | 0.005 | 14.395 | 14.395 |
+| A=0 B=1 | 8.855 | 0.410 | 7.889 | 0.000 | 0.003 | 17.157 | 17.157 |
+| A=1 B=0 | 9.797 | 0.013 | 7.515 | 0.000 | 0.005 | 17.330 | 17.330 |
+| A=1 B=1 | 2.394 | 0.426 | 8.402 | 0.000 | 0.000 | 11.222 | 11.222 |
+| mean | 7.690 | 0.315 | 7.018 | 0.000 | 0.003 | 15.026 | 15.026 |
+
+The worst state of sky130_fd_sc_hd__xor2_1 at ss_100C_1v60 (A=1 B=0) splits over its transistors as follows.
+
+| sky130_fd_sc_hd__xor2_1 at ss_100C_1v60, A=1 B=0 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 nfet_01v8 W = 0.65 um | 4.505 | 0.000 | 2.018 | 0.000 | 0.002 | 6.525 |
+| X2 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X3 pfet_01v8_hvt W = 1 um | 0.317 | 0.000 | 3.090 | 0.000 | 0.000 | 3.407 |
+| X4 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X5 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X6 nfet_01v8 W = 0.65 um | 4.505 | 0.000 | 2.018 | 0.000 | 0.002 | 6.525 |
+| X7 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X8 pfet_01v8_hvt W = 1 um | 0.471 | 0.013 | 0.388 | 0.000 | 0.000 | 0.872 |
+| X9 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 9.797 | 0.013 | 7.515 | 0.000 | 0.005 | 17.330 |
+
 ## Hand sum
 
-The terminal totals are checked against the power that the transistors dissipate, summed from the currents that ngspice printed for each transistor and from the node voltages of the same operating point. The sum never uses the source currents. Each part is one BSIM4 instance quantity of one transistor, taken as a current between two nodes. The channel current `id` flows from the effective drain to the effective source, `igidl` and `isub` from the drain into the body, the junction currents `ibd` and `ibs` from the body into the drain and the source, and the gate currents from the gate, each in the n-type sense and reversed for a pfet. ngspice places gmin across each junction, so the junction currents include gmin times the junction voltage. A part dissipates its current times the voltage across it.
+The split by mechanism rests on a power sum that is shown here part by part for one state. Each row is one BSIM4 instance quantity of one transistor, taken as a current between two nodes as described under Mechanisms, with the node voltages of the same operating point.
 
-The state shown is INV_1 at tt_025C_1v80 with A=1, the cell's worst state at the first corner. In it the transistors draw current from VPWR and VPB.
+The state shown is XOR2_1 at tt_025C_1v80 with A=1 B=0, chosen with `--hand`, which is also the cell's worst state at this corner. In it the transistors draw current from VPWR and VPB.
 
-| Transistor | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |
+| Transistor (XOR2_1 at tt_025C_1v80, A=1 B=0) | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |
 |---|---|---|---|---|---|---|---|
-| X0 (nfet_01v8) | channel | `id` | Y | VGND | 1464.02 | 2.72836e-09 | 3.99438e-09 |
-| X0 (nfet_01v8) | impact ionisation | `isub` | Y | VNB | 1.46904e-22 | 2.72836e-09 | 4.00807e-34 |
-| X0 (nfet_01v8) | drain junction | `ibd` | Y | VNB | 4.31364e-08 | 2.72836e-09 | 1.17692e-19 |
-| X0 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 4.20515e-09 | 0 | 0 |
-| X1 (pfet_01v8_hvt) | channel | `id` | VPWR | Y | 5.45865 | 1.8 | 0.00982557 |
-| X1 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | Y | 3.14644e-05 | 1.8 | 5.66359e-08 |
-| X1 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | Y | 1456.19 | 1.8 | 2.62114 |
-| X1 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | Y | 2.37446 | 1.8 | 0.00427402 |
-| X1 (pfet_01v8_hvt) | source junction | `ibs` | VPWR | VPB | 3.07228e-10 | 0 | 0 |
+| X0 (pfet_01v8_hvt) | channel | `id` | VPWR | xnor | 5.56467 | 1.8 | 0.0100164 |
+| X0 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xnor | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X0 (pfet_01v8_hvt) | GISL | `igisl` | VPB | xnor | 1413.42 | 1.8 | 2.54415 |
+| X0 (pfet_01v8_hvt) | drain junction | `ibd` | VPWR | VPB | 2.27848e-10 | 0 | 0 |
+| X0 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xnor | 2.13591 | 1.8 | 0.00384463 |
+| X1 (nfet_01v8) | channel | `id` | bn | xnor | 30.1902 | 1.8 | 0.0543424 |
+| X1 (nfet_01v8) | impact ionisation | `isub` | bn | VNB | 0.0217819 | 1.8 | 3.92073e-05 |
+| X1 (nfet_01v8) | drain junction | `ibd` | bn | VNB | 2.13594 | 1.8 | 0.00384468 |
+| X1 (nfet_01v8) | source junction | `ibs` | xnor | VNB | 3.02822e-07 | 1.99182e-08 | 6.03167e-18 |
+| X2 (nfet_01v8) | channel | `id` | xnor | an | 2914.99 | 6.69527e-09 | 1.95166e-08 |
+| X2 (nfet_01v8) | impact ionisation | `isub` | xnor | VNB | 7.12363e-22 | 1.99182e-08 | 1.4189e-32 |
+| X2 (nfet_01v8) | drain junction | `ibd` | xnor | VNB | 2.93039e-07 | 1.99182e-08 | 5.83682e-18 |
+| X2 (nfet_01v8) | source junction | `ibs` | an | VNB | 2.10648e-07 | 1.32229e-08 | 2.78538e-18 |
+| X3 (nfet_01v8) | channel | `id` | an | VGND | 5757.01 | 1.32229e-08 | 7.61247e-08 |
+| X3 (nfet_01v8) | impact ionisation | `isub` | an | VNB | 2.77857e-21 | 1.32229e-08 | 3.67409e-32 |
+| X3 (nfet_01v8) | drain junction | `ibd` | an | VNB | 1.81843e-07 | 1.32229e-08 | 2.4045e-18 |
+| X3 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 1.51841e-08 | 0 | 0 |
+| X4 (pfet_01v8_hvt) | channel | `id` | VPWR | pu | 5.45857 | 2.90001e-11 | 1.58299e-13 |
+| X4 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | pu | 2.33808e-30 | 2.90001e-11 | 6.78047e-44 |
+| X4 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | pu | 2.23373e-10 | 2.90001e-11 | 6.47785e-24 |
+| X4 (pfet_01v8_hvt) | source junction | `ibs` | VPB | VPWR | 1.54115e-11 | 0 | 0 |
+| X5 (nfet_01v8) | channel | `id` | X | VGND | 30.1903 | 1.8 | 0.0543425 |
+| X5 (nfet_01v8) | impact ionisation | `isub` | X | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X5 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 7.94533e-11 | 0 | 0 |
+| X5 (nfet_01v8) | source junction | `ibs` | X | VNB | 2.27159 | 1.8 | 0.00408885 |
+| X6 (pfet_01v8_hvt) | channel | `id` | xor | an | 5.56467 | 1.8 | 0.0100164 |
+| X6 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | an | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X6 (pfet_01v8_hvt) | GISL | `igisl` | VPB | an | 1413.42 | 1.8 | 2.54415 |
+| X6 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xor | 9.09207e-09 | 1.127e-09 | 1.02468e-20 |
+| X6 (pfet_01v8_hvt) | source junction | `ibs` | VPB | an | 2.03136 | 1.8 | 0.00365645 |
+| X7 (pfet_01v8_hvt) | channel | `id` | bn | xor | 38.0465 | 3.04e-10 | 1.15661e-11 |
+| X7 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xor | 1.57396e-28 | 1.127e-09 | 1.77385e-40 |
+| X7 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | bn | 6.89214e-09 | 8.23e-10 | 5.67223e-21 |
+| X7 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xor | 9.04194e-09 | 1.127e-09 | 1.01903e-20 |
+| X8 (pfet_01v8_hvt) | channel | `id` | VPWR | an | 5.56467 | 1.8 | 0.0100164 |
+| X8 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | an | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X8 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | an | 1413.42 | 1.8 | 2.54415 |
+| X8 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | an | 2.03136 | 1.8 | 0.00365645 |
+| X8 (pfet_01v8_hvt) | source junction | `ibs` | VPWR | VPB | 1.77026e-10 | 0 | 0 |
+| X9 (nfet_01v8) | channel | `id` | bn | VGND | 30.1902 | 1.8 | 0.0543424 |
+| X9 (nfet_01v8) | impact ionisation | `isub` | bn | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X9 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 1.00073e-10 | 0 | 0 |
+| X9 (nfet_01v8) | source junction | `ibs` | bn | VNB | 2.13594 | 1.8 | 0.00384468 |
+| X10 (pfet_01v8_hvt) | channel | `id` | VPWR | X | 32.4646 | 1.73e-10 | 5.61638e-12 |
+| X10 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | X | 8.2704e-29 | 1.73e-10 | 1.43078e-41 |
+| X10 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 9.93222e-11 | 0 | 0 |
+| X10 (pfet_01v8_hvt) | source junction | `ibs` | VPB | X | 3.04927e-09 | 1.73e-10 | 5.27525e-22 |
+| X11 (pfet_01v8_hvt) | channel | `id` | VPWR | bn | 102.741 | 8.23e-10 | 8.4556e-11 |
+| X11 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | bn | 1.14776e-27 | 8.23e-10 | 9.44609e-40 |
+| X11 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 6.40339e-10 | 0 | 0 |
+| X11 (pfet_01v8_hvt) | source junction | `ibs` | VPB | bn | 6.26385e-09 | 8.23e-10 | 5.15515e-21 |
+| X12 (pfet_01v8_hvt) | channel | `id` | pu | xnor | 5.45865 | 1.8 | 0.00982557 |
+| X12 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xnor | 3.14644e-05 | 1.8 | 5.66359e-08 |
+| X12 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | xnor | 1456.19 | 1.8 | 2.62114 |
+| X12 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xnor | 2.0319 | 1.8 | 0.00365741 |
+| X12 (pfet_01v8_hvt) | source junction | `ibs` | VPB | pu | 1.04959e-10 | 2.90001e-11 | 3.04382e-24 |
+| X13 (nfet_01v8) | channel | `id` | xor | VGND | 30.1903 | 1.8 | 0.0543425 |
+| X13 (nfet_01v8) | impact ionisation | `isub` | xor | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X13 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 1.00059e-10 | 0 | 0 |
+| X13 (nfet_01v8) | source junction | `ibs` | xor | VNB | 2.27159 | 1.8 | 0.00408885 |
 
-The quantities `igb`, `igcd`, `igcs`, `igd`, `igisl`, `igs` printed zero for every transistor in this state.
+The quantities `igb`, `igcd`, `igcs`, `igd`, `igs` printed zero for every transistor in this state.
 
-| Sum | Value |
+| Sum (XOR2_1 at tt_025C_1v80, A=1 B=0) | Value |
 |---|---|
-| Current that the parts draw from VPWR, VPB and A | 1464.02 fA |
-| Current that the parts return to VGND and VNB | 1464.02 fA |
-| Hand sum, the power of every part | 2.63524 pW |
-| Terminal total from the sources | 2.63527 pW |
-| Difference | -0.0012% |
+| Current that the parts draw from VPWR, VPB, A and B | 5856.46 fA |
+| Current that the parts return to VGND and VNB | 5856.49 fA |
+| Hand sum, the power of every part | 10.5417 pW |
+| Terminal total from the sources | 10.5409 pW |
+| Difference | +0.0077% |
 
-A transistor that is on has almost no voltage across it and adds little to the power, so the balance of drawn and returned current covers it instead. The same power sum, made in every state of every run above, stays within 0.0332% of the terminal total.
+A transistor that is on has almost no voltage across it and adds little to the power, so the balance of drawn and returned current covers it instead.
