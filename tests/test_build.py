@@ -144,8 +144,6 @@ def built_twice(tmp_path_factory):
     return outs
 
 
-@pytest.mark.xfail(strict=True, reason="write_gds leaves gdstk's timestamp at the time of writing, so the "
-                                       "BGNLIB and BGNSTR dates differ between builds")
 @pytest.mark.parametrize("name", ["INV_1", "TAP_1"])
 def test_gds_built_twice_is_identical(built_twice, name):
     first, second = ((out / "gds" / f"{name}.gds").read_bytes() for out in built_twice)

@@ -81,11 +81,14 @@ def test_missing_netlist_fails(tmp_path):
         wiring.read(tmp_path / "none.spice")
 
 
-# real extractions
+# real extractions, as signoff extract wrote them for the leakage fixtures
+
+FIXTURES = "tests/fixtures/leakage"
+
 
 def extracted(root, name):
-    path = root / "build" / "extracted" / f"{name}.spice"
-    assert path.is_file(), f"{path} is missing; run signoff extract signoff/valley.toml INV_1 {KIT_INV}"
+    path = root / FIXTURES / f"{name}.spice"
+    assert path.is_file(), f"{path} is missing"
     return path
 
 
@@ -94,7 +97,7 @@ def test_inverter_pin_by_hand(root):
     kit = extracted(root, KIT_INV)
     mine = wiring.read(own, "INV_1").pins(["A"])["A"]
     theirs = wiring.read(kit, KIT_INV).pins(["A"])["A"]
-    print(f"wiring: INV_1 A {mine * 1e15:.3f} fF (0.574 fF in an earlier run), by hand "
+    print(f"wiring: INV_1 A {mine * 1e15:.3f} fF, by hand "
           f"{hand_sum(own, 'A') * 1e15:.3f} fF; {KIT_INV} A {theirs * 1e15:.3f} fF")
     assert mine == pytest.approx(hand_sum(own, "A"), rel=1e-9)
     assert theirs == pytest.approx(hand_sum(kit, "A"), rel=1e-9)
@@ -105,7 +108,7 @@ def test_command_prints_both_cells(root, monkeypatch, capsys):
     extracted(root, "INV_1")
     extracted(root, KIT_INV)
     monkeypatch.chdir(root)
-    assert wiring.main(["--cell", "INV_1", "--kit", KIT_INV]) == 0
+    assert wiring.main(["--cell", "INV_1", "--kit", KIT_INV, "--extracted", FIXTURES]) == 0
     output = capsys.readouterr().out
     print(output)
     rows = [line.split() for line in output.splitlines()[1:]]

@@ -1,5 +1,6 @@
 # GDS and LEF writers
 
+import datetime
 import os
 import tempfile
 from pathlib import Path
@@ -11,6 +12,7 @@ from valley.tech import LAYERS, TEMPLATE, snap
 GENERATOR = "valley.write (python -m valley.build)"
 DIRECTIONS = {"VPWR": "INOUT", "VGND": "INOUT", "VPB": "INOUT", "VNB": "INOUT"}
 USES = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
+GDS_DATE = datetime.datetime(1970, 1, 1)
 
 
 def _atomic(path, write):
@@ -38,7 +40,9 @@ def write_gds(layout, path):
     for label in layout.labels:
         number, texttype = LAYERS[label.layer]
         cell.add(gdstk.Label(label.text, (label.x, label.y), layer=number, texttype=texttype))
-    _atomic(path, library.write_gds)
+
+    # stamp the epoch rather than the clock, so that one cell always gives the same bytes
+    _atomic(path, lambda temporary: library.write_gds(temporary, timestamp=GDS_DATE))
 
 
 def _intervals_without(low, high, cuts):
