@@ -88,7 +88,7 @@ def test_no_common_euler_path_breaks_a_row(cases):
     found = {row: gaps(placement, row) for row in ("p", "n")}
     print(f"PLACE_NO_EULER: {placement.sites} sites, p breaks {found['p']}, n breaks {found['n']}")
     assert found["p"] or found["n"]
-    assert placement.breaks["total"] >= 1
+    assert placement.breaks >= 1
     check.check_devices(placement)
 
 
@@ -151,7 +151,7 @@ def test_ranking_prefers_the_narrower_order(cases):
     for label, slots in (("shared", shared), ("broken", broken)):
         placement = layout_rows(Placement(cell, "logic"), slots, context)
         sites[label] = placement.sites
-        print(f"{label} order: {placement.sites} sites, {placement.breaks['total']} breaks")
+        print(f"{label} order: {placement.sites} sites, {placement.breaks} breaks")
     assert sites["shared"] < sites["broken"]
 
     for given in (list(cell.devices), list(reversed(cell.devices))):

@@ -64,7 +64,7 @@ class Placement:
     diff_right: float = 0.0
     sites: int = 1
     slots: list = field(default_factory=list)
-    breaks: dict = field(default_factory=dict)
+    breaks: int = 0
 
 
 def pick_device(device):
@@ -129,14 +129,14 @@ class State:
 
 def _row_step(row, device, flip, private, x_floor):
     # least gate x that this row allows, and whether the row breaks
-    left, right = _ends(device, flip)
+    left = _ends(device, flip)[0]
     if row is None:
         first = snap(TEMPLATE.edge_margin + REACH + TO_GATE)
-        return max(x_floor, first), 0, RowState(None, right, True)
+        return max(x_floor, first), 0
     if row.net == left:
         pitch = UNCONTACTED if left in private and row.adjacent else CONTACTED
-        return max(x_floor, snap(row.gate_x + pitch)), 0, RowState(None, right, True)
-    return max(x_floor, snap(row.gate_x + CONTACTED + ISLAND_GAP)), 1, RowState(None, right, True)
+        return max(x_floor, snap(row.gate_x + pitch)), 0
+    return max(x_floor, snap(row.gate_x + CONTACTED + ISLAND_GAP)), 1
 
 
 @dataclass(frozen=True)
@@ -195,7 +195,7 @@ def _advance(state, slot, context):
     for name, device, flip in (("p", slot.p, slot.p_flip), ("n", slot.n, slot.n_flip)):
         if device is None:
             continue
-        x, broke, _ = _row_step(rows[name], device, flip, private, x)
+        x, broke = _row_step(rows[name], device, flip, private, x)
         breaks += broke
 
     # keep pads clear of a li1 crossing on either side of the gate
@@ -204,9 +204,7 @@ def _advance(state, slot, context):
     if left in ("shared", "mixed"):
         x = max(x, snap(2 * (state.pads[-1] + CROSS) - state.x))
         low = max(low, snap((state.x + x) / 2 + CROSS))
-    if left == "mixed":
-        low = max(low, snap(x - TO_GATE + CROSS))
-    elif left == "edge":
+    if left in ("mixed", "edge"):
         low = max(low, snap(x - TO_GATE + CROSS))
     elif state.cross is not None:
         low = max(low, snap(state.cross + CROSS))
@@ -248,20 +246,6 @@ def _width(state):
         if row is not None:
             right = max(right, row.gate_x + TO_GATE + REACH + TEMPLATE.edge_margin)
     return snap(right)
-
-
-def _span(state):
-    # total span of every net's terminals, a measure of the wiring left to the router
-    positions = {}
-    for index, slot in enumerate(state.slots):
-        positions.setdefault(slot.gate, []).append(index)
-        for device, flip in ((slot.p, slot.p_flip), (slot.n, slot.n_flip)):
-            if device is None:
-                continue
-            for net in _ends(device, flip):
-                if net not in SUPPLIES:
-                    positions.setdefault(net, []).append(index)
-    return sum(max(found) - min(found) for found in positions.values())
 
 
 def _flips(row, device):
@@ -426,18 +410,13 @@ def layout_rows(placement, slots, context, template=TEMPLATE):
     p_row = [(slot.p, slot.p_flip) for slot in slots]
     n_row = [(slot.n, slot.n_flip) for slot in slots]
     state = State(frozenset(), frozenset(), None, None, 0.0, 0.0, (), (), 0)
+    xs = []
     for slot, (p_device, p_flip), (n_device, n_flip) in zip(slots, p_row, n_row):
         slot = Slot(slot.gate, p_device, n_device, p_flip, n_flip, slot.on_track)
         state = _advance(state, slot, context)
+        xs.append(state.x)
     placement.slots = list(state.slots)
-    placement.breaks = {"total": state.breaks}
-
-    # gate x of every slot, replayed
-    xs = []
-    replay = State(frozenset(), frozenset(), None, None, 0.0, 0.0, (), (), 0)
-    for slot in state.slots:
-        replay = _advance(replay, slot, context)
-        xs.append(replay.x)
+    placement.breaks = state.breaks
 
     columns = []
     diffusions = []

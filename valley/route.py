@@ -20,7 +20,6 @@ NODE_COST = 0.01
 STALL = 6
 SEED = 1
 PRESENT_LIMIT = 1000.0
-HISTORY_COST = 0.0
 PAD_STEP = 0.04
 
 
@@ -167,15 +166,6 @@ def pad_shape(gate_x, pad_x, template=TEMPLATE):
                               max(gate_x + half_l, pad_x + pad_half), pad_high))
 
 
-def _clash(a, b):
-    for layer, name in SPACING:
-        mine, theirs = getattr(a, layer), getattr(b, layer)
-        if mine is not None and theirs is not None:
-            if mine.overlaps(theirs) or mine.spacing(theirs) < rule(name) - 1e-9:
-                return True
-    return False
-
-
 SPACING_VALUES = tuple(rule(name) for _, name in SPACING)
 
 
@@ -211,11 +201,6 @@ def _inside(shape, width):
         if rect is not None and (rect.x0 < rule(name) / 2 - 1e-9 or rect.x1 > width - rule(name) / 2 + 1e-9):
             return False
     return True
-
-
-def _bounds(shape):
-    rects = [getattr(shape, layer) for layer, _ in SPACING if getattr(shape, layer) is not None]
-    return min(r.x0 for r in rects), max(r.x1 for r in rects)
 
 
 def route(placement, sites=None, template=TEMPLATE):
@@ -452,7 +437,6 @@ def route(placement, sites=None, template=TEMPLATE):
         for net in names:
             _draw_net(routing, grid, net, *trees[net], template)
         error.routing = routing
-        error.clashes = sorted({grid.where[node][0] for node in clashes})
         raise error
 
     # shapes of each net
@@ -516,7 +500,7 @@ def _steiner(grid, net, groups, forbidden, conflicts, owners, history, present, 
             memo[node] = None
             return None
         weight = 1.0 + history[node]
-        memo[node] = (weight, history[node] * HISTORY_COST + CLASH * present * len(others) * weight)
+        memo[node] = (weight, CLASH * present * len(others) * weight)
         return memo[node]
 
     pending = list(range(len(groups)))

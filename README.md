@@ -67,7 +67,7 @@ The layout is made in stages, each a module of the package:
 | route | valley/route.py | a grid router on li1 and met1 with negotiated congestion, at most 40 passes, that also chooses where each poly pad sits in the contact row |
 | draw, check, write | valley/draw.py, check.py, write.py | kit layers, the invariants, GDS, .mag and LEF |
 
-Before a placement is routed, the invariant "series stacks stay series" compares the placed devices, their gates and their contacts with the netlist. When a placement does not route, the build places the cell again with a wider gate pitch, up to 0.45 um more, and gives up with the unrouted nets named. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
+Before a placement is routed, the invariant "series stacks stay series" compares the placed devices, their gates and their contacts with the netlist. When a placement does not route, the build tries the second best, then places the cell again with 0.25, 0.30 and 0.45 um added to every gate pitch, two placements at each, and gives up with the unrouted nets of its first attempt named. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
 
 ## The Magic view
 
