@@ -59,7 +59,7 @@ This table follows each finding of the review of the library plan to its fix and
      - About 3,400 points at 4 to 5 s of model loading each take about 128 minutes on 2 cores.
      - high
      - All the points of one cell and corner in one ngspice process for each worker, with the point count printed.
-     - ``valley.characterise`` runs all the points of one cell and corner in one ngspice process, two processes at once, and prints the count and the time. INV_1 has 100 points a corner (98 transients and 2 operating points) and XOR2_1 396. In the .ci/run of 2026-12-19 on the commit that added XOR2_1, INV_1's two corners ran side by side in 24.6 and 22.1 s and XOR2_1's in 244.3 and 249.4 s on 2 cores, and the whole of ``make check`` took 630 s.
+     - ``valley.characterise`` runs all the points of one cell and corner in one ngspice process, two processes at once, and prints the count and the time. INV_1 has 100 points a corner (98 transients and 2 operating points) and XOR2_1 396. In the .ci/run of 2026-12-19 on commit f7650c5, INV_1's two corners ran side by side in 18.1 and 20.0 s and XOR2_1's in 280.5 and 285.3 s on 2 cores, and the whole of ``make check`` took 657 s.
      - built
    * - R9
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
