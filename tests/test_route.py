@@ -96,8 +96,7 @@ def test_iteration_limit(monkeypatch, xor2_1):
     count = xor2_1.routing.iterations
     print(f"XOR2_1 settled in {count} of {route.ITERATIONS} iterations")
     assert 1 <= count <= route.ITERATIONS
-    if count == 1:
-        pytest.skip("XOR2_1 settled in one iteration, so no smaller limit exists")
+    assert count >= 2, "XOR2_1 settled in one iteration, so this case no longer tests a smaller limit"
 
     # one iteration short, the routing fails and keeps its last attempt
     monkeypatch.setattr(route, "ITERATIONS", count - 1)

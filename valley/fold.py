@@ -3,7 +3,7 @@
 from dataclasses import replace
 
 from valley import graph
-from valley.netlist import NetlistError
+from valley.netlist import NetlistError, series_nets
 from valley.tech import GRID, TEMPLATE, rule
 
 SPECIAL = "special_nfet_01v8"
@@ -36,8 +36,7 @@ def _split(units, count, least, row):
 
 
 def _stacks(cell):
-    gates = {device.g for device in cell.devices}
-    ports = set(cell.ports)
+    inner = series_nets(cell)
     ends = {}
     for index, device in enumerate(cell.devices):
         for net in (device.s, device.d):
@@ -51,12 +50,9 @@ def _stacks(cell):
             index = parent[index]
         return index
 
-    for net, indices in ends.items():
-        if net in ports or net in gates or len(indices) != 2:
-            continue
-        first, second = indices
-        if cell.devices[first].kind == cell.devices[second].kind:
-            parent[root(first)] = root(second)
+    for net in inner:
+        first, second = ends[net]
+        parent[root(first)] = root(second)
 
     stacks = {}
     for index, device in enumerate(cell.devices):

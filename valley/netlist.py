@@ -174,6 +174,20 @@ def read(path, name):
     return cell
 
 
+def series_nets(cell):
+    """Inner nets of series stacks: two sources or drains of one row, and nothing else."""
+    count = {}
+    kinds = {}
+    gates = {device.g for device in cell.devices}
+    for device in cell.devices:
+        for net in (device.d, device.s):
+            count[net] = count.get(net, 0) + 1
+            kinds.setdefault(net, set()).add(device.kind)
+    ports = set(cell.ports)
+    return {net for net, number in count.items()
+            if number == 2 and len(kinds[net]) == 1 and net not in gates and net not in ports}
+
+
 def _pins(cell, role, pins, default):
     if pins is None:
         return list(default)

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from valley.netlist import SUPPLIES
+from valley.netlist import SUPPLIES, series_nets
 from valley.tech import TEMPLATE, rule, snap
 
 BEAM = 100
@@ -78,20 +78,6 @@ def _ends(device, flipped):
     return (device.d, device.s) if flipped else (device.s, device.d)
 
 
-def private_nets(cell):
-    """Inner series nets: two sources or drains of one row and nothing else."""
-    count = {}
-    kinds = {}
-    gates = {device.g for device in cell.devices}
-    for device in cell.devices:
-        for net in (device.d, device.s):
-            count[net] = count.get(net, 0) + 1
-            kinds.setdefault(net, set()).add(device.kind)
-    ports = set(cell.ports)
-    return {net for net, number in count.items()
-            if number == 2 and len(kinds[net]) == 1 and net not in gates and net not in ports}
-
-
 # pitches between neighbouring gates
 CONTACT_HALF = rule("licon.1") / 2
 TO_GATE = snap(CONTACT_HALF + rule("licon.11") + rule("device.l") / 2)
@@ -154,7 +140,7 @@ PAD_REACH = 0.3
 def context_of(cell, template=TEMPLATE, spread=0.0):
     inputs = {device.g for device in cell.devices} & set(cell.signal_ports)
     tracks = tuple(template.track_x(k) for k in range(4 * len(cell.devices) + 8))
-    return Context(frozenset(private_nets(cell)), frozenset(inputs), tracks, spread=spread)
+    return Context(frozenset(series_nets(cell)), frozenset(inputs), tracks, spread=spread)
 
 
 CROSS = snap(rule("li.1") + rule("li.3"))
