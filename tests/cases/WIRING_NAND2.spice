@@ -1,4 +1,4 @@
-* WIRING_NAND2: a two-input NAND with wiring capacitors placed by hand, for valley.wiring
+* WIRING_NAND2: a two-input NAND with wiring capacitors written into the netlist, for valley.wiring
 * A carries 0.1 fF to VGND, 0.025 fF to B and 0.3 fF to ground, so 0.425 fF in all.
 * B carries 0.025 fF to A, 0.04 fF to VPWR and 0.015 fF to MID, so 0.08 fF in all.
 .subckt WIRING_NAND2 A B VGND VNB VPB VPWR Y
