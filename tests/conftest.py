@@ -47,6 +47,16 @@ def write_cell(tmp_path):
     return write
 
 
+def cell_of(write_cell, name, ports, devices):
+    """A cell from lines of 'name d g s kind', every device 0.42 um wide."""
+    text = f"* {name} small case\n.subckt {name} {ports}\n"
+    for line in devices:
+        device, d, g, s, kind = line.split()
+        model, body = ("pfet_01v8_hvt", "VPB") if kind == "p" else ("nfet_01v8", "VNB")
+        text += f"{device} {d} {g} {s} {body} sky130_fd_pr__{model} w=0.42 l=0.15\n"
+    return netlist.read(write_cell(name, text + ".ends\n"), name)
+
+
 @pytest.fixture
 def inverter():
     return inverter_text

@@ -1,11 +1,14 @@
 # Netlist reader
 
+import dataclasses
 import re
 
 import pytest
 
+from conftest import cell_of
 from valley import library
-from valley.netlist import NetlistError, check_convention, read
+from valley.build import main
+from valley.netlist import NetlistError, check_convention, default_pins, read
 
 HEADER = "* ONE single device\n.subckt ONE A VGND VNB VPB VPWR Y\n"
 
@@ -47,6 +50,37 @@ def test_length_fails(write_cell, length):
     path = write_cell("ONE", one_device("nfet_01v8", 0.52, length))
     with pytest.raises(NetlistError, match=re.escape(f"device XM1: L = {length} um, every device has L = 0.15 um")):
         read(path, "ONE")
+
+
+@pytest.mark.parametrize("model, width, length, message", [
+    ("nfet_01v8", 0.00099, 0.15,
+     "w=0.00099 reads as 0.00099 um; widths and lengths are given in um (W from 0.42 um)"),
+    ("special_nfet_01v8", 0.00099, 0.15,
+     "w=0.00099 reads as 0.00099 um; widths and lengths are given in um (W from 0.36 um)"),
+    ("pfet_01v8_hvt", 4.2e-07, 0.15,
+     "w=4.2e-07 reads as 4.2e-07 um; widths and lengths are given in um (W from 0.42 um)"),
+    ("nfet_01v8", 0.001, 0.15, "W = 0.001 um is under the 0.42 um minimum of nfet_01v8"),
+    ("nfet_01v8", 0.52, 0.00099,
+     "l=0.00099 reads as 0.00099 um; widths and lengths are given in um (L = 0.15 um)"),
+    ("nfet_01v8", 0.52, 1.5e-07,
+     "l=1.5e-07 reads as 1.5e-07 um; widths and lengths are given in um (L = 0.15 um)"),
+    ("nfet_01v8", 0.52, 0.001, "L = 0.001 um, every device has L = 0.15 um"),
+])
+def test_dimension_in_metres(write_cell, model, width, length, message):
+    path = write_cell("ONE", one_device(model, width, length))
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(f"w={width} l={length} ->", caught.value)
+    assert str(caught.value) == f"{path}:3: device XM1: {message}"
+
+
+def test_length_in_metres_case(cases):
+    path = cases / "READ_METRES.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_METRES")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:7: device XMN: l=1.5e-07 reads as 1.5e-07 um; "
+                                 "widths and lengths are given in um (L = 0.15 um)")
 
 
 def test_inverter_reads(root):
@@ -134,15 +168,6 @@ def test_device_name_in_two_subcircuits(write_cell):
 
 # library convention
 
-def cell_of(write_cell, name, ports, devices):
-    text = f"* {name} convention case\n.subckt {name} {ports}\n"
-    for line in devices:
-        device, d, g, s, kind = line.split()
-        model, body = ("pfet_01v8_hvt", "VPB") if kind == "p" else ("nfet_01v8", "VNB")
-        text += f"{device} {d} {g} {s} {body} sky130_fd_pr__{model} w=0.42 l=0.15\n"
-    return read(write_cell(name, text + ".ends\n"), name)
-
-
 INVERTER = ["XP Y A VPWR p", "XN Y A VGND n"]
 
 
@@ -169,12 +194,27 @@ def test_convention_refuses_pass_inputs(cases, name, inputs, message):
     assert str(caught.value) == f"{name}: {message}; input pins drive gates only"
 
 
-def test_convention_bare_core_without_pin_lists(cases):
-    # A and B touch sources, so the default pin lists make them outputs
-    cell = read(cases / "XOR2_BARE.spice", "XOR2_BARE")
-    with pytest.raises(NetlistError, match=re.escape(
-            "XOR2_BARE: output A reaches net X through device XP1; X is a port")):
+def refused_without_pin_lists(cases, name):
+    cell = read(cases / f"{name}.spice", name)
+    print(name, "default inputs and outputs", default_pins(cell))
+    assert default_pins(cell) == (["A", "B"], ["X"])
+    with pytest.raises(NetlistError) as caught:
         check_convention(cell)
+    print(caught.value)
+    return str(caught.value)
+
+
+def test_convention_bare_core_without_pin_lists(cases):
+    # no static stage drives A or B, so the default pin lists make them inputs
+    assert refused_without_pin_lists(cases, "XOR2_BARE") == (
+        "XOR2_BARE: input pin A is on the source or drain of device XP1; input pins drive gates only "
+        "(a port that no static stage drives is taken as an input)")
+
+
+def test_convention_output_inverter_without_pin_lists(cases):
+    assert refused_without_pin_lists(cases, "XOR2_OUTINV") == (
+        "XOR2_OUTINV: input pin A is on the source or drain of device XP1; input pins drive gates only "
+        "(a port that no static stage drives is taken as an input)")
 
 
 def test_convention_input_on_last_drain(write_cell):
@@ -245,3 +285,298 @@ def test_line_of_only_a_dollar_comment(write_cell, inverter):
     cell = read(write_cell("INV_D", text), "INV_D")
     print("devices", [device.name for device in cell.devices])
     assert [device.name for device in cell.devices] == ["XMN", "XMP"]
+
+
+# dot lines
+
+@pytest.mark.parametrize("name, line, word", [
+    ("READ_INCLUDE", 7, ".include"),
+    ("READ_PARAM", 6, ".param"),
+])
+def test_dot_line_case(cases, name, line, word):
+    path = cases / f"{name}.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, name)
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:{line}: {word} is not read; "
+                                 "a cell netlist holds only .subckt, device lines and .ends")
+
+
+@pytest.mark.parametrize("text, line, word", [
+    (HEADER + GOOD_DEVICE + ".ends\n.end\n", 5, ".end"),
+    (HEADER + GOOD_DEVICE + ".ends\n.END\n", 5, ".END"),
+    (HEADER + ".option scale=1e-6\n" + GOOD_DEVICE + ".ends\n", 3, ".option"),
+    (".global VPWR\n" + HEADER + GOOD_DEVICE + ".ends\n", 1, ".global"),
+])
+def test_dot_line_refused(write_cell, text, line, word):
+    path = write_cell("ONE", text)
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:{line}: {word} is not read; "
+                                 "a cell netlist holds only .subckt, device lines and .ends")
+
+
+def test_no_dot_lines_in_netlists(root):
+    # only the two cases written to be refused hold a dot line other than .subckt and .ends
+    expected = {"READ_INCLUDE.spice": [".include"], "READ_PARAM.spice": [".param"]}
+    found = {}
+    for path in sorted([*(root / "cells").glob("*.spice"), *(root / "tests" / "cases").glob("*.spice")]):
+        words = [line.split()[0] for line in path.read_text().splitlines() if line.strip().startswith(".")]
+        others = [word for word in words if word.lower() not in (".subckt", ".ends")]
+        if others:
+            found[path.name] = others
+    print("dot lines other than .subckt and .ends:", found)
+    assert found == expected
+
+
+# case folding
+
+def test_nets_fold_to_port_spelling(root, cases):
+    cell = read(cases / "READ_CASE_NETS.spice", "READ_CASE_NETS")
+    inverter = read(root / "cells" / "INV_1.spice", "INV_1")
+    print("READ_CASE_NETS", [(d.name, d.d, d.g, d.s, d.b) for d in cell.devices])
+    assert dataclasses.replace(cell, name="INV_1", source=inverter.source) == inverter
+
+
+def test_supplies_and_models_in_any_case(cases):
+    path = cases / "READ_CASE_SUPPLIES.spice"
+    cell = read(path, "READ_CASE_SUPPLIES")
+    twin = read(path, "READ_CASE_SUPPLIES_UPPER")
+    print("ports", cell.ports, "devices", [(d.name, d.model, d.d, d.g, d.s, d.b) for d in cell.devices])
+    assert dataclasses.replace(cell, name=twin.name) == twin
+
+
+@pytest.mark.parametrize("first, second", [("n1", "N1"), ("N1", "n1")])
+def test_inner_net_takes_first_spelling(write_cell, first, second):
+    text = (HEADER + f"XN1 Y A {first} VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            f"XN2 {second} A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    cell = read(write_cell("ONE", text), "ONE")
+    print(first, second, "->", [(d.name, d.d, d.s) for d in cell.devices])
+    assert [(d.s, d.d) for d in cell.devices] == [(first, "Y"), ("VGND", first)]
+
+
+def test_ports_keep_subckt_spelling(write_cell):
+    text = ("* ONE inverter with lower-case signal ports\n.subckt ONE a vgnd VNB vpb VPWR y\n"
+            "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15\n"
+            "Xmp Y A VPWR vpb sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15\n.ends\n")
+    cell = read(write_cell("ONE", text), "ONE")
+    print("ports", cell.ports, "devices", [(d.name, d.d, d.g, d.s, d.b) for d in cell.devices])
+    assert cell.ports == ["a", "VGND", "VNB", "VPB", "VPWR", "y"]
+    assert [(d.name, d.d, d.g, d.s, d.b) for d in cell.devices] == [
+        ("XMN", "y", "a", "VGND", "VNB"), ("Xmp", "y", "a", "VPWR", "VPB")]
+    assert check_convention(cell) is None
+
+
+def test_output_keeps_subckt_spelling(write_cell):
+    text = ("* ONE pull-up only\n.subckt ONE a VGND VNB VPB VPWR y\n"
+            "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n")
+    cell = read(write_cell("ONE", text), "ONE")
+    with pytest.raises(NetlistError) as caught:
+        check_convention(cell)
+    print(caught.value)
+    assert str(caught.value) == ("ONE: output y reaches VPWR through device XP and VGND through no n device; "
+                                 "an output is driven by a static stage")
+
+
+def test_source_on_drain_in_two_cases(write_cell):
+    path = write_cell("ONE", HEADER + "X0 Y A y VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15\n.ends\n")
+    with pytest.raises(NetlistError, match=re.escape(f"{path}:3: device X0: source and drain are both on net Y")):
+        read(path, "ONE")
+
+
+def test_device_twice_in_two_cases(cases):
+    path = cases / "READ_CASE_DEVICE.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_CASE_DEVICE")
+    print(caught.value)
+    assert str(caught.value) == f"{path}:8: READ_CASE_DEVICE names device XMN twice (lines 6 and 8, as XMN and Xmn)"
+
+
+def test_port_twice_in_two_cases(cases):
+    path = cases / "READ_CASE_PORT.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_CASE_PORT")
+    print(caught.value)
+    assert str(caught.value) == f"{path}:6: READ_CASE_PORT names port A twice (as A and a)"
+
+
+@pytest.mark.parametrize("ports, message", [
+    ("A A VGND VNB VPB VPWR Y", "names port A twice"),
+    ("A VGND vgnd VNB VPB VPWR Y", "names port VGND twice (as VGND and vgnd)"),
+    ("A vpwr VGND VNB VPB VPWR Y", "names port vpwr twice (as vpwr and VPWR)"),
+])
+def test_port_twice(write_cell, ports, message):
+    path = write_cell("ONE", f"* ONE\n.subckt ONE {ports}\n" + GOOD_DEVICE + ".ends\n")
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(caught.value)
+    assert str(caught.value) == f"{path}:2: ONE {message}"
+
+
+def test_unknown_model_keeps_its_spelling(write_cell):
+    path = write_cell("ONE", HEADER + "XMN Y A VGND VNB SKY130_FD_PR__NFET_03V3 w=0.52 l=0.15\n.ends\n")
+    with pytest.raises(NetlistError, match=re.escape(f"{path}:3: device XMN: unknown model SKY130_FD_PR__NFET_03V3")):
+        read(path, "ONE")
+
+
+@pytest.mark.parametrize("name", ["INV_1", "XOR2_1"])
+def test_library_cells_read_as_written(root, name):
+    # split the file's own lines, which are written in one case, and compare with the reader
+    path = root / "cells" / f"{name}.spice"
+    lines = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("*")]
+    ports = [words[2:] for words in lines if words[0] == ".subckt"][0]
+    devices = [(words[0], words[5].removeprefix("sky130_fd_pr__"), *words[1:5],
+                float(words[6].removeprefix("w=")), float(words[7].removeprefix("l=")))
+               for words in lines if words[0].startswith("X")]
+    cell = read(path, name)
+    print(name, "ports", cell.ports, "devices", len(cell.devices))
+    assert cell.ports == ports
+    assert [(d.name, d.model, d.d, d.g, d.s, d.b, d.w, d.l) for d in cell.devices] == devices
+
+
+# gate drivers
+
+def test_floating_gate_case(cases):
+    path = cases / "READ_FLOATING_GATE.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_FLOATING_GATE")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:11: READ_FLOATING_GATE: net G drives the gate of device XN2 "
+                                 "but no port, supply, source or drain drives it")
+
+
+@pytest.mark.parametrize("devices, line, message", [
+    (["XP Y G VPWR p", "XN Y H VGND n"], 3, "net G drives the gate of device XP"),
+    (["XN Y H VGND n", "XP Y G VPWR p"], 3, "net H drives the gate of device XN"),
+    (["XP Y A VPWR p", "XN Y G VGND n", "XQ Y G VGND n"], 4, "net G drives the gate of device XN"),
+    (["XP Y A VPWR p", "XQ Y G VGND n", "XN Y G VGND n"], 4, "net G drives the gate of device XQ"),
+])
+def test_floating_gate(write_cell, devices, line, message):
+    with pytest.raises(NetlistError) as caught:
+        cell_of(write_cell, "FLOAT", "A VGND VNB VPB VPWR Y", devices)
+    print(caught.value)
+    assert str(caught.value).endswith(f"FLOAT.spice:{line}: FLOAT: {message} "
+                                      "but no port, supply, source or drain drives it")
+
+
+@pytest.mark.parametrize("devices", [
+    INVERTER + ["XQ Z Y VGND n", "XR Z Y VPWR p"],
+    INVERTER + ["XQ VGND Y Z n", "XR Z Y VPWR p"],
+    INVERTER + ["XT Y VPWR VGND n"],
+])
+def test_driven_gate(write_cell, devices):
+    # a gate on an inner drain, on an inner source or on a supply is driven
+    cell = cell_of(write_cell, "DRIVEN", "A VGND VNB VPB VPWR Y", devices)
+    print("gates", [device.g for device in cell.devices])
+    assert len(cell.devices) == len(devices)
+
+
+# default pin directions
+
+DEFAULT_PINS = {
+    "INV_1": (["A"], ["Y"]),
+    "XOR2_1": (["A", "B"], ["X"]),
+    "CASE_AOI21": (["A1", "A2", "B1"], ["Y"]),
+    "CASE_AOI22": (["A1", "A2", "B1", "B2"], ["Y"]),
+    "CASE_NAND2": (["A", "B"], ["Y"]),
+    "CASE_NAND3": (["A", "B", "C"], ["Y"]),
+    "CASE_NOR2": (["A", "B"], ["Y"]),
+    "CASE_OAI21": (["A1", "A2", "B1"], ["Y"]),
+    "CASE_MUX2": (["A0", "A1", "S"], ["X"]),
+    "FOLD_NOR2": (["A", "B"], ["Y"]),
+    "GRAPH_AOI21": (["A1", "A2", "B1"], ["Y"]),
+    "GRAPH_NOR2": (["A", "B"], ["Y"]),
+    "GRAPH_NOT_DUAL": (["A", "B"], ["Y"]),
+    "INV_PAIR": (["A1", "A2"], ["Y1", "Y2"]),
+    "INV_WIDE": (["A"], ["Y"]),
+    "NAND2": (["A", "B"], ["Y"]),
+    "NAND2_ALIGNED": (["A", "B"], ["Y"]),
+    "PLACE_CHAIN14": (["A"], ["Y"]),
+    "PLACE_NO_EULER": (["A", "B", "C", "D", "E"], ["Y"]),
+}
+
+
+@pytest.mark.parametrize("name", list(DEFAULT_PINS))
+def test_default_pins_unchanged(root, name):
+    # the pin directions that the earlier default, a port on no source or drain is an input, gave
+    folder = root / "cells" if name in ("INV_1", "XOR2_1") else root / "tests" / "cases"
+    cell = read(folder / f"{name}.spice", name)
+    inputs, outputs = default_pins(cell)
+    print(name, "inputs", inputs, "outputs", outputs)
+    assert (inputs, outputs) == DEFAULT_PINS[name]
+    if name in REFUSED_STAGES:
+        with pytest.raises(NetlistError, match=re.escape(REFUSED_STAGES[name])):
+            check_convention(cell)
+    else:
+        assert check_convention(cell) is None
+
+
+# a graph case whose sides conduct together when A and B differ, which the switch-level check refuses
+REFUSED_STAGES = {
+    "GRAPH_NOT_DUAL": "GRAPH_NOT_DUAL: FIGHTS: net Y joins VPWR to VGND when A=0 B=1 (through devices XP1 and XN2)",
+}
+
+
+@pytest.mark.parametrize("devices, outputs", [
+    (["XP1 Y A VPWR p", "XP2 Y B VPWR p", "XN1 Y A n1 n", "XN2 n1 B VGND n"], ["Y"]),
+    (["XP Y A VPWR p"], ["Y"]),
+    (["XN Y A VGND n"], ["Y"]),
+    (["XP1 Y A n1 p", "XP2 n1 B VPWR p", "XQ Z n1 VGND n"], ["Z"]),
+    (["XP1 Y A B p", "XN1 B A VGND n"], ["B"]),
+    (["XP1 Y A VPB p", "XN1 Y A VNB n"], []),
+    ([], []),
+])
+def test_default_outputs(write_cell, devices, outputs):
+    # an output reaches VPWR or VGND through private nets only, never through a gate net or another port
+    cell = cell_of(write_cell, "PINS", "A B VGND VNB VPB VPWR Y Z", devices)
+    print(devices, "->", default_pins(cell))
+    assert default_pins(cell) == ([pin for pin in ["A", "B", "Y", "Z"] if pin not in outputs], outputs)
+
+
+def test_default_pins_pass_gate_output(cases):
+    # Y of the transmission-gate multiplexer reaches only A0 and A1, so it is taken as an input
+    cell = read(cases / "GRAPH_MUX2.spice", "GRAPH_MUX2")
+    print("GRAPH_MUX2", default_pins(cell))
+    assert default_pins(cell) == (["A0", "A1", "S", "Y"], [])
+    with pytest.raises(NetlistError, match=re.escape(
+            "GRAPH_MUX2: input pin A0 is on the source or drain of device XP0; input pins drive gates only "
+            "(a port that no static stage drives is taken as an input)")):
+        check_convention(cell)
+
+
+# refusals through the build command
+
+def test_build_refuses_cases(root, cases, tmp_path, capsys):
+    refused = {
+        "READ_FLOATING_GATE": f"{cases}/READ_FLOATING_GATE.spice:11: READ_FLOATING_GATE: net G drives the gate "
+                              "of device XN2 but no port, supply, source or drain drives it",
+        "READ_CASE_DEVICE": f"{cases}/READ_CASE_DEVICE.spice:8: READ_CASE_DEVICE names device XMN twice "
+                            "(lines 6 and 8, as XMN and Xmn)",
+        "READ_INCLUDE": f"{cases}/READ_INCLUDE.spice:7: .include is not read; "
+                        "a cell netlist holds only .subckt, device lines and .ends",
+        "READ_METRES": f"{cases}/READ_METRES.spice:7: device XMN: l=1.5e-07 reads as 1.5e-07 um; "
+                       "widths and lengths are given in um (L = 0.15 um)",
+        "XOR2_BARE": "XOR2_BARE: input pin A is on the source or drain of device XP1; input pins drive gates only "
+                     "(a port that no static stage drives is taken as an input)",
+        "SWITCH_NOT_DUAL": "SWITCH_NOT_DUAL: FLOATS: net Y floats when A=0 B=1 "
+                           "(every device on it is off, for example XP2)",
+        "SWITCH_FIGHT": "SWITCH_FIGHT: FIGHTS: net Y joins VPWR to VGND when A=0 B=1 (through devices XP and XN)",
+        "SWITCH_TG_HALF": "SWITCH_TG_HALF: FLOATS: net M floats when A=0 S=0 "
+                          "(every device on it is off, for example XT)",
+        "SWITCH_XOR2_NO_XP3": "SWITCH_XOR2_NO_XP3: WEAK: net XNOR settles only to a weak 1 when A=0 B=0 "
+                              "(passed by n device XN1)",
+        "SWITCH_RING": "SWITCH_RING: UNSETTLED: net R1 holds neither level in the cell's only state "
+                       "(gate of device XBP)",
+    }
+    out = tmp_path / "out"
+    status = main([*refused, "--cells-dir", str(cases), "--role", "logic", "--out", str(out),
+                   "--library", str(root / "cells" / "library.toml")])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert status == 1
+    errors = [line for line in printed.err.splitlines() if line.startswith("valley: error: ")]
+    assert errors == [f"valley: error: {message}" for message in refused.values()]
+    for name in refused:
+        for view in (out / "gds" / f"{name}.gds", out / "mag" / f"{name}.mag", out / "lef" / f"{name}.lef"):
+            assert not view.exists(), view

@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from valley import switch
 from valley.tech import rule
 
 PREFIX = "sky130_fd_pr__"
@@ -13,8 +14,10 @@ MODELS = {
     "pfet_01v8_hvt": "p",
 }
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+SUPPLY_SPELLING = {supply.lower(): supply for supply in SUPPLIES}
 BODY = {"n": "VNB", "p": "VPB"}
 NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$", re.IGNORECASE)
+LEAST_DIMENSION = 0.001
 
 
 class NetlistError(Exception):
@@ -67,34 +70,48 @@ def logical_lines(path, text, error=None):
     return lines
 
 
-def _parameter(path, number, name, words, key):
+def _parameter(path, number, name, words, key, usual):
     for word in words:
         if "=" not in word:
             continue
         left, right = word.split("=", 1)
-        if left.lower() == key:
-            if not NUMBER.match(right):
-                raise NetlistError(f"{path}:{number}: device {name}: {key}={right} is not a plain number in um")
-            return float(right)
+        if left.lower() != key:
+            continue
+        if not NUMBER.match(right):
+            raise NetlistError(f"{path}:{number}: device {name}: {key}={right} is not a plain number in um")
+        value = float(right)
+
+        # refuse a value under 0.001 um, which can only be one given in metres
+        if value < LEAST_DIMENSION:
+            raise NetlistError(f"{path}:{number}: device {name}: {word} reads as {value:g} um; "
+                               f"widths and lengths are given in um ({usual})")
+        return value
     raise NetlistError(f"{path}:{number}: device {name} has no {key}=")
 
 
-def _device(path, number, line):
+def _spell(spellings, net):
+    # give each net one spelling, the first one met unless it is a supply
+    return spellings.setdefault(net.lower(), SUPPLY_SPELLING.get(net.lower(), net))
+
+
+def _device(path, number, line, spellings):
     words = line.split()
     name = words[0]
     positional = [word for word in words[1:] if "=" not in word]
     if len(positional) != 5:
         raise NetlistError(f"{path}:{number}: device {name}: expected d g s b model, found {' '.join(positional)!r}")
-    d, g, s, b, model = positional
-    short = model[len(PREFIX):] if model.startswith(PREFIX) else None
+    model = positional[4]
+    short = model[len(PREFIX):].lower() if model.lower().startswith(PREFIX) else None
     if short not in MODELS:
         known = ", ".join(PREFIX + m for m in MODELS)
         raise NetlistError(f"{path}:{number}: device {name}: unknown model {model} (known: {known})")
+    d, g, s, b = (_spell(spellings, net) for net in positional[:4])
     for word in words[1:]:
         if "=" in word and word.split("=", 1)[0].lower() not in ("w", "l"):
             raise NetlistError(f"{path}:{number}: device {name}: unsupported parameter {word}")
-    w = _parameter(path, number, name, words, "w")
-    l = _parameter(path, number, name, words, "l")
+    least = rule("device.w_special") if short == "special_nfet_01v8" else rule("device.w")
+    w = _parameter(path, number, name, words, "w", f"W from {least} um")
+    l = _parameter(path, number, name, words, "l", f"L = {rule('device.l')} um")
     return Device(name, short, d, g, s, b, w, l), number
 
 
@@ -129,8 +146,9 @@ def read(path, name):
     except UnicodeDecodeError as error:
         raise NetlistError(f"{path}: not UTF-8 text (byte {error.start})") from None
     cells = {}
+    starts = {}
+    places = {}
     current = None
-    lines = {}
     for number, line in logical_lines(path, text):
         word = line.split()[0].lower()
         if word == ".subckt":
@@ -139,9 +157,16 @@ def read(path, name):
             parts = line.split()
             if len(parts) < 2:
                 raise NetlistError(f"{path}:{number}: .subckt without a name")
-            current = Cell(parts[1], parts[2:], source=str(path))
+
+            # spell the supplies as the library does and every other port as written
+            ports = [SUPPLY_SPELLING.get(port.lower(), port) for port in parts[2:]]
+            current = Cell(parts[1], ports, source=str(path))
             cells[current.name] = current
-            lines = {}
+            starts[current.name] = (number, parts[2:])
+            places[current.name] = lines = {}
+            spellings = {}
+            for port in ports:
+                spellings.setdefault(port.lower(), port)
         elif word == ".ends":
             if current is None:
                 raise NetlistError(f"{path}:{number}: .ends without .subckt")
@@ -149,15 +174,21 @@ def read(path, name):
         elif word[0] in "xm":
             if current is None:
                 raise NetlistError(f"{path}:{number}: device outside a .subckt")
-            device, where = _device(path, number, line)
+            device, where = _device(path, number, line, spellings)
             _check_device(path, where, device)
-            if device.name in lines:
-                raise NetlistError(f"{path}:{where}: {current.name} names device {device.name} twice "
-                                   f"(lines {lines[device.name]} and {where})")
-            lines[device.name] = where
+
+            # compare device names without case
+            key = device.name.lower()
+            if key in lines:
+                first, at = lines[key]
+                spelt = "" if first == device.name else f", as {first} and {device.name}"
+                raise NetlistError(f"{path}:{where}: {current.name} names device {first} twice "
+                                   f"(lines {at} and {where}{spelt})")
+            lines[key] = (device.name, where)
             current.devices.append(device)
         elif word.startswith("."):
-            continue
+            raise NetlistError(f"{path}:{number}: {line.split()[0]} is not read; "
+                               "a cell netlist holds only .subckt, device lines and .ends")
         else:
             raise NetlistError(f"{path}:{number}: cannot read {line!r}")
     if current is not None:
@@ -169,8 +200,24 @@ def read(path, name):
     missing = [supply for supply in SUPPLIES if supply not in cell.ports]
     if missing:
         raise NetlistError(f"{path}: {name} lacks the supply ports {' '.join(missing)}")
-    if len(set(cell.ports)) != len(cell.ports):
-        raise NetlistError(f"{path}: {name} names a port twice")
+
+    # compare ports without case
+    number, written = starts[name]
+    seen = {}
+    for port in written:
+        if port.lower() in seen:
+            first = seen[port.lower()]
+            spelt = "" if first == port else f" (as {first} and {port})"
+            raise NetlistError(f"{path}:{number}: {name} names port {first} twice{spelt}")
+        seen[port.lower()] = port
+
+    # require a driver on every gate net
+    driven = set(cell.ports) | {net for device in cell.devices for net in (device.s, device.d)}
+    for device in cell.devices:
+        if device.g not in driven:
+            _, where = places[name][device.name.lower()]
+            raise NetlistError(f"{path}:{where}: {name}: net {device.g} drives the gate of device {device.name} "
+                               "but no port, supply, source or drain drives it")
     return cell
 
 
@@ -209,6 +256,13 @@ def _pins(cell, role, pins, default):
     return pins
 
 
+def _across(cell, net):
+    # each device with the net on its source or drain, and the net at its other end
+    for device in cell.devices:
+        if net in (device.s, device.d):
+            yield device, device.d if net == device.s else device.s
+
+
 def _check_stage(cell, output):
     gates = {}
     for device in cell.devices:
@@ -222,10 +276,7 @@ def _check_stage(cell, output):
     seen = {output}
     while nets:
         net = nets.pop(0)
-        for device in cell.devices:
-            if net not in (device.s, device.d):
-                continue
-            other = device.d if net == device.s else device.s
+        for device, other in _across(cell, net):
             if other in SUPPLIES:
                 if (other, device.kind) not in (("VPWR", "p"), ("VGND", "n")):
                     raise NetlistError(f"{where} reaches {other} through {device.kind} device {device.name}; "
@@ -255,9 +306,32 @@ def _check_stage(cell, output):
                                f"{kind} device; an output is driven by a static stage")
 
 
+def _stage_driven(cell, port, ports, gates):
+    # walk the private nets from the port until a device reaches VPWR or VGND
+    nets = [port]
+    seen = {port}
+    while nets:
+        net = nets.pop(0)
+        for device, other in _across(cell, net):
+            if other in ("VPWR", "VGND"):
+                return True
+            if other not in seen and other not in ports and other not in gates:
+                seen.add(other)
+                nets.append(other)
+    return False
+
+
+def default_pins(cell):
+    """Inputs and outputs of a cell without pin lists: a port that a static stage drives is an output."""
+    ports = set(cell.ports)
+    gates = {device.g for device in cell.devices}
+    outputs = [port for port in cell.signal_ports if _stage_driven(cell, port, ports, gates)]
+    return [port for port in cell.signal_ports if port not in outputs], outputs
+
+
 def check_convention(cell, inputs=None, outputs=None):
-    on_channel = {net for device in cell.devices for net in (device.s, device.d)}
-    inputs = _pins(cell, "input", inputs, [pin for pin in cell.signal_ports if pin not in on_channel])
+    reason = "" if inputs is not None else " (a port that no static stage drives is taken as an input)"
+    inputs = _pins(cell, "input", inputs, default_pins(cell)[0])
     outputs = _pins(cell, "output", outputs, [pin for pin in cell.signal_ports if pin not in inputs])
 
     # every signal port is an input or an output
@@ -273,7 +347,13 @@ def check_convention(cell, inputs=None, outputs=None):
         for device in cell.devices:
             if pin in (device.s, device.d):
                 raise NetlistError(f"{cell.name}: input pin {pin} is on the source or drain of device "
-                                   f"{device.name}; input pins drive gates only")
+                                   f"{device.name}; input pins drive gates only{reason}")
 
     for output in outputs:
         _check_stage(cell, output)
+
+    # every net that drives a gate or a port settles strong in every input state
+    try:
+        switch.check(cell, inputs, outputs)
+    except switch.SwitchError as error:
+        raise NetlistError(str(error)) from None
