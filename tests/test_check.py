@@ -6,7 +6,10 @@ import dataclasses
 import pytest
 
 from valley import fold, graph, place
+from valley.build import TRIES
 from valley.check import InvariantError, check, check_devices, covered
+from valley.netlist import read
+from valley.place import Column, Diffusion
 from valley.shapes import Rect
 
 WHOLE = "width is whole sites"
@@ -244,6 +247,166 @@ def test_p_device_in_the_n_row(inv_1):
     (column,) = [column for column in placement.columns if column.kind == "gate"]
     column.p, column.n = column.n, column.p
     expect_devices(placement, "sits in the")
+
+
+def contact_of(placement, row, net):
+    (column,) = [column for column in placement.columns
+                 if column.kind == "contact" and getattr(column, f"{row}_net") == net]
+    return column
+
+
+def add_contact(placement, x, row, net):
+    placement.columns.append(Column("contact", x, **{f"{row}_net": net}))
+    placement.columns.sort(key=lambda column: (column.x, column.kind))
+
+
+def test_drain_contact_relabelled_supply(inv_1):
+    placement = inverter_placement(inv_1[0])
+    contact_of(placement, "p", "Y").p_net = "VPWR"
+    expect_devices(placement, "device XMP has VPWR on its left side (x = 0.135 to 0.475) and VPWR on its right side",
+                   "the netlist gives drain Y and source VPWR")
+
+
+def test_drain_contacts_removed(inv_1):
+    placement = inverter_placement(inv_1[0])
+    column = contact_of(placement, "p", "Y")
+    assert column.n_net == "Y"
+    placement.columns.remove(column)
+    expect_devices(placement, "device XMP has no contact on its right side (x = 0.475 to 0.815)",
+                   "abuts no other device at x = 0.815")
+
+
+@pytest.mark.parametrize("x, fails", [(0.4, True), (0.135, True), (0.13, False)])
+def test_side_with_two_contact_nets(inv_1, x, fails):
+    # the p diffusion runs from 0.135 um, so a contact at 0.13 um is off it
+    placement = inverter_placement(inv_1[0])
+    add_contact(placement, x, "p", "Y")
+    if fails:
+        expect_devices(placement, "device XMP has contacts of VPWR and Y on its left side (x = 0.135 to 0.475)")
+    else:
+        assert check_devices(placement) is None
+
+
+def series_pair(placement, row, net):
+    # the two diffusions that meet without a contact on a private series node
+    first, second = sorted((diffusion for diffusion in placement.diffusions
+                            if diffusion.row == row and net in (diffusion.device.d, diffusion.device.s)),
+                           key=lambda diffusion: diffusion.left)
+    assert first.right == second.left
+    print(f"{net} joins {first.device.name} and {second.device.name} at x = {first.right}")
+    return first, second
+
+
+@pytest.mark.parametrize("net, fails", [("VPWR", True), ("XNOR", True), ("PU", False)])
+def test_series_node_given_a_contact(xor2_1, net, fails):
+    placement = copy.deepcopy(xor2_1.placement)
+    first, _ = series_pair(placement, "p", "PU")
+    add_contact(placement, first.right, "p", net)
+    if fails:
+        expect_devices(placement, f"joins {net} at x = {first.right}", "which is neither its source nor drain")
+    else:
+        assert check_devices(placement) is None
+
+
+@pytest.mark.parametrize("shift", [0.005, -0.005])
+def test_series_node_apart(xor2_1, shift):
+    placement = copy.deepcopy(xor2_1.placement)
+    _, second = series_pair(placement, "p", "PU")
+    second.left = round(second.left + shift, 3)
+    expect_devices(placement, "has no contact on its", "abuts no other device")
+
+
+def case_placement(cases, name):
+    return place.place(fold.fold(graph.build(read(cases / f"{name}.spice", name))))
+
+
+def test_series_node_abutting_two_sides(cases):
+    # start XN3 where XN1 and XN2 meet on n1, so that n1 meets three sides
+    placement = case_placement(cases, "CASE_NAND3")
+    first, _ = series_pair(placement, "n", "n1")
+    (third,) = [diffusion for diffusion in placement.diffusions if diffusion.device.name == "XN3"]
+    third.left = first.right
+    expect_devices(placement, "device XN1 has no contact on its right side", "abuts XN2, XN3")
+
+
+def test_series_node_beside_a_contacted_side(cases):
+    placement = case_placement(cases, "CASE_NAND2")
+    first, second = series_pair(placement, "n", "n1")
+    add_contact(placement, round(second.left + 0.06, 3), "n", "n1")
+    expect_devices(placement, "device XN1 has no contact on its right side", "of XN2 that it abuts carries n1")
+
+
+def test_uncontacted_node_on_a_port(cases):
+    # n1 is a private series net only while it is no port
+    placement = case_placement(cases, "CASE_NAND2")
+    series_pair(placement, "n", "n1")
+    placement.cell = dataclasses.replace(placement.cell, ports=placement.cell.ports + ["n1"])
+    expect_devices(placement, "device XN1 has no contact on its right side", "where it abuts XN2",
+                   "no private series net between them")
+
+
+def p_diffusion(placement):
+    (diffusion,) = [diffusion for diffusion in placement.diffusions if diffusion.row == "p"]
+    return diffusion
+
+
+def without_p_diffusion(placement):
+    placement.diffusions.remove(p_diffusion(placement))
+
+
+def twice_p_diffusion(placement):
+    placement.diffusions.append(dataclasses.replace(p_diffusion(placement)))
+
+
+def open_p_diffusion(placement):
+    p_diffusion(placement).right = None
+
+
+def short_p_diffusion(placement):
+    p_diffusion(placement).right = 0.475
+
+
+def stray_diffusion(placement):
+    p_device = p_diffusion(placement).device
+    placement.diffusions.append(Diffusion("p", dataclasses.replace(p_device, name="XMQ"), 1.0, 1.2))
+
+
+def foreign_device(placement):
+    (column,) = [column for column in placement.columns if column.kind == "gate"]
+    placement.columns.append(dataclasses.replace(column, x=1.0, p=dataclasses.replace(column.p, name="XMQ"), n=None))
+
+
+@pytest.mark.parametrize("garble, words", [
+    (without_p_diffusion, "device XMP has 0 diffusions in the p row"),
+    (twice_p_diffusion, "device XMP has 2 diffusions in the p row"),
+    (open_p_diffusion, "device XMP has diffusion from 0.135 to None"),
+    (short_p_diffusion, "which does not hold its gate at x = 0.475"),
+    (stray_diffusion, "a p diffusion of device XMQ lies under no gate column"),
+    (foreign_device, "device XMQ is placed but is not in the netlist"),
+])
+def test_garbled_placement(inv_1, garble, words):
+    placement = inverter_placement(inv_1[0])
+    garble(placement)
+    expect_devices(placement, words)
+
+
+PLACED_CASES = ["CASE_AOI21", "CASE_AOI22", "CASE_MUX2", "CASE_NAND2", "CASE_NAND3", "CASE_NOR2", "CASE_OAI21",
+                "FOLD_NOR2", "GRAPH_AOI21", "GRAPH_MUX2", "GRAPH_NOR2", "GRAPH_NOT_DUAL", "INV_PAIR", "INV_WIDE",
+                "NAND2", "NAND2_ALIGNED", "PLACE_CHAIN14", "PLACE_NO_EULER", "XOR2_BARE", "XOR2_OUTINV"]
+FOLDED_CASES = {"FOLD_NOR2"}
+
+
+@pytest.mark.parametrize("name", PLACED_CASES)
+def test_case_placements(cases, name):
+    networks = fold.fold(graph.build(read(cases / f"{name}.spice", name)))
+    fingers = [device.name for device in networks.cell.devices if device.origin]
+    assert bool(fingers) == (name in FOLDED_CASES)
+    found = list(place.candidates(networks, limit=TRIES))
+    for placement in found:
+        check_devices(placement)
+    print(f"{name}: {len(found)} placements pass, sites {[placement.sites for placement in found]}, "
+          f"fingers {fingers or 'none'}")
+    assert len(found) == TRIES
 
 
 # area cover

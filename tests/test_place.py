@@ -1,6 +1,7 @@
 # Networks and column placement
 
 import itertools
+import math
 import time
 from types import SimpleNamespace
 
@@ -8,8 +9,8 @@ import pytest
 
 from valley import check, fold, graph
 from valley.netlist import read
-from valley.place import (PlaceError, Placement, Slot, candidates, context_of, layout_rows, pick_device, place,
-                          search, wiring)
+from valley.place import (VERTICAL_SITES, PlaceError, Placement, Slot, State, _advance, best_first, candidates,
+                          context_of, layout_rows, pick_device, place, search, wiring)
 from valley.tech import TEMPLATE, snap
 
 
@@ -205,12 +206,82 @@ def test_transmission_gate_on_neighbouring_columns(cases, name):
         assert abs(where[p_name] - where[n_name]) == 1
 
 
-def test_candidates_best_first(cases):
+# pitches on the 0.46 um site from licon.1 = 0.17, licon.11 = 0.055, licon.5a = 0.04, L = 0.15, difftap.3 = 0.27
+# and poly.2 = 0.21
+SITE = 0.46
+POLY_SPACE = 0.21
+TO_GATE = 0.17 / 2 + 0.055 + 0.15 / 2
+REACH = 0.17 / 2 + 0.04
+MARGIN = 0.27 / 2
+FIRST_GATE = MARGIN + REACH + TO_GATE
+CONTACTED_PITCH = 2 * TO_GATE
+BROKEN_PITCH = CONTACTED_PITCH + 2 * REACH + 0.27
+
+# NAND2 in the order A, B as (p flip, n flip) per gate, with the pitch between the gates. The two with an n break
+# tie on sites, and the one with Y's contacts apart has the shorter span, so only its vertical net ranks it last.
+NAND2_ORDERS = {
+    "both rows shared": (((False, True), (True, True)), CONTACTED_PITCH),
+    "n breaks, Y aligned": (((True, True), (False, False)), BROKEN_PITCH),
+    "n breaks, Y apart": (((False, True), (True, False)), BROKEN_PITCH),
+}
+
+
+def vertical_nets(slots):
+    # count signal nets whose p and n contacts share no column, a contact between slots i and i + 1 at i + 0.5
+    found = {}
+    for index, slot in enumerate(slots):
+        for row, device, flip in (("p", slot.p, slot.p_flip), ("n", slot.n, slot.n_flip)):
+            left, right = (device.d, device.s) if flip else (device.s, device.d)
+            for net, where in ((left, index - 0.5), (right, index + 0.5)):
+                found.setdefault(net, {"p": set(), "n": set()})[row].add(where)
+
+    # leave out the supplies and the private series net
+    signal = [net for net in found if net not in ("VPWR", "VGND", "n1")]
+    return sum(1 for net in signal if found[net]["p"] and found[net]["n"] and not found[net]["p"] & found[net]["n"])
+
+
+def test_best_first_ranks_by_cost(cases):
+    cell = read(cases / "NAND2.spice", "NAND2")
+    context = context_of(cell)
+    devices = {device.name: device for device in cell.devices}
+    states = {}
+    costs = {}
+    for label, (flips, pitch) in NAND2_ORDERS.items():
+        slots = [Slot(gate, devices[p_name], devices[n_name], p_flip, n_flip)
+                 for gate, p_name, n_name, (p_flip, n_flip) in zip("AB", ("XP1", "XP2"), ("XN1", "XN2"), flips)]
+        state = State(frozenset(), frozenset(), None, None, 0.0, 0.0, (), (), 0)
+        for slot in slots:
+            state = _advance(state, slot, context)
+
+        # take the width from the last gate, which sets it where the pads end short of its diffusion
+        last_gate = FIRST_GATE + pitch
+        width = last_gate + TO_GATE + REACH + MARGIN
+        assert state.x == pytest.approx(last_gate)
+        assert state.pad_right + POLY_SPACE / 2 < width
+        assert state.off_track == 2
+        sites = math.ceil(width / SITE - 1e-9)
+        verticals = vertical_nets(slots)
+        costs[label] = sites + VERTICAL_SITES * verticals
+        states[label] = state
+        print(f"{label}: last gate at {last_gate:.3f} um, {width:.3f} um is {sites} sites, "
+              f"{verticals} vertical nets, cost {costs[label]}")
+    assert len(set(costs.values())) == len(costs)
+    expected = sorted(costs, key=costs.get)
+
+    # feed the states in every order, with one of them twice
+    labels = {state.order: label for label, state in states.items()}
+    for given in itertools.permutations(states):
+        ranked = best_first([states[label] for label in given] + [states[given[0]]], context)
+        found = [labels[state.order] for state in ranked]
+        print(f"given {list(given)}: ranked {found}")
+        assert found == expected
+
+
+def test_candidates_limit(cases):
     networks = networks_of(cases / "NAND2.spice", "NAND2")
     found = list(candidates(networks, limit=3))
     print(f"NAND2: {len(found)} candidates, sites {[placement.sites for placement in found]}")
-    assert 1 <= len(found) <= 3
-    assert describe(found[0]) == describe(place(networks))
+    assert len(found) == 3
     assert len(list(candidates(networks, limit=1))) == 1
     for placement in found:
         check.check_devices(placement)

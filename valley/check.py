@@ -1,6 +1,9 @@
 # Invariants that a cell meets before it is written
 
+from dataclasses import dataclass
+
 from valley.access import access_points
+from valley.netlist import series_nets
 from valley.shapes import Rect
 from valley.tech import TAP_PROFILE, TEMPLATE, rule, snap
 
@@ -121,35 +124,140 @@ def check(layout, template=TEMPLATE):
     return matched[0]
 
 
+@dataclass
+class Side:
+    device: object
+    row: str
+    name: str
+    low: float
+    high: float
+    edge: float
+    contacts: list
+
+    @property
+    def where(self):
+        return f"{self.name} side (x = {self.low} to {self.high})"
+
+
+def _ends(device):
+    return f"drain {device.d} and source {device.s}"
+
+
+def _placed(placement):
+    # each device under a gate column, with its column and row
+    for column in placement.columns:
+        if column.kind != "gate":
+            continue
+        for row in ("p", "n"):
+            device = getattr(column, row)
+            if device is not None:
+                yield column, row, device
+
+
+def _sides(placement, invariant, netlist):
+    # split each placed device's diffusion at its gate into a left and a right side
+    name = placement.cell.name
+    placed = set()
+    sides = []
+    for column, row, device in _placed(placement):
+        if device.name not in netlist:
+            raise InvariantError(name, invariant, f"device {device.name} is placed but is not in the netlist")
+        placed.add((row, device.name))
+        found = [diffusion for diffusion in placement.diffusions
+                 if diffusion.row == row and diffusion.device.name == device.name]
+        if len(found) != 1:
+            raise InvariantError(name, invariant, f"device {device.name} has {len(found)} diffusions "
+                                                  f"in the {row} row, not one")
+        (diffusion,) = found
+        left, right = diffusion.left, diffusion.right
+        if left is None or right is None or not left + 1e-9 < column.x < right - 1e-9:
+            raise InvariantError(name, invariant, f"device {device.name} has diffusion from {left} to "
+                                                  f"{right}, which does not hold its gate at x = {column.x}")
+
+        # count a contact on a diffusion end, where two abutting sides meet, on both of them
+        for side, low, high, edge in (("left", left, column.x, left), ("right", column.x, right, right)):
+            contacts = [(contact.x, getattr(contact, f"{row}_net")) for contact in placement.columns
+                        if contact.kind == "contact" and getattr(contact, f"{row}_net") is not None
+                        and low - 1e-9 <= contact.x <= high + 1e-9 and abs(contact.x - column.x) > 1e-9]
+            sides.append(Side(netlist[device.name], row, side, low, high, edge, contacts))
+    for diffusion in placement.diffusions:
+        if (diffusion.row, diffusion.device.name) not in placed:
+            raise InvariantError(name, invariant, f"a {diffusion.row} diffusion of device {diffusion.device.name} "
+                                                  f"lies under no gate column of that row")
+    return sides
+
+
+def _series_node(cell, side, sides, series, invariant):
+    # take an uncontacted side's net from the one device side that it abuts
+    name = cell.name
+    device = side.device
+    other_side = "right" if side.name == "left" else "left"
+    partners = [other for other in sides if other.row == side.row and other.name == other_side
+                and other.device.name != device.name and abs(other.edge - side.edge) < 1e-9]
+    if len(partners) != 1:
+        names = ", ".join(other.device.name for other in partners) or "no other device"
+        raise InvariantError(name, invariant, f"device {device.name} has no contact on its {side.where} and "
+                                              f"abuts {names} at x = {side.edge}, where the netlist gives "
+                                              f"{_ends(device)}")
+    (partner,) = partners
+    if partner.contacts:
+        nets = ", ".join(net for _, net in partner.contacts)
+        raise InvariantError(name, invariant, f"device {device.name} has no contact on its {side.where}, but the "
+                                              f"{partner.where} of {partner.device.name} that it abuts "
+                                              f"carries {nets}")
+
+    # accept only a private series net of exactly these two devices
+    meeting = {device.name, partner.device.name}
+    shared = {device.d, device.s} & {partner.device.d, partner.device.s}
+    nodes = sorted(net for net in shared if net in series
+                   and all(other.name in meeting for other in cell.devices if net in (other.d, other.s)))
+    if len(nodes) != 1:
+        raise InvariantError(name, invariant, f"device {device.name} has no contact on its {side.where}, where "
+                                              f"it abuts {partner.device.name}, but the two share "
+                                              f"{', '.join(sorted(shared)) or 'no net'} and the netlist gives "
+                                              f"{', '.join(nodes) or 'no private series net'} between them")
+    return nodes[0]
+
+
 def check_devices(placement):
     """Series stacks stay series: the placed device graph against the netlist's."""
     cell = placement.cell
     name = cell.name
     invariant = "series stacks stay series"
     placed = {}
-    for column in placement.columns:
-        if column.kind != "gate":
-            continue
-        for row in ("p", "n"):
-            device = getattr(column, row)
-            if device is None:
-                continue
-            placed[device.name] = placed.get(device.name, 0) + 1
-            if device.g != column.gate:
-                raise InvariantError(name, invariant, f"device {device.name} has gate {device.g} in the netlist "
-                                                      f"but sits under the {column.gate} gate at x = {column.x}")
-            if device.kind != row:
-                raise InvariantError(name, invariant, f"device {device.name} sits in the {row} row")
+    for column, row, device in _placed(placement):
+        placed[device.name] = placed.get(device.name, 0) + 1
+        if device.g != column.gate:
+            raise InvariantError(name, invariant, f"device {device.name} has gate {device.g} in the netlist "
+                                                  f"but sits under the {column.gate} gate at x = {column.x}")
+        if device.kind != row:
+            raise InvariantError(name, invariant, f"device {device.name} sits in the {row} row")
     for device in cell.devices:
         if placed.get(device.name, 0) != 1:
             raise InvariantError(name, invariant, f"device {device.name} is placed {placed.get(device.name, 0)} times")
 
-    # every contact on a device's diffusion carries one of its source and drain nets
-    for diffusion in placement.diffusions:
-        ends = {diffusion.device.d, diffusion.device.s}
-        for column in placement.columns:
-            net = getattr(column, f"{diffusion.row}_net", None)
-            if column.kind == "contact" and net is not None and diffusion.left < column.x < diffusion.right:
-                if net not in ends:
-                    raise InvariantError(name, invariant, f"device {diffusion.device.name} joins {net} at "
-                                                          f"x = {column.x}, which is neither its source nor drain")
+    # every contact on a device's side carries one of its source and drain nets
+    netlist = {device.name: device for device in cell.devices}
+    sides = _sides(placement, invariant, netlist)
+    for side in sides:
+        device = side.device
+        for x, net in side.contacts:
+            if net not in (device.d, device.s):
+                raise InvariantError(name, invariant, f"device {device.name} joins {net} at x = {x} on its "
+                                                      f"{side.name} side, which is neither its source nor drain "
+                                                      f"({_ends(device)})")
+        nets = sorted({net for _, net in side.contacts})
+        if len(nets) > 1:
+            raise InvariantError(name, invariant, f"device {device.name} has contacts of {' and '.join(nets)} on "
+                                                  f"its {side.where}, where the netlist gives {_ends(device)}")
+
+    # the two sides of each device carry exactly its drain and source
+    series = series_nets(cell)
+    for left, right in zip(sides[::2], sides[1::2]):
+        device = left.device
+        found = [side.contacts[0][1] if side.contacts else _series_node(cell, side, sides, series, invariant)
+                 for side in (left, right)]
+        if set(found) != {device.d, device.s}:
+            raise InvariantError(name, invariant, f"device {device.name} has {found[0]} on its {left.where} and "
+                                                  f"{found[1]} on its {right.where}, but the netlist gives "
+                                                  f"{_ends(device)}")

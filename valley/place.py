@@ -329,8 +329,11 @@ def search(devices, context, beam=BEAM):
                 states.append(child)
     if not finished:
         raise PlaceError("the column search found no placement")
+    return best_first(finished, context)
 
-    # rank by sites, then by the wiring that the router will face
+
+def best_first(finished, context):
+    """Finished states once each, by sites, then by the wiring that the router will face."""
     site = TEMPLATE.site_width
     unique = {}
     for state in finished:
