@@ -17,7 +17,7 @@ LEAKAGE_REPORT ?= doc/leakage.md
 CASES := CASE_NAND2 CASE_NOR2 CASE_NAND3 CASE_AOI21 CASE_OAI21 CASE_AOI22 CASE_MUX2
 CASES_OUT := build/cases
 
-.PHONY: all venv cells lef extract characterise liberty lib relib views leakage block test signoff cases pending check clean
+.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block test signoff cases pending check clean
 
 all: cells
 
@@ -67,6 +67,10 @@ views: cells
 leakage: extract
 	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --hand $(LEAKAGE_HAND) --jobs 2 --out $(LEAKAGE_REPORT)
 
+# compare the committed extraction fixtures with the fresh extraction
+fixtures: extract
+	$(PY) -m pytest -q tests/extracted
+
 # place, route and stream the block, then write its report
 block: cells
 	@start=$$(date +%s%N); \
@@ -88,8 +92,9 @@ block: cells
 	end=$$(date +%s%N); \
 	echo "block: done in $$(( (end - start) / 1000000000 )).$$(( (end - start) / 100000000 % 10 )) s"
 
+# unit tests, before anything is extracted
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --ignore=tests/extracted
 
 signoff: cells
 	signoff run $(CONFIG)
@@ -111,7 +116,7 @@ pending:
 	@cat signoff/pending
 
 check: LEAKAGE_REPORT = build/leakage/leakage.md
-check: test cells liberty leakage block
+check: test cells liberty leakage fixtures block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory cases || status=$$?; \
 	$(MAKE) --no-print-directory pending; \

@@ -1,5 +1,7 @@
 # Characteriser: decks, picking, tables and failures
 
+import re
+
 import pytest
 
 from valley import characterise, library, liberty, logic, ngspice
@@ -210,6 +212,50 @@ def test_missing_measurement_names_deck_and_log():
         characterise.measure(point, printed, cell, CORNER, LEAKAGE, "deck.sp", "deck.log")
 
 
+# settling limit: 2% of the supply from the target rail, 0.036 V at 1.8 V
+
+RISING = Point(7, "A", "Y", (), False, True, 0, 3)
+FALLING = Point(3, "A", "Y", (), True, False, 0, 3)
+
+
+@pytest.mark.parametrize("point, final", [(RISING, "1.765"), (FALLING, "0.035")])
+def test_output_just_inside_the_settling_limit_passes(point, final):
+    cell = logic_cell("!A", "INV_1")
+    result = characterise.measure(point, _printed(point.key, final=final), cell, CORNER, LEAKAGE,
+                                  "deck.sp", "deck.log")
+    print(f"characterise: Y {'rising' if point.output_rises else 'falling'} to {final} V settles, "
+          f"delay {result['delay'] * 1e12:.0f} ps")
+    assert result["delay"] == pytest.approx(5e-11)
+
+
+@pytest.mark.parametrize("point, final, words", [
+    (RISING, "1.763", "INV_1 Y ends at 1.76 V, not 1.8 V, in point p7 (A fall)"),
+    (FALLING, "0.037", "INV_1 Y ends at 0.037 V, not 0 V, in point p3 (A rise)"),
+])
+def test_output_just_past_the_settling_limit_fails(point, final, words):
+    cell = logic_cell("!A", "INV_1")
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.measure(point, _printed(point.key, final=final), cell, CORNER, LEAKAGE, "deck.sp", "deck.log")
+    message = str(error.value)
+    print(f"characterise: {message}")
+    assert message.startswith(words)
+    assert message.endswith("see deck.sp and deck.log")
+
+
+def test_missing_final_level_fails():
+    printed = _printed("p7")
+    del printed["p7.final"]
+    with pytest.raises(characterise.CharacteriseError, match="p7.final is missing; see deck.sp and deck.log"):
+        characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log")
+
+
+def test_garbled_final_level_fails():
+    printed = _printed("p7", final="1.7.9")
+    with pytest.raises(characterise.CharacteriseError,
+                       match=re.escape("p7.final reads '1.7.9'; see deck.sp and deck.log")):
+        characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log")
+
+
 def test_leakage_counts_both_supplies_and_the_high_inputs():
     printed = {"s0.vpwr": "-1e-13", "s0.vpb": "-2e-13", "s0.a": "0",
                "s1.vpwr": "-1e-15", "s1.vpb": "-1e-12", "s1.a": "-5e-16"}
@@ -259,6 +305,56 @@ def test_output_that_never_switches_stops_the_cell(cases, tmp_path, pdk_root, ro
     assert "measure" in message and "delay" in message
     assert "INV_1__tt_025C_1v80.sp" in message and "INV_1__tt_025C_1v80.log" in message
     assert not (tmp_path / "run" / "tt_025C_1v80" / "INV_1.json").exists()
+
+
+# a missing ngspice
+
+def _path_of(folder, monkeypatch, program=None):
+    """Set PATH to one folder, holding a program file that cannot run if one is named."""
+    folder.mkdir()
+    if program:
+        (folder / program).write_text("#!/bin/sh\n")
+        (folder / program).chmod(0o644)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+def test_missing_ngspice_is_named_with_the_deck(tmp_path, monkeypatch):
+    _path_of(tmp_path / "bin", monkeypatch)
+    with pytest.raises(ngspice.SpiceError) as error:
+        ngspice.run("* empty deck\n.end\n", tmp_path / "run", "INV_1__tt_025C_1v80")
+    message = str(error.value)
+    print(f"ngspice: {message}")
+    deck_path = tmp_path / "run" / "INV_1__tt_025C_1v80.sp"
+    assert message == f"ngspice is not installed or not on PATH; cannot run {deck_path}"
+    assert deck_path.is_file()
+
+
+def test_missing_ngspice_stops_the_cell(tmp_path, monkeypatch, pdk_root):
+    netlist = tmp_path / "INV_1.spice"
+    netlist.write_text(".subckt INV_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    _path_of(tmp_path / "bin", monkeypatch)
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.characterise(logic_cell("!A", "INV_1"), CORNER, netlist, tmp_path / "run", "gmin=1e-15")
+    message = str(error.value)
+    print(f"characterise: {message}")
+    assert message.startswith("INV_1 at tt_025C_1v80: ngspice is not installed or not on PATH")
+    assert message.endswith("INV_1__tt_025C_1v80.sp")
+
+
+def test_missing_ngspice_has_no_version(tmp_path, monkeypatch):
+    _path_of(tmp_path / "bin", monkeypatch)
+    with pytest.raises(ngspice.SpiceError, match="ngspice is not installed or not on PATH"):
+        ngspice.version()
+
+
+def test_ngspice_that_cannot_start_names_deck_and_error(tmp_path, monkeypatch):
+    _path_of(tmp_path / "bin", monkeypatch, "ngspice")
+    with pytest.raises(ngspice.SpiceError) as error:
+        ngspice.run("* empty deck\n.end\n", tmp_path / "run", "INV_1__tt_025C_1v80")
+    message = str(error.value)
+    print(f"ngspice: {message}")
+    deck_path = tmp_path / "run" / "INV_1__tt_025C_1v80.sp"
+    assert message == f"cannot start ngspice for {deck_path}: Permission denied"
 
 
 def test_command_refuses_unknown_cell_and_corner(root, monkeypatch, capsys):

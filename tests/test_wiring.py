@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from valley import wiring
+from valley import library, wiring
 
 KIT_INV = "sky130_fd_sc_hd__inv_1"
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -132,3 +132,79 @@ def test_command_names_the_pin_the_cell_lacks(root, tmp_path, monkeypatch, capsy
     monkeypatch.chdir(root)
     assert wiring.main(["--cell", "INV_1", "--extracted", str(tmp_path)]) == 1
     assert "wiring: error: INV_1 has no pin A" in capsys.readouterr().err
+
+
+# the README's wiring table against the committed extractions
+
+TABLE_HEADING = "| Cell | Pin | Wiring (fF) | Kit cell | Wiring (fF) |"
+FIGURE = re.compile(r"^[0-9]+\.[0-9]{3}$")
+
+
+def readme_rows(text):
+    """(cell, pin, fF, kit cell, fF) of every row of the wiring table; fails on a row it cannot read."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.strip() == TABLE_HEADING]
+    assert len(starts) == 1, f"README holds {len(starts)} wiring tables, expected one"
+    rows = []
+    for number, line in enumerate(lines[starts[0] + 2:], starts[0] + 3):
+        if not line.startswith("|"):
+            break
+        words = [word.strip() for word in line.strip().strip("|").split("|")]
+        assert len(words) == 5 and FIGURE.match(words[2]) and FIGURE.match(words[4]), \
+            f"README line {number} is no wiring row: {line!r}"
+        rows.append(tuple(words))
+    assert rows, "README wiring table has no rows"
+    return rows
+
+
+def figure(folder, cell, pin):
+    """Wiring capacitance of one pin in fF, at the README's precision."""
+    path = folder / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing"
+    return f"{wiring.read(path, cell).pins([pin])[pin] * 1e15:.3f}"
+
+
+def test_readme_wiring_table_matches_the_fixtures(root):
+    rows = readme_rows((root / "README.md").read_text())
+    folder = root / FIXTURES
+    for cell, pin, printed, kit, kit_printed in rows:
+        found = figure(folder, cell, pin)
+        kit_found = figure(folder, kit, pin)
+        print(f"wiring: {cell} {pin} {found} fF (README {printed}), {kit} {pin} {kit_found} fF (README {kit_printed})")
+        assert (found, kit_found) == (printed, kit_printed), f"{cell} {pin} beside {kit}"
+
+
+def test_readme_wiring_table_names_every_input(root):
+    rows = {(cell, pin) for cell, pin, *_ in readme_rows((root / "README.md").read_text())}
+    cells = library.load(root / "cells" / "library.toml")
+    inputs = {(name, pin) for name, cell in cells.items() for pin in cell.inputs
+              if (root / FIXTURES / f"{name}.spice").is_file()}
+    print(f"wiring: README rows for {', '.join(f'{cell} {pin}' for cell, pin in sorted(inputs))}")
+    assert inputs == {("INV_1", "A"), ("XOR2_1", "A"), ("XOR2_1", "B")}
+    assert inputs <= rows, f"README has no wiring row for {sorted(inputs - rows)}"
+
+
+@pytest.mark.parametrize("row, words", [
+    ("| INV_1 | A | 0.3 | sky130_fd_sc_hd__inv_1 | 0.319 |", "README line 5 is no wiring row"),
+    ("| INV_1 | A | 0.295 | sky130_fd_sc_hd__inv_1 |", "README line 5 is no wiring row"),
+    ("| INV_1 | A | n/a | sky130_fd_sc_hd__inv_1 | 0.319 |", "README line 5 is no wiring row"),
+])
+def test_garbled_readme_row_fails(row, words):
+    text = f"Wiring\n\n{TABLE_HEADING}\n| --- | --- | --- | --- | --- |\n{row}\n\nAfter.\n"
+    with pytest.raises(AssertionError, match=words):
+        readme_rows(text)
+
+
+def test_readme_without_the_wiring_table_fails():
+    with pytest.raises(AssertionError, match="0 wiring tables"):
+        readme_rows("| Cell | Pin |\n| --- | --- |\n| INV_1 | A |\n")
+
+
+def test_empty_readme_wiring_table_fails():
+    with pytest.raises(AssertionError, match="has no rows"):
+        readme_rows(f"{TABLE_HEADING}\n| --- | --- | --- | --- | --- |\n\n")
+
+
+def test_missing_fixture_fails(tmp_path):
+    with pytest.raises(AssertionError, match="nokit_inv.spice is missing"):
+        figure(tmp_path, "nokit_inv", "A")

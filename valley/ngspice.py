@@ -71,8 +71,18 @@ def header(corner, spice_options):
     ]
 
 
+def _missing(error):
+    """Whether starting ngspice failed because no ngspice is on PATH."""
+    return isinstance(error, FileNotFoundError) and error.filename == "ngspice"
+
+
 def version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError as error:
+        if _missing(error):
+            raise SpiceError("ngspice is not installed or not on PATH; cannot read its version") from None
+        raise SpiceError(f"cannot start ngspice -v: {error.strerror}") from None
     match = re.search(r"ngspice-(\S+)", result.stdout)
     if result.returncode != 0 or not match:
         raise SpiceError("ngspice -v printed no version")
@@ -91,6 +101,9 @@ def run(deck, folder, name):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 env=environment)
     except OSError as error:
+        # name the missing program, since a bare "No such file or directory" reads as a missing deck
+        if _missing(error):
+            raise SpiceError(f"ngspice is not installed or not on PATH; cannot run {path}") from None
         raise SpiceError(f"cannot start ngspice for {path}: {error.strerror}") from None
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
