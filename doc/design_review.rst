@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, and T1 to T4 from a review of the revised plan. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U3 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,14 +40,14 @@ This table follows each finding of the review of the library plan to its fix and
    * - R5
      - If the drawer took each device's own gate and split poly where p and n differ, a reversed but valid Euler path would still match its netlist.
      - high
-     - The placer gives each gate column one gate net, and the drawer runs that net's poly through the column's rows. Devices whose p and n gates differ take neighbouring columns. The invariant "series stacks stay series" compares the placed device graph with the netlist before routing and stops the build with a clean message.
-     - The fault ``tests/faults/euler_p_row_reversed.patch`` reverses the p row in the place stage. Its dry run on a copy stopped ``make cells`` on XOR2_1 with "invariant 'series stacks stay series' failed: device XOP has gate XNOR in the netlist but sits under the B gate", so its [[fault]] entry names that message with command and says. INV_1 has one column and cannot catch it.
+     - The placer gives each gate column one gate net, and the drawer runs that net's poly through the column's rows. Devices whose p and n gates differ take neighbouring columns. Before routing, the invariant "series stacks stay series" checks that each placed device sits under its own gate net in its own row and that the two sides of its diffusion carry exactly its drain and source. An uncontacted side takes its net only from a private series net that the netlist gives to that device and the one device whose side it abuts. A failure stops the build with a clean message.
+     - The fault ``tests/faults/euler_p_row_reversed.patch`` reverses the p row in the place stage. Its dry run on a copy stopped ``make cells`` on XOR2_1 with "invariant 'series stacks stay series' failed: device XOP has gate XNOR in the netlist but sits under the AN gate at x = 0.475", so its [[fault]] entry names that message with command and says. INV_1 has one column and cannot catch it. ``tests/test_check.py`` relabels INV_1's p drain contact VPWR, removes both of its drain contacts, and gives a series node of XOR2_1 a contact of another net, and each fails the invariant.
      - built
    * - R6
      - At the default gmin a leakage bench reads 1.92 pA against 0.125 pA, VPWR alone misses the well current, and a plain .op of a latch settles at mid-rail.
      - high
      - gmin = 1e-15 in [spice] options for every simulation. Leakage is the current from VPWR plus VPB, and flip-flop states are set by a transient or .nodeset and checked at the rails.
-     - gmin is set in ``signoff/valley.toml``, which ``valley.characterise`` and ``valley.leakage`` read too. Both take leakage as the sum of voltage times current over VPWR, VPB and every input pin. ``doc/leakage.md`` compares INV_1 at tt_025C_1v80 with A = 1 with the power of every device current that the operating point prints (2.63524 against 2.63527 pW), and ``tests/test_leakage.py`` repeats that sum in every state and works the pfet's gate-induced drain current out from the model's formula. The flip-flop bench waits for DFSR_1.
+     - gmin is set in ``signoff/valley.toml``, which ``valley.characterise`` and ``valley.leakage`` read too. Both take leakage as the sum of voltage times current over VPWR, VPB and every input pin. The hand-sum section of ``doc/leakage.md`` adds up the power of every BSIM4 current of XOR2_1 at tt_025C_1v80 with A = 1 and B = 0 (10.5417 pW) beside the terminal total from the sources (10.5409 pW), and ``tests/test_leakage.py`` compares the device sum with the terminal total in every state of INV_1 and works the pfet's gate-induced drain current out from the model's formula. The flip-flop bench waits for DFSR_1.
      - built for INV_1
    * - R7
      - Contacted gates at the 0.46 um site pitch leave poly pads 0.19 um apart, and separate NPC squares break npc.2.
@@ -65,7 +65,7 @@ This table follows each finding of the review of the library plan to its fix and
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
      - high
      - A project OpenROAD script without resizing, tie repair or clock tree, filled with TAP_1 until FILL_1 and FILL_2 exist.
-     - ``block/flow.tcl`` places and routes 64 INV_1 cells with taps every 14 um and TAP_1 in every gap, and signoff's routed check passes on the streamed GDS (DRC in both decks and LVS). The platform folder waits for buffers, ties and fillers.
+     - ``block/flow.tcl`` places and routes the block netlist (eight chains of eight INV_1 cells and a tree of seven XOR2_1 cells) with taps every 14 um and TAP_1 in every gap, and signoff's routed check passes on the streamed GDS (DRC in both decks and LVS). The platform folder waits for buffers, ties and fillers.
      - built
    * - S1
      - A pass-transistor XOR2_1 holds X from its input pin A, so current enters at the inputs, and VPWR plus VPB misses part of its leakage and energy.
@@ -109,3 +109,9 @@ This table follows each finding of the review of the library plan to its fix and
      - The leakage study splits each state per device and mechanism from the operating point, checks the parts against the terminal total, and compares one state with a hand sum.
      - ``valley.leakage`` splits every state of INV_1, XOR2_1 and the kit's cells into channel, gate-induced drain and source, junction, gate and impact ionisation, checks each against the terminal total within 2%, and shows XOR2_1 with A = 1 and B = 0 term by term. XOR2_1 was sized from single-device runs of the schematic, and the device floor has not been repeated on extracted netlists.
      - partly built
+   * - U3
+     - XN1 and XN2 of module I are lone n pass devices to XNOR, and XP1 and XP2 lone p pass devices to XOR, by design. A structural rule that refuses a transmission gate with one half missing therefore refuses XOR2_1 and FA_1, and a looser one checks nothing.
+     - high
+     - The netlist stage evaluates every input state at switch level with strengths. A level that reaches a net only through an n device passing a one, or a p device passing a zero, is weak, and feedback is iterated until nothing changes, with each still unknown gate net assumed low and high in turn so that a latch keeps both of its levels. Every net that drives a gate or a port must settle strong, without floating and without joining VPWR to VGND. In module I, XP3 restores XNOR and XN3 restores XOR, so XOR2_1 is accepted.
+     - ``tests/test_switch.py`` accepts INV_1, XOR2_1, the layout cases and a transmission-gate latch, and refuses XOR2_1 without XP3 (``tests/cases/SWITCH_XOR2_NO_XP3.spice``, naming XNOR and the state A=0 B=0), a stage whose sides are not duals, a p device and an n device on two inputs that fight, a transmission gate with its p half missing and a ring of three inverters. ``tests/test_netlist.py`` checks that the build refuses them with their messages.
+     - built

@@ -1,6 +1,6 @@
 # valley-stack
 
-valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, so the cells leak less than those of the kit's high-density library.
+valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, and XOR2_1 above the kit's xor2_1 at both: 3.5 times its mean at tt_025C_1v80 and 4% over it at ss_100C_1v60.
 
 The library is being built in stages. This release holds INV_1, XOR2_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a block routed from them. The full adder and the flip-flop follow, and every part that is not built yet has a row in `signoff/pending`.
 
@@ -52,22 +52,46 @@ To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, V
 
     .venv/bin/python -m valley.build MYCELL --cells-dir mycells --role logic --out build
 
-A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, and nothing is written for that cell. A garbled line is named by file and line number, an unknown model or a width under the minimum by device, a device named twice by its name and lines, a device whose source and drain are one net by device and net, and a cell that the router cannot finish by its unrouted nets.
+A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, and nothing is written for that cell. The reasons are named as follows:
 
-The netlist must follow the library's convention: an input pin drives gates only, and an output is driven by a static stage whose source and drain paths end at VPWR or VGND. A cell that breaks it is refused with the pin and the device named, for example `XOR2_BARE: input pin A is on the source or drain of device XP1; input pins drive gates only`. For a library cell the pins' directions come from `cells/library.toml`; for a cell of your own, a port that touches no source or drain is taken as an input.
+| Fault | Named by |
+| --- | --- |
+| a garbled line, or any dot line other than `.subckt` and `.ends` (such as `.include`, `.param` or `.end`) | file and line number |
+| an unknown model, a width under the minimum, or a width or length under 0.001 um (a value in metres, since widths and lengths are given in um) | device |
+| a device named twice, in any mix of upper and lower case | its name and both lines |
+| a device whose source and drain are one net | device and net |
+| a gate net that no port, supply, source or drain drives | net and one device |
+| a cell that the router cannot finish | its unrouted nets |
+
+SPICE ignores case, and so does the reader. A net that is a port takes the spelling of the `.subckt` line, the supplies are VPWR, VGND, VPB and VNB in any case, and any other net takes its first spelling in the file.
+
+The netlist must follow the library's convention: an input pin drives gates only, and an output is driven by a static stage whose source and drain paths end at VPWR or VGND. A cell that breaks it is refused with the pin and the device named. For a library cell the pins' directions come from `cells/library.toml`. For a cell of your own, a port is taken as an output where a static stage drives it (a path through devices to VPWR or VGND whose inner nets are neither ports nor gates), and every other port is taken as an input. For example, `python -m valley.build XOR2_BARE --cells-dir tests/cases --role logic` prints
+
+    valley: error: XOR2_BARE: input pin A is on the source or drain of device XP1; input pins drive gates only (a port that no static stage drives is taken as an input)
+
+The netlist stage then evaluates every input state at switch level. A device conducts when its gate is at the level that turns it on. A one that reaches a net only through an n device, or a zero only through a p device, is weak, and feedback is iterated until no level changes. Where a gate net still has no level, as in a latch that holds its state, each level is assumed in turn and kept where the net's own drivers hold it. Every net that drives a gate or a port must settle to a strong level in every state, so a lone pass device is accepted only where a restoring device completes its level (XP3 and XN3 in XOR2_1). The first net that fails is named with the input state and a device:
+
+| Message | Meaning |
+| --- | --- |
+| `FLOATS: net Y floats when A=0 B=1` | no device drives the net |
+| `FIGHTS: net Y joins VPWR to VGND when A=0 B=1` | paths from both supplies conduct |
+| `WEAK: net XNOR settles only to a weak 1 when A=0 B=0` | the level arrives only through a device that passes it weakly |
+| `UNSETTLED: net R1 holds neither level` | neither level is stable, as in a ring of inverters |
+
+A cell with more than 12 inputs is refused, because the check evaluates every input state.
 
 The layout is made in stages, each a module of the package:
 
 | Stage | Module | What it does |
 | --- | --- | --- |
-| netlist | valley/netlist.py | reads the subcircuit and checks the convention |
+| netlist | valley/netlist.py, switch.py | reads the subcircuit, checks the convention and evaluates every input state at switch level |
 | graph | valley/graph.py | one networkx multigraph for each of the p and n networks, with static stages, pass devices and transmission gates marked |
 | fold | valley/fold.py | splits a device wider than its row into equal fingers, a series stack as a whole, never cutting an nfet_01v8 finger under 0.42 um |
 | place | valley/place.py | a beam search over gate columns, each with one gate net, that shares diffusion wherever the nets allow and breaks it elsewhere |
 | route | valley/route.py | a grid router on li1 and met1 with negotiated congestion, at most 40 passes, that also chooses where each poly pad sits in the contact row |
 | draw, check, write | valley/draw.py, check.py, write.py | kit layers, the invariants, GDS, .mag and LEF |
 
-Before a placement is routed, the invariant "series stacks stay series" compares the placed devices, their gates and their contacts with the netlist. When a placement does not route, the build tries the second best, then places the cell again with 0.25, 0.30 and 0.45 um added to every gate pitch, two placements at each, and gives up with the unrouted nets of its first attempt named. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
+Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. When a placement does not route, the build tries the second best, then places the cell again with 0.25, 0.30 and 0.45 um added to every gate pitch, two placements at each, and gives up with the unrouted nets of its first attempt named. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
 
 ## The Magic view
 
@@ -111,14 +135,15 @@ The whole library uses one index grid and one set of thresholds, which the Liber
 
 For every arc, edge and grid point, `valley.characterise` runs a transient and measures the delay, the output transition and the energy drawn from VPWR and VPB. Where other inputs can hold more than one state that lets the arc switch, every such state is run, and the table takes the slowest one at each point, with its transition. The internal energy is the supplied energy less the leakage over the same time and, on a rising output, less the energy that charges the load, so a falling edge can give a small negative figure. The pin capacitance is the charge that an input takes over its swing, at an input transition of 0.15 ns and the smallest load. The leakage of each input state is the sum of voltage times current over VPWR, VPB and every input pin, from an operating point. An output's max capacitance is the load at which its slowest transition reaches 1.5 ns, read from its tables.
 
-All the points of one cell at one corner run in one ngspice process in `build/char/CORNER/CELL/`, and two such processes run at once. The command prints the number of points and the time of each run. A failed run, a measurement that is missing or an output that does not settle stops that cell with a line that starts with `characterise: error:` and names the deck and the log, and nothing is written for it.
+All the points of one cell at one corner run in one ngspice process in `build/char/CORNER/CELL/`, and two such processes run at once. The command prints the number of points and the time of each run. A failed run, a measurement that is missing or an output that ends more than 2% of the supply from its rail stops that cell with a line that starts with `characterise: error:` and names the deck and the log, and nothing is written for it.
 
     make liberty    # extract, characterise and write build/lib/
     make lib        # copy build/lib/*.lib over the committed lib/
     make views      # write verilog/ and doc/datasheets/ from the committed lib/
     make leakage    # write doc/leakage.md
+    make fixtures   # extract, and compare tests/fixtures/leakage/ with the fresh extractions
 
-The Verilog model of a cell takes each specify delay from the tt_025C_1v80 Liberty table at an input transition of 0.07 ns and a load of 4 fF, and says so in its header. The datasheets in `doc/datasheets/` give the function, pins, size, devices, delay, transition and energy at two stated points for both corners, and the leakage of each state, all read from the Liberty, the LEF and the layout, with a picture of the layout that gdstk writes as SVG. After a change to a cell, run `make lib` and then `make views`, and commit `lib/`, `verilog/` and `doc/datasheets/`.
+The Verilog model of a cell takes each specify delay from the tt_025C_1v80 Liberty table at an input transition of 0.07 ns and a load of 4 fF, and says so in its header. The datasheets in `doc/datasheets/` give the function, pins, size, devices, delay, transition and energy at two stated points for both corners, and the leakage of each state, all read from the Liberty, the LEF and the layout, with a picture of the layout that gdstk writes as SVG. After a change to a cell, run `make lib` and then `make views`, copy `build/extracted/CELL.spice` over its fixture in `tests/fixtures/leakage/`, and commit `lib/`, `verilog/`, `doc/datasheets/` and the fixture. `make check` runs `make fixtures`, which fails while a committed extraction differs from a fresh one, and `tests/test_wiring.py` holds the wiring table above to the fixtures.
 
 TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and has no Verilog logic. Because it has no logic, signoff judges it by the bench `benches/tap.sp`, which measures the power that one TAP_1 draws from VPWR and VPB between the rails. The specification row `tap_leakage` bounds it at 0.01 pW, a tenth of INV_1's smallest state.
 
@@ -141,7 +166,9 @@ The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by 
 
 ## Sign-off
 
-The project is judged by the sign-off command `signoff`, which must be installed on your machine. `make check` runs `signoff run signoff/valley.toml` on the whole library after the unit tests and `make block`, and fails when it fails. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds a row, the best verdict is SIGNOFF OPEN, and `make check` prints the list at the end.
+The project is judged by the sign-off command `signoff`, which must be installed on your machine. `make check` runs `signoff run signoff/valley.toml` on the whole library after the unit tests and `make block`, and fails when it fails. Only a last line of SIGNOFF PASS is signed off.
+
+`signoff/pending` holds two kinds of rows. A row whose key starts with a configuration's name and one of its checks (for example `cases:drc:CASE_MUX2` for `signoff/cases.toml`) is judged by signoff: a failure that such a row names turns SIGNOFF FAIL into SIGNOFF OPEN, and a row under which nothing fails is an error. Every other row (keys that start with `plan:`, `figure:`, `review:` and the like) is the project's own list of what is not built or not met yet. signoff does not judge those rows, so `signoff run signoff/valley.toml` can end SIGNOFF PASS while they stand. `make check` prints the whole list at the end, and no release is cut while it holds a row.
 
 `signoff/valley.limits.toml` is the locked specification and is never edited. Whenever the specification changes, copy it again from the shared lock folder with
 
@@ -166,6 +193,6 @@ The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LE
 | block/ | the block flow script and the block netlist |
 | doc/ | the design review, the block report, the leakage report and the datasheets |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| tests/ | unit tests, netlists written for them in cases/, and planted faults in faults/ |
+| tests/ | unit tests, netlists written for them in cases/, planted faults in faults/, extractions of library and kit cells in fixtures/, and in extracted/ the test that compares those fixtures with a fresh extraction |
 
 GDS and every other output stay in `build/` and are never committed.
