@@ -105,8 +105,38 @@ def test_fingers_under_least_width(write_cell, inverter, kind, width):
     device, model, row = ("XMN", "nfet_01v8", "0.52 um n") if kind == "n" else ("XMP", "pfet_01v8_hvt", "0.795 um p")
     with pytest.raises(FoldError, match=re.escape(
             f"ONE: device {device} ({model}, W = {width} um) does not fit the {row} row "
-            "in fingers of at least 0.42 um")):
+            "whole or in at most 8 fingers of at least 0.42 um")):
         folded(path, "ONE")
+
+
+@pytest.mark.parametrize("kind, width", [("n", 4.16), ("p", 6.36)])
+def test_most_fingers(write_cell, inverter, kind, width):
+    n_width, p_width = (width, 0.42) if kind == "n" else (0.42, width)
+    result = folded(write_cell("ONE", inverter("ONE", n_width, p_width)), "ONE")
+    origin = "XMN" if kind == "n" else "XMP"
+    assert len(fingers(result, origin)) == 8
+    assert_exact(result, origin, width)
+
+
+@pytest.mark.parametrize("kind, width", [("n", 4.165), ("p", 6.365)])
+def test_past_most_fingers(write_cell, inverter, kind, width):
+    n_width, p_width = (width, 0.42) if kind == "n" else (0.42, width)
+    path = write_cell("ONE", inverter("ONE", n_width, p_width))
+    device, model, row = ("XMN", "nfet_01v8", "0.52 um n") if kind == "n" else ("XMP", "pfet_01v8_hvt", "0.795 um p")
+    with pytest.raises(FoldError, match=re.escape(
+            f"ONE: device {device} ({model}, W = {width} um) does not fit the {row} row "
+            "whole or in at most 8 fingers of at least 0.42 um")):
+        folded(path, "ONE")
+
+
+def test_special_nfet_over_short_row(write_cell, inverter):
+    # the checked template cannot hold a row this short, so only a test reaches it
+    short = replace(TEMPLATE, n_row_height=0.38)
+    path = write_cell("ONE", inverter("ONE", 0.4, 0.42, n_model="special_nfet_01v8"))
+    with pytest.raises(FoldError, match=re.escape(
+            "ONE: device XMN (special_nfet_01v8, W = 0.4 um) does not fit the 0.38 um n row, "
+            "and special_nfet_01v8 is never folded")):
+        folded(path, "ONE", short)
 
 
 @pytest.mark.parametrize("width, expected", [(1.0, [1.0]), (1.005, [0.5, 0.505]), (2.005, [0.665, 0.665, 0.675])])

@@ -9,6 +9,7 @@ from conftest import cell_of
 from valley import library
 from valley.build import main
 from valley.netlist import NetlistError, check_convention, default_pins, read
+from valley.tech import TEMPLATE, TemplateError
 
 HEADER = "* ONE single device\n.subckt ONE A VGND VNB VPB VPWR Y\n"
 
@@ -545,6 +546,97 @@ def test_default_pins_pass_gate_output(cases):
         check_convention(cell)
 
 
+# widths that the rows can draw
+
+def inverter_of(write_cell, n_width, p_width=0.79, n_model="nfet_01v8"):
+    text = (f"* WIDTH_ONE inverter with W = {n_width} and {p_width} um\n"
+            ".subckt WIDTH_ONE A VGND VNB VPB VPWR Y\n"
+            f"XN1 Y A VGND VNB sky130_fd_pr__{n_model} w={n_width} l=0.15\n"
+            f"XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={p_width} l=0.15\n"
+            ".ends\n")
+    return read(write_cell("WIDTH_ONE", text), "WIDTH_ONE")
+
+
+def refusal(cell, template=TEMPLATE):
+    with pytest.raises(NetlistError) as caught:
+        check_convention(cell, template=template)
+    print(caught.value)
+    return str(caught.value)
+
+
+def test_inverter_with_undrawable_n_device(cases):
+    cell = read(cases / "WIDTH_INV.spice", "WIDTH_INV")
+    assert refusal(cell) == (
+        "WIDTH_INV: device XN1 (nfet_01v8, W = 0.64 um) cannot be drawn in the 0.52 um n row, whole or in fingers "
+        "of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um")
+
+
+@pytest.mark.parametrize("n_width, p_width", [
+    (0.52, 0.79), (0.84, 0.79), (1.04, 0.79), (1.26, 0.79), (4.16, 0.79), (0.52, 0.795), (0.52, 0.84),
+])
+def test_drawable_widths_accepted(write_cell, n_width, p_width):
+    cell = inverter_of(write_cell, n_width, p_width)
+    print("accepted", n_width, p_width)
+    assert check_convention(cell) is None
+
+
+@pytest.mark.parametrize("n_width, p_width, device, message", [
+    (0.525, 0.79, "XN1 (nfet_01v8, W = 0.525 um)", "cannot be drawn in the 0.52 um n row, whole or in fingers "
+     "of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um"),
+    (0.835, 0.79, "XN1 (nfet_01v8, W = 0.835 um)", "cannot be drawn in the 0.52 um n row, whole or in fingers "
+     "of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um"),
+    (1.045, 0.79, "XN1 (nfet_01v8, W = 1.045 um)", "cannot be drawn in the 0.52 um n row, whole or in fingers "
+     "of at least 0.42 um; the nearest drawable widths are 1.04 and 1.26 um"),
+    (1.255, 0.79, "XN1 (nfet_01v8, W = 1.255 um)", "cannot be drawn in the 0.52 um n row, whole or in fingers "
+     "of at least 0.42 um; the nearest drawable widths are 1.04 and 1.26 um"),
+    (0.52, 0.8, "XP1 (pfet_01v8_hvt, W = 0.8 um)", "cannot be drawn in the 0.795 um p row, whole or in fingers "
+     "of at least 0.42 um; the nearest drawable widths are 0.795 and 0.84 um"),
+    (0.52, 0.835, "XP1 (pfet_01v8_hvt, W = 0.835 um)", "cannot be drawn in the 0.795 um p row, whole or in "
+     "fingers of at least 0.42 um; the nearest drawable widths are 0.795 and 0.84 um"),
+    (4.165, 0.79, "XN1 (nfet_01v8, W = 4.165 um)", "cannot be drawn in the 0.52 um n row, whole or in at most "
+     "8 fingers of at least 0.42 um; the nearest drawable width is 4.16 um"),
+    (0.8401, 0.79, "XN1 (nfet_01v8, W = 0.8401 um)", "is wider than the 0.52 um n row and off the 0.005 um grid, "
+     "so it cannot be split into fingers; the nearest drawable widths are 0.84 and 0.845 um"),
+    (0.6401, 0.79, "XN1 (nfet_01v8, W = 0.6401 um)", "cannot be drawn in the 0.52 um n row, whole or in fingers "
+     "of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um"),
+])
+def test_undrawable_widths_refused(write_cell, n_width, p_width, device, message):
+    cell = inverter_of(write_cell, n_width, p_width)
+    assert refusal(cell) == f"WIDTH_ONE: device {device} {message}"
+
+
+@pytest.mark.parametrize("order", [("XN1", "XP1"), ("XP1", "XN1")])
+def test_first_undrawable_device_named(write_cell, order):
+    cell = inverter_of(write_cell, 0.64, 0.8)
+    cell.devices.sort(key=lambda device: order.index(device.name))
+    assert refusal(cell).startswith(f"WIDTH_ONE: device {order[0]} ")
+
+
+def test_short_row_refuses_special_nfet(write_cell):
+    # the checked template cannot hold a row this short, so only a test reaches it
+    short = dataclasses.replace(TEMPLATE, n_row_height=0.38)
+    cell = inverter_of(write_cell, 0.4, n_model="special_nfet_01v8")
+    assert refusal(cell, short) == (
+        "WIDTH_ONE: device XN1 (special_nfet_01v8, W = 0.4 um) cannot be drawn in the 0.38 um n row, "
+        "and special_nfet_01v8 is never folded; the nearest drawable width is 0.38 um")
+    cell = inverter_of(write_cell, 0.5)
+    assert refusal(cell, short) == (
+        "WIDTH_ONE: device XN1 (nfet_01v8, W = 0.5 um) cannot be drawn in the 0.38 um n row, whole or in fingers "
+        "of at least 0.42 um; no width can be drawn in it")
+
+
+def test_special_nfet_accepted(write_cell):
+    cell = inverter_of(write_cell, 0.36, n_model="special_nfet_01v8")
+    assert check_convention(cell) is None
+
+
+def test_garbled_width_fails(write_cell):
+    cell = inverter_of(write_cell, 0.52)
+    cell.devices[0] = dataclasses.replace(cell.devices[0], w=float("nan"))
+    with pytest.raises(TemplateError, match="W = nan is not a width in um"):
+        check_convention(cell)
+
+
 # refusals through the build command
 
 def test_build_refuses_cases(root, cases, tmp_path, capsys):
@@ -568,6 +660,8 @@ def test_build_refuses_cases(root, cases, tmp_path, capsys):
                               "(passed by n device XN1)",
         "SWITCH_RING": "SWITCH_RING: UNSETTLED: net R1 holds neither level in the cell's only state "
                        "(gate of device XBP)",
+        "WIDTH_INV": "WIDTH_INV: device XN1 (nfet_01v8, W = 0.64 um) cannot be drawn in the 0.52 um n row, "
+                     "whole or in fingers of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um",
     }
     out = tmp_path / "out"
     status = main([*refused, "--cells-dir", str(cases), "--role", "logic", "--out", str(out),

@@ -2,12 +2,16 @@
 
 import dataclasses
 import math
+import re
 
 import pytest
 
+from valley import fold, graph
 from valley.build import ERRORS, layout_cell
+from valley.netlist import Cell, Device
 from valley.shapes import Rect
-from valley.tech import TAP_PROFILE, TEMPLATE, TemplateError, check_tap_profile, rule
+from valley.tech import (GRID, MOST_FINGERS, TAP_PROFILE, TEMPLATE, TemplateError, check_tap_profile, drawable,
+                         finger_count, nearest_drawable, rule)
 
 
 def test_template_from_rules():
@@ -157,3 +161,126 @@ def test_check_tap_profile_refuses_implant_gap(changes):
     profile = dataclasses.replace(TAP_PROFILE, **changes)
     with pytest.raises(TemplateError):
         check_tap_profile(TEMPLATE, profile)
+
+
+# drawable widths
+N_RANGES = [(0.42, 0.52, 1), (0.84, 1.04, 2), (1.26, 1.56, 3), (1.68, 2.08, 4), (2.1, 2.6, 5), (2.605, 3.12, 6),
+            (3.125, 3.64, 7), (3.645, 4.16, 8)]
+P_RANGES = [(0.42, 0.795, 1), (0.84, 1.59, 2), (1.595, 2.385, 3), (2.39, 3.18, 4), (3.185, 3.975, 5),
+            (3.98, 4.77, 6), (4.775, 5.565, 7), (5.57, 6.36, 8)]
+
+
+@pytest.mark.parametrize("kind, expected", [("n", N_RANGES), ("p", P_RANGES)])
+def test_drawable_ranges(kind, expected):
+    ranges = drawable(kind)
+    print(kind, ranges)
+    assert ranges == expected
+
+
+def test_drawable_special_nfet():
+    assert drawable("n", special=True) == [(0.36, 0.52, 1)]
+    assert finger_count("n", 0.355, special=True) is None
+    assert finger_count("n", 0.36, special=True) == 1
+    assert finger_count("n", 0.52, special=True) == 1
+    assert finger_count("n", 0.525, special=True) is None
+
+
+@pytest.mark.parametrize("kind, w, count", [
+    ("n", 0.415, None), ("n", 0.42, 1),
+    ("n", 0.52, 1), ("n", 0.525, None),
+    ("n", 0.835, None), ("n", 0.84, 2),
+    ("n", 1.04, 2), ("n", 1.045, None),
+    ("n", 1.255, None), ("n", 1.26, 3),
+    ("n", 1.56, 3), ("n", 1.565, None),
+    ("n", 1.675, None), ("n", 1.68, 4),
+    ("n", 2.08, 4), ("n", 2.085, None),
+    ("n", 2.095, None), ("n", 2.1, 5),
+    ("n", 4.16, 8), ("n", 4.165, None),
+    ("p", 0.415, None), ("p", 0.42, 1),
+    ("p", 0.795, 1), ("p", 0.8, None),
+    ("p", 0.835, None), ("p", 0.84, 2),
+    ("p", 1.59, 2), ("p", 1.595, 3),
+    ("p", 6.36, 8), ("p", 6.365, None),
+])
+def test_finger_count_limits(kind, w, count):
+    found = finger_count(kind, w)
+    print(kind, w, found)
+    assert found == count
+    assert any(least <= w <= most for least, most, _ in drawable(kind)) == (count is not None)
+
+
+@pytest.mark.parametrize("kind, w, expected", [
+    ("n", 0.36, (None, 0.42)),
+    ("n", 0.415, (None, 0.42)),
+    ("n", 0.42, (0.42, 0.42)),
+    ("n", 0.525, (0.52, 0.84)),
+    ("n", 0.64, (0.52, 0.84)),
+    ("n", 0.835, (0.52, 0.84)),
+    ("n", 1.045, (1.04, 1.26)),
+    ("n", 1.255, (1.04, 1.26)),
+    ("n", 2.09, (2.08, 2.1)),
+    ("n", 0.8401, (0.84, 0.845)),
+    ("n", 1.0401, (1.04, 1.26)),
+    ("n", 4.165, (4.16, None)),
+    ("n", 9.0, (4.16, None)),
+    ("p", 0.8, (0.795, 0.84)),
+    ("p", 0.835, (0.795, 0.84)),
+    ("p", 6.365, (6.36, None)),
+])
+def test_nearest_drawable(kind, w, expected):
+    found = nearest_drawable(kind, w)
+    print(kind, w, found)
+    assert found == expected
+
+
+def test_nearest_drawable_in_tall_rows():
+    # a 1.0 um n row draws every width from 0.42 um on, so only the ends are undrawable
+    tall = dataclasses.replace(TEMPLATE, tracks=9, n_row_height=1.0)
+    assert drawable("n", tall)[:2] == [(0.42, 1.0, 1), (1.005, 2.0, 2)]
+    assert nearest_drawable("n", 1.0, tall) == (1.0, 1.0)
+    assert nearest_drawable("n", 0.415, tall) == (None, 0.42)
+    assert nearest_drawable("n", 8.005, tall) == (8.0, None)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: drawable("x"), "no 'x' row; the rows are n and p"),
+    (lambda: finger_count("N", 0.52), "no 'N' row; the rows are n and p"),
+    (lambda: finger_count("n", "0.52"), "W = '0.52' is not a width in um"),
+    (lambda: nearest_drawable("n", None), "W = None is not a width in um"),
+    (lambda: finger_count("n", float("nan")), "W = nan is not a width in um"),
+    (lambda: drawable("p", special=True), "special_nfet_01v8 is drawn only in the n row"),
+])
+def test_drawable_garbled_input_fails(call, message):
+    with pytest.raises(TemplateError, match=re.escape(message)):
+        call()
+
+
+def fold_count(kind, w, template=TEMPLATE):
+    # fold a one-device cell and count the fingers, or None where the folder refuses it
+    model, body, supply = ("nfet_01v8", "VNB", "VGND") if kind == "n" else ("pfet_01v8_hvt", "VPB", "VPWR")
+    cell = Cell("ONE", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], [Device("XM1", model, "Y", "A", supply, body, w, 0.15)])
+    try:
+        result = fold.fold(graph.build(cell), template)
+    except fold.FoldError:
+        return None
+    assert abs(sum(device.w for device in result.cell.devices) - w) < 1e-9
+    return len(result.cell.devices)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_drawable_agrees_with_fold(kind):
+    ranges = drawable(kind)
+    drawn = 0
+    for units in range(72, 801):
+        w = round(units * GRID, 3)
+        counts = [count for least, most, count in ranges if least <= w <= most]
+        expected = counts[0] if counts else None
+        assert len(counts) <= 1, (kind, w, counts)
+        assert fold_count(kind, w) == expected == finger_count(kind, w), (kind, w)
+        drawn += expected is not None
+    print(f"{kind} row: {drawn} of 729 widths from 0.36 to 4.0 um drawn, fold and drawable agree")
+
+
+def test_fold_refuses_past_most_fingers():
+    assert fold_count("n", 4.16) == MOST_FINGERS == 8
+    assert fold_count("n", 4.165) is None

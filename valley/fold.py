@@ -4,7 +4,7 @@ from dataclasses import replace
 
 from valley import graph
 from valley.netlist import NetlistError, series_nets
-from valley.tech import GRID, TEMPLATE, rule
+from valley.tech import GRID, MOST_FINGERS, TEMPLATE, finger_count, grid_units, row_units, rule, split_units
 
 SPECIAL = "special_nfet_01v8"
 
@@ -14,25 +14,12 @@ class FoldError(NetlistError):
     pass
 
 
-def _units(value):
-    return round(value / GRID)
-
-
 def _grid_units(cell, device):
-    units = _units(device.w)
+    units = grid_units(device.w)
     if abs(units * GRID - device.w) > 1e-9:
         raise FoldError(f"{cell.name}: device {device.name}: W = {device.w} um is not on the "
                         f"{GRID} um grid, so it cannot be split into fingers")
     return units
-
-
-def _split(units, count, least, row):
-    # give the last finger the rest when equal fingers miss the grid
-    for width in (units // count, -(-units // count)):
-        fingers = [width] * (count - 1) + [units - width * (count - 1)]
-        if all(least <= finger <= row for finger in fingers):
-            return fingers
-    return None
 
 
 def _stacks(cell):
@@ -60,27 +47,31 @@ def _stacks(cell):
     return list(stacks.values())
 
 
-def _count(cell, device, row, least):
+def _count(cell, device, template):
     # find the fewest fingers that fit the row
-    if device.model == SPECIAL or device.w <= row * GRID + 1e-9:
-        return 1
-    units = _grid_units(cell, device)
-    for count in range(-(-units // row), units // least + 1):
-        if _split(units, count, least, row):
-            return count
-    raise FoldError(f"{cell.name}: device {device.name} ({device.model}, W = {device.w} um) does not fit the "
-                    f"{row * GRID:g} um {device.kind} row in fingers of at least {least * GRID:g} um")
+    special = device.model == SPECIAL
+    row = row_units(device.kind, template) * GRID
+    if not special and device.w > row + 1e-9:
+        _grid_units(cell, device)
+    count = finger_count(device.kind, device.w, template, special)
+    if count is not None:
+        return count
+    where = (f"{cell.name}: device {device.name} ({device.model}, W = {device.w} um) does not fit the "
+             f"{row:g} um {device.kind} row")
+    if special:
+        raise FoldError(f"{where}, and {SPECIAL} is never folded")
+    raise FoldError(f"{where} whole or in at most {MOST_FINGERS} fingers of at least {rule('device.w'):g} um")
 
 
 def fold(networks, template=TEMPLATE):
     cell = networks.cell
-    rows = {kind: _units(high - low) for kind, (low, high) in (("n", template.n_row), ("p", template.p_row))}
-    least = _units(rule("device.w"))
+    rows = {kind: row_units(kind, template) for kind in ("n", "p")}
+    least = grid_units(rule("device.w"))
 
     # give every member of a stack the largest count
     counts = {}
     for stack in _stacks(cell):
-        count = max(_count(cell, device, rows[device.kind], least) for device in stack)
+        count = max(_count(cell, device, template) for device in stack)
         for device in stack:
             counts[device.name] = (count, stack)
 
@@ -95,7 +86,7 @@ def fold(networks, template=TEMPLATE):
         if device.model == SPECIAL:
             raise FoldError(f"{cell.name}: device {device.name} is {SPECIAL}, which is never folded, "
                             f"but its series stack {names} takes {count} fingers")
-        widths = _split(_grid_units(cell, device), count, least, rows[device.kind])
+        widths = split_units(_grid_units(cell, device), count, least, rows[device.kind])
         if widths is None:
             raise FoldError(f"{cell.name}: device {device.name} (W = {device.w} um) cannot take the {count} "
                             f"fingers of its series stack {names} in fingers from {least * GRID:g} to "

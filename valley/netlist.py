@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from valley import switch
-from valley.tech import rule
+from valley.tech import (GRID, MOST_FINGERS, TEMPLATE, drawable, finger_count, grid_units, nearest_drawable, row_units,
+                         rule)
 
 PREFIX = "sky130_fd_pr__"
 MODELS = {
@@ -329,7 +330,44 @@ def default_pins(cell):
     return [port for port in cell.signal_ports if port not in outputs], outputs
 
 
-def check_convention(cell, inputs=None, outputs=None):
+def _nearest_text(widths):
+    found = [f"{w:g}" for w in widths if w is not None]
+    if not found:
+        return "no width can be drawn in it"
+    if len(found) == 1:
+        return f"the nearest drawable width is {found[0]} um"
+    return f"the nearest drawable widths are {found[0]} and {found[1]} um"
+
+
+def check_widths(cell, template=TEMPLATE):
+    """Refuse a device whose W the folder cannot draw in its row, naming the nearest drawable widths."""
+    least = rule("device.w")
+    for device in cell.devices:
+        special = device.model == "special_nfet_01v8"
+        if finger_count(device.kind, device.w, template, special) is not None:
+            continue
+        row = f"{row_units(device.kind, template) * GRID:g} um {device.kind} row"
+        below, above = nearest_drawable(device.kind, device.w, template, special)
+        ranges = drawable(device.kind, template)
+
+        # name the limit that W breaks
+        if special:
+            reason = f"cannot be drawn in the {row}, and special_nfet_01v8 is never folded"
+        elif ranges and device.w > ranges[-1][1]:
+            reason = (f"cannot be drawn in the {row}, whole or in at most {MOST_FINGERS} fingers "
+                      f"of at least {least:g} um")
+        elif below is not None and above is not None and grid_units(above) - grid_units(below) == 1:
+            reason = f"is wider than the {row} and off the {GRID} um grid, so it cannot be split into fingers"
+        else:
+            reason = f"cannot be drawn in the {row}, whole or in fingers of at least {least:g} um"
+        nearest = _nearest_text((below, above))
+        named = f"{cell.name}: device {device.name} ({device.model}, W = {device.w} um)"
+        raise NetlistError(f"{named} {reason}; {nearest}")
+
+
+def check_convention(cell, inputs=None, outputs=None, template=TEMPLATE):
+    check_widths(cell, template)
+
     reason = "" if inputs is not None else " (a port that no static stage drives is taken as an input)"
     inputs = _pins(cell, "input", inputs, default_pins(cell)[0])
     outputs = _pins(cell, "output", outputs, [pin for pin in cell.signal_ports if pin not in inputs])

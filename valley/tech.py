@@ -269,3 +269,89 @@ def check_tap_profile(template=TEMPLATE, profile=TAP_PROFILE):
 
 
 check_tap_profile()
+
+
+# drawable widths of each row
+
+# Cap the fingers so that the drawable ranges end, and refuse a wider device.
+MOST_FINGERS = 8
+
+
+def grid_units(value):
+    return round(value / GRID)
+
+
+def row_units(kind, template=TEMPLATE):
+    if kind not in ("n", "p"):
+        raise TemplateError(f"no {kind!r} row; the rows are n and p")
+    low, high = template.n_row if kind == "n" else template.p_row
+    return grid_units(high - low)
+
+
+def split_units(units, count, least, most):
+    """Finger widths in grid units that add up to units, each from least to most, or None."""
+    # give the last finger the rest when equal fingers miss the grid
+    for width in (units // count, -(-units // count)):
+        fingers = [width] * (count - 1) + [units - width * (count - 1)]
+        if all(least <= finger <= most for finger in fingers):
+            return fingers
+    return None
+
+
+def _least_width(kind, special):
+    if special and kind != "n":
+        raise TemplateError("special_nfet_01v8 is drawn only in the n row")
+    return rule("device.w_special") if special else rule("device.w")
+
+
+def finger_count(kind, w, template=TEMPLATE, special=False):
+    """The fewest fingers in which the folder draws a device of W um, or None where it cannot."""
+    row = row_units(kind, template)
+    least = _least_width(kind, special)
+    if not isinstance(w, (int, float)) or w != w:
+        raise TemplateError(f"W = {w!r} is not a width in um")
+    if least - 1e-9 <= w <= row * GRID + 1e-9:
+        return 1
+
+    # split only on the grid, and never special_nfet_01v8
+    units = grid_units(w)
+    if special or w < least or abs(units * GRID - w) > 1e-9:
+        return None
+    for count in range(2, MOST_FINGERS + 1):
+        if split_units(units, count, grid_units(least), row):
+            return count
+    return None
+
+
+def drawable(kind, template=TEMPLATE, special=False):
+    """Ranges of W in um on the grid as (least, most, fingers), each drawn in its fewest fingers."""
+    ranges = []
+    first = grid_units(_least_width(kind, special))
+    for units in range(first, MOST_FINGERS * row_units(kind, template) + 1):
+        w = round(units * GRID, 3)
+        count = finger_count(kind, w, template, special)
+        if count is None:
+            continue
+        if ranges and ranges[-1][2] == count and grid_units(ranges[-1][1]) == units - 1:
+            ranges[-1] = (ranges[-1][0], w, count)
+        else:
+            ranges.append((w, w, count))
+    return ranges
+
+
+def nearest_drawable(kind, w, template=TEMPLATE, special=False):
+    """The nearest drawable widths at or below and at or above W um, either None where there is none."""
+    if finger_count(kind, w, template, special) is not None:
+        return w, w
+    below = above = None
+    for least, most, _ in drawable(kind, template, special):
+        if most < w - 1e-9:
+            below = most
+        elif least > w + 1e-9:
+            above = least
+            break
+        else:
+            # step to the grid from an off-grid W inside a range of fingers
+            units = int(w / GRID)
+            return round(units * GRID, 3), round((units + 1) * GRID, 3)
+    return below, above
