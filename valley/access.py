@@ -17,6 +17,16 @@ def landing(x, y):
     return Rect.of(x - wide, y - tall, x + wide, y + tall)
 
 
+def escapes(x, y, template=TEMPLATE):
+    """The landing run on along its met1 track to the next li1 track, east and west.
+
+    The block router takes a landing only where met1 can leave it along the track in one direction, so
+    a landing walled in by met1 on both sides is no access."""
+    pad = landing(x, y)
+    reach = template.site_width + rule("m1.1") / 2
+    return [Rect.of(pad.x0, pad.y0, x + reach, pad.y1), Rect.of(x - reach, pad.y0, pad.x1, pad.y1)]
+
+
 def access_points(pin, met1, template=TEMPLATE):
     half = rule("ct.1") / 2
     x = snap((pin.x0 + pin.x1) / 2)
@@ -25,7 +35,7 @@ def access_points(pin, met1, template=TEMPLATE):
         mcon = Rect.of(x - half, y - half, x + half, y + half)
         if not pin.contains(mcon):
             continue
-        pad = landing(x, y)
-        if all(pad.spacing(other) >= rule("m1.2") - 1e-9 and not pad.overlaps(other) for other in met1):
+        if any(all(run.spacing(other) >= rule("m1.2") - 1e-9 and not run.overlaps(other) for other in met1)
+               for run in escapes(x, y, template)):
             points.append((x, y))
     return points

@@ -1,26 +1,27 @@
 # In-cell routing on li1 and met1 by negotiated congestion
 
+import bisect
 import heapq
 import random
 from dataclasses import dataclass, field
 
-from valley.access import landing as landing_of, rails
+from valley.access import escapes, landing as landing_of, rails
 from valley.netlist import SUPPLIES
 from valley.shapes import Rect
 from valley.tech import TEMPLATE, rule, snap
 
-ITERATIONS = 40
+ITERATIONS = 60
 VIA_COST = 0.6
 MET1_FACTOR = 1.2
 PRESENT_START = 0.5
 PRESENT_GROWTH = 1.3
-HISTORY_STEP = 0.3
+HISTORY_STEP = 0.6
 CLASH = 1.0
 NODE_COST = 0.01
-STALL = 6
+STALL = 20
 SEED = 1
 PRESENT_LIMIT = 1000.0
-PAD_STEP = 0.04
+SECOND_PASSES = 10
 
 
 class RouteError(Exception):
@@ -52,7 +53,6 @@ def diffusion_span(row, w, template=TEMPLATE):
 def contact_stack(span, row, template=TEMPLATE):
     # licons as far from the contact row as the access tracks beside it need
     size = rule("licon.1")
-    pitch = size + rule("licon.2")
     half = size / 2
     over = rule("li.5")
     low = span[0] + rule("licon.5c") + half
@@ -106,7 +106,13 @@ class Terminal:
 # the routing grid
 
 LI1, MET1, VIA, ACCESS, PAD = range(5)
-SPACING = (("li1", "li.3"), ("met1", "m1.2"), ("mcon", "ct.2"), ("poly", "poly.2"))
+SPACING = (("li1", "li.3"), ("met1", "m1.2"), ("mcon", "ct.2"), ("poly", "poly.2"), ("licon", "licon.2"))
+SPACING_VALUES = tuple(rule(name) for _, name in SPACING)
+LAYER = {name: index for index, (name, _) in enumerate(SPACING)}
+
+# how one net's own shapes meet the rule of each layer: wires merge and leave notches to fill,
+# cuts never merge, and poly merges only where it overlaps
+WITHIN = {"li1": "notch", "met1": "notch", "mcon": "cut", "licon": "cut", "poly": "merge"}
 
 
 @dataclass(frozen=True)
@@ -115,6 +121,7 @@ class Shape:
     met1: Rect = None
     mcon: Rect = None
     poly: Rect = None
+    licon: Rect = None
 
 
 class Grid:
@@ -154,7 +161,10 @@ def node_shape(kind, x, y):
                  mcon=Rect.of(x - half_ct, y - half_ct, x + half_ct, y + half_ct))
 
 
-def pad_shape(gate_x, pad_x, template=TEMPLATE):
+def pad_shape(gate_xs, pad_x, template=TEMPLATE):
+    """A poly contact at pad_x joined to every gate of its run by a strap in the contact row."""
+    if isinstance(gate_xs, (int, float)):
+        gate_xs = (gate_xs,)
     half = rule("licon.1") / 2
     pad_half = half + rule("licon.8")
     half_l = rule("device.l") / 2
@@ -162,11 +172,9 @@ def pad_shape(gate_x, pad_x, template=TEMPLATE):
     contact_low, contact_high = template.contact_row
     over = rule("li.5")
     return Shape(li1=Rect.of(pad_x - half, contact_low - over, pad_x + half, contact_high + over),
-                 poly=Rect.of(min(gate_x - half_l, pad_x - pad_half), pad_low,
-                              max(gate_x + half_l, pad_x + pad_half), pad_high))
-
-
-SPACING_VALUES = tuple(rule(name) for _, name in SPACING)
+                 poly=Rect.of(min(min(gate_xs) - half_l, pad_x - pad_half), pad_low,
+                              max(max(gate_xs) + half_l, pad_x + pad_half), pad_high),
+                 licon=Rect.of(pad_x - half, contact_low, pad_x + half, contact_high))
 
 
 def _boxes(shape):
@@ -187,6 +195,17 @@ def _box_near(a, b, space):
     return dx * dx + dy * dy < (space - 1e-9) ** 2
 
 
+def _box_overlap(a, b):
+    return max(a[0], b[0]) < min(a[2], b[2]) - 1e-9 and max(a[1], b[1]) < min(a[3], b[3]) - 1e-9
+
+
+def _box_merge(a, b):
+    # two shapes of one net that overlap, or share an edge over some length
+    dx = max(a[0], b[0]) - min(a[2], b[2])
+    dy = max(a[1], b[1]) - min(a[3], b[3])
+    return (dx < -1e-9 and dy <= 1e-9) or (dy < -1e-9 and dx <= 1e-9)
+
+
 def _near(a, b):
     for layer, space in enumerate(SPACING_VALUES):
         if a[layer] and b[layer] and _box_near(a[layer], b[layer], space):
@@ -203,19 +222,69 @@ def _inside(shape, width):
     return True
 
 
-def route(placement, sites=None, template=TEMPLATE):
-    cell = placement.cell
-    sites = placement.sites if sites is None else sites
-    width = snap(sites * template.site_width)
-    routing = Routing(width)
-    half = rule("licon.1") / 2
-    li_over = rule("li.5")
-    supply = {"n": "VGND", "p": "VPWR"}
-    rail_edge = {"n": 0.0, "p": template.height}
-    fixed = []
-    terminals = []
+def _gap_box(a, b):
+    # the rectangle that joins two boxes of one net across their gap
+    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+    y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+    if x0 > x1:
+        x0, x1 = min(a[2], b[2]), max(a[0], b[0])
+    if y0 > y1:
+        y0, y1 = min(a[3], b[3]), max(a[1], b[1])
+    if abs(x1 - x0) < 1e-9 or abs(y1 - y0) < 1e-9:
+        return (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+    return (x0, y0, x1, y1)
 
+
+@dataclass
+class Problem:
+    """Everything that the negotiation needs for one placement."""
+    grid: Grid
+    groups: dict
+    forbidden: list
+    conflicts: list
+    within: list
+    notches: list
+    fixed_notches: list
+    fixed: list
+    boxes: list = None
+
+    def _fill_near(self):
+        # a fill between two corners can come near a node that is near neither corner, so find those nodes
+        found = {}
+        layers = {}
+        for node, notches in enumerate(self.notches):
+            for other, layer, fill in notches:
+                a, b = self.boxes[node][layer], self.boxes[other][layer]
+                diagonal = (max(a[0], b[0]) - min(a[2], b[2]) > 1e-9 and max(a[1], b[1]) - min(a[3], b[3]) > 1e-9)
+                if other < node or not diagonal:
+                    continue
+                if layer not in layers:
+                    members = sorted((box[layer][0], index) for index, box in enumerate(self.boxes) if box[layer])
+                    widest = max(box[layer][2] - box[layer][0] for box in self.boxes if box[layer])
+                    layers[layer] = ([left for left, _ in members], [index for _, index in members], widest)
+                lefts, indices, widest = layers[layer]
+                space = SPACING_VALUES[layer]
+                start = bisect.bisect_left(lefts, fill[0] - space - widest - 1e-9)
+                stop = bisect.bisect_right(lefts, fill[2] + space + 1e-9)
+                found[(node, other, layer)] = tuple(
+                    index for index in indices[start:stop]
+                    if index not in (node, other) and _box_near(fill, self.boxes[index][layer], space))
+        return found
+
+    def __post_init__(self):
+        if self.boxes is None:
+            self.boxes = [_boxes(shape) for shape in self.grid.shape]
+        self.fill_near = self._fill_near()
+        self.fixed_by_layer = [[(net, boxes[layer]) for net, boxes in self.fixed if boxes[layer]]
+                               for layer in range(len(SPACING))]
+
+
+# steps of the route
+
+def _frame(routing, width, sites, template):
     # rails as fixed shapes
+    half = rule("licon.1") / 2
+    fixed = []
     rail_li = template.rail_li1 / 2
     for net, y in (("VGND", 0.0), ("VPWR", template.height)):
         fixed.append((net, Shape(li1=Rect.of(0, y - rail_li, width, y + rail_li))))
@@ -224,8 +293,17 @@ def route(placement, sites=None, template=TEMPLATE):
     for x in template.li1_tracks(sites):
         for net, y in (("VGND", 0.0), ("VPWR", template.height)):
             fixed.append((net, Shape(mcon=Rect.of(x - half, y - half, x + half, y + half))))
+    return fixed
 
-    # diffusion contacts
+
+def _contacts(placement, routing, fixed, template):
+    """Diffusion contacts: supply straps to the rails, and the terminals of signal nets."""
+    cell = placement.cell
+    half = rule("licon.1") / 2
+    li_over = rule("li.5")
+    supply = {"n": "VGND", "p": "VPWR"}
+    rail_edge = {"n": 0.0, "p": template.height}
+    terminals = []
     contact_ys = set()
     for column in placement.columns:
         if column.kind != "contact":
@@ -251,30 +329,42 @@ def route(placement, sites=None, template=TEMPLATE):
             strip = Rect.of(column.x - half, low, column.x + half, high)
             terminals.append(Terminal(net, strip, "contact"))
             fixed.append((net, Shape(li1=strip)))
+    return terminals, contact_ys
 
-    # pad candidates between the neighbouring gates
+
+def gate_runs(placement):
+    """Neighbouring gate columns of one net, joined by a poly strap, in x order."""
     gates = sorted((column for column in placement.columns if column.kind == "gate"), key=lambda c: c.x)
+    runs = []
+    for gate in gates:
+        if runs and runs[-1][-1].gate == gate.gate:
+            runs[-1].append(gate)
+        else:
+            runs.append([gate])
+    return runs
+
+
+def _pad_windows(placement, runs, width, xs, tracks):
+    """Where each run's poly contact may sit, and the x positions offered to it."""
+    cell = placement.cell
+    half = rule("licon.1") / 2
     pad_half = half + rule("licon.8")
     reach = snap(rule("device.l") / 2 + rule("poly.2") + pad_half)
     edge = snap(rule("poly.2") / 2 + pad_half)
-    tracks = template.li1_tracks(sites)
-    xs = {column.x for column in placement.columns} | set(tracks)
     choices = []
-    for index, gate in enumerate(gates):
-        low = snap(gates[index - 1].x + reach) if index else edge
-        high = snap(gates[index + 1].x - reach) if index + 1 < len(gates) else snap(width - edge)
-        if gate.pad is not None and not low - 1e-9 <= gate.pad <= high + 1e-9:
-            raise RouteError(f"{cell.name}: the pad of the {gate.gate} gate at x = {gate.x} has no room; "
-                             f"unrouted nets: {gate.gate}")
-        found = {low, high, gate.pad} | {x for x in xs if low <= x <= high}
-        found |= {snap(gate.x + step * PAD_STEP) for step in range(-6, 7)
-                  if low - 1e-9 <= gate.x + step * PAD_STEP <= high + 1e-9}
-        choices.append(sorted(snap(x) for x in found if x is not None))
-        xs |= set(choices[-1])
+    for index, run in enumerate(runs):
+        low = snap(runs[index - 1][-1].x + reach) if index else edge
+        high = snap(runs[index + 1][0].x - reach) if index + 1 < len(runs) else snap(width - edge)
+        pads = [gate.pad for gate in run if gate.pad is not None]
+        if low > high + 1e-9 or any(not low - 1e-9 <= pad <= high + 1e-9 for pad in pads):
+            raise RouteError(f"{cell.name}: the pad of the {run[0].gate} gate at x = {run[0].x} has no room; "
+                             f"unrouted nets: {run[0].gate}")
+        found = {low, high, *pads} | {x for x in xs | set(tracks) if low - 1e-9 <= x <= high + 1e-9}
+        choices.append(sorted(snap(x) for x in found))
+    return choices
 
-    # the grid
-    keep = snap(rule("li.3") / 2 + rule("li.1") / 2)
-    xs = sorted(snap(x) for x in xs if keep - 1e-9 <= x <= width - keep + 1e-9)
+
+def _build_grid(xs, contact_ys, width, runs, choices, tracks, template):
     span_low, span_high = template.li1_span
     landing = node_shape(VIA, 0.0, 0.0).met1
     met1_ys = [y for y in template.met1_tracks()
@@ -293,7 +383,12 @@ def route(placement, sites=None, template=TEMPLATE):
         for y in met1_ys:
             grid.add((MET1, x, y), MET1, x, y, node_shape(MET1, x, y))
             grid.add((VIA, x, y), VIA, x, y, node_shape(VIA, x, y))
-            grid.add((ACCESS, x, y), ACCESS, x, y, Shape(met1=landing_of(x, y), mcon=node_shape(VIA, x, y).mcon))
+            if x not in tracks:
+                continue
+            for side, run in zip(("east", "west"), escapes(x, y, template)):
+                grid.add((ACCESS, x, y, side), ACCESS, x, y, Shape(met1=run, mcon=node_shape(VIA, x, y).mcon))
+
+    # wires along each track, vias between the layers
     for i, x in enumerate(xs):
         for j, y in enumerate(li1_ys):
             node = grid.index[(LI1, x, y)]
@@ -310,52 +405,86 @@ def route(placement, sites=None, template=TEMPLATE):
             via = grid.index[(VIA, x, y)]
             grid.join(grid.index[(LI1, x, y)], via, VIA_COST / 2)
             grid.join(via, node, VIA_COST / 2)
-            grid.join(grid.index[(LI1, x, y)], grid.index[(ACCESS, x, y)], 0.0)
+            for side in ("east", "west") if x in tracks else ():
+                grid.join(grid.index[(LI1, x, y)], grid.index[(ACCESS, x, y, side)], 0.0)
+
+    # one poly contact for each run of gates
     pad_groups = []
-    for index, (gate, found) in enumerate(zip(gates, choices)):
+    for index, (run, found) in enumerate(zip(runs, choices)):
+        gate_xs = tuple(gate.x for gate in run)
         group = []
         for x in found:
             if (LI1, x, pad_y) not in grid.index:
                 continue
-            node = grid.add((PAD, index, x), PAD, x, pad_y, pad_shape(gate.x, x, template), slot=index)
+            node = grid.add((PAD, index, x), PAD, x, pad_y, pad_shape(gate_xs, x, template), slot=index)
             grid.join(node, grid.index[(LI1, x, pad_y)], 0.0)
             group.append(node)
-        if not group:
-            raise RouteError(f"{cell.name}: the pad of the {gate.gate} gate at x = {gate.x} has no room; "
-                             f"unrouted nets: {gate.gate}")
-        pad_groups.append((gate, group))
+        pad_groups.append((run, group))
+    return grid, li1_ys, met1_ys, pad_groups
 
-    # nodes that other nets' fixed shapes forbid
-    boxes = [_boxes(shape) for shape in grid.shape]
-    fixed_boxes = [(net, _boxes(shape)) for net, shape in fixed]
+
+def _forbidden(grid, boxes, fixed_boxes, width):
+    # nodes that other nets' fixed shapes forbid, and own fixed shapes that a node leaves a notch beside
     forbidden = []
-    for shape, mine in zip(grid.shape, boxes):
+    fixed_notches = []
+    for node, (shape, mine) in enumerate(zip(grid.shape, boxes)):
         blocked = set()
+        notches = []
+
+        # a landing's run along its track may leave the cell
+        if grid.kind[node] == ACCESS:
+            shape = Shape(met1=landing_of(*grid.where[node]), mcon=shape.mcon)
         if not _inside(shape, width):
             blocked.add("cell side")
         for net, other in fixed_boxes:
-            if net not in blocked and _near(mine, other):
-                blocked.add(net)
+            if net in blocked or not _near(mine, other):
+                continue
+            blocked.add(net)
+            for layer in (LAYER["li1"], LAYER["met1"]):
+                if mine[layer] and other[layer] and _box_near(mine[layer], other[layer], SPACING_VALUES[layer]) \
+                        and not _box_merge(mine[layer], other[layer]):
+                    notches.append((net, layer, other[layer]))
         forbidden.append(blocked)
+        fixed_notches.append(notches)
+    return forbidden, fixed_notches
 
-    # nodes close enough to clash, found layer by layer in x order
-    conflicts = [[node] for node in range(len(grid.kind))]
-    for layer in range(len(SPACING)):
+
+def _conflicts(grid, boxes):
+    """Node pairs close enough to clash between nets, and the pairs that a rule forbids within a net."""
+    count = len(grid.kind)
+    conflicts = [[node] for node in range(count)]
+    within = [[] for _ in range(count)]
+    notches = [[] for _ in range(count)]
+    for layer, (name, _) in enumerate(SPACING):
         space = SPACING_VALUES[layer]
-        members = sorted((boxes[node][layer][0], node) for node in range(len(grid.kind)) if boxes[node][layer])
+        kind = WITHIN[name]
+        members = sorted((boxes[node][layer][0], node) for node in range(count) if boxes[node][layer])
         for position, (left, a) in enumerate(members):
             a_box = boxes[a][layer]
             reach = a_box[2] + space
             for left_b, b in members[position + 1:]:
                 if left_b >= reach - 1e-9:
                     break
+                b_box = boxes[b][layer]
                 if grid.kind[a] == PAD and grid.kind[b] == PAD and grid.slot[a] == grid.slot[b]:
                     continue
-                if _box_near(a_box, boxes[b][layer], space):
-                    conflicts[a].append(b)
-                    conflicts[b].append(a)
+                if not _box_near(a_box, b_box, space):
+                    continue
+                conflicts[a].append(b)
+                conflicts[b].append(a)
+                if kind == "cut" or (kind == "merge" and not _box_overlap(a_box, b_box)):
+                    within[a].append(b)
+                    within[b].append(a)
+                elif kind == "notch" and not _box_merge(a_box, b_box):
+                    fill = _gap_box(a_box, b_box)
+                    notches[a].append((b, layer, fill))
+                    notches[b].append((a, layer, fill))
     conflicts = [list(dict.fromkeys(found)) for found in conflicts]
+    within = [list(dict.fromkeys(found)) for found in within]
+    return conflicts, within, notches
 
+
+def _groups(cell, grid, terminals, pad_groups, xs, li1_ys, met1_ys, forbidden, tracks):
     # terminals of each net
     groups = {}
     for terminal in terminals:
@@ -365,31 +494,112 @@ def route(placement, sites=None, template=TEMPLATE):
             raise RouteError(f"{cell.name}: the contact of {terminal.net} at {terminal.rect} "
                              f"is off the routing grid; unrouted nets: {terminal.net}")
         groups.setdefault(terminal.net, []).append(("fixed", held))
-    for gate, group in pad_groups:
-        groups.setdefault(gate.gate, []).append(("choice", group))
-    ports = set(cell.signal_ports)
+    for run, group in pad_groups:
+        if not group:
+            raise RouteError(f"{cell.name}: the pad of the {run[0].gate} gate at x = {run[0].x} has no room; "
+                             f"unrouted nets: {run[0].gate}")
+        groups.setdefault(run[0].gate, []).append(("choice", group))
+
+    # one access point on a met1 track over each pin's li1 track
     track_set = set(tracks)
-    for port in sorted(ports):
+    for port in sorted(set(cell.signal_ports)):
         if port not in groups:
             raise RouteError(f"{cell.name}: ports with no connection in the cell: {port}")
-        found = [grid.index[(ACCESS, x, y)] for x in xs if x in track_set for y in met1_ys
+        found = [grid.index[(ACCESS, x, y, side)] for x in xs if x in track_set for y in met1_ys
+                 for side in ("east", "west")
                  if not (forbidden[grid.index[(LI1, x, y)]] - {port})
-                 and not (forbidden[grid.index[(ACCESS, x, y)]] - {port})]
+                 and not (forbidden[grid.index[(ACCESS, x, y, side)]] - {port})]
         if not found:
             raise RouteError(f"{cell.name}: pin {port} has no free li1 track; unrouted nets: {port}")
         groups[port].append(("choice", found))
-    names = sorted(groups)
+    return groups
 
-    # negotiated congestion
+
+def problem_of(placement, routing, sites, template=TEMPLATE):
+    """The routing grid of a placement, its terminals and the clashes that its nodes can make."""
+    width = routing.width
+    fixed = _frame(routing, width, sites, template)
+    terminals, contact_ys = _contacts(placement, routing, fixed, template)
+    runs = gate_runs(placement)
+    tracks = template.li1_tracks(sites)
+    xs = {column.x for column in placement.columns} | set(tracks)
+    choices = _pad_windows(placement, runs, width, xs, tracks)
+    for found in choices:
+        xs |= set(found)
+    keep = snap(rule("li.3") / 2 + rule("li.1") / 2)
+    xs = sorted(snap(x) for x in xs if keep - 1e-9 <= x <= width - keep + 1e-9)
+    grid, li1_ys, met1_ys, pad_groups = _build_grid(xs, contact_ys, width, runs, choices, set(tracks), template)
+    boxes = [_boxes(shape) for shape in grid.shape]
+    fixed_boxes = [(net, _boxes(shape)) for net, shape in fixed]
+    forbidden, fixed_notches = _forbidden(grid, boxes, fixed_boxes, width)
+    conflicts, within, notches = _conflicts(grid, boxes)
+    groups = _groups(placement.cell, grid, terminals, pad_groups, xs, li1_ys, met1_ys, forbidden, tracks)
+    return Problem(grid, groups, forbidden, conflicts, within, notches, fixed_notches, fixed_boxes, boxes), terminals
+
+
+def route(placement, sites=None, template=TEMPLATE):
+    cell = placement.cell
+    sites = placement.sites if sites is None else sites
+    routing = Routing(snap(sites * template.site_width))
+    problem, terminals = problem_of(placement, routing, sites, template)
+    trees, clashes = negotiate(problem, cell.name, routing)
+    names = sorted(problem.groups)
+
+    # try the nets in the other order for a few passes, and keep the shorter wiring
+    if not clashes:
+        other, missed = negotiate(problem, cell.name, Routing(routing.width), fewest_first, SECOND_PASSES)
+        if not missed and _wiring(problem.grid, other) < _wiring(problem.grid, trees) - 1e-9:
+            trees = other
+    if clashes:
+        crowded = sorted({owner.split("/")[0] for node in clashes for owner in _owners_at(trees, node)})
+        error = RouteError(f"{cell.name}: routing did not settle in {routing.iterations} iterations; "
+                           f"unrouted nets: {' '.join(crowded)}")
+
+        # keep the last attempt for a drawing of the clash
+        for net in names:
+            _draw_net(routing, problem.grid, net, *trees[net], template)
+        error.routing = routing
+        raise error
+
+    # shapes of each net
+    for terminal in terminals:
+        routing.li1.append((terminal.net, terminal.rect))
+    for net in names:
+        _draw_net(routing, problem.grid, net, *trees[net], template)
+    _fill_notches(routing, cell.name)
+    for net, square in list(routing.pins.items()):
+        routing.pins[net] = _pin(routing, net, square)
+    return routing
+
+
+def _owners_at(trees, node):
+    return {owner for nodes, _ in trees.values() for here, owner in nodes.items() if here == node}
+
+
+def most_first(names, groups):
+    # nets with the most terminal nodes first
+    return sorted(names, key=lambda net: -sum(len(group) for _, group in groups[net]))
+
+
+def fewest_first(names, groups):
+    return sorted(names, key=lambda net: sum(len(group) for _, group in groups[net]))
+
+
+def negotiate(problem, cell, routing, first_order=most_first, limit=None):
+    """Route every net, raising the cost of shared nodes until no two nets clash."""
+    grid, groups = problem.grid, problem.groups
+    names = sorted(groups)
     owners = [set() for _ in grid.kind]
+    near = [{} for _ in grid.kind]
     history = [0.0] * len(grid.kind)
     present = PRESENT_START
     trees = {}
     best = None
     shuffle = random.Random(SEED)
-    order = sorted(names, key=lambda net: -sum(len(group) for _, group in groups[net]))
+    order = first_order(names, groups)
     again = set(names)
-    for iteration in range(1, ITERATIONS + 1):
+    clashes = set()
+    for iteration in range(1, (limit or ITERATIONS) + 1):
         done = set()
         stuck = []
         for net in order:
@@ -398,20 +608,18 @@ def route(placement, sites=None, template=TEMPLATE):
                 done.add(f"{net}/pin")
                 continue
             if net in trees:
-                _occupy(owners, trees[net], remove=True)
+                _occupy(owners, trees[net], problem.conflicts, near, remove=True)
 
             # keep clear of the nets already routed in this pass where a path allows
             try:
-                trees[net] = _steiner(grid, net, groups[net], forbidden, conflicts, owners, history, present,
-                                      cell.name, hard=done)
+                trees[net] = _steiner(problem, net, near, history, present, cell, hard=done)
             except RouteError:
                 stuck.append(net)
-                trees[net] = _steiner(grid, net, groups[net], forbidden, conflicts, owners, history, present,
-                                      cell.name)
-            _occupy(owners, trees[net])
+                trees[net] = _steiner(problem, net, near, history, present, cell)
+            _occupy(owners, trees[net], problem.conflicts, near)
             done.add(net)
             done.add(f"{net}/pin")
-        clashes = _clashes(owners, conflicts)
+        clashes = _clashes(problem, owners)
         routing.iterations = iteration
         if not clashes:
             break
@@ -428,60 +636,130 @@ def route(placement, sites=None, template=TEMPLATE):
         shuffle.shuffle(rest)
         order = stuck + rest
         present = min(PRESENT_LIMIT, present * PRESENT_GROWTH)
-    if clashes:
-        crowded = sorted({owner.split("/")[0] for node in clashes for owner in owners[node]})
-        error = RouteError(f"{cell.name}: routing did not settle in {routing.iterations} iterations; "
-                           f"unrouted nets: {' '.join(crowded)}")
-
-        # keep the last attempt for a drawing of the clash
-        for net in names:
-            _draw_net(routing, grid, net, *trees[net], template)
-        error.routing = routing
-        raise error
-
-    # shapes of each net
-    for terminal in terminals:
-        routing.li1.append((terminal.net, terminal.rect))
-    for net in names:
-        _draw_net(routing, grid, net, *trees[net], template)
-    _fill_notches(routing, cell.name)
-    for net, square in list(routing.pins.items()):
-        routing.pins[net] = _pin(routing, net, square)
-    return routing
+    if not clashes:
+        _tidy(problem, trees, owners, near, cell)
+    return trees, clashes
 
 
-def _occupy(owners, tree, remove=False):
+def _tidy(problem, trees, owners, near, cell):
+    """Route each net again alone, clear of every other, and keep the shorter tree while nothing clashes."""
+    calm = [0.0] * len(problem.grid.kind)
+    for net in sorted(trees):
+        old = trees[net]
+        _occupy(owners, old, problem.conflicts, near, remove=True)
+        others = {owner for here in owners for owner in here}
+        try:
+            new = _steiner(problem, net, near, calm, PRESENT_LIMIT, cell, hard=others)
+        except RouteError:
+            new = None
+        if new is not None and _length(problem.grid, new) < _length(problem.grid, old) - 1e-9:
+            _occupy(owners, new, problem.conflicts, near)
+            if not _clashes(problem, owners):
+                trees[net] = new
+                continue
+            _occupy(owners, new, problem.conflicts, near, remove=True)
+        _occupy(owners, old, problem.conflicts, near)
+
+
+def _wiring(grid, trees):
+    return sum(_length(grid, tree) for tree in trees.values())
+
+
+def _length(grid, tree):
+    # the wiring that a tree draws, weighted as the search weighs it
+    nodes, links = tree
+    total = 0.0
+    for a, b in links:
+        kinds = {grid.kind[a], grid.kind[b]}
+        (ax, ay), (bx, by) = grid.where[a], grid.where[b]
+        span = abs(ax - bx) + abs(ay - by)
+        total += MET1_FACTOR * span if kinds == {MET1} else span
+    return total + VIA_COST * sum(1 for node in nodes if grid.kind[node] == VIA)
+
+
+def _occupy(owners, tree, conflicts, near, remove=False):
+    # keep each node's owners and the count of each owner on the nodes near it
     nodes, _ = tree
+    step = -1 if remove else 1
     for node, owner in nodes.items():
         if remove:
             owners[node].discard(owner)
         else:
             owners[node].add(owner)
+        for other in conflicts[node]:
+            count = near[other].get(owner, 0) + step
+            if count:
+                near[other][owner] = count
+            else:
+                del near[other][owner]
 
 
-def _clashes(owners, conflicts):
+def _fill_clear(problem, owners, owner, layer, fill):
+    # a notch fill of one owner must keep its spacing to every other owner and fixed shape
+    space = SPACING_VALUES[layer]
+    net = owner.split("/")[0]
+    return not any(other_net != net and _box_near(fill, box, space) for other_net, box in problem.fixed_by_layer[layer])
+
+
+def _clashes(problem, owners):
+    """Nodes where two owners come too close, or where one net breaks a rule with itself."""
     found = set()
+    boxes = problem.boxes
     for node, here in enumerate(owners):
         if not here:
             continue
-        for other in conflicts[node]:
+        for other in problem.conflicts[node]:
             there = owners[other]
-            if not there:
-                continue
-            if len(here | there) > 1:
+            if there and len(here | there) > 1:
                 found.add(node)
                 found.add(other)
+        for other in problem.within[node]:
+            if here & owners[other]:
+                found.add(node)
+                found.add(other)
+
+        # a notch between two shapes of one net must take a fill that no other owner comes near
+        for other, layer, fill in problem.notches[node]:
+            shared = here & owners[other]
+            if not shared or other < node:
+                continue
+            neighbours = set(problem.conflicts[node]) | set(problem.conflicts[other])
+            neighbours.update(problem.fill_near.get((node, other, layer), ()))
+            for near in neighbours:
+                strangers = owners[near] - shared
+                box = boxes[near][layer]
+                if strangers and box and _box_near(fill, box, SPACING_VALUES[layer]):
+                    found.update((node, other, near))
+            if not all(_fill_clear(problem, owners, owner, layer, fill) for owner in shared):
+                found.update((node, other))
+        for net, layer, box in problem.fixed_notches[node]:
+            if net in {owner.split("/")[0] for owner in here}:
+                fill = _gap_box(boxes[node][layer], box)
+                if not all(_fill_clear(problem, owners, owner, layer, fill) for owner in here):
+                    found.add(node)
     return found
 
 
-def _steiner(grid, net, groups, forbidden, conflicts, owners, history, present, cell, hard=frozenset()):
+def _steiner(problem, net, near, history, present, cell, hard=frozenset()):
     # grow a tree over the net's groups, taking one node from each choice group
+    grid, groups = problem.grid, problem.groups[net]
+    conflicts, within, forbidden = problem.conflicts, problem.within, problem.forbidden
     pin = f"{net}/pin"
 
     def owner_of(node):
         return pin if grid.kind[node] == ACCESS else net
 
     memo = {}
+    tree = {}
+    tree_near = {}
+    tree_within = set()
+
+    def grow(node, owner):
+        tree[node] = owner
+        for other in conflicts[node]:
+            if other != node:
+                tree_near.setdefault(other, set()).add(owner)
+        tree_within.update(within[node])
 
     def cost(node):
         if node in memo:
@@ -490,11 +768,12 @@ def _steiner(grid, net, groups, forbidden, conflicts, owners, history, present, 
             memo[node] = None
             return None
         mine = owner_of(node)
-        others = set()
-        for other in conflicts[node]:
-            there = owners[other]
-            if there:
-                others.update(there)
+
+        # a net keeps clear of its own pin landing and of its own cuts
+        if node in tree_within or (node in tree_near and tree_near[node] - {mine}):
+            memo[node] = None
+            return None
+        others = set(near[node])
         others.discard(mine)
         if others & hard:
             memo[node] = None
@@ -504,19 +783,19 @@ def _steiner(grid, net, groups, forbidden, conflicts, owners, history, present, 
         return memo[node]
 
     pending = list(range(len(groups)))
-    tree = {}
     links = []
     fixed = [index for index in pending if groups[index][0] == "fixed"]
     if fixed:
         first = fixed[0]
         for node in groups[first][1]:
-            tree[node] = net
+            grow(node, net)
         pending.remove(first)
     elif len(groups) == 1:
         node = groups[0][1][0]
-        tree[node] = owner_of(node)
+        grow(node, owner_of(node))
         return tree, links
     while pending:
+        memo.clear()
         targets = {}
         for index in pending:
             for node in groups[index][1]:
@@ -548,10 +827,6 @@ def _steiner(grid, net, groups, forbidden, conflicts, owners, history, present, 
                 kind = grid.kind[neighbour]
                 if kind in (ACCESS, PAD) and neighbour not in targets:
                     continue
-                if kind == VIA and neighbour not in tree and any(
-                        other != neighbour and other in tree and grid.kind[other] == VIA
-                        for other in conflicts[neighbour]):
-                    continue
                 step = cost(neighbour)
                 if step is None:
                     continue
@@ -567,25 +842,24 @@ def _steiner(grid, net, groups, forbidden, conflicts, owners, history, present, 
             while start in previous:
                 start = previous[start]
             pending.remove(pending[0])
-            tree[start] = owner_of(start)
+            grow(start, owner_of(start))
         pending.remove(targets[reached])
         node = reached
         while node not in tree:
-            tree[node] = owner_of(node)
+            grow(node, owner_of(node))
             links.append((previous[node], node))
             node = previous[node]
         kind, members = groups[targets[reached]]
         if kind == "fixed":
             for member in members:
-                tree.setdefault(member, net)
+                if member not in tree:
+                    grow(member, net)
     return tree, links
 
 
 def _draw_net(routing, grid, net, nodes, links, template):
     half_li = rule("li.1") / 2
     half_m1 = rule("m1.1") / 2
-    contact_low, contact_high = template.contact_row
-    half = rule("licon.1") / 2
     for a, b in links:
         kinds = {grid.kind[a], grid.kind[b]}
         (ax, ay), (bx, by) = grid.where[a], grid.where[b]
@@ -611,9 +885,7 @@ def _draw_net(routing, grid, net, nodes, links, template):
         elif kind == PAD:
             routing.li1.append((net, shape.li1))
             routing.poly.append((net, shape.poly))
-            routing.poly_licon.append((net, Rect.of(x - half, contact_low, x + half, contact_high)))
-
-
+            routing.poly_licon.append((net, shape.licon))
 def _pin(routing, net, square):
     # the pin runs along its track over the net's own li1
     pin = square
