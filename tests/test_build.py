@@ -61,16 +61,14 @@ def test_missing_file(tmp_path):
     assert_failed(result, out, "NONE", f"{tmp_path}/NONE.spice: no such file")
 
 
-def test_inverter_pair_does_not_settle(tmp_path):
-    # the router lands no pin on an outer track, so four pins crowd the two inner ones and the routing never settles
+def test_inverter_pair_takes_a_spare_site(tmp_path):
+    # no pin lands on an outer track, so four pins crowd the two inner tracks of the four sites placed
     out = tmp_path / "out"
     result = run("INV_PAIR", "--cells-dir", "tests/cases", "--out", out, "--role", "logic")
-    assert_failed(result, out, "INV_PAIR", "INV_PAIR: routing did not settle in ")
-    (line,) = [line for line in result.stderr.splitlines() if line.startswith("valley: error: INV_PAIR: ")]
-    match = re.fullmatch(r"valley: error: INV_PAIR: routing did not settle in \d+ iterations; unrouted nets: (.+)", line)
-    assert match, line
-    nets = match.group(1).split()
-    assert nets and set(nets) <= {"A1", "A2", "Y1", "Y2"}
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert re.match(r"INV_PAIR: 5 sites \(netlist least 4\), 2\.30 x 2\.38 um, ", result.stdout)
+    assert (out / "gds" / "INV_PAIR.gds").is_file()
 
 
 def test_cell_without_role(tmp_path):
@@ -109,7 +107,7 @@ def test_library_cells(tmp_path):
     assert result.stderr == ""
     lines = result.stdout.splitlines()
     assert len(lines) == 2
-    assert re.fullmatch(r"INV_1: 3 sites, 1\.38 x 2\.38 um, \d+\.\d\d s", lines[0])
+    assert re.fullmatch(r"INV_1: 3 sites \(netlist least 3\), 1\.38 x 2\.38 um, \d+\.\d\d s", lines[0])
     assert re.fullmatch(r"TAP_1: 1 sites, 0\.46 x 2\.38 um, \d+\.\d\d s", lines[1])
     for name in ("INV_1", "TAP_1"):
         assert (out / "gds" / f"{name}.gds").stat().st_size > 0

@@ -6,7 +6,7 @@ import dataclasses
 import pytest
 
 from valley import fold, graph, place
-from valley.build import TRIES
+from valley.build import SPREADS
 from valley.check import InvariantError, check, check_devices, covered
 from valley.netlist import read
 from valley.place import Column, Diffusion
@@ -147,9 +147,9 @@ def test_poly_in_margin(inv_1, side, at):
 
 
 def move_pin(layout, net, rect):
-    # replace the li1 under the pin, which may be a pad and an access square, by the one rectangle
+    # replace the li1 under the pin, which may be a pad, a wire and an access square, by the one rectangle
     old = layout.pins[net]
-    under = [shape for layer, shape in layout.nets[net] if layer == "li1" and old.contains(shape)]
+    under = [shape for layer, shape in layout.nets[net] if layer == "li1" and old.overlaps(shape)]
     assert under, f"pin {net} has no li1 of its own"
     replace_shape(layout, "li1", under[0], rect)
     for shape in under[1:]:
@@ -333,16 +333,17 @@ def test_series_node_beside_a_contacted_side(cases):
     placement = case_placement(cases, "CASE_NAND2")
     first, second = series_pair(placement, "n", "n1")
     add_contact(placement, round(second.left + 0.06, 3), "n", "n1")
-    expect_devices(placement, "device XN1 has no contact on its right side", "of XN2 that it abuts carries n1")
+    expect_devices(placement, f"device {first.device.name} has no contact on its right side",
+                   f"of {second.device.name} that it abuts carries n1")
 
 
 def test_uncontacted_node_on_a_port(cases):
     # n1 is a private series net only while it is no port
     placement = case_placement(cases, "CASE_NAND2")
-    series_pair(placement, "n", "n1")
+    first, second = series_pair(placement, "n", "n1")
     placement.cell = dataclasses.replace(placement.cell, ports=placement.cell.ports + ["n1"])
-    expect_devices(placement, "device XN1 has no contact on its right side", "where it abuts XN2",
-                   "no private series net between them")
+    expect_devices(placement, f"device {first.device.name} has no contact on its right side",
+                   f"where it abuts {second.device.name}", "no private series net between them")
 
 
 def p_diffusion(placement):
@@ -401,12 +402,13 @@ def test_case_placements(cases, name):
     networks = fold.fold(graph.build(read(cases / f"{name}.spice", name)))
     fingers = [device.name for device in networks.cell.devices if device.origin]
     assert bool(fingers) == (name in FOLDED_CASES)
-    found = list(place.candidates(networks, limit=TRIES))
+    tries = SPREADS[0][1]
+    found = list(place.candidates(networks, limit=tries))
     for placement in found:
         check_devices(placement)
     print(f"{name}: {len(found)} placements pass, sites {[placement.sites for placement in found]}, "
           f"fingers {fingers or 'none'}")
-    assert len(found) == TRIES
+    assert len(found) == tries
 
 
 # area cover

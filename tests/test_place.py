@@ -3,6 +3,7 @@
 import itertools
 import math
 import time
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -10,8 +11,9 @@ import pytest
 from valley import check, fold, graph
 from valley.netlist import read
 from valley.place import (VERTICAL_SITES, PlaceError, Placement, Slot, State, _advance, best_first, candidates,
-                          context_of, layout_rows, pick_device, place, search, wiring)
-from valley.tech import TEMPLATE, snap
+                          context_of, crossing_nets, cut_budget, layout_rows, openings, pick_device, place, rank_key,
+                          search, least_sites, sites_of, wiring)
+from valley.tech import TEMPLATE, rule, snap
 
 
 def networks_of(path, name):
@@ -324,3 +326,261 @@ def test_tap(root):
     assert placement.role == "tap" and placement.columns == []
     with pytest.raises(PlaceError, match="INV_1: a well-tie cell has no devices"):
         place(networks_of(root / "cells" / "INV_1.spice", "INV_1"), role="tap")
+
+
+# small netlists laid out in a given slot order
+
+SUPPLY_NETS = {"VPWR", "VGND", "VPB", "VNB"}
+POLY_HALF = 0.15 / 2
+DIFF_TO_POLY = 0.075
+
+
+def small_cell(write_cell, name, title, ports, lines):
+    """A cell from lines of 'name d g s kind W'."""
+    text = f"* {name} {title}\n.subckt {name} {ports}\n"
+    for line in lines:
+        device, d, g, s, kind, w = line.split()
+        model, body = ("pfet_01v8_hvt", "VPB") if kind == "p" else ("nfet_01v8", "VNB")
+        text += f"{device} {d} {g} {s} {body} sky130_fd_pr__{model} w={w} l=0.15\n"
+    return read(write_cell(name, text + ".ends\n"), name)
+
+
+def devices_of(cell):
+    return {device.name: device for device in cell.devices}
+
+
+def laid_out(cell, slots):
+    return layout_rows(Placement(cell, "logic"), slots, context_of(cell))
+
+
+@pytest.mark.parametrize("left_w, right_w", [(0.52, 0.42), (0.42, 0.52)])
+def test_wider_diffusion_clears_the_narrower_gate(write_cell, left_w, right_w):
+    cell = small_cell(write_cell, "POLY4", "two n devices on one VGND contact", "A1 A2 VGND VNB VPB VPWR Y1 Y2",
+                      [f"XN1 Y1 A1 VGND n {left_w}", f"XN2 Y2 A2 VGND n {right_w}"])
+    devices = devices_of(cell)
+    placement = laid_out(cell, [Slot("A1", None, devices["XN1"], False, True),
+                                Slot("A2", None, devices["XN2"], False, False)])
+    left_gate, right_gate = (column.x for column in gate_columns(placement))
+    (contact,) = [column.x for column in placement.columns if column.kind == "contact" and column.n_net == "VGND"]
+    left, right = sorted(placement.diffusions, key=lambda diffusion: diffusion.left)
+    print(f"W {left_w} then {right_w}: gates at {left_gate} and {right_gate}, VGND contact at {contact}, "
+          f"diffusions {left.left}-{left.right} and {right.left}-{right.right}")
+    assert contact == pytest.approx(snap((left_gate + right_gate) / 2))
+
+    # wider diffusion stops poly.4 short of the narrower gate, where the licon reach alone would come nearer
+    if left_w > right_w:
+        wide, narrow = left, right
+        assert (right_gate - POLY_HALF) - (contact + REACH) < DIFF_TO_POLY - 1e-9, "the pitch no longer tests poly.4"
+        assert (right_gate - POLY_HALF) - left.right == pytest.approx(DIFF_TO_POLY)
+        overhang = left.right - (left_gate + POLY_HALF)
+    else:
+        wide, narrow = right, left
+        assert (contact - REACH) - (left_gate + POLY_HALF) < DIFF_TO_POLY - 1e-9, "the pitch no longer tests poly.4"
+        assert right.left - (left_gate + POLY_HALF) == pytest.approx(DIFF_TO_POLY)
+        overhang = (right_gate - POLY_HALF) - right.left
+    print(f"wider diffusion overhangs its own gate by {overhang:.3f} um")
+    assert wide.device.w == pytest.approx(0.52)
+    assert overhang >= rule("poly.7") - 1e-9
+
+    # narrower diffusion still encloses the licon
+    assert narrow.device.w == pytest.approx(0.42)
+    assert narrow.left <= contact - REACH + 1e-9 and narrow.right >= contact + REACH - 1e-9
+
+
+# cut budget of each gate boundary
+
+def budget_cell(write_cell, count):
+    # n devices on the left drive the gates Z1 to Zcount of n devices on the right
+    lines = [f"XL{i} Z{i} A{i} VGND n 0.42" for i in range(1, count + 1)]
+    lines += [f"XR{i} Y Z{i} VGND n 0.42" for i in range(1, count + 1)]
+    ports = " ".join(f"A{i}" for i in range(1, count + 1)) + " VGND VNB VPB VPWR Y"
+    return small_cell(write_cell, f"BUDGET_{count}", "n devices whose outputs cross the cell", ports, lines)
+
+
+def nested_slots(cell):
+    # left devices in order, right devices in reverse, each sharing VGND with one neighbour
+    devices = devices_of(cell)
+    count = len(devices) // 2
+    left = [Slot(f"A{i}", None, devices[f"XL{i}"], False, i % 2 == 1) for i in range(1, count + 1)]
+    right = [Slot(f"Z{i}", None, devices[f"XR{i}"], False, j % 2 == 1)
+             for j, i in enumerate(range(count, 0, -1))]
+    return left + right
+
+
+def interleaved_slots(cell):
+    # each right device beside the left device that drives its gate
+    devices = devices_of(cell)
+    count = len(devices) // 2
+    return [slot for i in range(1, count + 1)
+            for slot in (Slot(f"A{i}", None, devices[f"XL{i}"], False, True),
+                         Slot(f"Z{i}", None, devices[f"XR{i}"], False, i % 2 == 0))]
+
+
+def net_spans(placement):
+    # x extent of each signal net over its gate and contact columns
+    spans = {}
+    for column in placement.columns:
+        nets = [column.gate] if column.kind == "gate" else [column.n_net, column.p_net]
+        for net in nets:
+            if net is not None and net not in SUPPLY_NETS:
+                low, high = spans.get(net, (column.x, column.x))
+                spans[net] = (min(low, column.x), max(high, column.x))
+    return spans
+
+
+def boundary_room():
+    # met1 tracks clear of both rails, and one li1 track above the pads
+    half = TEMPLATE.rail_met1 / 2
+    clear = [y for y in TEMPLATE.met1_tracks()
+             if y - rule("m1.1") / 2 >= half + rule("m1.2") - 1e-9
+             and y + rule("m1.1") / 2 <= TEMPLATE.height - half - rule("m1.2") + 1e-9]
+    return len(clear) + 1
+
+
+@pytest.mark.parametrize("count, over", [(6, False), (7, True)])
+def test_cut_budget(write_cell, count, over):
+    cell = budget_cell(write_cell, count)
+    assert context_of(cell).private == frozenset()
+    placement = laid_out(cell, nested_slots(cell))
+    gates = [column.x for column in gate_columns(placement)]
+    spans = net_spans(placement)
+    crossing = [sorted(net for net, (low, high) in spans.items() if low < (left + right) / 2 < high)
+                for left, right in zip(gates, gates[1:])]
+    budget = cut_budget(placement)
+    room = boundary_room()
+    print(f"BUDGET_{count}: {placement.sites} sites, {room} tracks a boundary, demand {[d for d, _ in budget]}")
+    assert room == 6
+    assert budget == [(len(nets), room) for nets in crossing]
+
+    # every Z net crosses the middle boundary, and no boundary more
+    assert crossing[count - 1] == sorted(f"Z{i}" for i in range(1, count + 1))
+    assert max(demand for demand, _ in budget) == count
+    assert any(demand > room for demand, _ in budget) == over
+
+
+# ranking of the candidates
+
+def ranked(monkeypatch, cell, orders, given):
+    """Labels and (sites, over, demand) of the candidates when the search finds the orders as given."""
+    found = [SimpleNamespace(slots=tuple(orders[label])) for label in given]
+    monkeypatch.setattr("valley.place.search", lambda devices, context: list(found))
+    labels = {tuple(slots): label for label, slots in orders.items()}
+    result = []
+    for placement in candidates(graph.build(cell)):
+        over = sum(1 for demand, room in placement.budget if demand > room)
+        key = (placement.sites, over, sum(demand for demand, _ in placement.budget))
+        label = labels[tuple(placement.slots)] + (" opened" if placement.opened else "")
+        result.append((label, key))
+    return result
+
+
+def test_ranking_puts_the_narrower_placement_first(monkeypatch, write_cell):
+    cell = budget_cell(write_cell, 7)
+    orders = {"nested": nested_slots(cell), "interleaved": interleaved_slots(cell)}
+    for given in itertools.permutations(orders):
+        found = ranked(monkeypatch, cell, orders, given)
+        print(f"BUDGET_7 given {list(given)}: ranked {found}")
+        assert [label for label, _ in found] == ["nested", "interleaved"]
+
+    # the narrower placement wins although one of its boundaries is over budget
+    keys = dict(found)
+    assert keys["nested"][0] < keys["interleaved"][0]
+    assert keys["nested"][1] > keys["interleaved"][1]
+
+
+def test_ranking_by_sites_then_budget_then_demand():
+    # rank_key alone, on placements that tie in turn on sites and on boundaries over budget
+    def placement(sites, budget):
+        return SimpleNamespace(sites=sites, budget=budget)
+
+    narrow = placement(4, [(7, 6), (2, 6)])
+    within = placement(5, [(6, 6), (5, 6)])
+    over = placement(5, [(7, 6), (1, 6)])
+    light = placement(5, [(6, 6), (4, 6)])
+    given = {"narrow": narrow, "within": within, "over": over, "light": light}
+    for order in itertools.permutations(given):
+        found = sorted(order, key=lambda label: rank_key(given[label], order.index(label)))
+        print(f"given {list(order)}: ranked {found}")
+        assert found == ["narrow", "light", "within", "over"]
+
+
+def test_ranking_of_nand2_orders(monkeypatch, cases):
+    cell = read(cases / "NAND2.spice", "NAND2")
+    devices = devices_of(cell)
+    orders = {label: [Slot(gate, devices[p_name], devices[n_name], p_flip, n_flip)
+                      for gate, p_name, n_name, (p_flip, n_flip) in zip("AB", ("XP1", "XP2"), ("XN1", "XN2"), flips)]
+              for label, (flips, _) in NAND2_ORDERS.items()}
+    for given in itertools.permutations(orders):
+        found = ranked(monkeypatch, cell, orders, given)
+        print(f"NAND2 given {list(given)}: ranked {found}")
+        assert found[0][0] == "both rows shared"
+        keys = [key for _, key in found]
+        assert keys == sorted(keys)
+
+
+# boundaries opened for li1 across the contact row
+
+def contact_boundaries(placement, net):
+    # each contact column of a net as the number of gates to its left
+    gates = [column.x for column in gate_columns(placement)]
+    return {sum(1 for gate in gates if gate < column.x) for column in placement.columns
+            if column.kind == "contact" and net in (column.n_net, column.p_net)}
+
+
+@pytest.mark.parametrize("n_flip, crossing", [(False, False), (True, True)])
+def test_openings_of_one_net(write_cell, inverter, n_flip, crossing):
+    cell = read(write_cell("OPEN_INV", inverter("OPEN_INV")), "OPEN_INV")
+    devices = devices_of(cell)
+    placement = laid_out(cell, [Slot("A", devices["XMP"], devices["XMN"], False, n_flip)])
+    opened = openings(placement)
+    print(f"n row flipped {n_flip}: crossing {crossing_nets(placement)}, opened {sorted(opened)}, "
+          f"Y contacts at boundaries {sorted(contact_boundaries(placement, 'Y'))}")
+    if not crossing:
+        assert crossing_nets(placement) == {}
+        assert opened == frozenset()
+        return
+    assert set(crossing_nets(placement)) == {"Y"}
+    (boundary,) = opened
+    assert boundary in contact_boundaries(placement, "Y")
+
+
+@pytest.mark.parametrize("rigid, flexible", [
+    ("Y1", "Y2"),
+    ("Y2", "Y1"),
+])
+def test_openings_of_two_nets(write_cell, rigid, flexible):
+    # the rigid net has contacts at boundary 1 only, the flexible one at boundaries 1 and 2
+    cell = small_cell(write_cell, "OPEN_TWO", "two nets that cross the contact row", "A B VGND VNB VPB VPWR Y1 Y2",
+                      [f"XP1 {flexible} A VPWR p 0.79", f"XN1 {rigid} A VGND n 0.52",
+                       f"XP2 {flexible} B {rigid} p 0.79", f"XN2 VGND B {flexible} n 0.52"])
+    devices = devices_of(cell)
+    placement = laid_out(cell, [Slot("A", devices["XP1"], devices["XN1"], False, False),
+                                Slot("B", devices["XP2"], devices["XN2"], False, False)])
+    options = {net: contact_boundaries(placement, net) for net in (rigid, flexible)}
+    opened = openings(placement)
+    print(f"rigid {rigid}, flexible {flexible}: boundaries {options}, opened {sorted(opened)}")
+    assert set(crossing_nets(placement)) == {rigid, flexible}
+    assert options == {rigid: {1}, flexible: {1, 2}}
+    assert len(opened) == 2
+    assert any(first in options[rigid] and second in options[flexible]
+               for first, second in itertools.permutations(opened))
+
+
+# the fewest sites that a netlist allows
+
+@pytest.mark.parametrize("name, folder, nets, columns, sites", [
+    ("INV_1", "cells", 1, 1, 3),
+    ("XOR2_1", "cells", 6, 9, 10),
+    ("CASE_INV_3", "tests/cases", 1, 3, 4),
+])
+def test_least_sites(name, folder, nets, columns, sites):
+    cell = fold.fold(graph.build(read(Path(__file__).resolve().parents[1] / folder / f"{name}.spice", name))).cell
+    # edges 0.135 + 0.125 + 0.215 on each side, 0.48 between nets, 0.36 within one
+    width = 2 * 0.475 + (nets - 1) * 0.48 + (columns - nets) * 0.36
+    print(f"{name}: {nets} gate nets in {columns} columns, at least {width:.2f} um")
+    assert least_sites(cell) == sites == math.ceil(round(width / 0.46, 6))
+
+
+@pytest.mark.parametrize("width, sites", [(1.38, 3), (1.385, 4), (0.46, 1), (0.465, 2)])
+def test_sites_of_a_width(width, sites):
+    assert sites_of(width) == sites

@@ -12,8 +12,10 @@ ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.Invari
           mag.MagError)
 
 
-SPREADS = (0.0, 0.25, 0.3, 0.45)
-TRIES = 2
+# gate pitches added to every boundary when no placement routes at the least one, and how many
+# placements are routed at each
+SPREADS = ((0.0, 6), (0.25, 2), (0.45, 2))
+WIDER = 2
 
 
 def layout_cell(name, role, source, inputs=None, outputs=None):
@@ -28,19 +30,32 @@ def layout_cell(name, role, source, inputs=None, outputs=None):
     placement, routing = arrange(networks, role)
     layout = draw.draw(placement, routing)
     check.check(layout)
+    layout.least = place.least_sites(networks.cell)
     return cell, layout
 
 
 def arrange(networks, role):
-    """The first placement that routes, trying the best two at each gate pitch, narrowest first."""
+    """The first placement that routes: the best few at each gate pitch, narrowest first, then wider cells."""
     failure = None
-    for spread in SPREADS:
-        for placement in place.candidates(networks, role, spread=spread, limit=TRIES):
+    first = None
+    for spread, tries in SPREADS:
+        for placement in place.candidates(networks, role, spread=spread, limit=place.CANDIDATES):
+            if tries == 0:
+                break
+            tries -= 1
             check.check_devices(placement)
+            first = first or placement
             try:
                 return placement, route.route(placement)
             except route.RouteError as error:
                 failure = failure or error
+
+    # give the best placement spare sites at its right
+    for extra in range(1, WIDER + 1):
+        try:
+            return first, route.route(first, sites=first.sites + extra)
+        except route.RouteError:
+            pass
     raise failure
 
 
@@ -100,7 +115,8 @@ def main(argv=None):
             continue
         seconds = time.perf_counter() - start
         sites = round(layout.width / TEMPLATE.site_width)
-        print(f"{name}: {sites} sites, {layout.width:.2f} x {layout.height:.2f} um, {seconds:.2f} s")
+        least = f" (netlist least {layout.least})" if layout.least else ""
+        print(f"{name}: {sites} sites{least}, {layout.width:.2f} x {layout.height:.2f} um, {seconds:.2f} s")
     try:
         write.write_text(out / "lef" / "unitvs.lef", write.site_lef_text())
     except OSError as error:

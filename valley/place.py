@@ -1,7 +1,7 @@
 # Column placement of the p and n rows
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from valley.netlist import SUPPLIES, series_nets
 from valley.tech import TEMPLATE, rule, snap
@@ -11,6 +11,8 @@ VERTICAL_COST = 0.2
 SPAN_COST = 0.02
 VERTICAL_SITES = 0.5
 CANDIDATES = 6
+# li1 tracks that pass a gate boundary above the poly contacts
+ABOVE_PADS = 1
 
 
 class PlaceError(Exception):
@@ -65,6 +67,8 @@ class Placement:
     sites: int = 1
     slots: list = field(default_factory=list)
     breaks: int = 0
+    opened: frozenset = frozenset()
+    budget: list = field(default_factory=list)
 
 
 def pick_device(device):
@@ -88,6 +92,9 @@ ISLAND_GAP = snap(2 * REACH + rule("difftap.3"))
 PAD_HALF = snap(CONTACT_HALF + rule("licon.8"))
 POLY_HALF = snap(rule("device.l") / 2)
 POLY_SPACE = rule("poly.2")
+PAD_PITCH = snap(2 * PAD_HALF + POLY_SPACE)
+DIFF_TO_POLY = rule("poly.4")
+JOG = snap(rule("device.l") + DIFF_TO_POLY + rule("poly.7"))
 
 
 @dataclass(frozen=True)
@@ -95,6 +102,7 @@ class RowState:
     gate_x: float
     net: str
     adjacent: bool
+    width: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -121,6 +129,10 @@ def _row_step(row, device, flip, private, x_floor):
         return max(x_floor, first), 0
     if row.net == left:
         pitch = UNCONTACTED if left in private and row.adjacent else CONTACTED
+
+        # leave the wider of two shared diffusions its overhang beyond the narrower one's gate
+        if row.adjacent and abs(row.width - device.w) > 1e-9:
+            pitch = max(pitch, JOG)
         return max(x_floor, snap(row.gate_x + pitch)), 0
     return max(x_floor, snap(row.gate_x + CONTACTED + ISLAND_GAP)), 1
 
@@ -132,6 +144,8 @@ class Context:
     tracks: tuple
     left_edge: float = POLY_SPACE / 2
     spread: float = 0.0
+    opened: frozenset = frozenset()
+    count: int = 0
 
 
 PAD_REACH = 0.3
@@ -187,6 +201,11 @@ def _advance(state, slot, context):
     # keep pads clear of a li1 crossing on either side of the gate
     low = snap(state.pad_right + POLY_SPACE + PAD_HALF) if state.slots else snap(left_edge + PAD_HALF)
     left, right = _crossings(state, slot)
+    index = len(state.slots)
+    if index in context.opened:
+        left = left or ("shared" if index else "edge")
+    if index + 1 == context.count and context.count in context.opened and left is None:
+        right = right or "edge"
     if left in ("shared", "mixed"):
         x = max(x, snap(2 * (state.pads[-1] + CROSS) - state.x))
         low = max(low, snap((state.x + x) / 2 + CROSS))
@@ -215,9 +234,9 @@ def _advance(state, slot, context):
     for name, device, flip in (("p", slot.p, slot.p_flip), ("n", slot.n, slot.n_flip)):
         if device is None:
             if rows[name] is not None:
-                new_rows[name] = RowState(rows[name].gate_x, rows[name].net, False)
+                new_rows[name] = RowState(rows[name].gate_x, rows[name].net, False, rows[name].width)
             continue
-        new_rows[name] = RowState(x, _ends(device, flip)[1], True)
+        new_rows[name] = RowState(x, _ends(device, flip)[1], True, device.w)
     pad_right = snap(max(x + POLY_HALF, pad + PAD_HALF))
     used_p = state.used_p | ({slot.p.name} if slot.p else frozenset())
     used_n = state.used_n | ({slot.n.name} if slot.n else frozenset())
@@ -355,6 +374,28 @@ def _rank(state, p_devices, n_devices, context):
     return (round(reach, 3), state.breaks, state.order)
 
 
+def least_sites(cell, template=TEMPLATE):
+    """The fewest sites that a netlist's gate columns can take, whatever their order.
+
+    Every gate net takes as many columns as it has devices in its fuller row. Neighbouring columns of two
+    nets are at least a poly contact pitch apart, columns of one net may share a strapped contact and sit
+    an uncontacted gate pitch apart, and each outer gate keeps its contact and half a diffusion spacing
+    to the cell side."""
+    counts = {}
+    for device in cell.devices:
+        rows = counts.setdefault(device.g, {"p": 0, "n": 0})
+        rows[device.kind] += 1
+    nets = len(counts)
+    columns = sum(max(rows.values()) for rows in counts.values())
+    edge = template.edge_margin + REACH + TO_GATE
+    width = 2 * edge + (nets - 1) * PAD_PITCH + (columns - nets) * UNCONTACTED
+    return sites_of(width, template)
+
+
+def sites_of(width, template=TEMPLATE):
+    return math.ceil(snap(width) / template.site_width - 1e-9)
+
+
 def place_tap(cell):
     if cell.devices or cell.signal_ports:
         raise PlaceError(f"{cell.name}: a well-tie cell has no devices and no signal ports")
@@ -380,7 +421,7 @@ def place(networks, role="logic", template=TEMPLATE, spread=0.0):
 
 
 def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CANDIDATES):
-    """Placements of a cell, best first, for the router to try in turn."""
+    """Placements of a cell, with and without the boundaries that their crossing nets open, narrowest first."""
     cell = networks.cell
     if role == "tap":
         yield place_tap(cell)
@@ -388,10 +429,120 @@ def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CAND
     _check_rows(cell, template)
     context = context_of(cell, template, spread)
     picks = {device.name: pick_device(device) for device in cell.devices}
-    for state in search(cell.devices, context)[:limit]:
-        placement = Placement(cell, role, picks=dict(picks))
-        layout_rows(placement, state.slots, context, template)
+    ranked = []
+    for order, state in enumerate(search(cell.devices, context)[:limit]):
+        plain = layout_rows(Placement(cell, role, picks=dict(picks)), state.slots, context, template)
+        variants = [plain]
+        opened = openings(plain, context.private)
+        if opened:
+            widened = replace(context, opened=opened, count=len(state.slots))
+            placement = layout_rows(Placement(cell, role, picks=dict(picks)), state.slots, widened, template)
+            placement.opened = opened
+            variants.append(placement)
+        for placement in variants:
+            placement.budget = cut_budget(placement, context.private, template)
+            ranked.append((rank_key(placement, order), placement))
+    for _, placement in sorted(ranked, key=lambda item: item[0])[:limit]:
         yield placement
+
+
+def rank_key(placement, order):
+    """Sites, then boundaries over budget, then the nets summed over every boundary, then the search's order."""
+    over = sum(1 for demand, room in placement.budget if demand > room)
+    load = sum(demand for demand, _ in placement.budget)
+    return (placement.sites, over, load, order)
+
+
+def _contact_columns(placement):
+    # the x of every contact of each signal net, row by row
+    found = {"n": {}, "p": {}}
+    for column in placement.columns:
+        if column.kind != "contact":
+            continue
+        for row in ("n", "p"):
+            net = getattr(column, f"{row}_net")
+            if net is not None and net not in SUPPLIES:
+                found[row].setdefault(net, set()).add(column.x)
+    return found
+
+
+def crossing_nets(placement, private=frozenset()):
+    """Nets with contacts in both rows but in no common column, so they must cross the contact row."""
+    found = _contact_columns(placement)
+    needs = {}
+    for net in sorted(found["n"].keys() & found["p"].keys()):
+        if net in private or found["n"][net] & found["p"][net]:
+            continue
+        needs[net] = (found["n"][net], found["p"][net])
+    return needs
+
+
+def openings(placement, private=frozenset()):
+    """Gate boundaries to widen so that li1 crosses the contact row there, one for each crossing net."""
+    gates = sorted(column.x for column in placement.columns if column.kind == "gate")
+    choices = {}
+    for net, (n_side, p_side) in crossing_nets(placement, private).items():
+        options = []
+        for x in sorted(n_side | p_side):
+            other = p_side if x in n_side else n_side
+            options.append((min(abs(x - o) for o in other), sum(1 for gate in gates if gate < x)))
+        choices[net] = sorted(set(options))
+
+    # serve the nets with the fewest boundaries first
+    chosen = set()
+    for net in sorted(choices, key=lambda net: (len({b for _, b in choices[net]}), net)):
+        fresh = [option for option in choices[net] if option[1] not in chosen]
+        chosen.add(min(fresh or choices[net])[1])
+    return frozenset(chosen)
+
+
+def cut_budget(placement, private=frozenset(), template=TEMPLATE):
+    """Nets that must pass each boundary between gates, beside the tracks that pass it.
+
+    A net that crosses the contact row where no boundary is opened for it crosses on met1, so it
+    counts twice at every boundary that it spans."""
+    gates = sorted(column.x for column in placement.columns if column.kind == "gate")
+    spans = {}
+    for column in placement.columns:
+        nets = [column.gate] if column.kind == "gate" else [column.n_net, column.p_net]
+        for net in nets:
+            if net is not None and net not in SUPPLIES and net not in private:
+                low, high = spans.get(net, (column.x, column.x))
+                spans[net] = (min(low, column.x), max(high, column.x))
+    served = _served(placement, private, gates)
+    room = len(_met1_tracks(template)) + ABOVE_PADS
+    budget = []
+    for left, right in zip(gates, gates[1:]):
+        middle = (left + right) / 2
+        demand = 0
+        for net, (low, high) in spans.items():
+            if low < middle < high:
+                demand += 1 if net in served else 2
+        budget.append((demand, room))
+    return budget
+
+
+def _served(placement, private, gates):
+    # nets that need no met1 to cross the contact row: those that need no crossing, and those with
+    # an opened boundary at one of their contacts
+    needs = crossing_nets(placement, private)
+    served = set()
+    for net in {net for column in placement.columns for net in (column.gate, column.n_net, column.p_net)}:
+        if net not in needs:
+            served.add(net)
+            continue
+        n_side, p_side = needs[net]
+        if any(sum(1 for gate in gates if gate < x) in placement.opened for x in n_side | p_side):
+            served.add(net)
+    return served
+
+
+def _met1_tracks(template):
+    # met1 tracks clear of both rails
+    half = template.rail_met1 / 2
+    return [y for y in template.met1_tracks()
+            if y - rule("m1.1") / 2 >= half + rule("m1.2") - 1e-9
+            and y + rule("m1.1") / 2 <= template.height - half - rule("m1.2") + 1e-9]
 
 
 def layout_rows(placement, slots, context, template=TEMPLATE):
@@ -423,11 +574,23 @@ def layout_rows(placement, slots, context, template=TEMPLATE):
                     middle = snap((last_x + x) / 2)
                     last_diff.right = middle
                     start = middle
+
+                    # run the wider diffusion on to poly.4 from the narrower device's gate
+                    if device.w > last_diff.device.w + 1e-9:
+                        start = snap(last_x + POLY_HALF + DIFF_TO_POLY)
+                    elif last_diff.device.w > device.w + 1e-9:
+                        last_diff.right = snap(x - POLY_HALF - DIFF_TO_POLY)
                 else:
                     contact = snap((last_x + x) / 2)
                     columns.append((contact, row, left))
                     last_diff.right = snap(contact + REACH)
                     start = snap(contact - REACH)
+
+                    # keep the wider diffusion of a shared contact clear of the narrower device's gate
+                    if device.w > last_diff.device.w + 1e-9:
+                        start = max(start, snap(last_x + POLY_HALF + DIFF_TO_POLY))
+                    elif last_diff.device.w > device.w + 1e-9:
+                        last_diff.right = min(last_diff.right, snap(x - POLY_HALF - DIFF_TO_POLY))
             else:
                 if previous is not None:
                     last_index, last_net, last_x, last_diff = previous

@@ -68,6 +68,7 @@ class Layout:
     pins: dict = field(default_factory=dict)
     nets: dict = field(default_factory=dict)
     picks: dict = field(default_factory=dict)
+    least: int = None
 
     def add(self, layer, rect, net=None):
         self.shapes.append((layer, rect))
