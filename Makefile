@@ -14,10 +14,11 @@ KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1
 LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1 XOR2_1:sky130_fd_sc_hd__xor2_1
 LEAKAGE_HAND := XOR2_1:A=1,B=0
 LEAKAGE_REPORT ?= doc/leakage.md
-CASES := CASE_NAND2 CASE_NOR2 CASE_NAND3 CASE_AOI21 CASE_OAI21 CASE_AOI22 CASE_MUX2
+CASES := CASE_NAND2 CASE_NOR2 CASE_NAND3 CASE_AOI21 CASE_OAI21 CASE_AOI22 CASE_MUX2 CASE_LATCH CASE_SUM CASE_CARRY \
+	CASE_NAND2_2 CASE_NOR2_2 CASE_INV_3 CASE_XOR2_AOI
 CASES_OUT := build/cases
 
-.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block test signoff cases pending check clean
+.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block test signoff case-cells cases pending check clean
 
 all: cells
 
@@ -99,16 +100,22 @@ test: venv
 signoff: cells
 	signoff run $(CONFIG)
 
-# lay out the layout cases, judge them in drc and lvs and count the clean ones
-cases: venv
-	@rm -rf $(CASES_OUT); \
+# lay out the layout cases beside the library's tap, listing the ones that the generator refuses
+case-cells: venv
+	@rm -rf $(CASES_OUT); mkdir -p $(CASES_OUT); \
 	$(PY) -m valley.build TAP_1 --out $(CASES_OUT) || exit 1; \
-	refused=""; \
+	: > $(CASES_OUT)/refused; \
 	for name in $(CASES); do \
-		$(PY) -m valley.build $$name --cells-dir tests/cases --out $(CASES_OUT) --role logic || refused="$$refused --refused $$name"; \
-	done; \
-	status=0; signoff run signoff/cases.toml --only drc,lvs || status=$$?; \
-	$(PY) -m valley.cases --report build/signoff/cases/report.json $$refused $(CASES) || status=1; \
+		$(PY) -m valley.build $$name --cells-dir tests/cases --out $(CASES_OUT) --role logic || echo $$name >> $(CASES_OUT)/refused; \
+	done
+
+# check the cases' functions in ngspice, lay them out, judge them in drc, lvs and abutment, plant the
+# case faults, and count the clean cases
+cases: venv
+	@$(PY) -m valley.truth --cells-dir tests/cases --table tests/cases/functions.toml --out build/truth $(CASES) || exit 1; \
+	$(MAKE) --no-print-directory case-cells || exit 1; \
+	status=0; signoff run signoff/cases.toml --only drc,lvs,abutment,faults || status=$$?; \
+	$(PY) -m valley.cases --report build/signoff/cases/report.json $$(sed 's/^/--refused /' $(CASES_OUT)/refused) $(CASES) || status=1; \
 	exit $$status
 
 pending:
