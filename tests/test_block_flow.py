@@ -31,8 +31,8 @@ def test_a_cell_with_no_lef_stops_the_flow(root, tmp_path):
 
 
 @pytest.mark.parametrize("die, message", [
-    ("0 0 12 12", "the cells need 317.49 um2 but the rows hold 52.55 um2"),
-    ("0 0 40.5 14", "the cells need 317.49 um2 but the rows hold 341.58 um2"),
+    ("0 0 12 12", "the cells need 294.50 um2 but the rows hold 52.55 um2"),
+    ("0 0 38 14", "the cells need 294.50 um2 but the rows hold 319.68 um2"),
     ("0 0 5 5", "the die 0 0 5 5 is too small for the cells of valley_block"),
     ("0 0 5", "DIE_AREA must be four numbers"),
 ])

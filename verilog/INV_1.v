@@ -14,7 +14,7 @@ module INV_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.0870, 0.0519);
+        (A => Y) = (0.0869, 0.0518);
     endspecify
 endmodule
 `endcelldefine

@@ -5,10 +5,10 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 
 | Figure | Value |
 |---|---|
-| Die | 32.17 x 32.17 um |
-| Core | 27.60 x 26.18 um, 11 rows |
-| Core area | 722.6 um2 |
-| Utilisation (netlist cells and taps over core area) | 44.8% |
+| Die | 31.14 x 31.14 um |
+| Core | 26.68 x 26.18 um, 11 rows |
+| Core area | 698.5 um2 |
+| Utilisation (netlist cells and taps over core area) | 43.1% |
 | Router violations | 0 |
 
 ## Instances
@@ -16,9 +16,9 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 | Cell | Netlist | Taps | Fillers | Total |
 |---|---|---|---|---|
 | INV_1 | 64 | 0 | 0 | 64 |
-| TAP_1 | 0 | 6 | 364 | 370 |
+| TAP_1 | 0 | 6 | 363 | 369 |
 | XOR2_1 | 7 | 0 | 0 | 7 |
-| all | 71 | 6 | 364 | 441 |
+| all | 71 | 6 | 363 | 440 |
 
 ## Wire length
 
@@ -26,8 +26,8 @@ Lengths are the sums of the routed path segments in the DEF, signal nets apart f
 
 | Layer | Signal (um) | Power grid (um) |
 |---|---|---|
-| met1 | 146.02 | 331.20 |
-| met2 | 149.04 | 36.96 |
-| met3 | 33.57 | 37.92 |
+| met1 | 112.12 | 320.16 |
+| met2 | 174.39 | 36.96 |
+| met3 | 21.38 | 37.92 |
 | met4 | 0.00 | 106.64 |
-| all | 328.63 | 512.72 |
+| all | 307.89 | 501.68 |

@@ -20,7 +20,7 @@ The netlists were extracted from layout by `signoff extract`, and the bench read
 |---|---|---|---|
 | INV_1 | build/extracted/INV_1.spice | INV_1, extracted by Magic | X0 nfet_01v8 W = 0.52 um, X1 pfet_01v8_hvt W = 0.79 um |
 | sky130_fd_sc_hd__inv_1 | build/extracted/sky130_fd_sc_hd__inv_1.spice | sky130_fd_sc_hd__inv_1, extracted by Magic | X0 nfet_01v8 W = 0.65 um, X1 pfet_01v8_hvt W = 1 um |
-| XOR2_1 | build/extracted/XOR2_1.spice | XOR2_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.55 um, X1 nfet_01v8 W = 0.42 um, X2 nfet_01v8 W = 0.42 um, X3 nfet_01v8 W = 0.42 um, X4 pfet_01v8_hvt W = 0.79 um, X5 nfet_01v8 W = 0.42 um, X6 pfet_01v8_hvt W = 0.55 um, X7 pfet_01v8_hvt W = 0.55 um, X8 pfet_01v8_hvt W = 0.55 um, X9 nfet_01v8 W = 0.42 um, X10 pfet_01v8_hvt W = 0.79 um, X11 pfet_01v8_hvt W = 0.55 um, X12 pfet_01v8_hvt W = 0.79 um, X13 nfet_01v8 W = 0.42 um |
+| XOR2_1 | build/extracted/XOR2_1.spice | XOR2_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.55 um, X1 pfet_01v8_hvt W = 0.55 um, X2 nfet_01v8 W = 0.42 um, X3 nfet_01v8 W = 0.42 um, X4 nfet_01v8 W = 0.42 um, X5 nfet_01v8 W = 0.42 um, X6 pfet_01v8_hvt W = 0.55 um, X7 nfet_01v8 W = 0.42 um, X8 nfet_01v8 W = 0.42 um, X9 pfet_01v8_hvt W = 0.79 um, X10 pfet_01v8_hvt W = 0.55 um, X11 pfet_01v8_hvt W = 0.79 um, X12 pfet_01v8_hvt W = 0.79 um, X13 pfet_01v8_hvt W = 0.55 um |
 | sky130_fd_sc_hd__xor2_1 | build/extracted/sky130_fd_sc_hd__xor2_1.spice | sky130_fd_sc_hd__xor2_1, extracted by Magic | X0 pfet_01v8_hvt W = 1 um, X1 nfet_01v8 W = 0.65 um, X2 nfet_01v8 W = 0.65 um, X3 pfet_01v8_hvt W = 1 um, X4 pfet_01v8_hvt W = 1 um, X5 nfet_01v8 W = 0.65 um, X6 nfet_01v8 W = 0.65 um, X7 pfet_01v8_hvt W = 1 um, X8 pfet_01v8_hvt W = 1 um, X9 nfet_01v8 W = 0.65 um |
 
 ## Mechanisms
@@ -45,9 +45,9 @@ The sum never uses the source currents. The mechanisms of a state must add up to
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A=1 | 2.711 | 1.460 | 0.000 | gate-induced drain and source (92%) |
 | ss_100C_1v60 | INV_1 | A=1 | 3.518 | 3.427 | 0.000 | junction (60%) |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A=0 | 6.554 | 5.187 | 0.000 | channel (50%) |
-| tt_025C_1v80 | XOR2_1 | A=1 B=0 | 10.541 | 8.588 | 0.000 | gate-induced drain and source (97%) |
+| tt_025C_1v80 | XOR2_1 | A=1 B=0 | 10.540 | 8.588 | 0.000 | gate-induced drain and source (97%) |
 | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 | 3.126 | 2.423 | 0.000 | gate-induced drain and source (86%) |
-| ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.827 | 15.648 | 0.000 | junction (72%) |
+| ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.188 | 14.229 | 0.000 | junction (69%) |
 | ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | A=1 B=0 | 17.330 | 15.026 | 0.000 | channel (51%) |
 
 ## INV_1 and sky130_fd_sc_hd__inv_1
@@ -141,7 +141,7 @@ The worst state of sky130_fd_sc_hd__inv_1 at ss_100C_1v60 (A=0) splits over its 
 
 ## XOR2_1 and sky130_fd_sc_hd__xor2_1
 
-At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both cells (97% in XOR2_1 and 86% in sky130_fd_sc_hd__xor2_1), and at ss_100C_1v60 it is junction current in XOR2_1 (72%) and channel current in sky130_fd_sc_hd__xor2_1 (51%).
+At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both cells (97% in XOR2_1 and 86% in sky130_fd_sc_hd__xor2_1), and at ss_100C_1v60 it is junction current in XOR2_1 (69%) and channel current in sky130_fd_sc_hd__xor2_1 (51%).
 
 ### tt_025C_1v80
 
@@ -151,39 +151,39 @@ The mean of XOR2_1 is 354% of that of sky130_fd_sc_hd__xor2_1, and its worst sta
 |---|---|---|---|---|
 | A=0 B=0 | 7.883 | 0.000 | 3.126 | 0.000 |
 | A=0 B=1 | 8.047 | 0.000 | 3.085 | 0.000 |
-| A=1 B=0 | 10.541 | 0.000 | 0.549 | 0.000 |
-| A=1 B=1 | 7.882 | 0.000 | 2.931 | 0.000 |
+| A=1 B=0 | 10.540 | 0.000 | 0.549 | 0.000 |
+| A=1 B=1 | 7.881 | 0.000 | 2.931 | 0.000 |
 | mean | 8.588 | 0.000 | 2.423 | 0.000 |
 
 #### XOR2_1 at tt_025C_1v80
 
 | XOR2_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 | 0.139 | 7.709 | 0.036 | 0.000 | 0.000 | 7.884 | 7.883 |
+| A=0 B=0 | 0.139 | 7.709 | 0.035 | 0.000 | 0.000 | 7.883 | 7.883 |
 | A=0 B=1 | 0.282 | 7.730 | 0.036 | 0.000 | 0.000 | 8.048 | 8.047 |
-| A=1 B=0 | 0.257 | 10.254 | 0.031 | 0.000 | 0.000 | 10.542 | 10.541 |
-| A=1 B=1 | 0.139 | 7.709 | 0.034 | 0.000 | 0.000 | 7.882 | 7.882 |
-| mean | 0.204 | 8.351 | 0.034 | 0.000 | 0.000 | 8.589 | 8.588 |
+| A=1 B=0 | 0.257 | 10.254 | 0.029 | 0.000 | 0.000 | 10.540 | 10.540 |
+| A=1 B=1 | 0.139 | 7.709 | 0.033 | 0.000 | 0.000 | 7.882 | 7.881 |
+| mean | 0.204 | 8.351 | 0.034 | 0.000 | 0.000 | 8.588 | 8.588 |
 
 The worst state of XOR2_1 at tt_025C_1v80 (A=1 B=0) splits over its transistors as follows.
 
 | XOR2_1 at tt_025C_1v80, A=1 B=0 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
 |---|---|---|---|---|---|---|
-| X0 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X1 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X0 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.003 | 0.000 | 0.000 | 2.558 |
+| X1 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.003 | 0.000 | 0.000 | 2.558 |
 | X2 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | X3 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X4 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
 | X5 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
 | X6 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X7 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X8 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X9 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
-| X10 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X11 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X12 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
-| X13 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
-| all | 0.257 | 10.254 | 0.031 | 0.000 | 0.000 | 10.542 |
+| X7 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X8 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X9 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.003 | 0.000 | 0.000 | 2.634 |
+| X10 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X11 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X12 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X13 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 0.257 | 10.254 | 0.029 | 0.000 | 0.000 | 10.540 |
 
 #### sky130_fd_sc_hd__xor2_1 at tt_025C_1v80
 
@@ -213,45 +213,45 @@ The worst state of sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 (A=0 B=0) splits over
 
 ### ss_100C_1v60
 
-The mean of XOR2_1 is 104% of that of sky130_fd_sc_hd__xor2_1, and its worst state 97% of the kit cell's worst state.
+The mean of XOR2_1 is 95% of that of sky130_fd_sc_hd__xor2_1, and its worst state 93% of the kit cell's worst state.
 
 | State at ss_100C_1v60 | XOR2_1 (pW) | XOR2_1 inputs (pW) | sky130_fd_sc_hd__xor2_1 (pW) | sky130_fd_sc_hd__xor2_1 inputs (pW) |
 |---|---|---|---|---|
-| A=0 B=0 | 16.306 | 0.000 | 14.395 | 0.000 |
-| A=0 B=1 | 16.827 | 0.000 | 17.157 | 0.000 |
-| A=1 B=0 | 14.633 | 0.000 | 17.330 | 0.000 |
-| A=1 B=1 | 14.824 | 0.000 | 11.222 | 0.000 |
-| mean | 15.648 | 0.000 | 15.026 | 0.000 |
+| A=0 B=0 | 15.829 | 0.000 | 14.395 | 0.000 |
+| A=0 B=1 | 16.188 | 0.000 | 17.157 | 0.000 |
+| A=1 B=0 | 12.157 | 0.000 | 17.330 | 0.000 |
+| A=1 B=1 | 12.740 | 0.000 | 11.222 | 0.000 |
+| mean | 14.229 | 0.000 | 15.026 | 0.000 |
 
 #### XOR2_1 at ss_100C_1v60
 
 | XOR2_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 | 1.924 | 1.799 | 12.583 | 0.000 | 0.000 | 16.306 | 16.306 |
-| A=0 B=1 | 2.974 | 1.985 | 11.868 | 0.000 | 0.000 | 16.827 | 16.827 |
-| A=1 B=0 | 2.694 | 2.456 | 9.483 | 0.000 | 0.000 | 14.633 | 14.633 |
-| A=1 B=1 | 1.924 | 1.799 | 11.101 | 0.000 | 0.000 | 14.824 | 14.824 |
-| mean | 2.379 | 2.010 | 11.259 | 0.000 | 0.000 | 15.647 | 15.648 |
+| A=0 B=0 | 1.924 | 1.799 | 12.106 | 0.000 | 0.000 | 15.829 | 15.829 |
+| A=0 B=1 | 2.963 | 1.985 | 11.240 | 0.000 | 0.000 | 16.188 | 16.188 |
+| A=1 B=0 | 2.694 | 2.456 | 7.007 | 0.000 | 0.000 | 12.157 | 12.157 |
+| A=1 B=1 | 1.924 | 1.799 | 9.017 | 0.000 | 0.000 | 12.740 | 12.740 |
+| mean | 2.376 | 2.010 | 9.843 | 0.000 | 0.000 | 14.228 | 14.229 |
 
 The worst state of XOR2_1 at ss_100C_1v60 (A=0 B=1) splits over its transistors as follows.
 
 | XOR2_1 at ss_100C_1v60, A=0 B=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
 |---|---|---|---|---|---|---|
-| X0 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.373 | 0.000 | 0.000 | 2.496 |
-| X1 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X2 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
-| X3 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
-| X4 pfet_01v8_hvt W = 0.79 um | 0.450 | 0.013 | 0.751 | 0.000 | 0.000 | 1.215 |
-| X5 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
-| X6 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X7 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 0.946 | 0.000 | 0.000 | 2.070 |
-| X8 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X9 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X10 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X11 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 0.946 | 0.000 | 0.000 | 2.070 |
-| X12 pfet_01v8_hvt W = 0.79 um | 0.517 | 0.000 | 1.700 | 0.000 | 0.000 | 2.217 |
-| X13 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
-| all | 2.974 | 1.985 | 11.868 | 0.000 | 0.000 | 16.827 |
+| X0 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X2 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 2.056 | 0.000 | 0.000 | 2.208 |
+| X3 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 2.056 | 0.000 | 0.000 | 2.208 |
+| X4 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| X5 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X6 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.007 | 0.000 | 0.000 | 2.130 |
+| X7 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| X8 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X9 pfet_01v8_hvt W = 0.79 um | 0.505 | 0.000 | 1.313 | 0.000 | 0.000 | 1.818 |
+| X10 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 0.501 | 0.000 | 0.000 | 1.624 |
+| X11 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X12 pfet_01v8_hvt W = 0.79 um | 0.451 | 0.013 | 0.730 | 0.000 | 0.000 | 1.195 |
+| X13 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 0.501 | 0.000 | 0.000 | 1.624 |
+| all | 2.963 | 1.985 | 11.240 | 0.000 | 0.000 | 16.188 |
 
 #### sky130_fd_sc_hd__xor2_1 at ss_100C_1v60
 
@@ -287,75 +287,75 @@ The state shown is XOR2_1 at tt_025C_1v80 with A=1 B=0, chosen with `--hand`, wh
 
 | Transistor (XOR2_1 at tt_025C_1v80, A=1 B=0) | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |
 |---|---|---|---|---|---|---|---|
-| X0 (pfet_01v8_hvt) | channel | `id` | VPWR | xnor | 5.56467 | 1.8 | 0.0100164 |
-| X0 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xnor | 3.20288e-05 | 1.8 | 5.76518e-08 |
-| X0 (pfet_01v8_hvt) | GISL | `igisl` | VPB | xnor | 1413.42 | 1.8 | 2.54415 |
-| X0 (pfet_01v8_hvt) | drain junction | `ibd` | VPWR | VPB | 2.27848e-10 | 0 | 0 |
-| X0 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xnor | 2.13591 | 1.8 | 0.00384463 |
-| X1 (nfet_01v8) | channel | `id` | bn | xnor | 30.1902 | 1.8 | 0.0543424 |
-| X1 (nfet_01v8) | impact ionisation | `isub` | bn | VNB | 0.0217819 | 1.8 | 3.92073e-05 |
-| X1 (nfet_01v8) | drain junction | `ibd` | bn | VNB | 2.13594 | 1.8 | 0.00384468 |
-| X1 (nfet_01v8) | source junction | `ibs` | xnor | VNB | 3.02822e-07 | 1.99182e-08 | 6.03167e-18 |
-| X2 (nfet_01v8) | channel | `id` | xnor | an | 2914.99 | 6.69527e-09 | 1.95166e-08 |
-| X2 (nfet_01v8) | impact ionisation | `isub` | xnor | VNB | 7.12363e-22 | 1.99182e-08 | 1.4189e-32 |
-| X2 (nfet_01v8) | drain junction | `ibd` | xnor | VNB | 2.93039e-07 | 1.99182e-08 | 5.83682e-18 |
-| X2 (nfet_01v8) | source junction | `ibs` | an | VNB | 2.10648e-07 | 1.32229e-08 | 2.78538e-18 |
-| X3 (nfet_01v8) | channel | `id` | an | VGND | 5757.01 | 1.32229e-08 | 7.61247e-08 |
-| X3 (nfet_01v8) | impact ionisation | `isub` | an | VNB | 2.77857e-21 | 1.32229e-08 | 3.67409e-32 |
-| X3 (nfet_01v8) | drain junction | `ibd` | an | VNB | 1.81843e-07 | 1.32229e-08 | 2.4045e-18 |
-| X3 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 1.51841e-08 | 0 | 0 |
-| X4 (pfet_01v8_hvt) | channel | `id` | VPWR | pu | 5.45857 | 2.90001e-11 | 1.58299e-13 |
-| X4 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | pu | 2.33808e-30 | 2.90001e-11 | 6.78047e-44 |
-| X4 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | pu | 2.23373e-10 | 2.90001e-11 | 6.47785e-24 |
-| X4 (pfet_01v8_hvt) | source junction | `ibs` | VPB | VPWR | 1.54115e-11 | 0 | 0 |
-| X5 (nfet_01v8) | channel | `id` | X | VGND | 30.1903 | 1.8 | 0.0543425 |
-| X5 (nfet_01v8) | impact ionisation | `isub` | X | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
-| X5 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 7.94533e-11 | 0 | 0 |
-| X5 (nfet_01v8) | source junction | `ibs` | X | VNB | 2.27159 | 1.8 | 0.00408885 |
-| X6 (pfet_01v8_hvt) | channel | `id` | xor | an | 5.56467 | 1.8 | 0.0100164 |
-| X6 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | an | 3.20288e-05 | 1.8 | 5.76518e-08 |
-| X6 (pfet_01v8_hvt) | GISL | `igisl` | VPB | an | 1413.42 | 1.8 | 2.54415 |
-| X6 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xor | 9.09207e-09 | 1.127e-09 | 1.02468e-20 |
-| X6 (pfet_01v8_hvt) | source junction | `ibs` | VPB | an | 2.03136 | 1.8 | 0.00365645 |
-| X7 (pfet_01v8_hvt) | channel | `id` | bn | xor | 38.0465 | 3.04e-10 | 1.15661e-11 |
-| X7 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xor | 1.57396e-28 | 1.127e-09 | 1.77385e-40 |
-| X7 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | bn | 6.89214e-09 | 8.23e-10 | 5.67223e-21 |
-| X7 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xor | 9.04194e-09 | 1.127e-09 | 1.01903e-20 |
-| X8 (pfet_01v8_hvt) | channel | `id` | VPWR | an | 5.56467 | 1.8 | 0.0100164 |
-| X8 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | an | 3.20288e-05 | 1.8 | 5.76518e-08 |
-| X8 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | an | 1413.42 | 1.8 | 2.54415 |
-| X8 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | an | 2.03136 | 1.8 | 0.00365645 |
-| X8 (pfet_01v8_hvt) | source junction | `ibs` | VPWR | VPB | 1.77026e-10 | 0 | 0 |
-| X9 (nfet_01v8) | channel | `id` | bn | VGND | 30.1902 | 1.8 | 0.0543424 |
-| X9 (nfet_01v8) | impact ionisation | `isub` | bn | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
-| X9 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 1.00073e-10 | 0 | 0 |
-| X9 (nfet_01v8) | source junction | `ibs` | bn | VNB | 2.13594 | 1.8 | 0.00384468 |
-| X10 (pfet_01v8_hvt) | channel | `id` | VPWR | X | 32.4646 | 1.73e-10 | 5.61638e-12 |
-| X10 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | X | 8.2704e-29 | 1.73e-10 | 1.43078e-41 |
-| X10 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 9.93222e-11 | 0 | 0 |
-| X10 (pfet_01v8_hvt) | source junction | `ibs` | VPB | X | 3.04927e-09 | 1.73e-10 | 5.27525e-22 |
-| X11 (pfet_01v8_hvt) | channel | `id` | VPWR | bn | 102.741 | 8.23e-10 | 8.4556e-11 |
-| X11 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | bn | 1.14776e-27 | 8.23e-10 | 9.44609e-40 |
-| X11 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 6.40339e-10 | 0 | 0 |
-| X11 (pfet_01v8_hvt) | source junction | `ibs` | VPB | bn | 6.26385e-09 | 8.23e-10 | 5.15515e-21 |
-| X12 (pfet_01v8_hvt) | channel | `id` | pu | xnor | 5.45865 | 1.8 | 0.00982557 |
-| X12 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xnor | 3.14644e-05 | 1.8 | 5.66359e-08 |
-| X12 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | xnor | 1456.19 | 1.8 | 2.62114 |
-| X12 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xnor | 2.0319 | 1.8 | 0.00365741 |
-| X12 (pfet_01v8_hvt) | source junction | `ibs` | VPB | pu | 1.04959e-10 | 2.90001e-11 | 3.04382e-24 |
-| X13 (nfet_01v8) | channel | `id` | xor | VGND | 30.1903 | 1.8 | 0.0543425 |
-| X13 (nfet_01v8) | impact ionisation | `isub` | xor | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
-| X13 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 1.00059e-10 | 0 | 0 |
-| X13 (nfet_01v8) | source junction | `ibs` | xor | VNB | 2.27159 | 1.8 | 0.00408885 |
+| X0 (pfet_01v8_hvt) | channel | `id` | xor | an | 5.56468 | 1.8 | 0.0100164 |
+| X0 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | an | 3.20288e-05 | 1.8 | 5.76519e-08 |
+| X0 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | an | 1413.42 | 1.8 | 2.54415 |
+| X0 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | an | 1.94405 | 1.8 | 0.0034993 |
+| X0 (pfet_01v8_hvt) | source junction | `ibs` | xor | VPB | 2.65997e-07 | 4.1906e-08 | 1.11469e-17 |
+| X1 (pfet_01v8_hvt) | channel | `id` | VPWR | an | 5.56467 | 1.8 | 0.0100164 |
+| X1 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | an | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X1 (pfet_01v8_hvt) | GISL | `igisl` | VPB | an | 1413.42 | 1.8 | 2.54415 |
+| X1 (pfet_01v8_hvt) | drain junction | `ibd` | VPWR | VPB | 1.27389e-10 | 0 | 0 |
+| X1 (pfet_01v8_hvt) | source junction | `ibs` | VPB | an | 1.94405 | 1.8 | 0.0034993 |
+| X2 (nfet_01v8) | channel | `id` | an | VGND | 5756.66 | 1.32221e-08 | 7.61153e-08 |
+| X2 (nfet_01v8) | impact ionisation | `isub` | an | VNB | 2.77823e-21 | 1.32221e-08 | 3.67341e-32 |
+| X2 (nfet_01v8) | drain junction | `ibd` | an | VNB | 2.39136e-07 | 1.32221e-08 | 3.16188e-18 |
+| X2 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 1.91209e-08 | 0 | 0 |
+| X3 (nfet_01v8) | channel | `id` | xnor | an | 2911.87 | 6.68938e-09 | 1.94786e-08 |
+| X3 (nfet_01v8) | impact ionisation | `isub` | xnor | VNB | 7.10837e-22 | 1.99115e-08 | 1.41538e-32 |
+| X3 (nfet_01v8) | drain junction | `ibd` | xnor | VNB | 2.92938e-07 | 1.99115e-08 | 5.83284e-18 |
+| X3 (nfet_01v8) | source junction | `ibs` | an | VNB | 2.77015e-07 | 1.32221e-08 | 3.66273e-18 |
+| X4 (nfet_01v8) | channel | `id` | X | VGND | 30.1903 | 1.8 | 0.0543425 |
+| X4 (nfet_01v8) | impact ionisation | `isub` | X | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X4 (nfet_01v8) | drain junction | `ibd` | X | VNB | 2.27159 | 1.8 | 0.00408885 |
+| X4 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 4.80433e-11 | 0 | 0 |
+| X5 (nfet_01v8) | channel | `id` | bn | xnor | 30.1902 | 1.8 | 0.0543424 |
+| X5 (nfet_01v8) | impact ionisation | `isub` | bn | VNB | 0.0217819 | 1.8 | 3.92073e-05 |
+| X5 (nfet_01v8) | drain junction | `ibd` | xnor | VNB | 3.0272e-07 | 1.99115e-08 | 6.02761e-18 |
+| X5 (nfet_01v8) | source junction | `ibs` | bn | VNB | 1.97748 | 1.8 | 0.00355946 |
+| X6 (pfet_01v8_hvt) | channel | `id` | VPWR | xnor | 5.56466 | 1.8 | 0.0100164 |
+| X6 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xnor | 3.20287e-05 | 1.8 | 5.76517e-08 |
+| X6 (pfet_01v8_hvt) | GISL | `igisl` | VPB | xnor | 1413.42 | 1.8 | 2.54415 |
+| X6 (pfet_01v8_hvt) | drain junction | `ibd` | VPWR | VPB | 1.31372e-10 | 0 | 0 |
+| X6 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xnor | 2.04623 | 1.8 | 0.00368321 |
+| X7 (nfet_01v8) | channel | `id` | xor | VGND | 30.1903 | 1.8 | 0.0543425 |
+| X7 (nfet_01v8) | impact ionisation | `isub` | xor | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X7 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 4.80439e-11 | 0 | 0 |
+| X7 (nfet_01v8) | source junction | `ibs` | xor | VNB | 2.27159 | 1.8 | 0.00408885 |
+| X8 (nfet_01v8) | channel | `id` | bn | VGND | 30.1902 | 1.8 | 0.0543424 |
+| X8 (nfet_01v8) | impact ionisation | `isub` | bn | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X8 (nfet_01v8) | drain junction | `ibd` | bn | VNB | 1.97748 | 1.8 | 0.00355946 |
+| X8 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 1.00086e-10 | 0 | 0 |
+| X9 (pfet_01v8_hvt) | channel | `id` | pu | xnor | 5.45865 | 1.8 | 0.00982557 |
+| X9 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xnor | 3.14644e-05 | 1.8 | 5.66359e-08 |
+| X9 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | xnor | 1456.19 | 1.8 | 2.62114 |
+| X9 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xnor | 1.94222 | 1.8 | 0.00349599 |
+| X9 (pfet_01v8_hvt) | source junction | `ibs` | VPB | pu | 1.02374e-10 | 2.90001e-11 | 2.96885e-24 |
+| X10 (pfet_01v8_hvt) | channel | `id` | xor | bn | 6177.04 | 4.2669e-08 | 2.63568e-07 |
+| X10 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | bn | 4.14879e-24 | 7.63e-10 | 3.16553e-36 |
+| X10 (pfet_01v8_hvt) | drain junction | `ibd` | xor | VPB | 2.66036e-07 | 4.1906e-08 | 1.11485e-17 |
+| X10 (pfet_01v8_hvt) | source junction | `ibs` | VPB | bn | 3.75117e-09 | 7.63e-10 | 2.86214e-21 |
+| X11 (pfet_01v8_hvt) | channel | `id` | VPWR | X | 32.4666 | 1.73e-10 | 5.61672e-12 |
+| X11 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | X | 8.27161e-29 | 1.73e-10 | 1.43099e-41 |
+| X11 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | X | 3.04944e-09 | 1.73e-10 | 5.27554e-22 |
+| X11 (pfet_01v8_hvt) | source junction | `ibs` | VPB | VPWR | 6.43859e-11 | 0 | 0 |
+| X12 (pfet_01v8_hvt) | channel | `id` | VPWR | pu | 5.45891 | 2.90001e-11 | 1.58309e-13 |
+| X12 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | pu | 2.33823e-30 | 2.90001e-11 | 6.78089e-44 |
+| X12 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | pu | 2.17841e-10 | 2.90001e-11 | 6.31741e-24 |
+| X12 (pfet_01v8_hvt) | source junction | `ibs` | VPB | VPWR | 1.03095e-11 | 0 | 0 |
+| X13 (pfet_01v8_hvt) | channel | `id` | VPWR | bn | 94.0992 | 7.63e-10 | 7.17977e-11 |
+| X13 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | bn | 9.62796e-28 | 7.63e-10 | 7.34614e-40 |
+| X13 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | bn | 3.38378e-09 | 7.63e-10 | 2.58182e-21 |
+| X13 (pfet_01v8_hvt) | source junction | `ibs` | VPB | VPWR | 8.70419e-10 | 0 | 0 |
 
 The quantities `igb`, `igcd`, `igcs`, `igd`, `igs` printed zero for every transistor in this state.
 
 | Sum (XOR2_1 at tt_025C_1v80, A=1 B=0) | Value |
 |---|---|
-| Current that the parts draw from VPWR, VPB, A and B | 5856.46 fA |
-| Current that the parts return to VGND and VNB | 5856.49 fA |
-| Hand sum, the power of every part | 10.5417 pW |
-| Terminal total from the sources | 10.5409 pW |
-| Difference | +0.0077% |
+| Current that the parts draw from VPWR, VPB, A and B | 5847.47 fA |
+| Current that the parts return to VGND and VNB | 5855.81 fA |
+| Hand sum, the power of every part | 10.5405 pW |
+| Terminal total from the sources | 10.5397 pW |
+| Difference | +0.0071% |
 
 A transistor that is on has almost no voltage across it and adds little to the power, so the balance of drawn and returned current covers it instead.

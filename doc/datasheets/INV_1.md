@@ -27,7 +27,7 @@ The width and height are the SIZE of the LEF abstract, and the area is that of t
 
 | Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) | Max capacitance at tt_025C_1v80 (fF) | Max capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.00 | 1.96 | n/a | n/a |
+| A | input | 1.99 | 1.94 | n/a | n/a |
 | Y | output | n/a | n/a | 110 | 79.2 |
 
 An output's max capacitance is the largest load at which its slowest transition stays within the library's max transition of 1.5 ns, so keep the load that you connect below it.
@@ -52,8 +52,8 @@ Each figure is the Liberty table entry at one of two index points. The first is 
 
 | Arc | Sense | Edge | Input transition (ns) | Load (fF) | Delay at tt_025C_1v80 (ps) | Delay at ss_100C_1v60 (ps) | Transition at tt_025C_1v80 (ps) | Transition at ss_100C_1v60 (ps) |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | negative_unate | rise | 0.07 | 4.00 | 87.0 | 113 | 68.7 | 96.8 |
-| A to Y | negative_unate | fall | 0.07 | 4.00 | 51.9 | 70.7 | 34.5 | 46.5 |
+| A to Y | negative_unate | rise | 0.07 | 4.00 | 86.9 | 113 | 68.8 | 96.9 |
+| A to Y | negative_unate | fall | 0.07 | 4.00 | 51.8 | 70.6 | 34.5 | 46.5 |
 | A to Y | negative_unate | rise | 0.35 | 25.0 | 413 | 527 | 349 | 482 |
 | A to Y | negative_unate | fall | 0.35 | 25.0 | 244 | 329 | 181 | 239 |
 
@@ -63,10 +63,10 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 
 | Arc | Edge | Input transition (ns) | Load (fF) | Energy at tt_025C_1v80 (fJ) | Energy at ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|
-| A to Y | rise | 0.07 | 4.00 | 5.61 | 4.61 |
-| A to Y | fall | 0.07 | 4.00 | -0.614 | -0.298 |
-| A to Y | rise | 0.35 | 25.0 | 5.67 | 4.63 |
-| A to Y | fall | 0.35 | 25.0 | -0.551 | -0.276 |
+| A to Y | rise | 0.07 | 4.00 | 5.56 | 4.57 |
+| A to Y | fall | 0.07 | 4.00 | -0.562 | -0.258 |
+| A to Y | rise | 0.35 | 25.0 | 5.63 | 4.59 |
+| A to Y | fall | 0.35 | 25.0 | -0.499 | -0.236 |
 
 ## Leakage
 

@@ -15,11 +15,11 @@ The picture shows the nwell, diff, tap, poly, li1, licon, met1 and mcon shapes o
 
 | Figure | Value |
 |---|---|
-| Width (sites) | 14 |
-| Width (um) | 6.440 |
+| Width (sites) | 11 |
+| Width (um) | 5.060 |
 | Height (um) | 2.380 |
-| Area at tt_025C_1v80 (um2) | 15.3272 |
-| Area at ss_100C_1v60 (um2) | 15.3272 |
+| Area at tt_025C_1v80 (um2) | 12.0428 |
+| Area at ss_100C_1v60 (um2) | 12.0428 |
 
 The width and height are the SIZE of the LEF abstract, and the area is that of the Liberty cell at each corner, which equals their product. A site is 0.46 um wide.
 
@@ -27,9 +27,9 @@ The width and height are the SIZE of the LEF abstract, and the area is that of t
 
 | Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) | Max capacitance at tt_025C_1v80 (fF) | Max capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| A | input | 1.71 | 1.66 | n/a | n/a |
-| B | input | 1.69 | 1.64 | n/a | n/a |
-| X | output | n/a | n/a | 112 | 80.2 |
+| A | input | 1.85 | 1.80 | n/a | n/a |
+| B | input | 1.73 | 1.68 | n/a | n/a |
+| X | output | n/a | n/a | 112 | 80.3 |
 
 An output's max capacitance is the largest load at which its slowest transition stays within the library's max transition of 1.5 ns, so keep the load that you connect below it.
 
@@ -67,30 +67,30 @@ Where an arc depends on the level of another input, Liberty gives a timing group
 
 | Arc | Side state | Sense | Edge | Input transition (ns) | Load (fF) | Delay at tt_025C_1v80 (ps) | Delay at ss_100C_1v60 (ps) | Transition at tt_025C_1v80 (ps) | Transition at ss_100C_1v60 (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| A to X | any | non_unate | rise | 0.07 | 4.00 | 425 | 720 | 85.5 | 126 |
-| A to X | any | non_unate | fall | 0.07 | 4.00 | 469 | 1634 | 209 | 565 |
-| A to X | any | non_unate | rise | 0.35 | 25.0 | 759 | 1155 | 353 | 496 |
-| A to X | any | non_unate | fall | 0.35 | 25.0 | 748 | 1972 | 198 | 328 |
-| A to X | `!B` | positive_unate | rise | 0.07 | 4.00 | 325 | 569 | 85.6 | 126 |
-| A to X | `!B` | positive_unate | fall | 0.07 | 4.00 | 469 | 1634 | 209 | 565 |
-| A to X | `!B` | positive_unate | rise | 0.35 | 25.0 | 624 | 981 | 352 | 495 |
-| A to X | `!B` | positive_unate | fall | 0.35 | 25.0 | 748 | 1972 | 198 | 328 |
-| A to X | `B` | negative_unate | rise | 0.07 | 4.00 | 425 | 720 | 85.5 | 126 |
-| A to X | `B` | negative_unate | fall | 0.07 | 4.00 | 313 | 501 | 58.0 | 94.8 |
-| A to X | `B` | negative_unate | rise | 0.35 | 25.0 | 759 | 1155 | 353 | 496 |
-| A to X | `B` | negative_unate | fall | 0.35 | 25.0 | 502 | 807 | 182 | 305 |
-| B to X | any | non_unate | rise | 0.07 | 4.00 | 411 | 690 | 85.6 | 126 |
-| B to X | any | non_unate | fall | 0.07 | 4.00 | 454 | 1608 | 210 | 583 |
-| B to X | any | non_unate | rise | 0.35 | 25.0 | 746 | 1123 | 352 | 495 |
-| B to X | any | non_unate | fall | 0.35 | 25.0 | 733 | 1946 | 198 | 328 |
-| B to X | `!A` | positive_unate | rise | 0.07 | 4.00 | 330 | 584 | 85.5 | 126 |
-| B to X | `!A` | positive_unate | fall | 0.07 | 4.00 | 454 | 1608 | 210 | 583 |
-| B to X | `!A` | positive_unate | rise | 0.35 | 25.0 | 629 | 997 | 353 | 496 |
-| B to X | `!A` | positive_unate | fall | 0.35 | 25.0 | 733 | 1946 | 198 | 328 |
-| B to X | `A` | negative_unate | rise | 0.07 | 4.00 | 411 | 690 | 85.6 | 126 |
-| B to X | `A` | negative_unate | fall | 0.07 | 4.00 | 295 | 473 | 58.1 | 94.9 |
-| B to X | `A` | negative_unate | rise | 0.35 | 25.0 | 746 | 1123 | 352 | 495 |
-| B to X | `A` | negative_unate | fall | 0.35 | 25.0 | 486 | 780 | 182 | 305 |
+| A to X | any | non_unate | rise | 0.07 | 4.00 | 382 | 644 | 81.6 | 120 |
+| A to X | any | non_unate | fall | 0.07 | 4.00 | 441 | 1454 | 177 | 447 |
+| A to X | any | non_unate | rise | 0.35 | 25.0 | 713 | 1073 | 351 | 492 |
+| A to X | any | non_unate | fall | 0.35 | 25.0 | 706 | 1780 | 191 | 318 |
+| A to X | `!B` | positive_unate | rise | 0.07 | 4.00 | 291 | 506 | 81.8 | 120 |
+| A to X | `!B` | positive_unate | fall | 0.07 | 4.00 | 441 | 1454 | 177 | 447 |
+| A to X | `!B` | positive_unate | rise | 0.35 | 25.0 | 590 | 914 | 350 | 491 |
+| A to X | `!B` | positive_unate | fall | 0.35 | 25.0 | 706 | 1780 | 191 | 318 |
+| A to X | `B` | negative_unate | rise | 0.07 | 4.00 | 382 | 644 | 81.6 | 120 |
+| A to X | `B` | negative_unate | fall | 0.07 | 4.00 | 278 | 443 | 52.6 | 86.3 |
+| A to X | `B` | negative_unate | rise | 0.35 | 25.0 | 713 | 1073 | 351 | 492 |
+| A to X | `B` | negative_unate | fall | 0.35 | 25.0 | 463 | 745 | 181 | 303 |
+| B to X | any | non_unate | rise | 0.07 | 4.00 | 371 | 614 | 81.8 | 120 |
+| B to X | any | non_unate | fall | 0.07 | 4.00 | 409 | 1395 | 179 | 490 |
+| B to X | any | non_unate | rise | 0.35 | 25.0 | 702 | 1043 | 350 | 491 |
+| B to X | any | non_unate | fall | 0.35 | 25.0 | 674 | 1719 | 192 | 318 |
+| B to X | `!A` | positive_unate | rise | 0.07 | 4.00 | 290 | 508 | 81.6 | 120 |
+| B to X | `!A` | positive_unate | fall | 0.07 | 4.00 | 409 | 1395 | 179 | 490 |
+| B to X | `!A` | positive_unate | rise | 0.35 | 25.0 | 589 | 919 | 351 | 492 |
+| B to X | `!A` | positive_unate | fall | 0.35 | 25.0 | 674 | 1719 | 192 | 318 |
+| B to X | `A` | negative_unate | rise | 0.07 | 4.00 | 371 | 614 | 81.8 | 120 |
+| B to X | `A` | negative_unate | fall | 0.07 | 4.00 | 261 | 417 | 52.6 | 86.2 |
+| B to X | `A` | negative_unate | rise | 0.35 | 25.0 | 702 | 1043 | 350 | 491 |
+| B to X | `A` | negative_unate | fall | 0.35 | 25.0 | 445 | 716 | 181 | 303 |
 
 ## Internal energy
 
@@ -98,22 +98,22 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 
 | Arc | Side state | Edge | Input transition (ns) | Load (fF) | Energy at tt_025C_1v80 (fJ) | Energy at ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|
-| A to X | `!B` | rise | 0.07 | 4.00 | 40.8 | 33.6 |
-| A to X | `!B` | fall | 0.07 | 4.00 | 27.2 | 23.0 |
-| A to X | `!B` | rise | 0.35 | 25.0 | 43.9 | 34.1 |
-| A to X | `!B` | fall | 0.35 | 25.0 | 26.9 | 22.3 |
-| A to X | `B` | rise | 0.07 | 4.00 | 49.2 | 40.7 |
-| A to X | `B` | fall | 0.07 | 4.00 | 28.6 | 22.9 |
-| A to X | `B` | rise | 0.35 | 25.0 | 49.6 | 40.7 |
-| A to X | `B` | fall | 0.35 | 25.0 | 28.1 | 22.7 |
-| B to X | `!A` | rise | 0.07 | 4.00 | 40.8 | 34.2 |
-| B to X | `!A` | fall | 0.07 | 4.00 | 27.8 | 23.5 |
-| B to X | `!A` | rise | 0.35 | 25.0 | 43.9 | 34.8 |
-| B to X | `!A` | fall | 0.35 | 25.0 | 27.6 | 22.8 |
-| B to X | `A` | rise | 0.07 | 4.00 | 46.7 | 38.1 |
-| B to X | `A` | fall | 0.07 | 4.00 | 26.8 | 21.6 |
-| B to X | `A` | rise | 0.35 | 25.0 | 47.1 | 38.1 |
-| B to X | `A` | fall | 0.35 | 25.0 | 26.3 | 21.4 |
+| A to X | `!B` | rise | 0.07 | 4.00 | 34.2 | 28.2 |
+| A to X | `!B` | fall | 0.07 | 4.00 | 26.3 | 22.1 |
+| A to X | `!B` | rise | 0.35 | 25.0 | 37.7 | 28.7 |
+| A to X | `!B` | fall | 0.35 | 25.0 | 26.0 | 21.5 |
+| A to X | `B` | rise | 0.07 | 4.00 | 43.1 | 35.7 |
+| A to X | `B` | fall | 0.07 | 4.00 | 24.9 | 20.0 |
+| A to X | `B` | rise | 0.35 | 25.0 | 43.5 | 35.8 |
+| A to X | `B` | fall | 0.35 | 25.0 | 24.5 | 19.8 |
+| B to X | `!A` | rise | 0.07 | 4.00 | 34.2 | 28.7 |
+| B to X | `!A` | fall | 0.07 | 4.00 | 25.6 | 21.4 |
+| B to X | `!A` | rise | 0.35 | 25.0 | 38.1 | 29.6 |
+| B to X | `!A` | fall | 0.35 | 25.0 | 25.3 | 20.8 |
+| B to X | `A` | rise | 0.07 | 4.00 | 40.2 | 32.7 |
+| B to X | `A` | fall | 0.07 | 4.00 | 23.6 | 19.1 |
+| B to X | `A` | rise | 0.35 | 25.0 | 40.8 | 32.7 |
+| B to X | `A` | fall | 0.35 | 25.0 | 23.3 | 18.9 |
 
 ## Leakage
 
@@ -121,11 +121,11 @@ Leakage is given for every input state, and the mean over the states is the Libe
 
 | State | Leakage at tt_025C_1v80 (pW) | Leakage at ss_100C_1v60 (pW) |
 |---|---|---|
-| `!A&!B` | 7.88 | 16.3 |
-| `!A&B` | 8.05 | 16.8 |
-| `A&!B` | 10.5 | 14.6 |
-| `A&B` | 7.88 | 14.8 |
-| mean | 8.59 | 15.6 |
+| `!A&!B` | 7.88 | 15.8 |
+| `!A&B` | 8.05 | 16.2 |
+| `A&!B` | 10.5 | 12.2 |
+| `A&B` | 7.88 | 12.7 |
+| mean | 8.59 | 14.2 |
 
 ## Source
 
