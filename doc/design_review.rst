@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U3 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U2 to U4 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ This table follows each finding of the review of the library plan to its fix and
      - At the default gmin a leakage bench reads 1.92 pA against 0.125 pA, VPWR alone misses the well current, and a plain .op of a latch settles at mid-rail.
      - high
      - gmin = 1e-15 in [spice] options for every simulation. Leakage is the current from VPWR plus VPB, and flip-flop states are set by a transient or .nodeset and checked at the rails.
-     - gmin is set in ``signoff/valley.toml``, which ``valley.characterise`` and ``valley.leakage`` read too. Both take leakage as the sum of voltage times current over VPWR, VPB and every input pin. The hand-sum section of ``doc/leakage.md`` adds up the power of every BSIM4 current of XOR2_1 at tt_025C_1v80 with A = 1 and B = 0 (10.5417 pW) beside the terminal total from the sources (10.5409 pW), and ``tests/test_leakage.py`` compares the device sum with the terminal total in every state of INV_1 and works the pfet's gate-induced drain current out from the model's formula. The flip-flop bench waits for DFSR_1.
+     - gmin is set in ``signoff/valley.toml``, which ``valley.characterise`` and ``valley.leakage`` read too. Both take leakage as the sum of voltage times current over VPWR, VPB and every input pin. The hand-sum section of ``doc/leakage.md`` adds up the power of every BSIM4 current of XOR2_1 at tt_025C_1v80 with A = 1 and B = 0 (10.5405 pW) beside the terminal total from the sources (10.5397 pW), and ``tests/test_leakage.py`` compares the device sum with the terminal total in every state of INV_1 and works the pfet's gate-induced drain current out from the model's formula. The flip-flop bench waits for DFSR_1.
      - built for INV_1
    * - R7
      - Contacted gates at the 0.46 um site pitch leave poly pads 0.19 um apart, and separate NPC squares break npc.2.
@@ -109,9 +109,21 @@ This table follows each finding of the review of the library plan to its fix and
      - The leakage study splits each state per device and mechanism from the operating point, checks the parts against the terminal total, and compares one state with a hand sum.
      - ``valley.leakage`` splits every state of INV_1, XOR2_1 and the kit's cells into channel, gate-induced drain and source, junction, gate and impact ionisation, checks each against the terminal total within 2%, and shows XOR2_1 with A = 1 and B = 0 term by term. XOR2_1 was sized from single-device runs of the schematic, and the device floor has not been repeated on extracted netlists.
      - partly built
+   * - U2
+     - Ranking placements adds no track. Every boundary between gate columns has the same five met1 tracks and one li1 track above the poly contacts, and poly contacts 0.48 um apart leave no li1 path across the contact row, so a placement whose nets need more at a boundary fails at every spread. CASE_MUX2 routed at no spread, and the placer's count of crossings by slot read 0 for multiplexers and latches whose contacts sat at different x.
+     - high
+     - The placer keeps a cut budget. At each boundary between gate columns it counts by x the nets that must pass, against the met1 and li1 tracks that pass it, and a net that must cross the contact row on met1 counts twice. Each net whose n and p contacts share no column gets one boundary opened beside one of its contacts, where the two poly contacts are kept 0.68 um apart so that li1 crosses, and every placement is offered with and without its openings. Candidates are ranked by sites, then by boundaries over budget, then by the nets summed over every boundary. The router applies every spacing rule within a net too (licon.2, ct.2, poly.2 between contacts that do not merge, li1 and met1 notches, and the net's own pin landing), joins neighbouring gates of one net by a poly strap with one contact, and keeps a wider diffusion poly.4 from the narrower device's gate, with the gate pitch that poly.7 then needs.
+     - ``tests/test_place.py`` (a boundary at 6 of 6 and at 7 of 6, one opening per crossing net in both name orders, ranking fed in every order) and ``tests/test_route.py`` (each within-net rule just at and just past its value). ``make cases`` lays out 13 of the 14 cases clean in drc, lvs and abutment, CASE_MUX2 and CASE_CARRY among them. CASE_LATCH does not route, and the budget does not yet pick the placement that routes first: its rows in ``signoff/pending`` keep both open.
+     - partly built
    * - U3
      - XN1 and XN2 of module I are lone n pass devices to XNOR, and XP1 and XP2 lone p pass devices to XOR, by design. A structural rule that refuses a transmission gate with one half missing therefore refuses XOR2_1 and FA_1, and a looser one checks nothing.
      - high
      - The netlist stage evaluates every input state at switch level with strengths. A level that reaches a net only through an n device passing a one, or a p device passing a zero, is weak, and feedback is iterated until nothing changes, with each still unknown gate net assumed low and high in turn so that a latch keeps both of its levels. Every net that drives a gate or a port must settle strong, without floating and without joining VPWR to VGND. In module I, XP3 restores XNOR and XN3 restores XOR, so XOR2_1 is accepted.
      - ``tests/test_switch.py`` accepts INV_1, XOR2_1, the layout cases and a transmission-gate latch, and refuses XOR2_1 without XP3 (``tests/cases/SWITCH_XOR2_NO_XP3.spice``, naming XNOR and the state A=0 B=0), a stage whose sides are not duals, a p device and an n device on two inputs that fight, a transmission gate with its p half missing and a ring of three inverters. ``tests/test_netlist.py`` checks that the build refuses them with their messages.
+     - built
+   * - U4
+     - With the 0.52 um n row and fingers of at least 0.42 um, an nfet_01v8 from 0.525 to 0.835 um or from 1.045 to 1.255 um cannot be drawn at all, nor a p device from 0.80 to 0.835 um in the 0.795 um p row, and the folder refused such a device only when it reached it.
+     - medium
+     - ``valley/tech.py`` publishes the widths that each row can draw, whole or in up to eight fingers, and the folder splits by the same function. The netlist stage refuses any other width and names the nearest drawable widths, for example "device XN1 (nfet_01v8, W = 0.64 um) cannot be drawn in the 0.52 um n row, whole or in fingers of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um".
+     - ``tests/test_tech.py`` compares the published ranges with the folder at every W on the grid from 0.36 to 4.0 um in both rows and checks each limit and the width just past it. ``tests/test_netlist.py`` refuses ``tests/cases/WIDTH_INV.spice`` with the message above. No sizing sweep exists yet to take its widths from the published ranges.
      - built

@@ -1,6 +1,6 @@
 # valley-stack
 
-valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, and XOR2_1 above the kit's xor2_1 at both: 3.5 times its mean at tt_025C_1v80 and 4% over it at ss_100C_1v60.
+valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, and XOR2_1 above the kit's xor2_1 at tt_025C_1v80 (3.5 times its mean) and 5% below it at ss_100C_1v60.
 
 The library is being built in stages. This release holds INV_1, XOR2_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a block routed from them. The full adder and the flip-flop follow, and every part that is not built yet has a row in `signoff/pending`.
 
@@ -9,20 +9,20 @@ The library is being built in stages. This release holds INV_1, XOR2_1 and TAP_1
 | Cell | Function | Width (sites) | Size (um) | Area (um2) | Devices |
 | --- | --- | --- | --- | --- | --- |
 | INV_1 | Y = !A | 3 | 1.38 x 2.38 | 3.2844 | nfet_01v8 W = 0.52 um, pfet_01v8_hvt W = 0.79 um, L = 0.15 um |
-| XOR2_1 | X = A ^ B | 14 | 6.44 x 2.38 | 15.327 | 8 nfet_01v8 and pfet_01v8_hvt of the adder paper's XOR/XNOR core, with inverters on A, B and the output (14 in all, see `cells/XOR2_1.spice`) |
+| XOR2_1 | X = A ^ B | 11 | 5.06 x 2.38 | 12.043 | 8 nfet_01v8 and pfet_01v8_hvt of the adder paper's XOR/XNOR core, with inverters on A, B and the output (14 in all, see `cells/XOR2_1.spice`) |
 | TAP_1 | ties the n-well to VPWR and the substrate to VGND | 1 | 0.46 x 2.38 | 1.0948 | none |
 
-The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures CELL.area_um2) on 2026-12-19. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
+The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures CELL.area_um2) on 2026-12-20. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
 
-XOR2_1 is wider than it needs to be. Its netlist needs nine gate columns: five with an n and a p device on one gate net, three with a p device alone and one with an n device alone, since its eight p and six n devices share only five gate nets in pairs. Each network alone can be walked in one diffusion strip, so the netlist forces no diffusion break. With the poly pads 0.48 um apart, nine columns need at least 4.32 um, which is 10 sites, and the placer's most compact placement is 11 sites (5.06 um), the plan's estimate. The router settles on neither of the two best placements at that pitch, nor on the best one with 0.25 um added to every gate pitch, so the cell is built from the second-best placement at that pitch, with 0.25 um added between each pair of neighbouring gate columns (2.00 um over eight gaps), which makes 14 sites. The kit's sky130_fd_sc_hd__xor2_1 is 7 sites on its 2.72 um row (8.758 um2), so XOR2_1 takes 1.75 times its area. This stands in `signoff/pending` as an unmet figure.
+XOR2_1 is 11 sites (5.06 um), the plan's estimate. Its netlist needs nine gate columns on six gate nets: five with an n and a p device on one gate net, three with a p device alone and one with an n device alone. Each network alone can be walked in one diffusion strip, so the netlist forces no diffusion break, and the least width that its columns allow is 4.43 um, which is 10 sites (see Generator cases). The router settles on the second of the 11-site placements that the build tries, so no gate pitch is widened. The kit's sky130_fd_sc_hd__xor2_1 is 7 sites on its 2.72 um row (8.758 um2), so XOR2_1 takes 1.38 times its area. This stands in `signoff/pending` as an unmet figure.
 
-The input pins are only as long as their access needs: each is the li1 over its poly pad, or a short li1 run from the pad to the nearest free point on a track. The table gives each input's wiring capacitance in the netlist that `signoff extract` writes, as `python -m valley.wiring --cell CELL --kit KIT` printed it on 2026-12-19.
+The input pins are only as long as their access needs: each is the li1 over its poly pad, or a short li1 run from the pad to the nearest free point on a track. The table gives each input's wiring capacitance in the netlist that `signoff extract` writes, as `python -m valley.wiring --cell CELL --kit KIT` printed it on 2026-12-20.
 
 | Cell | Pin | Wiring (fF) | Kit cell | Wiring (fF) |
 | --- | --- | --- | --- | --- |
-| INV_1 | A | 0.295 | sky130_fd_sc_hd__inv_1 | 0.319 |
-| XOR2_1 | A | 0.344 | sky130_fd_sc_hd__xor2_1 | 0.520 |
-| XOR2_1 | B | 0.390 | sky130_fd_sc_hd__xor2_1 | 0.823 |
+| INV_1 | A | 0.286 | sky130_fd_sc_hd__inv_1 | 0.319 |
+| XOR2_1 | A | 0.455 | sky130_fd_sc_hd__xor2_1 | 0.520 |
+| XOR2_1 | B | 0.399 | sky130_fd_sc_hd__xor2_1 | 0.823 |
 
 The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
 
@@ -39,6 +39,19 @@ The datasheet of each cell, with its timing, energy and leakage at both corners,
 
 Rows are mirrored about the rails, and any two cells abut in any order and flip. The numbers above are given once, in `valley/tech.py`, which also holds the rule table with each rule's name from the kit's decks.
 
+A device wider than its row is folded into equal fingers of at least 0.42 um, so only these widths can be drawn. `valley/tech.py` publishes them (`drawable`), the folder splits by the same function, and the netlist stage refuses any other width, naming the nearest drawable widths. For example, an inverter with a 0.64 um n device stops with "the nearest drawable widths are 0.52 and 0.84 um".
+
+| Fingers | nfet_01v8 W (um) | pfet_01v8_hvt W (um) |
+| --- | --- | --- |
+| 1 | 0.42 to 0.52 | 0.42 to 0.795 |
+| 2 | 0.84 to 1.04 | 0.84 to 1.59 |
+| 3 | 1.26 to 1.56 | 1.595 to 2.385 |
+| 4 | 1.68 to 2.08 | 2.39 to 3.18 |
+| 5 | 2.10 to 2.60 | 3.185 to 3.975 |
+| 6 | 2.605 to 3.12 | 3.98 to 4.77 |
+| 7 | 3.125 to 3.64 | 4.775 to 5.565 |
+| 8 | 3.645 to 4.16 | 5.57 to 6.36 |
+
 ## Set-up and use
 
 You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout, Magic, Netgen, ngspice, GNU Make, Python 3.11 with venv, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
@@ -46,7 +59,7 @@ You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow
     make          # builds every view that exists into build/
     make check    # runs the tests, rebuilds and characterises every cell, routes the block and signs off
 
-`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints the time each cell took: on 2026-12-19 INV_1 took 0.12 s and XOR2_1 14.1 s, most of it in three placements that did not route. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
+`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints each cell's width, the least that its netlist allows and the time it took: on 2026-12-20 INV_1 took 0.08 s and XOR2_1 3.2 to 5.2 s over four runs. In the slowest, the placement search took 1.1 s, a placement that did not route 1.6 s and the one that routed 2.3 s. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
 
 To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, VPB and VNB and run
 
@@ -58,12 +71,13 @@ A netlist that cannot be laid out stops with one line that starts with `valley: 
 | --- | --- |
 | a garbled line, or any dot line other than `.subckt` and `.ends` (such as `.include`, `.param` or `.end`) | file and line number |
 | an unknown model, a width under the minimum, or a width or length under 0.001 um (a value in metres, since widths and lengths are given in um) | device |
+| a width that the rows cannot draw, whole or in up to eight fingers (see Template) | device, with the nearest drawable widths below and above |
 | a device named twice, in any mix of upper and lower case | its name and both lines |
 | a device whose source and drain are one net | device and net |
 | a gate net that no port, supply, source or drain drives | net and one device |
 | a cell that the router cannot finish | its unrouted nets |
 
-SPICE ignores case, and so does the reader. A net that is a port takes the spelling of the `.subckt` line, the supplies are VPWR, VGND, VPB and VNB in any case, and any other net takes its first spelling in the file.
+The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um. SPICE ignores case, and so does the reader. A net that is a port takes the spelling of the `.subckt` line, the supplies are VPWR, VGND, VPB and VNB in any case, and any other net takes its first spelling in the file.
 
 The netlist must follow the library's convention: an input pin drives gates only, and an output is driven by a static stage whose source and drain paths end at VPWR or VGND. A cell that breaks it is refused with the pin and the device named. For a library cell the pins' directions come from `cells/library.toml`. For a cell of your own, a port is taken as an output where a static stage drives it (a path through devices to VPWR or VGND whose inner nets are neither ports nor gates), and every other port is taken as an input. For example, `python -m valley.build XOR2_BARE --cells-dir tests/cases --role logic` prints
 
@@ -86,12 +100,18 @@ The layout is made in stages, each a module of the package:
 | --- | --- | --- |
 | netlist | valley/netlist.py, switch.py | reads the subcircuit, checks the convention and evaluates every input state at switch level |
 | graph | valley/graph.py | one networkx multigraph for each of the p and n networks, with static stages, pass devices and transmission gates marked |
-| fold | valley/fold.py | splits a device wider than its row into equal fingers, a series stack as a whole, never cutting an nfet_01v8 finger under 0.42 um |
-| place | valley/place.py | a beam search over gate columns, each with one gate net, that shares diffusion wherever the nets allow and breaks it elsewhere |
-| route | valley/route.py | a grid router on li1 and met1 with negotiated congestion, at most 40 passes, that also chooses where each poly pad sits in the contact row |
+| fold | valley/fold.py | splits a device wider than its row into equal fingers, up to eight, a series stack as a whole, never cutting an nfet_01v8 finger under 0.42 um |
+| place | valley/place.py | a beam search over gate columns, each with one gate net, that shares diffusion wherever the nets allow and breaks it elsewhere, then a cut budget at every boundary between columns |
+| route | valley/route.py | a grid router on li1 and met1 with negotiated congestion, at most 60 passes, that also chooses where each poly contact sits in the contact row |
 | draw, check, write | valley/draw.py, check.py, write.py | kit layers, the invariants, GDS, .mag and LEF |
 
-Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. When a placement does not route, the build tries the second best, then places the cell again with 0.25, 0.30 and 0.45 um added to every gate pitch, two placements at each, and gives up with the unrouted nets of its first attempt named. The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um.
+Where two devices of different widths share a diffusion, their gates are at least 0.475 um apart (L, poly.4 and poly.7), and the wider diffusion stops 0.075 um from the narrower device's gate. Neighbouring gate columns of one net are joined by a poly strap in the contact row and take one poly contact.
+
+Poly contacts 0.48 um apart leave no li1 path across the contact row, so a net whose n and p contacts share no column crosses it on met1, or on li1 where its boundary is opened. The placer works out a cut budget for each placement. At every boundary between gate columns it counts by x the nets that must pass, against the five met1 tracks and the one li1 track above the poly contacts, and a net that must cross the contact row on met1 counts twice. Each such net gets one boundary opened beside one of its contacts, where the two poly contacts are kept 0.68 um apart so that li1 passes, and every placement is offered with and without its openings. The candidates are ranked by sites, then by boundaries over budget, then by the nets summed over every boundary.
+
+Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25 and 0.45 um added to every gate pitch and routes the two best at each, then gives the best placement one and two spare sites, and gives up with the unrouted nets of its first attempt named.
+
+The router applies every spacing rule within a net as well as between nets: licon.2 between any two poly contacts, ct.2 between any two mcons, poly.2 between poly contacts that do not merge, the li1 and met1 notches that a fill must close, and the net's own pin landing, which no met1 of the cell may come near. A pin's landing is an mcon and met1 pad on a met1 track over the pin's li1 track, with room on that met1 track to run on to the next li1 track east or west, since OpenROAD takes a landing only where met1 can leave it along the track. Once no net clashes, the router tries the nets again in the other order for ten passes and keeps the shorter wiring, then routes each net once more alone and keeps any shorter tree.
 
 ## The Magic view
 
@@ -112,7 +132,7 @@ Before a placement is routed, the invariant "series stacks stay series" compares
 | build/block/flow.log, route_drc.rpt | the OpenROAD log and the detailed router's violations |
 | doc/block.md | die and core size, utilisation, instances by cell, wire length by layer and router violations |
 
-`make block` prints its time (about 7 s on this machine). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, or a die whose rows cannot hold the cells, stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
+`make block` prints its time (about 12 s on this machine). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, or a die whose rows cannot hold the cells, stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
 
 ## Characterisation and views
 
@@ -149,7 +169,7 @@ TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and
 
 ## Leakage
 
-`make leakage` solves an operating point in every input state of each library cell and of its counterpart in the kit's hd library, both extracted by `signoff extract`, at both corners, and writes `doc/leakage.md`. The figures below come from that run on 2026-12-19 (ngspice-45).
+`make leakage` solves an operating point in every input state of each library cell and of its counterpart in the kit's hd library, both extracted by `signoff extract`, at both corners, and writes `doc/leakage.md`. The figures below come from that run on 2026-12-20 (ngspice-45).
 
 | Corner | Cell | Worst state | Worst (pW) | Mean (pW) |
 | --- | --- | --- | --- | --- |
@@ -157,35 +177,56 @@ TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A=1 | 2.711 | 1.460 |
 | ss_100C_1v60 | INV_1 | A=1 | 3.518 | 3.427 |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A=0 | 6.554 | 5.187 |
-| tt_025C_1v80 | XOR2_1 | A=1 B=0 | 10.541 | 8.588 |
+| tt_025C_1v80 | XOR2_1 | A=1 B=0 | 10.540 | 8.588 |
 | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 | 3.126 | 2.423 |
-| ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.827 | 15.648 |
+| ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.188 | 14.229 |
 | ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | A=1 B=0 | 17.330 | 15.026 |
 
-The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. At 25 C the leakage of both cells and of XOR2_1 is set by gate-induced drain current in off pfet_01v8_hvt devices whose gate is high and drain low. XOR2_1 has more such devices in every state than the kit's xor2_1, so it leaks 3.5 times as much on average at tt_025C_1v80. At ss_100C_1v60 junction current sets its leakage (72% of the mean), and its mean is 4% over that of xor2_1. The report splits every state by device and mechanism (channel, gate-induced drain and source, junction, gate and impact ionisation), checks that the parts add up to the total from the sources, and shows XOR2_1 with A=1 and B=0 term by term.
+The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. At 25 C the leakage of both cells and of XOR2_1 is set by gate-induced drain current in off pfet_01v8_hvt devices whose gate is high and drain low. XOR2_1 has more such devices in every state than the kit's xor2_1, so it leaks 3.5 times as much on average at tt_025C_1v80. At ss_100C_1v60 junction current sets its leakage (69% of the mean), and its mean is 5% under that of xor2_1. The report splits every state by device and mechanism (channel, gate-induced drain and source, junction, gate and impact ionisation), checks that the parts add up to the total from the sources, and shows XOR2_1 with A=1 and B=0 term by term.
 
 ## Sign-off
 
 The project is judged by the sign-off command `signoff`, which must be installed on your machine. `make check` runs `signoff run signoff/valley.toml` on the whole library after the unit tests and `make block`, and fails when it fails. Only a last line of SIGNOFF PASS is signed off.
 
-`signoff/pending` holds two kinds of rows. A row whose key starts with a configuration's name and one of its checks (for example `cases:drc:CASE_MUX2` for `signoff/cases.toml`) is judged by signoff: a failure that such a row names turns SIGNOFF FAIL into SIGNOFF OPEN, and a row under which nothing fails is an error. Every other row (keys that start with `plan:`, `figure:`, `review:` and the like) is the project's own list of what is not built or not met yet. signoff does not judge those rows, so `signoff run signoff/valley.toml` can end SIGNOFF PASS while they stand. `make check` prints the whole list at the end, and no release is cut while it holds a row.
+`signoff/pending` holds two kinds of rows. A row whose key starts with a configuration's name and one of its checks (for example `cases:drc:CASE_LATCH` for `signoff/cases.toml`) is judged by signoff: a failure that such a row names turns SIGNOFF FAIL into SIGNOFF OPEN, and a row under which nothing fails is an error. Every other row (keys that start with `plan:`, `figure:`, `review:` and the like) is the project's own list of what is not built or not met yet. signoff does not judge those rows, so `signoff run signoff/valley.toml` can end SIGNOFF PASS while they stand. `make check` prints the whole list at the end, and no release is cut while it holds a row.
 
 `signoff/valley.limits.toml` is the locked specification and is never edited. Whenever the specification changes, copy it again from the shared lock folder with
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Three planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells` on XOR2_1 with the invariant "series stacks stay series".
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Three planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells` on XOR2_1 with the invariant "series stacks stay series". No library cell folds yet, so `signoff/cases.toml` plants the fourth, `tests/faults/folder_drops_finger.patch`, which makes the folder drop the last finger of every folded device, and lvs of the folded cases must catch it.
 
 ## Generator cases
 
-`make cases` lays out seven hand-written cells of `tests/cases/` that are not in the library (NAND2, NOR2, NAND3, AOI21, OAI21, AOI22 and a 2:1 multiplexer with a select inverter, transmission gates fed by input inverters and an output inverter), runs `signoff run signoff/cases.toml --only drc,lvs` on them, and prints how many are clean in both. `make check` runs it after the library's sign-off. In the run of 2026-12-19, 6 of the 7 were clean. The router does not settle on CASE_MUX2, so it has no layout, and its two rows in `signoff/pending` keep the miss open without failing CI.
+`make cases` checks, lays out and judges fourteen hand-written cells of `tests/cases/` that are not in the library. First `python -m valley.truth` simulates each netlist in ngspice at tt_025C_1v80 and checks every output at the rails (above 90% or under 10% of the supply) in every input state, or for the latch in a fixed sequence, against the functions in `tests/cases/functions.toml`. Then each case is laid out beside TAP_1, `signoff run signoff/cases.toml --only drc,lvs,abutment,faults` judges them, and `python -m valley.cases` prints how many are clean in drc and lvs. `make check` runs it after the library's sign-off.
+
+The table gives the run of 2026-12-20. The netlist's least is the width that its gate columns need in any order (`valley.place.least_sites`): a poly contact pitch of 0.48 um between columns of two gate nets, 0.36 um between columns of one net, and 0.475 um from each outer gate to the cell side. The kit's cells are on a 2.72 um row, so a kit site holds 14% more area than one of ours.
+
+| Case | Function | Sites | Netlist least | Nearest kit cell (sites) | Sites over the kit's, and why |
+| --- | --- | --- | --- | --- | --- |
+| CASE_NAND2 | Y = !(A & B) | 4 | 4 | nand2_1 (3) | 1: one poly contact row, so the two gates' contacts sit 0.48 um apart, where the kit's taller row puts its contacts at two heights |
+| CASE_NOR2 | Y = !(A \| B) | 4 | 4 | nor2_1 (3) | 1: one poly contact row, as CASE_NAND2 |
+| CASE_NAND3 | Y = !(A & B & C) | 5 | 5 | nand3_1 (4) | 1: one poly contact row |
+| CASE_AOI21 | Y = !((A1 & A2) \| B1) | 5 | 5 | a21oi_1 (4) | 1: one poly contact row |
+| CASE_OAI21 | Y = !((A1 \| A2) & B1) | 5 | 5 | o21ai_1 (4) | 1: one poly contact row |
+| CASE_AOI22 | Y = !((A1 & A2) \| (B1 & B2)) | 7 | 6 | a22oi_1 (6) | 1: the router settled only on the second placement with 0.25 um added to every gate pitch |
+| CASE_MUX2 | X = S ? A1 : A0 | 11 | 8 | mux2_1 (9) | 2: the inverted data nets and M cross the contact row, and the router settled only with 0.25 um added to every gate pitch |
+| CASE_LATCH | Q = D while G is high | not laid out | 8 | dlxtp_1 (12) | the router does not settle at any width tried (see below) |
+| CASE_SUM | SUM = H ^ CIN (module II) | 11 | 8 | xor2_1 (7) | 4: routing room, as CASE_MUX2 (three sites over its least) |
+| CASE_CARRY | COUT = H ? CIN : A (module III) | 11 | 8 | mux2_1 (9) | 2: routing room, as CASE_MUX2 |
+| CASE_NAND2_2 | Y = !(A & B), every device in two fingers | 5 | 5 | nand2_2 (5) | none |
+| CASE_NOR2_2 | Y = !(A \| B), every device in two fingers | 6 | 5 | nor2_2 (5) | 1: the router settled on the fourth placement tried, at 6 sites |
+| CASE_INV_3 | Y = !A, three fingers | 4 | 4 | inv_4 (5) | none |
+| CASE_XOR2_AOI | X = A ^ B as NOR2 and AOI21 | 10 | 6 | xor2_1 (7) | 3: the router settled only with 0.45 um added to every gate pitch (four sites over its least) |
+
+INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. 13 of the 14 cases are clean in drc, lvs and abutment. CASE_LATCH is refused by the router: routing does not settle on any placement that the build tries, and the last attempt leaves DN, G, GN, K, M and Q clashing. Its rows in `signoff/pending` keep the miss open without failing CI. The build times that `make cases` printed range from 0.3 s (CASE_INV_3) to 13.8 s (CASE_MUX2), most of it in placements that do not route.
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
 | cells/ | the hand-written SPICE netlists, one per cell, and library.toml with each cell's role and function |
-| valley/ | the package, one module per stage: tech, netlist, graph, fold, place, route, draw, check, write, and build to run them, stream and block for the routed block, then characterise, liberty, verilog, datasheet, leakage, wiring and the cases reader |
+| valley/ | the package, one module per stage: tech, netlist, graph, fold, place, route, draw, check, write, and build to run them, stream and block for the routed block, then characterise, liberty, verilog, datasheet, leakage, wiring, truth (the cases' functions in ngspice) and the cases reader |
 | lef/ | the generated LEF views and the site |
 | lib/ | the generated Liberty files, one per corner |
 | verilog/ | the generated Verilog models |
@@ -193,6 +234,6 @@ The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LE
 | block/ | the block flow script and the block netlist |
 | doc/ | the design review, the block report, the leakage report and the datasheets |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| tests/ | unit tests, netlists written for them in cases/, planted faults in faults/, extractions of library and kit cells in fixtures/, and in extracted/ the test that compares those fixtures with a fresh extraction |
+| tests/ | unit tests, netlists written for them in cases/ with the cases' functions in cases/functions.toml, planted faults in faults/, extractions of library and kit cells in fixtures/, and in extracted/ the test that compares those fixtures with a fresh extraction |
 
 GDS and every other output stay in `build/` and are never committed.
