@@ -33,14 +33,20 @@ class Cell:
         return sorted(self.functions)
 
 
+def read_table(path, error=None):
+    """A TOML file as a dict, or the given error naming the file."""
+    error = error or LibraryError
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as problem:
+        raise error(f"{path}: cannot read: {problem.strerror}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: {problem}") from None
+
+
 def load(path="cells/library.toml"):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LibraryError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LibraryError(f"{path}: {error}") from None
+    table = read_table(path)
 
     cells = {}
     for name, entry in table.items():

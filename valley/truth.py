@@ -4,12 +4,11 @@ import argparse
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from valley import logic, netlist, ngspice
+from valley import library, logic, netlist, ngspice
 
 CORNER = "tt_025C_1v80"
 SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
@@ -129,12 +128,7 @@ def _functions(path, name, value):
 def load_table(path):
     """Every cell of a function table, each with its functions or its latch."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise TruthError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TruthError(f"{path}: {error}") from None
+    table = library.read_table(path, TruthError)
 
     entries = {}
     for name, section in table.items():
