@@ -113,7 +113,7 @@ This table follows each finding of the review of the library plan to its fix and
      - Ranking placements adds no track. Every boundary between gate columns has the same five met1 tracks and one li1 track above the poly contacts, and poly contacts 0.48 um apart leave no li1 path across the contact row, so a placement whose nets need more at a boundary fails at every spread. CASE_MUX2 routed at no spread, and the placer's count of crossings by slot read 0 for multiplexers and latches whose contacts sat at different x.
      - high
      - The placer keeps a cut budget. At each boundary between gate columns it counts by x the nets that must pass, against the met1 and li1 tracks that pass it, and a net that must cross the contact row on met1 counts twice. Each net whose n and p contacts share no column gets one boundary opened beside one of its contacts, where the two poly contacts are kept 0.68 um apart so that li1 crosses, and every placement is offered with and without its openings. Candidates are ranked by sites, then by boundaries over budget, then by the nets summed over every boundary. The router applies every spacing rule within a net too (licon.2, ct.2, poly.2 between contacts that do not merge, li1 and met1 notches, and the net's own pin landing), joins neighbouring gates of one net by a poly strap with one contact, and keeps a wider diffusion poly.4 from the narrower device's gate, with the gate pitch that poly.7 then needs.
-     - ``tests/test_place.py`` (a boundary at 6 of 6 and at 7 of 6, one opening per crossing net in both name orders, ranking fed in every order) and ``tests/test_route.py`` (each within-net rule just at and just past its value). ``make cases`` lays out 13 of the 14 cases clean in drc, lvs and abutment, CASE_MUX2 and CASE_CARRY among them. CASE_LATCH does not route, and the budget does not yet pick the placement that routes first: its rows in ``signoff/pending`` keep both open.
+     - ``tests/test_place.py`` (a boundary at 6 of 6 and at 7 of 6, one opening per crossing net in both name orders, ranking fed in every order) and ``tests/test_route.py`` (each within-net rule just at and just past its value). ``make cases`` lays out all 14 cases clean in drc, lvs and abutment, CASE_MUX2, CASE_CARRY and the latch among them. The budget does not yet pick the placement that routes first, and the latch routes only with 0.6 um added to every gate pitch: ``signoff/pending`` keeps this open.
      - partly built
    * - U3
      - XN1 and XN2 of module I are lone n pass devices to XNOR, and XP1 and XP2 lone p pass devices to XOR, by design. A structural rule that refuses a transmission gate with one half missing therefore refuses XOR2_1 and FA_1, and a looser one checks nothing.

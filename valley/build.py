@@ -14,7 +14,7 @@ ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.Invari
 
 # gate pitches added to every boundary when no placement routes at the least one, and how many
 # placements are routed at each
-SPREADS = ((0.0, 6), (0.25, 2), (0.45, 2))
+SPREADS = ((0.0, 6), (0.25, 2), (0.45, 2), (0.6, 2))
 WIDER = 2
 
 

@@ -109,7 +109,7 @@ Where two devices of different widths share a diffusion, their gates are at leas
 
 Poly contacts 0.48 um apart leave no li1 path across the contact row, so a net whose n and p contacts share no column crosses it on met1, or on li1 where its boundary is opened. The placer works out a cut budget for each placement. At every boundary between gate columns it counts by x the nets that must pass, against the five met1 tracks and the one li1 track above the poly contacts, and a net that must cross the contact row on met1 counts twice. Each such net gets one boundary opened beside one of its contacts, where the two poly contacts are kept 0.68 um apart so that li1 passes, and every placement is offered with and without its openings. The candidates are ranked by sites, then by boundaries over budget, then by the nets summed over every boundary.
 
-Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25 and 0.45 um added to every gate pitch and routes the two best at each, then gives the best placement one and two spare sites, and gives up with the unrouted nets of its first attempt named.
+Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25, 0.45 and 0.6 um added to every gate pitch and routes the two best at each, then gives the best placement one and two spare sites, and gives up with the unrouted nets of its first attempt named.
 
 The router applies every spacing rule within a net as well as between nets: licon.2 between any two poly contacts, ct.2 between any two mcons, poly.2 between poly contacts that do not merge, the li1 and met1 notches that a fill must close, and the net's own pin landing, which no met1 of the cell may come near. A pin's landing is an mcon and met1 pad on a met1 track over the pin's li1 track, with room on that met1 track to run on to the next li1 track east or west, since OpenROAD takes a landing only where met1 can leave it along the track. Once no net clashes, the router tries the nets again in the other order for ten passes and keeps the shorter wiring, then routes each net once more alone and keeps any shorter tree.
 
@@ -211,7 +211,7 @@ The table gives the run of 2026-12-20. The netlist's least is the width that its
 | CASE_OAI21 | Y = !((A1 \| A2) & B1) | 5 | 5 | o21ai_1 (4) | 1: one poly contact row |
 | CASE_AOI22 | Y = !((A1 & A2) \| (B1 & B2)) | 7 | 6 | a22oi_1 (6) | 1: the router settled only on the second placement with 0.25 um added to every gate pitch |
 | CASE_MUX2 | X = S ? A1 : A0 | 11 | 8 | mux2_1 (9) | 2: the inverted data nets and M cross the contact row, and the router settled only with 0.25 um added to every gate pitch |
-| CASE_LATCH | Q = D while G is high | not laid out | 8 | dlxtp_1 (12) | the router does not settle at any width tried (see below) |
+| CASE_LATCH | Q = D while G is high | 14 | 8 | dlxtp_1 (12) | 2: the router settled only with 0.6 um added to every gate pitch and two boundaries opened |
 | CASE_SUM | SUM = H ^ CIN (module II) | 11 | 8 | xor2_1 (7) | 4: routing room, as CASE_MUX2 (three sites over its least) |
 | CASE_CARRY | COUT = H ? CIN : A (module III) | 11 | 8 | mux2_1 (9) | 2: routing room, as CASE_MUX2 |
 | CASE_NAND2_2 | Y = !(A & B), every device in two fingers | 5 | 5 | nand2_2 (5) | none |
@@ -219,7 +219,7 @@ The table gives the run of 2026-12-20. The netlist's least is the width that its
 | CASE_INV_3 | Y = !A, three fingers | 4 | 4 | inv_4 (5) | none |
 | CASE_XOR2_AOI | X = A ^ B as NOR2 and AOI21 | 10 | 6 | xor2_1 (7) | 3: the router settled only with 0.45 um added to every gate pitch (four sites over its least) |
 
-INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. 13 of the 14 cases are clean in drc, lvs and abutment. CASE_LATCH is refused by the router: routing does not settle on any placement that the build tries, and the last attempt leaves DN, G, GN, K, M and Q clashing. Its rows in `signoff/pending` keep the miss open without failing CI. The build times that `make cases` printed range from 0.3 s (CASE_INV_3) to 13.8 s (CASE_MUX2), most of it in placements that do not route.
+INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. All 14 cases are clean in drc, lvs and abutment. The build times that `make cases` printed range from 0.3 s (CASE_INV_3) to about 14 s (CASE_MUX2 and CASE_LATCH), most of it in placements that do not route.
 
 ## Repository
 
