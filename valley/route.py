@@ -248,33 +248,42 @@ class Problem:
     fixed: list
     boxes: list = None
 
-    def _fill_near(self):
-        # a fill between two corners can come near a node that is near neither corner, so find those nodes
-        found = {}
-        layers = {}
-        for node, notches in enumerate(self.notches):
-            for other, layer, fill in notches:
-                a, b = self.boxes[node][layer], self.boxes[other][layer]
-                diagonal = (max(a[0], b[0]) - min(a[2], b[2]) > 1e-9 and max(a[1], b[1]) - min(a[3], b[3]) > 1e-9)
-                if other < node or not diagonal:
-                    continue
-                if layer not in layers:
-                    members = sorted((box[layer][0], index) for index, box in enumerate(self.boxes) if box[layer])
-                    widest = max(box[layer][2] - box[layer][0] for box in self.boxes if box[layer])
-                    layers[layer] = ([left for left, _ in members], [index for _, index in members], widest)
-                lefts, indices, widest = layers[layer]
-                space = SPACING_VALUES[layer]
-                start = bisect.bisect_left(lefts, fill[0] - space - widest - 1e-9)
-                stop = bisect.bisect_right(lefts, fill[2] + space + 1e-9)
-                found[(node, other, layer)] = tuple(
-                    index for index in indices[start:stop]
-                    if index not in (node, other) and _box_near(fill, self.boxes[index][layer], space))
+    def fill_near(self, node, other, layer, fill):
+        """Nodes near the fill between two corners that may be near neither corner; found once, when asked."""
+        key = (node, other, layer)
+        if key in self._fill_cache:
+            return self._fill_cache[key]
+        a, b = self.boxes[node][layer], self.boxes[other][layer]
+        found = ()
+        if max(a[0], b[0]) - min(a[2], b[2]) > 1e-9 and max(a[1], b[1]) - min(a[3], b[3]) > 1e-9:
+            if layer not in self._members:
+                members = sorted((box[layer][0], index) for index, box in enumerate(self.boxes) if box[layer])
+                widest = max(box[layer][2] - box[layer][0] for box in self.boxes if box[layer])
+                self._members[layer] = ([left for left, _ in members], [index for _, index in members], widest)
+            lefts, indices, widest = self._members[layer]
+            space = SPACING_VALUES[layer]
+            start = bisect.bisect_left(lefts, fill[0] - space - widest - 1e-9)
+            stop = bisect.bisect_right(lefts, fill[2] + space + 1e-9)
+            found = tuple(index for index in indices[start:stop]
+                          if index not in (node, other) and _box_near(fill, self.boxes[index][layer], space))
+        self._fill_cache[key] = found
         return found
+
+    def fill_clear(self, net, layer, fill):
+        """Whether a fill of one net keeps its spacing to every fixed shape of the other nets."""
+        key = (net, layer, fill)
+        if key not in self._clear_cache:
+            space = SPACING_VALUES[layer]
+            self._clear_cache[key] = not any(other != net and _box_near(fill, box, space)
+                                             for other, box in self.fixed_by_layer[layer])
+        return self._clear_cache[key]
 
     def __post_init__(self):
         if self.boxes is None:
             self.boxes = [_boxes(shape) for shape in self.grid.shape]
-        self.fill_near = self._fill_near()
+        self._fill_cache = {}
+        self._clear_cache = {}
+        self._members = {}
         self.fixed_by_layer = [[(net, boxes[layer]) for net, boxes in self.fixed if boxes[layer]]
                                for layer in range(len(SPACING))]
 
@@ -694,13 +703,6 @@ def _occupy(owners, tree, conflicts, near, remove=False):
                 del near[other][owner]
 
 
-def _fill_clear(problem, owners, owner, layer, fill):
-    # a notch fill of one owner must keep its spacing to every other owner and fixed shape
-    space = SPACING_VALUES[layer]
-    net = owner.split("/")[0]
-    return not any(other_net != net and _box_near(fill, box, space) for other_net, box in problem.fixed_by_layer[layer])
-
-
 def _clashes(problem, owners):
     """Nodes where two owners come too close, or where one net breaks a rule with itself."""
     found = set()
@@ -724,18 +726,18 @@ def _clashes(problem, owners):
             if not shared or other < node:
                 continue
             neighbours = set(problem.conflicts[node]) | set(problem.conflicts[other])
-            neighbours.update(problem.fill_near.get((node, other, layer), ()))
+            neighbours.update(problem.fill_near(node, other, layer, fill))
             for near in neighbours:
                 strangers = owners[near] - shared
                 box = boxes[near][layer]
                 if strangers and box and _box_near(fill, box, SPACING_VALUES[layer]):
                     found.update((node, other, near))
-            if not all(_fill_clear(problem, owners, owner, layer, fill) for owner in shared):
+            if not all(problem.fill_clear(owner.split("/")[0], layer, fill) for owner in shared):
                 found.update((node, other))
         for net, layer, box in problem.fixed_notches[node]:
             if net in {owner.split("/")[0] for owner in here}:
                 fill = _gap_box(boxes[node][layer], box)
-                if not all(_fill_clear(problem, owners, owner, layer, fill) for owner in here):
+                if not all(problem.fill_clear(owner.split("/")[0], layer, fill) for owner in here):
                     found.add(node)
     return found
 
