@@ -62,10 +62,42 @@ def pdk_root():
     return root
 
 
+def section(library, name):
+    """The lines of one .lib section, with its includes made absolute."""
+    library = Path(library)
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SpiceError(f"{library}: cannot read: {error.strerror}") from None
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            inside = keyword == ".lib" and len(words) == 2 and words[1] == name
+            continue
+        if keyword == ".endl":
+            return lines
+        if keyword in (".include", ".inc") and len(words) == 2:
+            path = Path(words[1].strip("\"'"))
+            lines.append(f".include {path if path.is_absolute() else library.parent / path}")
+        elif keyword == ".lib":
+            raise SpiceError(f"{library}: section {name} holds '{line.strip()}', which is not read here")
+        else:
+            lines.append(line)
+    if inside:
+        raise SpiceError(f"{library}: section {name} has no .endl")
+    raise SpiceError(f"{library}: no section {name}")
+
+
 def header(corner, spice_options):
     """Model, option and temperature lines of a deck at a corner."""
+    # Give the corner's section of the combined library line by line: ngspice reads '.lib FILE SECTION'
+    # in about 10 s, and the same files included one by one in under half a second.
     return [
-        f".lib {pdk_root()}/{MODELS} {corner.process}",
+        f"* section {corner.process} of {pdk_root()}/{MODELS}",
+        *section(Path(pdk_root(), MODELS), corner.process),
         f".option {spice_options}",
         f".temp {corner.temp:g}",
     ]
@@ -91,27 +123,43 @@ def version():
 
 def run(deck, folder, name):
     """Run one deck in batch mode in its own folder; return what it printed."""
+    return run_counted(deck, folder, name)[0]
+
+
+def run_counted(deck, folder, name):
+    """Run one deck as run does; return what it printed and the CPU seconds that ngspice took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # write the output to files and reap ngspice with wait4, which gives this one child's CPU time
+    printed = folder / f"{name}.out"
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                env=environment)
+        with open(printed, "w") as stdout, open(log, "w") as stderr:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stdout, stderr=stderr,
+                                       stdin=subprocess.DEVNULL, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except OSError as error:
         # name the missing program, since a bare "No such file or directory" reads as a missing deck
         if _missing(error):
             raise SpiceError(f"ngspice is not installed or not on PATH; cannot run {path}") from None
         raise SpiceError(f"cannot start ngspice for {path}: {error.strerror}") from None
-    log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line) or "no such vector" in line]
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+    output = printed.read_text(errors="replace")
+    errors_text = log.read_text(errors="replace")
+    printed.unlink()
+    log.write_text(output + errors_text)
+    # an analysis that gives up prints its reason and carries on with the next command
+    errors = [line for line in (output + errors_text).splitlines()
+              if re.match(r"\s*(Error|ERROR)\b", line) or "no such vector" in line or "Timestep too small" in line
+              or "simulation(s) aborted" in line]
+    if process.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {process.returncode}"
         raise SpiceError(f"ngspice failed on {path} ({first}); see {log}")
-    return result.stdout
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def delivered(levels, currents, vdd, supplies=("VPWR", "VPB")):
