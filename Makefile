@@ -9,6 +9,8 @@ BLOCK_VERILOG ?= block/valley_block.v
 BLOCK_TOP ?= valley_block
 BLOCK_OUT ?= build/block
 BLOCK_REPORT ?= doc/block.md
+CELLS_OUT ?= build
+JOBS ?= $(shell nproc)
 LIBRARY_CELLS := $(shell sed -n 's/^\[\([A-Z0-9_]*\)\]$$/\1/p' cells/library.toml)
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1
 LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1 XOR2_1:sky130_fd_sc_hd__xor2_1
@@ -18,7 +20,7 @@ CASES := CASE_NAND2 CASE_NOR2 CASE_NAND3 CASE_AOI21 CASE_OAI21 CASE_AOI22 CASE_M
 	CASE_NAND2_2 CASE_NOR2_2 CASE_INV_3 CASE_XOR2_AOI
 CASES_OUT := build/cases
 
-.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block test signoff case-cells cases pending check clean
+.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block block-flow test signoff case-cells cases pending check clean
 
 all: cells
 
@@ -44,7 +46,7 @@ extract: cells
 
 # simulate every cell at every corner into build/char
 characterise: extract
-	$(PY) -m valley.characterise --jobs 2
+	$(PY) -m valley.characterise --jobs $(JOBS)
 
 # write build/lib from the characterisation results
 liberty: characterise
@@ -66,7 +68,7 @@ views: cells
 
 # leakage of each library cell beside its kit counterpart
 leakage: extract
-	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --hand $(LEAKAGE_HAND) --jobs 2 --out $(LEAKAGE_REPORT)
+	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --hand $(LEAKAGE_HAND) --jobs $(JOBS) --out $(LEAKAGE_REPORT)
 
 # compare the committed extraction fixtures with the fresh extraction
 fixtures: extract
@@ -74,19 +76,24 @@ fixtures: extract
 
 # place, route and stream the block, then write its report
 block: cells
+	@$(MAKE) --no-print-directory block-flow
+
+# the same from the cell views already built in $(CELLS_OUT)
+block-flow: venv
 	@start=$$(date +%s%N); \
 	rm -rf $(BLOCK_OUT); mkdir -p $(BLOCK_OUT); \
 	echo "block: placing and routing $(BLOCK_TOP) from $(BLOCK_VERILOG)"; \
-	if ! BLOCK_VERILOG=$(BLOCK_VERILOG) BLOCK_TOP=$(BLOCK_TOP) BLOCK_OUT=$(BLOCK_OUT) TECH_LEF=$(TECH_LEF) \
+	lefs="$(CELLS_OUT)/lef/unitvs.lef $$(ls $(CELLS_OUT)/lef/*.lef | grep -v /unitvs.lef)"; \
+	if ! BLOCK_VERILOG=$(BLOCK_VERILOG) BLOCK_TOP=$(BLOCK_TOP) BLOCK_OUT=$(BLOCK_OUT) TECH_LEF=$(TECH_LEF) CELL_LEFS="$$lefs" \
 		openroad -exit -no_init -no_splash block/flow.tcl > $(BLOCK_OUT)/flow.log; then \
 		grep -E "^flow: error|\[ERROR|^Error" $(BLOCK_OUT)/flow.log >&2; \
 		echo "block: OpenROAD failed; see $(BLOCK_OUT)/flow.log" >&2; exit 1; \
 	fi; \
 	$(PY) -m valley.stream --def $(BLOCK_OUT)/$(BLOCK_TOP).def --top $(BLOCK_TOP) \
-		--gds build/gds/*.gds --tech-lef $(TECH_LEF) --lef build/lef/unitvs.lef $$(ls build/lef/*.lef | grep -v /unitvs.lef) \
+		--gds $(CELLS_OUT)/gds/*.gds --tech-lef $(TECH_LEF) --lef $$lefs \
 		--flow-lyt $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt --def2stream $(FLOW_HOME)/util/def2stream.py \
 		--out $(BLOCK_OUT)/$(BLOCK_TOP).gds || exit 1; \
-	$(PY) -m valley.block --def $(BLOCK_OUT)/$(BLOCK_TOP).def --lef build/lef/*.lef \
+	$(PY) -m valley.block --def $(BLOCK_OUT)/$(BLOCK_TOP).def --lef $(CELLS_OUT)/lef/*.lef \
 		--violations $(BLOCK_OUT)/route_drc.rpt --netlist $(BLOCK_VERILOG) \
 		--tools "$$(openroad -version 2>/dev/null | head -1 | sed 's/^/OpenROAD /; s/ *$$//'), $$(klayout -v)" \
 		--out $(BLOCK_REPORT) || exit 1; \
@@ -112,7 +119,7 @@ case-cells: venv
 # check the cases' functions in ngspice, lay them out, judge them in drc, lvs and abutment, plant the
 # case faults, and count the clean cases
 cases: venv
-	@$(PY) -m valley.truth --cells-dir tests/cases --table tests/cases/functions.toml --out build/truth $(CASES) || exit 1; \
+	@$(PY) -m valley.truth --cells-dir tests/cases --table tests/cases/functions.toml --out build/truth --jobs $(JOBS) $(CASES) || exit 1; \
 	$(MAKE) --no-print-directory case-cells || exit 1; \
 	status=0; signoff run signoff/cases.toml --only drc,lvs,abutment,faults || status=$$?; \
 	$(PY) -m valley.cases --report build/signoff/cases/report.json $$(sed 's/^/--refused /' $(CASES_OUT)/refused) $(CASES) || status=1; \

@@ -1,11 +1,14 @@
 # Characteriser: decks, picking, tables and failures
 
+import json
 import re
 
 import pytest
 
 from valley import characterise, library, liberty, logic, ngspice
 from valley.characterise import LOADS_PF, SLEWS_NS, Point
+
+from conftest import ROOT
 
 CORNER = ngspice.Corner("tt_025C_1v80", "tt", 1.8, 25)
 
@@ -161,8 +164,8 @@ def test_max_capacitance_is_the_last_load_when_the_limit_is_never_reached():
 
 def _printed(key, **values):
     numbers = {"delay": "5e-11", "slew": "4e-11", "qpwr": "-2e-14", "qpb": "-1e-16", "qin": "-4e-15",
-               "final": "1.79", "stop": "1e-9"}
-    numbers.update(values)
+               "final.Y": "1.799", "end": "1e-9"}
+    numbers.update({name.replace("_", "."): text for name, text in values.items()})
     return {f"{key}.{name}": text for name, text in numbers.items()}
 
 
@@ -174,9 +177,10 @@ def test_energy_and_capacitance_by_hand():
     cell = logic_cell("!A")
     point = Point(7, "A", "Y", (), False, True, 0, 3)
     result = characterise.measure(point, _printed("p7"), cell, CORNER, LEAKAGE, "deck.sp", "deck.log")
-    # 1.8 V x 20.1 fC from VPWR and VPB, less 1.55 pW for 1 ns and the 10 fF load charged to 1.8 V
+    # 1.8 V x 20.1 fC from VPWR and VPB, less 1.55 pW for 1 ns and the 17.99 fC that VPWR put on the 10 fF
+    # load, which the run left at 1.799 V
     supplied = 1.8 * 2.01e-14
-    expected = supplied - 1.55e-12 * 1e-9 - 1e-14 * 1.8 ** 2
+    expected = supplied - 1.55e-12 * 1e-9 - 1e-14 * 1.799 * 1.8
     assert result["energy"] == pytest.approx(expected)
     # input falling: 4 fC flows back into the source, 4 fC / 1.8 V = 2.22 fF
     assert result["capacitance"] == pytest.approx(-4e-15 / 1.8)
@@ -185,14 +189,14 @@ def test_energy_and_capacitance_by_hand():
 def test_energy_of_a_falling_output_keeps_the_load():
     cell = logic_cell("!A")
     point = Point(3, "A", "Y", (), True, False, 0, 3)
-    result = characterise.measure(point, _printed("p3", final="0.01", qin="4e-15"), cell, CORNER, LEAKAGE,
+    result = characterise.measure(point, _printed("p3", final_Y="0.001", qin="4e-15"), cell, CORNER, LEAKAGE,
                                   "deck.sp", "deck.log")
     assert result["energy"] == pytest.approx(1.8 * 2.01e-14 - 1.55e-12 * 1e-9)
     assert result["capacitance"] == pytest.approx(4e-15 / 1.8)
 
 
 @pytest.mark.parametrize("values, words", [
-    ({"final": "1.70"}, "ends at 1.7 V, not 1.8 V"),
+    ({"final_Y": "1.70"}, "ends at 1.7 V, not 1.8 V"),
     ({"delay": "nan-ish"}, "reads 'nan-ish'"),
 ])
 def test_bad_measurement_names_deck_and_log(values, words):
@@ -212,16 +216,16 @@ def test_missing_measurement_names_deck_and_log():
         characterise.measure(point, printed, cell, CORNER, LEAKAGE, "deck.sp", "deck.log")
 
 
-# settling limit: 2% of the supply from the target rail, 0.036 V at 1.8 V
+# settling limit: 0.2% of the supply from the target rail, 3.6 mV at 1.8 V
 
 RISING = Point(7, "A", "Y", (), False, True, 0, 3)
 FALLING = Point(3, "A", "Y", (), True, False, 0, 3)
 
 
-@pytest.mark.parametrize("point, final", [(RISING, "1.765"), (FALLING, "0.035")])
+@pytest.mark.parametrize("point, final", [(RISING, "1.7965"), (FALLING, "0.0035")])
 def test_output_just_inside_the_settling_limit_passes(point, final):
     cell = logic_cell("!A", "INV_1")
-    result = characterise.measure(point, _printed(point.key, final=final), cell, CORNER, LEAKAGE,
+    result = characterise.measure(point, _printed(point.key, final_Y=final), cell, CORNER, LEAKAGE,
                                   "deck.sp", "deck.log")
     print(f"characterise: Y {'rising' if point.output_rises else 'falling'} to {final} V settles, "
           f"delay {result['delay'] * 1e12:.0f} ps")
@@ -229,13 +233,13 @@ def test_output_just_inside_the_settling_limit_passes(point, final):
 
 
 @pytest.mark.parametrize("point, final, words", [
-    (RISING, "1.763", "INV_1 Y ends at 1.76 V, not 1.8 V, in point p7 (A fall)"),
-    (FALLING, "0.037", "INV_1 Y ends at 0.037 V, not 0 V, in point p3 (A rise)"),
+    (RISING, "1.7963", "INV_1 Y ends at 1.796 V, not 1.8 V, in point p7 (A fall)"),
+    (FALLING, "0.0037", "INV_1 Y ends at 0.0037 V, not 0 V, in point p3 (A rise)"),
 ])
 def test_output_just_past_the_settling_limit_fails(point, final, words):
     cell = logic_cell("!A", "INV_1")
     with pytest.raises(characterise.CharacteriseError) as error:
-        characterise.measure(point, _printed(point.key, final=final), cell, CORNER, LEAKAGE, "deck.sp", "deck.log")
+        characterise.measure(point, _printed(point.key, final_Y=final), cell, CORNER, LEAKAGE, "deck.sp", "deck.log")
     message = str(error.value)
     print(f"characterise: {message}")
     assert message.startswith(words)
@@ -244,15 +248,43 @@ def test_output_just_past_the_settling_limit_fails(point, final, words):
 
 def test_missing_final_level_fails():
     printed = _printed("p7")
-    del printed["p7.final"]
-    with pytest.raises(characterise.CharacteriseError, match="p7.final is missing; see deck.sp and deck.log"):
+    del printed["p7.final.Y"]
+    with pytest.raises(characterise.CharacteriseError, match="p7.final.Y is missing; see deck.sp and deck.log"):
         characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log")
 
 
 def test_garbled_final_level_fails():
-    printed = _printed("p7", final="1.7.9")
+    printed = _printed("p7", final_Y="1.7.9")
     with pytest.raises(characterise.CharacteriseError,
-                       match=re.escape("p7.final reads '1.7.9'; see deck.sp and deck.log")):
+                       match=re.escape("p7.final.Y reads '1.7.9'; see deck.sp and deck.log")):
+        characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log")
+
+
+# step limit: a run that reaches the end of its window has not settled
+
+def test_run_just_inside_its_window_passes():
+    window = characterise.window_s(RISING)
+    printed = _printed("p7", end=f"{window * 0.9999:.9e}")
+    result = characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log")
+    print(f"characterise: a run of {window * 1e9:.3f} ns less 0.01% is accepted")
+    assert result["delay"] == pytest.approx(5e-11)
+
+
+def test_run_that_lasts_its_window_fails_naming_the_deck():
+    window = characterise.window_s(RISING)
+    printed = _printed("p7", end=f"{window:.9e}")
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log")
+    message = str(error.value)
+    print(f"characterise: {message}")
+    assert message.startswith(f"INV_1 has not settled after {characterise.STEP_LIMIT} steps of ")
+    assert "in point p7 (A fall); see deck.sp and deck.log" in message
+
+
+def test_missing_end_fails():
+    printed = _printed("p7")
+    del printed["p7.end"]
+    with pytest.raises(characterise.CharacteriseError, match="p7.end is missing; see deck.sp and deck.log"):
         characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log")
 
 
@@ -267,12 +299,39 @@ def test_leakage_counts_both_supplies_and_the_high_inputs():
 
 def test_deck_starts_with_its_title_and_has_one_tran_a_point(tmp_path, pdk_root):
     cell = logic_cell("!A", "INV_1")
-    text, states, points = characterise.deck(cell, CORNER, tmp_path / "INV_1.spice",
-                                             ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "gmin=1e-15")
-    assert text.splitlines()[0] == "INV_1 characterisation at tt_025C_1v80"
+    points = characterise.timing_points(cell)
+    states = list(enumerate(logic.states(cell.inputs)))
+    text = characterise.deck(cell, CORNER, tmp_path / "INV_1.spice", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                             "gmin=1e-15", points, states, ", batch 0 of 1")
+    assert text.splitlines()[0] == "INV_1 characterisation at tt_025C_1v80, batch 0 of 1"
     assert text.count("\ntran ") == len(points) == 98
     assert text.count("\nop\n") == len(states) == 2
     assert ".option gmin=1e-15" in text
+    assert "\n.lib " not in text
+
+
+def test_run_stops_once_the_ramp_is_over_and_every_output_settles(tmp_path, pdk_root):
+    cell = library.Cell("HALF", "logic", "", {"S": logic.Expression("A^B"), "C": logic.Expression("A&B")})
+    point = next(point for point in characterise.timing_points(cell)
+                 if point.pin == "A" and point.output == "S" and point.side == (("B", 1),) and point.rising
+                 and (point.slew, point.load) == (2, 3))
+    lines = characterise.point_lines(point, cell, CORNER)
+    stop = next(line for line in lines if line.startswith("stop "))
+    print(f"characterise: {stop}")
+    # A rises with B high: S falls, C rises; the ramp of 0.07 ns / 0.6 starts at 0.02 ns
+    assert stop == ("stop when time > 1.36667e-10 when vvpwr#branch > -1e-07 when vvpwr#branch < 1e-07 "
+                    "when v(c) > 1.7964 when v(s) < 0.0036")
+    tran = next(line for line in lines if line.startswith("tran "))
+    step = characterise.step_s(point)
+    # a fiftieth of 20 ps, a quarter of 20 kOhm times 10 fF and a fiftieth of the ramp
+    assert step == pytest.approx((20e-12 + 50e-12 + 0.07e-9 / 0.6 / 50) / 50)
+    assert tran == f"tran {step:.4g} {characterise.window_s(point):.6g} 0 {step:.4g}"
+    assert characterise.window_s(point) == pytest.approx(0.02e-9 + 0.07e-9 / 0.6 + characterise.STEP_LIMIT * step)
+
+
+def test_least_step_holds_for_a_light_load():
+    point = Point(0, "A", "Y", (), True, False, 0, 0)
+    assert characterise.step_s(point) == characterise.STEP_FLOOR
 
 
 def test_ports_that_differ_from_the_library_fail(tmp_path):
@@ -296,15 +355,16 @@ def test_netlist_without_the_cell_fails(tmp_path):
 
 def test_output_that_never_switches_stops_the_cell(cases, tmp_path, pdk_root, root, monkeypatch):
     monkeypatch.chdir(root)
-    print("characterise: running a netlist whose output never switches")
+    print("characterise: running one point of a netlist whose output never switches")
     cell = library.load()["INV_1"]
-    with pytest.raises(characterise.CharacteriseError) as error:
-        characterise.characterise(cell, CORNER, cases / "char_stuck_output.spice", tmp_path / "run",
-                                  ngspice.options())
-    message = str(error.value)
+    run = characterise.Run(cell, CORNER, cases / "char_stuck_output.spice", tmp_path / "run", ngspice.options(),
+                           only={0})
+    [(_, outcome, _)] = list(characterise.run_all([run], 1))
+    assert isinstance(outcome, characterise.CharacteriseError)
+    message = str(outcome)
+    print(f"characterise: {message}")
     assert "measure" in message and "delay" in message
-    assert "INV_1__tt_025C_1v80.sp" in message and "INV_1__tt_025C_1v80.log" in message
-    assert not (tmp_path / "run" / "tt_025C_1v80" / "INV_1.json").exists()
+    assert "INV_1__tt_025C_1v80__batch00.sp" in message and "INV_1__tt_025C_1v80__batch00.log" in message
 
 
 # a missing ngspice
@@ -338,7 +398,7 @@ def test_missing_ngspice_stops_the_cell(tmp_path, monkeypatch, pdk_root):
     message = str(error.value)
     print(f"characterise: {message}")
     assert message.startswith("INV_1 at tt_025C_1v80: ngspice is not installed or not on PATH")
-    assert message.endswith("INV_1__tt_025C_1v80.sp")
+    assert message.endswith("INV_1__tt_025C_1v80__batch00.sp")
 
 
 def test_missing_ngspice_has_no_version(tmp_path, monkeypatch):
@@ -391,3 +451,203 @@ def test_committed_max_capacitance_by_hand(root):
     by_hand = loads[-2] + (1.5 - low) / (high - low) * (loads[-1] - loads[-2])
     print(f"characterise: INV_1 max_capacitance {pin.attributes['max_capacitance']} pF, by hand {by_hand:.6f} pF")
     assert float(pin.attributes["max_capacitance"]) == pytest.approx(by_hand, rel=1e-4)
+
+
+# batches
+
+def test_batches_split_the_points_in_order_by_count():
+    cell = logic_cell("A^B")
+    points = characterise.timing_points(cell)
+    states = list(logic.states(cell.inputs))
+    found = characterise.batches(states, points, 49)
+    print(f"characterise: {len(points)} points in {len(found)} decks of at most 49")
+    assert [len(batch.points) for batch in found] == [49] * 8
+    assert [point for batch in found for point in batch.points] == points
+    assert [len(batch.states) for batch in found] == [4] + [0] * 7
+    assert [len(batch.points) for batch in characterise.batches(states, points, 150)] == [150, 150, 92]
+
+
+def test_batches_of_a_cell_without_points_hold_its_states():
+    found = characterise.batches([{}], [], 49)
+    assert len(found) == 1 and found[0].points == () and found[0].states == ((0, {}),)
+
+
+@pytest.mark.parametrize("size", [0, -1])
+def test_batches_of_no_points_are_refused(size):
+    with pytest.raises(characterise.CharacteriseError, match=f"at least one point, not {size}"):
+        characterise.batches([{}], [], size)
+
+
+@pytest.fixture(scope="module")
+def inverter_by_two_batchings(tmp_path_factory):
+    cell = library.load(ROOT / "cells/library.toml")["INV_1"]
+    netlist = ROOT / "tests/fixtures/leakage/INV_1.spice"
+    results = []
+    for size in (49, 10):
+        print(f"characterise: INV_1 at {CORNER.name} in decks of {size} points")
+        folder = tmp_path_factory.mktemp(f"batch{size}")
+        options = ngspice.options(ROOT / "signoff/valley.toml")
+        results.append(characterise.characterise(cell, CORNER, netlist, folder, options, jobs=characterise.cores(),
+                                                 size=size))
+    return results
+
+
+def test_two_batchings_give_identical_tables(inverter_by_two_batchings, pdk_root):
+    first, second = inverter_by_two_batchings
+    assert json.dumps(first, sort_keys=True) == json.dumps(second, sort_keys=True)
+    assert first["arcs"][0]["cell_rise"][3][3] > 0
+
+
+def test_command_prints_points_wall_and_cpu_time(tmp_path, root, monkeypatch, capsys, pdk_root):
+    monkeypatch.chdir(root)
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "TAP_1.spice").write_text("* TAP_1 without devices\n.subckt TAP_1 VGND VNB VPB VPWR\n.ends\n")
+    assert characterise.main(["TAP_1", "--corner", CORNER.name, "--extracted", str(extracted),
+                              "--out", str(tmp_path / "char"), "--jobs", "1"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert re.search(r"^TAP_1 tt_025C_1v80: 1 points in 1 decks, \d+\.\d s wall, \d+\.\d s CPU, "
+                     r"\d+\.\d{3} s CPU a point$", printed, re.MULTILINE)
+    assert (tmp_path / "char" / CORNER.name / "TAP_1.json").is_file()
+
+
+# step bound: 0.5% or 1 ps for delay and transition, 0.5% for energy
+
+def _figures(delay=100e-12, slew=50e-12, energy=10e-15):
+    return {"delay": delay, "slew": slew, "energy": energy}
+
+
+def _pair():
+    """Both edges of an inverter at one grid point."""
+    return [point for point in characterise.timing_points(logic_cell("!A")) if (point.slew, point.load) == (3, 3)]
+
+
+@pytest.mark.parametrize("figure, fine, coarse, missed", [
+    ("delay", 400e-12, 401.9e-12, False),
+    ("delay", 400e-12, 402.1e-12, True),
+    ("delay", 402.1e-12, 400e-12, True),
+    ("slew", 10e-12, 10.99e-12, False),
+    ("slew", 10e-12, 11.01e-12, True),
+    ("slew", 11.01e-12, 10e-12, True),
+])
+def test_step_bound_on_delay_and_transition(figure, fine, coarse, missed):
+    points = _pair()
+    reference = {point.index: _figures() for point in points}
+    measured = {point.index: _figures() for point in points}
+    reference[points[0].index][figure] = fine
+    measured[points[0].index][figure] = coarse
+    misses = characterise.step_misses(points, measured, reference)
+    print(f"characterise: {figure} {coarse * 1e12:.2f} ps against {fine * 1e12:.2f} ps: {misses or 'agrees'}")
+    assert bool(misses) == missed
+    if missed:
+        assert misses[0].startswith(f"A rise to Y (no side state) at slew 0.15 ns, load 0.01 pF: {figure} ")
+
+
+@pytest.mark.parametrize("rise, fall, coarse_fall, missed", [
+    # the falling edge draws 10 fJ: 0.5% of it
+    (10e-15, 10e-15, 10.049e-15, False),
+    (10e-15, 10e-15, 10.051e-15, True),
+    # the falling edge draws almost nothing: 0.5% of half the 10.2 fJ toggle, 25.5 aJ
+    (10e-15, 0.2e-15, 0.2254e-15, False),
+    (10e-15, 0.2e-15, 0.2256e-15, True),
+    (0.2e-15, 10e-15, 10.0505e-15, True),
+])
+def test_step_bound_on_energy(rise, fall, coarse_fall, missed):
+    points = _pair()
+    rising = next(point for point in points if point.rising)
+    falling = next(point for point in points if not point.rising)
+    reference = {rising.index: _figures(energy=rise), falling.index: _figures(energy=fall)}
+    measured = {rising.index: _figures(energy=rise), falling.index: _figures(energy=coarse_fall)}
+    misses = characterise.step_misses(points, measured, reference)
+    print(f"characterise: falling energy {coarse_fall * 1e15:.4f} fJ against {fall * 1e15:.4f} fJ: "
+          f"{misses or 'agrees'}")
+    assert bool(misses) == missed
+
+
+def test_step_bound_needs_both_runs():
+    points = _pair()
+    reference = {point.index: _figures() for point in points}
+    with pytest.raises(characterise.CharacteriseError, match="has no result in both runs"):
+        characterise.step_misses(points, {points[0].index: _figures()}, reference)
+
+
+# a tenth of the step: one grid point an arc, both input edges, on the extraction fixtures
+
+STEP_POINTS = [(6, 0), (0, 6), (3, 3), (1, 5), (5, 1), (6, 6)]
+
+
+def one_point_an_arc(cell):
+    """Indices of both edges of each arc at a grid point that moves round the grid from arc to arc."""
+    points = characterise.timing_points(cell)
+    arcs = sorted({(point.pin, point.output, point.side) for point in points})
+    chosen = {arc: STEP_POINTS[number % len(STEP_POINTS)] for number, arc in enumerate(arcs)}
+    return {point.index for point in points if (point.slew, point.load) == chosen[point.pin, point.output, point.side]}
+
+
+@pytest.fixture(scope="module")
+def tenth_step_runs(tmp_path_factory):
+    cells = library.load(ROOT / "cells/library.toml")
+    corners = ngspice.corners(ROOT / "signoff/valley.limits.toml")
+    options = ngspice.options(ROOT / "signoff/valley.toml")
+    runs = []
+    for name in ("INV_1", "XOR2_1"):
+        only = one_point_an_arc(cells[name])
+        for corner in corners.values():
+            for scale in (1.0, 0.1):
+                folder = tmp_path_factory.mktemp(f"{name}_{corner.name}_{scale}")
+                runs.append(characterise.Run(cells[name], corner, ROOT / f"tests/fixtures/leakage/{name}.spice", folder,
+                                             options, size=1, step_scale=scale, only=only))
+    found = {}
+    for run, outcome, cost in characterise.run_all(runs, characterise.cores()):
+        if isinstance(outcome, Exception):
+            raise outcome
+        print(f"characterise: {run.cell.name} {run.corner.name} at {run.step_scale} of the step: "
+              f"{len(run.points)} points, {cost.cpu_s:.1f} s CPU")
+        found[run.cell.name, run.corner.name, run.step_scale] = (run.points, run.measure(outcome)[1])
+    return found
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("name", ["INV_1", "XOR2_1"])
+def test_a_tenth_of_the_step_agrees(tenth_step_runs, name, corner, pdk_root):
+    points, coarse = tenth_step_runs[name, corner, 1.0]
+    _, fine = tenth_step_runs[name, corner, 0.1]
+    misses = characterise.step_misses(points, coarse, fine)
+    for point in points:
+        print(f"characterise: {name} {point.key} delay {coarse[point.index]['delay'] * 1e12:.3f} ps against "
+              f"{fine[point.index]['delay'] * 1e12:.3f} ps, energy {coarse[point.index]['energy'] * 1e15:.4f} fJ "
+              f"against {fine[point.index]['energy'] * 1e15:.4f} fJ")
+    assert misses == []
+
+
+def test_charge_meters_agree_with_the_summed_supply_current(tmp_path, monkeypatch, pdk_root):
+    # the same run also sums each supply's current over the saved points, by trapezoids
+    plain = characterise.point_lines
+
+    def with_sums(point, cell, corner, step_scale=1.0):
+        lines = plain(point, cell, corner, step_scale)
+        tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+        lines.insert(tran, "save vvpb#branch")
+        end = lines.index("destroy all")
+        sums = []
+        for supply in ("vpwr", "vpb"):
+            sums += [f"meas tran sum_{supply} integ i(v{supply}) from=0 to=$&end",
+                     f'echo "{point.key}.sum_{supply} = $&sum_{supply}"']
+        return lines[:end] + sums + lines[end:]
+
+    monkeypatch.setattr(characterise, "point_lines", with_sums)
+    cell = library.load(ROOT / "cells/library.toml")["INV_1"]
+    only = {point.index for point in characterise.timing_points(cell) if (point.slew, point.load) == (3, 6)}
+    run = characterise.Run(cell, CORNER, ROOT / "tests/fixtures/leakage/INV_1.spice", tmp_path,
+                           ngspice.options(ROOT / "signoff/valley.toml"), only=only)
+    [(_, printed, _)] = list(characterise.run_all([run], 1))
+    if isinstance(printed, Exception):
+        raise printed
+    values = printed[0]
+    for point in run.points:
+        for supply in ("vpwr", "vpb"):
+            meter = float(values[f"{point.key}.q{supply[1:]}"])
+            summed = float(values[f"{point.key}.sum_{supply}"])
+            print(f"characterise: {point.key} {supply} meter {meter * 1e15:.5f} fC, summed {summed * 1e15:.5f} fC")
+            assert meter == pytest.approx(summed, rel=0.005, abs=1e-18)

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 import time
@@ -20,13 +21,26 @@ SLEW_HIGH = 0.8
 MAX_TRANSITION_NS = 1.5
 CAPACITANCE_POINT = (3, 0)
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+METERED = ("VPWR", "VPB")
 
-# time scale of one run: ramp start, a drive resistance and a floor for the settling window, steps per edge
+# time scale of one run: ramp start, a drive resistance and a share of the ramp for the output edge, steps
+# per edge and the least step, the steps a run may take after its ramp, and the share of the supply within
+# which an output has settled
 START_NS = 0.02
 SETTLE_OHMS = 20e3
-SETTLE_NS = 2.0
 STEPS_PER_EDGE = 50
-SETTLED = 0.02
+STEP_FLOOR = 1.5e-12
+RAMP_SHARE = 50
+STEP_LIMIT = 20000
+SETTLED = 0.002
+QUIET = 1e-7
+
+# bound between runs at the step and at a tenth of it
+STEP_SHARE = 0.005
+STEP_FLOOR_S = 1e-12
+
+# timing points in one ngspice deck: one table
+BATCH_POINTS = len(SLEWS_NS) * len(LOADS_PF)
 
 
 class CharacteriseError(Exception):
@@ -91,21 +105,62 @@ def _level(value, vdd):
     return vdd if value else 0.0
 
 
-def point_lines(point, cell, corner):
+def step_s(point):
+    """Largest time step of a point: a fiftieth of the time scale of its output edge."""
+    ramp = ramp_ns(SLEWS_NS[point.slew]) * 1e-9
+    load = LOADS_PF[point.load] * 1e-12
+    edge = 20e-12 + SETTLE_OHMS * load / 4 + ramp / RAMP_SHARE
+    return max(STEP_FLOOR, edge / STEPS_PER_EDGE)
+
+
+def window_s(point):
+    """Longest run of a point: its ramp and STEP_LIMIT steps after it."""
+    return START_NS * 1e-9 + ramp_ns(SLEWS_NS[point.slew]) * 1e-9 + STEP_LIMIT * step_s(point)
+
+
+def after_state(point, cell):
+    """Every input once the pin has switched; inputs that no arc names stay low."""
+    state = {pin: 0 for pin in cell.inputs}
+    state.update(dict(point.side))
+    state[point.pin] = 1 if point.rising else 0
+    return state
+
+
+def settled_levels(point, cell, vdd):
+    """Each output and the rail that it settles on after the edge."""
+    state = after_state(point, cell)
+    return {output: _level(cell.functions[output].value(state), vdd) for output in cell.outputs}
+
+
+def point_lines(point, cell, corner, step_scale=1.0):
     vdd = corner.vdd
     ramp = ramp_ns(SLEWS_NS[point.slew]) * 1e-9
     start = START_NS * 1e-9
     load = LOADS_PF[point.load] * 1e-12
-    settle = SETTLE_NS * 1e-9 + 6 * SETTLE_OHMS * load
-    stop = start + ramp + settle
-    step = max(0.5e-12, min(ramp, 20e-12 + SETTLE_OHMS * load / 4) / STEPS_PER_EDGE)
+    step = step_s(point) * step_scale
+    stop = window_s(point)
     before, after = (0.0, vdd) if point.rising else (vdd, 0.0)
     lines = [_pwl(point.pin, [(0, before), (start, before), (start + ramp, after)])]
-    for pin, value in point.side:
-        lines.append(_pwl(pin, [(0, _level(value, vdd)), (1, _level(value, vdd))]))
+    for pin, value in sorted(after_state(point, cell).items()):
+        if pin != point.pin:
+            lines.append(_pwl(pin, [(0, _level(value, vdd)), (1, _level(value, vdd))]))
     for output in cell.outputs:
         capacitance = load if output == point.output else LOADS_PF[0] * 1e-12
         lines.append(f"alter c{output} c={capacitance:.6g}")
+
+    # End the run once the ramp is over, every output is within SETTLED of its rail and the cell draws
+    # less than QUIET from VPWR. An output can settle while a stage before it still conducts.
+    conditions = [f"when time > {start + ramp:.6g}", f"when vvpwr#branch > {-QUIET:.6g}",
+                  f"when vvpwr#branch < {QUIET:.6g}"]
+    for output, level in settled_levels(point, cell, vdd).items():
+        if level:
+            conditions.append(f"when v({output.lower()}) > {(1 - SETTLED) * vdd:.6g}")
+        else:
+            conditions.append(f"when v({output.lower()}) < {SETTLED * vdd:.6g}")
+    lines.append(f"stop {' '.join(conditions)}")
+    saved = [f"v({name.lower()})" for name in (*cell.inputs, *cell.outputs)]
+    saved += [f"v(q{supply.lower()})" for supply in METERED] + ["vvpwr#branch", f"v{point.pin.lower()}#branch"]
+    lines.append(f"save {' '.join(saved)}")
 
     edge_in = "rise" if point.rising else "fall"
     edge_out = "rise" if point.output_rises else "fall"
@@ -115,23 +170,25 @@ def point_lines(point, cell, corner):
     key = point.key
     lines += [
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "let end = time[length(time) - 1]",
         f"meas tran delay trig v({pin}) val={DELAY_THRESHOLD * vdd:.6g} {edge_in}=1 "
         f"targ v({output}) val={DELAY_THRESHOLD * vdd:.6g} {edge_out}=1",
         f"meas tran slew trig v({output}) val={first * vdd:.6g} {edge_out}=1 "
         f"targ v({output}) val={second * vdd:.6g} {edge_out}=1",
-        f"meas tran qpwr integ i(vvpwr) from=0 to={stop:.6g}",
-        f"meas tran qpb integ i(vvpb) from=0 to={stop:.6g}",
-        f"meas tran qin integ i(v{pin}) from=0 to={stop:.6g}",
-        f"meas tran final find v({output}) at={stop * 0.999:.6g}",
+        "let qpwr = (v(qvpwr)[length(time) - 1] - v(qvpwr)[0]) * 1e-12",
+        "let qpb = (v(qvpb)[length(time) - 1] - v(qvpb)[0]) * 1e-12",
+        f"meas tran qin integ i(v{pin}) from=0 to=$&end",
         f'echo "{key}.delay = $&delay"',
         f'echo "{key}.slew = $&slew"',
         f'echo "{key}.qpwr = $&qpwr"',
         f'echo "{key}.qpb = $&qpb"',
         f'echo "{key}.qin = $&qin"',
-        f'echo "{key}.final = $&final"',
-        f'echo "{key}.stop = {stop:.6g}"',
-        "destroy all",
+        f'echo "{key}.end = $&end"',
     ]
+    for name in cell.outputs:
+        lines += [f"let final_{name.lower()} = v({name.lower()})[length(time) - 1]",
+                  f'echo "{key}.final.{name} = $&final_{name.lower()}"']
+    lines += ["destroy all", "delete all"]
     return lines
 
 
@@ -146,9 +203,10 @@ def leakage_lines(index, state, cell, corner):
     return lines
 
 
-def deck(cell, corner, netlist, ports, spice_options):
+def deck(cell, corner, netlist, ports, spice_options, points, states=(), title="", step_scale=1.0):
+    """One ngspice deck: the leakage states by operating point, then a transient a timing point."""
     vdd = corner.vdd
-    lines = [f"{cell.name} characterisation at {corner.name}"]
+    lines = [f"{cell.name} characterisation at {corner.name}{title}"]
     lines += ngspice.header(corner, spice_options)
     lines.append(f".include {Path(netlist).resolve()}")
     for supply, level in SUPPLIES.items():
@@ -158,16 +216,18 @@ def deck(cell, corner, netlist, ports, spice_options):
     for output in cell.outputs:
         lines.append(f"c{output} {output} 0 {LOADS_PF[0]}p")
     lines.append(f"xdut {' '.join(ports)} {cell.name}")
-    lines += [".control", "set noaskquit", "set num_threads=1"]
 
-    states = list(logic.states(cell.inputs))
-    for index, state in enumerate(states):
+    # Integrate each supply's current on a 1 pF capacitor, which the simulator steps like the cell's own
+    # charges; a trapezoid sum over the saved points misses charge where a step drops to first order.
+    for supply in METERED:
+        lines += [f"fq{supply} 0 q{supply} v{supply} 1", f"cq{supply} q{supply} 0 1p", f"rq{supply} q{supply} 0 1e12"]
+    lines += [".control", "set noaskquit", "set num_threads=1"]
+    for index, state in states:
         lines += leakage_lines(index, state, cell, corner)
-    points = timing_points(cell)
     for point in points:
-        lines += point_lines(point, cell, corner)
+        lines += point_lines(point, cell, corner, step_scale)
     lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines), states, points
+    return "\n".join(lines)
 
 
 def _number(printed, key, deck_path, log_path):
@@ -212,20 +272,31 @@ def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
     vdd = corner.vdd
     key = point.key
     number = {name: _number(printed, f"{key}.{name}", deck_path, log_path)
-              for name in ("delay", "slew", "qpwr", "qpb", "qin", "final", "stop")}
-    target = vdd if point.output_rises else 0.0
-    if abs(number["final"] - target) > SETTLED * vdd:
-        raise CharacteriseError(f"{cell.name} {point.output} ends at {number['final']:.3g} V, not {target:g} V, "
-                                f"in point {key} ({point.pin} {'rise' if point.rising else 'fall'}); "
-                                f"see {deck_path} and {log_path}")
+              for name in ("delay", "slew", "qpwr", "qpb", "qin", "end")}
+    edge = f"in point {key} ({point.pin} {'rise' if point.rising else 'fall'}); see {deck_path} and {log_path}"
+
+    # a run that lasts its whole window has not settled
+    window = window_s(point)
+    if number["end"] >= window * (1 - 1e-6):
+        raise CharacteriseError(f"{cell.name} has not settled after {STEP_LIMIT} steps of "
+                                f"{step_s(point) * 1e12:.3g} ps past the ramp {edge}")
+    finals = {}
+    for output, level in settled_levels(point, cell, vdd).items():
+        finals[output] = _number(printed, f"{key}.final.{output}", deck_path, log_path)
+        # allow for the six digits that echo prints, since the run stops on the first step inside the band
+        if abs(finals[output] - level) > SETTLED * vdd * (1 + 1e-5):
+            raise CharacteriseError(f"{cell.name} {output} ends at {finals[output]:.4g} V, not {level:g} V, {edge}")
+
     side = dict(point.side)
-    before = {**side, point.pin: 0 if point.rising else 1}
-    after = {**side, point.pin: 1 if point.rising else 0}
+    after = after_state(point, cell)
+    before = {**after, point.pin: 0 if point.rising else 1}
     leak = (_supply_leakage(leakage_table, before) + _supply_leakage(leakage_table, after)) / 2
     load = LOADS_PF[point.load] * 1e-12
-    energy = -vdd * (number["qpwr"] + number["qpb"]) - leak * number["stop"]
+
+    # leave out the charge that the supplies put on the load up to the end of the run
+    energy = -vdd * (number["qpwr"] + number["qpb"]) - leak * number["end"]
     if point.output_rises:
-        energy -= load * vdd * vdd
+        energy -= load * vdd * finals[point.output]
     charge = -number["qin"] if point.rising else number["qin"]
     return {
         "state": side,
@@ -320,55 +391,170 @@ def max_capacitance(arcs):
     return found
 
 
-def characterise(cell, corner, netlist, folder, spice_options):
-    """Run every point of one cell at one corner in one ngspice process; return the results."""
-    ports = subcircuit_ports(netlist, cell.name)
-    expected = set(cell.inputs) | set(cell.outputs) | set(SUPPLIES)
-    if set(ports) != expected:
-        missing = sorted(expected - set(ports))
-        extra = sorted(set(ports) - expected)
-        raise CharacteriseError(f"{netlist}: {cell.name} ports differ from the library entry"
-                                f" (missing {' '.join(missing) or 'none'}, unknown {' '.join(extra) or 'none'})")
-    text, states, points = deck(cell, corner, netlist, ports, spice_options)
-    folder = Path(folder)
-    name = f"{cell.name}__{corner.name}"
-    try:
-        output = ngspice.run(text, folder, name)
-    except ngspice.SpiceError as error:
-        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    printed = dict(ngspice.values(output))
-
-    leakage_table = leakage(states, printed, corner, deck_path, log_path)
-    measured = {point.index: measure(point, printed, cell, corner, leakage_table, deck_path, log_path)
-                for point in points}
-    arcs = tables(points, measured)
-    return {
-        "cell": cell.name,
-        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
-        "netlist": str(netlist),
-        "simulator": ngspice.version(),
-        "options": spice_options,
-        "points": len(points) + len(states),
-        "inputs": pin_capacitance(points, measured),
-        "arcs": arcs,
-        "max_capacitance": max_capacitance(arcs),
-        "leakage": leakage_table,
-    }
+@dataclass(frozen=True)
+class Batch:
+    number: int
+    points: tuple
+    states: tuple
 
 
-def run_job(cell, corner, extracted, out, spice_options):
-    start = time.perf_counter()
-    netlist = Path(extracted) / f"{cell.name}.spice"
-    folder = Path(out) / corner.name / cell.name
-    target = Path(out) / corner.name / f"{cell.name}.json"
+def batches(states, points, size=BATCH_POINTS):
+    """The leakage states and the timing points split into decks of size points, in order."""
+    if size < 1:
+        raise CharacteriseError(f"a deck must hold at least one point, not {size}")
+    groups = [tuple(points[first:first + size]) for first in range(0, len(points), size)] or [()]
+    return [Batch(number, group, tuple(enumerate(states)) if number == 0 else ())
+            for number, group in enumerate(groups)]
 
-    # drop the last result first, so a failed run leaves none for the Liberty writer
-    target.unlink(missing_ok=True)
-    result = characterise(cell, corner, netlist, folder, spice_options)
-    write_text(target, json.dumps(result, indent=1) + "\n")
-    return result["points"], time.perf_counter() - start
+
+class Run:
+    """One cell at one corner, split into batches."""
+
+    def __init__(self, cell, corner, netlist, folder, spice_options, size=BATCH_POINTS, step_scale=1.0, only=None):
+        self.cell = cell
+        self.corner = corner
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.spice_options = spice_options
+        self.step_scale = step_scale
+        self.ports = subcircuit_ports(netlist, cell.name)
+        expected = set(cell.inputs) | set(cell.outputs) | set(SUPPLIES)
+        if set(self.ports) != expected:
+            missing = sorted(expected - set(self.ports))
+            extra = sorted(set(self.ports) - expected)
+            raise CharacteriseError(f"{netlist}: {cell.name} ports differ from the library entry"
+                                    f" (missing {' '.join(missing) or 'none'}, unknown {' '.join(extra) or 'none'})")
+        self.states = list(logic.states(cell.inputs))
+        self.points = [point for point in timing_points(cell) if only is None or point.index in only]
+        self.batches = batches(self.states, self.points, size)
+
+    def name(self, batch):
+        return f"{self.cell.name}__{self.corner.name}__batch{batch.number:02d}"
+
+    def paths(self, batch):
+        folder = self.folder / f"batch{batch.number:02d}"
+        return folder, folder / f"{self.name(batch)}.sp", folder / f"{self.name(batch)}.log"
+
+    def run(self, batch):
+        """Simulate one batch in its own folder; return what it printed, its CPU time and its span."""
+        start = time.perf_counter()
+        folder, _, _ = self.paths(batch)
+        title = f", batch {batch.number} of {len(self.batches)}"
+        text = deck(self.cell, self.corner, self.netlist, self.ports, self.spice_options, batch.points,
+                    batch.states, title, self.step_scale)
+        try:
+            output, cpu = ngspice.run_counted(text, folder, self.name(batch))
+        except ngspice.SpiceError as error:
+            raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {error}") from None
+        return dict(ngspice.values(output)), cpu, (start, time.perf_counter())
+
+    def measure(self, printed):
+        """The leakage table and each point's figures from what every batch printed."""
+        first = self.batches[0]
+        _, deck_path, log_path = self.paths(first)
+        leakage_table = leakage(self.states, printed[first.number], self.corner, deck_path, log_path)
+        measured = {}
+        for batch in self.batches:
+            _, deck_path, log_path = self.paths(batch)
+            for point in batch.points:
+                measured[point.index] = measure(point, printed[batch.number], self.cell, self.corner,
+                                                leakage_table, deck_path, log_path)
+        return leakage_table, measured
+
+    def result(self, printed):
+        """Leakage, tables and pin figures from what every batch printed."""
+        leakage_table, measured = self.measure(printed)
+        arcs = tables(self.points, measured)
+        corner = self.corner
+        return {
+            "cell": self.cell.name,
+            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+            "netlist": str(self.netlist),
+            "simulator": ngspice.version(),
+            "options": self.spice_options,
+            "points": len(self.points) + len(self.states),
+            "inputs": pin_capacitance(self.points, measured),
+            "arcs": arcs,
+            "max_capacitance": max_capacitance(arcs),
+            "leakage": leakage_table,
+        }
+
+
+@dataclass
+class Cost:
+    points: int
+    batches: int
+    wall_s: float
+    cpu_s: float
+
+
+def run_all(runs, jobs):
+    """Every batch of every run over jobs ngspice processes; yield each run with what its batches printed,
+    or the first error, and its cost."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        submitted = [(run, [(batch, pool.submit(run.run, batch)) for batch in run.batches]) for run in runs]
+        for run, futures in submitted:
+            printed = {}
+            cpu = 0.0
+            spans = []
+            error = None
+            for batch, future in futures:
+                try:
+                    printed[batch.number], seconds, span = future.result()
+                except (CharacteriseError, OSError) as failure:
+                    error = error or failure
+                    continue
+                cpu += seconds
+                spans.append(span)
+            wall = max(end for _, end in spans) - min(start for start, _ in spans) if spans else 0.0
+            yield run, error or printed, Cost(len(run.points) + len(run.states), len(run.batches), wall, cpu)
+
+
+def characterise(cell, corner, netlist, folder, spice_options, jobs=1, size=BATCH_POINTS):
+    """Every point of one cell at one corner, in batches over jobs ngspice processes; return the results."""
+    run = Run(cell, corner, netlist, folder, spice_options, size)
+    for _, outcome, _ in run_all([run], jobs):
+        if isinstance(outcome, Exception):
+            raise outcome
+        return run.result(outcome)
+
+
+def within_step(value, reference, floor=0.0):
+    """Whether value is within STEP_SHARE of reference, or within floor of it."""
+    return abs(value - reference) <= max(STEP_SHARE * abs(reference), floor)
+
+
+def step_misses(points, coarse, fine):
+    """Figures of points run at two steps that differ by more than the step bound, as lines of text.
+
+    Delay and transition may differ by STEP_SHARE or STEP_FLOOR_S. Energy may differ by STEP_SHARE of the
+    larger of its own size and half the arc's rise plus fall energy at the same point, since one edge of
+    a cell can draw almost nothing."""
+    pairs = {}
+    for point in points:
+        if point.index not in coarse or point.index not in fine:
+            raise CharacteriseError(f"point {point.key} has no result in both runs")
+        arc = (point.pin, point.output, point.side, point.slew, point.load)
+        pairs.setdefault(arc, []).append(point)
+    misses = []
+    for arc, edges in pairs.items():
+        toggle = abs(sum(fine[point.index]["energy"] for point in edges)) / 2
+        for point in edges:
+            name = (f"{point.pin} {'rise' if point.rising else 'fall'} to {point.output} "
+                    f"({logic.condition(dict(point.side)) or 'no side state'}) at slew {SLEWS_NS[point.slew]} ns, "
+                    f"load {LOADS_PF[point.load]} pF")
+            for figure in ("delay", "slew"):
+                value, reference = coarse[point.index][figure], fine[point.index][figure]
+                if not within_step(value, reference, STEP_FLOOR_S):
+                    misses.append(f"{name}: {figure} {value * 1e12:.3f} ps against {reference * 1e12:.3f} ps")
+            value, reference = coarse[point.index]["energy"], fine[point.index]["energy"]
+            if not within_step(value, reference, STEP_SHARE * toggle):
+                misses.append(f"{name}: energy {value * 1e15:.4f} fJ against {reference * 1e15:.4f} fJ")
+    return misses
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
 
 
 def main(argv=None):
@@ -381,7 +567,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner name (default: every corner)")
     parser.add_argument("--extracted", default="build/extracted", help="folder of extracted netlists")
     parser.add_argument("--out", default="build/char", help="folder for run folders and results")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=cores(), help="ngspice processes at once (default: every core)")
+    parser.add_argument("--batch", type=int, default=BATCH_POINTS, help="timing points in one deck")
     arguments = parser.parse_args(argv)
 
     try:
@@ -400,25 +587,41 @@ def main(argv=None):
         for name in unknown_corners:
             print(f"characterise: error: no corner {name} in {arguments.limits}", file=sys.stderr)
         return 1
-    if arguments.jobs < 1:
-        print("characterise: error: --jobs must be at least 1", file=sys.stderr)
+    if arguments.jobs < 1 or arguments.batch < 1:
+        print("characterise: error: --jobs and --batch must be at least 1", file=sys.stderr)
         return 1
 
-    jobs = [(cells[name], corners[corner]) for name in names for corner in (arguments.corner or corners)]
+    # drop the last results first, so a failed run leaves none for the Liberty writer
+    runs = []
     failed = 0
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [(cell, corner, pool.submit(run_job, cell, corner, arguments.extracted, arguments.out,
-                                              spice_options)) for cell, corner in jobs]
-        for cell, corner, future in futures:
-            try:
-                count, seconds = future.result()
-            except (CharacteriseError, ngspice.SpiceError, OSError) as error:
-                print(f"characterise: error: {error}", file=sys.stderr)
-                failed += 1
-                continue
-            print(f"{cell.name} {corner.name}: {count} points in {seconds:.1f} s")
+    pairs = [(cells[name], corners[corner]) for name in names for corner in (arguments.corner or corners)]
+    for cell, corner in pairs:
+        target = Path(arguments.out) / corner.name / f"{cell.name}.json"
+        target.unlink(missing_ok=True)
+        try:
+            runs.append(Run(cell, corner, Path(arguments.extracted) / f"{cell.name}.spice",
+                            Path(arguments.out) / corner.name / cell.name, spice_options, arguments.batch))
+        except CharacteriseError as error:
+            print(f"characterise: error: {error}", file=sys.stderr)
+            failed += 1
+
+    print(f"characterise: {sum(len(run.batches) for run in runs)} decks of at most {arguments.batch} points "
+          f"over {arguments.jobs} ngspice processes")
+    for run, outcome, cost in run_all(runs, arguments.jobs):
+        try:
+            if isinstance(outcome, Exception):
+                raise outcome
+            result = run.result(outcome)
+        except (CharacteriseError, OSError) as error:
+            print(f"characterise: error: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        target = Path(arguments.out) / run.corner.name / f"{run.cell.name}.json"
+        write_text(target, json.dumps(result, indent=1) + "\n")
+        print(f"{run.cell.name} {run.corner.name}: {cost.points} points in {cost.batches} decks, "
+              f"{cost.wall_s:.1f} s wall, {cost.cpu_s:.1f} s CPU, {cost.cpu_s / max(cost.points, 1):.3f} s CPU a point")
     if failed:
-        print(f"characterise: {failed} of {len(jobs)} runs failed", file=sys.stderr)
+        print(f"characterise: {failed} of {len(pairs)} runs failed", file=sys.stderr)
         return 1
     return 0
 
