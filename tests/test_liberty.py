@@ -275,3 +275,104 @@ def test_opensta_and_yosys_read_the_xor_without_warning(cases, tmp_path):
     yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
     assert yosys.returncode == 0, yosys.stdout + yosys.stderr
     assert not re.search(r"warning", yosys.stdout + yosys.stderr, re.IGNORECASE)
+
+
+# comparison of two libraries by the characteriser's step bound
+
+def _library():
+    return liberty.parse(liberty.library_text(CORNER, inverter(), {"INV_1": result()}, {"INV_1": 3.2844}))
+
+
+def _set(library_group, kind, i, j, value):
+    pin = library_group.one("cell", "INV_1").one("pin", "Y")
+    parent = pin.one("internal_power") if kind.endswith("_power") else pin.one("timing")
+    table = parent.one(kind)
+    rows = [liberty.numbers(row) for row in table.attributes["values"][0]]
+    rows[i][j] = value
+    table.attributes["values"] = [[", ".join(f"{number:.9g}" for number in row) for row in rows]]
+
+
+def test_libraries_that_agree_have_no_misses():
+    assert liberty.step_misses(_library(), _library()) == []
+
+
+@pytest.mark.parametrize("kind, i, j, value, missed", [
+    # 3.4 ns: 0.5% is 17 ps
+    ("cell_rise", 3, 4, 3.4169, False),
+    ("cell_rise", 3, 4, 3.4171, True),
+    ("cell_rise", 3, 4, 3.3831, False),
+    ("cell_rise", 3, 4, 3.3829, True),
+    # 0 ns: the 1 ps floor
+    ("cell_rise", 0, 0, 0.0009, False),
+    ("cell_rise", 0, 0, 0.0011, True),
+    # fall energy 7.3 with rise 6.3: 0.5% of its own 7.3
+    ("fall_power", 2, 3, 7.3 + 0.0364, False),
+    ("fall_power", 2, 3, 7.3 + 0.0366, True),
+    # rise energy 6.3 with fall 7.3: 0.5% of half the toggle, 6.8
+    ("rise_power", 2, 3, 6.3 + 0.0339, False),
+    ("rise_power", 2, 3, 6.3 + 0.0341, True),
+])
+def test_step_bound_between_libraries(kind, i, j, value, missed):
+    new = _library()
+    _set(new, kind, i, j, value)
+    misses = liberty.step_misses(_library(), new)
+    print(f"liberty: {kind} [{i}][{j}] at {value:.6g}: {misses or 'agrees'}")
+    assert bool(misses) == missed
+    if missed:
+        assert misses == [f"cell INV_1 / pin Y / {'internal_power' if kind.endswith('_power') else 'timing'} "
+                          f"(related_pin A) / {kind} {'energy' if kind.endswith('_power') else 'delay'}_7x7 "
+                          f"[{i}][{j}]: {value:g} against {liberty.table(_group(_library(), kind))[2][i][j]:g}"]
+
+
+def _group(library_group, kind):
+    pin = library_group.one("cell", "INV_1").one("pin", "Y")
+    return (pin.one("internal_power") if kind.endswith("_power") else pin.one("timing")).one(kind)
+
+
+@pytest.mark.parametrize("value, missed", [(0.0023114, False), (0.0023116, True)])
+def test_step_bound_on_a_pin_capacitance(value, missed):
+    new = _library()
+    new.one("cell", "INV_1").one("pin", "A").attributes["capacitance"] = str(value)
+    misses = liberty.step_misses(_library(), new)
+    assert bool(misses) == missed
+
+
+def test_table_in_one_library_only_is_a_miss():
+    new = _library()
+    timing = new.one("cell", "INV_1").one("pin", "Y").one("timing")
+    timing.groups = [group for group in timing.groups if group.kind != "cell_fall"]
+    misses = liberty.step_misses(_library(), new)
+    print(f"liberty: {misses}")
+    assert misses == ["cell INV_1 / pin Y / timing (related_pin A) / cell_fall delay_7x7: only in the old library"]
+
+
+def test_garbled_number_fails_the_comparison():
+    new = _library()
+    new.one("cell", "INV_1").one("pin", "A").attributes["capacitance"] = "0.0023x"
+    with pytest.raises(liberty.LibertyError, match="capacitance is not a number"):
+        liberty.step_misses(_library(), new)
+
+
+def test_command_compares_with_a_missing_library_and_fails(tmp_path, root, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    cells = tmp_path / "library.toml"
+    cells.write_text('[INV_1]\nrole = "logic"\ndescription = "Inverter"\nfunction = { Y = "!A" }\n')
+    results = tmp_path / "char"
+    for corner in ngspice.corners().values():
+        data = result()
+        data["corner"] = {"name": corner.name}
+        (results / corner.name).mkdir(parents=True)
+        (results / corner.name / "INV_1.json").write_text(json.dumps(data))
+    arguments = ["--library", str(cells), "--results", str(results), "--lef", str(root / "lef")]
+    assert liberty.main([*arguments, "--out", str(tmp_path / "lib")]) == 0
+    code = liberty.main([*arguments, "--out", str(tmp_path / "other"), "--against", str(tmp_path / "none")])
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert code == 1
+    assert f"liberty: error: {tmp_path / 'none'}" in printed.err
+
+    # the same results written again agree with the first library
+    assert liberty.main([*arguments, "--out", str(tmp_path / "again"), "--against", str(tmp_path / "lib")]) == 0
+    printed = capsys.readouterr()
+    print(printed.out)
+    assert printed.out.count("every figure agrees within the step bound") == 2

@@ -18,6 +18,8 @@ POWER_PINS = (
     ("VPWR", "primary_power", "VPB"),
 )
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+NUMBERS = ("area", "cell_leakage_power", "value", "capacitance", "rise_capacitance", "fall_capacitance",
+           "max_capacitance", "max_transition")
 
 
 class LibertyError(Exception):
@@ -362,6 +364,62 @@ def table(group):
     return first, second, rows
 
 
+def _figures(group, place=""):
+    """Every table and number of a library, keyed by where it stands."""
+    found = {}
+    for key in NUMBERS:
+        if key in group.attributes:
+            try:
+                found[f"{place} {key}".strip()] = float(group.attributes[key])
+            except (TypeError, ValueError):
+                raise LibertyError(f"{place}: {key} is not a number") from None
+    for child in group.groups:
+        name = f"{child.kind} {child.name}".strip()
+        detail = " ".join(f"{key} {child.attributes[key]}" for key in ("related_pin", "when")
+                          if key in child.attributes)
+        where = f"{place} / {name}{f' ({detail})' if detail else ''}" if place else name
+        if child.kind in (*TABLES, "rise_power", "fall_power"):
+            found[where] = table(child)[2]
+        elif child.kind not in ("lu_table_template", "power_lut_template"):
+            for key, value in _figures(child, where).items():
+                if key in found:
+                    raise LibertyError(f"{key} stands twice")
+                found[key] = value
+    return found
+
+
+def step_misses(old, new):
+    """Figures of new that differ from old by more than the characteriser's step bound, as lines of text.
+
+    Delays and transitions may differ by 0.5% or 1 ps. An energy may differ by 0.5% of the larger of its own
+    size and half the arc's rise plus fall energy at the same point, and any other number by 0.5%."""
+    before = _figures(old)
+    after = _figures(new)
+    misses = [f"{key}: only in the old library" for key in before if key not in after]
+    misses += [f"{key}: only in the new library" for key in after if key not in before]
+    floor_ns = characterise.STEP_FLOOR_S * 1e9
+    for key in (key for key in before if key in after):
+        kind = key.rsplit("/ ", 1)[-1].split()[0]
+        if not isinstance(before[key], list):
+            if not characterise.within_step(after[key], before[key]):
+                misses.append(f"{key}: {after[key]:g} against {before[key]:g}")
+            continue
+        other = None
+        if kind in ("rise_power", "fall_power"):
+            partner = key.replace(kind, "fall_power" if kind == "rise_power" else "rise_power", 1)
+            other = before.get(partner)
+        for i, row in enumerate(before[key]):
+            for j, reference in enumerate(row):
+                value = after[key][i][j]
+                if other is not None:
+                    floor = characterise.STEP_SHARE * abs(reference + other[i][j]) / 2
+                else:
+                    floor = floor_ns if kind in TABLES else 0.0
+                if not characterise.within_step(value, reference, floor):
+                    misses.append(f"{key} [{i}][{j}]: {value:g} against {reference:g}")
+    return misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m valley.liberty",
                                      description="Write a Liberty file for each corner from characterisation results.")
@@ -370,8 +428,11 @@ def main(argv=None):
     parser.add_argument("--results", default="build/char", help="folder of characterisation results")
     parser.add_argument("--lef", default="build/lef", help="folder of cell LEF files, for the areas")
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    parser.add_argument("--against", help="folder of Liberty files to compare the written ones with, by the "
+                                          "characteriser's step bound")
     arguments = parser.parse_args(argv)
 
+    misses = 0
     try:
         cells = library.load(arguments.library)
         corners = ngspice.corners(arguments.limits)
@@ -384,13 +445,25 @@ def main(argv=None):
             path = Path(arguments.out) / f"{library_name(corner.name)}.lib"
             write_text(path, library_text(corner, cells, results, areas))
             print(f"liberty: wrote {path} with {len(cells)} cells")
+            if arguments.against:
+                misses += compared(path, Path(arguments.against) / path.name)
     except (library.LibraryError, ngspice.SpiceError, LibertyError) as error:
         print(f"liberty: error: {error}", file=sys.stderr)
         return 1
     except OSError as error:
         print(f"liberty: error: cannot write: {error}", file=sys.stderr)
         return 1
-    return 0
+    return 1 if misses else 0
+
+
+def compared(path, reference):
+    """Compare a written library with another; print and count what differs by more than the step bound."""
+    found = step_misses(read(reference), read(path))
+    for line in found:
+        print(f"liberty: {path.name}: {line}", file=sys.stderr)
+    words = f"{len(found)} figures differ" if found else "every figure agrees"
+    print(f"liberty: {path} against {reference}: {words} within the step bound")
+    return len(found)
 
 
 if __name__ == "__main__":
