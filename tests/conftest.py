@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from valley import check, draw, fold, graph, netlist
+from valley import build, check, draw, fold, graph, netlist
 from valley.build import arrange, layout_cell
 from valley.tech import TEMPLATE
 
@@ -87,6 +87,15 @@ def xor2_1():
     print(f"XOR2_1: {placement.sites} sites placed, {round(routing.width / TEMPLATE.site_width)} sites routed, "
           f"{routing.iterations} iterations")
     return Built(cell, placement, routing, layout)
+
+
+@pytest.fixture(scope="session")
+def library_build(tmp_path_factory):
+    # lay out every library cell once, for the tests that read built GDS and LEF
+    out = tmp_path_factory.mktemp("library")
+    print(f"laying out the library into {out}")
+    assert build.main(["--out", str(out)]) == 0
+    return out
 
 
 @pytest.fixture(scope="session")

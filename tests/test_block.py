@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from valley import block, build, stream
+from valley import block, stream
 
 SIZES = {"INV_1": (1.38, 2.38), "TAP_1": (0.46, 2.38), "XOR2_1": (5.06, 2.38), "unitvs": (0.46, 2.38)}
 RUN = {"def": "small.def", "command": "`make block`", "tools": "OpenROAD, KLayout", "netlist": "small.v"}
@@ -125,9 +125,8 @@ def test_missing_def_and_sizes_are_refused(cases, tmp_path):
         block.read_sizes([lef])
 
 
-def test_sizes_from_the_built_lef(tmp_path, root):
-    assert build.main(["--out", str(tmp_path)]) == 0
-    sizes = block.read_sizes(sorted((tmp_path / "lef").glob("*.lef")))
+def test_sizes_from_the_built_lef(library_build):
+    sizes = block.read_sizes(sorted((library_build / "lef").glob("*.lef")))
     assert sizes == SIZES
 
 
@@ -160,21 +159,20 @@ def test_technology_points_at_the_merged_lef(tmp_path):
         stream.technology(lyt, tmp_path / "merged.lef")
 
 
-def test_stream_without_a_cell_gds_leaves_no_gds(tmp_path, cases, root, tech_lef, flow_home):
+def test_stream_without_a_cell_gds_leaves_no_gds(tmp_path, cases, library_build, tech_lef, flow_home):
     # stream the routed fixture with TAP_1's GDS left out
-    assert build.main(["--out", str(tmp_path / "build")]) == 0
-    lefs = [tmp_path / "build/lef/unitvs.lef", tmp_path / "build/lef/INV_1.lef", tmp_path / "build/lef/TAP_1.lef"]
+    lefs = [library_build / "lef/unitvs.lef", library_build / "lef/INV_1.lef", library_build / "lef/TAP_1.lef"]
     out = tmp_path / "block" / "valley_block.gds"
     out.parent.mkdir()
     with pytest.raises(stream.StreamError, match="TAP_1"):
-        stream.stream(cases / "valley_block_routed.def", "valley_block", [tmp_path / "build/gds/INV_1.gds"], tech_lef, lefs,
-                      flow_home / "platforms/sky130hd/sky130hd.lyt", flow_home / "util/def2stream.py", out)
+        stream.stream(cases / "valley_block_routed.def", "valley_block", [library_build / "gds/INV_1.gds"], tech_lef,
+                      lefs, flow_home / "platforms/sky130hd/sky130hd.lyt", flow_home / "util/def2stream.py", out)
     assert not out.exists()
     assert not list(out.parent.glob("*.gds"))
 
     # and with both, the GDS holds the block
     stream.stream(cases / "valley_block_routed.def", "valley_block",
-                  [tmp_path / "build/gds/INV_1.gds", tmp_path / "build/gds/TAP_1.gds"], tech_lef, lefs,
+                  [library_build / "gds/INV_1.gds", library_build / "gds/TAP_1.gds"], tech_lef, lefs,
                   flow_home / "platforms/sky130hd/sky130hd.lyt", flow_home / "util/def2stream.py", out)
     assert out.stat().st_size > 0
 

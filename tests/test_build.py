@@ -1,23 +1,38 @@
 # Command line build
 
+import contextlib
+import io
 import os
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import inverter_text
+from valley import build
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def run(*arguments, seed="0"):
+    """Run the build command in a new process with the given hash seed."""
     environment = dict(os.environ, PYTHONHASHSEED=seed)
     result = subprocess.run([sys.executable, "-m", "valley.build", *map(str, arguments)],
                             cwd=ROOT, capture_output=True, text=True, env=environment)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def run_here(*arguments):
+    """Run the build command in this process, from the project's root, with its output captured."""
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.chdir(ROOT), contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        code = build.main([str(argument) for argument in arguments])
+    result = SimpleNamespace(returncode=code, stdout=stdout.getvalue(), stderr=stderr.getvalue())
     print(result.stdout + result.stderr)
     return result
 
@@ -51,20 +66,20 @@ def test_bad_netlist(write_cell, tmp_path, case):
     text, message = FAILURES[case]
     path = write_cell("BAD", text)
     out = tmp_path / "out"
-    result = run("BAD", "--cells-dir", path.parent, "--out", out, "--role", "logic")
+    result = run_here("BAD", "--cells-dir", path.parent, "--out", out, "--role", "logic")
     assert_failed(result, out, "BAD", f"{path}{message}")
 
 
 def test_missing_file(tmp_path):
     out = tmp_path / "out"
-    result = run("NONE", "--cells-dir", tmp_path, "--out", out, "--role", "logic")
+    result = run_here("NONE", "--cells-dir", tmp_path, "--out", out, "--role", "logic")
     assert_failed(result, out, "NONE", f"{tmp_path}/NONE.spice: no such file")
 
 
 def test_inverter_pair_takes_a_spare_site(tmp_path):
     # no pin lands on an outer track, so four pins crowd the two inner tracks of the four sites placed
     out = tmp_path / "out"
-    result = run("INV_PAIR", "--cells-dir", "tests/cases", "--out", out, "--role", "logic")
+    result = run_here("INV_PAIR", "--cells-dir", "tests/cases", "--out", out, "--role", "logic")
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert re.match(r"INV_PAIR: 5 sites \(netlist least 4\), 2\.30 x 2\.38 um, ", result.stdout)
@@ -73,28 +88,28 @@ def test_inverter_pair_takes_a_spare_site(tmp_path):
 
 def test_cell_without_role(tmp_path):
     out = tmp_path / "out"
-    result = run("INV_PAIR", "--cells-dir", "tests/cases", "--out", out)
+    result = run_here("INV_PAIR", "--cells-dir", "tests/cases", "--out", out)
     assert_failed(result, out, "INV_PAIR", "INV_PAIR is not a library cell; give --role")
 
 
 def test_netlist_not_utf8(write_cell, tmp_path):
     path = write_cell("BAD", b"* BAD inverter, W in \xb5m\n" + inverter_text("BAD").encode())
     out = tmp_path / "out"
-    result = run("BAD", "--cells-dir", path.parent, "--out", out, "--role", "logic")
+    result = run_here("BAD", "--cells-dir", path.parent, "--out", out, "--role", "logic")
     assert_failed(result, out, "BAD", str(path))
 
 
 def test_tap_with_signal_ports(write_cell, tmp_path):
     path = write_cell("BAD", "* BAD well tie with signal ports\n.subckt BAD A VGND VNB VPB VPWR Y\n.ends\n")
     out = tmp_path / "out"
-    result = run("BAD", "--cells-dir", path.parent, "--out", out, "--role", "tap")
+    result = run_here("BAD", "--cells-dir", path.parent, "--out", out, "--role", "tap")
     assert_failed(result, out, "BAD", "BAD: ")
 
 
 def test_out_is_a_file(tmp_path):
     out = tmp_path / "out"
     out.write_text("")
-    result = run("INV_1", "--out", out)
+    result = run_here("INV_1", "--out", out)
     assert result.returncode != 0
     assert "Traceback" not in result.stderr
     assert "valley: error:" in result.stderr

@@ -46,14 +46,18 @@ def _arrangement(folder, tap_layout):
     return path
 
 
-def _markers(folder, gds):
+def _start(folder, gds):
     report = folder / "corner.lyrdb"
     command = ["klayout", "-b", "-r", str(_deck()), "-rd", f"input={gds}", "-rd", f"report={report}",
                "-rd", "topcell=corner", "-rd", "top_cell=corner", "-rd", "thr=1", "-rd", "threads=1",
                "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
-    print("running the kit's KLayout deck on", gds.name)
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    print("running the kit's KLayout deck on", gds.parent.name, gds.name)
+    return subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True), report
+
+
+def _markers(process, report):
+    stdout, stderr = process.communicate(timeout=600)
+    assert process.returncode == 0, stdout[-2000:] + stderr[-2000:]
     assert report.is_file(), "the deck wrote no report"
     text = report.read_text()
     categories = re.findall(r"<category>'?([^<']+)'?</category>", text)
@@ -61,17 +65,26 @@ def _markers(folder, gds):
     return categories
 
 
-def test_tap_hvtp_band_keeps_diagonal_neighbours_clean(tmp_path):
+@pytest.fixture(scope="module")
+def arrangements(tmp_path_factory):
+    # run the deck on both arrangements at once: the tap as built, and the tap without its hvtp band
     _, tap = build.layout_cell("TAP_1", "tap", ROOT / "cells/TAP_1.spice")
-    markers = _markers(tmp_path, _arrangement(tmp_path, tap))
+    bare = copy.deepcopy(tap)
+    bare.shapes = [(layer, rect) for layer, rect in bare.shapes if layer != "hvtp"]
+    started = {}
+    for name, layout in (("built", tap), ("bare", bare)):
+        folder = tmp_path_factory.mktemp(name)
+        started[name] = _start(folder, _arrangement(folder, layout))
+    return {name: _markers(*run) for name, run in started.items()}
+
+
+def test_tap_hvtp_band_keeps_diagonal_neighbours_clean(arrangements):
+    markers = arrangements["built"]
     print("markers:", markers)
     assert markers == []
 
 
-def test_tap_without_hvtp_breaks_hvtp_rules_at_the_corner(tmp_path):
-    _, tap = build.layout_cell("TAP_1", "tap", ROOT / "cells/TAP_1.spice")
-    bare = copy.deepcopy(tap)
-    bare.shapes = [(layer, rect) for layer, rect in bare.shapes if layer != "hvtp"]
-    markers = _markers(tmp_path, _arrangement(tmp_path, bare))
+def test_tap_without_hvtp_breaks_hvtp_rules_at_the_corner(arrangements):
+    markers = arrangements["bare"]
     print("markers:", markers)
     assert "hvtp.1" in markers and "hvtp.2" in markers
