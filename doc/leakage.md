@@ -7,7 +7,7 @@ Terminal currents do not name the mechanism behind them, so every state is also 
 
 ## Run
 
-The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --jobs 2 --out doc/leakage.md` with ngspice-45. Each cell and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
+The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --jobs 8 --out doc/leakage.md` with ngspice-45. Each cell and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
 
 | Corner | Model section | vdd (V) | Temperature (C) |
 |---|---|---|---|
