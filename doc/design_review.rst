@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U2 to U4 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U1 to U4 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +58,8 @@ This table follows each finding of the review of the library plan to its fix and
    * - R8
      - About 3,400 points at 4 to 5 s of model loading each take about 128 minutes on 2 cores.
      - high
-     - All the points of one cell and corner in one ngspice process for each worker, with the point count printed.
-     - ``valley.characterise`` runs all the points of one cell and corner in one ngspice process, two processes at once, and prints the count and the time. INV_1 has 100 points a corner (98 transients and 2 operating points) and XOR2_1 396. In the .ci/run of 2026-12-19 on commit f7650c5, INV_1's two corners ran side by side in 18.1 and 20.0 s and XOR2_1's in 280.5 and 285.3 s on 2 cores, and the whole of ``make check`` took 657 s.
+     - Decks of 49 points of one cell and corner (one table) over as many ngspice processes as there are cores, with the points and the CPU time a point printed. The decks read the corner's section of the kit's models line by line, which ngspice loads in about 0.35 s, where ``.lib FILE SECTION`` took about 10 s.
+     - ``valley.characterise`` prints each cell's points, decks, wall time and CPU time a point. INV_1 has 100 points a corner (98 transients and 2 operating points) and XOR2_1 396. In ``make check`` on 2026-12-20 on 8 cores, XOR2_1 took 0.134 s of CPU a point at tt_025C_1v80 and 0.190 s at ss_100C_1v60, INV_1 0.027 and 0.032 s, and the whole of ``make check`` took 414 s. At those rates the plan's 7,532 points of INV_1, XOR2_1, FA_1 and DFSR_1 at both corners take about 10.2 minutes on 2 cores (see the README, "Run time").
      - built
    * - R9
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
@@ -109,6 +109,12 @@ This table follows each finding of the review of the library plan to its fix and
      - The leakage study splits each state per device and mechanism from the operating point, checks the parts against the terminal total, and compares one state with a hand sum.
      - ``valley.leakage`` splits every state of INV_1, XOR2_1 and the kit's cells into channel, gate-induced drain and source, junction, gate and impact ionisation, checks each against the terminal total within 2%, and shows XOR2_1 with A = 1 and B = 0 term by term. XOR2_1 was sized from single-device runs of the schematic, and the device floor has not been repeated on extracted netlists.
      - partly built
+   * - U1
+     - The step that a transient's edge needs held through a fixed window of 2 ns plus six times 20 kOhm times the load after the ramp, so about four fifths of the forced steps came after the edges and XOR2_1 cost 0.71 to 0.93 s of CPU a point. The same window was short for XOR2_1 at ss_100C_1v60, which spends 1.26 ns of delay and 0.92 ns of slew in a 2.10 ns run.
+     - high
+     - A run ends (ngspice ``stop when``) once its ramp is over, every output is within 0.2% of the supply from its rail and VPWR draws under 0.1 uA. It may last 20,000 of its steps after the ramp, and one that reaches that count stops its cell with an error that names the deck. The largest step is a fiftieth of the output edge's time scale, at least 1.5 ps, instead of the shorter of that and the ramp, and ngspice integrates each supply's charge on a 1 pF capacitor. An analysis that ngspice gives up is an error.
+     - ``tests/test_characterise.py`` runs both edges of one grid point an arc of INV_1 and XOR2_1 at both corners at the step and at a tenth of it, and requires delay and transition within 0.5% or 1 ps and energy within 0.5%, with the bound's cases just inside and just past it, a run that reaches its step count and two batchings that give identical tables. ``tests/test_ngspice.py`` fails a deck whose transient gives up. Side by side on 2026-12-20, with two ngspice processes each, XOR2_1 at both corners took 623 s of CPU with the characteriser of 279520b and 111 to 117 s with this one (18%). ``python -m valley.liberty --against`` found every figure of the rebuilt Liberty within the step bound of the one committed before, and ``signoff run signoff/valley.toml`` passed arcs 127 of 127.
+     - built
    * - U2
      - Ranking placements adds no track. Every boundary between gate columns has the same five met1 tracks and one li1 track above the poly contacts, and poly contacts 0.48 um apart leave no li1 path across the contact row, so a placement whose nets need more at a boundary fails at every spread. CASE_MUX2 routed at no spread, and the placer's count of crossings by slot read 0 for multiplexers and latches whose contacts sat at different x.
      - high

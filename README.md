@@ -153,9 +153,31 @@ The whole library uses one index grid and one set of thresholds, which the Liber
 | Transition thresholds | 20% and 80% of the supply, with a straight input ramp |
 | Max transition | 1.5 ns |
 
-For every arc, edge and grid point, `valley.characterise` runs a transient and measures the delay, the output transition and the energy drawn from VPWR and VPB. Where other inputs can hold more than one state that lets the arc switch, every such state is run, and the table takes the slowest one at each point, with its transition. The internal energy is the supplied energy less the leakage over the same time and, on a rising output, less the energy that charges the load, so a falling edge can give a small negative figure. The pin capacitance is the charge that an input takes over its swing, at an input transition of 0.15 ns and the smallest load. The leakage of each input state is the sum of voltage times current over VPWR, VPB and every input pin, from an operating point. An output's max capacitance is the load at which its slowest transition reaches 1.5 ns, read from its tables.
+For every arc, edge and grid point, `valley.characterise` runs a transient and measures the delay, the output transition and the energy drawn from VPWR and VPB. Where other inputs can hold more than one state that lets the arc switch, every such state is run, and the table takes the slowest one at each point, with its transition. The internal energy is the supplied energy less the leakage over the same time and, on a rising output, less the charge that the supply put on the load times the supply voltage, so a falling edge can give a small negative figure. Each supply's charge is integrated by ngspice itself, as a current-controlled source that copies the supply's current into a 1 pF capacitor beside the cell, because a sum of trapezoids over the saved points misses charge where ngspice drops to a first-order step at a breakpoint. At one point of INV_1 the two agree within 0.2% (`tests/test_characterise.py`). The pin capacitance is the charge that an input takes over its swing, at an input transition of 0.15 ns and the smallest load. The leakage of each input state is the sum of voltage times current over VPWR, VPB and every input pin, from an operating point. An output's max capacitance is the load at which its slowest transition reaches 1.5 ns, read from its tables.
 
-All the points of one cell at one corner run in one ngspice process in `build/char/CORNER/CELL/`, and two such processes run at once. The command prints the number of points and the time of each run. A failed run, a measurement that is missing or an output that ends more than 2% of the supply from its rail stops that cell with a line that starts with `characterise: error:` and names the deck and the log, and nothing is written for it.
+### Runs
+
+The largest time step of a transient is a fiftieth of the time scale of its output edge, which is 20 ps plus a quarter of 20 kOhm times the load plus a fiftieth of the input ramp, and never less than 1.5 ps. The corners of the input ramp are breakpoints, where ngspice shortens its own step. A run ends (ngspice `stop when`) once three things hold: the input ramp is over, every output is within 0.2% of the supply from its rail, and the cell draws less than 0.1 uA from VPWR. The last condition is there because an output can settle while an earlier stage still conducts, as when XNOR of XOR2_1 creeps up from its plateau. The rail margin is tighter than the 2% that timing needs, because the last 2% of INV_1's falling output still draws 0.02 fJ, most of it through the well junction of its p device, which is 0.4% of its toggle energy. A run may last 20,000 of its steps after the ramp. One that reaches that count has not settled, and it stops the cell with an error that names the deck.
+
+The points of one cell and corner are split in order into decks of 49, which is one table, and the decks of every cell and corner run over as many ngspice processes as there are cores (`--jobs`, one thread each), each deck in its own folder `build/char/CORNER/CELL/batchNN/`. The tables do not depend on the split, and `tests/test_characterise.py` characterises INV_1 in decks of 49 and of 10 points and requires identical results. Each deck gives the corner's section of the kit's combined models line by line, with the section's `.include` lines made absolute, rather than `.lib FILE SECTION`. ngspice reads the same files that way in about 0.35 s instead of about 10 s, and `tests/test_ngspice.py` checks that a pair of devices draws the same current both ways. The command prints, for each cell and corner, its points and decks, the wall time, the CPU time of its ngspice processes and the CPU time a point.
+
+A failed run, an analysis that ngspice gives up ("Timestep too small"), a measurement that is missing, a run that reaches its step count or an output that ends more than 0.2% of the supply from its rail stops that cell with a line that starts with `characterise: error:` and names the deck and the log, and nothing is written for it.
+
+The step is checked against a tenth of itself. `tests/test_characterise.py` runs both input edges of one grid point for each arc of INV_1 and XOR2_1 at both corners, moving round the grid from arc to arc (input transition and load indices 6 and 0, 0 and 6, 3 and 3, 1 and 5), on the committed extractions, at the step and at a tenth of it. Delay and transition must agree within 0.5% or 1 ps. Energy must agree within 0.5% of the larger of its own size and half the arc's rise plus fall energy at the point, since one edge can draw almost nothing: INV_1's falling output draws -0.95 to 0.88 fJ at tt_025C_1v80 and its rising output 5.4 to 7.2 fJ. `python -m valley.liberty --against lib` compares a fresh Liberty with the committed one by the same bound and fails on any figure past it.
+
+### Run time
+
+The figures below were measured on 2026-12-20 on this project's 8-core machine.
+
+| Run | Time |
+| --- | --- |
+| `make test` (the unit tests) | 93 to 113 s over four runs |
+| `make check` | 414 s, with characterisation 0.134 s of CPU a point for XOR2_1 at tt_025C_1v80 and 0.190 s at ss_100C_1v60 |
+| XOR2_1 at both corners, two ngspice processes, with the characteriser of commit 279520b | 623 s of CPU |
+| the same with this characteriser, three runs side by side with the one above | 111, 112 and 117 s of CPU (18% of it) |
+| the tenth-step comparison of `tests/test_characterise.py` | about 46 s of CPU |
+
+Once FA_1 (about 1,770 points a corner) and DFSR_1 (about 1,500) are in, the library has 7,532 points at both corners. At XOR2_1's CPU time a point from `make check`, they take 3,766 x 0.134 s + 3,766 x 0.190 s = 1,220 s of CPU, about 10.2 minutes on 2 cores, and the tenth-step comparison adds about 0.4 minutes, against the 15 minutes that the plan allows. FA_1 has 28 transistors against XOR2_1's 14, so its own cost a point may be higher, and the estimate stands in `signoff/pending` until FA_1 is characterised.
 
     make liberty    # extract, characterise and write build/lib/
     make lib        # copy build/lib/*.lib over the committed lib/
