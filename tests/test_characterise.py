@@ -604,7 +604,7 @@ def tenth_step_runs(tmp_path_factory):
             raise outcome
         print(f"characterise: {run.cell.name} {run.corner.name} at {run.step_scale} of the step: "
               f"{len(run.points)} points, {cost.cpu_s:.1f} s CPU")
-        found[run.cell.name, run.corner.name, run.step_scale] = (run.points, run.measure(outcome)[1])
+        found[run.cell.name, run.corner.name, run.step_scale] = (run.points, run.figures(outcome)[1])
     return found
 
 

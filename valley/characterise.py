@@ -448,7 +448,7 @@ class Run:
             raise CharacteriseError(f"{self.cell.name} at {self.corner.name}: {error}") from None
         return dict(ngspice.values(output)), cpu, (start, time.perf_counter())
 
-    def measure(self, printed):
+    def figures(self, printed):
         """The leakage table and each point's figures from what every batch printed."""
         first = self.batches[0]
         _, deck_path, log_path = self.paths(first)
@@ -463,7 +463,7 @@ class Run:
 
     def result(self, printed):
         """Leakage, tables and pin figures from what every batch printed."""
-        leakage_table, measured = self.measure(printed)
+        leakage_table, measured = self.figures(printed)
         arcs = tables(self.points, measured)
         corner = self.corner
         return {
