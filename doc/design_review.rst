@@ -59,7 +59,7 @@ This table follows each finding of the review of the library plan to its fix and
      - About 3,400 points at 4 to 5 s of model loading each take about 128 minutes on 2 cores.
      - high
      - Decks of 49 points of one cell and corner (one table) over as many ngspice processes as there are cores, with the points and the CPU time a point printed. The decks read the corner's section of the kit's models line by line, which ngspice loads in about 0.35 s, where ``.lib FILE SECTION`` took about 10 s.
-     - ``valley.characterise`` prints each cell's points, decks, wall time and CPU time a point. INV_1 has 100 points a corner (98 transients and 2 operating points) and XOR2_1 396. In ``make check`` on 2026-12-20 on 8 cores, XOR2_1 took 0.134 s of CPU a point at tt_025C_1v80 and 0.190 s at ss_100C_1v60, INV_1 0.027 and 0.032 s, and the whole of ``make check`` took 414 s. At those rates the plan's 7,532 points of INV_1, XOR2_1, FA_1 and DFSR_1 at both corners take about 10.2 minutes on 2 cores (see the README, "Run time").
+     - ``valley.characterise`` prints each cell's points, decks, wall time and CPU time a point. INV_1 has 100 points a corner (98 transients and 2 operating points) and XOR2_1 396. In ``make check`` on 2026-12-20 on 8 cores, XOR2_1 took 0.134 s of CPU a point at tt_025C_1v80 and 0.186 s at ss_100C_1v60, INV_1 0.027 and 0.032 s, and the whole of ``make check`` took 414 s. At those rates the plan's 7,532 points of INV_1, XOR2_1, FA_1 and DFSR_1 at both corners take about 10.0 minutes on 2 cores (see the README, "Run time").
      - built
    * - R9
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.

@@ -172,13 +172,13 @@ The figures below were measured on 2026-12-20 on this project's 8-core machine, 
 | Run | Time |
 | --- | --- |
 | `make test` (the unit tests) | 93 to 113 s over four runs |
-| `make check` | 414 s, with characterisation 0.134 s of CPU a point for XOR2_1 at tt_025C_1v80 and 0.190 s at ss_100C_1v60 |
+| `make check` | 414 s, with characterisation 0.134 s of CPU a point for XOR2_1 at tt_025C_1v80 and 0.186 s at ss_100C_1v60 |
 | XOR2_1 at both corners, two ngspice processes, with the characteriser of commit 279520b | 623 s of CPU |
 | the same with this characteriser, three runs side by side with the one above | 111, 112 and 117 s of CPU (18% of it) |
 | the tenth-step comparison of `tests/test_characterise.py` | about 46 s of CPU |
 | `.ci/run` on a clean clone of commit 4238d6e held to 2 cores (taskset) | `make check` 500 s, of which the unit tests 109 s, with XOR2_1 at 0.111 and 0.180 s of CPU a point |
 
-Once FA_1 (about 1,770 points a corner) and DFSR_1 (about 1,500) are in, the library has 7,532 points at both corners. At XOR2_1's CPU time a point from `make check`, they take 3,766 x 0.134 s + 3,766 x 0.190 s = 1,220 s of CPU, about 10.2 minutes on 2 cores, and the tenth-step comparison adds about 0.4 minutes, against the 15 minutes that the plan allows. FA_1 has 28 transistors against XOR2_1's 14, so its own cost a point may be higher, and the estimate stands in `signoff/pending` until FA_1 is characterised.
+Once FA_1 (about 1,770 points a corner) and DFSR_1 (about 1,500) are in, the library has 7,532 points at both corners. At XOR2_1's CPU time a point from `make check`, they take 3,766 x 0.134 s + 3,766 x 0.186 s = 1,205 s of CPU, about 10.0 minutes on 2 cores, and the tenth-step comparison adds about 0.4 minutes, against the 15 minutes that the plan allows. FA_1 has 28 transistors against XOR2_1's 14, so its own cost a point may be higher, and the estimate stands in `signoff/pending` until FA_1 is characterised.
 
     make liberty    # extract, characterise and write build/lib/
     make lib        # copy build/lib/*.lib over the committed lib/
