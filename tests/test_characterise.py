@@ -198,6 +198,8 @@ def test_energy_of_a_falling_output_keeps_the_load():
 @pytest.mark.parametrize("values, words", [
     ({"final_Y": "1.70"}, "ends at 1.7 V, not 1.8 V"),
     ({"delay": "nan-ish"}, "reads 'nan-ish'"),
+    ({"slew": "nan"}, "reads 'nan'"),
+    ({"qpwr": "inf"}, "reads 'inf'"),
 ])
 def test_bad_measurement_names_deck_and_log(values, words):
     cell = logic_cell("!A")

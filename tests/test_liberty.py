@@ -346,6 +346,15 @@ def test_table_in_one_library_only_is_a_miss():
     assert misses == ["cell INV_1 / pin Y / timing (related_pin A) / cell_fall delay_7x7: only in the old library"]
 
 
+def test_table_on_another_grid_is_a_miss():
+    new = _library()
+    table = _group(new, "cell_fall")
+    table.attributes["index_1"] = [["0.01, 0.03, 0.07, 0.15, 0.35, 0.75, 1.6"]]
+    misses = liberty.step_misses(_library(), new)
+    print(f"liberty: {misses}")
+    assert misses == ["cell INV_1 / pin Y / timing (related_pin A) / cell_fall delay_7x7: its indices differ"]
+
+
 def test_garbled_number_fails_the_comparison():
     new = _library()
     new.one("cell", "INV_1").one("pin", "A").attributes["capacitance"] = "0.0023x"

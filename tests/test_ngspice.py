@@ -40,6 +40,12 @@ def test_section_that_calls_another_library_is_refused(tmp_path):
         ngspice.section(path, "tt")
 
 
+def test_section_include_of_more_than_one_word_is_refused(tmp_path):
+    path = library_file(tmp_path, ".lib tt\n.include \"parts/fet tt.spice\"\n.endl tt\n")
+    with pytest.raises(ngspice.SpiceError, match="section tt holds '.include \"parts/fet tt.spice\"'"):
+        ngspice.section(path, "tt")
+
+
 def test_missing_library_file_fails(tmp_path):
     with pytest.raises(ngspice.SpiceError, match="cannot read"):
         ngspice.section(tmp_path / "none.lib.spice", "tt")

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -235,9 +236,12 @@ def _number(printed, key, deck_path, log_path):
     if text is None:
         raise CharacteriseError(f"measurement {key} is missing; see {deck_path} and {log_path}")
     try:
-        return float(text)
+        number = float(text)
     except ValueError:
-        raise CharacteriseError(f"measurement {key} reads {text!r}; see {deck_path} and {log_path}") from None
+        number = math.nan
+    if not math.isfinite(number):
+        raise CharacteriseError(f"measurement {key} reads {text!r}; see {deck_path} and {log_path}")
+    return number
 
 
 def pick_worst(candidates):

@@ -379,7 +379,7 @@ def _figures(group, place=""):
                           if key in child.attributes)
         where = f"{place} / {name}{f' ({detail})' if detail else ''}" if place else name
         if child.kind in (*TABLES, "rise_power", "fall_power"):
-            found[where] = table(child)[2]
+            found[where] = table(child)
         elif child.kind not in ("lu_table_template", "power_lut_template"):
             for key, value in _figures(child, where).items():
                 if key in found:
@@ -400,17 +400,23 @@ def step_misses(old, new):
     floor_ns = characterise.STEP_FLOOR_S * 1e9
     for key in (key for key in before if key in after):
         kind = key.rsplit("/ ", 1)[-1].split()[0]
-        if not isinstance(before[key], list):
+        if not isinstance(before[key], tuple):
             if not characterise.within_step(after[key], before[key]):
                 misses.append(f"{key}: {after[key]:g} against {before[key]:g}")
             continue
+
+        # tables on other grids cannot be compared point by point
+        if before[key][:2] != after[key][:2]:
+            misses.append(f"{key}: its indices differ")
+            continue
+        rows, new_rows = before[key][2], after[key][2]
         other = None
         if kind in ("rise_power", "fall_power"):
             partner = key.replace(kind, "fall_power" if kind == "rise_power" else "rise_power", 1)
-            other = before.get(partner)
-        for i, row in enumerate(before[key]):
+            other = before[partner][2] if partner in before else None
+        for i, row in enumerate(rows):
             for j, reference in enumerate(row):
-                value = after[key][i][j]
+                value = new_rows[i][j]
                 if other is not None:
                     floor = characterise.STEP_SHARE * abs(reference + other[i][j]) / 2
                 else:
@@ -461,8 +467,8 @@ def compared(path, reference):
     found = step_misses(read(reference), read(path))
     for line in found:
         print(f"liberty: {path.name}: {line}", file=sys.stderr)
-    words = f"{len(found)} figures differ" if found else "every figure agrees"
-    print(f"liberty: {path} against {reference}: {words} within the step bound")
+    words = f"{len(found)} figures differ by more than" if found else "every figure agrees within"
+    print(f"liberty: {path} against {reference}: {words} the step bound")
     return len(found)
 
 

@@ -79,7 +79,9 @@ def section(library, name):
             continue
         if keyword == ".endl":
             return lines
-        if keyword in (".include", ".inc") and len(words) == 2:
+        if keyword in (".include", ".inc"):
+            if len(words) != 2:
+                raise SpiceError(f"{library}: section {name} holds '{line.strip()}', which is not read here")
             path = Path(words[1].strip("\"'"))
             lines.append(f".include {path if path.is_absolute() else library.parent / path}")
         elif keyword == ".lib":
