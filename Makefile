@@ -9,18 +9,23 @@ BLOCK_VERILOG ?= block/valley_block.v
 BLOCK_TOP ?= valley_block
 BLOCK_OUT ?= build/block
 BLOCK_REPORT ?= doc/block.md
+BLOCK_BENCH ?= block/valley_block_tb.v
+VERILOG_MODELS ?= verilog
+BENCH_OUT ?= build/bench
 CELLS_OUT ?= build
 JOBS ?= $(shell nproc)
 LIBRARY_CELLS := $(shell sed -n 's/^\[\([A-Z0-9_]*\)\]$$/\1/p' cells/library.toml)
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1
-LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1 XOR2_1:sky130_fd_sc_hd__xor2_1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__fa_1
+LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1 XOR2_1:sky130_fd_sc_hd__xor2_1 FA_1:sky130_fd_sc_hd__fa_1
 LEAKAGE_HAND := XOR2_1:A=1,B=0
+LEAKAGE_BARE := XOR2_1 FA_1
+LEAKAGE_DRIVER := INV_1
 LEAKAGE_REPORT ?= doc/leakage.md
 CASES := CASE_NAND2 CASE_NOR2 CASE_NAND3 CASE_AOI21 CASE_OAI21 CASE_AOI22 CASE_MUX2 CASE_LATCH CASE_SUM CASE_CARRY \
 	CASE_NAND2_2 CASE_NOR2_2 CASE_INV_3 CASE_XOR2_AOI
 CASES_OUT := build/cases
 
-.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block block-flow test signoff case-cells cases pending check clean
+.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block block-flow block-bench test signoff case-cells cases study pending check clean
 
 all: cells
 
@@ -66,9 +71,11 @@ views: cells
 	$(PY) -m valley.verilog
 	$(PY) -m valley.datasheet
 
-# leakage of each library cell beside its kit counterpart
+# leakage of each library cell beside its kit counterpart, and of the cells in LEAKAGE_BARE without their
+# isolation stages
 leakage: extract
-	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --hand $(LEAKAGE_HAND) --jobs $(JOBS) --out $(LEAKAGE_REPORT)
+	$(PY) -m valley.leakage $(addprefix --pair ,$(LEAKAGE_PAIRS)) --hand $(LEAKAGE_HAND) \
+		$(addprefix --bare ,$(LEAKAGE_BARE)) --driver $(LEAKAGE_DRIVER) --jobs $(JOBS) --out $(LEAKAGE_REPORT)
 
 # compare the committed extraction fixtures with the fresh extraction
 fixtures: extract
@@ -104,6 +111,22 @@ block-flow: venv
 test: venv
 	$(PY) -m pytest -q tests --ignore=tests/extracted
 
+# simulate the block netlist on the cells' Verilog models over every input vector
+block-bench:
+	@rm -rf $(BENCH_OUT); mkdir -p $(BENCH_OUT); \
+	echo "block-bench: compiling $(BLOCK_BENCH) and $(BLOCK_VERILOG) with the models in $(VERILOG_MODELS)"; \
+	status=0; iverilog -g2012 -gspecify -Wall -Wno-timescale -s valley_block_tb -o $(BENCH_OUT)/valley_block_tb.vvp \
+		$(addprefix -y ,$(VERILOG_MODELS)) -Y .v $(BLOCK_BENCH) $(BLOCK_VERILOG) 2> $(BENCH_OUT)/compile.log || status=$$?; \
+	cat $(BENCH_OUT)/compile.log >&2; \
+	if [ $$status -ne 0 ] || grep -qi warning $(BENCH_OUT)/compile.log; then \
+		echo "block-bench: iverilog did not compile the bench cleanly; see $(BENCH_OUT)/compile.log" >&2; exit 1; \
+	fi; \
+	status=0; vvp -n $(BENCH_OUT)/valley_block_tb.vvp > $(BENCH_OUT)/bench.log 2>&1 || status=$$?; \
+	cat $(BENCH_OUT)/bench.log; \
+	if [ $$status -ne 0 ] || ! grep -Eq '^block bench: [1-9][0-9]* passed, 0 failed$$' $(BENCH_OUT)/bench.log; then \
+		echo "block-bench: the bench failed; see $(BENCH_OUT)/bench.log" >&2; exit 1; \
+	fi
+
 signoff: cells
 	signoff run $(CONFIG)
 
@@ -125,12 +148,27 @@ cases: venv
 	$(PY) -m valley.cases --report build/signoff/cases/report.json $$(sed 's/^/--refused /' $(CASES_OUT)/refused) $(CASES) || status=1; \
 	exit $$status
 
+# lay out, extract and measure the module I sizings beside the kit's xor2_1, then measure the kit's fa_1 arcs
+study: cells
+	@names="$$(sed -n 's/^cells = \[\(.*\)\]$$/\1/p' signoff/sizing.toml | tr -d '",')"; built=""; refused=""; \
+	$(PY) -m valley.build TAP_1 --out build/sizing || exit 1; \
+	for name in $$names; do \
+		if $(PY) -m valley.build $$name --cells-dir benches/sizing --role logic --out build/sizing; then \
+			built="$$built $$name"; else refused="$$refused --refused $$name"; fi; \
+	done; \
+	signoff extract signoff/sizing.toml $$built || exit 1; \
+	signoff extract $(CONFIG) XOR2_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__fa_1 || exit 1; \
+	$(PY) -m valley.study sizing XOR2_1 $$names --kit sky130_fd_sc_hd__xor2_1 --function 'X=A^B' $$refused \
+		--jobs $(JOBS) || exit 1; \
+	$(PY) -m valley.study delays --cell sky130_fd_sc_hd__fa_1 --function 'SUM=A^B^CIN' \
+		--function 'COUT=(A&B)|(A&CIN)|(B&CIN)' --arc A:SUM --arc A:COUT --arc CIN:SUM --arc CIN:COUT --jobs $(JOBS)
+
 pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
 check: LEAKAGE_REPORT = build/leakage/leakage.md
-check: test cells liberty leakage fixtures block
+check: test block-bench cells liberty leakage fixtures block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory cases || status=$$?; \
 	$(MAKE) --no-print-directory pending; \

@@ -506,3 +506,263 @@ def test_two_input_cell_mechanisms_add_up(tmp_path):
         print(f"{state.label}: {result.power * 1e12:.4f} pW, terminal {state.total * 1e12:.4f} pW, "
               + ", ".join(f"{name} {watts * 1e12:.4f}" for name, watts in result.mechanisms.items()))
         assert by_device == pytest.approx(result.power, rel=1e-12, abs=0)
+
+
+# isolation stages
+
+def _xor(tmp_path, old, new):
+    """The XOR2_1 fixture with one line changed, as a netlist of its own."""
+    text = (FIXTURES / "XOR2_1.spice").read_text()
+    assert old in text
+    (tmp_path / "XOR2_1.spice").write_text(text.replace(old, new))
+    return leakage.read_subcircuit(tmp_path / "XOR2_1.spice", "XOR2_1")
+
+
+def test_isolation_stages_of_xor2_1():
+    circuit = leakage.read_subcircuit(FIXTURES / "XOR2_1.spice", "XOR2_1")
+    stages = leakage.isolation_stages(circuit, ["A", "B"])
+    found = {pin: sorted(device.name for device in group) for pin, group in stages.removed.items()}
+    print(f"inputs {stages.inputs}, outputs {stages.outputs}, removed {found}")
+    assert stages.inputs == {"A": "an", "B": "bn"}
+    assert stages.outputs == {"X": "xnor"}
+    assert found == {"A": ["X1", "X2"], "B": ["X13", "X8"], "X": ["X11", "X4"]}
+    core = leakage.bare_core(circuit, stages)
+    assert sorted(device.name for device in core.devices) == ["X0", "X10", "X12", "X3", "X5", "X6", "X7", "X9"]
+    assert core.ports == ["an", "bn", "VGND", "VNB", "VPB", "VPWR", "xnor"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # A also drives the series pull-up X12, a second stage on net pu
+    ("X12 pu an VPWR VPB", "X12 pu A VPWR VPB", "input pin A drives stages on the nets an and pu"),
+    # A drives the gate of the pass device X3
+    ("X3 xnor bn an VNB", "X3 xnor A an VNB", "input pin A drives the gate of X3 (nfet_01v8 from xnor to an), "
+                                              "which is not an inverter leg from VPWR or VGND"),
+])
+def test_input_driving_two_stages_fails(tmp_path, old, new, message):
+    circuit = _xor(tmp_path, old, new)
+    with pytest.raises(leakage.LeakageError) as caught:
+        leakage.isolation_stages(circuit, ["A", "B"])
+    print(caught.value)
+    assert message in str(caught.value)
+    assert str(caught.value).endswith("the bare core needs each input pin to drive exactly one inverter")
+
+
+def test_output_driven_by_a_pass_device_fails(tmp_path):
+    circuit = _xor(tmp_path, ".ends XOR2_1", "X14 X an bn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends XOR2_1")
+    with pytest.raises(leakage.LeakageError) as caught:
+        leakage.isolation_stages(circuit, ["A", "B"])
+    print(caught.value)
+    assert ("output pin X is driven through X14 (nfet_01v8 from X to bn), which is not an inverter leg from "
+            "VPWR or VGND; the bare core needs each output pin driven by exactly one inverter") in str(caught.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X2 an A VGND VNB", "X2 an A VPWR VNB", "input pin A drives the gate of X2 (nfet_01v8 from an to VPWR), "
+                                            "which is not an inverter leg"),
+    ("X1 VPWR A an VPB", "X1 VPWR A an VNB", "input pin A drives the gate of X1 (pfet_01v8_hvt from VPWR to an), "
+                                            "which is not an inverter leg"),
+    ("X1 VPWR A an VPB", "X1 VPWR B an VPB", "the inverter on input pin A has only nfet devices (X2)"),
+    ("X3 xnor bn an VNB", "X3 xnor bn A VNB", "input pin A is on the source of X3"),
+    ("X7 VGND xnor xor VNB", "X7 VGND X xor VNB", "output pin X is on the gate of X7"),
+    ("X4 X xnor VGND VNB", "X4 X xor VGND VNB", "output pin X is driven by stages with gates on xor and xnor"),
+])
+def test_cells_of_other_forms_fail(tmp_path, old, new, message):
+    circuit = _xor(tmp_path, old, new)
+    with pytest.raises(leakage.LeakageError, match=re.escape(message)):
+        leakage.isolation_stages(circuit, ["A", "B"])
+
+
+def test_inverter_leaves_no_core():
+    circuit = leakage.read_subcircuit(FIXTURES / "INV_1.spice", "INV_1")
+    with pytest.raises(leakage.LeakageError, match="the inverter on input pin A drives the port Y, so no core is left"):
+        leakage.isolation_stages(circuit, ["A"])
+
+
+# driver
+
+def test_missing_driver_netlist_fails(tmp_path):
+    with pytest.raises(leakage.LeakageError, match=r"INV_1: no netlist .*INV_1\.spice; extract it with `signoff "
+                       r"extract signoff/valley\.toml INV_1`"):
+        leakage.load_driver("INV_1", tmp_path, _cells())
+
+
+def test_missing_driver_netlist_stops_before_any_run(tmp_path, capsys):
+    shutil.copy(FIXTURES / "XOR2_1.spice", tmp_path)
+    shutil.copy(FIXTURES / f"{XOR}.spice", tmp_path)
+    out = tmp_path / "leakage.md"
+    status = leakage.main(["--pair", f"XOR2_1:{XOR}", "--bare", "XOR2_1", "--driver", "INV_1",
+                           "--extracted", str(tmp_path), "--run", str(tmp_path / "run"),
+                           "--library", str(ROOT / "cells/library.toml"), "--out", str(out)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "INV_1: no netlist" in error
+    assert not out.exists()
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--bare", "XOR2_1"], "--bare needs --driver"),
+    (["--bare", "XOR2_1", "--driver", "XOR2_1"], "--driver XOR2_1: a driver has one input and one output"),
+    (["--bare", "TAP_1", "--driver", "INV_1"], "--bare TAP_1: TAP_1 is not a logic cell of the library"),
+    (["--bare", "INV_1", "--driver", "INV_1"], "the inverter on input pin A drives the port Y"),
+    (["--bare", "XOR2_1", "--bare", "XOR2_1", "--driver", "INV_1"], "--bare names a cell twice"),
+])
+def test_bare_options_fail_before_any_run(tmp_path, capsys, arguments, message):
+    out = tmp_path / "leakage.md"
+    status = leakage.main(["--pair", f"INV_1:{KIT}", "--extracted", str(FIXTURES), "--run", str(tmp_path / "run"),
+                           "--library", str(ROOT / "cells/library.toml"), "--out", str(out), *arguments])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+    assert not (tmp_path / "run").exists()
+
+
+def test_driven_benches_of_xor2_1():
+    driver = leakage.load_driver("INV_1", FIXTURES, _cells())
+    entry = leakage.prepare_bare("XOR2_1", FIXTURES, _cells(), driver)
+    benches = {kind: (label, circuit, feeds) for kind, label, circuit, feeds in entry.benches}
+    _, cell, feeds = benches["cell"]
+    assert feeds == {"A": ("A_in", True), "B": ("B_in", True)}
+    assert len(cell.devices) == 14 + 4
+    assert "XDRV_A_X0 A A_in VGND VNB sky130_fd_pr__nfet_01v8" in cell.text
+    _, core, feeds = benches["core"]
+    assert feeds == {"A": ("A_in", False), "B": ("B_in", False)}
+    assert len(core.devices) == 8 + 4
+    assert "XDRV_B_X1 bn B_in VPWR VPB sky130_fd_pr__pfet_01v8_hvt" in core.text
+    assert not {"X1", "X2", "X4", "X8", "X11", "X13"} & {device.name for device in core.devices}
+    assert [len(benches[kind][1].devices) for kind in ("drivers of the cell", "drivers of the core")] == [4, 4]
+    assert core.sources == ["A_in", "B_in", "VGND", "VNB", "VPB", "VPWR"]
+    # In A=1 B=0 the cell's drivers take 0 and 1 so that its pins get 1 and 0, and the core's take 1 and 0.
+    levels = {"A": 1, "B": 0}
+    assert leakage.source_levels(levels, benches["cell"][2]) == {"A_in": 0, "B_in": 1}
+    assert leakage.source_levels(levels, benches["core"][2]) == {"A_in": 1, "B_in": 0}
+
+
+def test_driver_net_clashing_with_the_cell_fails(tmp_path):
+    # The series node pu renamed A_IN, which the source of A's driver takes in any case.
+    shutil.copy(FIXTURES / "INV_1.spice", tmp_path)
+    text = (FIXTURES / "XOR2_1.spice").read_text()
+    text = re.sub(r"\bpu\b", "A_IN", text)
+    (tmp_path / "XOR2_1.spice").write_text(text)
+    driver = leakage.load_driver("INV_1", tmp_path, _cells())
+    with pytest.raises(leakage.LeakageError, match="has a net or device named like the driver's A_in"):
+        leakage.prepare_bare("XOR2_1", tmp_path, _cells(), driver)
+
+
+# ngspice runs of XOR2_1 with and without isolation
+
+@pytest.fixture(scope="module")
+def bare_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bare")
+    corner = _corner()
+    driver = leakage.load_driver("INV_1", FIXTURES, _cells())
+    entry = leakage.prepare_bare("XOR2_1", FIXTURES, _cells(), driver)
+    print(f"running the benches of XOR2_1 without isolation at {corner.name} in {folder}")
+    runs = leakage.bench([], FIXTURES, folder, _cells(), [corner], _options(), jobs=2, bare=[entry])
+    by_kind = {run.kind: run for run in runs}
+
+    # the core and the whole cell on ideal sources, a second simulation of each
+    core = entry.core
+    core.sources = [*entry.stages.inputs.values(), "VGND", "VNB", "VPB", "VPWR"]
+    by_kind["core alone"] = leakage.simulate("core", core, list(entry.stages.inputs.values()), corner, _options(),
+                                             folder / "core_alone")
+    cell = leakage.read_subcircuit(FIXTURES / "XOR2_1.spice", "XOR2_1")
+    leakage.drive(cell, ["A", "B"], "XOR2_1")
+    by_kind["cell alone"] = leakage.simulate("XOR2_1", cell, ["A", "B"], corner, _options(), folder / "cell_alone")
+    return entry, by_kind
+
+
+def test_drivers_alone_match_the_inverter(bare_runs, inverter_run):
+    # In A=1 B=1 the core's drivers both take 1, as INV_1 with A=1, and the cell's drivers both take 0. The
+    # bound is that of ngspice's operating point, which puts the two runs of INV_1 with A=0 0.03% apart.
+    _, runs = bare_runs
+    high = _state(inverter_run, "A=1").total
+    low = _state(inverter_run, "A=0").total
+    core = _state(runs["drivers of the core"], "A=1 B=1").total
+    cell = _state(runs["drivers of the cell"], "A=1 B=1").total
+    print(f"A=1 B=1: drivers as for the core {core * 1e12:.4f} pW against 2 x {high * 1e12:.4f} pW, "
+          f"as for the cell {cell * 1e12:.4f} pW against 2 x {low * 1e12:.4f} pW")
+    assert core == pytest.approx(2 * high, rel=1e-3, abs=0)
+    assert cell == pytest.approx(2 * low, rel=1e-3, abs=0)
+    mixed = _state(runs["drivers of the core"], "A=1 B=0").total
+    assert mixed == pytest.approx(high + low, rel=1e-3, abs=0)
+
+
+def test_driven_core_matches_a_second_simulation(bare_runs):
+    # In A=1 B=0 the drivers hold an at 0 and bn at 1, so the driven core should draw what the core draws
+    # on ideal sources with an=0 bn=1, plus what the same drivers draw alone.
+    _, runs = bare_runs
+    driven = _state(runs["core"], "A=1 B=0").total
+    alone = _state(runs["core alone"], "an=0 bn=1").total
+    drivers = _state(runs["drivers of the core"], "A=1 B=0").total
+    print(f"A=1 B=0: core with drivers {driven * 1e12:.4f} pW, core alone {alone * 1e12:.4f} pW + drivers "
+          f"{drivers * 1e12:.4f} pW = {(alone + drivers) * 1e12:.4f} pW")
+    assert driven == pytest.approx(alone + drivers, rel=1e-3, abs=0)
+    whole = _state(runs["cell"], "A=1 B=0").total
+    cell = _state(runs["cell alone"], "A=1 B=0").total
+    drivers = _state(runs["drivers of the cell"], "A=1 B=0").total
+    print(f"A=1 B=0: cell with drivers {whole * 1e12:.4f} pW, cell alone {cell * 1e12:.4f} pW + drivers "
+          f"{drivers * 1e12:.4f} pW = {(cell + drivers) * 1e12:.4f} pW")
+    assert whole == pytest.approx(cell + drivers, rel=1e-3, abs=0)
+
+
+def test_driven_benches_sum_to_their_terminal_totals(bare_runs):
+    _, runs = bare_runs
+    largest = leakage.check_sums([runs[kind] for kind in ("cell", "core", "drivers of the cell",
+                                                          "drivers of the core")])
+    print(f"largest gap between hand sum and terminal total {largest * 100:.4f}%")
+    assert largest < 0.001
+
+
+def test_bare_section_of_the_report(bare_runs):
+    entry, runs = bare_runs
+    kinds = [kind for kind, *_ in leakage.BENCHES]
+    by_key = {(runs[kind].cell, runs[kind].corner.name): runs[kind] for kind in kinds}
+    lines = leakage.bare_text(entry, by_key, [_corner()], {"INV_1": "INV_1.spice"})
+    text = "\n".join(lines)
+    print(text)
+    assert "| input inverter | A | an | X1 pfet_01v8_hvt W = 0.55 um, X2 nfet_01v8 W = 0.42 um |" in text
+    assert "| output stage | X | xnor | X4 nfet_01v8 W = 0.42 um, X11 pfet_01v8_hvt W = 0.79 um |" in text
+    rows = [line for line in lines if line.startswith("| A=1 B=0 |")]
+    assert len(rows) == 1
+    whole, staged, core, cost, *_ = (float(cell) for cell in rows[0].strip("| ").split(" | ")[1:])
+    assert cost == pytest.approx(whole - core, abs=0.0015)
+    assert 0 < staged < whole
+
+
+# isolation cost and driver gap on built runs
+
+def _totals(cell, figures):
+    return _run([({"A": level}, LOW, [], total) for level, total in figures], cell=cell)
+
+
+def test_isolation_cost_worst_in_either_order():
+    # A=0: 9 - 4 = 5 pW, A=1: 6 - 3 = 3 pW
+    for order in ([(0, 9e-12), (1, 6e-12)], [(1, 6e-12), (0, 9e-12)]):
+        core = [(level, {0: 4e-12, 1: 3e-12}[level]) for level, _ in order]
+        costs = leakage.isolation_cost(_totals("cell", order), _totals("core", core))
+        label, value, mean = leakage.summary(costs)
+        print(costs)
+        assert label == "A=0"
+        assert value == pytest.approx(5e-12, rel=1e-12, abs=0)
+        assert mean == pytest.approx(4e-12, rel=1e-12, abs=0)
+
+
+def test_isolation_cost_of_unmatched_states_fails():
+    cell = _totals("cell", [(0, 9e-12), (1, 6e-12)])
+    core = _totals("core", [(1, 3e-12), (0, 4e-12)])
+    with pytest.raises(leakage.LeakageError, match="do not have the same states"):
+        leakage.isolation_cost(cell, core)
+
+
+def test_driver_gap_in_either_order():
+    # A=0: 5 against 1 pW, a gap of 4; A=1: 1 against 2 pW, a gap of 1
+    for order in ([0, 1], [1, 0]):
+        cell = _totals("cell", [(level, {0: 5e-12, 1: 1e-12}[level]) for level in order])
+        core = _totals("core", [(level, {0: 1e-12, 1: 2e-12}[level]) for level in order])
+        assert leakage.driver_gap(cell, core) == ("A=0", 5e-12, 1e-12)
+    # a gap where the core's drivers draw more
+    cell = _totals("cell", [(0, 1e-12), (1, 2e-12)])
+    core = _totals("core", [(0, 2e-12), (1, 9e-12)])
+    assert leakage.driver_gap(cell, core) == ("A=1", 2e-12, 9e-12)

@@ -12,9 +12,10 @@ ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.Invari
           mag.MagError)
 
 
-# gate pitches added to every boundary when no placement routes at the least one, and how many
-# placements are routed at each
-SPREADS = ((0.0, 6), (0.25, 2), (0.45, 2), (0.6, 2))
+# gate pitches added to every boundary when no placement routes at the least one, how many
+# placements are routed at each, with how many of the router's seeds, and the weight that the
+# column search gives to nets left open at its frontier (um a column a net)
+SPREADS = ((0.0, 6, 1, 0.0), (0.25, 2, 1, 0.0), (0.45, 2, 1, 0.0), (0.6, 2, 1, 0.0), (0.8, 1, 4, 0.05))
 WIDER = 2
 
 
@@ -38,17 +39,21 @@ def arrange(networks, role):
     """The first placement that routes: the best few at each gate pitch, narrowest first, then wider cells."""
     failure = None
     first = None
-    for spread, tries in SPREADS:
-        for placement in place.candidates(networks, role, spread=spread, limit=place.CANDIDATES):
+    for spread, tries, seeds, open_cost in SPREADS:
+        for placement in place.candidates(networks, role, spread=spread, limit=place.CANDIDATES,
+                                          open_cost=open_cost):
             if tries == 0:
                 break
             tries -= 1
             check.check_devices(placement)
             first = first or placement
-            try:
-                return placement, route.route(placement)
-            except route.RouteError as error:
-                failure = failure or error
+
+            # a congested placement can settle from another of the router's fixed seeds
+            for seed in range(route.SEED, route.SEED + seeds):
+                try:
+                    return placement, route.route(placement, seed=seed)
+                except route.RouteError as error:
+                    failure = failure or error
 
     # give the best placement spare sites at its right
     for extra in range(1, WIDER + 1):

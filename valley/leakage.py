@@ -80,6 +80,7 @@ class Subcircuit:
     ports: list
     devices: list
     sources: list = field(default_factory=list)
+    text: str = None
 
     @property
     def nets(self):
@@ -97,6 +98,7 @@ class State:
     devices: list
     total: float = 0.0
     inputs: float = 0.0
+    driven: dict = None
 
     @property
     def label(self):
@@ -112,6 +114,7 @@ class Run:
     log: Path
     states: list = field(default_factory=list)
     seconds: float = 0.0
+    kind: str = None
 
 
 # read the netlist
@@ -185,6 +188,260 @@ def drive(circuit, inputs, own):
     circuit.sources = [port for port in circuit.ports if port in inputs or port in SUPPLIES + GROUNDS]
 
 
+# isolation stages
+
+NEED_INPUT = "the bare core needs each input pin to drive exactly one inverter"
+NEED_OUTPUT = "the bare core needs each output pin driven by exactly one inverter and touching nothing else"
+
+
+@dataclass
+class Stages:
+    inputs: dict
+    outputs: dict
+    removed: dict
+
+    @property
+    def devices(self):
+        return [device for group in self.removed.values() for device in group]
+
+
+def _leg(device):
+    """The net that a transistor joins to its own rail (VGND for an nfet, VPWR for a pfet), or None."""
+    rail, body = ("VGND", "VNB") if device.polarity > 0 else ("VPWR", "VPB")
+    ends = [device.nodes["d"], device.nodes["s"]]
+    if device.nodes["b"] != body or ends.count(rail) != 1:
+        return None
+    ends.remove(rail)
+    return ends[0]
+
+
+def _channel(device):
+    return f"{device.name} ({device.kind} from {device.nodes['d']} to {device.nodes['s']})"
+
+
+def _terminals(roles):
+    names = {"d": "drain", "g": "gate", "s": "source", "b": "body"}
+    return _listed(names[role] for role in roles)
+
+
+def _both_halves(where, what, group):
+    kinds = {device.polarity for device in group}
+    if kinds != {1, -1}:
+        half = "nfet" if 1 in kinds else "pfet"
+        raise LeakageError(f"{where}: {what} has only {half} devices "
+                           f"({_listed(device.name for device in group)}), so it is not an inverter")
+
+
+def isolation_stages(circuit, inputs):
+    """The inverter on each input pin and the stage on each output pin, found from the netlist's connections."""
+    where = f"{circuit.path}: {circuit.name}"
+    rails = SUPPLIES + GROUNDS
+    missing = [pin for pin in inputs if pin not in circuit.ports]
+    if missing:
+        raise LeakageError(f"{where} lacks the input pins {', '.join(missing)}")
+    outputs = [port for port in circuit.ports if port not in inputs and port not in rails]
+    if not outputs:
+        raise LeakageError(f"{where} has no output pin")
+    inner = {}
+    taken = {}
+    removed = {}
+
+    # find the inverter on each input
+    for pin in inputs:
+        devices = [device for device in circuit.devices if pin in device.nodes.values()]
+        if not devices:
+            raise LeakageError(f"{where}: input pin {pin} drives no transistor")
+        nets = {}
+        for device in devices:
+            roles = [role for role, net in device.nodes.items() if net == pin]
+            if roles != ["g"]:
+                raise LeakageError(f"{where}: input pin {pin} is on the {_terminals(roles)} of {device.name}; "
+                                   f"{NEED_INPUT}")
+            net = _leg(device)
+            if net is None:
+                raise LeakageError(f"{where}: input pin {pin} drives the gate of {_channel(device)}, which is not "
+                                   f"an inverter leg from VPWR or VGND; {NEED_INPUT}")
+            nets.setdefault(net, []).append(device)
+        if len(nets) > 1:
+            raise LeakageError(f"{where}: input pin {pin} drives stages on the nets {_listed(nets)}; {NEED_INPUT}")
+        ((net, group),) = nets.items()
+        _both_halves(where, f"the inverter on input pin {pin}", group)
+        if net in circuit.ports:
+            raise LeakageError(f"{where}: the inverter on input pin {pin} drives the port {net}, so no core is left "
+                               "between the stages")
+        inner[pin] = net
+        removed[pin] = group
+
+    # find the stage on each output
+    for pin in outputs:
+        devices = [device for device in circuit.devices if pin in device.nodes.values()]
+        if not devices:
+            raise LeakageError(f"{where}: output pin {pin} is on no transistor")
+        gates = {}
+        for device in devices:
+            roles = [role for role, net in device.nodes.items() if net == pin]
+            if "g" in roles or "b" in roles:
+                raise LeakageError(f"{where}: output pin {pin} is on the {_terminals(roles)} of {device.name}; "
+                                   f"{NEED_OUTPUT}")
+            if _leg(device) != pin:
+                raise LeakageError(f"{where}: output pin {pin} is driven through {_channel(device)}, which is not "
+                                   f"an inverter leg from VPWR or VGND; {NEED_OUTPUT}")
+            gates.setdefault(device.nodes["g"], []).append(device)
+        if len(gates) > 1:
+            raise LeakageError(f"{where}: output pin {pin} is driven by stages with gates on {_listed(gates)}; "
+                               f"{NEED_OUTPUT}")
+        ((net, group),) = gates.items()
+        _both_halves(where, f"the stage on output pin {pin}", group)
+        if net in circuit.ports:
+            raise LeakageError(f"{where}: the stage on output pin {pin} takes its gate from the port {net}, so no "
+                               "core is left between the stages")
+        taken[pin] = net
+        removed[pin] = group
+
+    # give every pin a net of its own
+    owners = {}
+    for pin, net in [*inner.items(), *taken.items()]:
+        owners.setdefault(net, []).append(pin)
+    for net, pins in owners.items():
+        if len(pins) > 1:
+            raise LeakageError(f"{where}: the stages of {_listed(pins)} share the net {net}; the bare core needs a "
+                               "net of its own for each pin")
+
+    # keep a core between the stages
+    gone = {device.name for group in removed.values() for device in group}
+    core = [device for device in circuit.devices if device.name not in gone]
+    if not core:
+        raise LeakageError(f"{where}: no transistor is left between the isolation stages")
+    for pin, net in inner.items():
+        if not any(net in device.nodes.values() for device in core):
+            raise LeakageError(f"{where}: net {net} of the inverter on input pin {pin} reaches no transistor of "
+                               "the core")
+    for pin, net in taken.items():
+        if not any(net in (device.nodes["d"], device.nodes["s"]) for device in core):
+            raise LeakageError(f"{where}: no transistor of the core drives net {net}, the gate of the stage on "
+                               f"output pin {pin}")
+    return Stages(inner, taken, removed)
+
+
+def bare_core(circuit, stages):
+    """The cell less its isolation stages, with the nets that the stages drove and took as its ports."""
+    gone = {device.name for device in stages.devices}
+    rails = [port for port in circuit.ports if port in SUPPLIES + GROUNDS]
+    ports = [*stages.inputs.values(), *rails, *stages.outputs.values()]
+    devices = [device for device in circuit.devices if device.name not in gone]
+    name = f"{circuit.name}_core"
+    return Subcircuit(name, circuit.path, circuit.title, ports, devices, text=_subckt(name, ports, devices))
+
+
+# benches with a real gate on every input
+
+@dataclass
+class Driver:
+    circuit: Subcircuit
+    input: str
+    output: str
+
+
+@dataclass
+class Bare:
+    cell: str
+    circuit: Subcircuit
+    stages: Stages
+    core: Subcircuit
+    driver: Driver
+    inputs: list
+    benches: list
+
+
+BENCHES = (
+    ("cell", "{cell} with drivers", True),
+    ("core", "{cell} core with drivers", False),
+    ("drivers of the cell", "drivers of {cell}", True),
+    ("drivers of the core", "drivers of the {cell} core", False),
+)
+
+
+def load_driver(name, extracted, cells):
+    """The extracted inverter that drives every input of the benches without isolation."""
+    if name not in cells or cells[name].role != "logic":
+        raise LeakageError(f"--driver {name}: {name} is not a logic cell of the library")
+    cell = cells[name]
+    if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        raise LeakageError(f"--driver {name}: a driver has one input and one output, and {name} has "
+                           f"{len(cell.inputs)} and {len(cell.outputs)}")
+    (pin,), (output,) = cell.inputs, cell.outputs
+    expression = cell.functions[output]
+    if any(expression.value({pin: level}) == bool(level) for level in (0, 1)):
+        raise LeakageError(f"--driver {name}: {output} = {expression.text} is not the complement of {pin}")
+    circuit = read_subcircuit(Path(extracted) / f"{name}.spice", name)
+    others = [port for port in circuit.ports if port not in (pin, output) + SUPPLIES + GROUNDS]
+    if pin not in circuit.ports or output not in circuit.ports or others:
+        raise LeakageError(f"{circuit.path}: {name} has the ports {' '.join(circuit.ports)}; a driver has {pin}, "
+                           f"{output} and the supply pins")
+    return Driver(circuit, pin, output)
+
+
+def _line(device):
+    nodes = " ".join(device.nodes[role] for role in "dgsb")
+    parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+    return f"{device.name} {nodes} {device.model} {parameters}".rstrip()
+
+
+def _subckt(name, ports, devices):
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *map(_line, devices), f".ends {name}"])
+
+
+def with_drivers(name, base, devices, driver, nets):
+    """One flat subcircuit of devices and a driver for each pin of nets, its output on nets[pin] and its
+    input on the source pin_in."""
+    rails = sorted(SUPPLIES + GROUNDS)
+    sources = {pin: f"{pin}_in" for pin in nets}
+    used = {node.casefold() for device in devices for node in device.nodes.values()}
+    names = {device.name.casefold() for device in devices}
+    copies = []
+    for pin, net in nets.items():
+        mapping = {driver.input: sources[pin], driver.output: net, **{rail: rail for rail in rails}}
+        for device in driver.circuit.devices:
+            nodes = {role: mapping.get(node, f"{pin}_drv_{node}") for role, node in device.nodes.items()}
+            copies.append(Device(f"XDRV_{pin}_{device.name}", device.model, nodes, device.parameters))
+
+    # refuse a cell whose names the drivers' own nets or devices would take, since SPICE ignores case
+    own = {node for copy in copies for node in copy.nodes.values()} - set(nets.values()) - set(rails)
+    clashes = sorted(node for node in own if node.casefold() in used)
+    clashes += [copy.name for copy in copies if copy.name.casefold() in names]
+    if clashes:
+        raise LeakageError(f"{base.path}: {base.name} has a net or device named like the driver's "
+                           f"{_listed(clashes)}")
+    every = copies + list(devices)
+    ports = [*sources.values(), *rails]
+    return Subcircuit(name, base.path, base.title, ports, every, list(ports), _subckt(name, ports, every))
+
+
+def prepare_bare(cell, extracted, cells, driver):
+    """The stages, core and four benches of a cell measured without isolation; nothing is run."""
+    if cell not in cells or cells[cell].role != "logic":
+        raise LeakageError(f"--bare {cell}: {cell} is not a logic cell of the library")
+    inputs = cells[cell].inputs
+    circuit = read_subcircuit(Path(extracted) / f"{cell}.spice", cell)
+    drive(circuit, inputs, cell)
+    stages = isolation_stages(circuit, inputs)
+    core = bare_core(circuit, stages)
+    every = {pin: pin for pin in inputs}
+    contents = {
+        "cell": (f"{cell}_with_drivers", circuit.devices, every),
+        "core": (f"{cell}_core_with_drivers", core.devices, stages.inputs),
+        "drivers of the cell": (f"{cell}_drivers", [], every),
+        "drivers of the core": (f"{cell}_drivers", [], every),
+    }
+    benches = []
+    for kind, label, inverted in BENCHES:
+        name, devices, nets = contents[kind]
+        bench_circuit = with_drivers(name, circuit, devices, driver, nets)
+        feeds = {pin: (f"{pin}_in", inverted) for pin in inputs}
+        benches.append((kind, label.format(cell=cell), bench_circuit, feeds))
+    return Bare(cell, circuit, stages, core, driver, inputs, benches)
+
+
 # write the deck
 
 def _names(index, circuit):
@@ -200,11 +457,20 @@ def _names(index, circuit):
     return names
 
 
-def deck_text(circuit, inputs, corner, spice_options):
+def source_levels(levels, feeds=None):
+    """The level of each source in a logical state, each pin its own source or fed as feeds says."""
+    if feeds is None:
+        return dict(levels)
+    return {feeds[pin][0]: 1 - level if feeds[pin][1] else level for pin, level in levels.items()}
+
+
+def deck_text(circuit, inputs, corner, spice_options, feeds=None):
+    """A deck of every input state; feeds maps a pin to its source and whether the source takes its complement."""
+    body = circuit.text.splitlines() if circuit.text else [f".include {circuit.path.resolve()}"]
     lines = [
         f"* leakage of {circuit.name} at {corner.name}",
         *ngspice.header(corner, spice_options),
-        f".include {circuit.path.resolve()}",
+        *body,
         "",
         f"XDUT {' '.join(circuit.ports)} {circuit.name}",
     ]
@@ -216,7 +482,7 @@ def deck_text(circuit, inputs, corner, spice_options):
     # solve every state
     for index, levels in enumerate(logic.states(inputs)):
         lines.append(f"echo state {index}: {' '.join(f'{pin}={level}' for pin, level in levels.items())}")
-        for pin, level in levels.items():
+        for pin, level in source_levels(levels, feeds).items():
             lines.append(f"alter V{pin} dc={corner.vdd * level:g}")
         lines.append("op")
         names = _names(index, circuit)
@@ -265,11 +531,11 @@ def summary(figures):
     return worst[0], worst[1], sum(value for _, value in figures) / len(figures)
 
 
-def simulate(cell, circuit, inputs, corner, spice_options, folder):
+def simulate(cell, circuit, inputs, corner, spice_options, folder, feeds=None, kind=None):
     started = time.monotonic()
     folder = Path(folder)
-    run = Run(cell, corner, circuit, folder / "leakage.sp", folder / "leakage.log")
-    printed = ngspice.run(deck_text(circuit, inputs, corner, spice_options), folder, "leakage")
+    run = Run(cell, corner, circuit, folder / "leakage.sp", folder / "leakage.log", kind=kind)
+    printed = ngspice.run(deck_text(circuit, inputs, corner, spice_options, feeds), folder, "leakage")
     every = list(logic.states(inputs))
     names = [_names(index, circuit) for index in range(len(every))]
     values = read_values(printed, [name for group in names for name in group.values()], run.deck, run.log)
@@ -280,8 +546,8 @@ def simulate(cell, circuit, inputs, corner, spice_options, folder):
         voltages = {net: values[group[("v", net)]] for net in circuit.nets}
         devices = [{quantity: values[group[(number, quantity)]] for quantity in QUANTITIES}
                    for number in range(len(circuit.devices))]
-        state = State(levels, currents, voltages, devices)
-        state.total, state.inputs = ngspice.delivered(levels, currents, corner.vdd, SUPPLIES)
+        state = State(levels, currents, voltages, devices, driven=source_levels(levels, feeds))
+        state.total, state.inputs = ngspice.delivered(state.driven, currents, corner.vdd, SUPPLIES)
         run.states.append(state)
     write_text(folder / "currents.md", currents_text(run))
     run.seconds = time.monotonic() - started
@@ -362,7 +628,8 @@ def hand_sum(run, state):
             rows.append((device, quantity, name, start, end, current, across, current * across))
             net[start] = net.get(start, 0.0) + current
             net[end] = net.get(end, 0.0) - current
-    drawn = {pin: net.get(pin, 0.0) for pin in SUPPLIES + tuple(state.levels)}
+    sources = state.levels if state.driven is None else state.driven
+    drawn = {pin: net.get(pin, 0.0) for pin in SUPPLIES + tuple(sources)}
     returned = -sum(net.get(pin, 0.0) for pin in GROUNDS)
     return HandSum(rows, drawn, returned, sum(row[-1] for row in rows), state.total)
 
@@ -520,6 +787,139 @@ def _mechanism_tables(run):
     return lines
 
 
+def isolation_cost(cell_run, core_run):
+    """(state, cell with drivers less core with drivers) in each state of two runs of the same states."""
+    labels = [state.label for state in cell_run.states]
+    if labels != [state.label for state in core_run.states] or not labels:
+        raise LeakageError(f"{cell_run.cell} and {core_run.cell} at {cell_run.corner.name} do not have the same "
+                           f"states; see {cell_run.log} and {core_run.log}")
+    return [(mine.label, mine.total - other.total) for mine, other in zip(cell_run.states, core_run.states)]
+
+
+def driver_gap(cell_drivers, core_drivers):
+    """The state in which the drivers as for the cell and as for the core differ most, with both figures."""
+    labels = [state.label for state in cell_drivers.states]
+    if labels != [state.label for state in core_drivers.states] or not labels:
+        raise LeakageError(f"{cell_drivers.cell} and {core_drivers.cell} at {cell_drivers.corner.name} do not "
+                           f"have the same states; see {cell_drivers.log} and {core_drivers.log}")
+    figures = {mine.label: (mine.total, other.total) for mine, other in zip(cell_drivers.states, core_drivers.states)}
+    label, _ = largest([(label, abs(mine - other)) for label, (mine, other) in figures.items()])
+    return (label, *figures[label])
+
+
+def stage_power(run, state, names):
+    """Power that the named transistors dissipate in one state of a run."""
+    result = check_split(run, state)
+    return sum(sum(figures.values()) for device, figures in zip(run.circuit.devices, result.devices)
+               if device.name in names)
+
+
+def _group(devices):
+    return ", ".join(_device(device) for device in devices)
+
+
+def bare_text(entry, by_key, corners, netlists):
+    """The section of one cell measured with and without its isolation stages."""
+    cell = entry.cell
+    driver = entry.driver
+    labels = {kind: label for kind, label, _, _ in entry.benches}
+    first = entry.inputs[0]
+    lines = [
+        "",
+        f"## {cell} without its isolation stages",
+        "",
+        f"{cell} takes every input through an inverter and drives every output from one, so that its pins follow "
+        f"the library's convention. Its bare core is the extracted netlist less these isolation stages: every "
+        "transistor whose gate is an input pin (the input inverters) and every transistor whose drain or source "
+        "is an output pin (the output stages). The stages are found from the netlist's connections, and a cell "
+        "with an input pin that drives anything but one inverter, or an output pin driven by anything but one "
+        "inverter between VPWR and VGND, is refused. The core's inputs are the nets that the input inverters "
+        "drove, and its outputs the nets that the output stages took.",
+        "",
+        f"| Stage of {cell} | Pin | Net of the core | Transistors removed |",
+        "|---|---|---|---|",
+    ]
+    for pin, net in entry.stages.inputs.items():
+        lines.append(f"| input inverter | {pin} | {net} | {_group(entry.stages.removed[pin])} |")
+    for pin, net in entry.stages.outputs.items():
+        lines.append(f"| output stage | {pin} | {net} | {_group(entry.stages.removed[pin])} |")
+    lines += [
+        "",
+        f"The core keeps {len(entry.core.devices)} of the {len(entry.circuit.devices)} transistors. Every input of "
+        f"the whole cell and of the bare core alike is driven through its own instance of {driver.circuit.name} "
+        f"as extracted ({netlists[driver.circuit.name]}), whose own input is driven by an ideal source. "
+        f"In a state such as {first}=1 the driver of the whole cell takes 0 V, so that pin {first} is at "
+        f"vdd, and the driver of the core takes vdd, so that net {entry.stages.inputs[first]} is at 0 V as the "
+        f"removed inverter would have made it. The drivers alone are the same {driver.circuit.name} instances with "
+        "nothing on their outputs, with their inputs as for the cell or as for the core. Each bench is one flat "
+        "subcircuit of the drivers' and the cell's transistors, without the wiring capacitances, which carry no "
+        "current at an operating point. Its leakage is counted as above, V times the delivered current over "
+        "VPWR, VPB and every source, so it includes the drivers. The cost of isolation in a state is the cell "
+        "with its drivers less the core with its drivers.",
+        "",
+        "| Corner | Bench | Worst state | Worst (pW) | Mean (pW) |",
+        "|---|---|---|---|---|",
+    ]
+    costs = {}
+    for corner in corners:
+        runs = {kind: by_key[(label, corner.name)] for kind, label in labels.items()}
+        costs[corner.name] = isolation_cost(runs["cell"], runs["core"])
+        rows = [(labels[kind], [(state.label, state.total) for state in runs[kind].states])
+                for kind in ("cell", "core")]
+        rows.append(("cost of isolation", costs[corner.name]))
+        rows += [(labels[kind] + " alone", [(state.label, state.total) for state in runs[kind].states])
+                 for kind in ("drivers of the cell", "drivers of the core")]
+        for name, figures in rows:
+            label, value, mean = summary(figures)
+            lines.append(f"| {corner.name} | {name} | {label} | {_pw(value)} | {_pw(mean)} |")
+
+    # every state at each corner
+    names = {device.name for device in entry.stages.devices}
+    for corner in corners:
+        runs = {kind: by_key[(label, corner.name)] for kind, label in labels.items()}
+        cell_run = runs["cell"]
+        staged = [stage_power(cell_run, state, names) for state in cell_run.states]
+        cost = summary(costs[corner.name])[2]
+        whole = summary([(state.label, state.total) for state in cell_run.states])[2]
+        gap, mine, theirs = driver_gap(runs["drivers of the cell"], runs["drivers of the core"])
+        means = [_pw(summary([(state.label, state.total) for state in runs[kind].states])[2])
+                 for kind in ("drivers of the cell", "drivers of the core")]
+        alike = f"both have a mean of {means[0]} pW" if means[0] == means[1] else f"their means are {_listed(means)} pW"
+        lines += [
+            "",
+            f"### {cell} without isolation at {corner.name}",
+            "",
+            f"The mean cost of isolation is {_pw(cost)} pW, {cost / whole:.0%} of the mean of {cell} with its "
+            f"drivers, and the transistors of the isolation stages themselves dissipate "
+            f"{_pw(sum(staged) / len(staged))} pW of that mean. In any one state the drivers of the cell and "
+            "those of the core sit at opposite levels, so the cost of a state also holds the difference between "
+            f"their own leakages, which is largest in {gap} ({_pw(mine)} against {_pw(theirs)} pW). Over all "
+            f"states {alike}.",
+            "",
+            f"| State at {corner.name} | {labels['cell']} (pW) | Its isolation stages (pW) | {labels['core']} (pW) "
+            f"| Cost of isolation (pW) | {_heading(labels['drivers of the cell'])} alone (pW) | "
+            f"{_heading(labels['drivers of the core'])} alone (pW) |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        columns = [[state.total for state in cell_run.states], staged,
+                   [state.total for state in runs["core"].states], [value for _, value in costs[corner.name]],
+                   [state.total for state in runs["drivers of the cell"].states],
+                   [state.total for state in runs["drivers of the core"].states]]
+        for index, state in enumerate(cell_run.states):
+            lines.append(f"| {state.label} | {' | '.join(_pw(column[index]) for column in columns)} |")
+        lines.append(f"| mean | {' | '.join(_pw(sum(column) / len(column)) for column in columns)} |")
+    return lines
+
+
+def _bare_intro(bare):
+    names = [entry.cell for entry in bare]
+    if not names:
+        return []
+    return ["", f"{_listed(names)} {'is' if len(names) == 1 else 'are'} also measured without "
+                f"{'its' if len(names) == 1 else 'their'} isolation stages, the input inverters and output "
+                "stages, with every input driven through a real gate."]
+
+
 def report_text(pairs, runs, hand, context):
     corners = context["corners"]
     by_key = {(run.cell, run.corner.name): run for run in runs}
@@ -533,14 +933,15 @@ def report_text(pairs, runs, hand, context):
         "its own source at 0 V or vdd, and the outputs are left to the cell. The leakage of a state is the power "
         "that the sources deliver, the sum of V times the delivered current over VPWR, VPB and the inputs. "
         "The input term is the inputs' share of it. The mean assumes that every state is equally likely.",
+        *_bare_intro(context.get("bare", ())),
         "",
         "Terminal currents do not name the mechanism behind them, so every state is also split by mechanism "
         "from the currents of its transistors.",
         "",
         "## Run",
         "",
-        f"The figures come from one run of `{context['command']}` with {context['version']}. Each cell and "
-        "corner has its own ngspice process with one thread, which solves an operating point (`op`) in each "
+        f"The figures come from one run of `{context['command']}` with {context['version']}. Each cell or bench "
+        "and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each "
         f"state. The models are the kit's combined library `$PDK_ROOT/{ngspice.MODELS}`, and every deck sets "
         f"`.option {context['options']}`.",
         "",
@@ -566,6 +967,12 @@ def report_text(pairs, runs, hand, context):
             circuit = by_key[(cell, corners[0].name)].circuit
             lines.append(f"| {cell} | {context['netlists'][cell]} | {circuit.title.lstrip('* ')} | "
                          f"{_devices(circuit)} |")
+    for entry in context.get("bare", ()):
+        for circuit in (entry.circuit, entry.driver.circuit):
+            if circuit.name not in listed:
+                listed.append(circuit.name)
+                lines.append(f"| {circuit.name} | {context['netlists'][circuit.name]} | "
+                             f"{circuit.title.lstrip('* ')} | {_devices(circuit)} |")
 
     # how the parts are grouped
     lines += [
@@ -637,6 +1044,12 @@ def report_text(pairs, runs, hand, context):
             lines += [f"| mean | {' | '.join(_pw(mean) for mean in means)} |", ""]
             for run in (mine, theirs):
                 lines += _mechanism_tables(run)
+
+    # every cell without its isolation stages
+    for entry in context.get("bare", ()):
+        lines += bare_text(entry, by_key, corners, context["netlists"])
+    if context.get("bare"):
+        lines.append("")
 
     # the hand sum of one state
     run, state, result, chosen = hand
@@ -736,7 +1149,8 @@ def hand_state(runs, pairs, corner, hand=None):
     return run, matches[0]
 
 
-def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progress=print):
+def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progress=print, bare=()):
+    """Runs of every cell of the pairs and of every bench of bare, at every corner."""
     extracted = Path(extracted)
     folder = Path(folder)
     tasks = []
@@ -751,9 +1165,15 @@ def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progr
             for circuit in circuits:
                 if (circuit.name, corner.name) not in seen:
                     seen.add((circuit.name, corner.name))
-                    tasks.append((circuit, inputs, corner))
+                    tasks.append((circuit.name, circuit, inputs, corner, None, None,
+                                  folder / circuit.name / corner.name))
+    for entry in bare:
+        for corner in corners:
+            for kind, label, circuit, feeds in entry.benches:
+                tasks.append((label, circuit, entry.inputs, corner, feeds, kind,
+                              folder / "bare" / entry.cell / kind.replace(" ", "_") / corner.name))
 
-    # one ngspice process for each cell and corner
+    # one ngspice process for each cell or bench and corner
     lock = threading.Lock()
 
     def report(message):
@@ -761,12 +1181,12 @@ def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progr
             progress(message)
 
     def one(task):
-        circuit, inputs, corner = task
-        report(f"{circuit.name} at {corner.name}: {2 ** len(inputs)} states")
-        run = simulate(circuit.name, circuit, inputs, corner, spice_options, folder / circuit.name / corner.name)
-        label, value, mean = summary([(state.label, state.total) for state in run.states])
+        label, circuit, inputs, corner, feeds, kind, where = task
+        report(f"{label} at {corner.name}: {2 ** len(inputs)} states")
+        run = simulate(label, circuit, inputs, corner, spice_options, where, feeds, kind)
+        worst, value, mean = summary([(state.label, state.total) for state in run.states])
         name, share = leading(run)
-        report(f"{circuit.name} at {corner.name}: worst {label} {value * 1e12:.3f} pW, "
+        report(f"{label} at {corner.name}: worst {worst} {value * 1e12:.3f} pW, "
                f"mean {mean * 1e12:.3f} pW, {share:.0%} of it {name}, {run.seconds:.1f} s")
         return run
 
@@ -790,6 +1210,9 @@ def main(argv=None):
     parser.add_argument("--hand", metavar="CELL:STATE",
                         help="state of the hand sum at the first corner, such as XOR2_1:A=1,B=0 "
                              "(default: the first library cell's worst state)")
+    parser.add_argument("--bare", action="append", default=[], metavar="CELL",
+                        help="also measure CELL and its core without isolation stages, every input through --driver")
+    parser.add_argument("--driver", metavar="CELL", help="the library inverter that drives each input for --bare")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -802,10 +1225,19 @@ def main(argv=None):
             pairs.append((own, kit))
         cells = library.load(arguments.library)
         hand = parse_hand(arguments.hand, pair_inputs(pairs, cells)) if arguments.hand is not None else None
+        if arguments.bare and not arguments.driver:
+            raise LeakageError("--bare needs --driver, the inverter that drives each input")
+        if len(set(arguments.bare)) != len(arguments.bare):
+            raise LeakageError(f"--bare names a cell twice: {' '.join(arguments.bare)}")
+        bare = []
+        if arguments.bare:
+            driver = load_driver(arguments.driver, arguments.extracted, cells)
+            bare = [prepare_bare(cell, arguments.extracted, cells, driver) for cell in arguments.bare]
         corners = list(ngspice.corners(arguments.limits).values())
         spice_options = ngspice.options(arguments.config)
         version = ngspice.version()
-        runs = bench(pairs, arguments.extracted, arguments.run, cells, corners, spice_options, arguments.jobs)
+        runs = bench(pairs, arguments.extracted, arguments.run, cells, corners, spice_options, arguments.jobs,
+                     bare=bare)
         largest = check_sums(runs)
         shown, state = hand_state(runs, pairs, corners[0], hand)
         context = {
@@ -813,9 +1245,14 @@ def main(argv=None):
             "version": version,
             "options": spice_options,
             "corners": corners,
-            "netlists": {run.cell: str(Path(arguments.extracted) / run.circuit.path.name) for run in runs},
+            "netlists": {run.circuit.name: str(Path(arguments.extracted) / run.circuit.path.name)
+                         for run in runs if run.kind is None},
             "largest": largest,
+            "bare": bare,
         }
+        for entry in bare:
+            for cell in (entry.cell, entry.driver.circuit.name):
+                context["netlists"].setdefault(cell, str(Path(arguments.extracted) / f"{cell}.spice"))
         write_text(arguments.out, report_text(pairs, runs, (shown, state, hand_sum(shown, state), hand is not None),
                                               context))
     except (LeakageError, ngspice.SpiceError, library.LibraryError) as error:

@@ -146,15 +146,24 @@ class Context:
     spread: float = 0.0
     opened: frozenset = frozenset()
     count: int = 0
+    terminals: tuple = ()
+    open_cost: float = 0.0
 
 
 PAD_REACH = 0.3
 
 
-def context_of(cell, template=TEMPLATE, spread=0.0):
+def context_of(cell, template=TEMPLATE, spread=0.0, open_cost=0.0):
     inputs = {device.g for device in cell.devices} & set(cell.signal_ports)
     tracks = tuple(template.track_x(k) for k in range(4 * len(cell.devices) + 8))
-    return Context(frozenset(series_nets(cell)), frozenset(inputs), tracks, spread=spread)
+    private = frozenset(series_nets(cell))
+    terminals = {}
+    for device in cell.devices:
+        for net in (device.g, device.d, device.s):
+            if net not in SUPPLIES:
+                terminals.setdefault(net, set()).add(device.name)
+    terminals = tuple((net, frozenset(names)) for net, names in sorted(terminals.items()))
+    return Context(private, frozenset(inputs), tracks, spread=spread, terminals=terminals, open_cost=open_cost)
 
 
 CROSS = snap(rule("li.1") + rule("li.3"))
@@ -269,7 +278,7 @@ def wiring(state, private=frozenset()):
                 continue
             left, right = _ends(device, flip)
             for net, where in ((left, index - 0.5), (right, index + 0.5)):
-                if net not in SUPPLIES and net not in private:
+                if net not in SUPPLIES:
                     terminals.setdefault(net, []).append((row, where))
     verticals = 0
     span = 0.0
@@ -371,7 +380,27 @@ def _rank(state, p_devices, n_devices, context):
     left = max(len(p_devices) - len(state.used_p), len(n_devices) - len(state.used_n))
     verticals, span = wiring(state, context.private)
     reach = state.x + UNCONTACTED * left + VERTICAL_COST * verticals + SPAN_COST * span
+    if context.open_cost:
+        reach += context.open_cost * _open_span(state, context)
     return (round(reach, 3), state.breaks, state.order)
+
+
+def _open_span(state, context):
+    # columns from each unfinished net's first terminal to the frontier
+    used = state.used_p | state.used_n
+    first = {}
+    for index, slot in enumerate(state.slots):
+        for device in (slot.p, slot.n):
+            if device is None:
+                continue
+            for net in (device.g, device.d, device.s):
+                first.setdefault(net, index)
+    frontier = len(state.slots)
+    total = 0
+    for net, names in context.terminals:
+        if net in first and not names <= used:
+            total += frontier - first[net]
+    return total
 
 
 def least_sites(cell, template=TEMPLATE):
@@ -420,14 +449,14 @@ def place(networks, role="logic", template=TEMPLATE, spread=0.0):
     return next(candidates(networks, role, template, spread))
 
 
-def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CANDIDATES):
+def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CANDIDATES, open_cost=0.0):
     """Placements of a cell, with and without the boundaries that their crossing nets open, narrowest first."""
     cell = networks.cell
     if role == "tap":
         yield place_tap(cell)
         return
     _check_rows(cell, template)
-    context = context_of(cell, template, spread)
+    context = context_of(cell, template, spread, open_cost)
     picks = {device.name: pick_device(device) for device in cell.devices}
     ranked = []
     for order, state in enumerate(search(cell.devices, context)[:limit]):
@@ -506,7 +535,7 @@ def cut_budget(placement, private=frozenset(), template=TEMPLATE):
     for column in placement.columns:
         nets = [column.gate] if column.kind == "gate" else [column.n_net, column.p_net]
         for net in nets:
-            if net is not None and net not in SUPPLIES and net not in private:
+            if net is not None and net not in SUPPLIES:
                 low, high = spans.get(net, (column.x, column.x))
                 spans[net] = (min(low, column.x), max(high, column.x))
     served = _served(placement, private, gates)

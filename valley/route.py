@@ -546,17 +546,17 @@ def problem_of(placement, routing, sites, template=TEMPLATE):
     return Problem(grid, groups, forbidden, conflicts, within, notches, fixed_notches, fixed_boxes, boxes), terminals
 
 
-def route(placement, sites=None, template=TEMPLATE):
+def route(placement, sites=None, template=TEMPLATE, seed=SEED):
     cell = placement.cell
     sites = placement.sites if sites is None else sites
     routing = Routing(snap(sites * template.site_width))
     problem, terminals = problem_of(placement, routing, sites, template)
-    trees, clashes = negotiate(problem, cell.name, routing)
+    trees, clashes = negotiate(problem, cell.name, routing, seed=seed)
     names = sorted(problem.groups)
 
     # try the nets in the other order for a few passes, and keep the shorter wiring
     if not clashes:
-        other, missed = negotiate(problem, cell.name, Routing(routing.width), fewest_first, SECOND_PASSES)
+        other, missed = negotiate(problem, cell.name, Routing(routing.width), fewest_first, SECOND_PASSES, seed)
         if not missed and _wiring(problem.grid, other) < _wiring(problem.grid, trees) - 1e-9:
             trees = other
     if clashes:
@@ -594,7 +594,7 @@ def fewest_first(names, groups):
     return sorted(names, key=lambda net: sum(len(group) for _, group in groups[net]))
 
 
-def negotiate(problem, cell, routing, first_order=most_first, limit=None):
+def negotiate(problem, cell, routing, first_order=most_first, limit=None, seed=SEED):
     """Route every net, raising the cost of shared nodes until no two nets clash."""
     grid, groups = problem.grid, problem.groups
     names = sorted(groups)
@@ -604,7 +604,7 @@ def negotiate(problem, cell, routing, first_order=most_first, limit=None):
     present = PRESENT_START
     trees = {}
     best = None
-    shuffle = random.Random(SEED)
+    shuffle = random.Random(seed)
     order = first_order(names, groups)
     again = set(names)
     clashes = set()

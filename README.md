@@ -123,7 +123,22 @@ The router applies every spacing rule within a net as well as between nets: lico
 
 ## The routed block
 
-`make block` places and routes the block netlist `block/valley_block.v` on rows of `unitvs` and streams it to GDS. Until the adder's cells exist the block is eight chains of eight INV_1 cells and a tree of seven XOR2_1 cells that gives the parity of the chains' outputs, and TAP_1 goes in as the tap cell and in every gap. The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology LEF (`sky130_fd_sc_hd__nom.tlef`, read where the kit keeps it) and the built LEF of each cell. It makes the floorplan at 40% utilisation, the tracks of the flow's sky130hd platform, the pins, taps at most 14 um apart, met1 rails 0.48 um wide joined by met4 stripes, then placement, fillers and routing. No resizing, tie insertion or clock tree runs, because the library has no buffer or tie cell yet. KLayout then merges the DEF with the cells' GDS through the flow's `def2stream.py`, using a merged LEF and a technology file that are written into `build/block/` at run time.
+`make block` places and routes the block netlist `block/valley_block.v` on rows of `unitvs` and streams it to GDS. Until DFSR_1 exists the block is the combinational 4-bit ripple adder of four FA_1 cells. Bit 0 takes the pin CIN, and each bit's carry out is the next bit's carry in (C1 to C3, and C4 on the pin COUT). One XOR2_1 gives the overflow flag V from C3 and C4. One INV_1 gives the active-low carry out COUT_N, because signoff's routed check requires the block to use every row cell. TAP_1 goes in as the tap cell and in every gap.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| A[3:0], B[3:0] | input | the two operands |
+| CIN | input | carry into bit 0 |
+| SUM[3:0] | output | the low four bits of A + B + CIN |
+| COUT | output | carry out of bit 3 (C4) |
+| V | output | signed overflow, C3 ^ C4 |
+| COUT_N | output | !COUT |
+
+`make block-bench` compiles the netlist with the cells' Verilog models from `verilog/` and the testbench `block/valley_block_tb.v` in Icarus Verilog, with the specify delays in force, and applies all 512 input vectors. Each vector is held for 10 ns, then SUM and COUT are compared with A + B + CIN, V with (A[3] == B[3]) && (SUM[3] != A[3]), and COUT_N with !COUT. An X or Z on an output counts as a mismatch. The bench prints the first ten mismatches with the outputs that differ and ends with the line `block bench: N passed, M failed`. The target fails on a compiler error or warning, on any mismatch, and on a run that does not end with that line and no failure. To take the models from other folders, set `VERILOG_MODELS` to a list of folders. `make check` runs the bench after the unit tests.
+
+Two planted faults must make the bench fail. `tests/faults/block_sum_bits_swapped.patch` swaps the outputs SUM[1] and SUM[2], and `tests/faults/block_overflow_c2_c3.patch` feeds the XOR2_1 with C2 and C3 in place of C3 and C4, a fault that a bench comparing only the sum and carry would pass. `tests/test_block_bench.py` applies each to a copy of the netlist. In the run of `make block-bench` and of these tests on 2026-12-20, the generated model of FA_1 did not exist yet, so a stand-in model with FA_1's pins, its function and specify delays of up to 0.5 ns took its place beside the models of INV_1 and XOR2_1. The committed netlist passed all 512 vectors. The swapped sum bits failed 256 vectors (those whose sum has bits 1 and 2 unequal) and the overflow from C2 and C3 failed 192 (those whose C2 and C4 differ), each naming only the output at fault.
+
+The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology LEF (`sky130_fd_sc_hd__nom.tlef`, read where the kit keeps it) and the built LEF of each cell. It makes the floorplan at 40% utilisation, the tracks of the flow's sky130hd platform, the pins, taps at most 14 um apart, met1 rails 0.48 um wide joined by met4 stripes, then placement, fillers and routing. No resizing, tie insertion or clock tree runs, because the library has no buffer or tie cell yet. KLayout then merges the DEF with the cells' GDS through the flow's `def2stream.py`, using a merged LEF and a technology file that are written into `build/block/` at run time.
 
 | Output | Contents |
 | --- | --- |
@@ -206,6 +221,15 @@ TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and
 | ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | A=1 B=0 | 17.330 | 15.026 |
 
 The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. At 25 C the leakage of both cells and of XOR2_1 is set by gate-induced drain current in off pfet_01v8_hvt devices whose gate is high and drain low. XOR2_1 has more such devices in every state than the kit's xor2_1, so it leaks 3.5 times as much on average at tt_025C_1v80. At ss_100C_1v60 junction current sets its leakage (69% of the mean), and its mean is 5% under that of xor2_1. The report splits every state by device and mechanism (channel, gate-induced drain and source, junction, gate and impact ionisation), checks that the parts add up to the total from the sources, and shows XOR2_1 with A=1 and B=0 term by term.
+
+The report also measures XOR2_1 without its isolation stages (`--bare XOR2_1 --driver INV_1`, which `make leakage` passes for each cell in the Makefile's LEAKAGE_BARE). The bare core is the extracted netlist less every transistor whose gate is an input pin and every transistor whose drain or source is an output pin. These stages are found from the netlist's connections, and a cell whose input pin drives anything but one inverter, or whose output pin is driven by anything but one inverter, stops the run. Each input of the whole cell and of the core is driven through its own instance of the extracted INV_1, and the cost of isolation is the cell with its drivers less the core with its drivers. The means over the four states below come from the run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --bare XOR2_1 --driver INV_1 --jobs 3 --out doc/leakage.md` on 2026-12-20.
+
+| Corner | XOR2_1 with drivers (pW) | Core with drivers (pW) | Cost of isolation (pW) | Drivers alone (pW) |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 11.345 | 7.382 | 3.963 | 2.757 |
+| ss_100C_1v60 | 21.082 | 15.338 | 5.744 | 6.854 |
+
+The six transistors of the stages themselves dissipate 3.963 and 5.743 pW of the cost. The core with its drivers less the drivers alone comes to 4.625 pW at tt_025C_1v80 and 8.484 pW at ss_100C_1v60, against 2.423 and 15.026 pW for the kit's xor2_1, so at 25 C the core alone also leaks more than xor2_1.
 
 ## Sign-off
 

@@ -3,11 +3,13 @@
 
 Each logic cell of the library is compared here with its counterpart in the kit's sky130_fd_sc_hd library by the static power that it draws in every input state, at each corner of the specification. VPWR and VPB are held at vdd and VGND and VNB at 0 V, each by its own source, every input is driven by its own source at 0 V or vdd, and the outputs are left to the cell. The leakage of a state is the power that the sources deliver, the sum of V times the delivered current over VPWR, VPB and the inputs. The input term is the inputs' share of it. The mean assumes that every state is equally likely.
 
+XOR2_1 is also measured without its isolation stages, the input inverters and output stages, with every input driven through a real gate.
+
 Terminal currents do not name the mechanism behind them, so every state is also split by mechanism from the currents of its transistors.
 
 ## Run
 
-The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --jobs 8 --out doc/leakage.md` with ngspice-45. Each cell and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
+The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --bare XOR2_1 --driver INV_1 --jobs 3 --out doc/leakage.md` with ngspice-45. Each cell or bench and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
 
 | Corner | Model section | vdd (V) | Temperature (C) |
 |---|---|---|---|
@@ -35,7 +37,7 @@ ngspice prints the BSIM4 instance currents of every transistor at each operating
 | gate | `igs`, `igd`, `igb`, `igcs`, `igcd` |
 | impact ionisation | `isub` |
 
-The sum never uses the source currents. The mechanisms of a state must add up to its terminal total within 2%, and a state that does not stops the run. In every state of every run below they agree within 0.0332%.
+The sum never uses the source currents. The mechanisms of a state must add up to its terminal total within 2%, and a state that does not stops the run. In every state of every run below they agree within 0.0666%.
 
 ## Results
 
@@ -278,6 +280,56 @@ The worst state of sky130_fd_sc_hd__xor2_1 at ss_100C_1v60 (A=1 B=0) splits over
 | X8 pfet_01v8_hvt W = 1 um | 0.471 | 0.013 | 0.388 | 0.000 | 0.000 | 0.872 |
 | X9 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | all | 9.797 | 0.013 | 7.515 | 0.000 | 0.005 | 17.330 |
+
+
+## XOR2_1 without its isolation stages
+
+XOR2_1 takes every input through an inverter and drives every output from one, so that its pins follow the library's convention. Its bare core is the extracted netlist less these isolation stages: every transistor whose gate is an input pin (the input inverters) and every transistor whose drain or source is an output pin (the output stages). The stages are found from the netlist's connections, and a cell with an input pin that drives anything but one inverter, or an output pin driven by anything but one inverter between VPWR and VGND, is refused. The core's inputs are the nets that the input inverters drove, and its outputs the nets that the output stages took.
+
+| Stage of XOR2_1 | Pin | Net of the core | Transistors removed |
+|---|---|---|---|
+| input inverter | A | an | X1 pfet_01v8_hvt W = 0.55 um, X2 nfet_01v8 W = 0.42 um |
+| input inverter | B | bn | X8 nfet_01v8 W = 0.42 um, X13 pfet_01v8_hvt W = 0.55 um |
+| output stage | X | xnor | X4 nfet_01v8 W = 0.42 um, X11 pfet_01v8_hvt W = 0.79 um |
+
+The core keeps 8 of the 14 transistors. Every input of the whole cell and of the bare core alike is driven through its own instance of INV_1 as extracted (build/extracted/INV_1.spice), whose own input is driven by an ideal source. In a state such as A=1 the driver of the whole cell takes 0 V, so that pin A is at vdd, and the driver of the core takes vdd, so that net an is at 0 V as the removed inverter would have made it. The drivers alone are the same INV_1 instances with nothing on their outputs, with their inputs as for the cell or as for the core. Each bench is one flat subcircuit of the drivers' and the cell's transistors, without the wiring capacitances, which carry no current at an operating point. Its leakage is counted as above, V times the delivered current over VPWR, VPB and every source, so it includes the drivers. The cost of isolation in a state is the cell with its drivers less the core with its drivers.
+
+| Corner | Bench | Worst state | Worst (pW) | Mean (pW) |
+|---|---|---|---|---|
+| tt_025C_1v80 | XOR2_1 with drivers | A=1 B=0 | 13.297 | 11.345 |
+| tt_025C_1v80 | XOR2_1 core with drivers | A=1 B=0 | 10.623 | 7.382 |
+| tt_025C_1v80 | cost of isolation | A=0 B=0 | 7.779 | 3.963 |
+| tt_025C_1v80 | drivers of XOR2_1 alone | A=0 B=0 | 5.271 | 2.757 |
+| tt_025C_1v80 | drivers of the XOR2_1 core alone | A=1 B=1 | 5.271 | 2.757 |
+| ss_100C_1v60 | XOR2_1 with drivers | A=0 B=1 | 23.041 | 21.082 |
+| ss_100C_1v60 | XOR2_1 core with drivers | A=0 B=1 | 17.519 | 15.338 |
+| ss_100C_1v60 | cost of isolation | A=0 B=0 | 6.826 | 5.744 |
+| ss_100C_1v60 | drivers of XOR2_1 alone | A=0 B=0 | 7.037 | 6.854 |
+| ss_100C_1v60 | drivers of the XOR2_1 core alone | A=1 B=1 | 7.037 | 6.854 |
+
+### XOR2_1 without isolation at tt_025C_1v80
+
+The mean cost of isolation is 3.963 pW, 35% of the mean of XOR2_1 with its drivers, and the transistors of the isolation stages themselves dissipate 3.963 pW of that mean. In any one state the drivers of the cell and those of the core sit at opposite levels, so the cost of a state also holds the difference between their own leakages, which is largest in A=0 B=0 (5.271 against 0.243 pW). Over all states both have a mean of 2.757 pW.
+
+| State at tt_025C_1v80 | XOR2_1 with drivers (pW) | Its isolation stages (pW) | XOR2_1 core with drivers (pW) | Cost of isolation (pW) | Drivers of XOR2_1 alone (pW) | Drivers of the XOR2_1 core alone (pW) |
+|---|---|---|---|---|---|---|
+| A=0 B=0 | 13.154 | 2.752 | 5.375 | 7.779 | 5.271 | 0.243 |
+| A=0 B=1 | 10.804 | 2.675 | 8.130 | 2.675 | 2.757 | 2.757 |
+| A=1 B=0 | 13.297 | 2.674 | 10.623 | 2.674 | 2.757 | 2.757 |
+| A=1 B=1 | 8.124 | 7.751 | 5.402 | 2.723 | 0.243 | 5.271 |
+| mean | 11.345 | 3.963 | 7.382 | 3.963 | 2.757 | 2.757 |
+
+### XOR2_1 without isolation at ss_100C_1v60
+
+The mean cost of isolation is 5.744 pW, 27% of the mean of XOR2_1 with its drivers, and the transistors of the isolation stages themselves dissipate 5.743 pW of that mean. In any one state the drivers of the cell and those of the core sit at opposite levels, so the cost of a state also holds the difference between their own leakages, which is largest in A=0 B=0 (7.037 against 6.670 pW). Over all states both have a mean of 6.854 pW.
+
+| State at ss_100C_1v60 | XOR2_1 with drivers (pW) | Its isolation stages (pW) | XOR2_1 core with drivers (pW) | Cost of isolation (pW) | Drivers of XOR2_1 alone (pW) | Drivers of the XOR2_1 core alone (pW) |
+|---|---|---|---|---|---|---|
+| A=0 B=0 | 22.866 | 6.459 | 16.040 | 6.826 | 7.037 | 6.670 |
+| A=0 B=1 | 23.041 | 5.522 | 17.519 | 5.523 | 6.854 | 6.854 |
+| A=1 B=0 | 19.011 | 4.136 | 14.875 | 4.136 | 6.854 | 6.854 |
+| A=1 B=1 | 19.410 | 6.856 | 12.920 | 6.490 | 6.670 | 7.037 |
+| mean | 21.082 | 5.743 | 15.338 | 5.744 | 6.854 | 6.854 |
 
 ## Hand sum
 
