@@ -5,20 +5,21 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 
 | Figure | Value |
 |---|---|
-| Die | 31.14 x 31.14 um |
-| Core | 26.68 x 26.18 um, 11 rows |
-| Core area | 698.5 um2 |
-| Utilisation (netlist cells and taps over core area) | 43.1% |
+| Die | 26.56 x 26.56 um |
+| Core | 22.08 x 21.42 um, 9 rows |
+| Core area | 473.0 um2 |
+| Utilisation (netlist cells and taps over core area) | 44.2% |
 | Router violations | 0 |
 
 ## Instances
 
 | Cell | Netlist | Taps | Fillers | Total |
 |---|---|---|---|---|
-| INV_1 | 64 | 0 | 0 | 64 |
-| TAP_1 | 0 | 6 | 363 | 369 |
-| XOR2_1 | 7 | 0 | 0 | 7 |
-| all | 71 | 6 | 363 | 440 |
+| FA_1 | 4 | 0 | 0 | 4 |
+| INV_1 | 1 | 0 | 0 | 1 |
+| TAP_1 | 0 | 5 | 241 | 246 |
+| XOR2_1 | 1 | 0 | 0 | 1 |
+| all | 6 | 5 | 241 | 252 |
 
 ## Wire length
 
@@ -26,8 +27,8 @@ Lengths are the sums of the routed path segments in the DEF, signal nets apart f
 
 | Layer | Signal (um) | Power grid (um) |
 |---|---|---|
-| met1 | 112.12 | 320.16 |
-| met2 | 174.39 | 36.96 |
-| met3 | 21.38 | 37.92 |
-| met4 | 0.00 | 106.64 |
-| all | 307.89 | 501.68 |
+| met1 | 57.50 | 220.80 |
+| met2 | 99.30 | 23.10 |
+| met3 | 54.51 | 23.70 |
+| met4 | 0.00 | 65.70 |
+| all | 211.31 | 333.30 |
