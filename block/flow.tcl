@@ -102,11 +102,17 @@ add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 13.8 -offset 3.0
 add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 
-# placement
-global_placement -density 0.6 -skip_io
+# placement, stopped with the placer's own message where the rows hold the area but not the cells
+if {[catch {global_placement -density 0.6 -skip_io} message]} {
+  fail "global placement failed ($message); give a larger DIE_AREA"
+}
 place_pins -hor_layers met3 -ver_layers met2
-global_placement -density 0.6
-detailed_placement
+if {[catch {global_placement -density 0.6} message]} {
+  fail "global placement failed ($message); give a larger DIE_AREA"
+}
+if {[catch {detailed_placement} message]} {
+  fail "detailed placement failed ($message); the rows between taps may be shorter than the widest cell, so give a larger DIE_AREA"
+}
 filler_placement $tap_cell
 check_placement -verbose
 

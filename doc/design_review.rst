@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U1 to U4 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U1 to U5 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ This table follows each finding of the review of the library plan to its fix and
      - COUT = A H' + CIN H is a multiplexer of the inputs A and CIN, and its complement needs A' and CIN', which modules I to III never make.
      - high
      - Inverters on A, B and CIN; module III fed A' and CIN' gives COUT', module II fed CIN' gives SUM', and each is inverted (28 transistors).
-     - Waits for FA_1: its netlist header, lvs and width against the estimate.
-     - not built
+     - ``cells/FA_1.spice`` has the 28 transistors, and its header names each stage and the library's departure from the paper. ``tests/test_netlist.py`` accepts FA_1 and refuses the same adder without its input inverters (``tests/cases/FA_OUTINV.spice``), naming the pin and the device, and ``valley.leakage`` finds FA_1's five isolation stages in its extracted netlist. In ``signoff run signoff/valley.toml`` on 2026-12-20, FA_1 passed lvs, logic, liberty and arcs at both corners. Its width is 43 sites against the estimate of 18 to 22, which stands in ``signoff/pending``.
+     - built, width over the estimate
    * - T2
      - With an output inverter only, B held at 0 and A rising, the XNOR node discharges through N2 into net B, so B's driver sits in series with the only path.
      - high
@@ -132,4 +132,10 @@ This table follows each finding of the review of the library plan to its fix and
      - medium
      - ``valley/tech.py`` publishes the widths that each row can draw, whole or in up to eight fingers, and the folder splits by the same function. The netlist stage refuses any other width and names the nearest drawable widths, for example "device XN1 (nfet_01v8, W = 0.64 um) cannot be drawn in the 0.52 um n row, whole or in fingers of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um".
      - ``tests/test_tech.py`` compares the published ranges with the folder at every W on the grid from 0.36 to 4.0 um in both rows and checks each limit and the width just past it. ``tests/test_netlist.py`` refuses ``tests/cases/WIDTH_INV.spice`` with the message above. No sizing sweep exists yet to take its widths from the published ranges.
+     - built
+   * - U5
+     - A bench that checks only SUM and COUT against addition passes a block that feeds the overflow XOR2_1 with C2 and C3 instead of C3 and C4, and so does the routed check against the same Verilog.
+     - medium
+     - The block's bench (``block/valley_block_tb.v``, ``make block-bench``) applies all 512 vectors of A, B and CIN to the block netlist with the cells' Verilog models and compares SUM and COUT with addition, the overflow flag V with (A3 == B3) && (S3 != A3), and COUT_N with the complement of COUT.
+     - ``tests/test_block_bench.py`` applies ``tests/faults/block_overflow_c2_c3.patch`` (XOR2_1 fed C2 and C3) and ``tests/faults/block_sum_bits_swapped.patch`` (two SUM bits swapped) to a copy of the netlist, and the bench must fail on each, with exactly the mismatches that a carry model in the test predicts (192 and 256 vectors). ``make check`` runs the bench on the committed netlist.
      - built

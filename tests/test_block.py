@@ -8,7 +8,8 @@ import pytest
 
 from valley import block, stream
 
-SIZES = {"INV_1": (1.38, 2.38), "TAP_1": (0.46, 2.38), "XOR2_1": (5.06, 2.38), "unitvs": (0.46, 2.38)}
+SIZES = {"FA_1": (12.88, 2.38), "INV_1": (1.38, 2.38), "TAP_1": (0.46, 2.38), "XOR2_1": (5.06, 2.38),
+         "unitvs": (0.46, 2.38)}
 RUN = {"def": "small.def", "command": "`make block`", "tools": "OpenROAD, KLayout", "netlist": "small.v"}
 
 

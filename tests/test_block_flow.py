@@ -34,8 +34,10 @@ def test_a_cell_with_no_lef_stops_the_flow(root, tmp_path, library_build):
 
 
 @pytest.mark.parametrize("die, message", [
-    ("0 0 12 12", "the cells need 294.50 um2 but the rows hold 52.55 um2"),
-    ("0 0 38 14", "the cells need 294.50 um2 but the rows hold 319.68 um2"),
+    ("0 0 12 12", "the die 0 0 12 12 is too small for the cells of valley_block"),
+    ("0 0 18 16", "the cells need 137.94 um2 but the rows hold 127.00 um2"),
+    ("0 0 17 18", "the cells need 137.94 um2 but the rows hold 147.80 um2"),
+    ("0 0 21 14", "flow: error: detailed placement failed (DPL-0036)"),
     ("0 0 5 5", "the die 0 0 5 5 is too small for the cells of valley_block"),
     ("0 0 5", "DIE_AREA must be four numbers"),
 ])

@@ -172,7 +172,7 @@ def test_device_name_in_two_subcircuits(write_cell):
 INVERTER = ["XP Y A VPWR p", "XN Y A VGND n"]
 
 
-@pytest.mark.parametrize("name", ["INV_1", "XOR2_1"])
+@pytest.mark.parametrize("name", ["INV_1", "XOR2_1", "FA_1"])
 def test_convention_accepts_library_cells(root, name):
     table = library.load(root / "cells" / "library.toml")
     cell = read(root / "cells" / f"{name}.spice", name)
@@ -193,6 +193,18 @@ def test_convention_refuses_pass_inputs(cases, name, inputs, message):
         check_convention(cell, inputs, ["X"])
     print(caught.value)
     assert str(caught.value) == f"{name}: {message}; input pins drive gates only"
+
+
+@pytest.mark.parametrize("inputs, message", [
+    (["A", "B", "CIN"], "input pin A is on the source or drain of device XP1"),
+    (["CIN", "A", "B"], "input pin CIN is on the source or drain of device XTP"),
+])
+def test_convention_refuses_the_adder_without_input_inverters(cases, inputs, message):
+    cell = read(cases / "FA_OUTINV.spice", "FA_OUTINV")
+    with pytest.raises(NetlistError) as caught:
+        check_convention(cell, inputs, ["COUT", "SUM"])
+    print(caught.value)
+    assert str(caught.value) == f"FA_OUTINV: {message}; input pins drive gates only"
 
 
 def refused_without_pin_lists(cases, name):

@@ -12,11 +12,16 @@ ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError, check.Invari
           mag.MagError)
 
 
-# gate pitches added to every boundary when no placement routes at the least one, how many
-# placements are routed at each, with how many of the router's seeds, and the weight that the
-# column search gives to nets left open at its frontier (um a column a net)
-SPREADS = ((0.0, 6, 1, 0.0), (0.25, 2, 1, 0.0), (0.45, 2, 1, 0.0), (0.6, 2, 1, 0.0), (0.8, 1, 4, 0.05))
+# gate pitches added to every boundary when no placement routes at the least one, and how many
+# placements are routed at each
+SPREADS = ((0.0, 6), (0.25, 2), (0.45, 2), (0.6, 2))
 WIDER = 2
+
+# then a placement whose search charges each net for every column that it stays open (um a column a net),
+# widened by a step at each boundary where the routing clashes, for a fixed count of rounds
+OPEN_COST = 0.05
+WIDEN_STEP = 0.15
+WIDEN_ROUNDS = 12
 
 
 def layout_cell(name, role, source, inputs=None, outputs=None):
@@ -39,21 +44,33 @@ def arrange(networks, role):
     """The first placement that routes: the best few at each gate pitch, narrowest first, then wider cells."""
     failure = None
     first = None
-    for spread, tries, seeds, open_cost in SPREADS:
-        for placement in place.candidates(networks, role, spread=spread, limit=place.CANDIDATES,
-                                          open_cost=open_cost):
+    for spread, tries in SPREADS:
+        for placement in place.candidates(networks, role, spread=spread, limit=place.CANDIDATES):
             if tries == 0:
                 break
             tries -= 1
             check.check_devices(placement)
             first = first or placement
+            try:
+                return placement, route.route(placement)
+            except route.RouteError as error:
+                failure = failure or error
 
-            # a congested placement can settle from another of the router's fixed seeds
-            for seed in range(route.SEED, route.SEED + seeds):
-                try:
-                    return placement, route.route(placement, seed=seed)
-                except route.RouteError as error:
-                    failure = failure or error
+    # keep the nets of one stage together, and widen the boundaries where the routing clashes
+    staged = next(place.candidates(networks, role, limit=1, open_cost=OPEN_COST))
+    extra = [0.0] * (len(staged.slots) - 1)
+    for _ in range(WIDEN_ROUNDS if extra else 0):
+        trial = place.widened(staged, extra)
+        check.check_devices(trial)
+        try:
+            return trial, route.route(trial)
+        except route.RouteError as error:
+            failure = failure or error
+            crowded = place.boundaries_at(trial, getattr(error, "clash_xs", ()))
+            if not crowded:
+                break
+            for index in crowded:
+                extra[index] = round(extra[index] + WIDEN_STEP, 3)
 
     # give the best placement spare sites at its right
     for extra in range(1, WIDER + 1):

@@ -148,6 +148,7 @@ class Context:
     count: int = 0
     terminals: tuple = ()
     open_cost: float = 0.0
+    widen: tuple = ()
 
 
 PAD_REACH = 0.3
@@ -198,7 +199,9 @@ def _advance(state, slot, context):
     left_edge = context.left_edge
     x = snap(state.pad_right + POLY_SPACE + POLY_HALF) if state.slots else 0.0
     if state.slots:
-        x = max(x, snap(state.x + CONTACTED + context.spread))
+        index = len(state.slots)
+        extra = context.widen[index - 1] if index <= len(context.widen) else 0.0
+        x = max(x, snap(state.x + CONTACTED + context.spread + extra))
     breaks = state.breaks
     rows = {"p": state.p, "n": state.n}
     for name, device, flip in (("p", slot.p, slot.p_flip), ("n", slot.n, slot.n_flip)):
@@ -473,6 +476,36 @@ def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CAND
             ranked.append((rank_key(placement, order), placement))
     for _, placement in sorted(ranked, key=lambda item: item[0])[:limit]:
         yield placement
+
+
+def widened(placement, extra, template=TEMPLATE):
+    """The same columns, with the least pitch of each gate boundary raised by extra um above a contacted pitch.
+
+    A boundary that the rows already hold wider, as at a diffusion break, moves only once its extra passes
+    that surplus."""
+    cell = placement.cell
+    if len(extra) != len(placement.slots) - 1:
+        raise PlaceError(f"{cell.name}: {len(extra)} boundary widths for {len(placement.slots)} gate columns")
+    context = replace(context_of(cell, template), opened=placement.opened, count=len(placement.slots),
+                      widen=tuple(extra))
+    result = layout_rows(Placement(cell, placement.role, picks=dict(placement.picks)), placement.slots, context,
+                         template)
+    result.opened = placement.opened
+    result.budget = cut_budget(result, context.private, template)
+    return result
+
+
+def boundaries_at(placement, xs):
+    """The gate boundaries that hold the given x positions, a position beyond the outer gates taking the
+    boundary beside it."""
+    gates = sorted(column.x for column in placement.columns if column.kind == "gate")
+    if len(gates) < 2:
+        return []
+    found = set()
+    for x in xs:
+        index = sum(1 for gate in gates if gate < x - 1e-9) - 1
+        found.add(min(max(index, 0), len(gates) - 2))
+    return sorted(found)
 
 
 def rank_key(placement, order):

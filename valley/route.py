@@ -546,23 +546,24 @@ def problem_of(placement, routing, sites, template=TEMPLATE):
     return Problem(grid, groups, forbidden, conflicts, within, notches, fixed_notches, fixed_boxes, boxes), terminals
 
 
-def route(placement, sites=None, template=TEMPLATE, seed=SEED):
+def route(placement, sites=None, template=TEMPLATE):
     cell = placement.cell
     sites = placement.sites if sites is None else sites
     routing = Routing(snap(sites * template.site_width))
     problem, terminals = problem_of(placement, routing, sites, template)
-    trees, clashes = negotiate(problem, cell.name, routing, seed=seed)
+    trees, clashes = negotiate(problem, cell.name, routing)
     names = sorted(problem.groups)
 
     # try the nets in the other order for a few passes, and keep the shorter wiring
     if not clashes:
-        other, missed = negotiate(problem, cell.name, Routing(routing.width), fewest_first, SECOND_PASSES, seed)
+        other, missed = negotiate(problem, cell.name, Routing(routing.width), fewest_first, SECOND_PASSES)
         if not missed and _wiring(problem.grid, other) < _wiring(problem.grid, trees) - 1e-9:
             trees = other
     if clashes:
         crowded = sorted({owner.split("/")[0] for node in clashes for owner in _owners_at(trees, node)})
         error = RouteError(f"{cell.name}: routing did not settle in {routing.iterations} iterations; "
                            f"unrouted nets: {' '.join(crowded)}")
+        error.clash_xs = sorted({problem.grid.where[node][0] for node in clashes})
 
         # keep the last attempt for a drawing of the clash
         for net in names:
@@ -594,7 +595,7 @@ def fewest_first(names, groups):
     return sorted(names, key=lambda net: sum(len(group) for _, group in groups[net]))
 
 
-def negotiate(problem, cell, routing, first_order=most_first, limit=None, seed=SEED):
+def negotiate(problem, cell, routing, first_order=most_first, limit=None):
     """Route every net, raising the cost of shared nodes until no two nets clash."""
     grid, groups = problem.grid, problem.groups
     names = sorted(groups)
@@ -604,7 +605,7 @@ def negotiate(problem, cell, routing, first_order=most_first, limit=None, seed=S
     present = PRESENT_START
     trees = {}
     best = None
-    shuffle = random.Random(seed)
+    shuffle = random.Random(SEED)
     order = first_order(names, groups)
     again = set(names)
     clashes = set()
@@ -920,8 +921,10 @@ def _fill_notches(routing, cell):
                     continue
                 if any(other != net_a and (fill.overlaps(rect) or fill.spacing(rect) < space - 1e-9)
                        for other, rect in shapes):
-                    raise RouteError(f"{cell}: a gap in {net_a} on {attribute} cannot be filled; "
-                                     f"unrouted nets: {net_a}")
+                    error = RouteError(f"{cell}: a gap in {net_a} on {attribute} cannot be filled; "
+                                       f"unrouted nets: {net_a}")
+                    error.clash_xs = [snap((fill.x0 + fill.x1) / 2)]
+                    raise error
                 seen.add((net_a, fill))
                 shapes.append((net_a, fill))
             i += 1

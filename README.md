@@ -2,7 +2,7 @@
 
 valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, and XOR2_1 above the kit's xor2_1 at tt_025C_1v80 (3.5 times its mean) and 5% below it at ss_100C_1v60.
 
-The library is being built in stages. This release holds INV_1, XOR2_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a block routed from them. The full adder and the flip-flop follow, and every part that is not built yet has a row in `signoff/pending`.
+The library is being built in stages. This release holds INV_1, XOR2_1, FA_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a 4-bit ripple adder routed from them. The flip-flop follows, and every part that is not built yet, or built but short of its figure, has a row in `signoff/pending`. FA_1 is one such cell: it takes 1.53 times the area of the kit's fa_1 and leaks more, and only its carry-in arcs are faster.
 
 ## Cells
 
@@ -10,11 +10,16 @@ The library is being built in stages. This release holds INV_1, XOR2_1 and TAP_1
 | --- | --- | --- | --- | --- | --- |
 | INV_1 | Y = !A | 3 | 1.38 x 2.38 | 3.2844 | nfet_01v8 W = 0.52 um, pfet_01v8_hvt W = 0.79 um, L = 0.15 um |
 | XOR2_1 | X = A ^ B | 11 | 5.06 x 2.38 | 12.043 | 8 nfet_01v8 and pfet_01v8_hvt of the adder paper's XOR/XNOR core, with inverters on A, B and the output (14 in all, see `cells/XOR2_1.spice`) |
+| FA_1 | SUM = A ^ B ^ CIN, COUT = majority of A, B and CIN | 28 | 12.88 x 2.38 | 30.654 | the adder paper's modules I, II and III with inverters on A, B, CIN, SUM and COUT (28 in all, see `cells/FA_1.spice`) |
 | TAP_1 | ties the n-well to VPWR and the substrate to VGND | 1 | 0.46 x 2.38 | 1.0948 | none |
 
 The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures CELL.area_um2) on 2026-12-20. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
 
 XOR2_1 is 11 sites (5.06 um), the plan's estimate. Its netlist needs nine gate columns on six gate nets: five with an n and a p device on one gate net, three with a p device alone and one with an n device alone. Each network alone can be walked in one diffusion strip, so the netlist forces no diffusion break, and the least width that its columns allow is 4.43 um, which is 10 sites (see Generator cases). The router settles on the second of the 11-site placements that the build tries, so no gate pitch is widened. The kit's sky130_fd_sc_hd__xor2_1 is 7 sites on its 2.72 um row (8.758 um2), so XOR2_1 takes 1.38 times its area. This stands in `signoff/pending` as an unmet figure.
+
+FA_1 is 28 sites (12.88 um) against a netlist least of 17 and the kit's sky130_fd_sc_hd__fa_1 at 16 sites of 2.72 um (20.019 um2), so it takes 1.53 times the kit's area. Its module II keeps its select devices at the rails and its data devices at SUMN, so that both series pairs share their inner nets in one column order with the transmission gate beside them. The router does not settle on any placement at the least gate pitch or with up to 0.6 um added to every gate pitch. It settles on the placement that the column search finds when it also weighs the nets left open at its frontier, once the build has widened the crowded gate boundaries in three rounds (see the layout stages below). One contact row leaves too few tracks for the nets that modules I, II and III share (H, HN, AN and CN), so the width stands in `signoff/pending` until the template's inner layout gives more room.
+
+On the bench of the sizing study (doc/study.md), FA_1's carry-in arcs beat the kit's fa_1 at both corners. CIN to COUT, the path that a ripple adder repeats, takes 0.324 ns against 0.402 ns at tt_025C_1v80 and 0.531 against 0.683 ns at ss_100C_1v60. Its A arcs are slower (A to SUM 0.908 against 0.609 ns and 2.879 against 1.053 ns), because module I's XNOR plateau sets them as in XOR2_1. Its mean leakage is 15.962 pW against fa_1's 8.731 pW at tt_025C_1v80 and 36.774 against 16.767 pW at ss_100C_1v60, where junction current of its diffusions is 72% of it (doc/leakage.md).
 
 The input pins are only as long as their access needs: each is the li1 over its poly pad, or a short li1 run from the pad to the nearest free point on a track. The table gives each input's wiring capacitance in the netlist that `signoff extract` writes, as `python -m valley.wiring --cell CELL --kit KIT` printed it on 2026-12-20.
 
@@ -23,6 +28,9 @@ The input pins are only as long as their access needs: each is the li1 over its 
 | INV_1 | A | 0.286 | sky130_fd_sc_hd__inv_1 | 0.319 |
 | XOR2_1 | A | 0.455 | sky130_fd_sc_hd__xor2_1 | 0.520 |
 | XOR2_1 | B | 0.399 | sky130_fd_sc_hd__xor2_1 | 0.823 |
+| FA_1 | A | 0.389 | sky130_fd_sc_hd__fa_1 | 3.073 |
+| FA_1 | B | 0.349 | sky130_fd_sc_hd__fa_1 | 2.664 |
+| FA_1 | CIN | 0.368 | sky130_fd_sc_hd__fa_1 | 2.166 |
 
 The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
 
@@ -109,7 +117,7 @@ Where two devices of different widths share a diffusion, their gates are at leas
 
 Poly contacts 0.48 um apart leave no li1 path across the contact row, so a net whose n and p contacts share no column crosses it on met1, or on li1 where its boundary is opened. The placer works out a cut budget for each placement. At every boundary between gate columns it counts by x the nets that must pass, against the five met1 tracks and the one li1 track above the poly contacts, and a net that must cross the contact row on met1 counts twice. Each such net gets one boundary opened beside one of its contacts, where the two poly contacts are kept 0.68 um apart so that li1 passes, and every placement is offered with and without its openings. The candidates are ranked by sites, then by boundaries over budget, then by the nets summed over every boundary.
 
-Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25, 0.45 and 0.6 um added to every gate pitch and routes the two best at each, then gives the best placement one and two spare sites, and gives up with the unrouted nets of its first attempt named.
+Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25, 0.45 and 0.6 um added to every gate pitch and routes the two best at each. Then it places the cell with a search that also charges 0.05 um for every column that a net stays open at its frontier, which keeps the nets of one stage together, and widens that placement where the router fails. After each failed attempt, every gate boundary that holds a clash (or a notch that cannot be filled) has its least pitch raised by 0.15 um above the contacted pitch, for at most 12 rounds. A boundary that the rows already hold wider, as at a diffusion break, moves only once its raise passes that surplus. Last the build gives the best placement one and two spare sites, and gives up with the unrouted nets of its first attempt named, so a cell that cannot route is refused after at most 26 routing attempts. The placer counts a private series net that a placement breaks, with contacts at both ends, in the wiring that it ranks by and in the cut budget, like any other net.
 
 The router applies every spacing rule within a net as well as between nets: licon.2 between any two poly contacts, ct.2 between any two mcons, poly.2 between poly contacts that do not merge, the li1 and met1 notches that a fill must close, and the net's own pin landing, which no met1 of the cell may come near. A pin's landing is an mcon and met1 pad on a met1 track over the pin's li1 track, with room on that met1 track to run on to the next li1 track east or west, since OpenROAD takes a landing only where met1 can leave it along the track. Once no net clashes, the router tries the nets again in the other order for ten passes and keeps the shorter wiring, then routes each net once more alone and keeps any shorter tree.
 
@@ -147,7 +155,7 @@ The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology L
 | build/block/flow.log, route_drc.rpt | the OpenROAD log and the detailed router's violations |
 | doc/block.md | die and core size, utilisation, instances by cell, wire length by layer and router violations |
 
-`make block` prints its time (about 12 s on this machine). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, or a die whose rows cannot hold the cells, stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
+`make block` prints its time (15 s on this machine for the adder). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, a die whose rows cannot hold the cells, or a die on which OpenROAD cannot place them (for example rows between taps that are shorter than FA_1) stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
 
 ## Characterisation and views
 
@@ -193,7 +201,7 @@ The figures below were measured on 2026-12-20 on this project's 8-core machine, 
 | the tenth-step comparison of `tests/test_characterise.py` | about 46 s of CPU |
 | `.ci/run` on a clean clone of commit 4238d6e held to 2 cores (taskset) | `make check` 500 s, of which the unit tests 109 s, with XOR2_1 at 0.111 and 0.180 s of CPU a point |
 
-Once FA_1 (about 1,770 points a corner) and DFSR_1 (about 1,500) are in, the library has 7,532 points at both corners. At XOR2_1's CPU time a point from `make check`, they take 3,766 x 0.134 s + 3,766 x 0.186 s = 1,205 s of CPU, about 10.0 minutes on 2 cores, and the tenth-step comparison adds about 0.4 minutes, against the 15 minutes that the plan allows. FA_1 has 28 transistors against XOR2_1's 14, so its own cost a point may be higher, and the estimate stands in `signoff/pending` until FA_1 is characterised.
+FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores on 2026-12-20 (`python -m valley.characterise FA_1 --jobs 7`), it took 0.305 s of CPU a point at tt_025C_1v80 and 0.431 s at ss_100C_1v60, 1,304 s of CPU in all, where XOR2_1 took 0.142 and 0.187 s in the same session. INV_1, XOR2_1 and FA_1 together take about 1,440 s of CPU, 12.0 minutes on 2 cores. DFSR_1's 1,500 points a corner at FA_1's rate would add about 9.2 minutes, over the 15 minutes that the plan allows, and this stands in `signoff/pending`. The tenth-step comparison covers INV_1 and XOR2_1, not FA_1.
 
     make liberty    # extract, characterise and write build/lib/
     make lib        # copy build/lib/*.lib over the committed lib/
@@ -207,7 +215,7 @@ TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and
 
 ## Leakage
 
-`make leakage` solves an operating point in every input state of each library cell and of its counterpart in the kit's hd library, both extracted by `signoff extract`, at both corners, and writes `doc/leakage.md`. The figures below come from that run on 2026-12-20 (ngspice-45).
+`make leakage` solves an operating point in every input state of each library cell and of its counterpart in the kit's hd library, both extracted by `signoff extract`, at both corners, and writes `doc/leakage.md`. The figures below come from that run on 2026-12-20 (ngspice-45, the command given in the report).
 
 | Corner | Cell | Worst state | Worst (pW) | Mean (pW) |
 | --- | --- | --- | --- | --- |
@@ -219,17 +227,28 @@ TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and
 | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 | 3.126 | 2.423 |
 | ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.188 | 14.229 |
 | ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | A=1 B=0 | 17.330 | 15.026 |
+| tt_025C_1v80 | FA_1 | A=1 B=0 CIN=1 | 23.642 | 15.962 |
+| tt_025C_1v80 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 12.935 | 8.731 |
+| ss_100C_1v60 | FA_1 | A=0 B=1 CIN=1 | 39.687 | 36.774 |
+| ss_100C_1v60 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 20.726 | 16.767 |
 
 The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. At 25 C the leakage of both cells and of XOR2_1 is set by gate-induced drain current in off pfet_01v8_hvt devices whose gate is high and drain low. XOR2_1 has more such devices in every state than the kit's xor2_1, so it leaks 3.5 times as much on average at tt_025C_1v80. At ss_100C_1v60 junction current sets its leakage (69% of the mean), and its mean is 5% under that of xor2_1. The report splits every state by device and mechanism (channel, gate-induced drain and source, junction, gate and impact ionisation), checks that the parts add up to the total from the sources, and shows XOR2_1 with A=1 and B=0 term by term.
 
-The report also measures XOR2_1 without its isolation stages (`--bare XOR2_1 --driver INV_1`, which `make leakage` passes for each cell in the Makefile's LEAKAGE_BARE). The bare core is the extracted netlist less every transistor whose gate is an input pin and every transistor whose drain or source is an output pin. These stages are found from the netlist's connections, and a cell whose input pin drives anything but one inverter, or whose output pin is driven by anything but one inverter, stops the run. Each input of the whole cell and of the core is driven through its own instance of the extracted INV_1, and the cost of isolation is the cell with its drivers less the core with its drivers. The means over the four states below come from the run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --bare XOR2_1 --driver INV_1 --jobs 3 --out doc/leakage.md` on 2026-12-20.
+FA_1 leaks 1.83 times as much as the kit's fa_1 on average at tt_025C_1v80 and 2.19 times at ss_100C_1v60, where junction current is 72% of its mean. At 25 C the reason is the one of XOR2_1, and at the hot corner its layout has more contacted diffusions on switching nets than fa_1's.
+
+The report also measures XOR2_1 and FA_1 without their isolation stages (`--bare XOR2_1 --bare FA_1 --driver INV_1`, which `make leakage` passes for each cell in the Makefile's LEAKAGE_BARE). The bare core is the extracted netlist less every transistor whose gate is an input pin and every transistor whose drain or source is an output pin. These stages are found from the netlist's connections, and a cell whose input pin drives anything but one inverter, or whose output pin is driven by anything but one inverter, stops the run. Each input of the whole cell and of the core is driven through its own instance of the extracted INV_1, and the cost of isolation is the cell with its drivers less the core with its drivers. The means over the four states below come from the run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --hand XOR2_1:A=1,B=0 --bare XOR2_1 --driver INV_1 --jobs 3 --out doc/leakage.md` on 2026-12-20.
 
 | Corner | XOR2_1 with drivers (pW) | Core with drivers (pW) | Cost of isolation (pW) | Drivers alone (pW) |
 | --- | --- | --- | --- | --- |
 | tt_025C_1v80 | 11.345 | 7.382 | 3.963 | 2.757 |
 | ss_100C_1v60 | 21.082 | 15.338 | 5.744 | 6.854 |
 
-The six transistors of the stages themselves dissipate 3.963 and 5.743 pW of the cost. The core with its drivers less the drivers alone comes to 4.625 pW at tt_025C_1v80 and 8.484 pW at ss_100C_1v60, against 2.423 and 15.026 pW for the kit's xor2_1, so at 25 C the core alone also leaks more than xor2_1.
+| Corner | FA_1 with drivers (pW) | Core with drivers (pW) | Cost of isolation (pW) | Drivers alone (pW) |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 20.098 | 13.416 | 6.682 | 4.136 |
+| ss_100C_1v60 | 47.054 | 34.746 | 12.308 | 10.280 |
+
+The six transistors of the stages themselves dissipate 3.963 and 5.743 pW of the cost. The core with its drivers less the drivers alone comes to 4.625 pW at tt_025C_1v80 and 8.484 pW at ss_100C_1v60, against 2.423 and 15.026 pW for the kit's xor2_1, so at 25 C the core alone also leaks more than xor2_1. FA_1's core with its drivers less the drivers alone comes to 9.280 and 24.466 pW, against 8.731 and 16.767 pW for the kit's fa_1, so the five isolation stages cost 33% and 26% of FA_1's mean with drivers, and the modules alone leak more than the whole of fa_1.
 
 ## Sign-off
 
@@ -277,9 +296,9 @@ INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a l
 | lef/ | the generated LEF views and the site |
 | lib/ | the generated Liberty files, one per corner |
 | verilog/ | the generated Verilog models |
-| benches/ | the SPICE bench of TAP_1 that signoff runs |
-| block/ | the block flow script and the block netlist |
-| doc/ | the design review, the block report, the leakage report and the datasheets |
+| benches/ | the SPICE bench of TAP_1 that signoff runs, and in sizing/ the module I sizings of the sizing study |
+| block/ | the block flow script, the block netlist and its Verilog bench |
+| doc/ | the design review, the block report, the leakage report, the sizing and delay study and the datasheets |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, netlists written for them in cases/ with the cases' functions in cases/functions.toml, planted faults in faults/, extractions of library and kit cells in fixtures/, and in extracted/ the test that compares those fixtures with a fresh extraction |
 

@@ -5,10 +5,10 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 
 | Figure | Value |
 |---|---|
-| Die | 26.56 x 26.56 um |
-| Core | 22.08 x 21.42 um, 9 rows |
-| Core area | 473.0 um2 |
-| Utilisation (netlist cells and taps over core area) | 44.2% |
+| Die | 22.57 x 22.57 um |
+| Core | 17.94 x 16.66 um, 7 rows |
+| Core area | 298.9 um2 |
+| Utilisation (netlist cells and taps over core area) | 47.6% |
 | Router violations | 0 |
 
 ## Instances
@@ -17,9 +17,9 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 |---|---|---|---|---|
 | FA_1 | 4 | 0 | 0 | 4 |
 | INV_1 | 1 | 0 | 0 | 1 |
-| TAP_1 | 0 | 5 | 241 | 246 |
+| TAP_1 | 0 | 4 | 143 | 147 |
 | XOR2_1 | 1 | 0 | 0 | 1 |
-| all | 6 | 5 | 241 | 252 |
+| all | 6 | 4 | 143 | 153 |
 
 ## Wire length
 
@@ -27,8 +27,8 @@ Lengths are the sums of the routed path segments in the DEF, signal nets apart f
 
 | Layer | Signal (um) | Power grid (um) |
 |---|---|---|
-| met1 | 57.50 | 220.80 |
-| met2 | 99.30 | 23.10 |
-| met3 | 54.51 | 23.70 |
-| met4 | 0.00 | 65.70 |
-| all | 211.31 | 333.30 |
+| met1 | 23.22 | 143.52 |
+| met2 | 60.66 | 18.48 |
+| met3 | 58.56 | 18.96 |
+| met4 | 0.00 | 51.42 |
+| all | 142.44 | 232.38 |

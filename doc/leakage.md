@@ -9,7 +9,7 @@ Terminal currents do not name the mechanism behind them, so every state is also 
 
 ## Run
 
-The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --pair FA_1:sky130_fd_sc_hd__fa_1 --hand XOR2_1:A=1,B=0 --bare XOR2_1 --bare FA_1 --driver INV_1 --jobs 3 --out doc/leakage.md` with ngspice-45. Each cell or bench and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
+The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --pair FA_1:sky130_fd_sc_hd__fa_1 --hand XOR2_1:A=1,B=0 --bare XOR2_1 --bare FA_1 --driver INV_1 --jobs 4 --out doc/leakage.md` with ngspice-45. Each cell or bench and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
 
 | Corner | Model section | vdd (V) | Temperature (C) |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The netlists were extracted from layout by `signoff extract`, and the bench read
 | sky130_fd_sc_hd__inv_1 | build/extracted/sky130_fd_sc_hd__inv_1.spice | sky130_fd_sc_hd__inv_1, extracted by Magic | X0 nfet_01v8 W = 0.65 um, X1 pfet_01v8_hvt W = 1 um |
 | XOR2_1 | build/extracted/XOR2_1.spice | XOR2_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.55 um, X1 pfet_01v8_hvt W = 0.55 um, X2 nfet_01v8 W = 0.42 um, X3 nfet_01v8 W = 0.42 um, X4 nfet_01v8 W = 0.42 um, X5 nfet_01v8 W = 0.42 um, X6 pfet_01v8_hvt W = 0.55 um, X7 nfet_01v8 W = 0.42 um, X8 nfet_01v8 W = 0.42 um, X9 pfet_01v8_hvt W = 0.79 um, X10 pfet_01v8_hvt W = 0.55 um, X11 pfet_01v8_hvt W = 0.79 um, X12 pfet_01v8_hvt W = 0.79 um, X13 pfet_01v8_hvt W = 0.55 um |
 | sky130_fd_sc_hd__xor2_1 | build/extracted/sky130_fd_sc_hd__xor2_1.spice | sky130_fd_sc_hd__xor2_1, extracted by Magic | X0 pfet_01v8_hvt W = 1 um, X1 nfet_01v8 W = 0.65 um, X2 nfet_01v8 W = 0.65 um, X3 pfet_01v8_hvt W = 1 um, X4 pfet_01v8_hvt W = 1 um, X5 nfet_01v8 W = 0.65 um, X6 nfet_01v8 W = 0.65 um, X7 pfet_01v8_hvt W = 1 um, X8 pfet_01v8_hvt W = 1 um, X9 nfet_01v8 W = 0.65 um |
-| FA_1 | build/extracted/FA_1.spice | FA_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.79 um, X1 pfet_01v8_hvt W = 0.79 um, X2 pfet_01v8_hvt W = 0.55 um, X3 nfet_01v8 W = 0.52 um, X4 nfet_01v8 W = 0.52 um, X5 nfet_01v8 W = 0.42 um, X6 pfet_01v8_hvt W = 0.55 um, X7 pfet_01v8_hvt W = 0.55 um, X8 pfet_01v8_hvt W = 0.55 um, X9 pfet_01v8_hvt W = 0.79 um, X10 nfet_01v8 W = 0.52 um, X11 nfet_01v8 W = 0.42 um, X12 pfet_01v8_hvt W = 0.55 um, X13 nfet_01v8 W = 0.42 um, X14 nfet_01v8 W = 0.42 um, X15 pfet_01v8_hvt W = 0.79 um, X16 nfet_01v8 W = 0.42 um, X17 pfet_01v8_hvt W = 0.55 um, X18 pfet_01v8_hvt W = 0.79 um, X19 pfet_01v8_hvt W = 0.79 um, X20 nfet_01v8 W = 0.42 um, X21 nfet_01v8 W = 0.52 um, X22 pfet_01v8_hvt W = 0.55 um, X23 pfet_01v8_hvt W = 0.55 um, X24 nfet_01v8 W = 0.42 um, X25 nfet_01v8 W = 0.42 um, X26 pfet_01v8_hvt W = 0.55 um, X27 nfet_01v8 W = 0.42 um |
+| FA_1 | build/extracted/FA_1.spice | FA_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.55 um, X1 nfet_01v8 W = 0.42 um, X2 pfet_01v8_hvt W = 0.55 um, X3 nfet_01v8 W = 0.42 um, X4 pfet_01v8_hvt W = 0.79 um, X5 pfet_01v8_hvt W = 0.79 um, X6 pfet_01v8_hvt W = 0.55 um, X7 pfet_01v8_hvt W = 0.55 um, X8 pfet_01v8_hvt W = 0.55 um, X9 nfet_01v8 W = 0.42 um, X10 nfet_01v8 W = 0.52 um, X11 pfet_01v8_hvt W = 0.79 um, X12 pfet_01v8_hvt W = 0.79 um, X13 pfet_01v8_hvt W = 0.55 um, X14 nfet_01v8 W = 0.42 um, X15 nfet_01v8 W = 0.42 um, X16 nfet_01v8 W = 0.42 um, X17 nfet_01v8 W = 0.42 um, X18 pfet_01v8_hvt W = 0.55 um, X19 nfet_01v8 W = 0.52 um, X20 nfet_01v8 W = 0.52 um, X21 pfet_01v8_hvt W = 0.55 um, X22 nfet_01v8 W = 0.52 um, X23 pfet_01v8_hvt W = 0.79 um, X24 nfet_01v8 W = 0.42 um, X25 pfet_01v8_hvt W = 0.79 um, X26 pfet_01v8_hvt W = 0.55 um, X27 nfet_01v8 W = 0.42 um |
 | sky130_fd_sc_hd__fa_1 | build/extracted/sky130_fd_sc_hd__fa_1.spice | sky130_fd_sc_hd__fa_1, extracted by Magic | X0 nfet_01v8 W = 0.42 um, X1 nfet_01v8 W = 0.42 um, X2 pfet_01v8_hvt W = 0.42 um, X3 nfet_01v8 W = 0.42 um, X4 pfet_01v8_hvt W = 0.42 um, X5 pfet_01v8_hvt W = 0.42 um, X6 nfet_01v8 W = 0.42 um, X7 pfet_01v8_hvt W = 0.42 um, X8 nfet_01v8 W = 0.42 um, X9 pfet_01v8_hvt W = 0.42 um, X10 nfet_01v8 W = 0.65 um, X11 nfet_01v8 W = 0.42 um, X12 nfet_01v8 W = 0.42 um, X13 pfet_01v8_hvt W = 0.42 um, X14 pfet_01v8_hvt W = 0.42 um, X15 pfet_01v8_hvt W = 0.42 um, X16 nfet_01v8 W = 0.42 um, X17 nfet_01v8 W = 0.42 um, X18 nfet_01v8 W = 0.42 um, X19 pfet_01v8_hvt W = 0.42 um, X20 pfet_01v8_hvt W = 0.42 um, X21 nfet_01v8 W = 0.42 um, X22 nfet_01v8 W = 0.42 um, X23 pfet_01v8_hvt W = 1 um, X24 pfet_01v8_hvt W = 0.42 um, X25 pfet_01v8_hvt W = 1 um, X26 pfet_01v8_hvt W = 0.42 um, X27 nfet_01v8 W = 0.65 um |
 
 ## Mechanisms
@@ -53,9 +53,9 @@ The sum never uses the source currents. The mechanisms of a state must add up to
 | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A=0 B=0 | 3.126 | 2.423 | 0.000 | gate-induced drain and source (86%) |
 | ss_100C_1v60 | XOR2_1 | A=0 B=1 | 16.188 | 14.229 | 0.000 | junction (69%) |
 | ss_100C_1v60 | sky130_fd_sc_hd__xor2_1 | A=1 B=0 | 17.330 | 15.026 | 0.000 | channel (51%) |
-| tt_025C_1v80 | FA_1 | A=1 B=0 CIN=1 | 23.647 | 15.969 | 0.000 | gate-induced drain and source (97%) |
+| tt_025C_1v80 | FA_1 | A=1 B=0 CIN=1 | 23.642 | 15.962 | 0.000 | gate-induced drain and source (97%) |
 | tt_025C_1v80 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 12.935 | 8.731 | 0.000 | gate-induced drain and source (96%) |
-| ss_100C_1v60 | FA_1 | A=0 B=0 CIN=1 | 57.707 | 51.908 | 0.000 | junction (80%) |
+| ss_100C_1v60 | FA_1 | A=0 B=1 CIN=1 | 39.687 | 36.774 | 0.000 | junction (72%) |
 | ss_100C_1v60 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 20.726 | 16.767 | 0.000 | junction (52%) |
 
 ## INV_1 and sky130_fd_sc_hd__inv_1
@@ -290,7 +290,7 @@ The worst state of sky130_fd_sc_hd__xor2_1 at ss_100C_1v60 (A=1 B=0) splits over
 
 ## FA_1 and sky130_fd_sc_hd__fa_1
 
-At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both cells (97% in FA_1 and 96% in sky130_fd_sc_hd__fa_1), and at ss_100C_1v60 it is junction current in both cells (80% in FA_1 and 52% in sky130_fd_sc_hd__fa_1).
+At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both cells (97% in FA_1 and 96% in sky130_fd_sc_hd__fa_1), and at ss_100C_1v60 it is junction current in both cells (72% in FA_1 and 52% in sky130_fd_sc_hd__fa_1).
 
 ### tt_025C_1v80
 
@@ -298,63 +298,63 @@ The mean of FA_1 is 183% of that of sky130_fd_sc_hd__fa_1, and its worst state 1
 
 | State at tt_025C_1v80 | FA_1 (pW) | FA_1 inputs (pW) | sky130_fd_sc_hd__fa_1 (pW) | sky130_fd_sc_hd__fa_1 inputs (pW) |
 |---|---|---|---|---|
-| A=0 B=0 CIN=0 | 10.714 | 0.000 | 5.583 | 0.000 |
-| A=0 B=0 CIN=1 | 13.346 | 0.000 | 11.130 | 0.000 |
-| A=0 B=1 CIN=0 | 16.080 | 0.000 | 7.238 | 0.000 |
-| A=0 B=1 CIN=1 | 18.675 | 0.000 | 11.143 | 0.000 |
-| A=1 B=0 CIN=0 | 21.181 | 0.000 | 7.223 | 0.000 |
-| A=1 B=0 CIN=1 | 23.647 | 0.000 | 7.239 | 0.000 |
-| A=1 B=1 CIN=0 | 10.801 | 0.000 | 7.353 | 0.000 |
-| A=1 B=1 CIN=1 | 13.306 | 0.000 | 12.935 | 0.000 |
-| mean | 15.969 | 0.000 | 8.731 | 0.000 |
+| A=0 B=0 CIN=0 | 10.702 | 0.000 | 5.583 | 0.000 |
+| A=0 B=0 CIN=1 | 13.337 | 0.000 | 11.130 | 0.000 |
+| A=0 B=1 CIN=0 | 16.075 | 0.000 | 7.238 | 0.000 |
+| A=0 B=1 CIN=1 | 18.668 | 0.000 | 11.143 | 0.000 |
+| A=1 B=0 CIN=0 | 21.178 | 0.000 | 7.223 | 0.000 |
+| A=1 B=0 CIN=1 | 23.642 | 0.000 | 7.239 | 0.000 |
+| A=1 B=1 CIN=0 | 10.795 | 0.000 | 7.353 | 0.000 |
+| A=1 B=1 CIN=1 | 13.301 | 0.000 | 12.935 | 0.000 |
+| mean | 15.962 | 0.000 | 8.731 | 0.000 |
 
 #### FA_1 at tt_025C_1v80
 
 | FA_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 CIN=0 | 0.293 | 10.331 | 0.089 | 0.000 | 0.000 | 10.712 | 10.714 |
-| A=0 B=0 CIN=1 | 0.365 | 12.895 | 0.087 | 0.000 | 0.000 | 13.347 | 13.346 |
-| A=0 B=1 CIN=0 | 0.483 | 15.517 | 0.079 | 0.000 | 0.000 | 16.079 | 16.080 |
-| A=0 B=1 CIN=1 | 0.611 | 17.984 | 0.080 | 0.000 | 0.000 | 18.675 | 18.675 |
-| A=1 B=0 CIN=0 | 0.523 | 20.584 | 0.074 | 0.000 | 0.000 | 21.181 | 21.181 |
-| A=1 B=0 CIN=1 | 0.522 | 23.051 | 0.075 | 0.000 | 0.000 | 23.648 | 23.647 |
-| A=1 B=1 CIN=0 | 0.465 | 10.254 | 0.082 | 0.000 | 0.000 | 10.800 | 10.801 |
-| A=1 B=1 CIN=1 | 0.408 | 12.818 | 0.080 | 0.000 | 0.000 | 13.306 | 13.306 |
-| mean | 0.458 | 15.429 | 0.081 | 0.000 | 0.000 | 15.969 | 15.969 |
+| A=0 B=0 CIN=0 | 0.293 | 10.331 | 0.078 | 0.000 | 0.000 | 10.701 | 10.702 |
+| A=0 B=0 CIN=1 | 0.364 | 12.896 | 0.076 | 0.000 | 0.000 | 13.336 | 13.337 |
+| A=0 B=1 CIN=0 | 0.483 | 15.517 | 0.073 | 0.000 | 0.000 | 16.073 | 16.075 |
+| A=0 B=1 CIN=1 | 0.610 | 17.984 | 0.072 | 0.000 | 0.000 | 18.667 | 18.668 |
+| A=1 B=0 CIN=0 | 0.523 | 20.584 | 0.068 | 0.000 | 0.000 | 21.176 | 21.178 |
+| A=1 B=0 CIN=1 | 0.522 | 23.051 | 0.067 | 0.000 | 0.000 | 23.640 | 23.642 |
+| A=1 B=1 CIN=0 | 0.464 | 10.254 | 0.076 | 0.000 | 0.000 | 10.794 | 10.795 |
+| A=1 B=1 CIN=1 | 0.407 | 12.819 | 0.074 | 0.000 | 0.000 | 13.300 | 13.301 |
+| mean | 0.458 | 15.429 | 0.073 | 0.000 | 0.000 | 15.961 | 15.962 |
 
 The worst state of FA_1 at tt_025C_1v80 (A=1 B=0 CIN=1) splits over its transistors as follows.
 
 | FA_1 at tt_025C_1v80, A=1 B=0 CIN=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
 |---|---|---|---|---|---|---|
-| X0 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X1 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X0 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
 | X2 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X3 nfet_01v8 W = 0.52 um | 0.117 | 0.000 | 0.004 | 0.000 | 0.000 | 0.122 |
-| X4 nfet_01v8 W = 0.52 um | 0.117 | 0.000 | 0.005 | 0.000 | 0.000 | 0.122 |
-| X5 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.005 | 0.000 | 0.000 | 0.059 |
+| X3 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X5 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
 | X6 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X7 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X8 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X9 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
-| X10 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X11 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X12 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X13 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.006 | 0.000 | 0.000 | 0.060 |
+| X7 pfet_01v8_hvt W = 0.55 um | 0.000 | 5.088 | 0.008 | 0.000 | 0.000 | 5.096 |
+| X8 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| X9 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X10 nfet_01v8 W = 0.52 um | 0.117 | 0.000 | 0.004 | 0.000 | 0.000 | 0.122 |
+| X11 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X12 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X13 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.008 | 0.000 | 0.000 | 0.008 |
 | X14 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X15 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X16 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.006 | 0.000 | 0.000 | 0.060 |
-| X17 pfet_01v8_hvt W = 0.55 um | 0.000 | 5.088 | 0.008 | 0.000 | 0.000 | 5.096 |
-| X18 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
-| X19 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X20 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X21 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X22 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X23 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
-| X24 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
-| X25 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X26 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.008 | 0.000 | 0.000 | 0.008 |
-| X27 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| all | 0.522 | 23.051 | 0.075 | 0.000 | 0.000 | 23.648 |
+| X15 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X16 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X17 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X18 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| X19 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X20 nfet_01v8 W = 0.52 um | 0.117 | 0.000 | 0.004 | 0.000 | 0.000 | 0.121 |
+| X21 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X22 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X23 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X24 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X25 pfet_01v8_hvt W = 0.79 um | 0.010 | 2.621 | 0.004 | 0.000 | 0.000 | 2.635 |
+| X26 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| X27 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| all | 0.522 | 23.051 | 0.067 | 0.000 | 0.000 | 23.640 |
 
 #### sky130_fd_sc_hd__fa_1 at tt_025C_1v80
 
@@ -406,67 +406,67 @@ The worst state of sky130_fd_sc_hd__fa_1 at tt_025C_1v80 (A=1 B=1 CIN=1) splits 
 
 ### ss_100C_1v60
 
-The mean of FA_1 is 310% of that of sky130_fd_sc_hd__fa_1, and its worst state 278% of the kit cell's worst state.
+The mean of FA_1 is 219% of that of sky130_fd_sc_hd__fa_1, and its worst state 191% of the kit cell's worst state.
 
 | State at ss_100C_1v60 | FA_1 (pW) | FA_1 inputs (pW) | sky130_fd_sc_hd__fa_1 (pW) | sky130_fd_sc_hd__fa_1 inputs (pW) |
 |---|---|---|---|---|
-| A=0 B=0 CIN=0 | 55.995 | 0.000 | 13.185 | 0.000 |
-| A=0 B=0 CIN=1 | 57.707 | 0.000 | 17.770 | 0.000 |
-| A=0 B=1 CIN=0 | 50.388 | 0.000 | 16.099 | 0.000 |
-| A=0 B=1 CIN=1 | 55.555 | 0.000 | 17.316 | 0.000 |
-| A=1 B=0 CIN=0 | 48.779 | 0.000 | 16.063 | 0.000 |
-| A=1 B=0 CIN=1 | 52.709 | 0.000 | 16.080 | 0.000 |
-| A=1 B=1 CIN=0 | 46.830 | 0.000 | 16.896 | 0.000 |
-| A=1 B=1 CIN=1 | 47.305 | 0.000 | 20.726 | 0.000 |
-| mean | 51.908 | 0.000 | 16.767 | 0.000 |
+| A=0 B=0 CIN=0 | 35.415 | 0.000 | 13.185 | 0.000 |
+| A=0 B=0 CIN=1 | 35.369 | 0.000 | 17.770 | 0.000 |
+| A=0 B=1 CIN=0 | 38.416 | 0.000 | 16.099 | 0.000 |
+| A=0 B=1 CIN=1 | 39.687 | 0.000 | 17.316 | 0.000 |
+| A=1 B=0 CIN=0 | 38.050 | 0.000 | 16.063 | 0.000 |
+| A=1 B=0 CIN=1 | 38.085 | 0.000 | 16.080 | 0.000 |
+| A=1 B=1 CIN=0 | 35.227 | 0.000 | 16.896 | 0.000 |
+| A=1 B=1 CIN=1 | 33.945 | 0.000 | 20.726 | 0.000 |
+| mean | 36.774 | 0.000 | 16.767 | 0.000 |
 
 #### FA_1 at ss_100C_1v60
 
 | FA_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 CIN=0 | 4.979 | 2.284 | 48.733 | 0.000 | 0.000 | 55.996 | 55.995 |
-| A=0 B=0 CIN=1 | 6.184 | 3.123 | 48.399 | 0.000 | 0.001 | 57.707 | 57.707 |
-| A=0 B=1 CIN=0 | 6.979 | 3.609 | 39.801 | 0.000 | 0.001 | 50.389 | 50.388 |
-| A=0 B=1 CIN=1 | 8.788 | 4.438 | 42.329 | 0.000 | 0.001 | 55.556 | 55.555 |
-| A=1 B=0 CIN=0 | 6.868 | 4.741 | 37.169 | 0.000 | 0.001 | 48.779 | 48.779 |
-| A=1 B=0 CIN=1 | 7.441 | 5.570 | 39.698 | 0.000 | 0.001 | 52.709 | 52.709 |
-| A=1 B=1 CIN=0 | 6.473 | 2.456 | 37.900 | 0.000 | 0.001 | 46.830 | 46.830 |
-| A=1 B=1 CIN=1 | 6.442 | 3.295 | 37.566 | 0.000 | 0.001 | 47.304 | 47.305 |
-| mean | 6.769 | 3.689 | 41.449 | 0.000 | 0.001 | 51.909 | 51.908 |
+| A=0 B=0 CIN=0 | 4.625 | 2.284 | 28.506 | 0.000 | 0.000 | 35.416 | 35.415 |
+| A=0 B=0 CIN=1 | 5.579 | 3.126 | 26.664 | 0.000 | 0.001 | 35.369 | 35.369 |
+| A=0 B=1 CIN=0 | 6.570 | 3.611 | 28.235 | 0.000 | 0.001 | 38.417 | 38.416 |
+| A=0 B=1 CIN=1 | 8.379 | 4.440 | 26.868 | 0.000 | 0.001 | 39.688 | 39.687 |
+| A=1 B=0 CIN=0 | 6.868 | 4.741 | 26.441 | 0.000 | 0.001 | 38.050 | 38.050 |
+| A=1 B=0 CIN=1 | 7.441 | 5.570 | 25.074 | 0.000 | 0.001 | 38.085 | 38.085 |
+| A=1 B=1 CIN=0 | 6.120 | 2.456 | 26.651 | 0.000 | 0.001 | 35.228 | 35.227 |
+| A=1 B=1 CIN=1 | 5.837 | 3.298 | 24.809 | 0.000 | 0.001 | 33.946 | 33.945 |
+| mean | 6.427 | 3.691 | 26.656 | 0.000 | 0.001 | 36.775 | 36.774 |
 
-The worst state of FA_1 at ss_100C_1v60 (A=0 B=0 CIN=1) splits over its transistors as follows.
+The worst state of FA_1 at ss_100C_1v60 (A=0 B=1 CIN=1) splits over its transistors as follows.
 
-| FA_1 at ss_100C_1v60, A=0 B=0 CIN=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+| FA_1 at ss_100C_1v60, A=0 B=1 CIN=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
 |---|---|---|---|---|---|---|
-| X0 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X1 pfet_01v8_hvt W = 0.79 um | 0.435 | 0.010 | 1.821 | 0.000 | 0.000 | 2.266 |
-| X2 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 3.838 | 0.000 | 0.000 | 3.838 |
-| X3 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X4 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X5 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X6 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X7 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.919 | 0.000 | 0.000 | 3.042 |
-| X8 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X9 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X0 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.036 | 0.000 | 0.000 | 2.159 |
+| X1 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| X2 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X3 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X5 pfet_01v8_hvt W = 0.79 um | 0.558 | 0.000 | 3.167 | 0.000 | 0.000 | 3.725 |
+| X6 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.036 | 0.000 | 0.000 | 2.159 |
+| X7 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.303 | 0.000 | 0.000 | 2.426 |
+| X8 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.919 | 0.000 | 0.000 | 3.042 |
+| X9 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.199 | 0.000 | 0.000 | 1.351 |
 | X10 nfet_01v8 W = 0.52 um | 1.564 | 0.000 | 1.771 | 0.000 | 0.001 | 3.335 |
-| X11 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 4.769 | 0.000 | 0.000 | 4.921 |
-| X12 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.926 | 0.000 | 0.000 | 3.049 |
-| X13 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 6.307 | 0.000 | 0.000 | 6.307 |
-| X14 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 3.076 | 0.000 | 0.000 | 3.076 |
-| X15 pfet_01v8_hvt W = 0.79 um | 0.687 | 0.485 | 2.346 | 0.000 | 0.000 | 3.518 |
-| X16 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 4.769 | 0.000 | 0.000 | 4.921 |
-| X17 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X18 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X19 pfet_01v8_hvt W = 0.79 um | 1.177 | 0.000 | 4.167 | 0.000 | 0.000 | 5.345 |
-| X20 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 6.307 | 0.000 | 0.000 | 6.307 |
-| X21 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X22 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.926 | 0.000 | 0.000 | 3.049 |
-| X23 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X11 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X12 pfet_01v8_hvt W = 0.79 um | 0.449 | 0.013 | 0.821 | 0.000 | 0.000 | 1.282 |
+| X13 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 2.338 | 0.000 | 0.000 | 2.338 |
+| X14 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
+| X15 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.405 | 0.000 | 0.000 | 1.557 |
+| X16 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X17 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.199 | 0.000 | 0.000 | 1.351 |
+| X18 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.919 | 0.000 | 0.000 | 3.042 |
+| X19 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X20 nfet_01v8 W = 0.52 um | 1.564 | 0.000 | 1.299 | 0.000 | 0.001 | 2.864 |
+| X21 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.036 | 0.000 | 0.000 | 2.159 |
+| X22 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X23 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | X24 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X25 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| X26 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.919 | 0.000 | 0.000 | 3.042 |
-| X27 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.538 | 0.000 | 0.000 | 1.690 |
-| all | 6.184 | 3.123 | 48.399 | 0.000 | 0.001 | 57.707 |
+| X25 pfet_01v8_hvt W = 0.79 um | 0.687 | 0.485 | 2.346 | 0.000 | 0.000 | 3.518 |
+| X26 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X27 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 8.379 | 4.440 | 26.868 | 0.000 | 0.001 | 39.688 |
 
 #### sky130_fd_sc_hd__fa_1 at ss_100C_1v60
 
@@ -572,58 +572,58 @@ FA_1 takes every input through an inverter and drives every output from one, so 
 
 | Stage of FA_1 | Pin | Net of the core | Transistors removed |
 |---|---|---|---|
-| input inverter | A | an | X11 nfet_01v8 W = 0.42 um, X23 pfet_01v8_hvt W = 0.55 um |
-| input inverter | B | bn | X8 pfet_01v8_hvt W = 0.55 um, X16 nfet_01v8 W = 0.42 um |
-| input inverter | CIN | cn | X7 pfet_01v8_hvt W = 0.55 um, X25 nfet_01v8 W = 0.42 um |
-| output stage | COUT | coutn | X3 nfet_01v8 W = 0.52 um, X15 pfet_01v8_hvt W = 0.79 um |
-| output stage | SUM | sumn | X10 nfet_01v8 W = 0.52 um, X18 pfet_01v8_hvt W = 0.79 um |
+| input inverter | A | an | X14 nfet_01v8 W = 0.42 um, X26 pfet_01v8_hvt W = 0.55 um |
+| input inverter | B | bn | X21 pfet_01v8_hvt W = 0.55 um, X27 nfet_01v8 W = 0.42 um |
+| input inverter | CIN | cn | X6 pfet_01v8_hvt W = 0.55 um, X24 nfet_01v8 W = 0.42 um |
+| output stage | COUT | coutn | X10 nfet_01v8 W = 0.52 um, X23 pfet_01v8_hvt W = 0.79 um |
+| output stage | SUM | sumn | X22 nfet_01v8 W = 0.52 um, X25 pfet_01v8_hvt W = 0.79 um |
 
 The core keeps 18 of the 28 transistors. Every input of the whole cell and of the bare core alike is driven through its own instance of INV_1 as extracted (build/extracted/INV_1.spice), whose own input is driven by an ideal source. In a state such as A=1 the driver of the whole cell takes 0 V, so that pin A is at vdd, and the driver of the core takes vdd, so that net an is at 0 V as the removed inverter would have made it. The drivers alone are the same INV_1 instances with nothing on their outputs, with their inputs as for the cell or as for the core. Each bench is one flat subcircuit of the drivers' and the cell's transistors, without the wiring capacitances, which carry no current at an operating point. Its leakage is counted as above, V times the delivered current over VPWR, VPB and every source, so it includes the drivers. The cost of isolation in a state is the cell with its drivers less the core with its drivers.
 
 | Corner | Bench | Worst state | Worst (pW) | Mean (pW) |
 |---|---|---|---|---|
-| tt_025C_1v80 | FA_1 with drivers | A=1 B=0 CIN=0 | 26.574 | 20.105 |
-| tt_025C_1v80 | FA_1 core with drivers | A=1 B=0 CIN=1 | 21.106 | 13.421 |
-| tt_025C_1v80 | cost of isolation | A=0 B=0 CIN=0 | 12.991 | 6.684 |
+| tt_025C_1v80 | FA_1 with drivers | A=1 B=0 CIN=0 | 26.570 | 20.098 |
+| tt_025C_1v80 | FA_1 core with drivers | A=1 B=0 CIN=1 | 21.102 | 13.416 |
+| tt_025C_1v80 | cost of isolation | A=0 B=0 CIN=0 | 12.987 | 6.682 |
 | tt_025C_1v80 | drivers of FA_1 alone | A=0 B=0 CIN=0 | 7.906 | 4.136 |
 | tt_025C_1v80 | drivers of the FA_1 core alone | A=1 B=1 CIN=1 | 7.906 | 4.136 |
-| ss_100C_1v60 | FA_1 with drivers | A=0 B=0 CIN=1 | 68.077 | 62.188 |
-| ss_100C_1v60 | FA_1 core with drivers | A=0 B=0 CIN=1 | 48.157 | 45.006 |
-| ss_100C_1v60 | cost of isolation | A=0 B=0 CIN=1 | 19.920 | 17.181 |
+| ss_100C_1v60 | FA_1 with drivers | A=0 B=1 CIN=1 | 49.875 | 47.054 |
+| ss_100C_1v60 | FA_1 core with drivers | A=0 B=1 CIN=1 | 37.199 | 34.746 |
+| ss_100C_1v60 | cost of isolation | A=0 B=1 CIN=1 | 12.676 | 12.308 |
 | ss_100C_1v60 | drivers of FA_1 alone | A=0 B=0 CIN=0 | 10.555 | 10.280 |
 | ss_100C_1v60 | drivers of the FA_1 core alone | A=1 B=1 CIN=1 | 10.555 | 10.280 |
 
 ### FA_1 without isolation at tt_025C_1v80
 
-The mean cost of isolation is 6.684 pW, 33% of the mean of FA_1 with its drivers, and the transistors of the isolation stages themselves dissipate 6.684 pW of that mean. In any one state the drivers of the cell and those of the core sit at opposite levels, so the cost of a state also holds the difference between their own leakages, which is largest in A=0 B=0 CIN=0 (7.906 against 0.365 pW). Over all states both have a mean of 4.136 pW.
+The mean cost of isolation is 6.682 pW, 33% of the mean of FA_1 with its drivers, and the transistors of the isolation stages themselves dissipate 6.681 pW of that mean. In any one state the drivers of the cell and those of the core sit at opposite levels, so the cost of a state also holds the difference between their own leakages, which is largest in A=0 B=0 CIN=0 (7.906 against 0.365 pW). Over all states both have a mean of 4.136 pW.
 
 | State at tt_025C_1v80 | FA_1 with drivers (pW) | Its isolation stages (pW) | FA_1 core with drivers (pW) | Cost of isolation (pW) | Drivers of FA_1 alone (pW) | Drivers of the FA_1 core alone (pW) |
 |---|---|---|---|---|---|---|
-| A=0 B=0 CIN=0 | 18.620 | 5.449 | 5.629 | 12.991 | 7.906 | 0.365 |
-| A=0 B=0 CIN=1 | 18.740 | 5.436 | 10.790 | 7.950 | 5.392 | 2.879 |
-| A=0 B=1 CIN=0 | 21.474 | 5.434 | 13.525 | 7.949 | 5.392 | 2.879 |
-| A=0 B=1 CIN=1 | 21.555 | 7.934 | 16.135 | 5.421 | 2.879 | 5.392 |
-| A=1 B=0 CIN=0 | 26.574 | 5.434 | 18.626 | 7.948 | 5.392 | 2.879 |
-| A=1 B=0 CIN=1 | 26.527 | 7.934 | 21.106 | 5.421 | 2.879 | 5.392 |
-| A=1 B=1 CIN=0 | 13.679 | 7.932 | 8.260 | 5.419 | 2.879 | 5.392 |
-| A=1 B=1 CIN=1 | 13.672 | 7.918 | 13.294 | 0.378 | 0.365 | 7.906 |
-| mean | 20.105 | 6.684 | 13.421 | 6.684 | 4.136 | 4.136 |
+| A=0 B=0 CIN=0 | 18.608 | 5.446 | 5.621 | 12.987 | 7.906 | 0.365 |
+| A=0 B=0 CIN=1 | 18.729 | 5.431 | 10.783 | 7.946 | 5.392 | 2.879 |
+| A=0 B=1 CIN=0 | 21.467 | 5.432 | 13.520 | 7.947 | 5.392 | 2.879 |
+| A=0 B=1 CIN=1 | 21.547 | 7.931 | 16.128 | 5.419 | 2.879 | 5.392 |
+| A=1 B=0 CIN=0 | 26.570 | 5.431 | 18.624 | 7.946 | 5.392 | 2.879 |
+| A=1 B=0 CIN=1 | 26.521 | 7.931 | 21.102 | 5.419 | 2.879 | 5.392 |
+| A=1 B=1 CIN=0 | 13.675 | 7.931 | 8.256 | 5.419 | 2.879 | 5.392 |
+| A=1 B=1 CIN=1 | 13.667 | 7.917 | 13.290 | 0.378 | 0.365 | 7.906 |
+| mean | 20.098 | 6.681 | 13.416 | 6.682 | 4.136 | 4.136 |
 
 ### FA_1 without isolation at ss_100C_1v60
 
-The mean cost of isolation is 17.181 pW, 28% of the mean of FA_1 with its drivers, and the transistors of the isolation stages themselves dissipate 17.183 pW of that mean. In any one state the drivers of the cell and those of the core sit at opposite levels, so the cost of a state also holds the difference between their own leakages, which is largest in A=0 B=0 CIN=0 (10.555 against 10.005 pW). Over all states both have a mean of 10.280 pW.
+The mean cost of isolation is 12.308 pW, 26% of the mean of FA_1 with its drivers, and the transistors of the isolation stages themselves dissipate 12.309 pW of that mean. In any one state the drivers of the cell and those of the core sit at opposite levels, so the cost of a state also holds the difference between their own leakages, which is largest in A=0 B=0 CIN=0 (10.555 against 10.005 pW). Over all states both have a mean of 10.280 pW.
 
 | State at ss_100C_1v60 | FA_1 with drivers (pW) | Its isolation stages (pW) | FA_1 core with drivers (pW) | Cost of isolation (pW) | Drivers of FA_1 alone (pW) | Drivers of the FA_1 core alone (pW) |
 |---|---|---|---|---|---|---|
-| A=0 B=0 CIN=0 | 66.550 | 18.569 | 47.432 | 19.118 | 10.555 | 10.005 |
-| A=0 B=0 CIN=1 | 68.077 | 19.738 | 48.157 | 19.920 | 10.372 | 10.189 |
-| A=0 B=1 CIN=0 | 60.759 | 16.507 | 44.070 | 16.689 | 10.372 | 10.189 |
-| A=0 B=1 CIN=1 | 65.743 | 17.859 | 48.068 | 17.675 | 10.189 | 10.372 |
-| A=1 B=0 CIN=0 | 59.150 | 16.507 | 42.461 | 16.689 | 10.372 | 10.189 |
-| A=1 B=0 CIN=1 | 62.897 | 17.859 | 45.222 | 17.674 | 10.189 | 10.372 |
-| A=1 B=1 CIN=0 | 57.018 | 14.628 | 42.576 | 14.442 | 10.189 | 10.372 |
-| A=1 B=1 CIN=1 | 57.308 | 15.797 | 42.064 | 15.245 | 10.005 | 10.555 |
-| mean | 62.188 | 17.183 | 45.006 | 17.181 | 10.280 | 10.280 |
+| A=0 B=0 CIN=0 | 45.969 | 11.739 | 33.681 | 12.288 | 10.555 | 10.005 |
+| A=0 B=0 CIN=1 | 45.740 | 12.054 | 33.504 | 12.235 | 10.372 | 10.189 |
+| A=0 B=1 CIN=0 | 48.788 | 12.363 | 36.242 | 12.545 | 10.372 | 10.189 |
+| A=0 B=1 CIN=1 | 49.875 | 12.861 | 37.199 | 12.676 | 10.189 | 10.372 |
+| A=1 B=0 CIN=0 | 48.421 | 11.757 | 36.481 | 11.939 | 10.372 | 10.189 |
+| A=1 B=0 CIN=1 | 48.272 | 12.255 | 36.202 | 12.070 | 10.189 | 10.372 |
+| A=1 B=1 CIN=0 | 45.415 | 12.565 | 33.035 | 12.379 | 10.189 | 10.372 |
+| A=1 B=1 CIN=1 | 43.949 | 12.879 | 31.622 | 12.327 | 10.005 | 10.555 |
+| mean | 47.054 | 12.309 | 34.746 | 12.308 | 10.280 | 10.280 |
 
 ## Hand sum
 

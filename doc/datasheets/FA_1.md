@@ -16,11 +16,11 @@ The picture shows the nwell, diff, tap, poly, li1, licon, met1 and mcon shapes o
 
 | Figure | Value |
 |---|---|
-| Width (sites) | 43 |
-| Width (um) | 19.780 |
+| Width (sites) | 28 |
+| Width (um) | 12.880 |
 | Height (um) | 2.380 |
-| Area at tt_025C_1v80 (um2) | 47.0764 |
-| Area at ss_100C_1v60 (um2) | 47.0764 |
+| Area at tt_025C_1v80 (um2) | 30.6544 |
+| Area at ss_100C_1v60 (um2) | 30.6544 |
 
 The width and height are the SIZE of the LEF abstract, and the area is that of the Liberty cell at each corner, which equals their product. A site is 0.46 um wide.
 
@@ -28,11 +28,11 @@ The width and height are the SIZE of the LEF abstract, and the area is that of t
 
 | Pin | Direction | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) | Max capacitance at tt_025C_1v80 (fF) | Max capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|---|
-| A | input | 1.61 | 1.56 | n/a | n/a |
-| B | input | 1.76 | 1.71 | n/a | n/a |
-| CIN | input | 1.64 | 1.59 | n/a | n/a |
-| COUT | output | n/a | n/a | 110 | 80.1 |
-| SUM | output | n/a | n/a | 112 | 80.1 |
+| A | input | 1.66 | 1.62 | n/a | n/a |
+| B | input | 1.61 | 1.57 | n/a | n/a |
+| CIN | input | 1.72 | 1.68 | n/a | n/a |
+| COUT | output | n/a | n/a | 112 | 78.2 |
+| SUM | output | n/a | n/a | 112 | 80.2 |
 
 An output's max capacitance is the largest load at which its slowest transition stays within the library's max transition of 1.5 ns, so keep the load that you connect below it.
 
@@ -84,102 +84,102 @@ Where an arc depends on the level of another input, Liberty gives a timing group
 
 | Arc | Side state | Sense | Edge | Input transition (ns) | Load (fF) | Delay at tt_025C_1v80 (ps) | Delay at ss_100C_1v60 (ps) | Transition at tt_025C_1v80 (ps) | Transition at ss_100C_1v60 (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| A to COUT | any | positive_unate | rise | 0.07 | 4.00 | 546 | 884 | 78.6 | 116 |
-| A to COUT | any | positive_unate | fall | 0.07 | 4.00 | 1095 | 3594 | 58.9 | 91.8 |
-| A to COUT | any | positive_unate | rise | 0.35 | 25.0 | 837 | 1290 | 349 | 489 |
-| A to COUT | any | positive_unate | fall | 0.35 | 25.0 | 1342 | 3911 | 174 | 270 |
-| A to COUT | `!B&CIN` | positive_unate | rise | 0.07 | 4.00 | 291 | 489 | 145 | 214 |
-| A to COUT | `!B&CIN` | positive_unate | fall | 0.07 | 4.00 | 1095 | 3594 | 58.9 | 91.8 |
-| A to COUT | `!B&CIN` | positive_unate | rise | 0.35 | 25.0 | 705 | 1094 | 460 | 705 |
-| A to COUT | `!B&CIN` | positive_unate | fall | 0.35 | 25.0 | 1342 | 3911 | 174 | 270 |
-| A to COUT | `B&!CIN` | positive_unate | rise | 0.07 | 4.00 | 546 | 884 | 78.6 | 116 |
-| A to COUT | `B&!CIN` | positive_unate | fall | 0.07 | 4.00 | 368 | 607 | 93.1 | 133 |
-| A to COUT | `B&!CIN` | positive_unate | rise | 0.35 | 25.0 | 837 | 1290 | 349 | 489 |
-| A to COUT | `B&!CIN` | positive_unate | fall | 0.35 | 25.0 | 660 | 992 | 232 | 361 |
-| B to COUT | any | positive_unate | rise | 0.07 | 4.00 | 681 | 1177 | 82.8 | 123 |
-| B to COUT | any | positive_unate | fall | 0.07 | 4.00 | 1091 | 3539 | 58.9 | 91.8 |
-| B to COUT | any | positive_unate | rise | 0.35 | 25.0 | 981 | 1588 | 352 | 494 |
-| B to COUT | any | positive_unate | fall | 0.35 | 25.0 | 1338 | 3854 | 174 | 270 |
-| B to COUT | `!A&CIN` | positive_unate | rise | 0.07 | 4.00 | 681 | 1177 | 82.8 | 123 |
-| B to COUT | `!A&CIN` | positive_unate | fall | 0.07 | 4.00 | 1091 | 3539 | 58.9 | 91.8 |
-| B to COUT | `!A&CIN` | positive_unate | rise | 0.35 | 25.0 | 981 | 1588 | 352 | 494 |
-| B to COUT | `!A&CIN` | positive_unate | fall | 0.35 | 25.0 | 1338 | 3854 | 174 | 270 |
-| B to COUT | `A&!CIN` | positive_unate | rise | 0.07 | 4.00 | 503 | 814 | 78.6 | 116 |
-| B to COUT | `A&!CIN` | positive_unate | fall | 0.07 | 4.00 | 652 | 1138 | 62.3 | 97.6 |
-| B to COUT | `A&!CIN` | positive_unate | rise | 0.35 | 25.0 | 789 | 1218 | 349 | 489 |
-| B to COUT | `A&!CIN` | positive_unate | fall | 0.35 | 25.0 | 905 | 1469 | 181 | 282 |
-| CIN to COUT | any | positive_unate | rise | 0.07 | 4.00 | 217 | 356 | 79.5 | 118 |
-| CIN to COUT | any | positive_unate | fall | 0.07 | 4.00 | 338 | 550 | 85.7 | 114 |
-| CIN to COUT | any | positive_unate | rise | 0.35 | 25.0 | 512 | 765 | 352 | 494 |
-| CIN to COUT | any | positive_unate | fall | 0.35 | 25.0 | 607 | 890 | 190 | 286 |
-| CIN to COUT | `!A&B` | positive_unate | rise | 0.07 | 4.00 | 217 | 356 | 79.5 | 118 |
-| CIN to COUT | `!A&B` | positive_unate | fall | 0.07 | 4.00 | 335 | 547 | 86.1 | 114 |
-| CIN to COUT | `!A&B` | positive_unate | rise | 0.35 | 25.0 | 512 | 765 | 352 | 494 |
-| CIN to COUT | `!A&B` | positive_unate | fall | 0.35 | 25.0 | 605 | 888 | 191 | 287 |
-| CIN to COUT | `A&!B` | positive_unate | rise | 0.07 | 4.00 | 216 | 355 | 79.5 | 118 |
-| CIN to COUT | `A&!B` | positive_unate | fall | 0.07 | 4.00 | 338 | 550 | 85.7 | 114 |
-| CIN to COUT | `A&!B` | positive_unate | rise | 0.35 | 25.0 | 511 | 764 | 352 | 494 |
-| CIN to COUT | `A&!B` | positive_unate | fall | 0.35 | 25.0 | 607 | 890 | 190 | 286 |
-| A to SUM | any | non_unate | rise | 0.07 | 4.00 | 1041 | 3538 | 78.3 | 138 |
-| A to SUM | any | non_unate | fall | 0.07 | 4.00 | 1093 | 3429 | 68.5 | 106 |
-| A to SUM | any | non_unate | rise | 0.35 | 25.0 | 1371 | 3964 | 348 | 495 |
-| A to SUM | any | non_unate | fall | 0.35 | 25.0 | 1353 | 3766 | 186 | 289 |
-| A to SUM | `!B&!CIN` | positive_unate | rise | 0.07 | 4.00 | 785 | 1347 | 78.4 | 115 |
-| A to SUM | `!B&!CIN` | positive_unate | fall | 0.07 | 4.00 | 1093 | 3429 | 68.5 | 106 |
-| A to SUM | `!B&!CIN` | positive_unate | rise | 0.35 | 25.0 | 1091 | 1755 | 348 | 487 |
-| A to SUM | `!B&!CIN` | positive_unate | fall | 0.35 | 25.0 | 1353 | 3766 | 186 | 289 |
-| A to SUM | `!B&CIN` | negative_unate | rise | 0.07 | 4.00 | 1035 | 3538 | 93.2 | 138 |
-| A to SUM | `!B&CIN` | negative_unate | fall | 0.07 | 4.00 | 642 | 1156 | 58.2 | 88.8 |
-| A to SUM | `!B&CIN` | negative_unate | rise | 0.35 | 25.0 | 1367 | 3964 | 352 | 495 |
-| A to SUM | `!B&CIN` | negative_unate | fall | 0.35 | 25.0 | 863 | 1458 | 166 | 257 |
-| A to SUM | `B&!CIN` | negative_unate | rise | 0.07 | 4.00 | 1041 | 1738 | 78.3 | 115 |
-| A to SUM | `B&!CIN` | negative_unate | fall | 0.07 | 4.00 | 647 | 1074 | 71.2 | 109 |
-| A to SUM | `B&!CIN` | negative_unate | rise | 0.35 | 25.0 | 1371 | 2159 | 348 | 487 |
-| A to SUM | `B&!CIN` | negative_unate | fall | 0.35 | 25.0 | 872 | 1400 | 188 | 291 |
-| A to SUM | `B&CIN` | positive_unate | rise | 0.07 | 4.00 | 578 | 944 | 80.0 | 120 |
-| A to SUM | `B&CIN` | positive_unate | fall | 0.07 | 4.00 | 904 | 1563 | 58.3 | 89.4 |
-| A to SUM | `B&CIN` | positive_unate | rise | 0.35 | 25.0 | 872 | 1353 | 349 | 491 |
-| A to SUM | `B&CIN` | positive_unate | fall | 0.35 | 25.0 | 1150 | 1879 | 167 | 260 |
-| B to SUM | any | non_unate | rise | 0.07 | 4.00 | 1033 | 3484 | 92.4 | 138 |
-| B to SUM | any | non_unate | fall | 0.07 | 4.00 | 1052 | 3353 | 68.5 | 106 |
-| B to SUM | any | non_unate | rise | 0.35 | 25.0 | 1365 | 3908 | 352 | 495 |
-| B to SUM | any | non_unate | fall | 0.35 | 25.0 | 1312 | 3689 | 186 | 289 |
-| B to SUM | `!A&!CIN` | positive_unate | rise | 0.07 | 4.00 | 727 | 1233 | 78.3 | 115 |
-| B to SUM | `!A&!CIN` | positive_unate | fall | 0.07 | 4.00 | 1052 | 3353 | 68.5 | 106 |
-| B to SUM | `!A&!CIN` | positive_unate | rise | 0.35 | 25.0 | 1025 | 1639 | 348 | 487 |
-| B to SUM | `!A&!CIN` | positive_unate | fall | 0.35 | 25.0 | 1312 | 3689 | 186 | 289 |
-| B to SUM | `!A&CIN` | negative_unate | rise | 0.07 | 4.00 | 1033 | 3484 | 92.4 | 138 |
-| B to SUM | `!A&CIN` | negative_unate | fall | 0.07 | 4.00 | 593 | 1060 | 58.3 | 89.4 |
-| B to SUM | `!A&CIN` | negative_unate | rise | 0.35 | 25.0 | 1365 | 3908 | 352 | 495 |
-| B to SUM | `!A&CIN` | negative_unate | fall | 0.35 | 25.0 | 808 | 1361 | 167 | 260 |
-| B to SUM | `A&!CIN` | negative_unate | rise | 0.07 | 4.00 | 848 | 1400 | 78.5 | 115 |
-| B to SUM | `A&!CIN` | negative_unate | fall | 0.07 | 4.00 | 604 | 1004 | 71.2 | 109 |
-| B to SUM | `A&!CIN` | negative_unate | rise | 0.35 | 25.0 | 1176 | 1821 | 348 | 487 |
-| B to SUM | `A&!CIN` | negative_unate | fall | 0.35 | 25.0 | 824 | 1329 | 188 | 291 |
-| B to SUM | `A&CIN` | positive_unate | rise | 0.07 | 4.00 | 534 | 872 | 80.0 | 120 |
-| B to SUM | `A&CIN` | positive_unate | fall | 0.07 | 4.00 | 702 | 1206 | 57.7 | 88.1 |
-| B to SUM | `A&CIN` | positive_unate | rise | 0.35 | 25.0 | 823 | 1280 | 349 | 491 |
-| B to SUM | `A&CIN` | positive_unate | fall | 0.35 | 25.0 | 947 | 1519 | 166 | 257 |
-| CIN to SUM | any | non_unate | rise | 0.07 | 4.00 | 390 | 596 | 76.9 | 113 |
-| CIN to SUM | any | non_unate | fall | 0.07 | 4.00 | 349 | 575 | 82.5 | 115 |
-| CIN to SUM | any | non_unate | rise | 0.35 | 25.0 | 719 | 1016 | 348 | 487 |
-| CIN to SUM | any | non_unate | fall | 0.35 | 25.0 | 619 | 922 | 193 | 293 |
-| CIN to SUM | `!A&!B` | positive_unate | rise | 0.07 | 4.00 | 219 | 363 | 79.7 | 119 |
-| CIN to SUM | `!A&!B` | positive_unate | fall | 0.07 | 4.00 | 346 | 572 | 83.7 | 116 |
-| CIN to SUM | `!A&!B` | positive_unate | rise | 0.35 | 25.0 | 512 | 772 | 349 | 491 |
-| CIN to SUM | `!A&!B` | positive_unate | fall | 0.35 | 25.0 | 617 | 920 | 193 | 294 |
-| CIN to SUM | `!A&B` | negative_unate | rise | 0.07 | 4.00 | 390 | 596 | 76.9 | 113 |
-| CIN to SUM | `!A&B` | negative_unate | fall | 0.07 | 4.00 | 316 | 509 | 57.2 | 87.4 |
-| CIN to SUM | `!A&B` | negative_unate | rise | 0.35 | 25.0 | 718 | 1016 | 348 | 486 |
-| CIN to SUM | `!A&B` | negative_unate | fall | 0.35 | 25.0 | 524 | 806 | 166 | 257 |
-| CIN to SUM | `A&!B` | negative_unate | rise | 0.07 | 4.00 | 390 | 596 | 76.9 | 113 |
-| CIN to SUM | `A&!B` | negative_unate | fall | 0.07 | 4.00 | 316 | 509 | 57.1 | 87.2 |
-| CIN to SUM | `A&!B` | negative_unate | rise | 0.35 | 25.0 | 719 | 1016 | 348 | 487 |
-| CIN to SUM | `A&!B` | negative_unate | fall | 0.35 | 25.0 | 524 | 806 | 166 | 257 |
-| CIN to SUM | `A&B` | positive_unate | rise | 0.07 | 4.00 | 218 | 360 | 79.5 | 119 |
-| CIN to SUM | `A&B` | positive_unate | fall | 0.07 | 4.00 | 349 | 575 | 82.5 | 115 |
-| CIN to SUM | `A&B` | positive_unate | rise | 0.35 | 25.0 | 511 | 768 | 349 | 491 |
-| CIN to SUM | `A&B` | positive_unate | fall | 0.35 | 25.0 | 619 | 922 | 193 | 293 |
+| A to COUT | any | positive_unate | rise | 0.07 | 4.00 | 488 | 787 | 79.4 | 118 |
+| A to COUT | any | positive_unate | fall | 0.07 | 4.00 | 973 | 3061 | 65.1 | 101 |
+| A to COUT | any | positive_unate | rise | 0.35 | 25.0 | 778 | 1248 | 422 | 653 |
+| A to COUT | any | positive_unate | fall | 0.35 | 25.0 | 1228 | 3390 | 181 | 280 |
+| A to COUT | `!B&CIN` | positive_unate | rise | 0.07 | 4.00 | 368 | 600 | 279 | 421 |
+| A to COUT | `!B&CIN` | positive_unate | fall | 0.07 | 4.00 | 973 | 3061 | 65.1 | 101 |
+| A to COUT | `!B&CIN` | positive_unate | rise | 0.35 | 25.0 | 778 | 1248 | 422 | 653 |
+| A to COUT | `!B&CIN` | positive_unate | fall | 0.35 | 25.0 | 1228 | 3390 | 181 | 280 |
+| A to COUT | `B&!CIN` | positive_unate | rise | 0.07 | 4.00 | 488 | 787 | 79.4 | 118 |
+| A to COUT | `B&!CIN` | positive_unate | fall | 0.07 | 4.00 | 363 | 597 | 96.4 | 142 |
+| A to COUT | `B&!CIN` | positive_unate | rise | 0.35 | 25.0 | 773 | 1193 | 349 | 489 |
+| A to COUT | `B&!CIN` | positive_unate | fall | 0.35 | 25.0 | 659 | 990 | 228 | 365 |
+| B to COUT | any | positive_unate | rise | 0.07 | 4.00 | 635 | 1084 | 84.0 | 125 |
+| B to COUT | any | positive_unate | fall | 0.07 | 4.00 | 997 | 3044 | 65.1 | 101 |
+| B to COUT | any | positive_unate | rise | 0.35 | 25.0 | 935 | 1494 | 352 | 494 |
+| B to COUT | any | positive_unate | fall | 0.35 | 25.0 | 1252 | 3373 | 181 | 280 |
+| B to COUT | `!A&CIN` | positive_unate | rise | 0.07 | 4.00 | 635 | 1084 | 84.0 | 125 |
+| B to COUT | `!A&CIN` | positive_unate | fall | 0.07 | 4.00 | 997 | 3044 | 65.1 | 101 |
+| B to COUT | `!A&CIN` | positive_unate | rise | 0.35 | 25.0 | 935 | 1494 | 352 | 494 |
+| B to COUT | `!A&CIN` | positive_unate | fall | 0.35 | 25.0 | 1252 | 3373 | 181 | 280 |
+| B to COUT | `A&!CIN` | positive_unate | rise | 0.07 | 4.00 | 460 | 741 | 79.4 | 118 |
+| B to COUT | `A&!CIN` | positive_unate | fall | 0.07 | 4.00 | 599 | 1032 | 66.1 | 104 |
+| B to COUT | `A&!CIN` | positive_unate | rise | 0.35 | 25.0 | 744 | 1147 | 349 | 489 |
+| B to COUT | `A&!CIN` | positive_unate | fall | 0.35 | 25.0 | 856 | 1366 | 183 | 283 |
+| CIN to COUT | any | positive_unate | rise | 0.07 | 4.00 | 214 | 354 | 80.4 | 120 |
+| CIN to COUT | any | positive_unate | fall | 0.07 | 4.00 | 323 | 531 | 85.1 | 116 |
+| CIN to COUT | any | positive_unate | rise | 0.35 | 25.0 | 506 | 762 | 352 | 494 |
+| CIN to COUT | any | positive_unate | fall | 0.35 | 25.0 | 593 | 873 | 191 | 289 |
+| CIN to COUT | `!A&B` | positive_unate | rise | 0.07 | 4.00 | 214 | 354 | 80.4 | 120 |
+| CIN to COUT | `!A&B` | positive_unate | fall | 0.07 | 4.00 | 323 | 530 | 85.3 | 116 |
+| CIN to COUT | `!A&B` | positive_unate | rise | 0.35 | 25.0 | 506 | 762 | 352 | 494 |
+| CIN to COUT | `!A&B` | positive_unate | fall | 0.35 | 25.0 | 592 | 872 | 192 | 289 |
+| CIN to COUT | `A&!B` | positive_unate | rise | 0.07 | 4.00 | 214 | 353 | 80.4 | 120 |
+| CIN to COUT | `A&!B` | positive_unate | fall | 0.07 | 4.00 | 323 | 531 | 85.1 | 116 |
+| CIN to COUT | `A&!B` | positive_unate | rise | 0.35 | 25.0 | 506 | 761 | 352 | 494 |
+| CIN to COUT | `A&!B` | positive_unate | fall | 0.35 | 25.0 | 593 | 873 | 191 | 289 |
+| A to SUM | any | non_unate | rise | 0.07 | 4.00 | 896 | 2879 | 74.5 | 138 |
+| A to SUM | any | non_unate | fall | 0.07 | 4.00 | 908 | 2816 | 58.9 | 91.5 |
+| A to SUM | any | non_unate | rise | 0.35 | 25.0 | 1224 | 3301 | 347 | 492 |
+| A to SUM | any | non_unate | fall | 0.35 | 25.0 | 1156 | 3135 | 173 | 270 |
+| A to SUM | `!B&!CIN` | positive_unate | rise | 0.07 | 4.00 | 649 | 1115 | 74.6 | 108 |
+| A to SUM | `!B&!CIN` | positive_unate | fall | 0.07 | 4.00 | 908 | 2816 | 58.9 | 91.5 |
+| A to SUM | `!B&!CIN` | positive_unate | rise | 0.35 | 25.0 | 952 | 1519 | 347 | 485 |
+| A to SUM | `!B&!CIN` | positive_unate | fall | 0.35 | 25.0 | 1156 | 3135 | 173 | 270 |
+| A to SUM | `!B&CIN` | negative_unate | rise | 0.07 | 4.00 | 846 | 2879 | 91.5 | 138 |
+| A to SUM | `!B&CIN` | negative_unate | fall | 0.07 | 4.00 | 544 | 979 | 51.7 | 79.5 |
+| A to SUM | `!B&CIN` | negative_unate | rise | 0.35 | 25.0 | 1177 | 3301 | 351 | 492 |
+| A to SUM | `!B&CIN` | negative_unate | fall | 0.35 | 25.0 | 756 | 1269 | 160 | 249 |
+| A to SUM | `B&!CIN` | negative_unate | rise | 0.07 | 4.00 | 896 | 1492 | 74.5 | 108 |
+| A to SUM | `B&!CIN` | negative_unate | fall | 0.07 | 4.00 | 532 | 873 | 60.4 | 93.6 |
+| A to SUM | `B&!CIN` | negative_unate | rise | 0.35 | 25.0 | 1224 | 1909 | 347 | 485 |
+| A to SUM | `B&!CIN` | negative_unate | fall | 0.35 | 25.0 | 736 | 1177 | 174 | 271 |
+| A to SUM | `B&CIN` | positive_unate | rise | 0.07 | 4.00 | 485 | 784 | 76.2 | 112 |
+| A to SUM | `B&CIN` | positive_unate | fall | 0.07 | 4.00 | 785 | 1356 | 51.9 | 79.5 |
+| A to SUM | `B&CIN` | positive_unate | rise | 0.35 | 25.0 | 770 | 1188 | 348 | 488 |
+| A to SUM | `B&CIN` | positive_unate | fall | 0.35 | 25.0 | 1023 | 1659 | 160 | 249 |
+| B to SUM | any | non_unate | rise | 0.07 | 4.00 | 876 | 2866 | 89.8 | 137 |
+| B to SUM | any | non_unate | fall | 0.07 | 4.00 | 895 | 2784 | 58.9 | 91.5 |
+| B to SUM | any | non_unate | rise | 0.35 | 25.0 | 1206 | 3288 | 350 | 492 |
+| B to SUM | any | non_unate | fall | 0.35 | 25.0 | 1143 | 3102 | 173 | 269 |
+| B to SUM | `!A&!CIN` | positive_unate | rise | 0.07 | 4.00 | 611 | 1027 | 74.5 | 108 |
+| B to SUM | `!A&!CIN` | positive_unate | fall | 0.07 | 4.00 | 895 | 2784 | 58.9 | 91.5 |
+| B to SUM | `!A&!CIN` | positive_unate | rise | 0.35 | 25.0 | 907 | 1427 | 347 | 485 |
+| B to SUM | `!A&!CIN` | positive_unate | fall | 0.35 | 25.0 | 1143 | 3102 | 173 | 269 |
+| B to SUM | `!A&CIN` | negative_unate | rise | 0.07 | 4.00 | 876 | 2866 | 89.8 | 137 |
+| B to SUM | `!A&CIN` | negative_unate | fall | 0.07 | 4.00 | 502 | 890 | 51.9 | 79.5 |
+| B to SUM | `!A&CIN` | negative_unate | rise | 0.35 | 25.0 | 1206 | 3288 | 350 | 492 |
+| B to SUM | `!A&CIN` | negative_unate | fall | 0.35 | 25.0 | 707 | 1176 | 160 | 249 |
+| B to SUM | `A&!CIN` | negative_unate | rise | 0.07 | 4.00 | 699 | 1145 | 74.9 | 109 |
+| B to SUM | `A&!CIN` | negative_unate | fall | 0.07 | 4.00 | 505 | 828 | 60.4 | 93.6 |
+| B to SUM | `A&!CIN` | negative_unate | rise | 0.35 | 25.0 | 1026 | 1563 | 348 | 486 |
+| B to SUM | `A&!CIN` | negative_unate | fall | 0.35 | 25.0 | 708 | 1132 | 174 | 271 |
+| B to SUM | `A&CIN` | positive_unate | rise | 0.07 | 4.00 | 456 | 738 | 76.2 | 112 |
+| B to SUM | `A&CIN` | positive_unate | fall | 0.07 | 4.00 | 593 | 1008 | 51.7 | 79.1 |
+| B to SUM | `A&CIN` | positive_unate | rise | 0.35 | 25.0 | 740 | 1142 | 348 | 488 |
+| B to SUM | `A&CIN` | positive_unate | fall | 0.35 | 25.0 | 830 | 1310 | 160 | 248 |
+| CIN to SUM | any | non_unate | rise | 0.07 | 4.00 | 343 | 517 | 73.8 | 107 |
+| CIN to SUM | any | non_unate | fall | 0.07 | 4.00 | 288 | 468 | 70.2 | 99.5 |
+| CIN to SUM | any | non_unate | rise | 0.35 | 25.0 | 670 | 934 | 348 | 486 |
+| CIN to SUM | any | non_unate | fall | 0.35 | 25.0 | 543 | 794 | 179 | 274 |
+| CIN to SUM | `!A&!B` | positive_unate | rise | 0.07 | 4.00 | 190 | 310 | 76.0 | 112 |
+| CIN to SUM | `!A&!B` | positive_unate | fall | 0.07 | 4.00 | 285 | 465 | 71.3 | 100 |
+| CIN to SUM | `!A&!B` | positive_unate | rise | 0.35 | 25.0 | 473 | 710 | 348 | 488 |
+| CIN to SUM | `!A&!B` | positive_unate | fall | 0.35 | 25.0 | 541 | 792 | 179 | 274 |
+| CIN to SUM | `!A&B` | negative_unate | rise | 0.07 | 4.00 | 343 | 517 | 73.8 | 107 |
+| CIN to SUM | `!A&B` | negative_unate | fall | 0.07 | 4.00 | 267 | 426 | 51.0 | 78.5 |
+| CIN to SUM | `!A&B` | negative_unate | rise | 0.35 | 25.0 | 670 | 934 | 348 | 486 |
+| CIN to SUM | `!A&B` | negative_unate | fall | 0.35 | 25.0 | 464 | 711 | 159 | 247 |
+| CIN to SUM | `A&!B` | negative_unate | rise | 0.07 | 4.00 | 343 | 517 | 73.8 | 107 |
+| CIN to SUM | `A&!B` | negative_unate | fall | 0.07 | 4.00 | 267 | 427 | 51.0 | 78.5 |
+| CIN to SUM | `A&!B` | negative_unate | rise | 0.35 | 25.0 | 670 | 934 | 348 | 486 |
+| CIN to SUM | `A&!B` | negative_unate | fall | 0.35 | 25.0 | 464 | 711 | 159 | 247 |
+| CIN to SUM | `A&B` | positive_unate | rise | 0.07 | 4.00 | 188 | 307 | 75.9 | 112 |
+| CIN to SUM | `A&B` | positive_unate | fall | 0.07 | 4.00 | 288 | 468 | 70.2 | 99.5 |
+| CIN to SUM | `A&B` | positive_unate | rise | 0.35 | 25.0 | 473 | 708 | 348 | 488 |
+| CIN to SUM | `A&B` | positive_unate | fall | 0.35 | 25.0 | 543 | 794 | 179 | 274 |
 
 ## Internal energy
 
@@ -187,78 +187,78 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 
 | Arc | Side state | Edge | Input transition (ns) | Load (fF) | Energy at tt_025C_1v80 (fJ) | Energy at ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | `!B&CIN` | rise | 0.07 | 4.00 | 95.5 | 79.0 |
-| A to COUT | `!B&CIN` | fall | 0.07 | 4.00 | 70.5 | 61.5 |
-| A to COUT | `!B&CIN` | rise | 0.35 | 25.0 | 96.8 | 79.2 |
-| A to COUT | `!B&CIN` | fall | 0.35 | 25.0 | 70.4 | 61.4 |
-| A to COUT | `B&!CIN` | rise | 0.07 | 4.00 | 66.7 | 53.8 |
-| A to COUT | `B&!CIN` | fall | 0.07 | 4.00 | 114 | 94.0 |
-| A to COUT | `B&!CIN` | rise | 0.35 | 25.0 | 66.3 | 53.6 |
-| A to COUT | `B&!CIN` | fall | 0.35 | 25.0 | 114 | 93.9 |
-| B to COUT | `!A&CIN` | rise | 0.07 | 4.00 | 90.8 | 74.3 |
-| B to COUT | `!A&CIN` | fall | 0.07 | 4.00 | 69.9 | 60.3 |
-| B to COUT | `!A&CIN` | rise | 0.35 | 25.0 | 93.4 | 74.8 |
-| B to COUT | `!A&CIN` | fall | 0.35 | 25.0 | 69.6 | 60.2 |
-| B to COUT | `A&!CIN` | rise | 0.07 | 4.00 | 59.9 | 48.3 |
-| B to COUT | `A&!CIN` | fall | 0.07 | 4.00 | 99.2 | 80.3 |
-| B to COUT | `A&!CIN` | rise | 0.35 | 25.0 | 59.5 | 48.2 |
-| B to COUT | `A&!CIN` | fall | 0.35 | 25.0 | 99.2 | 80.2 |
-| CIN to COUT | `!A&B` | rise | 0.07 | 4.00 | 34.6 | 28.1 |
-| CIN to COUT | `!A&B` | fall | 0.07 | 4.00 | 36.9 | 29.6 |
-| CIN to COUT | `!A&B` | rise | 0.35 | 25.0 | 34.4 | 28.0 |
-| CIN to COUT | `!A&B` | fall | 0.35 | 25.0 | 36.9 | 29.7 |
-| CIN to COUT | `A&!B` | rise | 0.07 | 4.00 | 33.1 | 26.9 |
-| CIN to COUT | `A&!B` | fall | 0.07 | 4.00 | 38.4 | 30.8 |
-| CIN to COUT | `A&!B` | rise | 0.35 | 25.0 | 32.9 | 26.8 |
-| CIN to COUT | `A&!B` | fall | 0.35 | 25.0 | 38.4 | 30.9 |
-| A to SUM | `!B&!CIN` | rise | 0.07 | 4.00 | 103 | 85.5 |
-| A to SUM | `!B&!CIN` | fall | 0.07 | 4.00 | 59.5 | 50.6 |
-| A to SUM | `!B&!CIN` | rise | 0.35 | 25.0 | 105 | 85.9 |
-| A to SUM | `!B&!CIN` | fall | 0.35 | 25.0 | 59.4 | 50.6 |
-| A to SUM | `!B&CIN` | rise | 0.07 | 4.00 | 68.7 | 60.1 |
-| A to SUM | `!B&CIN` | fall | 0.07 | 4.00 | 97.6 | 80.7 |
-| A to SUM | `!B&CIN` | rise | 0.35 | 25.0 | 68.4 | 59.9 |
-| A to SUM | `!B&CIN` | fall | 0.35 | 25.0 | 99.0 | 80.9 |
-| A to SUM | `B&!CIN` | rise | 0.07 | 4.00 | 112 | 92.7 |
-| A to SUM | `B&!CIN` | fall | 0.07 | 4.00 | 68.3 | 55.0 |
-| A to SUM | `B&!CIN` | rise | 0.35 | 25.0 | 112 | 92.8 |
-| A to SUM | `B&!CIN` | fall | 0.35 | 25.0 | 67.8 | 54.8 |
-| A to SUM | `B&CIN` | rise | 0.07 | 4.00 | 54.3 | 43.6 |
-| A to SUM | `B&CIN` | fall | 0.07 | 4.00 | 124 | 103 |
-| A to SUM | `B&CIN` | rise | 0.35 | 25.0 | 54.0 | 43.6 |
-| A to SUM | `B&CIN` | fall | 0.35 | 25.0 | 124 | 103 |
-| B to SUM | `!A&!CIN` | rise | 0.07 | 4.00 | 80.8 | 66.1 |
-| B to SUM | `!A&!CIN` | fall | 0.07 | 4.00 | 59.4 | 50.4 |
-| B to SUM | `!A&!CIN` | rise | 0.35 | 25.0 | 83.6 | 66.7 |
-| B to SUM | `!A&!CIN` | fall | 0.35 | 25.0 | 59.2 | 50.4 |
-| B to SUM | `!A&CIN` | rise | 0.07 | 4.00 | 68.1 | 58.9 |
-| B to SUM | `!A&CIN` | fall | 0.07 | 4.00 | 92.6 | 75.7 |
-| B to SUM | `!A&CIN` | rise | 0.35 | 25.0 | 67.7 | 58.7 |
-| B to SUM | `!A&CIN` | fall | 0.35 | 25.0 | 95.3 | 76.3 |
-| B to SUM | `A&!CIN` | rise | 0.07 | 4.00 | 97.6 | 79.0 |
-| B to SUM | `A&!CIN` | fall | 0.07 | 4.00 | 61.5 | 49.6 |
-| B to SUM | `A&!CIN` | rise | 0.35 | 25.0 | 97.7 | 79.0 |
-| B to SUM | `A&!CIN` | fall | 0.35 | 25.0 | 61.0 | 49.4 |
-| B to SUM | `A&CIN` | rise | 0.07 | 4.00 | 48.8 | 39.2 |
-| B to SUM | `A&CIN` | fall | 0.07 | 4.00 | 90.2 | 73.2 |
-| B to SUM | `A&CIN` | rise | 0.35 | 25.0 | 48.5 | 39.2 |
-| B to SUM | `A&CIN` | fall | 0.35 | 25.0 | 90.4 | 73.3 |
-| CIN to SUM | `!A&!B` | rise | 0.07 | 4.00 | 20.3 | 16.5 |
-| CIN to SUM | `!A&!B` | fall | 0.07 | 4.00 | 24.8 | 20.2 |
-| CIN to SUM | `!A&!B` | rise | 0.35 | 25.0 | 20.6 | 16.8 |
-| CIN to SUM | `!A&!B` | fall | 0.35 | 25.0 | 24.9 | 20.4 |
-| CIN to SUM | `!A&B` | rise | 0.07 | 4.00 | 35.4 | 28.4 |
-| CIN to SUM | `!A&B` | fall | 0.07 | 4.00 | 36.2 | 29.4 |
-| CIN to SUM | `!A&B` | rise | 0.35 | 25.0 | 35.4 | 28.5 |
-| CIN to SUM | `!A&B` | fall | 0.35 | 25.0 | 36.1 | 29.3 |
-| CIN to SUM | `A&!B` | rise | 0.07 | 4.00 | 36.9 | 29.6 |
-| CIN to SUM | `A&!B` | fall | 0.07 | 4.00 | 34.7 | 28.2 |
-| CIN to SUM | `A&!B` | rise | 0.35 | 25.0 | 36.9 | 29.6 |
-| CIN to SUM | `A&!B` | fall | 0.35 | 25.0 | 34.6 | 28.1 |
-| CIN to SUM | `A&B` | rise | 0.07 | 4.00 | 19.5 | 15.9 |
-| CIN to SUM | `A&B` | fall | 0.07 | 4.00 | 25.5 | 20.8 |
-| CIN to SUM | `A&B` | rise | 0.35 | 25.0 | 19.9 | 16.2 |
-| CIN to SUM | `A&B` | fall | 0.35 | 25.0 | 25.6 | 21.0 |
+| A to COUT | `!B&CIN` | rise | 0.07 | 4.00 | 82.5 | 68.3 |
+| A to COUT | `!B&CIN` | fall | 0.07 | 4.00 | 64.8 | 55.7 |
+| A to COUT | `!B&CIN` | rise | 0.35 | 25.0 | 83.9 | 68.4 |
+| A to COUT | `!B&CIN` | fall | 0.35 | 25.0 | 64.8 | 55.8 |
+| A to COUT | `B&!CIN` | rise | 0.07 | 4.00 | 51.3 | 41.3 |
+| A to COUT | `B&!CIN` | fall | 0.07 | 4.00 | 102 | 84.8 |
+| A to COUT | `B&!CIN` | rise | 0.35 | 25.0 | 51.2 | 41.3 |
+| A to COUT | `B&!CIN` | fall | 0.35 | 25.0 | 102 | 84.4 |
+| B to COUT | `!A&CIN` | rise | 0.07 | 4.00 | 80.3 | 65.3 |
+| B to COUT | `!A&CIN` | fall | 0.07 | 4.00 | 64.5 | 54.8 |
+| B to COUT | `!A&CIN` | rise | 0.35 | 25.0 | 83.2 | 65.8 |
+| B to COUT | `!A&CIN` | fall | 0.35 | 25.0 | 64.5 | 54.8 |
+| B to COUT | `A&!CIN` | rise | 0.07 | 4.00 | 48.7 | 39.2 |
+| B to COUT | `A&!CIN` | fall | 0.07 | 4.00 | 85.8 | 69.2 |
+| B to COUT | `A&!CIN` | rise | 0.35 | 25.0 | 48.6 | 39.2 |
+| B to COUT | `A&!CIN` | fall | 0.35 | 25.0 | 86.1 | 69.3 |
+| CIN to COUT | `!A&B` | rise | 0.07 | 4.00 | 28.6 | 23.2 |
+| CIN to COUT | `!A&B` | fall | 0.07 | 4.00 | 35.1 | 28.3 |
+| CIN to COUT | `!A&B` | rise | 0.35 | 25.0 | 28.5 | 23.2 |
+| CIN to COUT | `!A&B` | fall | 0.35 | 25.0 | 35.2 | 28.5 |
+| CIN to COUT | `A&!B` | rise | 0.07 | 4.00 | 28.1 | 22.8 |
+| CIN to COUT | `A&!B` | fall | 0.07 | 4.00 | 35.7 | 28.8 |
+| CIN to COUT | `A&!B` | rise | 0.35 | 25.0 | 28.0 | 22.8 |
+| CIN to COUT | `A&!B` | fall | 0.35 | 25.0 | 35.7 | 28.9 |
+| A to SUM | `!B&!CIN` | rise | 0.07 | 4.00 | 87.5 | 73.2 |
+| A to SUM | `!B&!CIN` | fall | 0.07 | 4.00 | 49.7 | 41.8 |
+| A to SUM | `!B&!CIN` | rise | 0.35 | 25.0 | 89.9 | 73.6 |
+| A to SUM | `!B&!CIN` | fall | 0.35 | 25.0 | 49.7 | 41.8 |
+| A to SUM | `!B&CIN` | rise | 0.07 | 4.00 | 63.0 | 54.3 |
+| A to SUM | `!B&CIN` | fall | 0.07 | 4.00 | 84.6 | 69.7 |
+| A to SUM | `!B&CIN` | rise | 0.35 | 25.0 | 62.8 | 54.1 |
+| A to SUM | `!B&CIN` | fall | 0.35 | 25.0 | 85.9 | 69.9 |
+| A to SUM | `B&!CIN` | rise | 0.07 | 4.00 | 101 | 83.6 |
+| A to SUM | `B&!CIN` | fall | 0.07 | 4.00 | 53.0 | 42.6 |
+| A to SUM | `B&!CIN` | rise | 0.35 | 25.0 | 101 | 83.8 |
+| A to SUM | `B&!CIN` | fall | 0.35 | 25.0 | 52.7 | 42.5 |
+| A to SUM | `B&CIN` | rise | 0.07 | 4.00 | 41.7 | 33.5 |
+| A to SUM | `B&CIN` | fall | 0.07 | 4.00 | 113 | 93.1 |
+| A to SUM | `B&CIN` | rise | 0.35 | 25.0 | 41.6 | 33.6 |
+| A to SUM | `B&CIN` | fall | 0.35 | 25.0 | 113 | 93.2 |
+| B to SUM | `!A&!CIN` | rise | 0.07 | 4.00 | 69.8 | 57.0 |
+| B to SUM | `!A&!CIN` | fall | 0.07 | 4.00 | 49.1 | 41.2 |
+| B to SUM | `!A&!CIN` | rise | 0.35 | 25.0 | 72.8 | 57.6 |
+| B to SUM | `!A&!CIN` | fall | 0.35 | 25.0 | 49.1 | 41.3 |
+| B to SUM | `!A&CIN` | rise | 0.07 | 4.00 | 62.7 | 53.3 |
+| B to SUM | `!A&CIN` | fall | 0.07 | 4.00 | 82.1 | 66.7 |
+| B to SUM | `!A&CIN` | rise | 0.35 | 25.0 | 62.5 | 53.2 |
+| B to SUM | `!A&CIN` | fall | 0.35 | 25.0 | 85.2 | 67.3 |
+| B to SUM | `A&!CIN` | rise | 0.07 | 4.00 | 84.3 | 68.0 |
+| B to SUM | `A&!CIN` | fall | 0.07 | 4.00 | 50.3 | 40.4 |
+| B to SUM | `A&!CIN` | rise | 0.35 | 25.0 | 84.6 | 68.1 |
+| B to SUM | `A&!CIN` | fall | 0.35 | 25.0 | 50.1 | 40.4 |
+| B to SUM | `A&CIN` | rise | 0.07 | 4.00 | 39.5 | 31.8 |
+| B to SUM | `A&CIN` | fall | 0.07 | 4.00 | 76.7 | 61.6 |
+| B to SUM | `A&CIN` | rise | 0.35 | 25.0 | 39.4 | 31.9 |
+| B to SUM | `A&CIN` | fall | 0.35 | 25.0 | 77.0 | 61.7 |
+| CIN to SUM | `!A&!B` | rise | 0.07 | 4.00 | 16.2 | 13.3 |
+| CIN to SUM | `!A&!B` | fall | 0.07 | 4.00 | 19.9 | 16.3 |
+| CIN to SUM | `!A&!B` | rise | 0.35 | 25.0 | 16.4 | 13.5 |
+| CIN to SUM | `!A&!B` | fall | 0.35 | 25.0 | 20.0 | 16.4 |
+| CIN to SUM | `!A&B` | rise | 0.07 | 4.00 | 33.6 | 27.1 |
+| CIN to SUM | `!A&B` | fall | 0.07 | 4.00 | 30.3 | 24.6 |
+| CIN to SUM | `!A&B` | rise | 0.35 | 25.0 | 33.7 | 27.2 |
+| CIN to SUM | `!A&B` | fall | 0.35 | 25.0 | 30.2 | 24.5 |
+| CIN to SUM | `A&!B` | rise | 0.07 | 4.00 | 34.1 | 27.5 |
+| CIN to SUM | `A&!B` | fall | 0.07 | 4.00 | 29.8 | 24.1 |
+| CIN to SUM | `A&!B` | rise | 0.35 | 25.0 | 34.2 | 27.6 |
+| CIN to SUM | `A&!B` | fall | 0.35 | 25.0 | 29.7 | 24.1 |
+| CIN to SUM | `A&B` | rise | 0.07 | 4.00 | 16.1 | 13.2 |
+| CIN to SUM | `A&B` | fall | 0.07 | 4.00 | 20.1 | 16.4 |
+| CIN to SUM | `A&B` | rise | 0.35 | 25.0 | 16.2 | 13.4 |
+| CIN to SUM | `A&B` | fall | 0.35 | 25.0 | 20.2 | 16.5 |
 
 ## Leakage
 
@@ -266,15 +266,15 @@ Leakage is given for every input state, and the mean over the states is the Libe
 
 | State | Leakage at tt_025C_1v80 (pW) | Leakage at ss_100C_1v60 (pW) |
 |---|---|---|
-| `!A&!B&!CIN` | 10.7 | 56.0 |
-| `!A&!B&CIN` | 13.3 | 57.7 |
-| `!A&B&!CIN` | 16.1 | 50.4 |
-| `!A&B&CIN` | 18.7 | 55.6 |
-| `A&!B&!CIN` | 21.2 | 48.8 |
-| `A&!B&CIN` | 23.6 | 52.7 |
-| `A&B&!CIN` | 10.8 | 46.8 |
-| `A&B&CIN` | 13.3 | 47.3 |
-| mean | 16.0 | 51.9 |
+| `!A&!B&!CIN` | 10.7 | 35.4 |
+| `!A&!B&CIN` | 13.3 | 35.4 |
+| `!A&B&!CIN` | 16.1 | 38.4 |
+| `!A&B&CIN` | 18.7 | 39.7 |
+| `A&!B&!CIN` | 21.2 | 38.0 |
+| `A&!B&CIN` | 23.6 | 38.1 |
+| `A&B&!CIN` | 10.8 | 35.2 |
+| `A&B&CIN` | 13.3 | 33.9 |
+| mean | 16.0 | 36.8 |
 
 ## Source
 
