@@ -89,7 +89,7 @@ This table follows each finding of the review of the library plan to its fix and
      - COUT = A H' + CIN H is a multiplexer of the inputs A and CIN, and its complement needs A' and CIN', which modules I to III never make.
      - high
      - Inverters on A, B and CIN; module III fed A' and CIN' gives COUT', module II fed CIN' gives SUM', and each is inverted (28 transistors).
-     - ``cells/FA_1.spice`` has the 28 transistors, and its header names each stage and the library's departure from the paper. ``tests/test_netlist.py`` accepts FA_1 and refuses the same adder without its input inverters (``tests/cases/FA_OUTINV.spice``), naming the pin and the device, and ``valley.leakage`` finds FA_1's five isolation stages in its extracted netlist. In ``signoff run signoff/valley.toml`` on 2026-12-20, FA_1 passed lvs, logic, liberty and arcs at both corners. Its width is 43 sites against the estimate of 18 to 22, which stands in ``signoff/pending``.
+     - ``cells/FA_1.spice`` has the 28 transistors, and its header names each stage and the library's departure from the paper. ``tests/test_netlist.py`` accepts FA_1 and refuses the same adder without its input inverters (``tests/cases/FA_OUTINV.spice``), naming the pin and the device, and ``valley.leakage`` finds FA_1's five isolation stages in its extracted netlist. In ``signoff run signoff/valley.toml`` on 2026-12-20, FA_1 passed lvs, logic, liberty and arcs at both corners. Its width is 28 sites against the estimate of 18 to 22, which stands in ``signoff/pending``.
      - built, width over the estimate
    * - T2
      - With an output inverter only, B held at 0 and A rising, the XNOR node discharges through N2 into net B, so B's driver sits in series with the only path.

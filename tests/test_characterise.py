@@ -593,7 +593,7 @@ def tenth_step_runs(tmp_path_factory):
     corners = ngspice.corners(ROOT / "signoff/valley.limits.toml")
     options = ngspice.options(ROOT / "signoff/valley.toml")
     runs = []
-    for name in ("INV_1", "XOR2_1"):
+    for name in ("INV_1", "XOR2_1", "FA_1"):
         only = one_point_an_arc(cells[name])
         for corner in corners.values():
             for scale in (1.0, 0.1):
@@ -611,7 +611,7 @@ def tenth_step_runs(tmp_path_factory):
 
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
-@pytest.mark.parametrize("name", ["INV_1", "XOR2_1"])
+@pytest.mark.parametrize("name", ["INV_1", "XOR2_1", "FA_1"])
 def test_a_tenth_of_the_step_agrees(tenth_step_runs, name, corner, pdk_root):
     points, coarse = tenth_step_runs[name, corner, 1.0]
     _, fine = tenth_step_runs[name, corner, 0.1]

@@ -3,6 +3,7 @@
 import copy
 import json
 import re
+import shutil
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -252,10 +253,13 @@ class Checker:
 # fixtures
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory, inv_1, tap_1, xor2_1):
+def gds(tmp_path_factory, inv_1, tap_1, xor2_1, library_build):
     folder = tmp_path_factory.mktemp("gds")
     for name, layout in (("INV_1", inv_1[1]), ("TAP_1", tap_1[1]), ("XOR2_1", xor2_1.layout)):
         write.write_gds(layout, folder / f"{name}.gds")
+
+    # take FA_1 from the library laid out once for the tests
+    shutil.copy(library_build / "gds" / "FA_1.gds", folder / "FA_1.gds")
     return folder
 
 

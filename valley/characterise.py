@@ -231,7 +231,7 @@ def deck(cell, corner, netlist, ports, spice_options, points, states=(), title="
     return "\n".join(lines)
 
 
-def _number(printed, key, deck_path, log_path):
+def printed_number(printed, key, deck_path, log_path):
     text = printed.get(key)
     if text is None:
         raise CharacteriseError(f"measurement {key} is missing; see {deck_path} and {log_path}")
@@ -258,7 +258,7 @@ def pick_worst(candidates):
 def leakage(states, printed, corner, deck_path, log_path):
     table = []
     for index, state in enumerate(states):
-        currents = {pin: _number(printed, f"s{index}.{pin.lower()}", deck_path, log_path)
+        currents = {pin: printed_number(printed, f"s{index}.{pin.lower()}", deck_path, log_path)
                     for pin in ["VPWR", "VPB", *state]}
         total, inputs = ngspice.delivered(state, currents, corner.vdd)
         table.append({"state": state, "supply_w": total - inputs, "input_w": inputs, "power_w": total})
@@ -275,7 +275,7 @@ def _supply_leakage(table, state):
 def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
     vdd = corner.vdd
     key = point.key
-    number = {name: _number(printed, f"{key}.{name}", deck_path, log_path)
+    number = {name: printed_number(printed, f"{key}.{name}", deck_path, log_path)
               for name in ("delay", "slew", "qpwr", "qpb", "qin", "end")}
     edge = f"in point {key} ({point.pin} {'rise' if point.rising else 'fall'}); see {deck_path} and {log_path}"
 
@@ -286,7 +286,7 @@ def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
                                 f"{step_s(point) * 1e12:.3g} ps past the ramp {edge}")
     finals = {}
     for output, level in settled_levels(point, cell, vdd).items():
-        finals[output] = _number(printed, f"{key}.final.{output}", deck_path, log_path)
+        finals[output] = printed_number(printed, f"{key}.final.{output}", deck_path, log_path)
         # allow for the six digits that echo prints, since the run stops on the first step inside the band
         if abs(finals[output] - level) > SETTLED * vdd * (1 + 1e-5):
             raise CharacteriseError(f"{cell.name} {output} ends at {finals[output]:.4g} V, not {level:g} V, {edge}")

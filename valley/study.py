@@ -1,7 +1,6 @@
 # Delay and leakage points of extracted cells for the studies
 
 import argparse
-import math
 import os
 import re
 import shlex
@@ -203,16 +202,10 @@ def read_printed(text, deck_path, log_path):
 
 
 def number(printed, key, deck_path, log_path):
-    text = printed.get(key)
-    if text is None:
-        raise StudyError(f"measurement {key} is missing; see {deck_path} and {log_path}")
     try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise StudyError(f"measurement {key} reads {text!r}; see {deck_path} and {log_path}")
-    return value
+        return characterise.printed_number(printed, key, deck_path, log_path)
+    except characterise.CharacteriseError as error:
+        raise StudyError(str(error)) from None
 
 
 def measure(point, printed, cell, corner, deck_path, log_path):

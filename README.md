@@ -62,12 +62,12 @@ A device wider than its row is folded into equal fingers of at least 0.42 um, so
 
 ## Set-up and use
 
-You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout, Magic, Netgen, ngspice, GNU Make, Python 3.11 with venv, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
+You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout, Magic, Netgen, ngspice, Icarus Verilog (iverilog and vvp), GNU Make, Python 3.11 with venv, and the sign-off command `signoff`. Two commands do all the set-up on a fresh machine:
 
     make          # builds every view that exists into build/
-    make check    # runs the tests, rebuilds and characterises every cell, routes the block and signs off
+    make check    # runs the tests and the block's bench, rebuilds and characterises every cell, routes the block and signs off
 
-`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints each cell's width, the least that its netlist allows and the time it took: on 2026-12-20 INV_1 took 0.08 s and XOR2_1 3.2 to 5.2 s over four runs. In the slowest, the placement search took 1.1 s, a placement that did not route 1.6 s and the one that routed 2.3 s. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
+`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints each cell's width, the least that its netlist allows and the time it took: on 2026-12-20 INV_1 took 0.08 s, XOR2_1 3.2 to 5.2 s over four runs and FA_1 139 to 160 s over four runs. In the slowest, the placement search took 1.1 s, a placement that did not route 1.6 s and the one that routed 2.3 s. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
 
 To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, VPB and VNB and run
 
@@ -144,7 +144,7 @@ The router applies every spacing rule within a net as well as between nets: lico
 
 `make block-bench` compiles the netlist with the cells' Verilog models from `verilog/` and the testbench `block/valley_block_tb.v` in Icarus Verilog, with the specify delays in force, and applies all 512 input vectors. Each vector is held for 10 ns, then SUM and COUT are compared with A + B + CIN, V with (A[3] == B[3]) && (SUM[3] != A[3]), and COUT_N with !COUT. An X or Z on an output counts as a mismatch. The bench prints the first ten mismatches with the outputs that differ and ends with the line `block bench: N passed, M failed`. The target fails on a compiler error or warning, on any mismatch, and on a run that does not end with that line and no failure. To take the models from other folders, set `VERILOG_MODELS` to a list of folders. `make check` runs the bench after the unit tests.
 
-Two planted faults must make the bench fail. `tests/faults/block_sum_bits_swapped.patch` swaps the outputs SUM[1] and SUM[2], and `tests/faults/block_overflow_c2_c3.patch` feeds the XOR2_1 with C2 and C3 in place of C3 and C4, a fault that a bench comparing only the sum and carry would pass. `tests/test_block_bench.py` applies each to a copy of the netlist. In the run of `make block-bench` and of these tests on 2026-12-20, the generated model of FA_1 did not exist yet, so a stand-in model with FA_1's pins, its function and specify delays of up to 0.5 ns took its place beside the models of INV_1 and XOR2_1. The committed netlist passed all 512 vectors. The swapped sum bits failed 256 vectors (those whose sum has bits 1 and 2 unequal) and the overflow from C2 and C3 failed 192 (those whose C2 and C4 differ), each naming only the output at fault.
+Two planted faults must make the bench fail. `tests/faults/block_sum_bits_swapped.patch` swaps the outputs SUM[1] and SUM[2], and `tests/faults/block_overflow_c2_c3.patch` feeds the XOR2_1 with C2 and C3 in place of C3 and C4, a fault that a bench comparing only the sum and carry would pass. `tests/test_block_bench.py` applies each to a copy of the netlist. In the run of `make block-bench` and of these tests on 2026-12-20, with the generated models of FA_1, XOR2_1 and INV_1, the committed netlist passed all 512 vectors, and its outputs settled within 1.762 ns of a new vector. The swapped sum bits failed 256 vectors (those whose sum has bits 1 and 2 unequal) and the overflow from C2 and C3 failed 192 (those whose C2 and C4 differ), each naming only the output at fault.
 
 The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology LEF (`sky130_fd_sc_hd__nom.tlef`, read where the kit keeps it) and the built LEF of each cell. It makes the floorplan at 40% utilisation, the tracks of the flow's sky130hd platform, the pins, taps at most 14 um apart, met1 rails 0.48 um wide joined by met4 stripes, then placement, fillers and routing. No resizing, tie insertion or clock tree runs, because the library has no buffer or tie cell yet. KLayout then merges the DEF with the cells' GDS through the flow's `def2stream.py`, using a merged LEF and a technology file that are written into `build/block/` at run time.
 
@@ -155,7 +155,7 @@ The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology L
 | build/block/flow.log, route_drc.rpt | the OpenROAD log and the detailed router's violations |
 | doc/block.md | die and core size, utilisation, instances by cell, wire length by layer and router violations |
 
-`make block` prints its time (15 s on this machine for the adder). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, a die whose rows cannot hold the cells, or a die on which OpenROAD cannot place them (for example rows between taps that are shorter than FA_1) stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
+`make block` prints its time (15 to 32 s on this machine for the adder, depending on the load). To route another netlist, set `BLOCK_VERILOG`, `BLOCK_TOP` and, for a fixed die, `DIE_AREA="x0 y0 x1 y1"` in um on the make command line. A netlist that names a cell with no LEF, a die whose rows cannot hold the cells, or a die on which OpenROAD cannot place them (for example rows between taps that are shorter than FA_1) stops the flow with a line that starts with `flow: error:`, and no DEF, ODB or GDS is written. The rows must hold the cells with at least 10% to spare.
 
 ## Characterisation and views
 
@@ -186,7 +186,7 @@ The points of one cell and corner are split in order into decks of 49, which is 
 
 A failed run, an analysis that ngspice gives up ("Timestep too small"), a measurement that is missing, a run that reaches its step count or an output that ends more than 0.2% of the supply from its rail stops that cell with a line that starts with `characterise: error:` and names the deck and the log, and nothing is written for it.
 
-The step is checked against a tenth of itself. `tests/test_characterise.py` runs both input edges of one grid point for each arc of INV_1 and XOR2_1 at both corners, moving round the grid from arc to arc (input transition and load indices 6 and 0, 0 and 6, 3 and 3, 1 and 5), on the committed extractions, at the step and at a tenth of it. Delay and transition must agree within 0.5% or 1 ps. Energy must agree within 0.5% of the larger of its own size and half the arc's rise plus fall energy at the point, since one edge can draw almost nothing: INV_1's falling output draws -0.95 to 0.88 fJ at tt_025C_1v80 and its rising output 5.4 to 7.2 fJ. `python -m valley.liberty --against lib` compares a fresh Liberty with the committed one by the same bound and fails on any figure past it.
+The step is checked against a tenth of itself. `tests/test_characterise.py` runs both input edges of one grid point for each arc of INV_1, XOR2_1 and FA_1 at both corners, moving round the grid from arc to arc (input transition and load indices 6 and 0, 0 and 6, 3 and 3, 1 and 5), on the committed extractions, at the step and at a tenth of it. Delay and transition must agree within 0.5% or 1 ps. Energy must agree within 0.5% of the larger of its own size and half the arc's rise plus fall energy at the point, since one edge can draw almost nothing: INV_1's falling output draws -0.95 to 0.88 fJ at tt_025C_1v80 and its rising output 5.4 to 7.2 fJ. `python -m valley.liberty --against lib` compares a fresh Liberty with the committed one by the same bound and fails on any figure past it.
 
 ### Run time
 
@@ -198,10 +198,10 @@ The figures below were measured on 2026-12-20 on this project's 8-core machine, 
 | `make check` | 414 s, with characterisation 0.134 s of CPU a point for XOR2_1 at tt_025C_1v80 and 0.186 s at ss_100C_1v60 |
 | XOR2_1 at both corners, two ngspice processes, with the characteriser of commit 279520b | 623 s of CPU |
 | the same with this characteriser, three runs side by side with the one above | 111, 112 and 117 s of CPU (18% of it) |
-| the tenth-step comparison of `tests/test_characterise.py` | about 46 s of CPU |
+| the tenth-step comparison of `tests/test_characterise.py` | about 46 s of CPU for INV_1 and XOR2_1, and 358 s with FA_1 (8 cores, 49 s of wall time) |
 | `.ci/run` on a clean clone of commit 4238d6e held to 2 cores (taskset) | `make check` 500 s, of which the unit tests 109 s, with XOR2_1 at 0.111 and 0.180 s of CPU a point |
 
-FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores on 2026-12-20 (`python -m valley.characterise FA_1 --jobs 7`), it took 0.305 s of CPU a point at tt_025C_1v80 and 0.431 s at ss_100C_1v60, 1,304 s of CPU in all, where XOR2_1 took 0.142 and 0.187 s in the same session. INV_1, XOR2_1 and FA_1 together take about 1,440 s of CPU, 12.0 minutes on 2 cores. DFSR_1's 1,500 points a corner at FA_1's rate would add about 9.2 minutes, over the 15 minutes that the plan allows, and this stands in `signoff/pending`. The tenth-step comparison covers INV_1 and XOR2_1, not FA_1.
+FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores on 2026-12-20 (`python -m valley.characterise FA_1 --jobs 7`), it took 0.305 s of CPU a point at tt_025C_1v80 and 0.431 s at ss_100C_1v60, 1,304 s of CPU in all, where XOR2_1 took 0.142 and 0.187 s on the same day. INV_1, XOR2_1 and FA_1 together take about 1,440 s of CPU, 12.0 minutes on 2 cores. DFSR_1's 1,500 points a corner at FA_1's rate would add about 9.2 minutes, over the 15 minutes that the plan allows, and this stands in `signoff/pending`.
 
     make liberty    # extract, characterise and write build/lib/
     make lib        # copy build/lib/*.lib over the committed lib/

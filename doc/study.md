@@ -48,19 +48,19 @@ The library is built for low leakage, and ss_100C_1v60 is the corner where XOR2_
 
 ### Results
 
-The figures come from `make study JOBS=3` on 2026-12-20, on commit 7bad19b with this study's files added (ngspice-45). Each delay and 10% time is the worst over the eight edges, with the edge that set it.
+The figures come from `make study JOBS=3` on 2026-12-20, with the generator of this release (ngspice-45). Each delay and 10% time is the worst over the eight edges, with the edge that set it.
 
 | Cell | Sites | tt_025C_1v80 delay (ns) | tt_025C_1v80 10% time (ns) | tt_025C_1v80 leakage mean / worst (pW) | ss_100C_1v60 delay (ns) | ss_100C_1v60 10% time (ns) | ss_100C_1v60 leakage mean / worst (pW) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | XOR2_1 | 11 | 0.441 (A fall, !B) | 0.497 (A fall, !B) | 8.588 / 10.540 | 1.454 (A fall, !B) | 1.541 (A fall, !B) | 14.229 / 16.188 |
 | XOR2_S1 | 16 | 0.473 (A fall, B) | 0.544 (A fall, B) | 8.617 / 10.599 | 1.408 (B fall, !A) | 1.485 (B fall, !A) | 16.051 / 17.634 |
-| XOR2_S2 | not routed | - | - | - | - | - | - |
+| XOR2_S2 | 20 | 0.499 (A fall, !B) | 0.577 (A fall, !B) | 8.686 / 10.670 | 1.400 (A fall, !B) | 1.497 (A fall, !B) | 22.901 / 25.250 |
 | XOR2_S3 | 20 | 0.441 (A fall, !B) | 0.526 (A fall, !B) | 8.654 / 10.602 | 1.434 (A fall, !B) | 1.573 (A fall, !B) | 24.010 / 26.969 |
 | XOR2_S4 | 20 | 0.449 (A fall, !B) | 0.505 (A fall, !B) | 8.683 / 10.662 | 1.288 (A fall, !B) | 1.380 (A fall, !B) | 24.976 / 29.005 |
 | XOR2_S5 | 20 | 0.497 (B fall, A) | 0.571 (B fall, A) | 8.721 / 10.739 | 1.283 (A fall, !B) | 1.364 (A fall, !B) | 24.794 / 28.643 |
 | sky130_fd_sc_hd__xor2_1 | 7 | 0.182 (A fall, B) | 0.315 (A fall, B) | 2.423 / 3.126 | 0.264 (A fall, !B) | 0.446 (A fall, B) | 15.026 / 17.330 |
 
-The build refused XOR2_S2 with "routing did not settle in 22 iterations; unrouted nets: AN B BN XNOR XOR". The other sizings routed 5 to 9 sites wider than XOR2_1.
+Every sizing routed, 5 to 9 sites wider than XOR2_1. The generator of commit 7bad19b refused XOR2_S2 ("routing did not settle in 22 iterations; unrouted nets: AN B BN XNOR XOR"), and the same run on it gave the other rows of the table unchanged.
 
 Only XOR2_1 is admissible, so the rule chooses it, and module I keeps its current sizing: XN1, XN2 and XN3 0.42 um, XP1, XP2 and XP3 0.55 um, XP4 and XP5 0.79 um. At ss_100C_1v60 the fastest sizing, XOR2_S5, is 12% faster than XOR2_1 (1.283 against 1.454 ns), but it leaks 74% more on average (24.794 against 14.229 pW, 1.65 times the kit's xor2_1) and is 9 sites wider. Every sizing stays at least 4.8 times as slow as the kit's xor2_1 at ss_100C_1v60, and each one's slowest edge there is the plateau case, a falling input with the other input low. At tt_025C_1v80 the sizings change the mean leakage by at most 1.6%.
 
@@ -70,20 +70,17 @@ The same bench runs the arcs A to SUM, A to COUT, CIN to SUM and CIN to COUT of 
 
 | Arc | Corner | sky130_fd_sc_hd__fa_1 delay (ns) | sky130_fd_sc_hd__fa_1 10% time (ns) | FA_1 delay (ns) | FA_1 10% time (ns) |
 | --- | --- | --- | --- | --- | --- |
-| A to SUM | tt_025C_1v80 | 0.609 (A fall, !B&CIN) | 0.667 (A fall, !B&CIN) | not run | not run |
-| A to COUT | tt_025C_1v80 | 0.464 (A fall, !B&CIN) | 0.516 (A fall, !B&CIN) | not run | not run |
-| CIN to SUM | tt_025C_1v80 | 0.544 (CIN fall, !A&B) | 0.602 (CIN fall, !A&B) | not run | not run |
-| CIN to COUT | tt_025C_1v80 | 0.402 (CIN fall, !A&B) | 0.453 (CIN fall, !A&B) | not run | not run |
-| A to SUM | ss_100C_1v60 | 1.053 (A fall, !B&CIN) | 1.138 (A fall, !B&CIN) | not run | not run |
-| A to COUT | ss_100C_1v60 | 0.794 (A fall, !B&CIN) | 0.876 (A fall, !B&CIN) | not run | not run |
-| CIN to SUM | ss_100C_1v60 | 0.939 (CIN fall, !A&B) | 1.021 (CIN fall, !A&B) | not run | not run |
-| CIN to COUT | ss_100C_1v60 | 0.683 (CIN fall, !A&B) | 0.764 (CIN fall, !A&B) | not run | not run |
+| A to SUM | tt_025C_1v80 | 0.609 (A fall, !B&CIN) | 0.667 (A fall, !B&CIN) | 0.908 (A fall, !B&!CIN) | 0.960 (A fall, B&!CIN) |
+| A to COUT | tt_025C_1v80 | 0.464 (A fall, !B&CIN) | 0.516 (A fall, !B&CIN) | 0.973 (A fall, !B&CIN) | 1.016 (A fall, !B&CIN) |
+| CIN to SUM | tt_025C_1v80 | 0.544 (CIN fall, !A&B) | 0.602 (CIN fall, !A&B) | 0.342 (CIN fall, !A&B) | 0.407 (CIN fall, !A&B) |
+| CIN to COUT | tt_025C_1v80 | 0.402 (CIN fall, !A&B) | 0.453 (CIN fall, !A&B) | 0.324 (CIN fall, A&!B) | 0.375 (CIN fall, A&!B) |
+| A to SUM | ss_100C_1v60 | 1.053 (A fall, !B&CIN) | 1.138 (A fall, !B&CIN) | 2.879 (A fall, !B&CIN) | 2.980 (A fall, !B&CIN) |
+| A to COUT | ss_100C_1v60 | 0.794 (A fall, !B&CIN) | 0.876 (A fall, !B&CIN) | 3.061 (A fall, !B&CIN) | 3.128 (A fall, !B&CIN) |
+| CIN to SUM | ss_100C_1v60 | 0.939 (CIN fall, !A&B) | 1.021 (CIN fall, !A&B) | 0.517 (CIN fall, !A&B) | 0.608 (CIN fall, !A&B) |
+| CIN to COUT | ss_100C_1v60 | 0.683 (CIN fall, !A&B) | 0.764 (CIN fall, !A&B) | 0.531 (CIN fall, A&!B) | 0.605 (CIN fall, A&!B) |
 
-An earlier measurement of the kit's fa_1 for the same four arcs gave 0.609, 0.464, 0.544 and 0.402 ns at tt_025C_1v80 and 1.053, 0.794, 0.939 and 0.683 ns at ss_100C_1v60. All eight figures of this run are the same to the 0.001 ns given.
+A measurement of the kit's fa_1 made when this work was planned ("FA_1 and the 4-bit ripple adder block", section "Views and comparison") gave 0.609, 0.464, 0.544 and 0.402 ns at tt_025C_1v80 and 1.053, 0.794, 0.939 and 0.683 ns at ss_100C_1v60. All eight figures of this run are the same to the 0.001 ns given.
 
-FA_1 had no extraction when this run was made. Once `build/extracted/FA_1.spice` exists, its rows come from
+FA_1's figures come from `python -m valley.study delays --cell FA_1 --arc A:SUM --arc A:COUT --arc CIN:SUM --arc CIN:COUT --jobs 4` on 2026-12-20, on the 28-site FA_1 of this release.
 
-    .venv/bin/python -m valley.study delays --cell FA_1 --function 'SUM=A^B^CIN' \
-        --function 'COUT=(A&B)|(A&CIN)|(B&CIN)' --arc A:SUM --arc A:COUT --arc CIN:SUM --arc CIN:COUT --jobs 3
-
-which prints them in the form of the table above. Once FA_1 is in `cells/library.toml`, the `--function` options can be left out.
+FA_1 is faster than fa_1 on both carry-in arcs at both corners. CIN to COUT, the arc that a ripple adder repeats from bit to bit, takes 0.324 against 0.402 ns at tt_025C_1v80 and 0.531 against 0.683 ns at ss_100C_1v60, and CIN to SUM 0.342 against 0.544 ns and 0.517 against 0.939 ns. CIN reaches SUMN and COUTN through one inverter and a transmission gate, while H is already settled. Both A arcs are slower, 1.5 to 2.1 times fa_1's at tt_025C_1v80 and 2.7 to 3.9 times at ss_100C_1v60, because A changes H through module I, whose XNOR plateau sets XOR2_1's worst delay too. Every worst A edge is A falling, the edge that sets XOR2_1's worst delay too.
