@@ -53,8 +53,8 @@ This table follows each finding of the review of the library plan to its fix and
      - Contacted gates at the 0.46 um site pitch leave poly pads 0.19 um apart, and separate NPC squares break npc.2.
      - high
      - One row of poly contacts. Each pad may shift sideways between its neighbouring gates, and the router picks the shift from a set of places that keep every pad and its poly bridge 0.21 um from the others. NPC is one strip across the cell, and transmission gates take two neighbouring columns.
-     - XOR2_1 has nine pads in one row and passes drc in both decks. Its width is 14 sites against the estimate of 10 to 11 (see the README, "Cells").
-     - built, width over the estimate
+     - XOR2_1 and FA_1 pass drc in both decks with one row of poly contacts. XOR2_1 is 11 sites, within the estimate of 10 to 11, and FA_1 is 28 sites against the estimate of 18 to 22 (see the README, "Cells").
+     - built, FA_1's width over the estimate
    * - R8
      - About 3,400 points at 4 to 5 s of model loading each take about 128 minutes on 2 cores.
      - high
@@ -65,7 +65,7 @@ This table follows each finding of the review of the library plan to its fix and
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
      - high
      - A project OpenROAD script without resizing, tie repair or clock tree, filled with TAP_1 until FILL_1 and FILL_2 exist.
-     - ``block/flow.tcl`` places and routes the block netlist (eight chains of eight INV_1 cells and a tree of seven XOR2_1 cells) with taps every 14 um and TAP_1 in every gap, and signoff's routed check passes on the streamed GDS (DRC in both decks and LVS). The platform folder waits for buffers, ties and fillers.
+     - ``block/flow.tcl`` places and routes the block netlist (the 4-bit ripple adder of four FA_1 cells, with one XOR2_1 for the overflow flag and one INV_1 for the inverted carry out) with taps every 14 um and TAP_1 in every gap, and signoff's routed check passes on the streamed GDS (DRC in both decks and LVS). The platform folder waits for buffers, ties and fillers.
      - built
    * - S1
      - A pass-transistor XOR2_1 holds X from its input pin A, so current enters at the inputs, and VPWR plus VPB misses part of its leakage and energy.

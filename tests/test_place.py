@@ -170,9 +170,9 @@ def test_wiring_of_a_mirrored_order(cases, name):
     context = context_of(cell)
     best = search(cell.devices, context)[0]
     mirrored = [Slot(slot.gate, slot.p, slot.n, not slot.p_flip, not slot.n_flip) for slot in reversed(best.slots)]
-    found = wiring(best, context.private)
+    found = wiring(best)
     print(f"{name}: {found[0]} verticals, span {found[1]} slots, either way round")
-    assert wiring(SimpleNamespace(slots=tuple(mirrored)), context.private) == found
+    assert wiring(SimpleNamespace(slots=tuple(mirrored))) == found
 
 
 def test_fourteen_gate_pairs(cases):

@@ -74,9 +74,9 @@ def test_wiring_counts_a_broken_series_net(write_cell):
     shared = state_of(cell, [Slot("A", None, _device(cell, "XN1"), False, True),
                              Slot("B", None, _device(cell, "XN2"), False, True),
                              Slot("C", None, _device(cell, "XN3"), False, True)], context)
-    print(f"wiring broken {wiring(broken, context.private)}, shared {wiring(shared, context.private)}")
-    assert wiring(broken, context.private) == (0, 2.0)
-    assert wiring(shared, context.private) == (0, 2.0)
+    print(f"wiring broken {wiring(broken)}, shared {wiring(shared)}")
+    assert wiring(broken) == (0, 2.0)
+    assert wiring(shared) == (0, 2.0)
 
 
 @pytest.mark.parametrize("gates, span", [("A", 2), ("AB", 2), ("AC", 2), ("B", 1), ("C", 1), ("ABC", 0)])

@@ -271,7 +271,7 @@ def _flips(row, device):
     return joined or [False, True]
 
 
-def wiring(state, private=frozenset()):
+def wiring(state):
     """Nets whose n and p contacts share no column, and the summed span of every net, in slots."""
     terminals = {}
     for index, slot in enumerate(state.slots):
@@ -371,7 +371,7 @@ def best_first(finished, context):
         unique.setdefault(state.order, state)
 
     def key(state):
-        verticals, span = wiring(state, context.private)
+        verticals, span = wiring(state)
         return (math.ceil(_width(state) / site - 1e-9) + VERTICAL_SITES * verticals, state.off_track, span,
                 state.breaks, state.order)
 
@@ -381,7 +381,7 @@ def best_first(finished, context):
 def _rank(state, p_devices, n_devices, context):
     # reach so far plus the least that the devices left still need, and the wiring so far
     left = max(len(p_devices) - len(state.used_p), len(n_devices) - len(state.used_n))
-    verticals, span = wiring(state, context.private)
+    verticals, span = wiring(state)
     reach = state.x + UNCONTACTED * left + VERTICAL_COST * verticals + SPAN_COST * span
     if context.open_cost:
         reach += context.open_cost * _open_span(state, context)
