@@ -186,11 +186,16 @@ def point_lines(point, cell, corner, step_scale=1.0):
         f'echo "{key}.qin = $&qin"',
         f'echo "{key}.end = $&end"',
     ]
+    return lines + closing_lines(key, cell)
+
+
+def closing_lines(key, cell):
+    # print each output's last level, then clear the vectors for the next point
+    lines = []
     for name in cell.outputs:
         lines += [f"let final_{name.lower()} = v({name.lower()})[length(time) - 1]",
                   f'echo "{key}.final.{name} = $&final_{name.lower()}"']
-    lines += ["destroy all", "delete all"]
-    return lines
+    return lines + ["destroy all", "delete all"]
 
 
 def leakage_lines(index, state, cell, corner):

@@ -164,11 +164,7 @@ def point_lines(point, cell, corner):
         f'echo "{key}.settle = $&settle"',
         f'echo "{key}.end = $&end"',
     ]
-    for name in cell.outputs:
-        lines += [f"let final_{name.lower()} = v({name.lower()})[length(time) - 1]",
-                  f'echo "{key}.final.{name} = $&final_{name.lower()}"']
-    lines += ["destroy all", "delete all"]
-    return lines
+    return lines + characterise.closing_lines(key, cell)
 
 
 def deck(cell, corner, netlist, ports, spice_options, points):
