@@ -200,6 +200,7 @@ The figures below were measured on 2026-12-20 on this project's 8-core machine, 
 | the same with this characteriser, three runs side by side with the one above | 111, 112 and 117 s of CPU (18% of it) |
 | the tenth-step comparison of `tests/test_characterise.py` | about 46 s of CPU for INV_1 and XOR2_1, and 358 s with FA_1 (8 cores, 49 s of wall time) |
 | `.ci/run` on a clean clone of commit 4238d6e held to 2 cores (taskset) | `make check` 500 s, of which the unit tests 109 s, with XOR2_1 at 0.111 and 0.180 s of CPU a point |
+| `.ci/run` on a clean clone of commit 88b155b held to 2 cores (taskset), with FA_1 | `make check` 1,964 s, of which the unit tests 415 s, FA_1's layout 165 s and its characterisation 635 s of wall time (0.283 and 0.406 s of CPU a point); SIGNOFF PASS with faults 3 of 3 in 332 s, and cases 14 of 14 clean |
 
 FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores on 2026-12-20 (`python -m valley.characterise FA_1 --jobs 7`), it took 0.305 s of CPU a point at tt_025C_1v80 and 0.431 s at ss_100C_1v60, 1,304 s of CPU in all, where XOR2_1 took 0.142 and 0.187 s on the same day. INV_1, XOR2_1 and FA_1 together take about 1,440 s of CPU, 12.0 minutes on 2 cores. DFSR_1's 1,500 points a corner at FA_1's rate would add about 9.2 minutes, over the 15 minutes that the plan allows, and this stands in `signoff/pending`.
 
