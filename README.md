@@ -1,6 +1,6 @@
 # valley-stack
 
-valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, and XOR2_1 above the kit's xor2_1 at tt_025C_1v80 (3.5 times its mean) and 5% below it at ss_100C_1v60.
+valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, XOR2_1 above the kit's xor2_1 at tt_025C_1v80 (3.5 times its mean) and 5% below it at ss_100C_1v60, and FA_1 above the kit's fa_1 at both corners (1.83 and 2.19 times its mean).
 
 The library is being built in stages. This release holds INV_1, XOR2_1, FA_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a 4-bit ripple adder routed from them. The flip-flop follows, and every part that is not built yet, or built but short of its figure, has a row in `signoff/pending`. FA_1 is one such cell: it takes 1.53 times the area of the kit's fa_1 and leaks more, and only its carry-in arcs are faster.
 
@@ -261,7 +261,7 @@ The project is judged by the sign-off command `signoff`, which must be installed
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Three planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells` on XOR2_1 with the invariant "series stacks stay series". No library cell folds yet, so `signoff/cases.toml` plants the fourth, `tests/faults/folder_drops_finger.patch`, which makes the folder drop the last finger of every folded device, and lvs of the folded cases must catch it.
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Three planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells` on XOR2_1 with the invariant "series stacks stay series". No library cell folds yet, so `signoff/cases.toml` plants the fourth, `tests/faults/folder_drops_finger.patch`, which makes the folder drop the last finger of every folded device, and lvs of the folded cases must catch it. The block's two planted faults (see The routed block) are applied by `tests/test_block_bench.py`, which the unit tests run.
 
 ## Generator cases
 
