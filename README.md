@@ -67,7 +67,7 @@ You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow
     make          # builds every view that exists into build/
     make check    # runs the tests and the block's bench, rebuilds and characterises every cell, routes the block and signs off
 
-`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints each cell's width, the least that its netlist allows and the time it took: on 2026-12-20 INV_1 took 0.08 s, XOR2_1 3.2 to 5.2 s over four runs and FA_1 139 to 160 s over four runs. In the slowest, the placement search took 1.1 s, a placement that did not route 1.6 s and the one that routed 2.3 s. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
+`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints each cell's width, the least that its netlist allows and the time it took: on 2026-12-20 INV_1 took 0.08 s, XOR2_1 3.2 to 5.2 s over four runs and FA_1 126 to 185 s over six runs, the slowest while other runs shared the machine. In the slowest, the placement search took 1.1 s, a placement that did not route 1.6 s and the one that routed 2.3 s. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
 
 To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, VPB and VNB and run
 
