@@ -7,8 +7,8 @@ import pytest
 
 from valley import graph
 from valley.fold import FoldError, fold
-from valley.netlist import read
-from valley.tech import GRID, TEMPLATE
+from valley.netlist import Cell, Device, read
+from valley.tech import GRID, TEMPLATE, drawable, finger_count, grid_units, nearest_drawable, row_units, rule
 
 # nine tracks with rows near 1.0 um, for folds that the library rows cannot take
 TALL = replace(TEMPLATE, tracks=9, n_row_height=1.0)
@@ -76,8 +76,8 @@ def test_row_height_is_not_folded(write_cell, inverter, n_width, p_width):
     ("p", 1.005, [0.5, 0.505]),
     ("p", 1.59, [0.795, 0.795]),
     ("p", 1.595, [0.53, 0.53, 0.535]),
-    ("p", 1.6, [0.53, 0.53, 0.54]),
-    ("p", 2.38, [0.795, 0.795, 0.79]),
+    ("p", 1.6, [0.53, 0.535, 0.535]),
+    ("p", 2.38, [0.79, 0.795, 0.795]),
 ])
 def test_fingers(write_cell, inverter, kind, width, expected):
     n_width, p_width = (width, 0.42) if kind == "n" else (0.42, width)
@@ -139,7 +139,7 @@ def test_special_nfet_over_short_row(write_cell, inverter):
         folded(path, "ONE", short)
 
 
-@pytest.mark.parametrize("width, expected", [(1.0, [1.0]), (1.005, [0.5, 0.505]), (2.005, [0.665, 0.665, 0.675])])
+@pytest.mark.parametrize("width, expected", [(1.0, [1.0]), (1.005, [0.5, 0.505]), (2.005, [0.665, 0.67, 0.67])])
 def test_tall_row(write_cell, inverter, width, expected):
     result = folded(write_cell("ONE", inverter("ONE", width, 0.42)), "ONE", TALL)
     found = widths(result, "XMN") or [device.w for device in result.cell.devices if device.name == "XMN"]
@@ -169,14 +169,14 @@ def test_stack_one_member_too_wide(write_cell, first, second):
 def test_stack_takes_largest_count(cases):
     result = folded(cases / "FOLD_NOR2.spice", "FOLD_NOR2")
     assert widths(result, "XP1") == [0.465, 0.465, 0.47]
-    assert widths(result, "XP2") == [0.53, 0.53, 0.54]
+    assert widths(result, "XP2") == [0.53, 0.535, 0.535]
     assert {device.s for device in fingers(result, "XP2")} == {"p1"}
     assert {device.d for device in fingers(result, "XP1")} == {"p1"}
 
 
 def test_stack_takes_largest_count_second(write_cell):
     result = folded(write_cell("STACK", stack_text("STACK", 1.6, 1.4, "pp")), "STACK")
-    assert widths(result, "XP1") == [0.53, 0.53, 0.54]
+    assert widths(result, "XP1") == [0.53, 0.535, 0.535]
     assert widths(result, "XP2") == [0.465, 0.465, 0.47]
 
 
@@ -211,14 +211,82 @@ def test_not_a_stack(write_cell, extra, ports):
     assert [device.w for device in result.cell.devices if device.name == "XN2"] == [0.52]
 
 
+def off_grid_inverter(write_cell, inverter, n_width=0.52, p_width=0.42):
+    # give the widths after reading, since the reader refuses a width off the grid
+    cell = read(write_cell("ONE", inverter("ONE", 0.52, 0.42)), "ONE")
+    cell.devices[0] = replace(cell.devices[0], w=n_width)
+    cell.devices[1] = replace(cell.devices[1], w=p_width)
+    return graph.build(cell)
+
+
 def test_width_off_grid(write_cell, inverter):
-    path = write_cell("ONE", inverter("ONE", 1.0401, 0.42))
+    networks = off_grid_inverter(write_cell, inverter, 1.0401)
     with pytest.raises(FoldError, match=re.escape(
             "ONE: device XMN: W = 1.0401 um is not on the 0.005 um grid, so it cannot be split into fingers")):
-        folded(path, "ONE")
+        fold(networks)
+
+
+@pytest.mark.parametrize("n_width, p_width, message", [
+    (0.4213, 0.42, "device XMN: W = 0.4213 um"),
+    (0.52, 0.7949, "device XMP: W = 0.7949 um"),
+    (0.420002, 0.42, "device XMN: W = 0.420002 um"),
+])
+def test_whole_width_off_grid(write_cell, inverter, n_width, p_width, message):
+    networks = off_grid_inverter(write_cell, inverter, n_width, p_width)
+    with pytest.raises(FoldError) as caught:
+        fold(networks)
+    print(caught.value)
+    assert str(caught.value) == f"ONE: {message} is not on the 0.005 um grid, so it cannot be drawn"
 
 
 def test_folded_inverter_groups(write_cell, inverter):
     result = folded(write_cell("ONE", inverter("ONE", 1.04, 1.59)), "ONE")
     assert [(group.kind, group.output, group.p, group.n) for group in result.groups] == [
         ("dual", "Y", ["XMP.0", "XMP.1"], ["XMN.0", "XMN.1"])]
+
+
+# the split rule
+
+def test_unequal_fingers_case(cases):
+    result = folded(cases / "READ_FOLD_UNEQUAL.spice", "READ_FOLD_UNEQUAL")
+    assert widths(result, "XMN") == [0.42, 0.425]
+    assert widths(result, "XMP") == [0.53, 0.535, 0.535]
+    assert_exact(result, "XMN", 0.845)
+    assert_exact(result, "XMP", 1.6)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_split_rule_over_every_width(kind):
+    # the fingers differ by at most one grid step, the wider ones last
+    model, body, supply = ("nfet_01v8", "VNB", "VGND") if kind == "n" else ("pfet_01v8_hvt", "VPB", "VPWR")
+    split = 0
+    for low, high, count in drawable(kind):
+        for units in range(grid_units(low), grid_units(high) + 1):
+            device = Device("XM1", model, "Y", "A", supply, body, round(units * GRID, 3), 0.15)
+            cell = Cell("ONE", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], [device])
+            found = [grid_units(finger.w) for finger in fold(graph.build(cell)).cell.devices]
+            assert len(found) == count and sum(found) == units, (kind, units, found)
+            assert found == sorted(found) and found[-1] - found[0] <= 1, (kind, units, found)
+            split += found[-1] > found[0]
+    print(kind, "row:", split, "widths fold into fingers one grid step apart")
+    assert split > 0
+
+
+@pytest.mark.parametrize("kind, w, count, nearest", [
+    ("n", 0.4213, None, (0.42, 0.425)),
+    ("n", 0.42, 1, (0.42, 0.42)),
+    ("n", 0.420002, None, (0.42, 0.425)),
+    ("p", 0.7949, None, (0.79, 0.795)),
+    ("p", 0.79, 1, (0.79, 0.79)),
+])
+def test_finger_count_off_grid(kind, w, count, nearest):
+    # a width off the grid is drawn neither whole nor in fingers
+    print(kind, w, finger_count(kind, w), nearest_drawable(kind, w))
+    assert finger_count(kind, w) == count
+    assert nearest_drawable(kind, w) == nearest
+
+
+def test_finger_count_off_grid_special_nfet():
+    assert finger_count("n", 0.3613, special=True) is None
+    assert finger_count("n", 0.36, special=True) == 1
+    assert nearest_drawable("n", 0.3613, special=True) == (0.36, 0.365)

@@ -569,6 +569,13 @@ def inverter_of(write_cell, n_width, p_width=0.79, n_model="nfet_01v8"):
     return read(write_cell("WIDTH_ONE", text), "WIDTH_ONE")
 
 
+def inverter_given(write_cell, n_width, p_width=0.79):
+    # give XN1 its W after reading, so that a width that the reader refuses reaches the width check
+    cell = inverter_of(write_cell, 0.52, p_width)
+    cell.devices[0] = dataclasses.replace(cell.devices[0], w=n_width)
+    return cell
+
+
 def refusal(cell, template=TEMPLATE):
     with pytest.raises(NetlistError) as caught:
         check_convention(cell, template=template)
@@ -613,7 +620,7 @@ def test_drawable_widths_accepted(write_cell, n_width, p_width):
      "of at least 0.42 um; the nearest drawable widths are 0.52 and 0.84 um"),
 ])
 def test_undrawable_widths_refused(write_cell, n_width, p_width, device, message):
-    cell = inverter_of(write_cell, n_width, p_width)
+    cell = inverter_given(write_cell, n_width, p_width)
     assert refusal(cell) == f"WIDTH_ONE: device {device} {message}"
 
 
@@ -683,6 +690,264 @@ def test_build_refuses_cases(root, cases, tmp_path, capsys):
     assert status == 1
     errors = [line for line in printed.err.splitlines() if line.startswith("valley: error: ")]
     assert errors == [f"valley: error: {message}" for message in refused.values()]
+    for name in refused:
+        for view in (out / "gds" / f"{name}.gds", out / "mag" / f"{name}.mag", out / "lef" / f"{name}.lef"):
+            assert not view.exists(), view
+
+
+# parameters given twice
+
+def test_parameter_twice_case(cases):
+    path = cases / "READ_PARAM_TWICE.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_PARAM_TWICE")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:8: device XMN gives w twice (w=0.52 and W=0.42); "
+                                 "ngspice takes the last, so give each parameter once")
+
+
+@pytest.mark.parametrize("words, message", [
+    ("w=0.52 l=0.15 w=0.64", "gives w twice (w=0.52 and w=0.64)"),
+    ("w=0.64 l=0.15 w=0.52", "gives w twice (w=0.64 and w=0.52)"),
+    ("W=0.52 w=0.52 l=0.15", "gives w twice (W=0.52 and w=0.52)"),
+    ("l=0.15 w=0.52 L=0.18", "gives l twice (l=0.15 and L=0.18)"),
+])
+def test_parameter_twice(write_cell, words, message):
+    path = write_cell("ONE", HEADER + f"XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 {words}\n.ends\n")
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(words, "->", caught.value)
+    assert str(caught.value) == f"{path}:3: device XMN {message}; ngspice takes the last, so give each parameter once"
+
+
+# widths and lengths off the grid
+
+def test_width_off_grid_case(cases):
+    path = cases / "READ_OFF_GRID.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_OFF_GRID")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:8: device XMN: W = 0.4213 um is off the 0.005 um grid of the layout; "
+                                 "give one of the nearest widths on it, 0.42 or 0.425 um")
+
+
+@pytest.mark.parametrize("model, width, below, above", [
+    ("nfet_01v8", 0.4213, 0.42, 0.425),
+    ("nfet_01v8", 0.4249, 0.42, 0.425),
+    ("nfet_01v8", 0.420002, 0.42, 0.425),
+    ("nfet_01v8", 0.5201, 0.52, 0.525),
+    ("nfet_01v8", 0.8401, 0.84, 0.845),
+    ("nfet_01v8", 0.6401, 0.64, 0.645),
+    ("special_nfet_01v8", 0.3613, 0.36, 0.365),
+    ("pfet_01v8_hvt", 0.7949, 0.79, 0.795),
+    ("pfet_01v8_hvt", 1.0401, 1.04, 1.045),
+])
+def test_width_off_grid(write_cell, model, width, below, above):
+    path = write_cell("ONE", one_device(model, width))
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(model, width, "->", caught.value)
+    assert str(caught.value) == (f"{path}:3: device XM1: W = {width} um is off the 0.005 um grid of the layout; "
+                                 f"give one of the nearest widths on it, {below} or {above} um")
+
+
+@pytest.mark.parametrize("width", [0.42, 0.4200000005, 0.425, 0.52])
+def test_width_on_grid_reads(write_cell, width):
+    # a difference under 1e-9 um is taken as the float's own rounding
+    (device,) = read(write_cell("ONE", one_device("nfet_01v8", width)), "ONE").devices
+    print("read", width, "as", device.w)
+    assert device.w == width
+
+
+@pytest.mark.parametrize("length", [0.1513, 0.1499, 0.150002])
+def test_length_off_grid(write_cell, length):
+    path = write_cell("ONE", one_device("nfet_01v8", 0.52, length))
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(length, "->", caught.value)
+    assert str(caught.value) == f"{path}:3: device XM1: L = {length} um, every device has L = 0.15 um"
+
+
+def test_width_off_grid_built_directly(write_cell):
+    # a cell that bypasses the reader meets the same grid rule in the width check
+    cell = inverter_given(write_cell, 0.4213)
+    assert refusal(cell) == ("WIDTH_ONE: device XN1 (nfet_01v8, W = 0.4213 um) is off the 0.005 um grid; "
+                             "the nearest drawable widths are 0.42 and 0.425 um")
+    cell = inverter_given(write_cell, 0.3613)
+    cell.devices[0] = dataclasses.replace(cell.devices[0], model="special_nfet_01v8")
+    assert refusal(cell) == ("WIDTH_ONE: device XN1 (special_nfet_01v8, W = 0.3613 um) is off the 0.005 um grid; "
+                             "the nearest drawable widths are 0.36 and 0.365 um")
+
+
+# subcircuit names, definitions and instances
+
+def test_subcircuit_twice_case(cases):
+    path = cases / "READ_SUBCKT_TWICE.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_SUBCKT_TWICE")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:12: subcircuit READ_SUBCKT_TWICE is defined twice (lines 7 and 12, "
+                                 "as READ_SUBCKT_TWICE and read_subckt_twice); ngspice keeps the first and "
+                                 "ignores the second, so remove one")
+
+
+@pytest.mark.parametrize("first, second, spelt", [
+    ("ONE", "ONE", ""),
+    ("ONE", "one", ", as ONE and one"),
+    ("one", "ONE", ", as one and ONE"),
+])
+def test_subcircuit_twice(write_cell, first, second, spelt):
+    body = "A VGND VNB VPB VPWR Y\n" + GOOD_DEVICE + ".ends\n"
+    text = f"* ONE twice\n.subckt {first} {body}.subckt TWO {body}.subckt {second} {body}"
+    path = write_cell("ONE", text)
+    for name in ("ONE", "TWO"):
+        with pytest.raises(NetlistError) as caught:
+            read(path, name)
+        print(name, "->", caught.value)
+        assert str(caught.value) == (f"{path}:8: subcircuit {first} is defined twice (lines 2 and 8{spelt}); "
+                                     "ngspice keeps the first and ignores the second, so remove one")
+
+
+@pytest.mark.parametrize("name", ["READ_CASE_NAME", "read_case_name", "Read_Case_Name"])
+def test_subcircuit_found_in_any_case(root, cases, name):
+    cell = read(cases / "READ_CASE_NAME.spice", name)
+    inverter = read(root / "cells" / "INV_1.spice", "INV_1")
+    print(name, "->", cell.name)
+    assert cell.name == "Read_Case_Name"
+    assert dataclasses.replace(cell, name="INV_1", source=inverter.source) == inverter
+
+
+def test_subcircuit_not_there_named_as_written(write_cell):
+    path = write_cell("ONE", HEADER.replace("ONE A", "One A") + GOOD_DEVICE + ".ends\n")
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE_1")
+    assert str(caught.value) == f"{path}: no subcircuit named ONE_1 (found: One)"
+
+
+def test_supplies_missing_named_as_written(write_cell):
+    path = write_cell("ONE", "* ONE\n.subckt One A VGND VPB VPWR Y\n" + GOOD_DEVICE + ".ends\n")
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    assert str(caught.value) == f"{path}: One lacks the supply ports VNB"
+
+
+FLAT = ("write the cell flat, in transistors of the known models (sky130_fd_pr__nfet_01v8, "
+        "sky130_fd_pr__special_nfet_01v8, sky130_fd_pr__pfet_01v8_hvt)")
+
+
+def test_instance_in_file_case(cases):
+    path = cases / "READ_INSTANCE.spice"
+    for name in ("READ_INSTANCE", "READ_INSTANCE_INV"):
+        with pytest.raises(NetlistError) as caught:
+            read(path, name)
+        print(name, "->", caught.value)
+        assert str(caught.value) == (f"{path}:12: X1 is an instance of subcircuit READ_INSTANCE_INV (line 6), "
+                                     f"and hierarchy is not read; {FLAT}")
+
+
+def test_instance_outside_case(cases):
+    path = cases / "READ_INSTANCE_OUTSIDE.spice"
+    with pytest.raises(NetlistError) as caught:
+        read(path, "READ_INSTANCE_OUTSIDE")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:7: X1 reads as an instance of subcircuit INV_1, which is no transistor "
+                                 f"model and is not defined in this file, and hierarchy is not read; {FLAT}")
+
+
+INVERTER_CELL = "* INV\n.subckt INV A VGND VNB VPB VPWR Y\n" + GOOD_DEVICE + ".ends\n"
+
+
+@pytest.mark.parametrize("text, line, message", [
+    (HEADER + "X1 A Y VGND VNB VPB VPWR INV_1\n.ends\n", 3,
+     "X1 reads as an instance of subcircuit INV_1, which is no transistor model and is not defined in this file"),
+    (HEADER + "X1 A Y INV_1\n.ends\n", 3,
+     "X1 reads as an instance of subcircuit INV_1, which is no transistor model and is not defined in this file"),
+    (HEADER + "X1 Y A VGND VNB nfet_01v8 w=0.52 l=0.15\n.ends\n", 3,
+     "X1 reads as an instance of subcircuit nfet_01v8, which is no transistor model and is not defined in this file"),
+    (HEADER + "X1 A VGND VNB VPB VPWR Y inv m=2\n.ends\n" + INVERTER_CELL, 3,
+     "X1 is an instance of subcircuit INV (line 6)"),
+    (INVERTER_CELL + HEADER + "X1 A VGND VNB Y INV\n.ends\n", 7, "X1 is an instance of subcircuit INV (line 2)"),
+    (HEADER.replace("ONE A", "sky130_fd_pr__nfet_01v8 D G S B") + ".ends\n" + HEADER + GOOD_DEVICE + ".ends\n", 6,
+     "XMN is an instance of subcircuit sky130_fd_pr__nfet_01v8 (line 2)"),
+])
+def test_instance_refused(write_cell, text, line, message):
+    path = write_cell("ONE", text)
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(caught.value)
+    assert str(caught.value) == f"{path}:{line}: {message}, and hierarchy is not read; {FLAT}"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XMN Y A VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15", "device XMN: expected d g s b model"),
+    ("XMN Y A VGND VNB VPB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15", "device XMN: expected d g s b model"),
+    ("XMN Y A VGND VNB sky130_fd_pr__nokit_fet w=0.52 l=0.15", "device XMN: unknown model sky130_fd_pr__nokit_fet"),
+])
+def test_transistor_lines_keep_their_messages(write_cell, line, message):
+    # a line with a sky130_fd_pr__ model is a transistor, however many nets it has
+    path = write_cell("ONE", HEADER + line + "\n.ends\n")
+    with pytest.raises(NetlistError, match=re.escape(f"{path}:3: {message}")):
+        read(path, "ONE")
+
+
+# comments
+
+def test_comments_cut_as_ngspice_does_case(root, cases):
+    cell = read(cases / "READ_SEMICOLON.spice", "READ_SEMICOLON")
+    inverter = read(root / "cells" / "INV_1.spice", "INV_1")
+    print("READ_SEMICOLON", [(d.name, d.w, d.l) for d in cell.devices])
+    assert dataclasses.replace(cell, name="INV_1", source=inverter.source) == inverter
+
+
+@pytest.mark.parametrize("tail", [" ; w=0.64", ";w=0.64", " $ w=0.64", "\t$w=0.64", " ;", " $"])
+def test_comment_after_device(write_cell, tail):
+    text = HEADER + GOOD_DEVICE.rstrip("\n") + tail + "\n.ends\n"
+    (device,) = read(write_cell("ONE", text), "ONE").devices
+    print(repr(tail), "->", device.w, device.l)
+    assert (device.w, device.l) == (0.52, 0.15)
+
+
+@pytest.mark.parametrize("line, line_number", [
+    ("; XMQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15", 4),
+    ("$ XMQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15", 4),
+])
+def test_comment_line(write_cell, line, line_number):
+    text = HEADER + GOOD_DEVICE + line + "\n.ends\n"
+    cell = read(write_cell("ONE", text), "ONE")
+    print(line_number, repr(line), "->", [device.name for device in cell.devices])
+    assert [device.name for device in cell.devices] == ["XMN"]
+
+
+def test_dollar_inside_a_word(write_cell):
+    # ngspice-45 fails on this line, so the reader does not read the '$' as a comment either
+    path = write_cell("ONE", HEADER + "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15$w=0.64\n.ends\n")
+    with pytest.raises(NetlistError) as caught:
+        read(path, "ONE")
+    print(caught.value)
+    assert str(caught.value) == (f"{path}:3: device XMN: l=0.15$w=0.64 is not a plain number in um; "
+                                 "a '$' starts a comment only at the start of a line or after a blank")
+
+
+# refusals of the reader through the build command
+
+def test_build_refuses_reader_cases(root, cases, tmp_path, capsys):
+    refused = {
+        "READ_PARAM_TWICE": f"{cases}/READ_PARAM_TWICE.spice:8: device XMN gives w twice",
+        "READ_OFF_GRID": f"{cases}/READ_OFF_GRID.spice:8: device XMN: W = 0.4213 um is off the 0.005 um grid",
+        "READ_SUBCKT_TWICE": f"{cases}/READ_SUBCKT_TWICE.spice:12: subcircuit READ_SUBCKT_TWICE is defined twice",
+        "READ_INSTANCE": f"{cases}/READ_INSTANCE.spice:12: X1 is an instance of subcircuit READ_INSTANCE_INV",
+        "READ_INSTANCE_OUTSIDE": f"{cases}/READ_INSTANCE_OUTSIDE.spice:7: X1 reads as an instance of subcircuit INV_1",
+    }
+    out = tmp_path / "out"
+    status = main([*refused, "--cells-dir", str(cases), "--role", "logic", "--out", str(out),
+                   "--library", str(root / "cells" / "library.toml")])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert status == 1
+    errors = [line for line in printed.err.splitlines() if line.startswith("valley: error: ")]
+    assert len(errors) == len(refused)
+    for line, start in zip(errors, refused.values()):
+        assert line.startswith(f"valley: error: {start}"), line
     for name in refused:
         for view in (out / "gds" / f"{name}.gds", out / "mag" / f"{name}.mag", out / "lef" / f"{name}.lef"):
             assert not view.exists(), view

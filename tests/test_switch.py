@@ -7,7 +7,7 @@ import pytest
 
 from conftest import cell_of
 from valley import switch
-from valley.netlist import Cell, Device, default_pins, read
+from valley.netlist import Cell, Device, NetlistError, check_convention, default_pins, read
 from valley.switch import Evaluator, SwitchError, findings
 
 
@@ -80,6 +80,19 @@ def test_latch_holds_both_levels(cases):
      "WEAK: net XNOR settles only to a weak 1 when A=0 B=0 (passed by n device XN1)"),
     ("SWITCH_RING", [], ["Y"],
      "UNSETTLED: net R1 holds neither level in the cell's only state (gate of device XBP)"),
+    ("SWITCH_HELD_FLOAT", ["D", "G"], ["Q", "Z"],
+     "FLOATS: net Y floats when D=0 G=0 while the feedback holds M=1 (every device on it is off, for example XYP)"),
+    ("SWITCH_HELD_FIGHT", ["D", "G"], ["Q", "Z"],
+     "FIGHTS: net Y joins VPWR to VGND when D=0 G=0 while the feedback holds M=0 (through devices XYP1 and XYE)"),
+    ("SWITCH_STORE_FIGHT", ["D", "G"], ["Q"],
+     "FIGHTS: net M joins VPWR to VGND when D=0 G=0 while the feedback holds M=1 (through devices XFP and XE)"),
+    ("SWITCH_HELD_FLOAT_LOOP", ["D", "G"], ["Q"],
+     "FLOATS: net Y floats when D=0 G=0 while the feedback holds M=1 (every device on it is off, for example XYP)"),
+    pytest.param("SWITCH_WEAK_STORE_FIGHT", ["D", "G"], ["Q"],
+                 "FIGHTS: net M joins VPWR to VGND when D=0 G=0 while the feedback holds M=1 (through devices XFN and XE)",
+                 marks=pytest.mark.xfail(strict=True, reason=(
+                     "a held level that arrives weakly against a strong fight is taken as no held state, as a pass "
+                     "network's assumed level is in XOR2_1, so the state is dropped and the cell is accepted"))),
 ])
 def test_refused(cases, name, inputs, outputs, first):
     cell = case(cases, name)
@@ -95,6 +108,35 @@ def test_fight_state_by_state(cases):
         kinds[values] = [problem.kind for problem in evaluator.evaluate(values)[1]]
     print("SWITCH_FIGHT", kinds)
     assert kinds == {(0, 0): [], (0, 1): ["FIGHTS"], (1, 0): ["FLOATS"], (1, 1): []}
+
+
+@pytest.mark.parametrize("name, outputs, held", [
+    ("SWITCH_HELD_FLOAT", ["Q", "Z"], 1),
+    ("SWITCH_HELD_FIGHT", ["Q", "Z"], 0),
+    ("SWITCH_STORE_FIGHT", ["Q"], 1),
+])
+def test_held_state_faults_only_at_one_level(cases, name, outputs, held):
+    # each fault shows only while G is low and M holds one level; the other level and G high are clean
+    evaluator = Evaluator(case(cases, name), ["D", "G"], outputs)
+    for d in (0, 1):
+        leaves, problems = evaluator.evaluate((d, 0))
+        print(name, f"D={d} G=0:", [problem.message() for problem in problems])
+        assert problems and all(problem.held == (("M", held),) for problem in problems)
+        assert sorted({levels["M"] for levels in leaves}) == [0, 1]
+        assert evaluator.evaluate((d, 1))[1] == []
+
+
+def test_held_state_is_named_in_the_netlist_refusal(cases):
+    cell = case(cases, "SWITCH_HELD_FLOAT")
+    with pytest.raises(NetlistError, match=re.escape("SWITCH_HELD_FLOAT: FLOATS: net Y floats when D=0 G=0 "
+                                                     "while the feedback holds M=1")):
+        check_convention(cell)
+
+
+def test_levels_that_a_static_stage_drives_are_not_named_as_held(cases):
+    # XOR2_1 without XP3 assumes AN and BN, which the input inverters drive whatever level is assumed
+    problems = Evaluator(case(cases, "SWITCH_XOR2_NO_XP3"), ["A", "B"], ["X"]).evaluate((0, 0))[1]
+    assert [problem.held for problem in problems] == [()]
 
 
 def test_half_transmission_gate_floats_and_is_weak(cases):

@@ -56,6 +56,11 @@ def _count(cell, device, template):
     count = finger_count(device.kind, device.w, template, special)
     if count is not None:
         return count
+
+    # refuse a W off the grid that fits the row whole
+    if abs(grid_units(device.w) * GRID - device.w) > 1e-9:
+        raise FoldError(f"{cell.name}: device {device.name}: W = {device.w} um is not on the {GRID} um grid, "
+                        "so it cannot be drawn")
     where = (f"{cell.name}: device {device.name} ({device.model}, W = {device.w} um) does not fit the "
              f"{row:g} um {device.kind} row")
     if special:

@@ -1,5 +1,6 @@
 # SPICE subcircuit reader
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,6 +20,10 @@ SUPPLY_SPELLING = {supply.lower(): supply for supply in SUPPLIES}
 BODY = {"n": "VNB", "p": "VPB"}
 NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?$", re.IGNORECASE)
 LEAST_DIMENSION = 0.001
+
+# Cut a line at ';' anywhere but at '$' only at its start or after a blank, as ngspice-45 does. It keeps a
+# '$' inside a word, so a value such as l=0.15$w=0.64 stops its simulation.
+COMMENT = re.compile(r";|(?<!\S)\$")
 
 
 class NetlistError(Exception):
@@ -59,7 +64,7 @@ def logical_lines(path, text, error=None):
     error = error or NetlistError
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
-        stripped = raw.split("$", 1)[0].strip()
+        stripped = COMMENT.split(raw, 1)[0].strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
@@ -79,7 +84,8 @@ def _parameter(path, number, name, words, key, usual):
         if left.lower() != key:
             continue
         if not NUMBER.match(right):
-            raise NetlistError(f"{path}:{number}: device {name}: {key}={right} is not a plain number in um")
+            hint = "; a '$' starts a comment only at the start of a line or after a blank" if "$" in right else ""
+            raise NetlistError(f"{path}:{number}: device {name}: {key}={right} is not a plain number in um{hint}")
         value = float(right)
 
         # refuse a value under 0.001 um, which can only be one given in metres
@@ -95,25 +101,56 @@ def _spell(spellings, net):
     return spellings.setdefault(net.lower(), SUPPLY_SPELLING.get(net.lower(), net))
 
 
-def _device(path, number, line, spellings):
+def _known_models():
+    return ", ".join(PREFIX + model for model in MODELS)
+
+
+def _instance(path, number, name, positional, subcircuits):
+    # take an X line as an instance where it ends in a subcircuit of the file or names no transistor model
+    last = positional[-1] if positional else ""
+    flat = f"and hierarchy is not read; write the cell flat, in transistors of the known models ({_known_models()})"
+    if last.lower() in subcircuits:
+        defined, line = subcircuits[last.lower()]
+        raise NetlistError(f"{path}:{number}: {name} is an instance of subcircuit {defined} (line {line}), {flat}")
+    if last and not any(word.lower().startswith(PREFIX) for word in positional):
+        raise NetlistError(f"{path}:{number}: {name} reads as an instance of subcircuit {last}, which is no "
+                           f"transistor model and is not defined in this file, {flat}")
+
+
+def _device(path, number, line, spellings, subcircuits):
     words = line.split()
     name = words[0]
     positional = [word for word in words[1:] if "=" not in word]
+    if name[0] in "xX":
+        _instance(path, number, name, positional, subcircuits)
     if len(positional) != 5:
         raise NetlistError(f"{path}:{number}: device {name}: expected d g s b model, found {' '.join(positional)!r}")
     model = positional[4]
     short = model[len(PREFIX):].lower() if model.lower().startswith(PREFIX) else None
     if short not in MODELS:
-        known = ", ".join(PREFIX + m for m in MODELS)
-        raise NetlistError(f"{path}:{number}: device {name}: unknown model {model} (known: {known})")
+        raise NetlistError(f"{path}:{number}: device {name}: unknown model {model} (known: {_known_models()})")
     d, g, s, b = (_spell(spellings, net) for net in positional[:4])
+    given = {}
     for word in words[1:]:
-        if "=" in word and word.split("=", 1)[0].lower() not in ("w", "l"):
+        if "=" not in word:
+            continue
+        key = word.split("=", 1)[0].lower()
+        if key not in ("w", "l"):
             raise NetlistError(f"{path}:{number}: device {name}: unsupported parameter {word}")
+
+        # refuse a parameter given twice, which ngspice would take at its last value
+        if key in given:
+            raise NetlistError(f"{path}:{number}: device {name} gives {key} twice ({given[key]} and {word}); "
+                               "ngspice takes the last, so give each parameter once")
+        given[key] = word
     least = rule("device.w_special") if short == "special_nfet_01v8" else rule("device.w")
     w = _parameter(path, number, name, words, "w", f"W from {least} um")
     l = _parameter(path, number, name, words, "l", f"L = {rule('device.l')} um")
     return Device(name, short, d, g, s, b, w, l), number
+
+
+def _off_grid(w):
+    return abs(grid_units(w) * GRID - w) > 1e-9
 
 
 def _check_device(path, number, device):
@@ -132,6 +169,13 @@ def _check_device(path, number, device):
         if device.kind == "n" and device.w >= special - 1e-9:
             hint = f"; from {special} to {least} um the kit's device is special_nfet_01v8"
         raise NetlistError(f"{where}: W = {device.w} um is under the {least} um minimum of {device.model}{hint}")
+
+    # refuse a W off the grid, which the layout cannot draw exactly whole or in fingers
+    if _off_grid(device.w):
+        steps = math.floor(device.w / GRID)
+        below, above = round(steps * GRID, 3), round((steps + 1) * GRID, 3)
+        raise NetlistError(f"{where}: W = {device.w} um is off the {GRID} um grid of the layout; "
+                           f"give one of the nearest widths on it, {below:g} or {above:g} um")
     if device.b != BODY[device.kind]:
         raise NetlistError(f"{where}: body is {device.b}, a {device.kind} device has body {BODY[device.kind]}")
     if device.s == device.d:
@@ -146,11 +190,21 @@ def read(path, name):
         text = path.read_text()
     except UnicodeDecodeError as error:
         raise NetlistError(f"{path}: not UTF-8 text (byte {error.start})") from None
+    lines_read = logical_lines(path, text)
+
+    # find every subcircuit first, so that an instance of one defined further on is known
+    subcircuits = {}
+    for number, line in lines_read:
+        parts = line.split()
+        if parts[0].lower() == ".subckt" and len(parts) > 1:
+            subcircuits.setdefault(parts[1].lower(), (parts[1], number))
+
+    # key subcircuits by their name in lower case, as SPICE ignores case
     cells = {}
     starts = {}
     places = {}
     current = None
-    for number, line in logical_lines(path, text):
+    for number, line in lines_read:
         word = line.split()[0].lower()
         if word == ".subckt":
             if current is not None:
@@ -158,13 +212,19 @@ def read(path, name):
             parts = line.split()
             if len(parts) < 2:
                 raise NetlistError(f"{path}:{number}: .subckt without a name")
+            key = parts[1].lower()
+            if key in cells:
+                first, at = subcircuits[key]
+                spelt = "" if first == parts[1] else f", as {first} and {parts[1]}"
+                raise NetlistError(f"{path}:{number}: subcircuit {first} is defined twice (lines {at} and "
+                                   f"{number}{spelt}); ngspice keeps the first and ignores the second, so remove one")
 
             # spell the supplies as the library does and every other port as written
             ports = [SUPPLY_SPELLING.get(port.lower(), port) for port in parts[2:]]
             current = Cell(parts[1], ports, source=str(path))
-            cells[current.name] = current
-            starts[current.name] = (number, parts[2:])
-            places[current.name] = lines = {}
+            cells[key] = current
+            starts[key] = (number, parts[2:])
+            places[key] = lines = {}
             spellings = {}
             for port in ports:
                 spellings.setdefault(port.lower(), port)
@@ -175,7 +235,7 @@ def read(path, name):
         elif word[0] in "xm":
             if current is None:
                 raise NetlistError(f"{path}:{number}: device outside a .subckt")
-            device, where = _device(path, number, line, spellings)
+            device, where = _device(path, number, line, spellings, subcircuits)
             _check_device(path, where, device)
 
             # compare device names without case
@@ -194,30 +254,31 @@ def read(path, name):
             raise NetlistError(f"{path}:{number}: cannot read {line!r}")
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
-    if name not in cells:
-        found = ", ".join(sorted(cells)) or "none"
+    key = name.lower()
+    if key not in cells:
+        found = ", ".join(sorted(cell.name for cell in cells.values())) or "none"
         raise NetlistError(f"{path}: no subcircuit named {name} (found: {found})")
-    cell = cells[name]
+    cell = cells[key]
     missing = [supply for supply in SUPPLIES if supply not in cell.ports]
     if missing:
-        raise NetlistError(f"{path}: {name} lacks the supply ports {' '.join(missing)}")
+        raise NetlistError(f"{path}: {cell.name} lacks the supply ports {' '.join(missing)}")
 
     # compare ports without case
-    number, written = starts[name]
+    number, written = starts[key]
     seen = {}
     for port in written:
         if port.lower() in seen:
             first = seen[port.lower()]
             spelt = "" if first == port else f" (as {first} and {port})"
-            raise NetlistError(f"{path}:{number}: {name} names port {first} twice{spelt}")
+            raise NetlistError(f"{path}:{number}: {cell.name} names port {first} twice{spelt}")
         seen[port.lower()] = port
 
     # require a driver on every gate net
     driven = set(cell.ports) | {net for device in cell.devices for net in (device.s, device.d)}
     for device in cell.devices:
         if device.g not in driven:
-            _, where = places[name][device.name.lower()]
-            raise NetlistError(f"{path}:{where}: {name}: net {device.g} drives the gate of device {device.name} "
+            _, where = places[key][device.name.lower()]
+            raise NetlistError(f"{path}:{where}: {cell.name}: net {device.g} drives the gate of device {device.name} "
                                "but no port, supply, source or drain drives it")
     return cell
 
@@ -351,7 +412,9 @@ def check_widths(cell, template=TEMPLATE):
         ranges = drawable(device.kind, template)
 
         # name the limit that W breaks
-        if special:
+        if _off_grid(device.w) and device.w <= row_units(device.kind, template) * GRID + 1e-9:
+            reason = f"is off the {GRID} um grid"
+        elif special:
             reason = f"cannot be drawn in the {row}, and special_nfet_01v8 is never folded"
         elif ranges and device.w > ranges[-1][1]:
             reason = (f"cannot be drawn in the {row}, whole or in at most {MOST_FINGERS} fingers "

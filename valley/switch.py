@@ -22,10 +22,14 @@ class Finding:
     state: tuple
     devices: tuple
     level: int = None
+    held: tuple = ()
 
     @property
     def when(self):
-        return _when(self.state)
+        if not self.held:
+            return _when(self.state)
+        levels = " ".join(f"{net}={level}" for net, level in self.held)
+        return f"{_when(self.state)} while the feedback holds {levels}"
 
     def message(self):
         if self.kind == "FIGHTS":
@@ -180,7 +184,7 @@ class Evaluator:
             return ("unknown", None)
         return ("floats", None)
 
-    def _explore(self, state, pins):
+    def _explore(self, state, pins, loose=frozenset()):
         self.fixpoints += 1
         if self.fixpoints > FIXPOINT_LIMIT:
             raise SwitchError(f"{self.cell.name}: the switch-level evaluation needed more than {FIXPOINT_LIMIT} "
@@ -190,7 +194,7 @@ class Evaluator:
         # an assumed level that the net's own drivers contradict is no stable state
         for net, level in pins.items():
             kind, found = settled.status[net]
-            if kind == "driven" and found != level:
+            if kind == "driven" and found != level and net not in loose:
                 return [], []
 
         # without assumed levels, fights and floating nets are final
@@ -199,13 +203,17 @@ class Evaluator:
             if problems:
                 return [], problems
 
-        # assume each level in turn on the first gate net still unknown
+        # Assume each level in turn on the first gate net still unknown. A net that floats or fights under
+        # the levels assumed so far is assumed too, as loose, so that the nets it drives settle, but no
+        # driver of its own need hold it.
         unknown = [net for net in self.gates if settled.levels[net] is None and net not in pins]
         if unknown:
             net = unknown[0]
+            if settled.status[net][0] in ("floats", "fights"):
+                loose = loose | {net}
             leaves, problems = [], []
             for level in (0, 1):
-                found, trouble = self._explore(state, dict(pins, **{net: level}))
+                found, trouble = self._explore(state, dict(pins, **{net: level}), loose)
                 leaves += found
                 problems += trouble
             if not pins and not leaves and not problems:
@@ -213,10 +221,26 @@ class Evaluator:
                 problems.append(Finding("UNSETTLED", net, state, (gate,)))
             return leaves, problems
 
-        # keep a stable state only where every assumed level is driven
-        if any(settled.status[net][0] != "driven" for net in pins):
+        # Keep a held state only where each assumed level is driven, or reaches its net strong against a
+        # strong fight. A fight with a weak side is no held state: a pass network can bring an assumed level
+        # weakly back to the very net that a static stage drives. Where loose nets are assumed, judge the
+        # state with them unknown again, since an assumed level is no drive, but keep it too where the
+        # loose levels drive every assumed level: a floating net can then hold the state.
+        held = {net: level for net, level in pins.items() if net not in loose}
+        loosely = settled
+        if loose:
+            settled = self._settle(state, held)
+        for net, level in held.items():
+            if settled.status[net] == ("driven", level):
+                continue
+            kind, _ = settled.status[net]
+            if kind == "fights" and min(settled.sure[side][net].strength for side in (0, 1)) == STRONG:
+                continue
+            if kind == "unknown" and all(loosely.status[net] == ("driven", level) for net, level in held.items()):
+                continue
             return [], []
-        problems = self._faults(state, settled)
+        feedback = self._feedback(state, held)
+        problems = self._faults(state, settled, feedback)
 
         # every net that drives something settles strong
         for net in self.checked:
@@ -224,18 +248,28 @@ class Evaluator:
             if kind == "driven" and settled.sure[level][net].strength < STRONG:
                 drive = settled.sure[level][net]
                 device = next(device for device in self.devices if device.name == drive.degraded)
-                problems.append(Finding("WEAK", net, state, (device.name, device.kind), level))
+                problems.append(Finding("WEAK", net, state, (device.name, device.kind), level, feedback))
         return [settled.levels], problems
 
-    def _faults(self, state, settled):
+    def _feedback(self, state, held):
+        """The assumed levels that the feedback holds: each net whose drivers no longer hold its level
+        once the level on its own gates is turned over."""
+        kept = []
+        for net, level in held.items():
+            settled = self._settle(state, dict(held, **{net: 1 - level}))
+            if settled.status[net] != ("driven", level):
+                kept.append((net, level))
+        return tuple(kept)
+
+    def _faults(self, state, settled, held=()):
         problems = []
         for net in self.nets:
             kind, _ = settled.status[net]
             if kind == "fights":
                 devices = (settled.sure[1][net].last, settled.sure[0][net].last)
-                problems.append(Finding("FIGHTS", net, state, tuple(name for name in devices if name)))
+                problems.append(Finding("FIGHTS", net, state, tuple(name for name in devices if name), held=held))
             elif kind == "floats" and net in self.checked:
-                problems.append(Finding("FLOATS", net, state, (self._device_on(net),)))
+                problems.append(Finding("FLOATS", net, state, (self._device_on(net),), held=held))
         return problems
 
     def _device_on(self, net):

@@ -290,11 +290,11 @@ def row_units(kind, template=TEMPLATE):
 
 def split_units(units, count, least, most):
     """Finger widths in grid units that add up to units, each from least to most, or None."""
-    # give the last finger the rest when equal fingers miss the grid
-    for width in (units // count, -(-units // count)):
-        fingers = [width] * (count - 1) + [units - width * (count - 1)]
-        if all(least <= finger <= most for finger in fingers):
-            return fingers
+    # where equal fingers miss the grid, the last ones take one more unit each
+    base, rest = divmod(units, count)
+    fingers = [base] * (count - rest) + [base + 1] * rest
+    if least <= fingers[0] and fingers[-1] <= most:
+        return fingers
     return None
 
 
@@ -310,12 +310,16 @@ def finger_count(kind, w, template=TEMPLATE, special=False):
     least = _least_width(kind, special)
     if not isinstance(w, (int, float)) or w != w:
         raise TemplateError(f"W = {w!r} is not a width in um")
+
+    # draw only on the grid, whole or folded
+    units = grid_units(w)
+    if abs(units * GRID - w) > 1e-9:
+        return None
     if least - 1e-9 <= w <= row * GRID + 1e-9:
         return 1
 
-    # split only on the grid, and never special_nfet_01v8
-    units = grid_units(w)
-    if special or w < least or abs(units * GRID - w) > 1e-9:
+    # never split special_nfet_01v8
+    if special or w < least:
         return None
     for count in range(2, MOST_FINGERS + 1):
         if split_units(units, count, grid_units(least), row):
