@@ -3,6 +3,7 @@
 import itertools
 import math
 import time
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -12,7 +13,7 @@ from valley import check, fold, graph
 from valley.netlist import read
 from valley.place import (VERTICAL_SITES, PlaceError, Placement, Slot, State, _advance, best_first, candidates,
                           context_of, crossing_nets, cut_budget, layout_rows, openings, pick_device, place, rank_key,
-                          search, least_sites, sites_of, wiring)
+                          search, least_sites, sites_of, widened, wiring)
 from valley.tech import TEMPLATE, rule, snap
 
 
@@ -330,7 +331,6 @@ def test_tap(root):
 
 # small netlists laid out in a given slot order
 
-SUPPLY_NETS = {"VPWR", "VGND", "VPB", "VNB"}
 POLY_HALF = 0.15 / 2
 DIFF_TO_POLY = 0.075
 
@@ -416,18 +416,6 @@ def interleaved_slots(cell):
                          Slot(f"Z{i}", None, devices[f"XR{i}"], False, i % 2 == 0))]
 
 
-def net_spans(placement):
-    # x extent of each signal net over its gate and contact columns
-    spans = {}
-    for column in placement.columns:
-        nets = [column.gate] if column.kind == "gate" else [column.n_net, column.p_net]
-        for net in nets:
-            if net is not None and net not in SUPPLY_NETS:
-                low, high = spans.get(net, (column.x, column.x))
-                spans[net] = (min(low, column.x), max(high, column.x))
-    return spans
-
-
 def boundary_room():
     # met1 tracks clear of both rails, and one li1 track above the pads
     half = TEMPLATE.rail_met1 / 2
@@ -437,25 +425,100 @@ def boundary_room():
     return len(clear) + 1
 
 
-@pytest.mark.parametrize("count, over", [(6, False), (7, True)])
-def test_cut_budget(write_cell, count, over):
+# The nested order reads Z1 |A1| VGND |A2| Z2 / Z3 |A3| VGND |A4| Z4 / Z5 ... on the left, each Zi running to
+# its gate column on the right, where the Y contacts sit shared between every other pair of gates. Zi passes
+# every boundary from its contact to its gate, and Y every boundary between its outer contacts, but not the
+# two boundaries whose middle holds its outer shared contacts. The n row alone is used, so every net counts once.
+@pytest.mark.parametrize("count, demand", [
+    (6, [1, 2, 3, 4, 5, 6, 5, 5, 4, 3, 1]),
+    (7, [1, 2, 3, 4, 5, 6, 7, 6, 6, 5, 4, 3, 2]),
+])
+def test_cut_budget(write_cell, count, demand):
     cell = budget_cell(write_cell, count)
     assert context_of(cell).private == frozenset()
     placement = laid_out(cell, nested_slots(cell))
-    gates = [column.x for column in gate_columns(placement)]
-    spans = net_spans(placement)
-    crossing = [sorted(net for net, (low, high) in spans.items() if low < (left + right) / 2 < high)
-                for left, right in zip(gates, gates[1:])]
     budget = cut_budget(placement)
     room = boundary_room()
     print(f"BUDGET_{count}: {placement.sites} sites, {room} tracks a boundary, demand {[d for d, _ in budget]}")
     assert room == 6
-    assert budget == [(len(nets), room) for nets in crossing]
+    assert budget == [(nets, room) for nets in demand]
 
-    # every Z net crosses the middle boundary, and no boundary more
-    assert crossing[count - 1] == sorted(f"Z{i}" for i in range(1, count + 1))
-    assert max(demand for demand, _ in budget) == count
-    assert any(demand > room for demand, _ in budget) == over
+    # every Z net crosses the middle boundary, so seven are over the budget and six are not
+    assert max(nets for nets, _ in budget) == count
+    assert any(nets > room for nets, _ in budget) == (count > room)
+
+
+def aoi_beside_inverter(write_cell):
+    # an AOI21, Y = !((A1 & A2) | B1), and an inverter from C to Z
+    return small_cell(write_cell, "BUDGET_AOI", "an AOI21 beside an inverter", "A1 A2 B1 C VGND VNB VPB VPWR Y Z",
+                      ["XP1 p1 A1 VPWR p 0.79", "XP2 p1 A2 VPWR p 0.79", "XP3 Y B1 p1 p 0.79",
+                       "XN1 Y A1 n1 n 0.52", "XN2 n1 A2 VGND n 0.52", "XN3 Y B1 VGND n 0.52",
+                       "XP4 Z C VPWR p 0.79", "XN4 Z C VGND n 0.52"])
+
+
+# In the order A1, A2, B1, C with these flips the rows read as follows (a bar is a gate, a slash a diffusion break):
+#   p   p1 |A1| VPWR |A2| p1 / Y |B1| p1 / VPWR |C| Z
+#   n   Y  |A1| n1   |A2| VGND   |B1| Y  / VGND |C| Z
+# n1 is the series net inside the n stack and takes no contact. Y has n contacts left of A1 and right of B1 and
+# its p contact left of B1, in no common column, so it crosses the contact row and counts twice at A1|A2 and
+# A2|B1 unless a boundary at one of its contacts is opened. p1 has contacts in the p row only, from left of A1 to
+# right of B1, and counts once at both. Z stays in its own column, and only supply contacts sit between B1 and C.
+# Every boundary has five met1 tracks and one li1 track, so the budget is
+#   none opened, or A1|A2 where Y has no contact:     3 (Y 2, p1 1), 3 (Y 2, p1 1), 0
+#   A2|B1 beside Y's p contact, or B1|C beside its
+#   right n contact, opened:                          2 (Y 1, p1 1), 2 (Y 1, p1 1), 0
+AOI_COLUMNS = [("contact", None, "p1", "Y"), ("gate", "A1", None, None), ("contact", None, "VPWR", None),
+               ("gate", "A2", None, None), ("contact", None, "p1", None), ("contact", None, None, "VGND"),
+               ("contact", None, "Y", None), ("gate", "B1", None, None), ("contact", None, "p1", "Y"),
+               ("contact", None, "VPWR", "VGND"), ("gate", "C", None, None), ("contact", None, "Z", "Z")]
+
+
+# opened boundaries are given as the number of gates to their left
+@pytest.mark.parametrize("opened, expected", [
+    ((), [(3, 6), (3, 6), (0, 6)]),
+    ((1,), [(3, 6), (3, 6), (0, 6)]),
+    ((2,), [(2, 6), (2, 6), (0, 6)]),
+    ((3,), [(2, 6), (2, 6), (0, 6)]),
+], ids=["none opened", "A1-A2 opened, no Y contact", "A2-B1 opened at Y", "B1-C opened at Y"])
+def test_cut_budget_counts_a_met1_crossing_twice(write_cell, opened, expected):
+    cell = aoi_beside_inverter(write_cell)
+    devices = devices_of(cell)
+    slots = [Slot("A1", devices["XP1"], devices["XN1"], True, True),
+             Slot("A2", devices["XP2"], devices["XN2"], False, True),
+             Slot("B1", devices["XP3"], devices["XN3"], True, False),
+             Slot("C", devices["XP4"], devices["XN4"], False, False)]
+
+    # lay the columns out as candidates does, widened at the opened boundaries
+    context = context_of(cell)
+    if opened:
+        context = replace(context, opened=frozenset(opened), count=len(slots))
+    placement = layout_rows(Placement(cell, "logic"), slots, context)
+    placement.opened = frozenset(opened)
+
+    budget = cut_budget(placement, context.private)
+    print(f"BUDGET_AOI opened {list(opened)}: crossing {sorted(crossing_nets(placement, context.private))}, "
+          f"budget {budget}")
+    assert [(column.kind, column.gate, column.p_net, column.n_net) for column in placement.columns] == AOI_COLUMNS
+    assert budget == expected
+
+
+# NAND2 with both rows shared reads p VPWR |A| Y |B| VPWR and n Y |A| n1 |B| VGND. Y's p contact sits in the A|B
+# boundary itself and its n contact left of A, so Y reaches that boundary but never passes it, at any pitch.
+# The boundary's middle is snapped to the grid as the shared contact is: at 0.015 um the contact is snapped to
+# 0.700 um past an unsnapped middle of 0.6975 um, and at 0.15 um the middle comes out at 0.7649999 um against
+# the contact at 0.765 um.
+@pytest.mark.parametrize("extra", [0.0, 0.015, 0.15])
+def test_cut_budget_of_a_net_that_ends_in_the_boundary(cases, extra):
+    cell = read(cases / "NAND2.spice", "NAND2")
+    devices = devices_of(cell)
+    slots = [Slot("A", devices["XP1"], devices["XN1"], False, True),
+             Slot("B", devices["XP2"], devices["XN2"], True, True)]
+    placement = widened(laid_out(cell, slots), [extra])
+    gates = [column.x for column in gate_columns(placement)]
+    print(f"NAND2 pitch raised {extra} um: gates at {gates}, Y contacts at "
+          f"{[column.x for column in placement.columns if 'Y' in (column.p_net, column.n_net)]}, "
+          f"budget {placement.budget}")
+    assert placement.budget == [(0, 6)]
 
 
 # ranking of the candidates

@@ -575,7 +575,7 @@ def cut_budget(placement, private=frozenset(), template=TEMPLATE):
     room = len(_met1_tracks(template)) + ABOVE_PADS
     budget = []
     for left, right in zip(gates, gates[1:]):
-        middle = (left + right) / 2
+        middle = snap((left + right) / 2)
         demand = 0
         for net, (low, high) in spans.items():
             if low < middle < high:
