@@ -169,7 +169,7 @@ class Tried:
         self.settle = settle
         self.calls = []
 
-    def __call__(self, placement, sites=None):
+    def __call__(self, placement, sites=None, passes=None):
         self.calls.append((placement.tag, tuple(placement.extra), sites))
         staged = sum(1 for tag, _, _ in self.calls if tag == "staged")
         if placement.tag == "staged" and self.settle is not None and staged > self.settle:

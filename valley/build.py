@@ -23,8 +23,12 @@ OPEN_COST = 0.05
 WIDEN_STEP = 0.15
 WIDEN_ROUNDS = 12
 
+# router passes that all the attempts of one cell draw from, negotiation and second order alike; FA_1
+# needs 463, the most of the library cells and layout cases
+PASSES = 500
 
-def layout_cell(name, role, source, inputs=None, outputs=None):
+
+def layout_cell(name, role, source, inputs=None, outputs=None, passes=PASSES):
     cell = netlist.read(source, name)
     if role == "tap":
         placement = place.place_tap(cell)
@@ -33,16 +37,41 @@ def layout_cell(name, role, source, inputs=None, outputs=None):
         return cell, layout
     netlist.check_convention(cell, inputs, outputs)
     networks = fold.fold(graph.build(cell))
-    placement, routing = arrange(networks, role)
+    placement, routing = arrange(networks, role, passes)
     layout = draw.draw(placement, routing)
     check.check(layout)
     layout.least = place.least_sites(networks.cell)
     return cell, layout
 
 
-def arrange(networks, role):
-    """The first placement that routes: the best few at each gate pitch, narrowest first, then wider cells."""
-    failure = None
+def arrange(networks, role, passes=PASSES):
+    """The first placement that routes within the router passes: the best few at each gate pitch, narrowest
+    first, then wider cells."""
+    if passes < 1:
+        raise route.RouteError(f"{networks.cell.name}: the budget holds no router pass")
+    budget = route.Passes(passes)
+    failures = []
+    for placement, sites in _trials(networks, role, failures):
+        try:
+            return placement, route.route(placement, sites=sites, passes=budget)
+        except route.RouteError as error:
+            failures.append(error)
+        if budget.left < 1:
+            break
+
+    # name the first attempt's unrouted nets, and what was tried
+    first = failures[0]
+    placements = f"{len(failures)} placement{'s' if len(failures) != 1 else ''}"
+    hint = "; give more with --passes" if budget.left < 1 else ""
+    error = route.RouteError(f"{first}; {placements} and {budget.spent} of {budget.count} router passes tried{hint}")
+
+    # keep the first failure's clash places and drawing
+    error.__dict__.update(first.__dict__)
+    raise error
+
+
+def _trials(networks, role, failures):
+    """Each placement to route and its sites, in turn; the widening reads the failure of the trial before."""
     first = None
     for spread, tries in SPREADS:
         for placement in place.candidates(networks, role, spread=spread, limit=place.CANDIDATES):
@@ -51,10 +80,7 @@ def arrange(networks, role):
             tries -= 1
             check.check_devices(placement)
             first = first or placement
-            try:
-                return placement, route.route(placement)
-            except route.RouteError as error:
-                failure = failure or error
+            yield placement, None
 
     # keep the nets of one stage together, and widen the boundaries where the routing clashes
     staged = next(place.candidates(networks, role, limit=1, open_cost=OPEN_COST))
@@ -62,27 +88,20 @@ def arrange(networks, role):
     for _ in range(WIDEN_ROUNDS if extra else 0):
         trial = place.widened(staged, extra)
         check.check_devices(trial)
-        try:
-            return trial, route.route(trial)
-        except route.RouteError as error:
-            failure = failure or error
-            crowded = place.boundaries_at(trial, getattr(error, "clash_xs", ()))
-            if not crowded:
-                break
-            for index in crowded:
-                extra[index] = round(extra[index] + WIDEN_STEP, 3)
+        yield trial, None
+        crowded = place.boundaries_at(trial, getattr(failures[-1], "clash_xs", ()))
+        if not crowded:
+            break
+        for index in crowded:
+            extra[index] = round(extra[index] + WIDEN_STEP, 3)
 
     # give the best placement spare sites at its right
     for extra in range(1, WIDER + 1):
-        try:
-            return first, route.route(first, sites=first.sites + extra)
-        except route.RouteError:
-            pass
-    raise failure
+        yield first, first.sites + extra
 
 
-def build_cell(name, role, source, out, inputs=None, outputs=None):
-    cell, layout = layout_cell(name, role, source, inputs, outputs)
+def build_cell(name, role, source, out, inputs=None, outputs=None, passes=PASSES):
+    cell, layout = layout_cell(name, role, source, inputs, outputs, passes)
     lef = write.lef_text(layout, cell, source)
     magic = mag.mag_text(layout)
     gds = out / "gds" / f"{name}.gds"
@@ -98,6 +117,16 @@ def build_cell(name, role, source, out, inputs=None, outputs=None):
     return layout
 
 
+def pass_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"a cell needs at least 1 router pass, not {count}")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m valley.build", description="Lay out library cells.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every library cell)")
@@ -105,6 +134,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("--library", default="cells/library.toml", help="library cell table")
     parser.add_argument("--role", choices=library.ROLES, help="role of a cell outside the library table")
+    parser.add_argument("--passes", type=pass_count, default=PASSES,
+                        help=f"router passes that each cell may spend (default: {PASSES})")
     arguments = parser.parse_args(argv)
 
     try:
@@ -126,16 +157,20 @@ def main(argv=None):
         try:
             known = cells.get(name)
             layout = build_cell(name, role, source, out, known.inputs if known else None,
-                                known.outputs if known else None)
+                                known.outputs if known else None, arguments.passes)
+            refusal = None
         except ERRORS as error:
-            print(f"valley: error: {error}", file=sys.stderr)
-            failed.append(name)
-            continue
+            refusal = str(error)
         except OSError as error:
-            print(f"valley: error: {name}: cannot write its views: {error}", file=sys.stderr)
+            refusal = f"{name}: cannot write its views: {error}"
+        seconds = time.perf_counter() - start
+
+        # a failed cell prints its time too
+        if refusal is not None:
+            print(f"valley: error: {refusal}", file=sys.stderr)
+            print(f"{name}: failed, {seconds:.2f} s", file=sys.stderr)
             failed.append(name)
             continue
-        seconds = time.perf_counter() - start
         sites = round(layout.width / TEMPLATE.site_width)
         least = f" (netlist least {layout.least})" if layout.least else ""
         print(f"{name}: {sites} sites{least}, {layout.width:.2f} x {layout.height:.2f} um, {seconds:.2f} s")

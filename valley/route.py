@@ -28,6 +28,18 @@ class RouteError(Exception):
     pass
 
 
+class Passes:
+    """Router passes that every negotiation of one cell draws from."""
+
+    def __init__(self, count):
+        self.count = count
+        self.spent = 0
+
+    @property
+    def left(self):
+        return self.count - self.spent
+
+
 @dataclass
 class Routing:
     width: float
@@ -546,17 +558,17 @@ def problem_of(placement, routing, sites, template=TEMPLATE):
     return Problem(grid, groups, forbidden, conflicts, within, notches, fixed_notches, fixed_boxes, boxes), terminals
 
 
-def route(placement, sites=None, template=TEMPLATE):
+def route(placement, sites=None, template=TEMPLATE, passes=None):
     cell = placement.cell
     sites = placement.sites if sites is None else sites
     routing = Routing(snap(sites * template.site_width))
     problem, terminals = problem_of(placement, routing, sites, template)
-    trees, clashes = negotiate(problem, cell.name, routing)
+    trees, clashes = negotiate(problem, cell.name, routing, passes=passes)
     names = sorted(problem.groups)
 
     # try the nets in the other order for a few passes, and keep the shorter wiring
     if not clashes:
-        other, missed = negotiate(problem, cell.name, Routing(routing.width), fewest_first, SECOND_PASSES)
+        other, missed = negotiate(problem, cell.name, Routing(routing.width), fewest_first, SECOND_PASSES, passes)
         if not missed and _wiring(problem.grid, other) < _wiring(problem.grid, trees) - 1e-9:
             trees = other
     if clashes:
@@ -595,7 +607,7 @@ def fewest_first(names, groups):
     return sorted(names, key=lambda net: sum(len(group) for _, group in groups[net]))
 
 
-def negotiate(problem, cell, routing, first_order=most_first, limit=None):
+def negotiate(problem, cell, routing, first_order=most_first, limit=None, passes=None):
     """Route every net, raising the cost of shared nodes until no two nets clash."""
     grid, groups = problem.grid, problem.groups
     names = sorted(groups)
@@ -609,7 +621,13 @@ def negotiate(problem, cell, routing, first_order=most_first, limit=None):
     order = first_order(names, groups)
     again = set(names)
     clashes = set()
-    for iteration in range(1, (limit or ITERATIONS) + 1):
+
+    # stop where the passes run out, short of the negotiation's own limit
+    limit = limit or ITERATIONS
+    allowed = limit if passes is None else min(limit, passes.left)
+    if allowed < 1:
+        raise RouteError(f"{cell}: all {passes.count} router passes are spent; unrouted nets: {' '.join(names)}")
+    for iteration in range(1, allowed + 1):
         done = set()
         stuck = []
         for net in order:
@@ -631,6 +649,8 @@ def negotiate(problem, cell, routing, first_order=most_first, limit=None):
             done.add(f"{net}/pin")
         clashes = _clashes(problem, owners)
         routing.iterations = iteration
+        if passes is not None:
+            passes.spent += 1
         if not clashes:
             break
         if best is None or len(clashes) < best[0]:
@@ -646,6 +666,11 @@ def negotiate(problem, cell, routing, first_order=most_first, limit=None):
         shuffle.shuffle(rest)
         order = stuck + rest
         present = min(PRESENT_LIMIT, present * PRESENT_GROWTH)
+    else:
+        if allowed < limit:
+            crowded = sorted({owner.split("/")[0] for node in clashes for owner in owners[node]})
+            raise RouteError(f"{cell}: the {passes.count} router passes ran out before the routing settled; "
+                             f"unrouted nets: {' '.join(crowded)}")
     if not clashes:
         _tidy(problem, trees, owners, near, cell)
     return trees, clashes
