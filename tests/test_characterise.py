@@ -1,7 +1,10 @@
 # Characteriser: decks, picking, tables and failures
 
+import importlib.util
 import json
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -177,10 +180,10 @@ def test_energy_and_capacitance_by_hand():
     cell = logic_cell("!A")
     point = Point(7, "A", "Y", (), False, True, 0, 3)
     result = characterise.measure(point, _printed("p7"), cell, CORNER, LEAKAGE, "deck.sp", "deck.log")
-    # 1.8 V x 20.1 fC from VPWR and VPB, less 1.55 pW for 1 ns and the 17.99 fC that VPWR put on the 10 fF
-    # load, which the run left at 1.799 V
+    # 1.8 V x 20.1 fC from VPWR and VPB, less 0.1 pW of the state A=0 after the edge for 1 ns and the
+    # 17.99 fC that VPWR put on the 10 fF load, which the run left at 1.799 V
     supplied = 1.8 * 2.01e-14
-    expected = supplied - 1.55e-12 * 1e-9 - 1e-14 * 1.799 * 1.8
+    expected = supplied - 1e-13 * 1e-9 - 1e-14 * 1.799 * 1.8
     assert result["energy"] == pytest.approx(expected)
     # input falling: 4 fC flows back into the source, 4 fC / 1.8 V = 2.22 fF
     assert result["capacitance"] == pytest.approx(-4e-15 / 1.8)
@@ -191,8 +194,27 @@ def test_energy_of_a_falling_output_keeps_the_load():
     point = Point(3, "A", "Y", (), True, False, 0, 3)
     result = characterise.measure(point, _printed("p3", final_Y="0.001", qin="4e-15"), cell, CORNER, LEAKAGE,
                                   "deck.sp", "deck.log")
-    assert result["energy"] == pytest.approx(1.8 * 2.01e-14 - 1.55e-12 * 1e-9)
+    assert result["energy"] == pytest.approx(1.8 * 2.01e-14 - 3e-12 * 1e-9)
     assert result["capacitance"] == pytest.approx(4e-15 / 1.8)
+
+
+# leakage of 1 nW in one state and 1 pW in the other, over a run of 20 ns: 20 fJ against 0.02 fJ
+STRONG = [{"state": {"A": 0}, "supply_w": 1e-9, "input_w": 0.0, "power_w": 1e-9},
+          {"state": {"A": 1}, "supply_w": 1e-12, "input_w": 0.0, "power_w": 1e-12}]
+
+
+@pytest.mark.parametrize("leakage", [STRONG, [{**row, "state": {"A": 1 - row["state"]["A"]}} for row in STRONG]])
+@pytest.mark.parametrize("point", [Point(7, "A", "Y", (), False, True, 0, 3),
+                                   Point(3, "A", "Y", (), True, False, 0, 3)])
+def test_energy_takes_the_leakage_of_the_state_after_the_edge(point, leakage):
+    after = 0 if point.output_rises else 1
+    leak = next(row["supply_w"] for row in leakage if row["state"] == {"A": after})
+    final = "1.799" if point.output_rises else "0.001"
+    result = characterise.measure(point, _printed(point.key, end="2e-8", final_Y=final), logic_cell("!A"), CORNER,
+                                  leakage, "deck.sp", "deck.log")
+    expected = 1.8 * 2.01e-14 - leak * 2e-8 - (1e-14 * 1.799 * 1.8 if point.output_rises else 0.0)
+    print(f"characterise: A={after} after the edge leaks {leak * 1e12:g} pW, energy {result['energy'] * 1e15:.4f} fJ")
+    assert result["energy"] == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("values, words", [
@@ -283,6 +305,26 @@ def test_run_that_lasts_its_window_fails_naming_the_deck():
     assert "in point p7 (A fall); see deck.sp and deck.log" in message
 
 
+def test_held_run_past_its_window_passes_at_its_fixed_end():
+    window = characterise.window_s(RISING)
+    until = 2 * window
+    result = characterise.measure(RISING, _printed("p7", end=f"{until:.9e}"), logic_cell("!A", "INV_1"), CORNER,
+                                  LEAKAGE, "deck.sp", "deck.log", until_s=until)
+    assert result["end"] == pytest.approx(until)
+
+
+@pytest.mark.parametrize("share", [0.99999, 1.00001])
+def test_held_run_that_ends_off_its_fixed_end_fails(share):
+    until = 30e-9
+    printed = _printed("p7", end=f"{until * share:.9e}")
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.measure(RISING, printed, logic_cell("!A", "INV_1"), CORNER, LEAKAGE, "deck.sp", "deck.log",
+                             until_s=until)
+    message = str(error.value)
+    print(f"characterise: {message}")
+    assert message.startswith("INV_1 run ends at ") and "not at its fixed end of 30 ns" in message
+
+
 def test_missing_end_fails():
     printed = _printed("p7")
     del printed["p7.end"]
@@ -321,14 +363,43 @@ def test_run_stops_once_the_ramp_is_over_and_every_output_settles(tmp_path, pdk_
     stop = next(line for line in lines if line.startswith("stop "))
     print(f"characterise: {stop}")
     # A rises with B high: S falls, C rises; the ramp of 0.07 ns / 0.6 starts at 0.02 ns
-    assert stop == ("stop when time > 1.36667e-10 when vvpwr#branch > -1e-07 when vvpwr#branch < 1e-07 "
-                    "when v(c) > 1.7964 when v(s) < 0.0036")
+    quiet = " ".join(f"when v(f{supply}) > -1e-07 when v(f{supply}) < 1e-07"
+                     for supply in ("vpwr", "vpb", "vgnd", "vnb"))
+    assert stop == f"stop when time > 1.36667e-10 {quiet} when v(c) > 1.7964 when v(s) < 0.0036"
+    saved = next(line for line in lines if line.startswith("save ")).split()
+    assert {"v(fvpwr)", "v(fvpb)", "v(fvgnd)", "v(fvnb)"} <= set(saved)
     tran = next(line for line in lines if line.startswith("tran "))
     step = characterise.step_s(point)
     # a fiftieth of 20 ps, a quarter of 20 kOhm times 10 fF and a fiftieth of the ramp
     assert step == pytest.approx((20e-12 + 50e-12 + 0.07e-9 / 0.6 / 50) / 50)
+    # each supply's filter: ten steps on 1 MOhm
+    filters = [line for line in lines if line.startswith("alter cf")]
+    assert filters == [f"alter cf{supply} c={10 * step / 1e6:.6g}" for supply in ("VPWR", "VPB", "VGND", "VNB")]
     assert tran == f"tran {step:.4g} {characterise.window_s(point):.6g} 0 {step:.4g}"
     assert characterise.window_s(point) == pytest.approx(0.02e-9 + 0.07e-9 / 0.6 + characterise.STEP_LIMIT * step)
+
+
+def test_tighter_stop_scales_the_settling_band_and_the_quiet_limit():
+    cell = logic_cell("!A", "INV_1")
+    lines = characterise.point_lines(RISING, cell, CORNER, stop_scale=0.1)
+    stop = next(line for line in lines if line.startswith("stop "))
+    print(f"characterise: {stop}")
+    # 0.02% of 1.8 V is 0.36 mV, and a tenth of 0.1 uA is 10 nA
+    assert stop.endswith("when v(fvnb) > -1e-08 when v(fvnb) < 1e-08 when v(y) > 1.79964")
+    assert stop.count("1e-08") == 8 and "1e-07" not in stop
+    plain = characterise.point_lines(RISING, cell, CORNER)
+    assert [line for line in lines if not line.startswith("stop ")] == \
+        [line for line in plain if not line.startswith("stop ")]
+
+
+def test_held_run_has_no_stop_and_ends_at_its_fixed_time():
+    cell = logic_cell("!A", "INV_1")
+    lines = characterise.point_lines(RISING, cell, CORNER, until_s=30e-9)
+    tran = next(line for line in lines if line.startswith("tran "))
+    print(f"characterise: {tran}")
+    assert not any(line.startswith("stop ") for line in lines)
+    step = characterise.step_s(RISING)
+    assert tran == f"tran {step:.4g} 3e-08 0 {step:.4g}"
 
 
 def test_least_step_holds_for_a_light_load():
@@ -567,6 +638,68 @@ def test_step_bound_on_energy(rise, fall, coarse_fall, missed):
     assert bool(misses) == missed
 
 
+def _drift_figures(energies, end):
+    return {index: {"delay": 1e-10, "slew": 5e-11, "energy": energy, "end": end} for index, energy in energies.items()}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_drift_puts_the_largest_share_first_in_either_order(swap):
+    points = _pair()
+    rising, falling = sorted(points, key=lambda point: not point.rising)
+    # held: 10 fJ rising and 2 fJ falling, so the falling edge's share is of half the 12 fJ toggle
+    held = _drift_figures({rising.index: 10e-15, falling.index: 2e-15}, 3e-8)
+    small, large = (rising, falling) if not swap else (falling, rising)
+    stopped = _drift_figures({rising.index: 10e-15, falling.index: 2e-15}, 1e-9)
+    stopped[small.index]["energy"] -= 0.01e-15
+    stopped[large.index]["energy"] -= 0.06e-15
+    rows = characterise.drift(points, stopped, held)
+    for row in rows:
+        print(f"characterise: {characterise.point_name(row['point'])}: {row['share']:.3%}")
+    assert rows[0]["point"] == large and rows[1]["point"] == small
+    scale = {rising.index: 10e-15, falling.index: 6e-15}
+    assert rows[0]["share"] == pytest.approx(0.06e-15 / scale[large.index])
+    assert rows[1]["share"] == pytest.approx(0.01e-15 / scale[small.index])
+    assert rows[0]["stop"] == 1e-9
+
+
+def test_drift_keeps_the_order_of_equal_shares():
+    points = _pair()
+    held = _drift_figures({point.index: 10e-15 for point in points}, 3e-8)
+    stopped = _drift_figures({point.index: 9.9e-15 for point in points}, 1e-9)
+    assert [row["point"] for row in characterise.drift(points, stopped, held)] == points
+
+
+def test_drift_needs_both_runs():
+    points = _pair()
+    held = _drift_figures({point.index: 10e-15 for point in points}, 3e-8)
+    stopped = _drift_figures({points[0].index: 10e-15}, 1e-9)
+    with pytest.raises(characterise.CharacteriseError, match="has no result in both runs"):
+        characterise.drift(points, stopped, held)
+
+
+def test_drift_refuses_a_stop_after_the_held_end():
+    points = _pair()
+    held = _drift_figures({point.index: 10e-15 for point in points}, 3e-8)
+    stopped = _drift_figures({point.index: 10e-15 for point in points}, 3.1e-8)
+    with pytest.raises(characterise.CharacteriseError, match="stops at 31 ns, after its held run's end at 30 ns"):
+        characterise.drift(points, stopped, held)
+
+
+def test_drift_of_an_arc_without_energy_fails():
+    points = _pair()
+    held = _drift_figures({point.index: 0.0 for point in points}, 3e-8)
+    stopped = _drift_figures({point.index: 0.0 for point in points}, 1e-9)
+    with pytest.raises(characterise.CharacteriseError, match="draw no energy"):
+        characterise.drift(points, stopped, held)
+
+
+@pytest.mark.parametrize("until", ["0", "-30"])
+def test_command_refuses_a_held_end_that_is_not_positive(root, monkeypatch, capsys, until):
+    monkeypatch.chdir(root)
+    assert characterise.main(["INV_1", "--until", until, "--out", "/nonexistent"]) == 1
+    assert "--until must be a positive time" in capsys.readouterr().err
+
+
 def test_step_bound_needs_both_runs():
     points = _pair()
     reference = {point.index: _figures() for point in points}
@@ -587,6 +720,10 @@ def one_point_an_arc(cell):
     return {point.index for point in points if (point.slew, point.load) == chosen[point.pin, point.output, point.side]}
 
 
+# the product's run, a run at a tenth of the step and a run with a ten times tighter stop
+SCALES = [(1.0, 1.0), (0.1, 1.0), (1.0, 0.1)]
+
+
 @pytest.fixture(scope="module")
 def tenth_step_runs(tmp_path_factory):
     cells = library.load(ROOT / "cells/library.toml")
@@ -596,25 +733,25 @@ def tenth_step_runs(tmp_path_factory):
     for name in ("INV_1", "XOR2_1", "FA_1"):
         only = one_point_an_arc(cells[name])
         for corner in corners.values():
-            for scale in (1.0, 0.1):
-                folder = tmp_path_factory.mktemp(f"{name}_{corner.name}_{scale}")
+            for step_scale, stop_scale in SCALES:
+                folder = tmp_path_factory.mktemp(f"{name}_{corner.name}_{step_scale}_{stop_scale}")
                 runs.append(characterise.Run(cells[name], corner, ROOT / f"tests/fixtures/leakage/{name}.spice", folder,
-                                             options, size=1, step_scale=scale, only=only))
+                                             options, size=1, step_scale=step_scale, only=only, stop_scale=stop_scale))
     found = {}
     for run, outcome, cost in characterise.run_all(runs, characterise.cores()):
         if isinstance(outcome, Exception):
             raise outcome
-        print(f"characterise: {run.cell.name} {run.corner.name} at {run.step_scale} of the step: "
-              f"{len(run.points)} points, {cost.cpu_s:.1f} s CPU")
-        found[run.cell.name, run.corner.name, run.step_scale] = (run.points, run.figures(outcome)[1])
+        print(f"characterise: {run.cell.name} {run.corner.name} at {run.step_scale} of the step and "
+              f"{run.stop_scale} of the stop: {len(run.points)} points, {cost.cpu_s:.1f} s CPU")
+        found[run.cell.name, run.corner.name, run.step_scale, run.stop_scale] = (run.points, run.figures(outcome)[1])
     return found
 
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 @pytest.mark.parametrize("name", ["INV_1", "XOR2_1", "FA_1"])
 def test_a_tenth_of_the_step_agrees(tenth_step_runs, name, corner, pdk_root):
-    points, coarse = tenth_step_runs[name, corner, 1.0]
-    _, fine = tenth_step_runs[name, corner, 0.1]
+    points, coarse = tenth_step_runs[name, corner, 1.0, 1.0]
+    _, fine = tenth_step_runs[name, corner, 0.1, 1.0]
     misses = characterise.step_misses(points, coarse, fine)
     for point in points:
         print(f"characterise: {name} {point.key} delay {coarse[point.index]['delay'] * 1e12:.3f} ps against "
@@ -623,14 +760,211 @@ def test_a_tenth_of_the_step_agrees(tenth_step_runs, name, corner, pdk_root):
     assert misses == []
 
 
+def test_tighter_stop_runs_the_weakly_held_state_of_xor2_1():
+    # module I's pull-up node creeps after every edge that leaves A=0 B=1
+    cell = library.load(ROOT / "cells/library.toml")["XOR2_1"]
+    only = one_point_an_arc(cell)
+    creeping = [point for point in characterise.timing_points(cell)
+                if point.index in only and characterise.after_state(point, cell) == {"A": 0, "B": 1}]
+    for point in creeping:
+        print(f"characterise: XOR2_1 {characterise.point_name(point)} ends in A=0 B=1")
+    assert {(point.pin, point.rising) for point in creeping} == {("A", False), ("B", True)}
+
+
+# Points whose energy at the stop misses that of the ten times tighter stop, with the figures of the run of
+# 2026-12-20. Each edge leaves FA_1 with A and B low, and the cell still draws charge after the stop.
+TIGHT_MISSES = {
+    ("FA_1", "tt_025C_1v80", "CIN rise to SUM (!A&!B) at slew 0.15 ns, load 0.01 pF"):
+        "16.3221 fJ at the stop against 16.4513 fJ with the tighter stop (0.79%)",
+    ("FA_1", "ss_100C_1v60", "CIN rise to SUM (!A&!B) at slew 0.15 ns, load 0.01 pF"):
+        "13.4465 fJ at the stop against 13.5762 fJ with the tighter stop (0.96%)",
+    ("FA_1", "ss_100C_1v60", "CIN fall to SUM (!A&!B) at slew 0.15 ns, load 0.01 pF"):
+        "16.3691 fJ at the stop against 16.4691 fJ with the tighter stop (0.61%)",
+}
+
+
+def _tight_misses(tenth_step_runs, name, corner):
+    points, product = tenth_step_runs[name, corner, 1.0, 1.0]
+    _, tight = tenth_step_runs[name, corner, 1.0, 0.1]
+    for point in points:
+        print(f"characterise: {name} {point.key} stops at {product[point.index]['end'] * 1e9:.3f} ns against "
+              f"{tight[point.index]['end'] * 1e9:.3f} ns, energy {product[point.index]['energy'] * 1e15:.4f} fJ "
+              f"against {tight[point.index]['energy'] * 1e15:.4f} fJ")
+    return characterise.step_misses(points, product, tight)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("name", ["INV_1", "XOR2_1", "FA_1"])
+def test_a_tighter_stop_agrees(tenth_step_runs, name, corner, pdk_root):
+    misses = _tight_misses(tenth_step_runs, name, corner)
+    listed = [key[2] for key in TIGHT_MISSES if key[:2] == (name, corner)]
+    points, _ = tenth_step_runs[name, corner, 1.0, 1.0]
+    assert set(listed) <= {characterise.point_name(point) for point in points}
+    unlisted = [miss for miss in misses if miss.split(": ")[0] not in listed]
+    for miss in misses:
+        print(f"characterise: {miss}{'' if miss in unlisted else ' (listed)'}")
+    assert unlisted == []
+
+
+@pytest.mark.parametrize("name, corner, point", [
+    pytest.param(*key, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                               reason=f"{key[0]} at {key[1]}, {key[2]}: {figures}"))
+    for key, figures in TIGHT_MISSES.items()])
+def test_a_tighter_stop_agrees_at_a_listed_point(tenth_step_runs, name, corner, point, pdk_root):
+    misses = [miss for miss in _tight_misses(tenth_step_runs, name, corner) if miss.split(": ")[0] == point]
+    for miss in misses:
+        print(f"characterise: {miss}")
+    assert misses == []
+
+
+def _patched_characteriser(root, tmp_path, patch):
+    """valley/characterise.py of a copy of the package with a planted fault, as a module of its own."""
+    assert shutil.which("git"), "git is not installed"
+    project = tmp_path / "project"
+    shutil.copytree(root / "valley", project / "valley", ignore=shutil.ignore_patterns("__pycache__"))
+    original = (project / "valley" / "characterise.py").read_text()
+    print(f"characterise: planting {patch} in {project}")
+    subprocess.run(["git", "apply", str(root / "tests" / "faults" / f"{patch}.patch")], cwd=project, check=True)
+    path = project / "valley" / "characterise.py"
+    assert path.read_text() != original
+    assert (root / "valley" / "characterise.py").read_text() == original
+    spec = importlib.util.spec_from_file_location(f"patched_{patch}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_stop_at_first_crossing_is_caught_by_a_tighter_stop(root, tmp_path, pdk_root):
+    patched = _patched_characteriser(root, tmp_path, "char_stops_at_first_crossing")
+    cell = library.load(ROOT / "cells/library.toml")["XOR2_1"]
+    corner = ngspice.corners(ROOT / "signoff/valley.limits.toml")["tt_025C_1v80"]
+    options = ngspice.options(ROOT / "signoff/valley.toml")
+    netlist = ROOT / "tests/fixtures/leakage/XOR2_1.spice"
+
+    # Take the rising output of arcs A (B low) and B (A low) at a 0.75 ns input: the output crosses the
+    # threshold during the ramp, so the patched run still yields every figure. The reference is the committed
+    # characteriser's, because the patch also takes the stop of the tighter run.
+    points = [point for point in characterise.timing_points(cell)
+              if point.side in ((("B", 0),), (("A", 0),)) and point.output_rises and (point.slew, point.load) == (5, 0)]
+    only = {point.index for point in points}
+    runs = [patched.Run(cell, corner, netlist, tmp_path / "patched", options, size=1, only=only),
+            characterise.Run(cell, corner, netlist, tmp_path / "tight", options, size=1, only=only, stop_scale=0.1)]
+    figures = []
+    for run, outcome, cost in patched.run_all(runs, 2):
+        if isinstance(outcome, Exception):
+            raise outcome
+        figures.append(run.figures(outcome)[1])
+    for point in points:
+        print(f"characterise: patched {characterise.point_name(point)} stops at "
+              f"{figures[0][point.index]['end'] * 1e9:.3f} ns against {figures[1][point.index]['end'] * 1e9:.3f} ns")
+    misses = characterise.step_misses(points, *figures)
+    for miss in misses:
+        print(f"characterise: {miss}")
+    assert len(misses) == 2
+    assert all(": energy " in miss for miss in misses)
+
+
+def test_stop_at_first_crossing_fails_where_the_output_crosses_after_the_ramp(root, tmp_path, pdk_root):
+    patched = _patched_characteriser(root, tmp_path, "char_stops_at_first_crossing")
+    cell = library.load(ROOT / "cells/library.toml")["XOR2_1"]
+    corner = ngspice.corners(ROOT / "signoff/valley.limits.toml")["tt_025C_1v80"]
+    only = {point.index for point in characterise.timing_points(cell)
+            if point.side == (("B", 0),) and not point.output_rises and (point.slew, point.load) == (5, 0)}
+    run = patched.Run(cell, corner, ROOT / "tests/fixtures/leakage/XOR2_1.spice", tmp_path / "patched",
+                      ngspice.options(ROOT / "signoff/valley.toml"), only=only)
+    [(_, outcome, _)] = list(patched.run_all([run], 1))
+    print(f"characterise: {outcome}")
+    assert isinstance(outcome, patched.CharacteriseError)
+    assert "measure  slew  trig(TARG) : out of interval" in str(outcome)
+
+
+def test_drift_agrees_with_the_supply_current_summed_after_the_stop(tmp_path, monkeypatch, pdk_root):
+    # hold one point that ends in A=0 B=1 to 30 ns, summing VPWR and VPB current from the stop on by trapezoids
+    cell = library.load(ROOT / "cells/library.toml")["XOR2_1"]
+    corner = ngspice.corners(ROOT / "signoff/valley.limits.toml")["tt_025C_1v80"]
+    options = ngspice.options(ROOT / "signoff/valley.toml")
+    netlist = ROOT / "tests/fixtures/leakage/XOR2_1.spice"
+    [point] = [point for point in characterise.timing_points(cell) if point.pin == "A" and not point.rising
+               and point.side == (("B", 1),) and (point.slew, point.load) == (0, 0)]
+    stopped = characterise.Run(cell, corner, netlist, tmp_path / "stop", options, only={point.index})
+    [(_, printed, _)] = list(characterise.run_all([stopped], 1))
+    if isinstance(printed, Exception):
+        raise printed
+    leakage_table, measured = stopped.figures(printed)
+    stop = measured[point.index]["end"]
+
+    plain = characterise.point_lines
+
+    def with_sums(point, cell, corner, step_scale=1.0, stop_scale=1.0, until_s=None):
+        lines = plain(point, cell, corner, step_scale, stop_scale, until_s)
+        end = lines.index("destroy all")
+        sums = []
+        for supply in ("vpwr", "vpb"):
+            sums += [f"meas tran sum_{supply} integ i(v{supply}) from={stop:.9e} to={until_s:.9e}",
+                     f'echo "{point.key}.sum_{supply} = $&sum_{supply}"']
+        return lines[:end] + sums + lines[end:]
+
+    monkeypatch.setattr(characterise, "point_lines", with_sums)
+    held = characterise.Run(cell, corner, netlist, tmp_path / "held", options, only={point.index}, until_s=30e-9)
+    [(_, printed, _)] = list(characterise.run_all([held], 1))
+    if isinstance(printed, Exception):
+        raise printed
+    [row] = characterise.drift([point], measured, held.figures(printed)[1])
+    charge = sum(float(printed[0][f"{point.key}.sum_{supply}"]) for supply in ("vpwr", "vpb"))
+    leak = next(entry["supply_w"] for entry in leakage_table if entry["state"] == {"A": 0, "B": 1})
+    summed = -corner.vdd * charge - leak * (30e-9 - stop)
+    print(f"characterise: stop at {stop * 1e9:.3f} ns, drift to 30 ns {(row['held'] - row['stopped']) * 1e15:.4f} fJ, "
+          f"summed {summed * 1e15:.4f} fJ")
+    assert row["held"] - row["stopped"] == pytest.approx(summed, rel=0.02)
+
+
+SUPPLY_READINGS = ("vpwr", "vgnd")
+
+
+def test_filtered_supply_current_follows_a_slow_current(tmp_path, monkeypatch, pdk_root):
+    # Halfway up a 2.5 ns input ramp, INV_1 draws a crowbar current that changes over hundreds of ps. A
+    # filter of ten 1.5 ps steps follows it 15 ps late.
+    cell = library.load(ROOT / "cells/library.toml")["INV_1"]
+    [point] = [point for point in characterise.timing_points(cell)
+               if point.rising and (point.slew, point.load) == (6, 0)]
+    lag = characterise.FILTER_STEPS * characterise.step_s(point)
+    assert lag == pytest.approx(15e-12)
+    plain = characterise.point_lines
+
+    def with_readings(point, cell, corner, step_scale=1.0, stop_scale=1.0, until_s=None):
+        lines = plain(point, cell, corner, step_scale, stop_scale, until_s)
+        tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+        lines.insert(tran, "save vvgnd#branch")
+        end = lines.index("destroy all")
+        # Number the readings, because ngspice echoes a line that holds gnd without the spaces around its equals sign.
+        readings = []
+        for number, supply in enumerate(SUPPLY_READINGS):
+            readings += [f"meas tran raw{number} find i(v{supply}) at={1.27e-9 - lag:.6g}",
+                         f"meas tran filtered{number} find v(f{supply}) at=1.27e-9",
+                         f'echo "{point.key}.raw{number} = $&raw{number}"',
+                         f'echo "{point.key}.filtered{number} = $&filtered{number}"']
+        return lines[:end] + readings + lines[end:]
+
+    monkeypatch.setattr(characterise, "point_lines", with_readings)
+    run = characterise.Run(cell, CORNER, ROOT / "tests/fixtures/leakage/INV_1.spice", tmp_path,
+                           ngspice.options(ROOT / "signoff/valley.toml"), only={point.index})
+    [(_, printed, _)] = list(characterise.run_all([run], 1))
+    if isinstance(printed, Exception):
+        raise printed
+    for number, supply in enumerate(SUPPLY_READINGS):
+        raw = float(printed[0][f"{point.key}.raw{number}"])
+        filtered = float(printed[0][f"{point.key}.filtered{number}"])
+        print(f"characterise: {supply} {raw * 1e6:.4f} uA at 1.255 ns, filtered {filtered * 1e6:.4f} uA at 1.27 ns")
+        assert abs(raw) > 1e-6
+        assert filtered == pytest.approx(raw, rel=0.01)
+
+
 def test_charge_meters_agree_with_the_summed_supply_current(tmp_path, monkeypatch, pdk_root):
     # the same run also sums each supply's current over the saved points, by trapezoids
     plain = characterise.point_lines
 
-    def with_sums(point, cell, corner, step_scale=1.0):
-        lines = plain(point, cell, corner, step_scale)
-        tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
-        lines.insert(tran, "save vvpb#branch")
+    def with_sums(point, cell, corner, step_scale=1.0, stop_scale=1.0, until_s=None):
+        lines = plain(point, cell, corner, step_scale, stop_scale, until_s)
         end = lines.index("destroy all")
         sums = []
         for supply in ("vpwr", "vpb"):

@@ -25,8 +25,9 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 METERED = ("VPWR", "VPB")
 
 # time scale of one run: ramp start, a drive resistance and a share of the ramp for the output edge, steps
-# per edge and the least step, the steps a run may take after its ramp, and the share of the supply within
-# which an output has settled
+# per edge and the least step, the steps a run may take after its ramp, the share of the supply within
+# which an output has settled, the current under which every supply is quiet, and the time constant of the
+# filter on each supply's current in steps
 START_NS = 0.02
 SETTLE_OHMS = 20e3
 STEPS_PER_EDGE = 50
@@ -35,6 +36,8 @@ RAMP_SHARE = 50
 STEP_LIMIT = 20000
 SETTLED = 0.002
 QUIET = 1e-7
+FILTER_STEPS = 10
+FILTER_OHMS = 1e6
 
 # bound between runs at the step and at a tenth of it
 STEP_SHARE = 0.005
@@ -133,13 +136,15 @@ def settled_levels(point, cell, vdd):
     return {output: _level(cell.functions[output].value(state), vdd) for output in cell.outputs}
 
 
-def point_lines(point, cell, corner, step_scale=1.0):
+def point_lines(point, cell, corner, step_scale=1.0, stop_scale=1.0, until_s=None):
+    """One point's transient. step_scale scales the step and stop_scale the settling band and quiet limit;
+    until_s replaces the stop rule by a fixed end."""
     vdd = corner.vdd
     ramp = ramp_ns(SLEWS_NS[point.slew]) * 1e-9
     start = START_NS * 1e-9
     load = LOADS_PF[point.load] * 1e-12
     step = step_s(point) * step_scale
-    stop = window_s(point)
+    stop = window_s(point) if until_s is None else until_s
     before, after = (0.0, vdd) if point.rising else (vdd, 0.0)
     lines = [_pwl(point.pin, [(0, before), (start, before), (start + ramp, after)])]
     for pin, value in sorted(after_state(point, cell).items()):
@@ -149,18 +154,29 @@ def point_lines(point, cell, corner, step_scale=1.0):
         capacitance = load if output == point.output else LOADS_PF[0] * 1e-12
         lines.append(f"alter c{output} c={capacitance:.6g}")
 
-    # End the run once the ramp is over, every output is within SETTLED of its rail and the cell draws
-    # less than QUIET from VPWR. An output can settle while a stage before it still conducts.
-    conditions = [f"when time > {start + ramp:.6g}", f"when vvpwr#branch > {-QUIET:.6g}",
-                  f"when vvpwr#branch < {QUIET:.6g}"]
+    # give the filter ten of the product's steps, also in a run at a tenth of the step
+    for supply in SUPPLIES:
+        lines.append(f"alter cf{supply} c={FILTER_STEPS * step_s(point) / FILTER_OHMS:.6g}")
+
+    # End the run once the ramp is over, every output is within SETTLED of its rail and every supply draws
+    # less than QUIET. An output can settle while a stage before it still conducts, and a node that a p
+    # device passes low draws its tail through VPB.
+    settled = SETTLED * stop_scale
+    quiet = QUIET * stop_scale
+    filtered = [f"v(f{supply.lower()})" for supply in SUPPLIES]
+    conditions = [f"when time > {start + ramp:.6g}"]
+    for current in filtered:
+        conditions += [f"when {current} > {-quiet:.6g}", f"when {current} < {quiet:.6g}"]
     for output, level in settled_levels(point, cell, vdd).items():
         if level:
-            conditions.append(f"when v({output.lower()}) > {(1 - SETTLED) * vdd:.6g}")
+            conditions.append(f"when v({output.lower()}) > {(1 - settled) * vdd:.6g}")
         else:
-            conditions.append(f"when v({output.lower()}) < {SETTLED * vdd:.6g}")
-    lines.append(f"stop {' '.join(conditions)}")
+            conditions.append(f"when v({output.lower()}) < {settled * vdd:.6g}")
+    if until_s is None:
+        lines.append(f"stop {' '.join(conditions)}")
     saved = [f"v({name.lower()})" for name in (*cell.inputs, *cell.outputs)]
-    saved += [f"v(q{supply.lower()})" for supply in METERED] + ["vvpwr#branch", f"v{point.pin.lower()}#branch"]
+    saved += [f"v(q{supply.lower()})" for supply in METERED] + filtered
+    saved += [f"v{supply.lower()}#branch" for supply in METERED] + [f"v{point.pin.lower()}#branch"]
     lines.append(f"save {' '.join(saved)}")
 
     edge_in = "rise" if point.rising else "fall"
@@ -209,7 +225,8 @@ def leakage_lines(index, state, cell, corner):
     return lines
 
 
-def deck(cell, corner, netlist, ports, spice_options, points, states=(), title="", step_scale=1.0):
+def deck(cell, corner, netlist, ports, spice_options, points, states=(), title="", step_scale=1.0, stop_scale=1.0,
+         until_s=None):
     """One ngspice deck: the leakage states by operating point, then a transient a timing point."""
     vdd = corner.vdd
     lines = [f"{cell.name} characterisation at {corner.name}{title}"]
@@ -227,11 +244,18 @@ def deck(cell, corner, netlist, ports, spice_options, points, states=(), title="
     # charges; a trapezoid sum over the saved points misses charge where a step drops to first order.
     for supply in METERED:
         lines += [f"fq{supply} 0 q{supply} v{supply} 1", f"cq{supply} q{supply} 0 1p", f"rq{supply} q{supply} 0 1e12"]
+
+    # Watch each supply's current through a low-pass filter whose node reads 1 V an ampere. The trapezoidal
+    # method can leave on a supply's current an alternating part, of opposite sign at each step, that does
+    # not decay, and the filter's own trapezoidal steps cancel it.
+    for supply in SUPPLIES:
+        lines += [f"ff{supply} 0 f{supply} v{supply} {1 / FILTER_OHMS:g}", f"rf{supply} f{supply} 0 {FILTER_OHMS:g}",
+                  f"cf{supply} f{supply} 0 1e-18"]
     lines += [".control", "set noaskquit", "set num_threads=1"]
     for index, state in states:
         lines += leakage_lines(index, state, cell, corner)
     for point in points:
-        lines += point_lines(point, cell, corner, step_scale)
+        lines += point_lines(point, cell, corner, step_scale, stop_scale, until_s)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -277,7 +301,7 @@ def _supply_leakage(table, state):
     raise CharacteriseError(f"no leakage state {state}")
 
 
-def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
+def measure(point, printed, cell, corner, leakage_table, deck_path, log_path, until_s=None):
     vdd = corner.vdd
     key = point.key
     number = {name: printed_number(printed, f"{key}.{name}", deck_path, log_path)
@@ -285,10 +309,12 @@ def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
     edge = f"in point {key} ({point.pin} {'rise' if point.rising else 'fall'}); see {deck_path} and {log_path}"
 
     # a run that lasts its whole window has not settled
-    window = window_s(point)
-    if number["end"] >= window * (1 - 1e-6):
+    if until_s is None and number["end"] >= window_s(point) * (1 - 1e-6):
         raise CharacteriseError(f"{cell.name} has not settled after {STEP_LIMIT} steps of "
                                 f"{step_s(point) * 1e12:.3g} ps past the ramp {edge}")
+    if until_s is not None and abs(number["end"] - until_s) > until_s * 1e-6:
+        raise CharacteriseError(f"{cell.name} run ends at {number['end'] * 1e9:.6g} ns, not at its fixed end of "
+                                f"{until_s * 1e9:g} ns, {edge}")
     finals = {}
     for output, level in settled_levels(point, cell, vdd).items():
         finals[output] = printed_number(printed, f"{key}.final.{output}", deck_path, log_path)
@@ -297,13 +323,14 @@ def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
             raise CharacteriseError(f"{cell.name} {output} ends at {finals[output]:.4g} V, not {level:g} V, {edge}")
 
     side = dict(point.side)
-    after = after_state(point, cell)
-    before = {**after, point.pin: 0 if point.rising else 1}
-    leak = (_supply_leakage(leakage_table, before) + _supply_leakage(leakage_table, after)) / 2
+    leak = _supply_leakage(leakage_table, after_state(point, cell))
     load = LOADS_PF[point.load] * 1e-12
 
-    # leave out the charge that the supplies put on the load up to the end of the run
+    # Take the leakage of the state after the edge over the whole run. A node that still creeps at the
+    # stop draws no more energy for the edge, since its later drift counts as that state's leakage.
     energy = -vdd * (number["qpwr"] + number["qpb"]) - leak * number["end"]
+
+    # leave out the charge that the supplies put on the load up to the end of the run
     if point.output_rises:
         energy -= load * vdd * finals[point.output]
     charge = -number["qin"] if point.rising else number["qin"]
@@ -313,6 +340,7 @@ def measure(point, printed, cell, corner, leakage_table, deck_path, log_path):
         "slew": number["slew"],
         "energy": energy,
         "capacitance": charge / vdd,
+        "end": number["end"],
     }
 
 
@@ -419,13 +447,16 @@ def batches(states, points, size=BATCH_POINTS):
 class Run:
     """One cell at one corner, split into batches."""
 
-    def __init__(self, cell, corner, netlist, folder, spice_options, size=BATCH_POINTS, step_scale=1.0, only=None):
+    def __init__(self, cell, corner, netlist, folder, spice_options, size=BATCH_POINTS, step_scale=1.0, only=None,
+                 stop_scale=1.0, until_s=None):
         self.cell = cell
         self.corner = corner
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.spice_options = spice_options
         self.step_scale = step_scale
+        self.stop_scale = stop_scale
+        self.until_s = until_s
         self.ports = subcircuit_ports(netlist, cell.name)
         expected = set(cell.inputs) | set(cell.outputs) | set(SUPPLIES)
         if set(self.ports) != expected:
@@ -450,7 +481,7 @@ class Run:
         folder, _, _ = self.paths(batch)
         title = f", batch {batch.number} of {len(self.batches)}"
         text = deck(self.cell, self.corner, self.netlist, self.ports, self.spice_options, batch.points,
-                    batch.states, title, self.step_scale)
+                    batch.states, title, self.step_scale, self.stop_scale, self.until_s)
         try:
             output, cpu = ngspice.run_counted(text, folder, self.name(batch))
         except ngspice.SpiceError as error:
@@ -467,7 +498,7 @@ class Run:
             _, deck_path, log_path = self.paths(batch)
             for point in batch.points:
                 measured[point.index] = measure(point, printed[batch.number], self.cell, self.corner,
-                                                leakage_table, deck_path, log_path)
+                                                leakage_table, deck_path, log_path, self.until_s)
         return leakage_table, measured
 
     def result(self, printed):
@@ -533,33 +564,128 @@ def within_step(value, reference, floor=0.0):
     return abs(value - reference) <= max(STEP_SHARE * abs(reference), floor)
 
 
+def point_name(point):
+    return (f"{point.pin} {'rise' if point.rising else 'fall'} to {point.output} "
+            f"({logic.condition(dict(point.side)) or 'no side state'}) at slew {SLEWS_NS[point.slew]} ns, "
+            f"load {LOADS_PF[point.load]} pF")
+
+
+def toggles(points, figures):
+    """Half the rise plus fall energy of each point's arc at its grid point."""
+    pairs = {}
+    for point in points:
+        if point.index not in figures:
+            raise CharacteriseError(f"point {point.key} has no result")
+        arc = (point.pin, point.output, point.side, point.slew, point.load)
+        pairs[arc] = pairs.get(arc, 0.0) + figures[point.index]["energy"]
+    return {point.index: abs(pairs[point.pin, point.output, point.side, point.slew, point.load]) / 2
+            for point in points}
+
+
 def step_misses(points, coarse, fine):
     """Figures of points run at two steps that differ by more than the step bound, as lines of text.
 
     Delay and transition may differ by STEP_SHARE or STEP_FLOOR_S. Energy may differ by STEP_SHARE of the
     larger of its own size and half the arc's rise plus fall energy at the same point, since one edge of
     a cell can draw almost nothing."""
-    pairs = {}
     for point in points:
         if point.index not in coarse or point.index not in fine:
             raise CharacteriseError(f"point {point.key} has no result in both runs")
-        arc = (point.pin, point.output, point.side, point.slew, point.load)
-        pairs.setdefault(arc, []).append(point)
+    toggle = toggles(points, fine)
     misses = []
-    for arc, edges in pairs.items():
-        toggle = abs(sum(fine[point.index]["energy"] for point in edges)) / 2
-        for point in edges:
-            name = (f"{point.pin} {'rise' if point.rising else 'fall'} to {point.output} "
-                    f"({logic.condition(dict(point.side)) or 'no side state'}) at slew {SLEWS_NS[point.slew]} ns, "
-                    f"load {LOADS_PF[point.load]} pF")
-            for figure in ("delay", "slew"):
-                value, reference = coarse[point.index][figure], fine[point.index][figure]
-                if not within_step(value, reference, STEP_FLOOR_S):
-                    misses.append(f"{name}: {figure} {value * 1e12:.3f} ps against {reference * 1e12:.3f} ps")
-            value, reference = coarse[point.index]["energy"], fine[point.index]["energy"]
-            if not within_step(value, reference, STEP_SHARE * toggle):
-                misses.append(f"{name}: energy {value * 1e15:.4f} fJ against {reference * 1e15:.4f} fJ")
+    for point in points:
+        name = point_name(point)
+        for figure in ("delay", "slew"):
+            value, reference = coarse[point.index][figure], fine[point.index][figure]
+            if not within_step(value, reference, STEP_FLOOR_S):
+                misses.append(f"{name}: {figure} {value * 1e12:.3f} ps against {reference * 1e12:.3f} ps")
+        value, reference = coarse[point.index]["energy"], fine[point.index]["energy"]
+        if not within_step(value, reference, STEP_SHARE * toggle[point.index]):
+            misses.append(f"{name}: energy {value * 1e15:.4f} fJ against {reference * 1e15:.4f} fJ")
     return misses
+
+
+def drift(points, stopped, held):
+    """Energy of each point at its stop against the same point held to a fixed end, the largest share first.
+
+    The share is the held energy less the stopped one, over the larger of the held energy's size and half
+    the arc's rise plus fall energy at the point, as in the step bound; equal shares keep the points' order."""
+    for point in points:
+        if point.index not in stopped or point.index not in held:
+            raise CharacteriseError(f"point {point.key} has no result in both runs")
+    toggle = toggles(points, held)
+    rows = []
+    for point in points:
+        stop, hold = stopped[point.index], held[point.index]
+        if stop["end"] > hold["end"]:
+            raise CharacteriseError(f"point {point.key} stops at {stop['end'] * 1e9:.4g} ns, after its held run's "
+                                    f"end at {hold['end'] * 1e9:.4g} ns")
+        scale = max(abs(hold["energy"]), toggle[point.index])
+        if not scale:
+            raise CharacteriseError(f"point {point.key} and its arc draw no energy in the held run")
+        rows.append({"point": point, "stopped": stop["energy"], "held": hold["energy"], "stop": stop["end"],
+                     "share": (hold["energy"] - stop["energy"]) / scale})
+    return sorted(rows, key=lambda row: -row["share"])
+
+
+def print_drift(cells, corners, names, arguments, spice_options):
+    """Run every point to its stop and held to --until, and print the energy that the stop leaves out."""
+    until_s = arguments.until * 1e-9
+    pairs = []
+    try:
+        for name in names:
+            for corner_name in arguments.corner or corners:
+                corner = corners[corner_name]
+                netlist = Path(arguments.extracted) / f"{name}.spice"
+                folder = Path(arguments.out) / corner.name / name
+                pairs.append([Run(cells[name], corner, netlist, folder / "stop", spice_options, arguments.batch),
+                              Run(cells[name], corner, netlist, folder / "held", spice_options, arguments.batch,
+                                  until_s=until_s)])
+    except CharacteriseError as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"characterise: {len(pairs)} cells and corners run to their stop and held to {arguments.until:g} ns")
+    figures = {}
+    failed = 0
+    for run, outcome, cost in run_all([run for pair in pairs for run in pair], arguments.jobs):
+        try:
+            if isinstance(outcome, Exception):
+                raise outcome
+            figures[id(run)] = run.figures(outcome)[1]
+        except (CharacteriseError, OSError) as error:
+            print(f"characterise: error: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"{run.cell.name} {run.corner.name} {'held' if run.until_s else 'to its stop'}: {cost.points} points, "
+              f"{cost.cpu_s:.1f} s CPU, {cost.cpu_s / max(cost.points, 1):.3f} s CPU a point")
+    if failed:
+        return 1
+
+    for stopped, held in pairs:
+        try:
+            rows = drift(stopped.points, figures[id(stopped)], figures[id(held)])
+        except CharacteriseError as error:
+            print(f"characterise: error: {error}", file=sys.stderr)
+            return 1
+        label = f"{stopped.cell.name} {stopped.corner.name}"
+        over = sum(1 for row in rows if row["share"] > STEP_SHARE)
+        print(f"{label}: {over} of {len(rows)} points read more than {STEP_SHARE:.1%} less energy at their stop "
+              f"than held to {arguments.until:g} ns")
+
+        # group the points by the input state after the edge
+        states = {}
+        for row in rows:
+            state = after_state(row["point"], stopped.cell)
+            states.setdefault(" ".join(f"{pin}={value}" for pin, value in state.items()), []).append(row)
+        for state, group in states.items():
+            drifts = [(row["held"] - row["stopped"]) * 1e15 for row in group]
+            print(f"{label} after {state}: {len(group)} points, {min(drifts):.4f} to {max(drifts):.4f} fJ, "
+                  f"at most {group[0]['share']:.2%}")
+        for row in rows[:5]:
+            print(f"{label} {point_name(row['point'])}: stop at {row['stop'] * 1e9:.3f} ns, "
+                  f"{row['stopped'] * 1e15:.4f} fJ against {row['held'] * 1e15:.4f} fJ ({row['share']:.2%})")
+    return 0
 
 
 def cores():
@@ -578,6 +704,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/char", help="folder for run folders and results")
     parser.add_argument("--jobs", type=int, default=cores(), help="ngspice processes at once (default: every core)")
     parser.add_argument("--batch", type=int, default=BATCH_POINTS, help="timing points in one deck")
+    parser.add_argument("--until", type=float, metavar="NS",
+                        help="also hold every point to NS and print the energy that it reads at its stop against "
+                             "that run, writing no results")
     arguments = parser.parse_args(argv)
 
     try:
@@ -599,6 +728,11 @@ def main(argv=None):
     if arguments.jobs < 1 or arguments.batch < 1:
         print("characterise: error: --jobs and --batch must be at least 1", file=sys.stderr)
         return 1
+    if arguments.until is not None:
+        if not arguments.until > 0:
+            print("characterise: error: --until must be a positive time in ns", file=sys.stderr)
+            return 1
+        return print_drift(cells, corners, names, arguments, spice_options)
 
     # drop the last results first, so a failed run leaves none for the Liberty writer
     runs = []

@@ -134,7 +134,8 @@ def point_lines(point, cell, corner):
             level = vdd if value else 0.0
             lines.append(_pwl(pin, [(0, level), (1, level)]))
 
-    # stop as the characteriser does: ramp over, every output on its rail and the supply quiet
+    # Stop once the ramp is over, every output is on its rail and VPWR is quiet. The study reads delays only,
+    # which end before the stop, so it keeps this simpler rule than the characteriser's.
     conditions = [f"when time > {start + ramp:.6g}", f"when vvpwr#branch > {-characterise.QUIET:.6g}",
                   f"when vvpwr#branch < {characterise.QUIET:.6g}"]
     for output, level in characterise.settled_levels(point, cell, vdd).items():

@@ -191,20 +191,20 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 | A to COUT | `!B&CIN` | fall | 0.07 | 4.00 | 64.8 | 55.7 |
 | A to COUT | `!B&CIN` | rise | 0.35 | 25.0 | 83.9 | 68.4 |
 | A to COUT | `!B&CIN` | fall | 0.35 | 25.0 | 64.8 | 55.8 |
-| A to COUT | `B&!CIN` | rise | 0.07 | 4.00 | 51.3 | 41.3 |
+| A to COUT | `B&!CIN` | rise | 0.07 | 4.00 | 51.4 | 41.3 |
 | A to COUT | `B&!CIN` | fall | 0.07 | 4.00 | 102 | 84.8 |
 | A to COUT | `B&!CIN` | rise | 0.35 | 25.0 | 51.2 | 41.3 |
 | A to COUT | `B&!CIN` | fall | 0.35 | 25.0 | 102 | 84.4 |
-| B to COUT | `!A&CIN` | rise | 0.07 | 4.00 | 80.3 | 65.3 |
+| B to COUT | `!A&CIN` | rise | 0.07 | 4.00 | 80.4 | 65.3 |
 | B to COUT | `!A&CIN` | fall | 0.07 | 4.00 | 64.5 | 54.8 |
-| B to COUT | `!A&CIN` | rise | 0.35 | 25.0 | 83.2 | 65.8 |
-| B to COUT | `!A&CIN` | fall | 0.35 | 25.0 | 64.5 | 54.8 |
+| B to COUT | `!A&CIN` | rise | 0.35 | 25.0 | 83.3 | 65.8 |
+| B to COUT | `!A&CIN` | fall | 0.35 | 25.0 | 64.5 | 54.9 |
 | B to COUT | `A&!CIN` | rise | 0.07 | 4.00 | 48.7 | 39.2 |
 | B to COUT | `A&!CIN` | fall | 0.07 | 4.00 | 85.8 | 69.2 |
 | B to COUT | `A&!CIN` | rise | 0.35 | 25.0 | 48.6 | 39.2 |
 | B to COUT | `A&!CIN` | fall | 0.35 | 25.0 | 86.1 | 69.3 |
 | CIN to COUT | `!A&B` | rise | 0.07 | 4.00 | 28.6 | 23.2 |
-| CIN to COUT | `!A&B` | fall | 0.07 | 4.00 | 35.1 | 28.3 |
+| CIN to COUT | `!A&B` | fall | 0.07 | 4.00 | 35.2 | 28.4 |
 | CIN to COUT | `!A&B` | rise | 0.35 | 25.0 | 28.5 | 23.2 |
 | CIN to COUT | `!A&B` | fall | 0.35 | 25.0 | 35.2 | 28.5 |
 | CIN to COUT | `A&!B` | rise | 0.07 | 4.00 | 28.1 | 22.8 |
@@ -223,7 +223,7 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 | A to SUM | `B&!CIN` | fall | 0.07 | 4.00 | 53.0 | 42.6 |
 | A to SUM | `B&!CIN` | rise | 0.35 | 25.0 | 101 | 83.8 |
 | A to SUM | `B&!CIN` | fall | 0.35 | 25.0 | 52.7 | 42.5 |
-| A to SUM | `B&CIN` | rise | 0.07 | 4.00 | 41.7 | 33.5 |
+| A to SUM | `B&CIN` | rise | 0.07 | 4.00 | 41.8 | 33.6 |
 | A to SUM | `B&CIN` | fall | 0.07 | 4.00 | 113 | 93.1 |
 | A to SUM | `B&CIN` | rise | 0.35 | 25.0 | 41.6 | 33.6 |
 | A to SUM | `B&CIN` | fall | 0.35 | 25.0 | 113 | 93.2 |
@@ -231,19 +231,19 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 | B to SUM | `!A&!CIN` | fall | 0.07 | 4.00 | 49.1 | 41.2 |
 | B to SUM | `!A&!CIN` | rise | 0.35 | 25.0 | 72.8 | 57.6 |
 | B to SUM | `!A&!CIN` | fall | 0.35 | 25.0 | 49.1 | 41.3 |
-| B to SUM | `!A&CIN` | rise | 0.07 | 4.00 | 62.7 | 53.3 |
-| B to SUM | `!A&CIN` | fall | 0.07 | 4.00 | 82.1 | 66.7 |
+| B to SUM | `!A&CIN` | rise | 0.07 | 4.00 | 62.7 | 53.4 |
+| B to SUM | `!A&CIN` | fall | 0.07 | 4.00 | 82.2 | 66.7 |
 | B to SUM | `!A&CIN` | rise | 0.35 | 25.0 | 62.5 | 53.2 |
 | B to SUM | `!A&CIN` | fall | 0.35 | 25.0 | 85.2 | 67.3 |
 | B to SUM | `A&!CIN` | rise | 0.07 | 4.00 | 84.3 | 68.0 |
-| B to SUM | `A&!CIN` | fall | 0.07 | 4.00 | 50.3 | 40.4 |
+| B to SUM | `A&!CIN` | fall | 0.07 | 4.00 | 50.3 | 40.5 |
 | B to SUM | `A&!CIN` | rise | 0.35 | 25.0 | 84.6 | 68.1 |
-| B to SUM | `A&!CIN` | fall | 0.35 | 25.0 | 50.1 | 40.4 |
-| B to SUM | `A&CIN` | rise | 0.07 | 4.00 | 39.5 | 31.8 |
+| B to SUM | `A&!CIN` | fall | 0.35 | 25.0 | 50.2 | 40.4 |
+| B to SUM | `A&CIN` | rise | 0.07 | 4.00 | 39.6 | 31.8 |
 | B to SUM | `A&CIN` | fall | 0.07 | 4.00 | 76.7 | 61.6 |
 | B to SUM | `A&CIN` | rise | 0.35 | 25.0 | 39.4 | 31.9 |
 | B to SUM | `A&CIN` | fall | 0.35 | 25.0 | 77.0 | 61.7 |
-| CIN to SUM | `!A&!B` | rise | 0.07 | 4.00 | 16.2 | 13.3 |
+| CIN to SUM | `!A&!B` | rise | 0.07 | 4.00 | 16.3 | 13.4 |
 | CIN to SUM | `!A&!B` | fall | 0.07 | 4.00 | 19.9 | 16.3 |
 | CIN to SUM | `!A&!B` | rise | 0.35 | 25.0 | 16.4 | 13.5 |
 | CIN to SUM | `!A&!B` | fall | 0.35 | 25.0 | 20.0 | 16.4 |
@@ -270,7 +270,7 @@ Leakage is given for every input state, and the mean over the states is the Libe
 | `!A&!B&CIN` | 13.3 | 35.4 |
 | `!A&B&!CIN` | 16.1 | 38.4 |
 | `!A&B&CIN` | 18.7 | 39.7 |
-| `A&!B&!CIN` | 21.2 | 38.0 |
+| `A&!B&!CIN` | 21.2 | 38.1 |
 | `A&!B&CIN` | 23.6 | 38.1 |
 | `A&B&!CIN` | 10.8 | 35.2 |
 | `A&B&CIN` | 13.3 | 33.9 |

@@ -64,9 +64,9 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 | Arc | Edge | Input transition (ns) | Load (fF) | Energy at tt_025C_1v80 (fJ) | Energy at ss_100C_1v60 (fJ) |
 |---|---|---|---|---|---|
 | A to Y | rise | 0.07 | 4.00 | 5.56 | 4.57 |
-| A to Y | fall | 0.07 | 4.00 | -0.564 | -0.260 |
+| A to Y | fall | 0.07 | 4.00 | -0.562 | -0.258 |
 | A to Y | rise | 0.35 | 25.0 | 5.63 | 4.59 |
-| A to Y | fall | 0.35 | 25.0 | -0.502 | -0.238 |
+| A to Y | fall | 0.35 | 25.0 | -0.499 | -0.236 |
 
 ## Leakage
 

@@ -102,18 +102,18 @@ Internal energy is the energy drawn from VPWR and VPB in one output edge, less t
 | A to X | `!B` | fall | 0.07 | 4.00 | 26.3 | 22.1 |
 | A to X | `!B` | rise | 0.35 | 25.0 | 37.7 | 28.7 |
 | A to X | `!B` | fall | 0.35 | 25.0 | 26.0 | 21.5 |
-| A to X | `B` | rise | 0.07 | 4.00 | 42.9 | 35.6 |
+| A to X | `B` | rise | 0.07 | 4.00 | 43.0 | 35.6 |
 | A to X | `B` | fall | 0.07 | 4.00 | 24.9 | 19.9 |
 | A to X | `B` | rise | 0.35 | 25.0 | 43.5 | 35.7 |
 | A to X | `B` | fall | 0.35 | 25.0 | 24.5 | 19.8 |
 | B to X | `!A` | rise | 0.07 | 4.00 | 34.1 | 28.6 |
-| B to X | `!A` | fall | 0.07 | 4.00 | 25.5 | 21.4 |
+| B to X | `!A` | fall | 0.07 | 4.00 | 25.6 | 21.4 |
 | B to X | `!A` | rise | 0.35 | 25.0 | 38.0 | 29.5 |
 | B to X | `!A` | fall | 0.35 | 25.0 | 25.3 | 20.8 |
 | B to X | `A` | rise | 0.07 | 4.00 | 40.2 | 32.7 |
 | B to X | `A` | fall | 0.07 | 4.00 | 23.6 | 19.1 |
 | B to X | `A` | rise | 0.35 | 25.0 | 40.8 | 32.7 |
-| B to X | `A` | fall | 0.35 | 25.0 | 23.3 | 18.8 |
+| B to X | `A` | fall | 0.35 | 25.0 | 23.3 | 18.9 |
 
 ## Leakage
 
