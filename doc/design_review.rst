@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, and U1 to U5 from the review of its third revision. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, U1 to U5 from the review of its third revision, and V2 from the review of its fourth revision. W1 to W9 come from a review of three landings that ran the generator on netlists kept outside the project and repeated the Liberty figures on a second bench. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -138,4 +138,64 @@ This table follows each finding of the review of the library plan to its fix and
      - medium
      - The block's bench (``block/valley_block_tb.v``, ``make block-bench``) applies all 512 vectors of A, B and CIN to the block netlist with the cells' Verilog models and compares SUM and COUT with addition, the overflow flag V with (A3 == B3) && (S3 != A3), and COUT_N with the complement of COUT.
      - ``tests/test_block_bench.py`` applies ``tests/faults/block_overflow_c2_c3.patch`` (XOR2_1 fed C2 and C3) and ``tests/faults/block_sum_bits_swapped.patch`` (two SUM bits swapped) to a copy of the netlist, and the bench must fail on each, with exactly the mismatches that a carry model in the test predicts (192 and 256 vectors). ``make check`` runs the bench on the committed netlist.
+     - built
+   * - V2
+     - A longer-window energy check can never pass on a weakly held node. In XOR2_1's state A = 0, B = 1 module I's pull-up node is passed low by a p device and creeps for hundreds of nanoseconds, drawing a tail mostly through VPB that adds 0.1 to 0.2 fJ for every tenfold time, while the run stopped on the VPWR current alone.
+     - high
+     - Every run stops only once each of VPWR, VPB, VGND and VNB carries less than 0.1 uA, read through a low-pass filter that cancels the trapezoidal method's alternating part, and the outputs are within 0.2% of their rails. Internal energy is the supply charge up to the stop less the leakage of the state after the edge over the run, and the later drift counts as leakage. The README states the definition, the quiet limit and the drift of XOR2_1 up to 30 ns (``python -m valley.characterise XOR2_1 --until 30``): at most 0.251 fJ, 0.73% and 0.86% of the larger of the energy and half the toggle energy at the two corners.
+     - ``test_a_tighter_stop_agrees`` in ``tests/test_characterise.py`` compares one point per arc of INV_1, XOR2_1 and FA_1 at both corners, the weakly held state of XOR2_1 included, with a run whose settling band and quiet limit are ten times tighter, within the step bound. ``test_stop_at_first_crossing_is_caught_by_a_tighter_stop`` applies ``tests/faults/char_stops_at_first_crossing.patch`` to a copy, and the comparison fails. ``test_energy_takes_the_leakage_of_the_state_after_the_edge`` checks the definition in both orders of leakage, and ``test_drift_agrees_with_the_supply_current_summed_after_the_stop`` checks the drift against a second sum. Three energies of FA_1's CIN to SUM arc miss the bound by 0.61 to 0.96% and stand as expected failures and in ``signoff/pending`` (figure:FA_1:energy_stop).
+     - built, three listed misses
+   * - W1
+     - A latch with one more gate on its storage node whose output floats (a NAND2 missing its p device on the clock) or fights (an extra n device on the inverted clock) only while the latch holds one level was accepted by the netlist stage, and stopped only at the router.
+     - high
+     - The switch-level evaluation keeps every state that the feedback holds and checks every net in it. A net that floats or fights under the levels assumed so far is assumed too, at each level, without being required to hold it, so that the nets it drives settle. A held storage node that a strong device fights strongly is a held state too. The message names the net, the input state and the level that the feedback holds.
+     - ``tests/test_switch.py`` refuses ``SWITCH_HELD_FLOAT``, ``SWITCH_HELD_FIGHT``, ``SWITCH_STORE_FIGHT`` and ``SWITCH_HELD_FLOAT_LOOP`` of ``tests/cases/`` (each accepted before the repair), checks that each fault shows only at its held level, and keeps the kit's latches and flip-flops accepted. A run over the 430 cells of the kit's hd netlist with up to seven inputs gave the same verdict before and after. ``SWITCH_WEAK_STORE_FIGHT``, a weakly held node fought strongly, is still accepted and stands as an expected failure.
+     - built, one listed miss
+   * - W2
+     - A parameter given twice on one device line (``w=0.52 l=0.15 w=0.64``) was read as its first value, while ngspice takes the last.
+     - medium
+     - The reader refuses a repeated parameter in any case, naming the device, the line and both values.
+     - ``test_parameter_twice`` and ``test_parameter_twice_case`` in ``tests/test_netlist.py`` (``tests/cases/READ_PARAM_TWICE.spice``).
+     - built
+   * - W3
+     - A single-finger width off the 0.005 um grid (``w=0.4213``) was built as 0.42 um without a word.
+     - medium
+     - The reader refuses a width off the grid, whole or folded, and names the widths on the grid either side.
+     - ``test_width_off_grid``, ``test_width_off_grid_case`` and ``test_width_off_grid_built_directly`` in ``tests/test_netlist.py``, and ``test_finger_count_off_grid`` in ``tests/test_fold.py``.
+     - built
+   * - W4
+     - A second ``.subckt`` of the same name replaced the first without a word.
+     - medium
+     - The reader refuses it, in any mix of case, naming both lines.
+     - ``test_subcircuit_twice`` and ``test_subcircuit_twice_case`` in ``tests/test_netlist.py``.
+     - built
+   * - W5
+     - An instance of another subcircuit was refused as "expected d g s b model" or "unknown model", a ``;`` comment at the end of a line gave the same message, and the subcircuit name was looked up with regard to case although the README says case is ignored.
+     - low
+     - An instance is refused with a message that hierarchy is not read. Comments are cut as ngspice-45 cuts them, at ``;`` anywhere and at ``$`` at the start of a line or after a blank. The subcircuit is found in any case.
+     - ``test_instance_refused``, ``test_instance_in_file_case``, ``test_instance_outside_case``, ``test_comments_cut_as_ngspice_does_case``, ``test_comment_after_device``, ``test_dollar_inside_a_word`` and ``test_subcircuit_found_in_any_case`` in ``tests/test_netlist.py``.
+     - built
+   * - W6
+     - The folder split 0.845 um into fingers of 0.42 and 0.425 um, and wider devices into fingers up to seven grid steps apart, while the README said fingers are equal.
+     - low
+     - The fingers are equal where the grid allows and otherwise differ by one grid step, the wider ones last, and the README says so. No library cell or layout case changed.
+     - ``test_split_rule_over_every_width`` (every drawable width in both rows), ``test_unequal_fingers_case`` (``tests/cases/READ_FOLD_UNEQUAL.spice``) and ``test_fingers`` in ``tests/test_fold.py``.
+     - built
+   * - W7
+     - No test covered the cut budget's rule that a net crossing the contact row on met1 counts twice, and ``test_cut_budget`` worked out its expected demand with a copy of the code's own span loop. A new test then found that a net ending at a shared contact in a boundary's middle was counted there too, at some pitches, because the middle was not snapped to the grid as the contact is.
+     - medium
+     - The boundary's middle is snapped to the grid. The tests give their expected demand as numbers worked out from the column order. No library cell or layout case changed.
+     - ``test_cut_budget_counts_a_met1_crossing_twice`` (fails with the 2 changed to 1), ``test_cut_budget_of_a_net_that_ends_in_the_boundary`` and ``test_cut_budget`` in ``tests/test_place.py``.
+     - built
+   * - W8
+     - A cell that cannot route took 50 to 300 s to fail, against about 5 s for a success.
+     - medium
+     - Every routing attempt of a cell draws its passes from one budget of 500 router passes (FA_1 needs 463), which ``--passes`` raises, and a failed build prints its time.
+     - ``tests/test_route_budget.py`` stops a cell that never routes at exactly its budget, counted by passes and not seconds, and routes INV_1 and CASE_NAND2 at exactly their count and not one fewer. A failure still takes 110 to 180 s for a 28- or 32-transistor netlist, which stands in ``signoff/pending`` (figure:cells:failure_time).
+     - built, figure open
+   * - W9
+     - The pending row figure:cases:first_placement named six cases but left out CASE_NOR2_2 (fourth placement) and CASE_XOR2_AOI (ninth).
+     - low
+     - The row gives the placement at which every library cell and layout case routes, counted on 2026-12-20 by wrapping the router in a run of the build's placement loop, which also corrected CASE_AOI22 (seventh) and CASE_SUM (eighth).
+     - The count was made once, outside the tests; the row is text.
      - built

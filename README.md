@@ -47,7 +47,7 @@ The datasheet of each cell, with its timing, energy and leakage at both corners,
 
 Rows are mirrored about the rails, and any two cells abut in any order and flip. The numbers above are given once, in `valley/tech.py`, which also holds the rule table with each rule's name from the kit's decks.
 
-A device wider than its row is folded into equal fingers of at least 0.42 um, so only these widths can be drawn. `valley/tech.py` publishes them (`drawable`), the folder splits by the same function, and the netlist stage refuses any other width, naming the nearest drawable widths. For example, an inverter with a 0.64 um n device stops with "the nearest drawable widths are 0.52 and 0.84 um".
+Every width must be on the 0.005 um grid, whole or folded, and the reader refuses any other, naming the widths on the grid either side (0.42 and 0.425 um for 0.4213 um). A device wider than its row is folded into the fewest fingers of at least 0.42 um that its row can hold, so only these widths can be drawn. The fingers are equal where the grid allows, and otherwise differ by one grid step, with the wider ones last: 0.845 um is folded as 0.42 and 0.425 um, and a 1.6 um p device as 0.53, 0.535 and 0.535 um. `valley/tech.py` publishes the drawable widths (`drawable`), the folder splits by the same function, and the netlist stage refuses any other width, naming the nearest drawable widths. For example, an inverter with a 0.64 um n device stops with "the nearest drawable widths are 0.52 and 0.84 um".
 
 | Fingers | nfet_01v8 W (um) | pfet_01v8_hvt W (um) |
 | --- | --- | --- |
@@ -73,7 +73,7 @@ To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, V
 
     .venv/bin/python -m valley.build MYCELL --cells-dir mycells --role logic --out build
 
-A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, and nothing is written for that cell. The reasons are named as follows:
+A netlist that cannot be laid out stops with one line that starts with `valley: error:` and names the cell, then a line with the time that the cell took (such as `MYCELL: failed, 0.02 s`), and nothing is written for that cell. The reasons are named as follows:
 
 | Fault | Named by |
 | --- | --- |
@@ -81,17 +81,21 @@ A netlist that cannot be laid out stops with one line that starts with `valley: 
 | an unknown model, a width under the minimum, or a width or length under 0.001 um (a value in metres, since widths and lengths are given in um) | device |
 | a width that the rows cannot draw, whole or in up to eight fingers (see Template) | device, with the nearest drawable widths below and above |
 | a device named twice, in any mix of upper and lower case | its name and both lines |
+| a parameter given twice on one device line (ngspice takes the last) | device and both values |
+| a width off the 0.005 um grid | device, with the widths on the grid either side |
+| a subcircuit defined twice, in any mix of upper and lower case (ngspice keeps the first) | its name and both lines |
+| an instance of a subcircuit, since hierarchy is not read | the instance and the subcircuit |
 | a device whose source and drain are one net | device and net |
 | a gate net that no port, supply, source or drain drives | net and one device |
-| a cell that the router cannot finish | its unrouted nets |
+| a cell that the router cannot finish | its unrouted nets, and the placements and router passes tried |
 
-The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um. SPICE ignores case, and so does the reader. A net that is a port takes the spelling of the `.subckt` line, the supplies are VPWR, VGND, VPB and VNB in any case, and any other net takes its first spelling in the file.
+The reader takes sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt from W = 0.42 um, and sky130_fd_pr__special_nfet_01v8 from 0.36 um up to 0.42 um, all with L = 0.15 um. SPICE ignores case, and so does the reader. It finds a subcircuit by its name in any case, and the cell takes the name as written on its `.subckt` line. A comment starts at a `;` anywhere on a line, or at a `$` at the start of a line or after a blank, as ngspice reads them. A net that is a port takes the spelling of the `.subckt` line, the supplies are VPWR, VGND, VPB and VNB in any case, and any other net takes its first spelling in the file.
 
 The netlist must follow the library's convention: an input pin drives gates only, and an output is driven by a static stage whose source and drain paths end at VPWR or VGND. A cell that breaks it is refused with the pin and the device named. For a library cell the pins' directions come from `cells/library.toml`. For a cell of your own, a port is taken as an output where a static stage drives it (a path through devices to VPWR or VGND whose inner nets are neither ports nor gates), and every other port is taken as an input. For example, `python -m valley.build XOR2_BARE --cells-dir tests/cases --role logic` prints
 
     valley: error: XOR2_BARE: input pin A is on the source or drain of device XP1; input pins drive gates only (a port that no static stage drives is taken as an input)
 
-The netlist stage then evaluates every input state at switch level. A device conducts when its gate is at the level that turns it on. A one that reaches a net only through an n device, or a zero only through a p device, is weak, and feedback is iterated until no level changes. Where a gate net still has no level, as in a latch that holds its state, each level is assumed in turn and kept where the net's own drivers hold it. Every net that drives a gate or a port must settle to a strong level in every state, so a lone pass device is accepted only where a restoring device completes its level (XP3 and XN3 in XOR2_1). The first net that fails is named with the input state and a device:
+The netlist stage then evaluates every input state at switch level. A device conducts when its gate is at the level that turns it on. A one that reaches a net only through an n device, or a zero only through a p device, is weak, and feedback is iterated until no level changes. Where a gate net still has no level, as in a latch that holds its state, each level is assumed in turn and kept where the net's own drivers hold it. Every net that drives a gate or a port must settle to a strong level in every state, so a lone pass device is accepted only where a restoring device completes its level (XP3 and XN3 in XOR2_1). The same holds in every state that the feedback can hold. A net that floats or fights only while a latch holds one level is refused, and the message names the level that the feedback holds, for example `FLOATS: net Y floats when D=0 G=0 while the feedback holds M=1` for a gate on the storage node whose p device on G is missing (`tests/cases/SWITCH_HELD_FLOAT.spice`). A net that floats or fights under the levels assumed so far is itself assumed at each level, so that the nets it drives settle, and the state counts as held if the feedback holds its assumed levels either without that net or through it. The first net that fails is named with the input state and a device:
 
 | Message | Meaning |
 | --- | --- |
@@ -102,22 +106,24 @@ The netlist stage then evaluates every input state at switch level. A device con
 
 A cell with more than 12 inputs is refused, because the check evaluates every input state.
 
+One held-state fault is not found. A storage node that is held at one level only weakly (through a lone n device in the loop) while a strong device pulls it to the other level is not taken as a held state, because a pass network can bring an assumed level weakly back to a net that a static stage drives, as in XOR2_1, so the cell is accepted. `tests/cases/SWITCH_WEAK_STORE_FIGHT.spice` is that case, and `tests/test_switch.py` lists it as an expected failure. The same latch with a full transmission gate in its loop is refused (`SWITCH_STORE_FIGHT`).
+
 The layout is made in stages, each a module of the package:
 
 | Stage | Module | What it does |
 | --- | --- | --- |
 | netlist | valley/netlist.py, switch.py | reads the subcircuit, checks the convention and evaluates every input state at switch level |
 | graph | valley/graph.py | one networkx multigraph for each of the p and n networks, with static stages, pass devices and transmission gates marked |
-| fold | valley/fold.py | splits a device wider than its row into equal fingers, up to eight, a series stack as a whole, never cutting an nfet_01v8 finger under 0.42 um |
+| fold | valley/fold.py | splits a device wider than its row into up to eight fingers that differ by at most one grid step, a series stack as a whole, never cutting an nfet_01v8 finger under 0.42 um |
 | place | valley/place.py | a beam search over gate columns, each with one gate net, that shares diffusion wherever the nets allow and breaks it elsewhere, then a cut budget at every boundary between columns |
-| route | valley/route.py | a grid router on li1 and met1 with negotiated congestion, at most 60 passes, that also chooses where each poly contact sits in the contact row |
+| route | valley/route.py | a grid router on li1 and met1 with negotiated congestion, at most 60 passes an attempt and 10 more in a second net order, drawn from the cell's budget of passes, that also chooses where each poly contact sits in the contact row |
 | draw, check, write | valley/draw.py, check.py, write.py | kit layers, the invariants, GDS, .mag and LEF |
 
 Where two devices of different widths share a diffusion, their gates are at least 0.475 um apart (L, poly.4 and poly.7), and the wider diffusion stops 0.075 um from the narrower device's gate. Neighbouring gate columns of one net are joined by a poly strap in the contact row and take one poly contact.
 
 Poly contacts 0.48 um apart leave no li1 path across the contact row, so a net whose n and p contacts share no column crosses it on met1, or on li1 where its boundary is opened. The placer works out a cut budget for each placement. At every boundary between gate columns it counts by x the nets that must pass, against the five met1 tracks and the one li1 track above the poly contacts, and a net that must cross the contact row on met1 counts twice. Each such net gets one boundary opened beside one of its contacts, where the two poly contacts are kept 0.68 um apart so that li1 passes, and every placement is offered with and without its openings. The candidates are ranked by sites, then by boundaries over budget, then by the nets summed over every boundary.
 
-Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25, 0.45 and 0.6 um added to every gate pitch and routes the two best at each. Then it places the cell with a search that also charges 0.05 um for every column that a net stays open at its frontier, which keeps the nets of one stage together, and widens that placement where the router fails. After each failed attempt, every gate boundary that holds a clash (or a notch that cannot be filled) has its least pitch raised by 0.15 um above the contacted pitch, for at most 12 rounds. A boundary that the rows already hold wider, as at a diffusion break, moves only once its raise passes that surplus. Last the build gives the best placement one and two spare sites, and gives up with the unrouted nets of its first attempt named, so a cell that cannot route is refused after at most 26 routing attempts. The placer counts a private series net that a placement breaks, with contacts at both ends, in the wiring that it ranks by and in the cut budget, like any other net.
+Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25, 0.45 and 0.6 um added to every gate pitch and routes the two best at each. Then it places the cell with a search that also charges 0.05 um for every column that a net stays open at its frontier, which keeps the nets of one stage together, and widens that placement where the router fails. After each failed attempt, every gate boundary that holds a clash (or a notch that cannot be filled) has its least pitch raised by 0.15 um above the contacted pitch, for at most 12 rounds. A boundary that the rows already hold wider, as at a diffusion break, moves only once its raise passes that surplus. Last the build gives the best placement one and two spare sites. Every attempt draws its router passes, those of the second order included, from one budget for the cell, and the build stops when the budget runs out, even within an attempt. The budget is 500 passes by default, because FA_1 needs 463, the most of the library cells and layout cases (`python -m valley.build FA_1 --passes 463` routes it and `--passes 462` refuses it, runs of 2026-12-20). You can give a larger cell more passes with `--passes N`, a count of at least 1. The build then gives up with the unrouted nets of its first attempt named and the count of placements and passes tried, so a cell that cannot route is refused after at most 26 routing attempts and the passes of its budget. Two netlists of `tests/cases/` that need more than 500 passes, a mirror full adder (BUDGET_MIRROR_FA) and a scan flip-flop (BUDGET_SCAN_DFF), were refused after 113.6 and 143.6 s, and routed with `--passes 800` at 30 and 44 sites in 168.6 and 147.3 s (runs of 2026-12-20). Where every pass was spent, the line ends with a hint, as in `16 placements and 462 of 462 router passes tried; give more with --passes` for FA_1 at 462 passes. The budget counts passes and not seconds, and the same netlist stops at the same point however busy the machine is. The placer counts a private series net that a placement breaks, with contacts at both ends, in the wiring that it ranks by and in the cut budget, like any other net.
 
 The router applies every spacing rule within a net as well as between nets: licon.2 between any two poly contacts, ct.2 between any two mcons, poly.2 between poly contacts that do not merge, the li1 and met1 notches that a fill must close, and the net's own pin landing, which no met1 of the cell may come near. A pin's landing is an mcon and met1 pad on a met1 track over the pin's li1 track, with room on that met1 track to run on to the next li1 track east or west, since OpenROAD takes a landing only where met1 can leave it along the track. Once no net clashes, the router tries the nets again in the other order for ten passes and keeps the shorter wiring, then routes each net once more alone and keeps any shorter tree.
 
@@ -176,11 +182,30 @@ The whole library uses one index grid and one set of thresholds, which the Liber
 | Transition thresholds | 20% and 80% of the supply, with a straight input ramp |
 | Max transition | 1.5 ns |
 
-For every arc, edge and grid point, `valley.characterise` runs a transient and measures the delay, the output transition and the energy drawn from VPWR and VPB. Where other inputs can hold more than one state that lets the arc switch, every such state is run, and the table takes the slowest one at each point, with its transition. The internal energy is the supplied energy less the leakage over the same time and, on a rising output, less the charge that the supply put on the load times the supply voltage, so a falling edge can give a small negative figure. Each supply's charge is integrated by ngspice itself, as a current-controlled source that copies the supply's current into a 1 pF capacitor beside the cell, because a sum of trapezoids over the saved points misses charge where ngspice drops to a first-order step at a breakpoint. At one point of INV_1 the two agree within 0.2% (`tests/test_characterise.py`). The pin capacitance is the charge that an input takes over its swing, at an input transition of 0.15 ns and the smallest load. The leakage of each input state is the sum of voltage times current over VPWR, VPB and every input pin, from an operating point. An output's max capacitance is the load at which its slowest transition reaches 1.5 ns, read from its tables.
+For every arc, edge and grid point, `valley.characterise` runs a transient and measures the delay, the output transition and the energy drawn from VPWR and VPB. Where other inputs can hold more than one state that lets the arc switch, every such state is run, and the table takes the slowest one at each point, with its transition. The internal energy is the charge that VPWR and VPB supply up to the end of the run times the supply voltage, less the supply leakage of the input state after the edge (from its operating point) times the length of the run and, on a rising output, less the charge that the supply put on the load times the supply voltage, so a falling edge can give a small negative figure. Whatever the cell draws after its run has ended counts as the leakage of that state (see Runs). Each supply's charge is integrated by ngspice itself, as a current-controlled source that copies the supply's current into a 1 pF capacitor beside the cell, because a sum of trapezoids over the saved points misses charge where ngspice drops to a first-order step at a breakpoint. At one point of INV_1 the two agree within 0.2% (`tests/test_characterise.py`). The pin capacitance is the charge that an input takes over its swing, at an input transition of 0.15 ns and the smallest load. The leakage of each input state is the sum of voltage times current over VPWR, VPB and every input pin, from an operating point. An output's max capacitance is the load at which its slowest transition reaches 1.5 ns, read from its tables.
 
 ### Runs
 
-The largest time step of a transient is a fiftieth of the time scale of its output edge, which is 20 ps plus a quarter of 20 kOhm times the load plus a fiftieth of the input ramp, and never less than 1.5 ps. The corners of the input ramp are breakpoints, where ngspice shortens its own step. A run ends (ngspice `stop when`) once three things hold: the input ramp is over, every output is within 0.2% of the supply from its rail, and the cell draws less than 0.1 uA from VPWR. The last condition is there because an output can settle while an earlier stage still conducts, as when XNOR of XOR2_1 creeps up from its plateau. The rail margin is tighter than the 2% that timing needs, because the last 2% of INV_1's falling output still draws 0.02 fJ, most of it through the well junction of its p device, which is 0.4% of its toggle energy. A run may last 20,000 of its steps after the ramp. One that reaches that count has not settled, and it stops the cell with an error that names the deck.
+The largest time step of a transient is a fiftieth of the time scale of its output edge, which is 20 ps plus a quarter of 20 kOhm times the load plus a fiftieth of the input ramp, and never less than 1.5 ps. The corners of the input ramp are breakpoints, where ngspice shortens its own step. A run ends (ngspice `stop when`) once three things hold: the input ramp is over, every output is within 0.2% of the supply from its rail, and each of VPWR, VPB, VGND and VNB carries less than 0.1 uA. The last condition is there because an output can settle while an earlier stage still conducts, as when XNOR of XOR2_1 creeps up from its plateau, and because a node that a p device passes low draws its tail through VPB. Each supply's current is read through a low-pass filter with a time constant of ten of the run's largest steps. The trapezoidal method leaves on a supply's current an alternating part, of opposite sign at each step, that does not decay and can hold the current over the limit long after the cell has settled, and the filter cancels it. The rail margin is tighter than the 2% that timing needs, because the last 2% of INV_1's falling output still draws 0.02 fJ, most of it through the well junction of its p device, which is 0.4% of its toggle energy. A run may last 20,000 of its steps after the ramp. One that reaches that count has not settled, and it stops the cell with an error that names the deck.
+
+A node that is held only weakly can drift long after the outputs have settled. In XOR2_1's state A=0 B=1, module I's pull-up node is passed low by a p device and creeps for hundreds of nanoseconds, and its tail, mostly through VPB, keeps adding energy long after the stop. The energy of a point is therefore counted up to its stop, and the drift after it counts as the leakage of its state. `python -m valley.characterise XOR2_1 --until 30 --jobs 3` runs every point to its stop and again to 30 ns, and prints how much less energy each reads at its stop, as a share of the larger of its energy at 30 ns and half the arc's rise plus fall energy. Its run on 2026-12-20, with its run folders in a scratch folder given by `--out`, gave the figures below, and every point over 0.5% ends in A=0 B=1.
+
+| Corner | Points over 0.5% | Drift after A=0 B=1 (fJ) | Largest share | Drift after the other states (fJ) |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 52 of 392 | 0.062 to 0.251 | 0.73%, B rising with A low at 0.03 and 0.07 ns | -0.002 to 0.006 |
+| ss_100C_1v60 | 61 of 392 | 0.049 to 0.248 | 0.86%, B rising with A low at 0.07 and 0.15 ns | -0.001 to 0.009 |
+
+At one of these points (A falling with B high, at 0.01 ns and 0.5 fF, tt_025C_1v80), `tests/test_characterise.py` also sums the VPWR and VPB current from the stop to 30 ns over the saved points. In its run of 2026-12-20 (`.venv/bin/python -m pytest -q tests/test_characterise.py`) the sum came to 0.2509 fJ against a drift of 0.2501 fJ.
+
+A run at a tenth of the step ends by the same rule, so it cannot show a run that ends too early. The same test therefore runs the points of the step check (below) once more with a settling band and a quiet limit ten times tighter (0.02% of the supply and 10 nA), and every figure must agree within the step bound. In the same run every figure of INV_1 and XOR2_1 agreed, the points of XOR2_1 that end in A=0 B=1 included. Three energies of FA_1's CIN to SUM arc with A and B low, at 0.15 ns and 10 fF, did not, and they stand in the test as expected failures.
+
+| Corner | CIN | At the stop (fJ) | Tighter stop (fJ) | Share |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | rising | 16.322 | 16.451 | 0.79% |
+| ss_100C_1v60 | rising | 13.447 | 13.576 | 0.96% |
+| ss_100C_1v60 | falling | 16.369 | 16.469 | 0.61% |
+
+As in XOR2_1's state A=0 B=1, the energy of these points keeps growing after the stop, so a tighter limit would move such a miss to a later time rather than remove it, and the limit stays at 0.1 uA. The planted fault `tests/faults/char_stops_at_first_crossing.patch` stops each run at the first step after the ramp at which the output has crossed the delay threshold. On the rising output of XOR2_1's arcs from A (B low) and from B (A low) at 0.75 ns and 0.5 fF at tt_025C_1v80, the patched characteriser reads 45.681 and 45.746 fJ against 46.687 and 47.027 fJ with the tighter stop, and the comparison fails. On the falling output at the same point the output transition cannot be measured, and the cell stops with an error.
 
 The points of one cell and corner are split in order into decks of 49, which is one table, and the decks of every cell and corner run over as many ngspice processes as there are cores (`--jobs`, one thread each), each deck in its own folder `build/char/CORNER/CELL/batchNN/`. The tables do not depend on the split, and `tests/test_characterise.py` characterises INV_1 in decks of 49 and of 10 points and requires identical results. Each deck gives the corner's section of the kit's combined models line by line, with the section's `.include` lines made absolute, rather than `.lib FILE SECTION`. ngspice reads the same files that way in about 0.35 s instead of about 10 s, and `tests/test_ngspice.py` checks that a pair of devices draws the same current both ways. The command prints, for each cell and corner, its points and decks, the wall time, the CPU time of its ngspice processes and the CPU time a point.
 
@@ -198,11 +223,11 @@ The figures below were measured on 2026-12-20 on this project's 8-core machine, 
 | `make check` | 414 s, with characterisation 0.134 s of CPU a point for XOR2_1 at tt_025C_1v80 and 0.186 s at ss_100C_1v60 |
 | XOR2_1 at both corners, two ngspice processes, with the characteriser of commit 279520b | 623 s of CPU |
 | the same with this characteriser, three runs side by side with the one above | 111, 112 and 117 s of CPU (18% of it) |
-| the tenth-step comparison of `tests/test_characterise.py` | about 46 s of CPU for INV_1 and XOR2_1, and 358 s with FA_1 (8 cores, 49 s of wall time) |
+| the tenth-step and tighter-stop comparisons of `tests/test_characterise.py`, INV_1, XOR2_1 and FA_1 | 63 s of CPU for the runs at the step, 212 s at a tenth of it and 66 s with the tighter stop |
 | `.ci/run` on a clean clone of commit 4238d6e held to 2 cores (taskset) | `make check` 500 s, of which the unit tests 109 s, with XOR2_1 at 0.111 and 0.180 s of CPU a point |
 | `.ci/run` on a clean clone of commit 88b155b held to 2 cores (taskset), with FA_1 | `make check` 1,964 s, of which the unit tests 415 s, FA_1's layout 165 s and its characterisation 635 s of wall time (0.283 and 0.406 s of CPU a point); SIGNOFF PASS with faults 3 of 3 in 332 s, and cases 14 of 14 clean |
 
-FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores on 2026-12-20 (`python -m valley.characterise FA_1 --jobs 7`), it took 0.305 s of CPU a point at tt_025C_1v80 and 0.431 s at ss_100C_1v60, 1,304 s of CPU in all, where XOR2_1 took 0.142 and 0.187 s on the same day. INV_1, XOR2_1 and FA_1 together take about 1,440 s of CPU, 12.0 minutes on 2 cores. DFSR_1's 1,500 points a corner at FA_1's rate would add about 9.2 minutes, over the 15 minutes that the plan allows, and this stands in `signoff/pending`.
+FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores on 2026-12-20 (`python -m valley.characterise FA_1 --jobs 7`), it took 0.305 s of CPU a point at tt_025C_1v80 and 0.431 s at ss_100C_1v60, 1,304 s of CPU in all, where XOR2_1 took 0.142 and 0.187 s on the same day. With the stop rule that watches every supply, `make lib JOBS=3` on 2026-12-20 took 0.247 and 0.379 s of CPU a point for FA_1, 0.101 and 0.127 s for XOR2_1 and 0.027 and 0.028 s for INV_1, so the three cells take about 1,200 s of CPU, 10 minutes on 2 cores. DFSR_1's 1,500 points a corner at FA_1's rate would add about 7.8 minutes, over the 15 minutes that the plan allows, and this stands in `signoff/pending`.
 
     make liberty    # extract, characterise and write build/lib/
     make lib        # copy build/lib/*.lib over the committed lib/
@@ -276,7 +301,7 @@ The table gives the run of 2026-12-20. The netlist's least is the width that its
 | CASE_NAND3 | Y = !(A & B & C) | 5 | 5 | nand3_1 (4) | 1: one poly contact row |
 | CASE_AOI21 | Y = !((A1 & A2) \| B1) | 5 | 5 | a21oi_1 (4) | 1: one poly contact row |
 | CASE_OAI21 | Y = !((A1 \| A2) & B1) | 5 | 5 | o21ai_1 (4) | 1: one poly contact row |
-| CASE_AOI22 | Y = !((A1 & A2) \| (B1 & B2)) | 7 | 6 | a22oi_1 (6) | 1: the router settled only on the second placement with 0.25 um added to every gate pitch |
+| CASE_AOI22 | Y = !((A1 & A2) \| (B1 & B2)) | 7 | 6 | a22oi_1 (6) | 1: the router settled only on the first placement with 0.25 um added to every gate pitch |
 | CASE_MUX2 | X = S ? A1 : A0 | 11 | 8 | mux2_1 (9) | 2: the inverted data nets and M cross the contact row, and the router settled only with 0.25 um added to every gate pitch |
 | CASE_LATCH | Q = D while G is high | 14 | 8 | dlxtp_1 (12) | 2: the router settled only with 0.6 um added to every gate pitch and two boundaries opened |
 | CASE_SUM | SUM = H ^ CIN (module II) | 11 | 8 | xor2_1 (7) | 4: routing room, as CASE_MUX2 (three sites over its least) |
@@ -286,7 +311,7 @@ The table gives the run of 2026-12-20. The netlist's least is the width that its
 | CASE_INV_3 | Y = !A, three fingers | 4 | 4 | inv_4 (5) | none |
 | CASE_XOR2_AOI | X = A ^ B as NOR2 and AOI21 | 10 | 6 | xor2_1 (7) | 3: the router settled only with 0.45 um added to every gate pitch (four sites over its least) |
 
-INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. All 14 cases are clean in drc, lvs and abutment. The build times that `make cases` printed range from 0.3 s (CASE_INV_3) to about 14 s (CASE_MUX2 and CASE_LATCH), most of it in placements that do not route.
+INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. All 14 cases are clean in drc, lvs and abutment. The build times that `python -m valley.build` printed for the cases in three runs on 2026-12-20 range from 0.2 s (CASE_INV_3) to about 17 s (CASE_LATCH), most of it in placements that do not route.
 
 ## Repository
 
