@@ -878,6 +878,22 @@ def test_stop_at_first_crossing_fails_where_the_output_crosses_after_the_ramp(ro
     assert "measure  slew  trig(TARG) : out of interval" in str(outcome)
 
 
+def summing(start, stop):
+    """The characteriser's point lines, with each metered supply's current also summed by trapezoids."""
+    plain = characterise.point_lines
+
+    def with_sums(point, cell, corner, step_scale=1.0, stop_scale=1.0, until_s=None):
+        lines = plain(point, cell, corner, step_scale, stop_scale, until_s)
+        end = lines.index("destroy all")
+        sums = []
+        for supply in ("vpwr", "vpb"):
+            sums += [f"meas tran sum_{supply} integ i(v{supply}) from={start} to={stop}",
+                     f'echo "{point.key}.sum_{supply} = $&sum_{supply}"']
+        return lines[:end] + sums + lines[end:]
+
+    return with_sums
+
+
 def test_drift_agrees_with_the_supply_current_summed_after_the_stop(tmp_path, monkeypatch, pdk_root):
     # hold one point that ends in A=0 B=1 to 30 ns, summing VPWR and VPB current from the stop on by trapezoids
     cell = library.load(ROOT / "cells/library.toml")["XOR2_1"]
@@ -893,18 +909,7 @@ def test_drift_agrees_with_the_supply_current_summed_after_the_stop(tmp_path, mo
     leakage_table, measured = stopped.figures(printed)
     stop = measured[point.index]["end"]
 
-    plain = characterise.point_lines
-
-    def with_sums(point, cell, corner, step_scale=1.0, stop_scale=1.0, until_s=None):
-        lines = plain(point, cell, corner, step_scale, stop_scale, until_s)
-        end = lines.index("destroy all")
-        sums = []
-        for supply in ("vpwr", "vpb"):
-            sums += [f"meas tran sum_{supply} integ i(v{supply}) from={stop:.9e} to={until_s:.9e}",
-                     f'echo "{point.key}.sum_{supply} = $&sum_{supply}"']
-        return lines[:end] + sums + lines[end:]
-
-    monkeypatch.setattr(characterise, "point_lines", with_sums)
+    monkeypatch.setattr(characterise, "point_lines", summing(f"{stop:.9e}", f"{30e-9:.9e}"))
     held = characterise.Run(cell, corner, netlist, tmp_path / "held", options, only={point.index}, until_s=30e-9)
     [(_, printed, _)] = list(characterise.run_all([held], 1))
     if isinstance(printed, Exception):
@@ -961,18 +966,7 @@ def test_filtered_supply_current_follows_a_slow_current(tmp_path, monkeypatch, p
 
 def test_charge_meters_agree_with_the_summed_supply_current(tmp_path, monkeypatch, pdk_root):
     # the same run also sums each supply's current over the saved points, by trapezoids
-    plain = characterise.point_lines
-
-    def with_sums(point, cell, corner, step_scale=1.0, stop_scale=1.0, until_s=None):
-        lines = plain(point, cell, corner, step_scale, stop_scale, until_s)
-        end = lines.index("destroy all")
-        sums = []
-        for supply in ("vpwr", "vpb"):
-            sums += [f"meas tran sum_{supply} integ i(v{supply}) from=0 to=$&end",
-                     f'echo "{point.key}.sum_{supply} = $&sum_{supply}"']
-        return lines[:end] + sums + lines[end:]
-
-    monkeypatch.setattr(characterise, "point_lines", with_sums)
+    monkeypatch.setattr(characterise, "point_lines", summing("0", "$&end"))
     cell = library.load(ROOT / "cells/library.toml")["INV_1"]
     only = {point.index for point in characterise.timing_points(cell) if (point.slew, point.load) == (3, 6)}
     run = characterise.Run(cell, CORNER, ROOT / "tests/fixtures/leakage/INV_1.spice", tmp_path,

@@ -582,15 +582,19 @@ def toggles(points, figures):
             for point in points}
 
 
+def _both_runs(points, first, second):
+    for point in points:
+        if point.index not in first or point.index not in second:
+            raise CharacteriseError(f"point {point.key} has no result in both runs")
+
+
 def step_misses(points, coarse, fine):
     """Figures of points run at two steps that differ by more than the step bound, as lines of text.
 
     Delay and transition may differ by STEP_SHARE or STEP_FLOOR_S. Energy may differ by STEP_SHARE of the
     larger of its own size and half the arc's rise plus fall energy at the same point, since one edge of
     a cell can draw almost nothing."""
-    for point in points:
-        if point.index not in coarse or point.index not in fine:
-            raise CharacteriseError(f"point {point.key} has no result in both runs")
+    _both_runs(points, coarse, fine)
     toggle = toggles(points, fine)
     misses = []
     for point in points:
@@ -610,9 +614,7 @@ def drift(points, stopped, held):
 
     The share is the held energy less the stopped one, over the larger of the held energy's size and half
     the arc's rise plus fall energy at the point, as in the step bound; equal shares keep the points' order."""
-    for point in points:
-        if point.index not in stopped or point.index not in held:
-            raise CharacteriseError(f"point {point.key} has no result in both runs")
+    _both_runs(points, stopped, held)
     toggle = toggles(points, held)
     rows = []
     for point in points:
