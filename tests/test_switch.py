@@ -101,6 +101,41 @@ def test_refused(cases, name, inputs, outputs, first):
         switch.check(cell, inputs, outputs)
 
 
+def test_flipflop_accepted(root):
+    cell = read(root / "cells" / "DFSR_1.spice", "DFSR_1")
+    assert messages(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"]) == []
+
+
+def test_keeper_device_missing_is_found_after_the_clock_edge(cases):
+    # XM = 1 is no held state without XMKP2, so only the rise of CLK after XM took 1 finds it
+    name = "SWITCH_DFSR_NO_XMKP2"
+    first = ("FLOATS: net XM floats when CLK=1 D=0 RESET_B=1 SET_B=1 after CLK=0, with its level left only as "
+             "charge (every device on it is off, for example XMIP2)")
+    cell = case(cases, name)
+    evaluator = Evaluator(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])
+    steady = [problem for values in ((0, 0, 1, 1), (1, 0, 1, 1)) for problem in evaluator.evaluate(values)[1]]
+    assert steady == []
+    assert messages(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])[0] == first
+    with pytest.raises(NetlistError, match=re.escape(f"{name}: {first}")):
+        check_convention(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])
+
+
+def test_every_device_of_the_flipflop_is_needed(root, write_cell):
+    # DFSR_1 less any one device is refused, by the steady states or by one input change
+    lines = (root / "cells" / "DFSR_1.spice").read_text().splitlines()
+    devices = [index for index, line in enumerate(lines) if line.startswith("X")]
+    accepted = []
+    for index in devices:
+        path = write_cell("DFSR_1", "\n".join(lines[:index] + lines[index + 1:]) + "\n")
+        cell = read(path, "DFSR_1")
+        try:
+            check_convention(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])
+            accepted.append(lines[index].split()[0])
+        except NetlistError as error:
+            print(lines[index].split()[0], "->", error)
+    assert len(devices) == 32 and accepted == []
+
+
 def test_fight_state_by_state(cases):
     evaluator = Evaluator(case(cases, "SWITCH_FIGHT"), ["A", "B"], ["Y"])
     kinds = {}

@@ -23,9 +23,13 @@ class Finding:
     devices: tuple
     level: int = None
     held: tuple = ()
+    before: tuple = ()
 
     @property
     def when(self):
+        if self.before:
+            pin, level = self.before
+            return f"{_when(self.state)} after {pin}={level}, with its level left only as charge"
         if not self.held:
             return _when(self.state)
         levels = " ".join(f"{net}={level}" for net, level in self.held)
@@ -134,11 +138,47 @@ class Evaluator:
         self.limit = len(nets) + 2
 
     def findings(self):
-        """Every finding, state by state, in the order that check reports them."""
+        """Every finding, state by state, in the order that check reports them, then the nets that float
+        after one input changes."""
         found = []
+        leaves = {}
         for values in product((0, 1), repeat=len(self.inputs)):
-            found.extend(self.evaluate(values)[1])
-        return found
+            leaves[values], problems = self.evaluate(values)
+            found.extend(problems)
+        if found:
+            return found
+        for values, stable in leaves.items():
+            for levels in stable:
+                for index, pin in enumerate(self.inputs):
+                    after = values[:index] + (1 - values[index],) + values[index + 1:]
+                    found.extend(self.transition(levels, after, (pin, values[index])))
+        unique = []
+        for problem in found:
+            if all((problem.net, problem.state) != (seen.net, seen.state) for seen in unique):
+                unique.append(problem)
+        return unique
+
+    def transition(self, levels, values, before):
+        """Nets that keep a level only as charge once one input changes. Start from a stable state of the
+        previous inputs, let every gate net that the new inputs drive take its driven level, and repeat; a
+        gate net or output that no device drives at the end holds its old level on its capacitance alone,
+        which a static cell never relies on."""
+        state = tuple(zip(self.inputs, values))
+        pins = {net: levels[net] for net in self.gates if levels.get(net) is not None}
+        for _ in range(self.limit):
+            settled = self._settle(state, pins)
+            moved = {net: settled.status[net][1] for net in pins
+                     if settled.status[net][0] == "driven" and settled.status[net][1] != pins[net]}
+            if not moved:
+                break
+            pins.update(moved)
+        else:
+            return []
+        problems = []
+        for net in self.checked:
+            if net in pins and settled.status[net][0] == "floats":
+                problems.append(Finding("FLOATS", net, state, (self._device_on(net),), before=before))
+        return problems
 
     def evaluate(self, values):
         """The stable levels of one input state, and what is wrong in it."""
