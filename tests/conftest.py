@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from valley import build, check, draw, fold, graph, netlist
+from valley import build, check, draw, fold, graph, library, netlist
 from valley.build import arrange, layout_cell
 from valley.tech import TEMPLATE
 
@@ -91,10 +91,12 @@ def xor2_1():
 
 @pytest.fixture(scope="session")
 def library_build(tmp_path_factory):
-    # lay out every library cell once, for the tests that read built GDS and LEF
+    # Lay out the block's cells once, for the tests that read built GDS and LEF. DFSR_1 is left out: no test
+    # reads its views, and its layout alone takes over five minutes.
     out = tmp_path_factory.mktemp("library")
-    print(f"laying out the library into {out}")
-    assert build.main(["--out", str(out)]) == 0
+    names = [name for name, cell in library.load(ROOT / "cells" / "library.toml").items() if not cell.sequential]
+    print(f"laying out {' '.join(names)} into {out}")
+    assert build.main([*names, "--out", str(out)]) == 0
     return out
 
 

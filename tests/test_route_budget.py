@@ -295,3 +295,20 @@ def test_a_refused_netlist_prints_the_time(write_cell, inverter, tmp_path):
     assert result.returncode == 1
     assert lines[0].startswith("valley: error: ") and "under the 0.42 um minimum" in lines[0]
     assert re.fullmatch(r"BAD: failed, \d+\.\d\d s", lines[1])
+
+
+def test_the_library_table_sets_a_cell_budget(tmp_path, budgets, passes, capsys):
+    # the table's passes for INV_1, just short of and at what it needs; --passes overrides the table
+    networks = networks_of("cells", "INV_1")
+    build.arrange(networks, "logic", passes=10 ** 6)
+    needed = budgets[-1].spent
+    for count, code in ((needed - 1, 1), (needed, 0)):
+        table = tmp_path / f"library_{count}.toml"
+        table.write_text(f'[INV_1]\nrole = "logic"\nfunction = {{ Y = "!A" }}\npasses = {count}\n')
+        status = build.main(["INV_1", "--library", str(table), "--out", str(tmp_path / f"out_{count}")])
+        print(f"INV_1 with passes = {count} in the table: exit {status}")
+        assert status == code
+    table = tmp_path / f"library_{needed - 1}.toml"
+    assert build.main(["INV_1", "--library", str(table), "--out", str(tmp_path / "override"),
+                       "--passes", str(needed)]) == 0
+    assert f"{needed - 1} of {needed - 1} router passes tried" in capsys.readouterr().err

@@ -21,7 +21,7 @@ WIDER = 2
 # widened by a step at each boundary where the routing clashes, for a fixed count of rounds
 OPEN_COST = 0.05
 WIDEN_STEP = 0.15
-WIDEN_ROUNDS = 12
+WIDEN_ROUNDS = 40
 
 # router passes that all the attempts of one cell draw from, negotiation and second order alike; FA_1
 # needs 463, the most of the library cells and layout cases
@@ -134,8 +134,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("--library", default="cells/library.toml", help="library cell table")
     parser.add_argument("--role", choices=library.ROLES, help="role of a cell outside the library table")
-    parser.add_argument("--passes", type=pass_count, default=PASSES,
-                        help=f"router passes that each cell may spend (default: {PASSES})")
+    parser.add_argument("--passes", type=pass_count,
+                        help=f"router passes that each cell may spend (default: the cell's passes in the library "
+                             f"table, else {PASSES})")
     arguments = parser.parse_args(argv)
 
     try:
@@ -156,8 +157,9 @@ def main(argv=None):
         start = time.perf_counter()
         try:
             known = cells.get(name)
+            passes = arguments.passes or (known.passes if known and known.passes else PASSES)
             layout = build_cell(name, role, source, out, known.inputs if known else None,
-                                known.outputs if known else None, arguments.passes)
+                                known.outputs if known else None, passes)
             refusal = None
         except ERRORS as error:
             refusal = str(error)

@@ -715,10 +715,10 @@ def main(argv=None):
         cells = library.load(arguments.library)
         corners = ngspice.corners(arguments.limits)
         spice_options = ngspice.options(arguments.config)
+        names = library.modelled(cells, arguments.cells, "characterise")
     except (library.LibraryError, ngspice.SpiceError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
-    names = arguments.cells or list(cells)
     unknown = [name for name in names if name not in cells]
     unknown_corners = [name for name in arguments.corner or [] if name not in corners]
     if unknown or unknown_corners:

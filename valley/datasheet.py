@@ -614,7 +614,7 @@ def main(argv=None):
 
     try:
         cells = library.load(arguments.library)
-        names = arguments.cells or list(cells)
+        names = library.modelled(cells, arguments.cells, "datasheet")
         unknown = [name for name in names if name not in cells]
         if unknown:
             raise DatasheetError(f"{arguments.library}: no cell {', '.join(unknown)}")

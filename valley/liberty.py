@@ -441,6 +441,7 @@ def main(argv=None):
     misses = 0
     try:
         cells = library.load(arguments.library)
+        cells = {name: cells[name] for name in library.modelled(cells, None, "liberty")}
         corners = ngspice.corners(arguments.limits)
         areas = {}
         for name in cells:

@@ -127,7 +127,7 @@ def main(argv=None):
     try:
         cells = library.load(arguments.library)
         group = liberty.read(arguments.lib)
-        names = arguments.cells or list(cells)
+        names = library.modelled(cells, arguments.cells, "verilog")
         for name in names:
             if name not in cells:
                 raise VerilogError(f"{name} is not in {arguments.library}")
