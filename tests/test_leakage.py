@@ -766,3 +766,419 @@ def test_driver_gap_in_either_order():
     cell = _totals("cell", [(0, 1e-12), (1, 2e-12)])
     core = _totals("core", [(0, 2e-12), (1, 9e-12)])
     assert leakage.driver_gap(cell, core) == ("A=1", 2e-12, 9e-12)
+
+
+# flip-flop states
+
+DFSR = ROOT / "cells" / "DFSR_1.spice"
+CASES = ROOT / "tests" / "cases"
+DFBBP = "sky130_fd_sc_hd__dfbbp_1"
+HELD = ["CLK=0 D=0 Q=0 SET_B=1 RESET_B=1", "CLK=0 D=0 Q=1 SET_B=1 RESET_B=1", "CLK=0 D=1 Q=0 SET_B=1 RESET_B=1",
+        "CLK=0 D=1 Q=1 SET_B=1 RESET_B=1", "CLK=1 D=0 Q=0 SET_B=1 RESET_B=1", "CLK=1 D=0 Q=1 SET_B=1 RESET_B=1",
+        "CLK=1 D=1 Q=0 SET_B=1 RESET_B=1", "CLK=1 D=1 Q=1 SET_B=1 RESET_B=1"]
+
+
+def _flipflop_state(label, table=None):
+    return next(state for state in leakage.flipflop_states(leakage.flipflop_table(table)) if state.label == label)
+
+
+def test_flipflop_states_of_dfsr_1():
+    states = leakage.flipflop_states(leakage.flipflop_table())
+    print("\n".join(f"{state.label}: Q={state.expected}" for state in states))
+    assert [state.label for state in states if not state.asserted] == HELD
+    asserted = [state for state in states if state.asserted]
+    assert len(asserted) == 12
+    assert asserted[0].label == "CLK=0 D=0 SET_B=0 RESET_B=1"
+    expected = {"SET_B=0 RESET_B=1": 1, "SET_B=1 RESET_B=0": 0, "SET_B=0 RESET_B=0": 0}
+    for state in asserted:
+        assert state.expected == expected[state.label.split(" ", 2)[2]]
+
+    # Q is stored on the rising edge of phase 1 with D at the stored value, then D and CLK move
+    state = _flipflop_state("CLK=0 D=1 Q=0 SET_B=1 RESET_B=1")
+    assert [(phase["CLK"], phase["D"]) for phase in state.phases] == [(0, 0), (1, 0), (1, 1), (0, 1), (0, 1)]
+    assert state.expected == 0
+    assert state.drive == {"CLK": 0, "D": 1, "SET_B": 1, "RESET_B": 1}
+
+    # an asserted state first stores the level that its pins do not force
+    state = _flipflop_state("CLK=1 D=0 SET_B=0 RESET_B=1")
+    assert [phase["D"] for phase in state.phases[:2]] == [0, 0]
+    assert [phase["SET_B"] for phase in state.phases] == [1, 1, 1, 1, 0]
+    assert state.drive == {"CLK": 1, "D": 0, "SET_B": 0, "RESET_B": 1}
+
+
+def test_both_asserted_follows_the_table():
+    for both, level in (("reset", 0), ("set", 1)):
+        table = dict(leakage.FLIPFLOP_DEFAULT, both=both)
+        state = _flipflop_state("CLK=0 D=0 SET_B=0 RESET_B=0", table)
+        assert state.expected == level
+        assert [phase["D"] for phase in state.phases[:2]] == [1 - level] * 2
+
+
+def test_states_of_a_flipflop_without_set_or_reset():
+    reset_only = {"clock": "CLK", "data": "D", "reset": "RESET_B", "output": "Q"}
+    states = leakage.flipflop_states(leakage.flipflop_table(reset_only))
+    assert [state.label for state in states[:2]] == ["CLK=0 D=0 Q=0 RESET_B=1", "CLK=0 D=0 Q=1 RESET_B=1"]
+    assert [state.label for state in states if state.asserted] == [
+        "CLK=0 D=0 RESET_B=0", "CLK=0 D=1 RESET_B=0", "CLK=1 D=0 RESET_B=0", "CLK=1 D=1 RESET_B=0"]
+    plain = leakage.flipflop_table({"clock": "CK", "data": "D", "output": "Q", "set": None, "reset": None})
+    states = leakage.flipflop_states(plain)
+    assert len(states) == 8 and not any(state.asserted for state in states)
+    assert states[0].label == "CK=0 D=0 Q=0"
+
+
+@pytest.mark.parametrize("table, message", [
+    ({**leakage.FLIPFLOP_DEFAULT, "scan": "SE"}, "unknown keys scan"),
+    ({**leakage.FLIPFLOP_DEFAULT, "both": None}, "must say which wins"),
+    ({**leakage.FLIPFLOP_DEFAULT, "both": "race"}, "must say which wins"),
+    ({**leakage.FLIPFLOP_DEFAULT, "data": "CLK"}, "names a pin twice"),
+    ({**leakage.FLIPFLOP_DEFAULT, "clock": None}, "clock = None, which is not a pin name"),
+    ({**leakage.FLIPFLOP_DEFAULT, "reset": "RESET B"}, "reset = 'RESET B', which is not a pin name"),
+    ("CLK D Q", "maps clock"),
+])
+def test_garbled_flipflop_table_fails(table, message):
+    with pytest.raises(leakage.LeakageError, match=re.escape(message)):
+        leakage.flipflop_table(table)
+
+
+def test_kit_cell_takes_its_own_winner():
+    table = leakage.flipflop_table()
+    ports = ["CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"]
+    kit = leakage.cell_table(table, leakage.Subcircuit(DFBBP, Path("kit.spice"), "* kit", ports, []))
+    assert (kit["both"], kit["inverted"]) == ("set", "Q_N")
+    own = leakage.cell_table(table, leakage.Subcircuit("DFSR_1", Path("own.spice"), "* own", ports[:-1], []))
+    assert (own["both"], own["inverted"]) == ("reset", None)
+    assert table["both"] == "reset"
+
+
+# rail check on numbers
+
+VOLTAGES = {"Q": 0.0, "XM": 1.8, "YM": 0.0}
+
+
+@pytest.mark.parametrize("net, value, passes", [
+    ("XM", 1.8 - 0.0899, True), ("XM", 1.8 - 0.0901, False), ("XM", 1.8 + 0.0899, True), ("XM", 1.8 + 0.0901, False),
+    ("YM", 0.0899, True), ("YM", 0.0901, False), ("YM", -0.0899, True), ("YM", -0.0901, False),
+    ("Q", 0.0899, True), ("Q", 0.0901, False), ("Q", 1.8, False),
+])
+def test_rail_band(net, value, passes):
+    voltages = dict(VOLTAGES, **{net: value})
+    faults = leakage.rail_faults(voltages, 1.8, {"Q": 0}, ["XM", "YM"])
+    print(faults)
+    assert (faults == []) is passes
+    if not passes:
+        assert faults[0][0] == net
+        assert f"{net} is at {value:.4f} V, not within 0.090 V of" in faults[0][1]
+
+
+def test_output_checked_against_its_expected_rail():
+    # Q_N at the rail of Q fails, and at the other rail passes
+    voltages = {"Q": 1.6, "Q_N": 1.6}
+    faults = leakage.rail_faults(voltages, 1.6, {"Q": 1, "Q_N": 0}, [])
+    assert faults == [("Q_N", "output Q_N is at 1.6000 V, not within 0.080 V of 0 V")]
+    assert leakage.rail_faults({"Q": 1.6, "Q_N": 0.0}, 1.6, {"Q": 1, "Q_N": 0}, []) == []
+
+
+def test_gate_net_that_changed_rail_fails():
+    ended = {"Q": 0.0, "XM": 0.0, "YM": 0.0}
+    faults = leakage.rail_faults(VOLTAGES, 1.8, {"Q": 0}, ["XM", "YM"], ended)
+    assert faults == [("XM", "gate net XM is at 1.8000 V but ended the writing transient at 0.0000 V, so the state "
+                             "did not hold")]
+    assert leakage.rail_faults(VOLTAGES, 1.8, {"Q": 0}, ["XM", "YM"], dict(VOLTAGES)) == []
+
+
+def test_every_net_off_its_rail_is_named():
+    faults = leakage.rail_faults({"Q": 1.8, "XM": 0.9, "YM": 0.9}, 1.8, {"Q": 0}, ["XM", "YM"])
+    assert leakage._faults(faults) == ("output Q is at 1.8000 V, not within 0.090 V of 0 V (XM and YM also off their "
+                                       "rails)")
+
+
+# held mean and worst on built runs
+
+def _flipflop_run(figures, cell="DFSR_1"):
+    """A flip-flop run built by hand from (label, asserted, total)."""
+    run = _run([], cell=cell)
+    run.kind = leakage.FLIPFLOP
+    run.table = leakage.flipflop_table()
+    for label, asserted, total in figures:
+        # the off nfet carries the whole total from Y to VGND across 1.8 V
+        levels = dict(word.split("=") for word in label.split())
+        devices = [_printed(vds=1.8, id=total / 1.8), _printed()]
+        state = leakage.State({pin: int(level) for pin, level in levels.items()}, {}, LOW, devices, total=total,
+                              asserted=asserted)
+        run.states.append(state)
+    return run
+
+
+FIGURES = [(HELD[0], False, 2e-12), (HELD[1], False, 6e-12), ("CLK=0 D=0 SET_B=0 RESET_B=1", True, 9e-12),
+           ("CLK=0 D=0 SET_B=1 RESET_B=0", True, 7e-12)]
+
+
+def test_held_worst_and_mean_in_either_order():
+    for order in (FIGURES, list(reversed(FIGURES))):
+        label, worst, mean, top, value = leakage.held_summary(_flipflop_run(order))
+        assert (label, worst) == (HELD[1], 6e-12)
+        assert mean == pytest.approx(4e-12, rel=1e-12, abs=0)
+        assert (top, value) == ("CLK=0 D=0 SET_B=0 RESET_B=1", 9e-12)
+
+
+def test_flipflop_without_held_states_fails():
+    with pytest.raises(leakage.LeakageError, match="DFSR_1 at tt_025C_1v80 has no held states"):
+        leakage.held_summary(_flipflop_run(FIGURES[2:]))
+
+
+@pytest.mark.parametrize("ratio, goal, met", [(0.4999, 0.5, True), (0.5, 0.5, True), (0.5001, 0.5, False),
+                                              (1.0001, 1.0, False), (0.9999, 1.0, True)])
+def test_goal_just_either_side(ratio, goal, met):
+    assert leakage.goal_met(ratio, goal) is met
+
+
+def test_flipflop_section_of_the_report():
+    # DFSR_1 at 4 pW against 10 pW is 0.4 of the kit cell's mean at tt_025C_1v80, under its goal of 1.0,
+    # and the asserted states at 9 and 7 pW stay out of both means.
+    own = _flipflop_run(FIGURES)
+    kit = _flipflop_run([(label, asserted, total * 2.5) for label, asserted, total in FIGURES], cell=DFBBP)
+    kit.table = dict(kit.table, both="set", inverted="Q_N")
+    lines = leakage.flipflop_text("DFSR_1", DFBBP, {("DFSR_1", "tt_025C_1v80"): own, (DFBBP, "tt_025C_1v80"): kit},
+                                  [_corner()], "Lead.")
+    text = "\n".join(lines)
+    print(text)
+    assert f"| tt_025C_1v80 | 4.000 | 10.000 | 0.400 | at most 1.0 | met |" in text
+    assert "the goal is met" in text
+    assert f"| tt_025C_1v80 | DFSR_1 | 4.000 | {HELD[1]} | 6.000 | CLK=0 D=0 SET_B=0 RESET_B=1 | 9.000 |" in text
+    assert "| CLK=0 D=0 SET_B=1 RESET_B=0 (asserted) | 7.000 | 0.000 | 17.500 | 0.000 |" in text
+    assert "| mean of the held states | 4.000 | 0.000 | 10.000 | 0.000 |" in text
+    assert "Q of DFSR_1 is expected at 0 (reset wins) and Q of sky130_fd_sc_hd__dfbbp_1 is expected at 1" in text
+
+
+def test_flipflop_section_states_a_missed_goal():
+    # at ss_100C_1v60 DFSR_1 at 0.6 of the kit cell's mean misses the goal of 0.5
+    corner = _corner("ss_100C_1v60")
+    own = _flipflop_run(FIGURES)
+    own.corner = corner
+    kit = _flipflop_run([(label, asserted, total / 0.6) for label, asserted, total in FIGURES], cell=DFBBP)
+    kit.corner = corner
+    lines = leakage.flipflop_text("DFSR_1", DFBBP, {("DFSR_1", corner.name): own, (DFBBP, corner.name): kit},
+                                  [corner], "Lead.")
+    text = "\n".join(lines)
+    assert "| ss_100C_1v60 | 4.000 | 6.667 | 0.600 | at most 0.5 | not met |" in text
+    assert "the ratio is 0.600 against a goal of at most 0.5, so the goal is not met" in text
+
+
+# refused flip-flop netlists and output
+
+def test_missing_flipflop_netlist_fails(tmp_path):
+    with pytest.raises(leakage.LeakageError, match=r"DFSR_1: no netlist .*DFSR_1\.spice; extract it"):
+        leakage.flipflop_leakage("DFSR_1", tmp_path / "DFSR_1.spice", [_corner()], _options(), tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("old, new, missing", [(" SET_B VGND", " SETB VGND", "SET_B"),
+                                               (" VPWR Q\n", " VPWR QQ\n", "Q")])
+def test_netlist_without_flipflop_pins_fails(tmp_path, old, new, missing):
+    text = DFSR.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    (tmp_path / "DFSR_1.spice").write_text(text.replace(line + "\n", (line + "\n").replace(old, new)))
+    with pytest.raises(leakage.LeakageError, match=f"DFSR_1 lacks the flip-flop pins {missing} of DFSR_1$"):
+        leakage.flipflop_leakage("DFSR_1", tmp_path / "DFSR_1.spice", [_corner()], _options(), tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_kit_cell_without_flipflop_pins_stops_the_bench(tmp_path):
+    shutil.copy(DFSR, tmp_path)
+    (tmp_path / f"{DFBBP}.spice").write_text(DFSR.read_text().replace("DFSR_1", DFBBP).replace("RESET_B", "CLR"))
+    with pytest.raises(leakage.LeakageError, match=f"{DFBBP} lacks the flip-flop pins RESET_B of DFSR_1"):
+        leakage.bench([("DFSR_1", DFBBP)], tmp_path, tmp_path / "run", _cells(), [_corner()], _options())
+    assert not (tmp_path / "run").exists()
+
+
+def _dfsr_circuit():
+    circuit = leakage.read_subcircuit(DFSR, "DFSR_1")
+    leakage.prepare_flipflop(circuit, leakage.flipflop_table(), "DFSR_1")
+    return circuit
+
+
+@pytest.mark.parametrize("change", ["garble", "drop", "unit"])
+def test_garbled_transient_output_fails(change):
+    circuit = _dfsr_circuit()
+    names = leakage._ended_names(0, circuit)
+    lines = [f"{name} = 1.800000000000e+00" for name in names.values()]
+    target = names["XM"]
+    index = lines.index(f"{target} = 1.800000000000e+00")
+    lines[index] = {"garble": f"{target} = 1.8e+0x", "drop": "", "unit": f"{target} = 1.8 V"}[change]
+    with pytest.raises(leakage.LeakageError, match=re.escape(target) + r".*; see write\.log"):
+        leakage.read_ended("\n".join(lines), circuit, 1, "write.sp", "write.log")
+    lines[index] = f"{target} = 1.800000000000e+00"
+    assert leakage.read_ended("\n".join(lines), circuit, 1, "write.sp", "write.log")[0]["XM"] == 1.8
+
+
+def test_hold_deck_starts_every_net_at_its_written_voltage():
+    circuit = _dfsr_circuit()
+    state = _flipflop_state(HELD[1])
+    ended = {net: 0.25 for net in circuit.nets}
+    deck = leakage.hold_deck_text(circuit, [state], _corner(), _options(), [ended])
+    lines = deck.splitlines()
+    assert lines[0] == "* leakage of DFSR_1 at tt_025C_1v80 in its written flip-flop states"
+    assert ".nodeset v(xdut0.XM)=0.25" in lines and ".nodeset v(p0_Q)=0.25" in lines
+    assert not any(line.startswith(".nodeset v(p0_CLK)") for line in lines)
+    assert "V0_CLK p0_CLK 0 0" in lines and "V0_D p0_D 0 0" in lines and "V0_VPWR p0_VPWR 0 1.8" in lines
+    assert lines.count("op") == 1
+
+
+def test_write_deck_stores_then_moves():
+    circuit = _dfsr_circuit()
+    deck = leakage.write_deck_text(circuit, [_flipflop_state(HELD[2])], _corner(), _options())
+    assert "V0_CLK p0_CLK 0 pwl(0 0 2e-09 0 2.05e-09 1.8 6e-09 1.8 6.05e-09 0)" in deck
+    assert "V0_D p0_D 0 pwl(0 0 4e-09 0 4.05e-09 1.8)" in deck
+    assert "V0_SET_B p0_SET_B 0 1.8" in deck
+    assert "tran 5e-11 1e-08" in deck
+
+
+# ngspice runs of flip-flops
+
+def test_lost_state_fails_its_rail_check(tmp_path):
+    # Without its slave's p keeper the flip-flop keeps Q = 0 with CLK low only on the charge of XS, which the
+    # transient keeps and the operating point loses.
+    name = "LEAK_DFSR_NO_KEEPER"
+    circuit = leakage.read_subcircuit(CASES / f"{name}.spice", name)
+    table = leakage.flipflop_table()
+    leakage.prepare_flipflop(circuit, table, name)
+    state = _flipflop_state(HELD[0])
+    print(f"running {name} in state {state.label}")
+    with pytest.raises(leakage.LeakageError) as caught:
+        leakage.simulate_flipflop(name, circuit, table, _corner(), _options(), tmp_path, [state])
+    message = str(caught.value)
+    print(message)
+    assert f"{name} at tt_025C_1v80 in state {HELD[0]}: at the operating point output Q is at " in message
+    assert "not within 0.090 V of 0 V (XS and YS also off their rails)" in message
+    assert message.endswith("batch0/leakage.log")
+    assert not (tmp_path / "currents.md").exists()
+
+
+def _long_transient(tmp_path, state, corner):
+    """Q and the power that DFSR_1 draws after a transient that writes one state and holds it for 100 ms."""
+    vdd = corner.vdd
+    ports = ["CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    header = [f"{line} method=gear" if line.startswith(".option") else line
+              for line in ngspice.header(corner, _options())]
+    lines = ["* DFSR_1 held for 100 ms", *header, f".include {DFSR}", f"XDUT {' '.join(ports)} DFSR_1",
+             f"VVPWR VPWR 0 {vdd}", f"VVPB VPB 0 {vdd}", "VVGND VGND 0 0", "VVNB VNB 0 0"]
+
+    # step each input 50 ps after the start of each 2 ns phase in which it changes
+    for pin in state.drive:
+        levels = [phase[pin] for phase in state.phases]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                points += [(2e-9 * index, levels[index - 1]), (2e-9 * index + 5e-11, levels[index])]
+        lines.append(f"V{pin} {pin} 0 pwl({' '.join(f'{time:g} {level * vdd:g}' for time, level in points)})")
+    lines += [".control", "set num_threads=1", "set numdgt=12", "tran 10p 100m 0 10m", "let last = length(time) - 1",
+              "print v(Q)[last] " + " ".join(f"i(V{pin})[last]" for pin in ("VPWR", "VPB", *state.drive)), ".endc",
+              ".end", ""]
+    printed = dict(ngspice.values(ngspice.run("\n".join(lines), tmp_path, "long")))
+    current = {pin: float(printed[f"i(v{pin.lower()})[last]"]) for pin in ("VPWR", "VPB", *state.drive)}
+    power = -vdd * (current["VPWR"] + current["VPB"])
+    power -= sum(vdd * level * current[pin] for pin, level in state.drive.items())
+    return float(printed["v(q)[last]"]), power
+
+
+def test_hand_sum_of_one_dfsr_1_state(tmp_path):
+    # CLK=0 D=0 Q=1 at tt_025C_1v80 by the bench, by its own power sum, and by a second simulation that holds
+    # the written state for 100 ms with no operating point at all
+    corner = _corner()
+    circuit = _dfsr_circuit()
+    table = leakage.flipflop_table()
+    state = _flipflop_state(HELD[1])
+    print(f"running DFSR_1 in state {state.label}")
+    run = leakage.simulate_flipflop("DFSR_1", circuit, table, corner, _options(), tmp_path / "bench", [state])
+    (found,) = run.states
+    result = leakage.hand_sum(run, found)
+    print(f"bench {found.total * 1e12:.4f} pW, hand sum {result.power * 1e12:.4f} pW, Q {found.voltages['Q']:.4f} V")
+    assert found.voltages["Q"] == pytest.approx(1.8, abs=0.09)
+    assert result.power == pytest.approx(found.total, rel=1e-3, abs=0)
+    print("running DFSR_1 held for 100 ms")
+    q, power = _long_transient(tmp_path / "long", state, corner)
+    print(f"held for 100 ms: Q {q:.4f} V, {power * 1e12:.4f} pW")
+    assert q == pytest.approx(1.8, abs=0.09)
+    assert power == pytest.approx(found.total, rel=1e-3, abs=0)
+
+
+def test_batches_of_dfsr_1_keep_their_states(tmp_path):
+    # six states make a batch of five and a batch of one
+    corner = _corner()
+    circuit = _dfsr_circuit()
+    table = leakage.flipflop_table()
+    states = leakage.flipflop_states(table)
+    chosen = [states[0], states[7], *states[-4:]]
+    print(f"running DFSR_1 in {len(chosen)} states")
+    run = leakage.simulate_flipflop("DFSR_1", circuit, table, corner, _options(), tmp_path, chosen)
+    assert [state.label for state in run.states] == [state.label for state in chosen]
+    assert [state.deck.parent.name for state in run.states] == ["batch0"] * 5 + ["batch1"]
+    assert leakage.check_sums([run]) < 0.001
+    for state, written in zip(run.states, chosen):
+        print(f"{state.label}: {state.total * 1e12:.4f} pW, Q {state.voltages['Q']:.4f} V")
+        assert state.voltages["Q"] == pytest.approx(written.expected * 1.8, abs=0.09)
+        assert state.asserted is written.asserted
+
+
+# choosing a flip-flop's hand-sum state
+
+FLOPS = {"DFSR_1": leakage.flipflop_table(), "XOR2_1": ["A", "B"]}
+
+
+@pytest.mark.parametrize("text, levels", [
+    ("DFSR_1:CLK=0,D=0,Q=1", {"CLK": 0, "D": 0, "Q": 1, "SET_B": 1, "RESET_B": 1}),
+    ("DFSR_1:Q=1,D=0,CLK=0,RESET_B=1", {"CLK": 0, "D": 0, "Q": 1, "SET_B": 1, "RESET_B": 1}),
+    ("DFSR_1:CLK=1,D=0,SET_B=0,RESET_B=0", {"CLK": 1, "D": 0, "SET_B": 0, "RESET_B": 0}),
+    ("DFSR_1:CLK=1,D=1,RESET_B=0", {"CLK": 1, "D": 1, "SET_B": 1, "RESET_B": 0}),
+])
+def test_hand_reads_a_flipflop_state(text, levels):
+    cell, found = leakage.parse_hand(text, FLOPS)
+    assert cell == "DFSR_1"
+    assert found == levels
+    assert list(found) == list(levels)
+
+
+@pytest.mark.parametrize("text", ["DFSR_1:CLK=0,D=0", "DFSR_1:CLK=0,D=0,Q=1,SET_B=0", "DFSR_1:CLK=0,D=0,Q=2"])
+def test_hand_unknown_flipflop_state_fails(text):
+    with pytest.raises(leakage.LeakageError, match=re.escape(f"--hand {text}: ")):
+        leakage.parse_hand(text, FLOPS)
+
+
+def test_hand_naming_a_cell_twice_fails(tmp_path, capsys):
+    status = leakage.main(["--pair", f"INV_1:{KIT}", "--extracted", str(FIXTURES), "--run", str(tmp_path / "run"),
+                           "--library", str(ROOT / "cells/library.toml"), "--hand", "INV_1:A=1", "INV_1:A=0",
+                           "--out", str(tmp_path / "leakage.md")])
+    assert status == 1
+    assert "--hand names a cell twice" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_flipflop_input_outside_the_table_fails(tmp_path):
+    reset_only = {"clock": "CLK", "data": "D", "reset": "RESET_B", "output": "Q"}
+    with pytest.raises(leakage.LeakageError, match="DFSR_1 has an input SET_B that the flip-flop table of DFSR_1 "
+                                                   "does not name, and the bench would leave it floating"):
+        leakage.flipflop_leakage("DFSR_1", DFSR, [_corner()], _options(), tmp_path / "run", flipflop=reset_only)
+    assert not (tmp_path / "run").exists()
+
+
+def test_flipflop_leakage_gives_held_and_asserted_states(tmp_path, monkeypatch):
+    # each corner's run built by hand: the held mean leaves out the asserted states at 9 and 7 pW
+    def simulate(cell, circuit, table, corner, spice_options, folder, states=None):
+        run = _flipflop_run(FIGURES)
+        run.corner = corner
+        run.table = table
+        return run
+
+    monkeypatch.setattr(leakage, "simulate_flipflop", simulate)
+    corners = ngspice.corners(ROOT / "signoff/valley.limits.toml")
+    messages = []
+    for given in (corners, list(corners.values())):
+        found = leakage.flipflop_leakage("DFSR_1", DFSR, given, _options(), tmp_path, jobs=2, progress=messages.append)
+        assert sorted(found) == sorted(corners)
+        for figures in found.values():
+            assert figures["mean"] == pytest.approx(4e-12, rel=1e-12, abs=0)
+            assert (figures["worst"], figures["worst_state"]) == (6e-12, HELD[1])
+            assert figures["held"] == {HELD[0]: 2e-12, HELD[1]: 6e-12}
+            assert figures["asserted"] == {"CLK=0 D=0 SET_B=0 RESET_B=1": 9e-12, "CLK=0 D=0 SET_B=1 RESET_B=0": 7e-12}
+    print("\n".join(messages))
+    assert "DFSR_1 at ss_100C_1v60: 20 states" in messages

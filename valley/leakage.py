@@ -68,8 +68,8 @@ class Device:
     def kind(self):
         return self.model.split("__", 1)[1]
 
-    def vector(self, quantity):
-        return f"@m.xdut.{self.name.lower()}.m{self.model.lower()}[{quantity}]"
+    def vector(self, quantity, instance="xdut"):
+        return f"@m.{instance}.{self.name.lower()}.m{self.model.lower()}[{quantity}]"
 
 
 @dataclass
@@ -99,6 +99,9 @@ class State:
     total: float = 0.0
     inputs: float = 0.0
     driven: dict = None
+    asserted: bool = False
+    deck: Path = None
+    log: Path = None
 
     @property
     def label(self):
@@ -115,6 +118,7 @@ class Run:
     states: list = field(default_factory=list)
     seconds: float = 0.0
     kind: str = None
+    table: dict = None
 
 
 # read the netlist
@@ -567,6 +571,397 @@ def currents_text(run):
     return "\n".join(lines)
 
 
+# flip-flop states
+
+FLIPFLOP = "flipflop"
+FLIPFLOP_KEYS = ("clock", "data", "set", "reset", "output", "both", "together", "inverted")
+FLIPFLOP_DEFAULT = {"clock": "CLK", "data": "D", "set": "SET_B", "reset": "RESET_B", "output": "Q", "both": "reset"}
+# what Q of a kit flip-flop does while set and reset are both asserted, as the kit's Verilog model has it
+KIT_BOTH = {"sky130_fd_sc_hd__dfbbp_1": "set"}
+# the largest share of its kit counterpart's held mean that a flip-flop's held mean may reach, by corner
+FLIPFLOP_GOALS = {"tt_025C_1v80": 1.0, "ss_100C_1v60": 0.5}
+RAIL_BAND = 0.05
+PHASE_NS = 2.0
+EDGE_NS = 0.05
+WRITE_STEP_PS = 50
+# Run at most this many states in one deck, because ngspice's set-up and printing time grows faster than the
+# deck's count of transistors.
+FLIPFLOP_BATCH = 5
+
+
+@dataclass(frozen=True)
+class FlipState:
+    levels: dict
+    drive: dict
+    phases: tuple
+    expected: int
+    asserted: bool
+
+    @property
+    def label(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.levels.items())
+
+
+def flipflop_table(flipflop=None):
+    """A flip-flop's pins and which of set and reset wins while both are asserted (None: the pins of DFSR_1)."""
+    if flipflop is None:
+        flipflop = FLIPFLOP_DEFAULT
+    if not isinstance(flipflop, dict):
+        raise LeakageError(f"a flip-flop table maps {', '.join(FLIPFLOP_KEYS)} to pins, not {flipflop!r}")
+    unknown = sorted(set(flipflop) - set(FLIPFLOP_KEYS))
+    if unknown:
+        raise LeakageError(f"the flip-flop table has unknown keys {', '.join(unknown)}")
+    table = {key: flipflop.get(key) for key in FLIPFLOP_KEYS}
+    for key in ("clock", "data", "output", "set", "reset", "inverted"):
+        value = table[key]
+        if value is None and key not in ("clock", "data", "output"):
+            continue
+        if not isinstance(value, str) or not NODE.match(value):
+            raise LeakageError(f"the flip-flop table gives {key} = {value!r}, which is not a pin name")
+    pins = [table[key] for key in ("clock", "data", "set", "reset", "output", "inverted") if table[key]]
+    if len({pin.casefold() for pin in pins}) != len(pins):
+        raise LeakageError(f"the flip-flop table names a pin twice: {' '.join(pins)}")
+    if table["set"] and table["reset"] and table["both"] not in ("set", "reset"):
+        raise LeakageError(f"the flip-flop table gives both = {table['both']!r}; with set and reset pins it must "
+                           "say which wins while both are asserted, set or reset")
+    return table
+
+
+def flipflop_inputs(table):
+    return [table[key] for key in ("clock", "data", "set", "reset") if table[key]]
+
+
+def cell_table(table, circuit):
+    """The table as it applies to one netlist, with a kit cell's own winner and its OUTPUT_N port checked."""
+    table = dict(table)
+    if circuit.name in KIT_BOTH and table["set"] and table["reset"]:
+        table["both"] = KIT_BOTH[circuit.name]
+    inverted = f"{table['output']}_N"
+    if table["inverted"] is None and inverted in circuit.ports:
+        table["inverted"] = inverted
+    return table
+
+
+def prepare_flipflop(circuit, table, own):
+    """Refuse a netlist that lacks a pin of the flip-flop or has an input that the table does not name, and give
+    every input a source."""
+    inputs = flipflop_inputs(table)
+    wanted = [*inputs, table["output"], *([table["inverted"]] if table["inverted"] else [])]
+    missing = [pin for pin in wanted if pin not in circuit.ports]
+    if missing:
+        raise LeakageError(f"{circuit.path}: {circuit.name} lacks the flip-flop pins {', '.join(missing)} of {own}")
+    for port in circuit.ports:
+        roles = {role for device in circuit.devices for role, net in device.nodes.items() if net == port}
+        if port not in inputs and port not in SUPPLIES + GROUNDS and roles == {"g"}:
+            raise LeakageError(f"{circuit.path}: {circuit.name} has an input {port} that the flip-flop table of "
+                               f"{own} does not name, and the bench would leave it floating")
+    drive(circuit, inputs, own)
+
+
+def _write_phases(table, stored, data_level, clock_level, released):
+    clock, data = table["clock"], table["data"]
+    return [
+        {clock: 0, data: stored, **released},
+        {clock: 1, data: stored, **released},
+        {clock: 1, data: data_level, **released},
+        {clock: clock_level, data: data_level, **released},
+        {clock: clock_level, data: data_level, **released},
+    ]
+
+
+def _assertions(table):
+    found = []
+    if table["set"]:
+        found.append(({table["set"]: 0}, 1))
+    if table["reset"]:
+        found.append(({table["reset"]: 0}, 0))
+    if table["set"] and table["reset"]:
+        found.append(({table["set"]: 0, table["reset"]: 0}, 1 if table["both"] == "set" else 0))
+    return found
+
+
+def flipflop_states(table):
+    """The held states, then the asserted states, each with the phases of the transient that writes it."""
+    clock, data, output = table["clock"], table["data"], table["output"]
+    released = {pin: 1 for pin in (table["set"], table["reset"]) if pin}
+    found = []
+
+    # held: store Q on a rising edge, then move D and CLK to their levels
+    for clock_level in (0, 1):
+        for data_level in (0, 1):
+            for stored in (0, 1):
+                phases = _write_phases(table, stored, data_level, clock_level, released)
+                levels = {clock: clock_level, data: data_level, output: stored, **released}
+                found.append(FlipState(levels, dict(phases[-1]), tuple(phases), stored, False))
+
+    # asserted: store the level that the pins do not force, then assert them
+    for pins, forced in _assertions(table):
+        for clock_level in (0, 1):
+            for data_level in (0, 1):
+                phases = _write_phases(table, 1 - forced, data_level, clock_level, released)
+                phases[-1] = {**phases[-1], **pins}
+                levels = {clock: clock_level, data: data_level, **released, **pins}
+                found.append(FlipState(levels, dict(phases[-1]), tuple(phases), forced, True))
+    return found
+
+
+def expected_outputs(table, state):
+    expected = {table["output"]: state.expected}
+    if table["inverted"]:
+        expected[table["inverted"]] = 1 - state.expected
+    return expected
+
+
+def gate_nets(circuit):
+    gates = {device.nodes["g"] for device in circuit.devices}
+    return [net for net in circuit.nets if net in gates and net not in SUPPLIES + GROUNDS]
+
+
+def _rail(value, vdd):
+    """The rail (0 or 1) that a voltage is within the band of, or None."""
+    for level in (0, 1):
+        if abs(value - level * vdd) <= RAIL_BAND * vdd:
+            return level
+    return None
+
+
+def rail_faults(voltages, vdd, expected, gates, ended=None):
+    """Every net of one state that is off its rail, as (net, fault): the outputs at their expected rails first,
+    then the gate nets at either rail and, given the voltages at the end of the writing transient, at the same
+    rail as there."""
+    band = RAIL_BAND * vdd
+    faults = []
+    for net, level in expected.items():
+        value = voltages[net]
+        if abs(value - level * vdd) > band:
+            faults.append((net, f"output {net} is at {value:.4f} V, not within {band:.3f} V of {level * vdd:g} V"))
+    for net in gates:
+        value = voltages[net]
+        rail = _rail(value, vdd)
+        if rail is None:
+            faults.append((net, f"gate net {net} is at {value:.4f} V, not within {band:.3f} V of either rail"))
+        elif ended is not None and _rail(ended[net], vdd) != rail:
+            faults.append((net, f"gate net {net} is at {value:.4f} V but ended the writing transient at "
+                                f"{ended[net]:.4f} V, so the state did not hold"))
+    return faults
+
+
+def _faults(faults):
+    others = [net for net, _ in faults[1:]]
+    return faults[0][1] + (f" ({_listed(others)} also off {'their rails' if len(others) > 1 else 'its rail'})"
+                           if others else "")
+
+
+def _node(index, circuit, net):
+    return f"p{index}_{net}" if net in circuit.ports else f"xdut{index}.{net}"
+
+
+def _source(name, node, levels, vdd):
+    """A DC source, or a PWL source that moves at the start of each phase whose level differs."""
+    if len(set(levels)) == 1:
+        return f"{name} {node} 0 {levels[0] * vdd:g}"
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = index * PHASE_NS * 1e-9
+            points += [(start, levels[index - 1]), (start + EDGE_NS * 1e-9, levels[index])]
+    return f"{name} {node} 0 pwl({' '.join(f'{time:.6g} {level * vdd:g}' for time, level in points)})"
+
+
+def _copy(circuit, index, corner, phases):
+    """One copy of the cell with its own supplies and inputs, each input at its level in every phase."""
+    lines = [f"XDUT{index} {' '.join(_node(index, circuit, port) for port in circuit.ports)} {circuit.name}"]
+    for pin in circuit.sources:
+        if pin in SUPPLIES + GROUNDS:
+            levels = [1 if pin in SUPPLIES else 0]
+        else:
+            levels = [phase[pin] for phase in phases]
+        lines.append(_source(f"V{index}_{pin}", _node(index, circuit, pin), levels, corner.vdd))
+    return lines
+
+
+def _body(circuit):
+    return circuit.text.splitlines() if circuit.text else [f".include {circuit.path.resolve()}"]
+
+
+def _print_lines(names):
+    return [f"print {' '.join(names[start:start + PRINT_WIDTH])}" for start in range(0, len(names), PRINT_WIDTH)]
+
+
+def _ended_names(index, circuit):
+    return {net: f"v({_node(index, circuit, net)})[last]".lower() for net in circuit.nets}
+
+
+def _held_names(index, circuit):
+    """What ngspice prints for each voltage, source current and transistor quantity of one copy."""
+    # Print the expressions themselves, since a let for each takes time that grows with the square of the
+    # deck's size.
+    names = {("v", net): f"v({_node(index, circuit, net)})" for net in circuit.nets}
+    names.update({("i", pin): f"i(V{index}_{pin})" for pin in circuit.sources})
+    for number, device in enumerate(circuit.devices):
+        for quantity in QUANTITIES:
+            names[(number, quantity)] = device.vector(quantity, f"xdut{index}")
+    return {key: name.lower() for key, name in names.items()}
+
+
+def write_deck_text(circuit, states, corner, spice_options):
+    """A transient that writes every state into its own copy of the cell, printing every net at its end."""
+    counts = {len(state.phases) for state in states}
+    if len(counts) != 1:
+        raise LeakageError(f"{circuit.name}: the states are written in different numbers of phases")
+    lines = [f"* flip-flop states of {circuit.name} at {corner.name}", *ngspice.header(corner, spice_options),
+             *_body(circuit), ""]
+    for index, state in enumerate(states):
+        lines += _copy(circuit, index, corner, state.phases)
+    step = WRITE_STEP_PS * 1e-12
+    stop = counts.pop() * PHASE_NS * 1e-9
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", f"tran {step:g} {stop:g}",
+              "let last = length(time) - 1"]
+    names = [name for index in range(len(states)) for name in _ended_names(index, circuit).values()]
+    lines += [*_print_lines(names), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_ended(text, circuit, count, deck, log):
+    """The voltage of every net of each copy at the end of the writing transient."""
+    names = [_ended_names(index, circuit) for index in range(count)]
+    values = read_values(text, [name for group in names for name in group.values()], deck, log)
+    return [{net: values[group[net]] for net in circuit.nets} for group in names]
+
+
+def hold_deck_text(circuit, states, corner, spice_options, ended):
+    """An operating point of every copy at its state's levels, each net set to its written voltage first."""
+    lines = [f"* leakage of {circuit.name} at {corner.name} in its written flip-flop states",
+             *ngspice.header(corner, spice_options), *_body(circuit), ""]
+    for index, state in enumerate(states):
+        lines += _copy(circuit, index, corner, [state.drive])
+
+    # start every net that no source holds at its voltage at the end of the transient
+    for index, voltages in enumerate(ended):
+        for net in circuit.nets:
+            if net not in circuit.sources:
+                lines.append(f".nodeset v({_node(index, circuit, net)})={voltages[net]:.9g}")
+    printed = [name for index in range(len(states)) for name in _held_names(index, circuit).values()]
+    lines += ["", ".control", "set num_threads=1", "set numdgt=12", "op", *_print_lines(printed), ".endc", ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def simulate_flipflop(cell, circuit, table, corner, spice_options, folder, states=None):
+    """Write every state by a transient, check it at the rails, then solve and check its operating point."""
+    started = time.monotonic()
+    folder = Path(folder)
+    states = flipflop_states(table) if states is None else list(states)
+    if not states:
+        raise LeakageError(f"{cell}: no flip-flop states to run")
+    run = Run(cell, corner, circuit, folder, folder, kind=FLIPFLOP, table=table)
+    gates = gate_nets(circuit)
+    for number, start in enumerate(range(0, len(states), FLIPFLOP_BATCH)):
+        batch = states[start:start + FLIPFLOP_BATCH]
+        where = folder / f"batch{number}"
+        written = where / "write.sp"
+        written_log = where / "write.log"
+        deck = where / "leakage.sp"
+        log = where / "leakage.log"
+
+        # write every state
+        printed = ngspice.run(write_deck_text(circuit, batch, corner, spice_options), where, "write")
+        ended = read_ended(printed, circuit, len(batch), written, written_log)
+        for state, voltages in zip(batch, ended):
+            faults = rail_faults(voltages, corner.vdd, expected_outputs(table, state), gates)
+            if faults:
+                raise LeakageError(f"{written}: {cell} at {corner.name} in state {state.label}: at the end of the "
+                                   f"transient that writes it {_faults(faults)}; see {written_log}")
+
+        # solve every state from its written nets
+        printed = ngspice.run(hold_deck_text(circuit, batch, corner, spice_options, ended), where, "leakage")
+        names = [_held_names(index, circuit) for index in range(len(batch))]
+        values = read_values(printed, [name for group in names for name in group.values()], deck, log)
+        voltages = [{net: values[group[("v", net)]] for net in circuit.nets} for group in names]
+        for state, found, before in zip(batch, voltages, ended):
+            faults = rail_faults(found, corner.vdd, expected_outputs(table, state), gates, before)
+            if faults:
+                raise LeakageError(f"{deck}: {cell} at {corner.name} in state {state.label}: at the operating "
+                                   f"point {_faults(faults)}; see {log}")
+
+        # read the currents only once every state of the batch is at its rails
+        for state, group, found in zip(batch, names, voltages):
+            currents = {pin: values[group[("i", pin)]] for pin in circuit.sources}
+            devices = [{quantity: values[group[(index, quantity)]] for quantity in QUANTITIES}
+                       for index in range(len(circuit.devices))]
+            result = State(dict(state.levels), currents, found, devices, driven=dict(state.drive),
+                           asserted=state.asserted, deck=deck, log=log)
+            result.total, result.inputs = ngspice.delivered(result.driven, currents, corner.vdd, SUPPLIES)
+            run.states.append(result)
+    write_text(folder / "currents.md", currents_text(run))
+    run.seconds = time.monotonic() - started
+    return run
+
+
+def counted(run):
+    """The states that the mean and worst take: all of a combinational cell's, a flip-flop's held states."""
+    found = [state for state in run.states if not state.asserted]
+    if not found:
+        raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} has no held states; see {run.log}")
+    return found
+
+
+def held_summary(run):
+    """Worst counted state, its value and the mean, then the largest asserted state and its value (or None)."""
+    label, worst, mean = summary([(state.label, state.total) for state in counted(run)])
+    asserted = [(state.label, state.total) for state in run.states if state.asserted]
+    return (label, worst, mean, *(largest(asserted) if asserted else (None, None)))
+
+
+def goal_met(ratio, goal):
+    return ratio <= goal
+
+
+def flipflop_leakage(name, netlist_path, corners, spice_options, folder, jobs=1, progress=print, flipflop=None):
+    """Held-state mean and worst, and every asserted state, of one flip-flop netlist at each corner.
+
+    flipflop is the pin table (clock, data, set, reset, output, both), by default that of DFSR_1; set or reset
+    may be None. A kit cell named in KIT_BOTH takes its own winner while both are asserted, and a port OUTPUT_N
+    is checked as the complement of Q."""
+    table = flipflop_table(flipflop)
+    circuit = read_subcircuit(netlist_path, name)
+    table = cell_table(table, circuit)
+    prepare_flipflop(circuit, table, name)
+    corners = list(corners.values()) if isinstance(corners, dict) else list(corners)
+    if not corners:
+        raise LeakageError(f"{name}: no corners to run")
+    folder = Path(folder)
+    count = len(flipflop_states(table))
+    lock = threading.Lock()
+
+    def report(message):
+        with lock:
+            progress(message)
+
+    def one(corner):
+        report(f"{name} at {corner.name}: {count} states")
+        run = simulate_flipflop(name, circuit, table, corner, spice_options, folder / corner.name)
+        check_sums([run])
+        label, worst, mean, _, _ = held_summary(run)
+        report(f"{name} at {corner.name}: worst held {label} {worst * 1e12:.3f} pW, mean {mean * 1e12:.3f} pW, "
+               f"{run.seconds:.1f} s")
+        return run
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = list(pool.map(one, corners))
+    found = {}
+    for run in runs:
+        label, worst, mean, _, _ = held_summary(run)
+        found[run.corner.name] = {
+            "mean": mean,
+            "worst": worst,
+            "worst_state": label,
+            "held": {state.label: state.total for state in counted(run)},
+            "asserted": {state.label: state.total for state in run.states if state.asserted},
+        }
+    return found
+
+
 # sum the device currents
 
 def parts(device, quantities):
@@ -593,6 +988,11 @@ def parts(device, quantities):
     return found
 
 
+def _printed_by(run, state):
+    """The deck and log that printed one state: its own batch's for a flip-flop, else the run's."""
+    return (state.deck or run.deck), (state.log or run.log)
+
+
 @dataclass
 class HandSum:
     rows: list
@@ -610,20 +1010,21 @@ def hand_sum(run, state):
     """Power that the transistors dissipate, from their printed currents and the node voltages."""
     rows = []
     net = {}
+    deck, log = _printed_by(run, state)
     if len(state.devices) != len(run.circuit.devices):
-        raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label} has currents "
-                           f"for {len(state.devices)} of {len(run.circuit.devices)} transistors; see {run.log}")
+        raise LeakageError(f"{deck}: {run.cell} at {run.corner.name} in state {state.label} has currents "
+                           f"for {len(state.devices)} of {len(run.circuit.devices)} transistors; see {log}")
     for device, quantities in zip(run.circuit.devices, state.devices):
         try:
             found = parts(device, quantities)
         except LeakageError as error:
-            raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label}: {error}; "
-                               f"see {run.log}") from None
+            raise LeakageError(f"{deck}: {run.cell} at {run.corner.name} in state {state.label}: {error}; "
+                               f"see {log}") from None
         for quantity, name, start, end, current in found:
             missing = [node for node in (start, end) if node not in state.voltages]
             if missing:
-                raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label}: "
-                                   f"no voltage of {', '.join(missing)}; see {run.log}")
+                raise LeakageError(f"{deck}: {run.cell} at {run.corner.name} in state {state.label}: "
+                                   f"no voltage of {', '.join(missing)}; see {log}")
             across = state.voltages[start] - state.voltages[end]
             rows.append((device, quantity, name, start, end, current, across, current * across))
             net[start] = net.get(start, 0.0) + current
@@ -662,9 +1063,10 @@ def check_split(run, state):
     result = split(run, state)
     gap = abs(result.power - result.terminal)
     if gap > TOLERANCE * abs(result.terminal) + FLOOR:
-        raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} in state {state.label}: the mechanisms "
+        deck, log = _printed_by(run, state)
+        raise LeakageError(f"{deck}: {run.cell} at {run.corner.name} in state {state.label}: the mechanisms "
                            f"add up to {result.power * 1e12:.4f} pW but the sources deliver "
-                           f"{result.terminal * 1e12:.4f} pW; see {run.log}")
+                           f"{result.terminal * 1e12:.4f} pW; see {log}")
     return result
 
 
@@ -687,10 +1089,10 @@ def largest(figures):
 
 
 def mean_split(run):
-    """Mean power of each mechanism over the states of a run."""
+    """Mean power of each mechanism over the states that the mean takes (a flip-flop's held states)."""
     if not run.states:
         raise LeakageError(f"{run.deck}: {run.cell} at {run.corner.name} has no states; see {run.log}")
-    splits = [check_split(run, state) for state in run.states]
+    splits = [check_split(run, state) for state in counted(run)]
     return {name: sum(result.mechanisms[name] for result in splits) / len(splits) for name, _ in MECHANISMS}
 
 
@@ -761,20 +1163,25 @@ def _mechanism_tables(run):
         f"| {title} | {' | '.join(columns)} | Sum (pW) | Terminal total (pW) |",
         f"|---|{'---|' * (len(columns) + 2)}",
     ]
+    held = counted(run)
     for state, result in zip(run.states, splits):
-        lines.append(f"| {state.label} | {' | '.join(_pw(result.mechanisms[name]) for name, _ in MECHANISMS)} | "
+        label = f"{state.label} (asserted)" if state.asserted else state.label
+        lines.append(f"| {label} | {' | '.join(_pw(result.mechanisms[name]) for name, _ in MECHANISMS)} | "
                      f"{_pw(result.power)} | {_pw(result.terminal)} |")
     means = mean_split(run)
-    terminal = sum(result.terminal for result in splits) / len(splits)
-    lines.append(f"| mean | {' | '.join(_pw(means[name]) for name, _ in MECHANISMS)} | "
-                 f"{_pw(sum(means.values()))} | {_pw(terminal)} |")
+    terminal = sum(state.total for state in held) / len(held)
+    every = len(held) == len(run.states)
+    lines.append(f"| {'mean' if every else 'mean of the held states'} | "
+                 f"{' | '.join(_pw(means[name]) for name, _ in MECHANISMS)} | {_pw(sum(means.values()))} | "
+                 f"{_pw(terminal)} |")
 
     # the worst state per transistor
-    label = summary([(state.label, state.total) for state in run.states])[0]
+    label = summary([(state.label, state.total) for state in held])[0]
     worst = next(result for state, result in zip(run.states, splits) if state.label == label)
     lines += [
         "",
-        f"The worst state of {run.cell} at {run.corner.name} ({label}) splits over its transistors as follows.",
+        f"The worst {'' if every else 'held '}state of {run.cell} at {run.corner.name} ({label}) splits over its "
+        "transistors as follows.",
         "",
         f"| {title}, {label} | {' | '.join(columns)} | Sum (pW) |",
         f"|---|{'---|' * (len(columns) + 1)}",
@@ -920,6 +1327,212 @@ def _bare_intro(bare):
                 "stages, with every input driven through a real gate."]
 
 
+def _flipflop_intro(pairs, by_key, corners):
+    flops = [own for own, _ in pairs if by_key[(own, corners[0].name)].kind == FLIPFLOP]
+    if not flops:
+        return []
+    return ["", f"A flip-flop ({_listed(flops)}) has a stored value as well as its pins, so its mean and worst are "
+                "taken over its held states, with set and reset released, and its asserted states are listed apart. "
+                "Its section describes how each state is written and checked."]
+
+
+def _flipflop_batches(pairs, by_key, corners):
+    if not _flipflop_intro(pairs, by_key, corners):
+        return ""
+    return (f" A flip-flop's states are run instead in batches of at most {FLIPFLOP_BATCH}, each batch in two "
+            "ngspice processes in turn, as its section describes.")
+
+
+def _assertion_words(table):
+    words = []
+    if table["set"]:
+        words.append(f"{table['set']} low")
+    if table["reset"]:
+        words.append(f"{table['reset']} low")
+    if table["set"] and table["reset"]:
+        words.append("both low")
+    return _listed(words)
+
+
+def _winner(run, source):
+    table = run.table
+    level = 1 if table["both"] == "set" else 0
+    return f"{table['output']} of {run.cell} is expected at {level} ({table['both']} wins{source})"
+
+
+def flipflop_text(own, kit, by_key, corners, lead):
+    """A flip-flop beside its kit counterpart: how each state is written and checked, the held mean and worst,
+    every asserted state apart, the split by mechanism and the ratio of the means against the goals."""
+    mine = by_key[(own, corners[0].name)]
+    theirs = by_key[(kit, corners[0].name)]
+    table = mine.table
+    clock, data, output = table["clock"], table["data"], table["output"]
+    controls = [pin for pin in (table["set"], table["reset"]) if pin]
+    held = len(counted(mine))
+    asserted = len(mine.states) - held
+    band = f"{RAIL_BAND:.0%}"
+    inverted = theirs.table["inverted"]
+    outputs = f"{output} (and {inverted} of {kit})" if inverted else output
+    released = f", with {_listed(controls)} high" if controls else ""
+    lines = [
+        "",
+        f"## {own} and {kit}",
+        "",
+        f"{own} is a rising-edge flip-flop, so each of its states holds a stored value {output} as well as the "
+        f"levels of its pins. Its {held} held states are {clock} at 0 and at 1, {data} at 0 and 1 and {output} at "
+        f"0 and 1{released}, and its mean and worst are taken over these.",
+    ]
+    if asserted:
+        lines[-1] += (f" Its {asserted} asserted states ({_assertion_words(table)}, each at both levels of {clock} "
+                      f"and {data}) are listed apart and are not in the mean.")
+    lines[-1] += f" {kit} is run in the same states by pin name"
+    lines[-1] += (f", with {inverted} left unloaded and checked as the complement of {output}." if inverted
+                  else ".")
+    if table["set"] and table["reset"]:
+        source = ", as the kit's Verilog model has it" if kit in KIT_BOTH else ""
+        lines[-1] += (f" While {table['set']} and {table['reset']} are both low, {_winner(mine, '')} and "
+                      f"{_winner(theirs, source)}.")
+
+    # how each state is written
+    stop = PHASE_NS * len(flipflop_states(table)[0].phases)
+    lines += [
+        "",
+        f"Each state is written by a transient in a deck that holds one copy of the cell for each state of its "
+        f"batch (at most {FLIPFLOP_BATCH}), each copy with its own sources. The inputs move at the start of each "
+        f"phase below with edges of {EDGE_NS * 1000:g} ps, and the transient runs to {stop:g} ns with a step of "
+        f"at most {WRITE_STEP_PS} ps.",
+        "",
+        "| Phase from (ns) | Held state | Asserted state |",
+        "|---|---|---|",
+        f"| 0 | {clock} low, {data} at the value to store{released} | {clock} low, {data} at the complement of the "
+        f"level that the asserted pins force on {output}{released} |",
+        f"| {PHASE_NS:g} | {clock} rises, so the flip-flop stores {data} | as for a held state |",
+        f"| {2 * PHASE_NS:g} | {data} moves to its level in the state | as for a held state |",
+        f"| {3 * PHASE_NS:g} | {clock} moves to its level in the state | as for a held state |",
+        f"| {4 * PHASE_NS:g} | no change | the asserted pins fall |",
+        "",
+        f"At the end of the transient {outputs} must be within {band} of the supply from the expected rail, and "
+        f"every net that is the gate of a transistor within {band} of the supply from a rail. A second deck then "
+        "solves the operating point (`op`) of every copy at the state's levels, with `.nodeset` of every net that "
+        "no source drives at its voltage at the end of the transient. The operating point must pass the same "
+        "checks, and every gate net must also sit at the rail where the transient left it. A state that fails a "
+        "check stops the cell with an error that names the state, the net and its voltage, and no current of a "
+        "batch is read before all of its states have passed, so every state below passed these checks.",
+        "",
+        f"| Corner | Cell | Held mean (pW) | Worst held state | Worst held (pW) | Largest asserted state | "
+        "Largest asserted (pW) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        for cell in (own, kit):
+            label, worst, mean, top, value = held_summary(by_key[(cell, corner.name)])
+            lines.append(f"| {corner.name} | {cell} | {_pw(mean)} | {label} | {_pw(worst)} | {top or 'none'} | "
+                         f"{_pw(value) if top else '-'} |")
+
+    # the ratio of the means against the goals
+    lines += [
+        "",
+        f"| Corner | {own} held mean (pW) | {kit} held mean (pW) | Ratio | Goal | Result |",
+        "|---|---|---|---|---|---|",
+    ]
+    verdicts = []
+    for corner in corners:
+        my_mean = held_summary(by_key[(own, corner.name)])[2]
+        their_mean = held_summary(by_key[(kit, corner.name)])[2]
+        ratio = my_mean / their_mean
+        goal = FLIPFLOP_GOALS.get(corner.name)
+        if goal is None:
+            lines.append(f"| {corner.name} | {_pw(my_mean)} | {_pw(their_mean)} | {ratio:.3f} | none | - |")
+            continue
+        result = "met" if goal_met(ratio, goal) else "not met"
+        lines.append(f"| {corner.name} | {_pw(my_mean)} | {_pw(their_mean)} | {ratio:.3f} | at most {goal:.1f} | "
+                     f"{result} |")
+        verdicts.append(f"at {corner.name} the ratio is {ratio:.3f} against a goal of at most {goal:.1f}, so the goal "
+                        f"is {result}")
+    if verdicts:
+        text = verdicts[0] if len(verdicts) == 1 else ", and ".join(verdicts)
+        lines += ["", text[0].upper() + text[1:] + "."]
+    lines += ["", lead, ""]
+
+    # every state at each corner
+    for corner in corners:
+        mine = by_key[(own, corner.name)]
+        theirs = {state.label: state for state in by_key[(kit, corner.name)].states}
+        if sorted(theirs) != sorted(state.label for state in mine.states):
+            raise LeakageError(f"{own} and {kit} at {corner.name} do not have the same states")
+        lines += [
+            f"### {own} and {kit} at {corner.name}",
+            "",
+            f"| State at {corner.name} | {own} (pW) | {own} inputs (pW) | {kit} (pW) | {kit} inputs (pW) |",
+            "|---|---|---|---|---|",
+        ]
+        for state in counted(mine):
+            other = theirs[state.label]
+            lines.append(f"| {state.label} | {_pw(state.total)} | {_pw(state.inputs)} | {_pw(other.total)} | "
+                         f"{_pw(other.inputs)} |")
+        means = [sum(getattr(state, key) for state in states) / len(states)
+                 for states in (counted(mine), counted(by_key[(kit, corner.name)])) for key in ("total", "inputs")]
+        lines.append(f"| mean of the held states | {' | '.join(_pw(mean) for mean in means)} |")
+        for state in mine.states:
+            if state.asserted:
+                other = theirs[state.label]
+                lines.append(f"| {state.label} (asserted) | {_pw(state.total)} | {_pw(state.inputs)} | "
+                             f"{_pw(other.total)} | {_pw(other.inputs)} |")
+        lines.append("")
+        for run in (mine, by_key[(kit, corner.name)]):
+            lines += _mechanism_tables(run)
+    return lines
+
+
+def hand_text(run, state, result, chosen, several=False):
+    """The section that shows one state's power sum part by part."""
+    title = f"{run.cell} at {run.corner.name}, {state.label}"
+    worst = summary([(other.label, other.total) for other in counted(run)])[0]
+    kind = "worst held state" if run.kind == FLIPFLOP else "worst state"
+    if not chosen:
+        reason = "the worst state of the first library cell at the first corner"
+    elif worst == state.label:
+        reason = f"chosen with `--hand`, which is also the cell's {kind} at this corner"
+    else:
+        reason = f"chosen with `--hand` (the cell's {kind} at this corner is {worst})"
+    drawn = [pin for pin, current in result.drawn.items() if current > 0]
+    lines = [
+        f"## Hand sum of {run.cell}" if several else "## Hand sum",
+        "",
+        "The split by mechanism rests on a power sum that is shown here part by part for one state. Each row "
+        "is one BSIM4 instance quantity of one transistor, taken as a current between two nodes as described "
+        "under Mechanisms, with the node voltages of the same operating point.",
+        "",
+        f"The state shown is {run.cell} at {run.corner.name} with {state.label}, {reason}. In it the "
+        f"transistors draw current from {_listed(drawn) or 'no supply'}.",
+        "",
+        f"| Transistor ({title}) | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for device, quantity, name, start, end, current, across, watts in result.rows:
+        lines.append(f"| {device.name} ({device.kind}) | {name} | `{quantity}` | {start} | {end} | "
+                     f"{current * 1e15:.6g} | {across:.6g} | {watts * 1e12:.6g} |")
+    zero = sorted({quantity for quantity, *_ in PARTS} - {row[1] for row in result.rows})
+    lines.append("")
+    if zero:
+        lines += [f"The quantities {', '.join(f'`{quantity}`' for quantity in zero)} printed zero for every "
+                  "transistor in this state.", ""]
+    lines += [
+        f"| Sum ({title}) | Value |",
+        "|---|---|",
+        f"| Current that the parts draw from {_listed(result.drawn)} | {sum(result.drawn.values()) * 1e15:.6g} fA |",
+        f"| Current that the parts return to {' and '.join(GROUNDS)} | {result.returned * 1e15:.6g} fA |",
+        f"| Hand sum, the power of every part | {result.power * 1e12:.6g} pW |",
+        f"| Terminal total from the sources | {result.terminal * 1e12:.6g} pW |",
+        f"| Difference | {result.difference * 100:+.4f}% |",
+        "",
+        "A transistor that is on has almost no voltage across it and adds little to the power, so the balance "
+        "of drawn and returned current covers it instead.",
+        "",
+    ]
+    return lines
+
+
 def report_text(pairs, runs, hand, context):
     corners = context["corners"]
     by_key = {(run.cell, run.corner.name): run for run in runs}
@@ -933,6 +1546,7 @@ def report_text(pairs, runs, hand, context):
         "its own source at 0 V or vdd, and the outputs are left to the cell. The leakage of a state is the power "
         "that the sources deliver, the sum of V times the delivered current over VPWR, VPB and the inputs. "
         "The input term is the inputs' share of it. The mean assumes that every state is equally likely.",
+        *_flipflop_intro(pairs, by_key, corners),
         *_bare_intro(context.get("bare", ())),
         "",
         "Terminal currents do not name the mechanism behind them, so every state is also split by mechanism "
@@ -942,8 +1556,8 @@ def report_text(pairs, runs, hand, context):
         "",
         f"The figures come from one run of `{context['command']}` with {context['version']}. Each cell or bench "
         "and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each "
-        f"state. The models are the kit's combined library `$PDK_ROOT/{ngspice.MODELS}`, and every deck sets "
-        f"`.option {context['options']}`.",
+        f"state.{_flipflop_batches(pairs, by_key, corners)} The models are the kit's combined library "
+        f"`$PDK_ROOT/{ngspice.MODELS}`, and every deck sets `.option {context['options']}`.",
         "",
         "| Corner | Model section | vdd (V) | Temperature (C) |",
         "|---|---|---|---|",
@@ -1012,7 +1626,7 @@ def report_text(pairs, runs, hand, context):
         for corner in corners:
             for cell in (own, kit):
                 run = by_key[(cell, corner.name)]
-                label, value, mean = summary([(state.label, state.total) for state in run.states])
+                label, value, mean = summary([(state.label, state.total) for state in counted(run)])
                 worst = next(state for state in run.states if state.label == label)
                 lines.append(f"| {corner.name} | {cell} | {label} | {_pw(value)} | {_pw(mean)} | "
                              f"{_pw(worst.inputs)} | {_share(*leading(run))} |")
@@ -1021,6 +1635,9 @@ def report_text(pairs, runs, hand, context):
     for own, kit in pairs:
         figures = [(corner.name, leading(by_key[(own, corner.name)]), leading(by_key[(kit, corner.name)]))
                    for corner in corners]
+        if by_key[(own, corners[0].name)].kind == FLIPFLOP:
+            lines += flipflop_text(own, kit, by_key, corners, leading_sentence(own, kit, figures))
+            continue
         lines += ["", f"## {own} and {kit}", "", leading_sentence(own, kit, figures), ""]
         for corner in corners:
             mine = by_key[(own, corner.name)]
@@ -1051,76 +1668,44 @@ def report_text(pairs, runs, hand, context):
     if context.get("bare"):
         lines.append("")
 
-    # the hand sum of one state
-    run, state, result, chosen = hand
-    title = f"{run.cell} at {run.corner.name}, {state.label}"
-    worst = summary([(other.label, other.total) for other in run.states])[0]
-    if not chosen:
-        reason = "the worst state of the first library cell at the first corner"
-    elif worst == state.label:
-        reason = "chosen with `--hand`, which is also the cell's worst state at this corner"
-    else:
-        reason = f"chosen with `--hand` (the cell's worst state at this corner is {worst})"
-    drawn = [pin for pin, current in result.drawn.items() if current > 0]
-    lines += [
-        "## Hand sum",
-        "",
-        "The split by mechanism rests on a power sum that is shown here part by part for one state. Each row "
-        "is one BSIM4 instance quantity of one transistor, taken as a current between two nodes as described "
-        "under Mechanisms, with the node voltages of the same operating point.",
-        "",
-        f"The state shown is {run.cell} at {run.corner.name} with {state.label}, {reason}. In it the "
-        f"transistors draw current from {_listed(drawn) or 'no supply'}.",
-        "",
-        f"| Transistor ({title}) | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for device, quantity, name, start, end, current, across, watts in result.rows:
-        lines.append(f"| {device.name} ({device.kind}) | {name} | `{quantity}` | {start} | {end} | "
-                     f"{current * 1e15:.6g} | {across:.6g} | {watts * 1e12:.6g} |")
-    zero = sorted({quantity for quantity, *_ in PARTS} - {row[1] for row in result.rows})
-    lines.append("")
-    if zero:
-        lines += [f"The quantities {', '.join(f'`{quantity}`' for quantity in zero)} printed zero for every "
-                  "transistor in this state.", ""]
-    lines += [
-        f"| Sum ({title}) | Value |",
-        "|---|---|",
-        f"| Current that the parts draw from {_listed(result.drawn)} | {sum(result.drawn.values()) * 1e15:.6g} fA |",
-        f"| Current that the parts return to {' and '.join(GROUNDS)} | {result.returned * 1e15:.6g} fA |",
-        f"| Hand sum, the power of every part | {result.power * 1e12:.6g} pW |",
-        f"| Terminal total from the sources | {result.terminal * 1e12:.6g} pW |",
-        f"| Difference | {result.difference * 100:+.4f}% |",
-        "",
-        "A transistor that is on has almost no voltage across it and adds little to the power, so the balance "
-        "of drawn and returned current covers it instead.",
-        "",
-    ]
+    # the hand sum of each chosen state
+    hands = [hand] if isinstance(hand, tuple) else list(hand)
+    for entry in hands:
+        lines += hand_text(*entry, len(hands) > 1)
     return "\n".join(lines)
 
 
 # run the bench
 
 def pair_inputs(pairs, cells):
-    """The input pins of every cell in the pairs, a kit cell taking those of its library cell."""
+    """The input pins of every cell in the pairs, or a flip-flop's table, a kit cell taking those of its library
+    cell."""
     found = {}
     for own, kit in pairs:
         if own not in cells or cells[own].role != "logic":
             raise LeakageError(f"{own} is not a logic cell of the library")
-        found.setdefault(own, cells[own].inputs)
-        found.setdefault(kit, cells[own].inputs)
+        pins = flipflop_table(cells[own].flipflop) if cells[own].sequential else cells[own].inputs
+        found.setdefault(own, pins)
+        found.setdefault(kit, pins)
     return found
 
 
 def parse_hand(text, inputs):
-    """The cell and input levels that --hand CELL:STATE names."""
+    """The cell and levels that --hand CELL:STATE names; a flip-flop's state gives Q where it holds a stored
+    value, and set and reset are high where left out."""
     cell, colon, written = text.partition(":")
     if not colon or not cell or not written.strip():
         raise LeakageError(f"--hand {text}: expected CELL:STATE, such as INV_1:A=1")
     if cell not in inputs:
         raise LeakageError(f"--hand {text}: {cell} is not a cell of the pairs ({', '.join(inputs)})")
     pins = inputs[cell]
-    labels = [",".join(f"{pin}={level}" for pin, level in levels.items()) for levels in logic.states(pins)]
+    if isinstance(pins, dict):
+        every = [state.levels for state in flipflop_states(pins)]
+        defaults = {pin: 1 for pin in (pins["set"], pins["reset"]) if pin}
+    else:
+        every = list(logic.states(pins))
+        defaults = {}
+    labels = [",".join(f"{pin}={level}" for pin, level in levels.items()) for levels in every]
     levels = {}
     for word in re.split(r"[,\s]+", written.strip()):
         pin, equals, level = word.partition("=")
@@ -1129,10 +1714,11 @@ def parse_hand(text, inputs):
         if pin in levels:
             raise LeakageError(f"--hand {text}: {pin} is given twice")
         levels[pin] = int(level)
-    if set(levels) != set(pins):
+    matches = [state for state in every if state == {**defaults, **levels}]
+    if not matches:
         raise LeakageError(f"--hand {text}: {cell} has no state {written.strip()}; its states are "
                            f"{_listed(labels)}")
-    return cell, {pin: levels[pin] for pin in pins}
+    return cell, dict(matches[0])
 
 
 def hand_state(runs, pairs, corner, hand=None):
@@ -1140,7 +1726,7 @@ def hand_state(runs, pairs, corner, hand=None):
     cell, levels = hand if hand else (pairs[0][0], None)
     run = next(run for run in runs if run.cell == cell and run.corner.name == corner.name)
     if levels is None:
-        label = summary([(state.label, state.total) for state in run.states])[0]
+        label = summary([(state.label, state.total) for state in counted(run)])[0]
         return run, next(state for state in run.states if state.label == label)
     matches = [state for state in run.states if state.levels == levels]
     if len(matches) != 1:
@@ -1159,6 +1745,16 @@ def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progr
     for own, kit in pairs:
         inputs = pins[own]
         circuits = [read_subcircuit(extracted / f"{cell}.spice", cell) for cell in (own, kit)]
+        if isinstance(inputs, dict):
+            for circuit in circuits:
+                table = cell_table(inputs, circuit)
+                prepare_flipflop(circuit, table, own)
+                for corner in corners:
+                    if (circuit.name, corner.name) not in seen:
+                        seen.add((circuit.name, corner.name))
+                        tasks.append((circuit.name, circuit, table, corner, None, FLIPFLOP,
+                                      folder / circuit.name / corner.name))
+            continue
         for circuit in circuits:
             drive(circuit, inputs, own)
         for corner in corners:
@@ -1182,11 +1778,16 @@ def bench(pairs, extracted, folder, cells, corners, spice_options, jobs=1, progr
 
     def one(task):
         label, circuit, inputs, corner, feeds, kind, where = task
-        report(f"{label} at {corner.name}: {2 ** len(inputs)} states")
-        run = simulate(label, circuit, inputs, corner, spice_options, where, feeds, kind)
-        worst, value, mean = summary([(state.label, state.total) for state in run.states])
+        if kind == FLIPFLOP:
+            report(f"{label} at {corner.name}: {len(flipflop_states(inputs))} states")
+            run = simulate_flipflop(label, circuit, inputs, corner, spice_options, where)
+        else:
+            report(f"{label} at {corner.name}: {2 ** len(inputs)} states")
+            run = simulate(label, circuit, inputs, corner, spice_options, where, feeds, kind)
+        worst, value, mean = summary([(state.label, state.total) for state in counted(run)])
         name, share = leading(run)
-        report(f"{label} at {corner.name}: worst {worst} {value * 1e12:.3f} pW, "
+        held = " held" if kind == FLIPFLOP else ""
+        report(f"{label} at {corner.name}: worst{held} {worst} {value * 1e12:.3f} pW, "
                f"mean {mean * 1e12:.3f} pW, {share:.0%} of it {name}, {run.seconds:.1f} s")
         return run
 
@@ -1207,9 +1808,9 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/valley.limits.toml", help="specification with the corners")
     parser.add_argument("--config", default="signoff/valley.toml", help="sign-off configuration with the spice options")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
-    parser.add_argument("--hand", metavar="CELL:STATE",
-                        help="state of the hand sum at the first corner, such as XOR2_1:A=1,B=0 "
-                             "(default: the first library cell's worst state)")
+    parser.add_argument("--hand", action="extend", nargs="+", default=[], metavar="CELL:STATE",
+                        help="states of the hand sums at the first corner, one a cell, such as XOR2_1:A=1,B=0 or "
+                             "DFSR_1:CLK=0,D=0,Q=1 (default: the first library cell's worst state)")
     parser.add_argument("--bare", action="append", default=[], metavar="CELL",
                         help="also measure CELL and its core without isolation stages, every input through --driver")
     parser.add_argument("--driver", metavar="CELL", help="the library inverter that drives each input for --bare")
@@ -1224,7 +1825,10 @@ def main(argv=None):
                 raise LeakageError(f"--pair {text}: expected OWN:KIT")
             pairs.append((own, kit))
         cells = library.load(arguments.library)
-        hand = parse_hand(arguments.hand, pair_inputs(pairs, cells)) if arguments.hand is not None else None
+        hands = [parse_hand(text, pair_inputs(pairs, cells)) for text in arguments.hand]
+        named = [cell for cell, _ in hands]
+        if len(set(named)) != len(named):
+            raise LeakageError(f"--hand names a cell twice: {' '.join(arguments.hand)}")
         if arguments.bare and not arguments.driver:
             raise LeakageError("--bare needs --driver, the inverter that drives each input")
         if len(set(arguments.bare)) != len(arguments.bare):
@@ -1239,22 +1843,23 @@ def main(argv=None):
         runs = bench(pairs, arguments.extracted, arguments.run, cells, corners, spice_options, arguments.jobs,
                      bare=bare)
         largest = check_sums(runs)
-        shown, state = hand_state(runs, pairs, corners[0], hand)
+        shown = [(*hand_state(runs, pairs, corners[0], hand), True) for hand in hands]
+        shown = shown or [(*hand_state(runs, pairs, corners[0]), False)]
         context = {
             "command": " ".join(["python -m valley.leakage", *map(shlex.quote, argv)]),
             "version": version,
             "options": spice_options,
             "corners": corners,
             "netlists": {run.circuit.name: str(Path(arguments.extracted) / run.circuit.path.name)
-                         for run in runs if run.kind is None},
+                         for run in runs if run.kind in (None, FLIPFLOP)},
             "largest": largest,
             "bare": bare,
         }
         for entry in bare:
             for cell in (entry.cell, entry.driver.circuit.name):
                 context["netlists"].setdefault(cell, str(Path(arguments.extracted) / f"{cell}.spice"))
-        write_text(arguments.out, report_text(pairs, runs, (shown, state, hand_sum(shown, state), hand is not None),
-                                              context))
+        entries = [(run, state, hand_sum(run, state), chosen) for run, state, chosen in shown]
+        write_text(arguments.out, report_text(pairs, runs, entries, context))
     except (LeakageError, ngspice.SpiceError, library.LibraryError) as error:
         print(f"valley: error: {error}", file=sys.stderr)
         return 1
