@@ -13,19 +13,22 @@ BLOCK_BENCH ?= block/valley_block_tb.v
 VERILOG_MODELS ?= verilog
 BENCH_OUT ?= build/bench
 CELLS_OUT ?= build
+CELLS ?=
 JOBS ?= $(shell nproc)
 LIBRARY_CELLS := $(shell sed -n 's/^\[\([A-Z0-9_]*\)\]$$/\1/p' cells/library.toml)
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__fa_1
-LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1 XOR2_1:sky130_fd_sc_hd__xor2_1 FA_1:sky130_fd_sc_hd__fa_1
-LEAKAGE_HAND := XOR2_1:A=1,B=0
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__dfbbp_1
+LEAKAGE_PAIRS := INV_1:sky130_fd_sc_hd__inv_1 XOR2_1:sky130_fd_sc_hd__xor2_1 FA_1:sky130_fd_sc_hd__fa_1 DFSR_1:sky130_fd_sc_hd__dfbbp_1
+LEAKAGE_HAND := XOR2_1:A=1,B=0 DFSR_1:CLK=0,D=0,Q=1
 LEAKAGE_BARE := XOR2_1 FA_1
 LEAKAGE_DRIVER := INV_1
 LEAKAGE_REPORT ?= doc/leakage.md
 CASES := CASE_NAND2 CASE_NOR2 CASE_NAND3 CASE_AOI21 CASE_OAI21 CASE_AOI22 CASE_MUX2 CASE_LATCH CASE_SUM CASE_CARRY \
-	CASE_NAND2_2 CASE_NOR2_2 CASE_INV_3 CASE_XOR2_AOI
+	CASE_NAND2_2 CASE_NOR2_2 CASE_INV_3 CASE_XOR2_AOI LATCH_INNER_KEEPER LATCH_C2MOS LATCH_NAND_KEEPER DFF_RESET DFSR_TG DFSR_C2MOS DFSR_P42
+FRONT_CASES := DFSR_TG DFSR_C2MOS DFSR_P42
+CASE_PASSES := 2000
 CASES_OUT := build/cases
 
-.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures block block-flow block-bench test signoff case-cells cases study pending check clean
+.PHONY: all venv cells lef extract characterise liberty lib relib views leakage fixtures flipflop-bench front block block-flow block-bench test signoff case-cells cases study pending check clean
 
 all: cells
 
@@ -37,9 +40,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# lay out every cell into build/gds and build/lef
+# lay out every cell into build/gds and build/lef, or only those named in CELLS
 cells: venv
-	$(PY) -m valley.build
+	$(PY) -m valley.build $(CELLS)
 
 # copy the built LEF over the committed views
 lef: cells
@@ -80,6 +83,22 @@ leakage: extract
 # compare the committed extraction fixtures with the fresh extraction
 fixtures: extract
 	$(PY) -m pytest -q tests/extracted
+
+# the function sequence of DFSR_1 on its extracted netlist at both corners
+flipflop-bench: extract
+	$(PY) -m valley.flipflop function DFSR_1 --jobs $(JOBS)
+
+# lay out the rejected DFSR_1 candidates, extract them beside DFSR_1 and dfbbp_1, and write the front; a
+# candidate that does not route is measured on its schematic
+front: extract
+	@built=""; unplaced=""; for name in $(FRONT_CASES); do \
+		if $(PY) -m valley.build $$name --cells-dir tests/cases --role logic --out $(CASES_OUT) --passes 4000; then \
+			built="$$built $$name"; else unplaced="$$unplaced $$name"; fi; \
+	done; \
+	signoff extract signoff/cases.toml $$built || exit 1; \
+	$(PY) -m valley.flipflop front --cell DFSR_1 $$(for name in $$built; do echo --cell $$name; done) \
+		$$(for name in $$unplaced; do echo --unplaced $$name; done) --kit sky130_fd_sc_hd__dfbbp_1 \
+		--lef-dir build/lef --lef-dir $(CASES_OUT)/lef --jobs $(JOBS) --out doc/flipflop.md
 
 # place, route and stream the block, then write its report
 block: cells
@@ -135,8 +154,12 @@ case-cells: venv
 	@rm -rf $(CASES_OUT); mkdir -p $(CASES_OUT); \
 	$(PY) -m valley.build TAP_1 --out $(CASES_OUT) || exit 1; \
 	: > $(CASES_OUT)/refused; \
-	for name in $(CASES); do \
-		$(PY) -m valley.build $$name --cells-dir tests/cases --out $(CASES_OUT) --role logic || echo $$name >> $(CASES_OUT)/refused; \
+	for name in $(filter-out $(FRONT_CASES),$(CASES)); do \
+		$(PY) -m valley.build $$name --cells-dir tests/cases --out $(CASES_OUT) --role logic --passes $(CASE_PASSES) \
+			|| echo $$name >> $(CASES_OUT)/refused; \
+	done; \
+	for name in $(FRONT_CASES); do \
+		echo "case-cells: $$name is laid out by make front, not here"; \
 	done
 
 # check the cases' functions in ngspice, lay them out, judge them in drc, lvs and abutment, plant the
@@ -168,7 +191,7 @@ pending:
 	@cat signoff/pending
 
 check: LEAKAGE_REPORT = build/leakage/leakage.md
-check: test block-bench cells liberty leakage fixtures block
+check: test block-bench cells liberty leakage fixtures flipflop-bench block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory cases || status=$$?; \
 	$(MAKE) --no-print-directory pending; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, U1 to U5 from the review of its third revision, and V2 from the review of its fourth revision. W1 to W9 come from a review of three landings that ran the generator on netlists kept outside the project and repeated the Liberty figures on a second bench. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
+This table follows each finding of the review of the library plan to its fix and to the test or run that covers it. Findings R1 to R9 come from the first review, S1 to S3 from a second reading of the plan and the specification, T1 to T4 from a review of the revised plan, U1 to U5 from the review of its third revision, and V2 and V4 from the review of its fourth revision. W1 to W9 come from a review of three landings that ran the generator on netlists kept outside the project and repeated the Liberty figures on a second bench. A finding whose part is not built yet says so, and its open work stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,12 @@ This table follows each finding of the review of the library plan to its fix and
      - Every run stops only once each of VPWR, VPB, VGND and VNB carries less than 0.1 uA, read through a low-pass filter that cancels the trapezoidal method's alternating part, and the outputs are within 0.2% of their rails. Internal energy is the supply charge up to the stop less the leakage of the state after the edge over the run, and the later drift counts as leakage. The README states the definition, the quiet limit and the drift of XOR2_1 up to 30 ns (``python -m valley.characterise XOR2_1 --until 30``): at most 0.251 fJ, 0.73% and 0.86% of the larger of the energy and half the toggle energy at the two corners.
      - ``test_a_tighter_stop_agrees`` in ``tests/test_characterise.py`` compares one point per arc of INV_1, XOR2_1 and FA_1 at both corners, the weakly held state of XOR2_1 included, with a run whose settling band and quiet limit are ten times tighter, within the step bound. ``test_stop_at_first_crossing_is_caught_by_a_tighter_stop`` applies ``tests/faults/char_stops_at_first_crossing.patch`` to a copy, and the comparison fails. ``test_energy_takes_the_leakage_of_the_state_after_the_edge`` checks the definition in both orders of leakage, and ``test_drift_agrees_with_the_supply_current_summed_after_the_stop`` checks the drift against a second sum. Three energies of FA_1's CIN to SUM arc miss the bound by 0.61 to 0.96% and stand as expected failures and in ``signoff/pending`` (figure:FA_1:energy_stop).
      - built, three listed misses
+   * - V4
+     - With SET_B and RESET_B both asserted, releasing RESET_B first sets Q at once, which an edge-triggered model and a bench that compares only after clock edges both miss, and releasing both together races in NAND2 keepers.
+     - high
+     - DFSR_1's header states Q in each case: reset wins while both are asserted, RESET_B released first gives Q = 1 at once, SET_B released first keeps Q = 0, and a release together has no winner. ``cells/library.toml`` gives the same as ``both = "reset"`` and ``together = "race"``. The Verilog model, with X on a release together, and the accumulator's bench after every asynchronous change come with the next two issues.
+     - ``make flipflop-bench`` (``python -m valley.flipflop function DFSR_1``) runs 83 steps on the extracted DFSR_1 at both corners, asserting and releasing SET_B and RESET_B in each order at each clock level and reading Q after every single change. In the run of 2026-12-20 every step passed, and a release together left Q at 0 with CLK low and at 1 with CLK high, the opposite of the schematic, which is why no winner is named. ``tests/test_flipflop.py`` plants SET_B and D exchanged (``tests/cases/FF_DFSR_SWAPPED.spice``) and a slave without its reset device (``FF_DFSR_NO_SLAVE_RESET.spice``), and the bench fails each, naming the step.
+     - built for the layout; Verilog model and block bench open
    * - W1
      - A latch with one more gate on its storage node whose output floats (a NAND2 missing its p device on the clock) or fights (an extra n device on the inverted clock) only while the latch holds one level was accepted by the netlist stage, and stopped only at the router.
      - high

@@ -450,7 +450,7 @@ def _front(tmp_path, extra=()):
     return ["front", "--cell", "DFSR_1", "--cell", "DFSR_TG", "--kit", "sky130_fd_sc_hd__dfbbp_1",
             "--out", str(tmp_path / "flipflop.md"), "--lef-dir", str(tmp_path / "lef"), "--kit-lef", str(kit),
             "--netlist-dir", str(ROOT / "cells"), "--netlist-dir", str(CASES),
-            "--netlist-dir", str(ROOT / "build/extracted"), "--run", str(tmp_path / "run"),
+            "--netlist-dir", str(ROOT / "tests/fixtures/leakage"), "--run", str(tmp_path / "run"),
             "--library", str(ROOT / "cells/library.toml"), "--table", str(CASES / "functions.toml"),
             "--limits", str(ROOT / "signoff/valley.limits.toml"), "--config", str(ROOT / "signoff/valley.toml"),
             *extra]
@@ -458,8 +458,8 @@ def _front(tmp_path, extra=()):
 
 @pytest.fixture
 def kit_netlist():
-    path = ROOT / "build/extracted/sky130_fd_sc_hd__dfbbp_1.spice"
-    assert path.is_file(), f"{path} is missing; extract it with signoff extract"
+    path = ROOT / "tests/fixtures/leakage/sky130_fd_sc_hd__dfbbp_1.spice"
+    assert path.is_file(), f"{path} is missing"
     return path
 
 
@@ -505,6 +505,28 @@ def test_front_refuses_a_leakage_figure_it_cannot_use(tmp_path, capsys, monkeypa
     status, printed = run_main(_front(tmp_path), capsys)
     assert status == 1
     assert f"DFSR_1: the leakage bench gave mean = {mean!r} at ss_100C_1v60" in printed.err
+
+
+def test_front_of_a_candidate_that_was_not_laid_out(tmp_path, capsys, monkeypatch, kit_netlist):
+    # DFSR_TG runs on its schematic, with no size and a sentence that says so
+    bench, calls = _fake_leakage({"DFSR_1": 30e-12, "DFSR_TG": 45e-12, "sky130_fd_sc_hd__dfbbp_1": 20e-12})
+    monkeypatch.setattr(leakage, "flipflop_leakage", bench, raising=False)
+    monkeypatch.setattr(flipflop, "clk2q_all", _fake_clk2q)
+    arguments = _front(tmp_path)
+    at = arguments.index("DFSR_TG")
+    arguments[at - 1:at + 1] = ["--unplaced", "DFSR_TG", "--cells-dir", str(CASES)]
+    (tmp_path / "lef" / "DFSR_TG.lef").unlink()
+    status, printed = run_main(arguments, capsys)
+    assert status == 0, printed.err
+    lines = (tmp_path / "flipflop.md").read_text().splitlines()
+    assert "| DFSR_TG (schematic) | 32 | not laid out | none | 45.000 | 90.000 | 2.25 | 90.000 | 180.000 | 2.25 |" in lines
+    assert any(line.startswith("The generator could not lay out DFSR_TG, so its row gives the figures of the "
+                               "schematic netlist") for line in lines)
+    assert calls[1][0] == "DFSR_TG"
+
+    # a candidate named both ways is refused
+    status, printed = run_main([*_front(tmp_path), "--unplaced", "DFSR_TG"], capsys)
+    assert status == 1 and "DFSR_TG: both a --cell and --unplaced" in printed.err
 
 
 def test_front_with_a_missing_lef_or_a_wrong_kit_fails(tmp_path, capsys, monkeypatch, kit_netlist):

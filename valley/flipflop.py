@@ -105,12 +105,17 @@ def subject(name, flipflop, netlist_path, kit=False):
     return Subject(name, flipflop, netlist_path, circuit.ports, len(circuit.devices), spare)
 
 
-def find_netlist(name, folders):
+def find_file(name, suffix, folders, kind):
+    """The first folder's NAME.SUFFIX that exists."""
     for folder in folders:
-        path = Path(folder) / f"{name}.spice"
+        path = Path(folder) / f"{name}.{suffix}"
         if path.is_file():
             return path
-    raise FlipflopError(f"{name}: no netlist {name}.spice in {', '.join(str(folder) for folder in folders)}")
+    raise FlipflopError(f"{name}: no {kind}{name}.{suffix} in {', '.join(str(folder) for folder in folders)}")
+
+
+def find_netlist(name, folders):
+    return find_file(name, "spice", folders, "netlist ")
 
 
 # the function bench
@@ -374,11 +379,7 @@ def macro_size(path, name):
 
 
 def find_lef(name, folders):
-    for folder in folders:
-        path = Path(folder) / f"{name}.lef"
-        if path.is_file():
-            return path
-    raise FlipflopError(f"{name}: no {name}.lef in {', '.join(str(folder) for folder in folders)}")
+    return find_file(name, "lef", folders, "")
 
 
 def sites(width, name):

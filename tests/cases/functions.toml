@@ -41,3 +41,24 @@ function = { Y = "!A" }
 
 [CASE_XOR2_AOI]
 function = { X = "A ^ B" }
+
+[LATCH_INNER_KEEPER]
+latch = { data = "D", enable = "G", output = "Q" }
+
+[LATCH_C2MOS]
+latch = { data = "D", enable = "G", output = "Q" }
+
+[LATCH_NAND_KEEPER]
+latch = { data = "D", enable = "G", output = "Q", reset = "RESET_B" }
+
+[DFF_RESET]
+flipflop = { clock = "CLK", data = "D", reset = "RESET_B", output = "Q" }
+
+[DFSR_TG]
+flipflop = { clock = "CLK", data = "D", set = "SET_B", reset = "RESET_B", output = "Q", both = "reset", together = "race" }
+
+[DFSR_C2MOS]
+flipflop = { clock = "CLK", data = "D", set = "SET_B", reset = "RESET_B", output = "Q", both = "reset", together = "race" }
+
+[DFSR_P42]
+flipflop = { clock = "CLK", data = "D", set = "SET_B", reset = "RESET_B", output = "Q", both = "reset", together = "race" }

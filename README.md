@@ -1,8 +1,8 @@
 # valley-stack
 
-valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, XOR2_1 above the kit's xor2_1 at tt_025C_1v80 (3.5 times its mean) and 5% below it at ss_100C_1v60, and FA_1 above the kit's fa_1 at both corners (1.83 and 2.19 times its mean).
+valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, XOR2_1 above the kit's xor2_1 at tt_025C_1v80 (3.5 times its mean) and 5% below it at ss_100C_1v60, and FA_1 above the kit's fa_1 at both corners (1.83 and 2.19 times its mean). The flip-flop DFSR_1 leaks 0.63 and 0.79 times the mean of the kit's dfbbp_1 at the two corners.
 
-The library is being built in stages. This release holds INV_1, XOR2_1, FA_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a 4-bit ripple adder routed from them. The flip-flop follows, and every part that is not built yet, or built but short of its figure, has a row in `signoff/pending`. FA_1 is one such cell: it takes 1.53 times the area of the kit's fa_1 and leaks more, and only its carry-in arcs are faster.
+The library is being built in stages. This release holds INV_1, XOR2_1, FA_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a 4-bit ripple adder routed from them. The flip-flop DFSR_1 is laid out and clean in drc, lvs, abutment, pex, lef and original, but is not characterised yet, so it has no Liberty, Verilog model or datasheet. Every part that is not built yet, or built but short of its figure, has a row in `signoff/pending`. DFSR_1 is one such cell: it takes 2.02 times the area of the kit's dfbbp_1. FA_1 is one such cell: it takes 1.53 times the area of the kit's fa_1 and leaks more, and only its carry-in arcs are faster.
 
 ## Cells
 
@@ -12,6 +12,7 @@ The library is being built in stages. This release holds INV_1, XOR2_1, FA_1 and
 | XOR2_1 | X = A ^ B | 11 | 5.06 x 2.38 | 12.043 | 8 nfet_01v8 and pfet_01v8_hvt of the adder paper's XOR/XNOR core, with inverters on A, B and the output (14 in all, see `cells/XOR2_1.spice`) |
 | FA_1 | SUM = A ^ B ^ CIN, COUT = majority of A, B and CIN | 28 | 12.88 x 2.38 | 30.654 | the adder paper's modules I, II and III with inverters on A, B, CIN, SUM and COUT (28 in all, see `cells/FA_1.spice`) |
 | TAP_1 | ties the n-well to VPWR and the substrate to VGND | 1 | 0.46 x 2.38 | 1.0948 | none |
+| DFSR_1 | Q takes D at the rising edge of CLK; SET_B low sets Q, RESET_B low clears it, and reset wins | 60 | 27.60 x 2.38 | 65.688 | a static master-slave flip-flop of clocked inverters and NAND2 gates with the clock devices next to the rails (32 in all, see `cells/DFSR_1.spice`) |
 
 The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures CELL.area_um2) on 2026-12-20. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
 
@@ -33,6 +34,36 @@ The input pins are only as long as their access needs: each is the li1 over its 
 | FA_1 | CIN | 0.368 | sky130_fd_sc_hd__fa_1 | 2.166 |
 
 The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
+
+## The flip-flop DFSR_1
+
+DFSR_1 is a rising-edge, static master-slave D flip-flop with asynchronous active-low set and reset and a single output Q. Each latch has a clocked inverter or clocked NAND2 at its input, a NAND2 that is never clocked and a clocked NAND2 as its keeper, and every clocked stage has its clock devices next to the rails. One inverter makes CLKN, and CLK itself is the other phase. Q comes from an inverter on the slave's storage node, outside both loops. `cells/DFSR_1.spice` records the stages, the sizes and the reasons for each.
+
+| CLK | D | SET_B | RESET_B | Q |
+| --- | --- | --- | --- | --- |
+| rising edge | 0 or 1 | 1 | 1 | D |
+| falling edge, low or high | any | 1 | 1 | holds |
+| any | any | 0 | 1 | 1 |
+| any | any | 1 | 0 | 0 |
+| any | any | 0 | 0 | 0 (reset wins) |
+
+SET_B and RESET_B act as levels in either clock phase. From both asserted, releasing RESET_B first makes Q rise at once, because SET_B alone still asserts it, and releasing SET_B first leaves Q at 0. Releasing both at the same instant is a race in the latch that holds (the slave while CLK is low, the master while CLK is high), and no winner is guaranteed, so a model must give X. A rising edge of CLK after any release captures D again.
+
+`make flipflop-bench` runs `python -m valley.flipflop function DFSR_1` on the extracted cell at both corners. It applies 83 steps, 3 ns apart, and reads Q 2.95 ns after each input edge starts: capture of 0 and 1, falling edges and D changes that must not move Q, SET_B and RESET_B alone and together at each clock level, and every release order at each clock level, each followed by a capture. Q must be within 10% of the supply from the level that `cells/library.toml` names for the step (its `flipflop` entry gives `both = "reset"` and `together = "race"`). For a release together, the bench prints the level that Q took and only checks that Q sits at a rail. In the run of 2026-12-20 all 83 steps passed at both corners, and a release together left Q at 0 with CLK low and at 1 with CLK high at both corners, where the schematic netlist gave the opposite, as a race may. The bench fails on a step that misses, a failed ngspice run or a missing measurement, naming the step.
+
+The topology was chosen from a front of four candidates, each run on the leakage bench (see Leakage) and a CLK-to-Q bench at both corners (`doc/flipflop.md`, run of 2026-12-20 with `python -m valley.flipflop front`). CLK to Q is measured with a 0.15 ns CLK transition and 4 fF on Q. The ratios are to the mean leakage of the kit's sky130_fd_sc_hd__dfbbp_1 over the same held states.
+
+| Candidate | Transistors | Sites | Leakage ratio tt / ss | CLK to Q rise / fall at tt (ns) | CLK to Q rise / fall at ss (ns) |
+| --- | --- | --- | --- | --- | --- |
+| DFSR_1: clock devices next to the rails, one clock inverter | 32 | 60 | 0.63 / 0.79 | 0.297 / 0.567 | 0.511 / 0.873 |
+| DFSR_C2MOS: the same logic with the clock devices next to the outputs and a buffered clock | 34 | 79 | 0.55 / 0.94 | 0.711 / 0.678 | 1.185 / 1.091 |
+| DFSR_P42: DFSR_1 with its 0.55 um p devices at 0.42 um | 32 | 60 | 0.96 / 0.77 | 0.284 / 0.662 | 0.481 / 1.100 |
+| DFSR_TG: transmission gates with NAND2 feedback, schematic only | 32 | not laid out | 0.88 / 0.22 | 0.241 / 0.223 | 0.380 / 0.348 |
+| sky130_fd_sc_hd__dfbbp_1, with Q_N | 40 | 26 of 2.72 um | 1 / 1 | 0.582 / 0.478 | 0.940 / 0.777 |
+
+DFSR_1 is the only laid-out candidate below dfbbp_1 in leakage at both corners with the lower worst CLK-to-Q delay at both corners (0.567 against 0.582 ns at tt_025C_1v80 and 0.873 against 0.940 ns at ss_100C_1v60). Its Q falls more slowly than dfbbp_1's (0.567 against 0.478 ns), since its slave node rises through two 0.55 um p devices in series. DFSR_C2MOS leaks least at tt_025C_1v80, but has more contacted diffusion on switching nodes, leaks more at ss_100C_1v60 and is slower. DFSR_P42 gains a little at ss_100C_1v60 and loses at tt_025C_1v80, where an off 0.42 um pfet_01v8_hvt draws more gate-induced drain current than a 0.55 um one. The generator did not route DFSR_TG in 54 placements and 4,000 router passes, so its figures are those of its schematic, which has no diffusion areas and reads far lower at the hot corner than a layout would. None meets the leakage goal of at most 0.5 times dfbbp_1's mean at ss_100C_1v60, and DFSR_1's 0.79 stands in `signoff/pending`.
+
+DFSR_1 is 60 sites (27.60 um, 65.688 um2), against a netlist least of 16 sites, the specification's bound of 26 and the kit's dfbbp_1 at 26 sites of its 2.72 um row (32.531 um2), so it takes 2.02 times that area. The cut budget of its first placements counts 14 crossings at the most crowded boundary (a net that crosses the contact row on met1 counting twice), against the six tracks (five met1 and one li1 above the pads) that pass it. The router settles on the 28th routing attempt, the 16th on the placement that keeps the nets of one stage together, which the build widens at its crowded boundaries after each failure, from 24 to 60 sites. This stands in `signoff/pending` until the template's inner layout gives more room. Its farthest diffusion lies 13.8 um from a side, so a row needs a TAP_1 right beside it on each side rather than one every 14 um, which signoff's drc judges with taps at both sides. `cells/library.toml` gives DFSR_1 a budget of 1,200 router passes (`passes = 1200`), and `make cells` took 325.6 s to lay it out on 2026-12-20.
 
 ## Template
 
@@ -67,7 +98,7 @@ You need the SKY130 kit (sky130A under `$PDK_ROOT`), OpenROAD with OpenROAD-flow
     make          # builds every view that exists into build/
     make check    # runs the tests and the block's bench, rebuilds and characterises every cell, routes the block and signs off
 
-`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints each cell's width, the least that its netlist allows and the time it took: on 2026-12-20 INV_1 took 0.08 s, XOR2_1 3.2 to 5.2 s over four runs and FA_1 126 to 185 s over six runs, the slowest while other runs shared the machine. In the slowest, the placement search took 1.1 s, a placement that did not route 1.6 s and the one that routed 2.3 s. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
+`make` creates a virtual environment in `.venv` with gdstk, networkx and pytest, then lays out every cell. It prints each cell's width, the least that its netlist allows and the time it took: on 2026-12-20 INV_1 took 0.08 s, XOR2_1 3.2 to 5.2 s over four runs, FA_1 126 to 185 s over six runs, the slowest while other runs shared the machine, and DFSR_1 325.6 s in one run. To lay out only some cells, name them, as in `make cells CELLS=DFSR_1`. In the slowest, the placement search took 1.1 s, a placement that did not route 1.6 s and the one that routed 2.3 s. The GDS goes to `build/gds/`, the Magic view to `build/mag/` and the LEF to `build/lef/`. The committed LEF files in `lef/` are the ones that you place with. After a change to a cell or the package, run `make lef` to copy the rebuilt LEF over them and commit the result.
 
 To lay out a cell of your own, write its subcircuit with the ports VPWR, VGND, VPB and VNB and run
 
@@ -106,6 +137,12 @@ The netlist stage then evaluates every input state at switch level. A device con
 
 A cell with more than 12 inputs is refused, because the check evaluates every input state.
 
+The same holds after any one input changes. Starting from each stable state of the old inputs, every gate net that the new inputs drive takes its driven level, until no net moves. A gate net or output that no device drives at the end would keep its old level only as charge on its gates, and the cell is refused. This finds a keeper device that is missing where the level that it should hold is then no stable state at all, so that the held states alone never see it. DFSR_1 without the master keeper's p device XMKP2 (`tests/cases/SWITCH_DFSR_NO_XMKP2.spice`) stops with
+
+    valley: error: SWITCH_DFSR_NO_XMKP2: FLOATS: net XM floats when CLK=1 D=0 RESET_B=1 SET_B=1 after CLK=0, with its level left only as charge (every device on it is off, for example XMIP2)
+
+`tests/test_switch.py` removes each of DFSR_1's 32 devices in turn, and every such netlist is refused, three of them (XMKP2, XSKP1 and XSKP2) only by this rule. In a run over the kit's hd cells with up to seven inputs on 2026-12-20, the rule changed no verdict: all 399 cells that were accepted before, its flip-flops and latches among them, are still accepted.
+
 One held-state fault is not found. A storage node that is held at one level only weakly (through a lone n device in the loop) while a strong device pulls it to the other level is not taken as a held state, because a pass network can bring an assumed level weakly back to a net that a static stage drives, as in XOR2_1, so the cell is accepted. `tests/cases/SWITCH_WEAK_STORE_FIGHT.spice` is that case, and `tests/test_switch.py` lists it as an expected failure. The same latch with a full transmission gate in its loop is refused (`SWITCH_STORE_FIGHT`).
 
 The layout is made in stages, each a module of the package:
@@ -123,7 +160,7 @@ Where two devices of different widths share a diffusion, their gates are at leas
 
 Poly contacts 0.48 um apart leave no li1 path across the contact row, so a net whose n and p contacts share no column crosses it on met1, or on li1 where its boundary is opened. The placer works out a cut budget for each placement. At every boundary between gate columns it counts by x the nets that must pass, against the five met1 tracks and the one li1 track above the poly contacts, and a net that must cross the contact row on met1 counts twice. Each such net gets one boundary opened beside one of its contacts, where the two poly contacts are kept 0.68 um apart so that li1 passes, and every placement is offered with and without its openings. The candidates are ranked by sites, then by boundaries over budget, then by the nets summed over every boundary.
 
-Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25, 0.45 and 0.6 um added to every gate pitch and routes the two best at each. Then it places the cell with a search that also charges 0.05 um for every column that a net stays open at its frontier, which keeps the nets of one stage together, and widens that placement where the router fails. After each failed attempt, every gate boundary that holds a clash (or a notch that cannot be filled) has its least pitch raised by 0.15 um above the contacted pitch, for at most 12 rounds. A boundary that the rows already hold wider, as at a diffusion break, moves only once its raise passes that surplus. Last the build gives the best placement one and two spare sites. Every attempt draws its router passes, those of the second order included, from one budget for the cell, and the build stops when the budget runs out, even within an attempt. The budget is 500 passes by default, because FA_1 needs 463, the most of the library cells and layout cases (`python -m valley.build FA_1 --passes 463` routes it and `--passes 462` refuses it, runs of 2026-12-20). You can give a larger cell more passes with `--passes N`, a count of at least 1. The build then gives up with the unrouted nets of its first attempt named and the count of placements and passes tried, so a cell that cannot route is refused after at most 26 routing attempts and the passes of its budget. Two netlists of `tests/cases/` that need more than 500 passes, a mirror full adder (BUDGET_MIRROR_FA) and a scan flip-flop (BUDGET_SCAN_DFF), were refused after 113.6 and 143.6 s, and routed with `--passes 800` at 30 and 44 sites in 168.6 and 147.3 s (runs of 2026-12-20). Where every pass was spent, the line ends with a hint, as in `16 placements and 462 of 462 router passes tried; give more with --passes` for FA_1 at 462 passes. The budget counts passes and not seconds, and the same netlist stops at the same point however busy the machine is. The placer counts a private series net that a placement breaks, with contacts at both ends, in the wiring that it ranks by and in the cut budget, like any other net.
+Before a placement is routed, the invariant "series stacks stay series" compares every placed device with the netlist: its gate net, its row, and the nets on the two sides of its diffusion, which must be exactly its drain and source. A side without a contact is accepted only where it abuts one uncontacted side of another device in its row and the two devices share a private series net that no other device touches. The build routes the six best placements in turn, then places the cell again with 0.25, 0.45 and 0.6 um added to every gate pitch and routes the two best at each. Then it places the cell with a search that also charges 0.05 um for every column that a net stays open at its frontier, which keeps the nets of one stage together, and widens that placement where the router fails. After each failed attempt, every gate boundary that holds a clash (or a notch that cannot be filled) has its least pitch raised by 0.15 um above the contacted pitch, for at most 40 rounds (DFSR_1 routes on the 16th). A boundary that the rows already hold wider, as at a diffusion break, moves only once its raise passes that surplus. Last the build gives the best placement one and two spare sites. Every attempt draws its router passes, those of the second order included, from one budget for the cell, and the build stops when the budget runs out, even within an attempt. The budget is 500 passes by default, because FA_1 needs 463, the most of the library cells and layout cases (`python -m valley.build FA_1 --passes 463` routes it and `--passes 462` refuses it, runs of 2026-12-20). You can give a larger cell more passes with `--passes N`, a count of at least 1, or give a library cell its own budget with `passes = N` in `cells/library.toml`, which `--passes` overrides (DFSR_1 has 1,200). The build then gives up with the unrouted nets of its first attempt named and the count of placements and passes tried, so a cell that cannot route is refused after at most 54 routing attempts and the passes of its budget. Two netlists of `tests/cases/` that need more than 500 passes, a mirror full adder (BUDGET_MIRROR_FA) and a scan flip-flop (BUDGET_SCAN_DFF), were refused after 113.6 and 143.6 s, and routed with `--passes 800` at 30 and 44 sites in 168.6 and 147.3 s (runs of 2026-12-20). Where every pass was spent, the line ends with a hint, as in `16 placements and 462 of 462 router passes tried; give more with --passes` for FA_1 at 462 passes. The budget counts passes and not seconds, and the same netlist stops at the same point however busy the machine is. The placer counts a private series net that a placement breaks, with contacts at both ends, in the wiring that it ranks by and in the cut budget, like any other net.
 
 The router applies every spacing rule within a net as well as between nets: licon.2 between any two poly contacts, ct.2 between any two mcons, poly.2 between poly contacts that do not merge, the li1 and met1 notches that a fill must close, and the net's own pin landing, which no met1 of the cell may come near. A pin's landing is an mcon and met1 pad on a met1 track over the pin's li1 track, with room on that met1 track to run on to the next li1 track east or west, since OpenROAD takes a landing only where met1 can leave it along the track. Once no net clashes, the router tries the nets again in the other order for ten passes and keeps the shorter wiring, then routes each net once more alone and keeps any shorter tree.
 
@@ -165,7 +202,7 @@ The script `block/flow.tcl` runs in OpenROAD with the kit's nominal technology L
 
 ## Characterisation and views
 
-Each cell is characterised on the netlist that `signoff extract` writes from its layout (`build/extracted/CELL.spice`), with the kit's models from libs.tech/combined and gmin = 1e-15, at the two corners of the specification.
+Each cell is characterised on the netlist that `signoff extract` writes from its layout (`build/extracted/CELL.spice`), with the kit's models from libs.tech/combined and gmin = 1e-15, at the two corners of the specification. DFSR_1 is not characterised yet: the characteriser, the Liberty and Verilog writers and the datasheet print a line that they leave it out, and refuse it by name. Until its Liberty and Verilog model exist, signoff's liberty, logic and arcs checks fail on DFSR_1, and the rows `valley:liberty:DFSR_1/*`, `valley:logic:DFSR_1/*` and `valley:arcs:DFSR_1/*` of `signoff/pending` hold them, so `signoff run signoff/valley.toml` ends SIGNOFF OPEN. The routed block has no DFSR_1 yet either (`valley:routed:uses/DFSR_1`).
 
 | Corner | Models | Supply | Temperature | Liberty |
 | --- | --- | --- | --- | --- |
@@ -257,8 +294,14 @@ TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and
 | tt_025C_1v80 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 12.935 | 8.731 |
 | ss_100C_1v60 | FA_1 | A=0 B=1 CIN=1 | 39.687 | 36.774 |
 | ss_100C_1v60 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 20.726 | 16.767 |
+| tt_025C_1v80 | DFSR_1 | CLK=1 D=1 Q=1 | 18.135 | 15.005 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfbbp_1 | CLK=1 D=1 Q=0 | 30.028 | 23.917 |
+| ss_100C_1v60 | DFSR_1 | CLK=1 D=1 Q=0 | 41.709 | 36.026 |
+| ss_100C_1v60 | sky130_fd_sc_hd__dfbbp_1 | CLK=1 D=1 Q=1 | 54.793 | 45.557 |
 
 The kit's inv_1 also has an hvt pull-up, so at tt_025C_1v80 INV_1 gains only by its narrower devices. At 25 C the leakage of both cells and of XOR2_1 is set by gate-induced drain current in off pfet_01v8_hvt devices whose gate is high and drain low. XOR2_1 has more such devices in every state than the kit's xor2_1, so it leaks 3.5 times as much on average at tt_025C_1v80. At ss_100C_1v60 junction current sets its leakage (69% of the mean), and its mean is 5% under that of xor2_1. The report splits every state by device and mechanism (channel, gate-induced drain and source, junction, gate and impact ionisation), checks that the parts add up to the total from the sources, and shows XOR2_1 with A=1 and B=0 term by term.
+
+A flip-flop holds a stored value as well as its pins, so a plain operating point of its netlist could settle at any level, even between the rails. For DFSR_1 and dfbbp_1 the mean and worst are taken over eight held states (CLK, D and the stored Q each at 0 and 1, SET_B and RESET_B high), and the twelve states with SET_B, RESET_B or both low are listed apart in the report. A short transient writes each state (D set up and a rising edge of CLK, then the held levels), and a second ngspice run solves the operating point with every undriven net set near its level at the end of the transient. Before any current is read, Q (and the kit cell's Q_N) must be within 5% of the supply from its expected rail and every gate net within 5% of a rail, at the end of the transient and at the operating point, or the cell stops with the state, the net and its voltage named. DFSR_1 leaks 0.63 times dfbbp_1's mean at tt_025C_1v80, which meets the goal of at most 1.0, and 0.79 times at ss_100C_1v60, which misses the goal of at most 0.5 and stands in `signoff/pending`. At ss_100C_1v60 junction current is 74% of DFSR_1's mean against 47% of dfbbp_1's, because the 60-site layout has more contacted diffusion on switching nets. In `tests/test_leakage.py`, one state of DFSR_1's schematic (CLK=0 D=0 Q=1 at tt_025C_1v80) is summed term by term and also held for 100 ms in a transient with no operating point, which must read within 0.1% of the bench. The same comparison was run once outside the tests on three states of the extracted DFSR_1 and three of dfbbp_1, at one corner or the other, on 2026-12-20, and agreed within 0.06%.
 
 FA_1 leaks 1.83 times as much as the kit's fa_1 on average at tt_025C_1v80 and 2.19 times at ss_100C_1v60, where junction current is 72% of its mean. At 25 C the reason is the one of XOR2_1, and at the hot corner its layout has more contacted diffusions on switching nets than fa_1's.
 
@@ -286,11 +329,11 @@ The project is judged by the sign-off command `signoff`, which must be installed
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Three planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells` on XOR2_1 with the invariant "series stacks stay series". No library cell folds yet, so `signoff/cases.toml` plants the fourth, `tests/faults/folder_drops_finger.patch`, which makes the folder drop the last finger of every folded device, and lvs of the folded cases must catch it. The block's two planted faults (see The routed block) are applied by `tests/test_block_bench.py`, which the unit tests run.
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Four planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells CELLS=XOR2_1` with the invariant "series stacks stay series" (signoff runs the same command on a clean copy first, where it must pass, so the fault lays out XOR2_1 alone rather than the whole library). `tests/faults/dfsr_d_set_b_swapped.patch` writes the label of D on DFSR_1's SET_B pin and that of SET_B on its D pin, and lvs of DFSR_1 must fail (in its dry run on a copy on 2026-12-20, lvs found port D with one more gate of each kind and SET_B with one fewer, and lef found both pins off their nets). Its build lays out DFSR_1 alone (`make cells CELLS=DFSR_1`), since the other cells do not change. No library cell folds yet, so `signoff/cases.toml` plants the fifth, `tests/faults/folder_drops_finger.patch`, which makes the folder drop the last finger of every folded device, and lvs of the folded cases must catch it. The block's two planted faults (see The routed block) are applied by `tests/test_block_bench.py`, which the unit tests run.
 
 ## Generator cases
 
-`make cases` checks, lays out and judges fourteen hand-written cells of `tests/cases/` that are not in the library. First `python -m valley.truth` simulates each netlist in ngspice at tt_025C_1v80 and checks every output at the rails (above 90% or under 10% of the supply) in every input state, or for the latch in a fixed sequence, against the functions in `tests/cases/functions.toml`. Then each case is laid out beside TAP_1, `signoff run signoff/cases.toml --only drc,lvs,abutment,faults` judges them, and `python -m valley.cases` prints how many are clean in drc and lvs. `make check` runs it after the library's sign-off.
+`make cases` checks, lays out and judges twenty-one hand-written cells of `tests/cases/` that are not in the library. First `python -m valley.truth` simulates each netlist in ngspice at tt_025C_1v80 and checks every output at the rails (above 90% or under 10% of the supply) in every input state, against the functions in `tests/cases/functions.toml`. A latch (`latch = { data, enable, output }`, with an optional active-low `reset`) is run through a fixed sequence, and a flip-flop (`flipflop = { clock, data, output, set, reset, both, together }`) through the sequence of DFSR_1's function bench, leaving out the steps of a pin that it lacks. Then each case is laid out beside TAP_1 with a budget of 2,000 router passes, since three of the latch and flip-flop cases need more than the library's default of 500, `signoff run signoff/cases.toml --only drc,lvs,abutment,faults` judges them, and `python -m valley.cases` prints how many are clean in drc and lvs. `make check` runs it after the library's sign-off.
 
 The table gives the run of 2026-12-20. The netlist's least is the width that its gate columns need in any order (`valley.place.least_sites`): a poly contact pitch of 0.48 um between columns of two gate nets, 0.36 um between columns of one net, and 0.475 um from each outer gate to the cell side. The kit's cells are on a 2.72 um row, so a kit site holds 14% more area than one of ours.
 
@@ -310,21 +353,28 @@ The table gives the run of 2026-12-20. The netlist's least is the width that its
 | CASE_NOR2_2 | Y = !(A \| B), every device in two fingers | 6 | 5 | nor2_2 (5) | 1: the router settled on the fourth placement tried, at 6 sites |
 | CASE_INV_3 | Y = !A, three fingers | 4 | 4 | inv_4 (5) | none |
 | CASE_XOR2_AOI | X = A ^ B as NOR2 and AOI21 | 10 | 6 | xor2_1 (7) | 3: the router settled only with 0.45 um added to every gate pitch (four sites over its least) |
+| LATCH_INNER_KEEPER | Q = D while G is high, keeper fed from an inner inverter | 16 | 8 | dlxtp_1 (12) | 4: routing room; it needs more than 500 router passes and settles at twice its least |
+| LATCH_C2MOS | Q = D while G is high, clocked inverters | 16 | 8 | dlxtp_1 (12) | 4: routing room, as LATCH_INNER_KEEPER |
+| LATCH_NAND_KEEPER | Q = D while G is high, NAND2 keeper, RESET_B low clears | 16 | 9 | dlrtp_1 (13) | 3: routing room; it needs more than 500 router passes |
+| DFF_RESET | Q = D at the rising edge of CLK, RESET_B low clears | 36 | 15 | dfrtp_1 (20) | 16: routing room; it needs more than 500 router passes |
+| DFSR_P42 | DFSR_1 with 0.42 um p devices | 60 | 16 | dfbbp_1 (26) | 34: as DFSR_1 |
+| DFSR_C2MOS | DFSR_1's logic with the clock devices at the outputs | 79 | 17 | dfbbp_1 (26) | 53: routing room; at 36.34 um its middle diffusion lies more than 15 um from the taps beside it, so drc fails LU.2 and LU.3 |
+| DFSR_TG | set/reset flip-flop of transmission gates and NAND2 feedback | not routed | 17 | dfbbp_1 (26) | the router did not settle on any of 54 placements with 4,000 passes |
 
-INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. All 14 cases are clean in drc, lvs and abutment. The build times that `python -m valley.build` printed for the cases in three runs on 2026-12-20 range from 0.2 s (CASE_INV_3) to about 17 s (CASE_LATCH), most of it in placements that do not route.
+INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. The fourteen earlier cases and the four latch and flip-flop cases are clean in drc, lvs and abutment in `make cases`. The three DFSR_* cases are the rejected candidates of DFSR_1's front, and take 5 to 12 minutes each, so `make front` lays them out with 4,000 router passes and `make cases` does not. In the run of `make front` and `signoff run signoff/cases.toml --only drc,lvs,abutment` on 2026-12-20, DFSR_P42 was clean, DFSR_C2MOS was clean in lvs and abutment but failed drc on LU.2 and LU.3, and DFSR_TG was refused. In `make cases` their items fail for want of a layout, and the rows `cases:drc:DFSR_*`, `cases:lvs:DFSR_*` and `cases:abutment:DFSR_*` of `signoff/pending` hold them. A cell wider than about 30 um needs a tap inside it, which the generator does not place. The build times that `python -m valley.build` printed for the cases in three runs on 2026-12-20 range from 0.2 s (CASE_INV_3) to about 17 s (CASE_LATCH), most of it in placements that do not route.
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | the hand-written SPICE netlists, one per cell, and library.toml with each cell's role and function |
-| valley/ | the package, one module per stage: tech, netlist, graph, fold, place, route, draw, check, write, and build to run them, stream and block for the routed block, then characterise, liberty, verilog, datasheet, leakage, wiring, truth (the cases' functions in ngspice) and the cases reader |
+| cells/ | the hand-written SPICE netlists, one per cell, and library.toml with each cell's role and function, or a flip-flop's pins and its set and reset behaviour |
+| valley/ | the package, one module per stage: tech, netlist, graph, fold, place, route, draw, check, write, and build to run them, stream and block for the routed block, then characterise, liberty, verilog, datasheet, leakage, wiring, flipflop (the flip-flop's function and CLK-to-Q benches and its front), truth (the cases' functions in ngspice) and the cases reader |
 | lef/ | the generated LEF views and the site |
 | lib/ | the generated Liberty files, one per corner |
 | verilog/ | the generated Verilog models |
 | benches/ | the SPICE bench of TAP_1 that signoff runs, and in sizing/ the module I sizings of the sizing study |
 | block/ | the block flow script, the block netlist and its Verilog bench |
-| doc/ | the design review, the block report, the leakage report, the sizing and delay study and the datasheets |
+| doc/ | the design review, the block report, the leakage report, the sizing and delay study, the flip-flop front and the datasheets |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | unit tests, netlists written for them in cases/ with the cases' functions in cases/functions.toml, planted faults in faults/, extractions of library and kit cells in fixtures/, and in extracted/ the test that compares those fixtures with a fresh extraction |
 

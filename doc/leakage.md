@@ -3,13 +3,15 @@
 
 Each logic cell of the library is compared here with its counterpart in the kit's sky130_fd_sc_hd library by the static power that it draws in every input state, at each corner of the specification. VPWR and VPB are held at vdd and VGND and VNB at 0 V, each by its own source, every input is driven by its own source at 0 V or vdd, and the outputs are left to the cell. The leakage of a state is the power that the sources deliver, the sum of V times the delivered current over VPWR, VPB and the inputs. The input term is the inputs' share of it. The mean assumes that every state is equally likely.
 
+A flip-flop (DFSR_1) has a stored value as well as its pins, so its mean and worst are taken over its held states, with set and reset released, and its asserted states are listed apart. Its section describes how each state is written and checked.
+
 XOR2_1 and FA_1 are also measured without their isolation stages, the input inverters and output stages, with every input driven through a real gate.
 
 Terminal currents do not name the mechanism behind them, so every state is also split by mechanism from the currents of its transistors.
 
 ## Run
 
-The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --pair FA_1:sky130_fd_sc_hd__fa_1 --hand XOR2_1:A=1,B=0 --bare XOR2_1 --bare FA_1 --driver INV_1 --jobs 4 --out doc/leakage.md` with ngspice-45. Each cell or bench and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
+The figures come from one run of `python -m valley.leakage --pair INV_1:sky130_fd_sc_hd__inv_1 --pair XOR2_1:sky130_fd_sc_hd__xor2_1 --pair FA_1:sky130_fd_sc_hd__fa_1 --pair DFSR_1:sky130_fd_sc_hd__dfbbp_1 --hand XOR2_1:A=1,B=0 DFSR_1:CLK=0,D=0,Q=1 --bare XOR2_1 --bare FA_1 --driver INV_1 --jobs 3 --out doc/leakage.md` with ngspice-45. Each cell or bench and corner has its own ngspice process with one thread, which solves an operating point (`op`) in each state. A flip-flop's states are run instead in batches of at most 5, each batch in two ngspice processes in turn, as its section describes. The models are the kit's combined library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and every deck sets `.option gmin=1e-15`.
 
 | Corner | Model section | vdd (V) | Temperature (C) |
 |---|---|---|---|
@@ -26,6 +28,8 @@ The netlists were extracted from layout by `signoff extract`, and the bench read
 | sky130_fd_sc_hd__xor2_1 | build/extracted/sky130_fd_sc_hd__xor2_1.spice | sky130_fd_sc_hd__xor2_1, extracted by Magic | X0 pfet_01v8_hvt W = 1 um, X1 nfet_01v8 W = 0.65 um, X2 nfet_01v8 W = 0.65 um, X3 pfet_01v8_hvt W = 1 um, X4 pfet_01v8_hvt W = 1 um, X5 nfet_01v8 W = 0.65 um, X6 nfet_01v8 W = 0.65 um, X7 pfet_01v8_hvt W = 1 um, X8 pfet_01v8_hvt W = 1 um, X9 nfet_01v8 W = 0.65 um |
 | FA_1 | build/extracted/FA_1.spice | FA_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.55 um, X1 nfet_01v8 W = 0.42 um, X2 pfet_01v8_hvt W = 0.55 um, X3 nfet_01v8 W = 0.42 um, X4 pfet_01v8_hvt W = 0.79 um, X5 pfet_01v8_hvt W = 0.79 um, X6 pfet_01v8_hvt W = 0.55 um, X7 pfet_01v8_hvt W = 0.55 um, X8 pfet_01v8_hvt W = 0.55 um, X9 nfet_01v8 W = 0.42 um, X10 nfet_01v8 W = 0.52 um, X11 pfet_01v8_hvt W = 0.79 um, X12 pfet_01v8_hvt W = 0.79 um, X13 pfet_01v8_hvt W = 0.55 um, X14 nfet_01v8 W = 0.42 um, X15 nfet_01v8 W = 0.42 um, X16 nfet_01v8 W = 0.42 um, X17 nfet_01v8 W = 0.42 um, X18 pfet_01v8_hvt W = 0.55 um, X19 nfet_01v8 W = 0.52 um, X20 nfet_01v8 W = 0.52 um, X21 pfet_01v8_hvt W = 0.55 um, X22 nfet_01v8 W = 0.52 um, X23 pfet_01v8_hvt W = 0.79 um, X24 nfet_01v8 W = 0.42 um, X25 pfet_01v8_hvt W = 0.79 um, X26 pfet_01v8_hvt W = 0.55 um, X27 nfet_01v8 W = 0.42 um |
 | sky130_fd_sc_hd__fa_1 | build/extracted/sky130_fd_sc_hd__fa_1.spice | sky130_fd_sc_hd__fa_1, extracted by Magic | X0 nfet_01v8 W = 0.42 um, X1 nfet_01v8 W = 0.42 um, X2 pfet_01v8_hvt W = 0.42 um, X3 nfet_01v8 W = 0.42 um, X4 pfet_01v8_hvt W = 0.42 um, X5 pfet_01v8_hvt W = 0.42 um, X6 nfet_01v8 W = 0.42 um, X7 pfet_01v8_hvt W = 0.42 um, X8 nfet_01v8 W = 0.42 um, X9 pfet_01v8_hvt W = 0.42 um, X10 nfet_01v8 W = 0.65 um, X11 nfet_01v8 W = 0.42 um, X12 nfet_01v8 W = 0.42 um, X13 pfet_01v8_hvt W = 0.42 um, X14 pfet_01v8_hvt W = 0.42 um, X15 pfet_01v8_hvt W = 0.42 um, X16 nfet_01v8 W = 0.42 um, X17 nfet_01v8 W = 0.42 um, X18 nfet_01v8 W = 0.42 um, X19 pfet_01v8_hvt W = 0.42 um, X20 pfet_01v8_hvt W = 0.42 um, X21 nfet_01v8 W = 0.42 um, X22 nfet_01v8 W = 0.42 um, X23 pfet_01v8_hvt W = 1 um, X24 pfet_01v8_hvt W = 0.42 um, X25 pfet_01v8_hvt W = 1 um, X26 pfet_01v8_hvt W = 0.42 um, X27 nfet_01v8 W = 0.65 um |
+| DFSR_1 | build/extracted/DFSR_1.spice | DFSR_1, extracted by Magic | X0 pfet_01v8_hvt W = 0.55 um, X1 nfet_01v8 W = 0.42 um, X2 nfet_01v8 W = 0.42 um, X3 pfet_01v8_hvt W = 0.55 um, X4 pfet_01v8_hvt W = 0.55 um, X5 pfet_01v8_hvt W = 0.55 um, X6 nfet_01v8 W = 0.42 um, X7 pfet_01v8_hvt W = 0.55 um, X8 pfet_01v8_hvt W = 0.55 um, X9 nfet_01v8 W = 0.42 um, X10 pfet_01v8_hvt W = 0.55 um, X11 nfet_01v8 W = 0.42 um, X12 nfet_01v8 W = 0.42 um, X13 pfet_01v8_hvt W = 0.55 um, X14 pfet_01v8_hvt W = 0.55 um, X15 nfet_01v8 W = 0.42 um, X16 nfet_01v8 W = 0.42 um, X17 pfet_01v8_hvt W = 0.55 um, X18 pfet_01v8_hvt W = 0.55 um, X19 nfet_01v8 W = 0.42 um, X20 nfet_01v8 W = 0.42 um, X21 pfet_01v8_hvt W = 0.55 um, X22 nfet_01v8 W = 0.42 um, X23 nfet_01v8 W = 0.52 um, X24 nfet_01v8 W = 0.42 um, X25 nfet_01v8 W = 0.42 um, X26 nfet_01v8 W = 0.42 um, X27 pfet_01v8_hvt W = 0.55 um, X28 pfet_01v8_hvt W = 0.55 um, X29 pfet_01v8_hvt W = 0.79 um, X30 nfet_01v8 W = 0.42 um, X31 pfet_01v8_hvt W = 0.55 um |
+| sky130_fd_sc_hd__dfbbp_1 | build/extracted/sky130_fd_sc_hd__dfbbp_1.spice | sky130_fd_sc_hd__dfbbp_1, extracted by Magic | X0 nfet_01v8 W = 0.64 um, X1 pfet_01v8_hvt W = 0.64 um, X2 nfet_01v8 W = 0.42 um, X3 pfet_01v8_hvt W = 0.84 um, X4 pfet_01v8_hvt W = 0.64 um, X5 pfet_01v8_hvt W = 0.42 um, X6 pfet_01v8_hvt W = 0.42 um, X7 nfet_01v8 W = 0.64 um, X8 special_nfet_01v8 W = 0.36 um, X9 pfet_01v8_hvt W = 0.64 um, X10 pfet_01v8_hvt W = 0.42 um, X11 special_nfet_01v8 W = 0.36 um, X12 nfet_01v8 W = 0.64 um, X13 pfet_01v8_hvt W = 0.42 um, X14 pfet_01v8_hvt W = 0.84 um, X15 nfet_01v8 W = 0.64 um, X16 nfet_01v8 W = 0.42 um, X17 pfet_01v8_hvt W = 0.42 um, X18 pfet_01v8_hvt W = 1 um, X19 pfet_01v8_hvt W = 0.42 um, X20 nfet_01v8 W = 0.42 um, X21 pfet_01v8_hvt W = 1 um, X22 nfet_01v8 W = 0.42 um, X23 nfet_01v8 W = 0.65 um, X24 pfet_01v8_hvt W = 0.84 um, X25 pfet_01v8_hvt W = 0.42 um, X26 nfet_01v8 W = 0.42 um, X27 pfet_01v8_hvt W = 0.84 um, X28 nfet_01v8 W = 0.42 um, X29 pfet_01v8_hvt W = 0.64 um, X30 pfet_01v8_hvt W = 0.42 um, X31 special_nfet_01v8 W = 0.36 um, X32 special_nfet_01v8 W = 0.36 um, X33 nfet_01v8 W = 0.65 um, X34 nfet_01v8 W = 0.42 um, X35 pfet_01v8_hvt W = 0.42 um, X36 nfet_01v8 W = 0.42 um, X37 pfet_01v8_hvt W = 0.84 um, X38 nfet_01v8 W = 0.42 um, X39 nfet_01v8 W = 0.64 um |
 
 ## Mechanisms
 
@@ -57,6 +61,10 @@ The sum never uses the source currents. The mechanisms of a state must add up to
 | tt_025C_1v80 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 12.935 | 8.731 | 0.000 | gate-induced drain and source (96%) |
 | ss_100C_1v60 | FA_1 | A=0 B=1 CIN=1 | 39.687 | 36.774 | 0.000 | junction (72%) |
 | ss_100C_1v60 | sky130_fd_sc_hd__fa_1 | A=1 B=1 CIN=1 | 20.726 | 16.767 | 0.000 | junction (52%) |
+| tt_025C_1v80 | DFSR_1 | CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 18.135 | 15.005 | 0.000 | gate-induced drain and source (98%) |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfbbp_1 | CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 30.028 | 23.917 | 0.000 | gate-induced drain and source (96%) |
+| ss_100C_1v60 | DFSR_1 | CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 41.709 | 36.026 | 0.000 | junction (74%) |
+| ss_100C_1v60 | sky130_fd_sc_hd__dfbbp_1 | CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 54.793 | 45.557 | 0.000 | junction (47%) |
 
 ## INV_1 and sky130_fd_sc_hd__inv_1
 
@@ -517,6 +525,363 @@ The worst state of sky130_fd_sc_hd__fa_1 at ss_100C_1v60 (A=1 B=1 CIN=1) splits 
 | all | 10.091 | 2.880 | 7.752 | 0.000 | 0.005 | 20.727 |
 
 
+## DFSR_1 and sky130_fd_sc_hd__dfbbp_1
+
+DFSR_1 is a rising-edge flip-flop, so each of its states holds a stored value Q as well as the levels of its pins. Its 8 held states are CLK at 0 and at 1, D at 0 and 1 and Q at 0 and 1, with SET_B and RESET_B high, and its mean and worst are taken over these. Its 12 asserted states (SET_B low, RESET_B low and both low, each at both levels of CLK and D) are listed apart and are not in the mean. sky130_fd_sc_hd__dfbbp_1 is run in the same states by pin name, with Q_N left unloaded and checked as the complement of Q. While SET_B and RESET_B are both low, Q of DFSR_1 is expected at 0 (reset wins) and Q of sky130_fd_sc_hd__dfbbp_1 is expected at 1 (set wins, as the kit's Verilog model has it).
+
+Each state is written by a transient in a deck that holds one copy of the cell for each state of its batch (at most 5), each copy with its own sources. The inputs move at the start of each phase below with edges of 50 ps, and the transient runs to 10 ns with a step of at most 50 ps.
+
+| Phase from (ns) | Held state | Asserted state |
+|---|---|---|
+| 0 | CLK low, D at the value to store, with SET_B and RESET_B high | CLK low, D at the complement of the level that the asserted pins force on Q, with SET_B and RESET_B high |
+| 2 | CLK rises, so the flip-flop stores D | as for a held state |
+| 4 | D moves to its level in the state | as for a held state |
+| 6 | CLK moves to its level in the state | as for a held state |
+| 8 | no change | the asserted pins fall |
+
+At the end of the transient Q (and Q_N of sky130_fd_sc_hd__dfbbp_1) must be within 5% of the supply from the expected rail, and every net that is the gate of a transistor within 5% of the supply from a rail. A second deck then solves the operating point (`op`) of every copy at the state's levels, with `.nodeset` of every net that no source drives at its voltage at the end of the transient. The operating point must pass the same checks, and every gate net must also sit at the rail where the transient left it. A state that fails a check stops the cell with an error that names the state, the net and its voltage, and no current of a batch is read before all of its states have passed, so every state below passed these checks.
+
+| Corner | Cell | Held mean (pW) | Worst held state | Worst held (pW) | Largest asserted state | Largest asserted (pW) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | DFSR_1 | 15.005 | CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 18.135 | CLK=1 D=1 SET_B=0 RESET_B=1 | 18.037 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfbbp_1 | 23.917 | CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 30.028 | CLK=1 D=1 SET_B=1 RESET_B=0 | 27.486 |
+| ss_100C_1v60 | DFSR_1 | 36.026 | CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 41.709 | CLK=0 D=0 SET_B=0 RESET_B=1 | 45.470 |
+| ss_100C_1v60 | sky130_fd_sc_hd__dfbbp_1 | 45.557 | CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 54.793 | CLK=1 D=1 SET_B=0 RESET_B=0 | 43.658 |
+
+| Corner | DFSR_1 held mean (pW) | sky130_fd_sc_hd__dfbbp_1 held mean (pW) | Ratio | Goal | Result |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 15.005 | 23.917 | 0.627 | at most 1.0 | met |
+| ss_100C_1v60 | 36.026 | 45.557 | 0.791 | at most 0.5 | not met |
+
+At tt_025C_1v80 the ratio is 0.627 against a goal of at most 1.0, so the goal is met, and at ss_100C_1v60 the ratio is 0.791 against a goal of at most 0.5, so the goal is not met.
+
+At tt_025C_1v80 the largest part of the mean leakage is gate-induced drain and source current in both cells (98% in DFSR_1 and 96% in sky130_fd_sc_hd__dfbbp_1), and at ss_100C_1v60 it is junction current in both cells (74% in DFSR_1 and 47% in sky130_fd_sc_hd__dfbbp_1).
+
+### DFSR_1 and sky130_fd_sc_hd__dfbbp_1 at tt_025C_1v80
+
+| State at tt_025C_1v80 | DFSR_1 (pW) | DFSR_1 inputs (pW) | sky130_fd_sc_hd__dfbbp_1 (pW) | sky130_fd_sc_hd__dfbbp_1 inputs (pW) |
+|---|---|---|---|---|
+| CLK=0 D=0 Q=0 SET_B=1 RESET_B=1 | 13.066 | 0.000 | 21.767 | 0.000 |
+| CLK=0 D=0 Q=1 SET_B=1 RESET_B=1 | 10.691 | 0.000 | 22.129 | 0.000 |
+| CLK=0 D=1 Q=0 SET_B=1 RESET_B=1 | 15.633 | 0.000 | 23.561 | 0.000 |
+| CLK=0 D=1 Q=1 SET_B=1 RESET_B=1 | 15.626 | 0.000 | 23.862 | 0.000 |
+| CLK=1 D=0 Q=0 SET_B=1 RESET_B=1 | 15.561 | 0.000 | 21.909 | 0.000 |
+| CLK=1 D=0 Q=1 SET_B=1 RESET_B=1 | 15.725 | 0.000 | 20.055 | 0.000 |
+| CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 15.603 | 0.000 | 30.028 | 0.000 |
+| CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 18.135 | 0.000 | 28.023 | 0.000 |
+| mean of the held states | 15.005 | 0.000 | 23.917 | 0.000 |
+| CLK=0 D=0 SET_B=0 RESET_B=1 (asserted) | 8.034 | 0.000 | 15.162 | 0.000 |
+| CLK=0 D=1 SET_B=0 RESET_B=1 (asserted) | 15.530 | 0.000 | 23.088 | 0.000 |
+| CLK=1 D=0 SET_B=0 RESET_B=1 (asserted) | 15.629 | 0.000 | 19.281 | 0.000 |
+| CLK=1 D=1 SET_B=0 RESET_B=1 (asserted) | 18.037 | 0.000 | 27.247 | 0.000 |
+| CLK=0 D=0 SET_B=1 RESET_B=0 (asserted) | 13.012 | 0.000 | 19.224 | 0.000 |
+| CLK=0 D=1 SET_B=1 RESET_B=0 (asserted) | 13.231 | 0.000 | 24.761 | 0.000 |
+| CLK=1 D=0 SET_B=1 RESET_B=0 (asserted) | 15.465 | 0.000 | 19.365 | 0.000 |
+| CLK=1 D=1 SET_B=1 RESET_B=0 (asserted) | 15.507 | 0.000 | 27.486 | 0.000 |
+| CLK=0 D=0 SET_B=0 RESET_B=0 (asserted) | 2.940 | 0.000 | 12.681 | 0.000 |
+| CLK=0 D=1 SET_B=0 RESET_B=0 (asserted) | 8.163 | 0.000 | 20.652 | 0.000 |
+| CLK=1 D=0 SET_B=0 RESET_B=0 (asserted) | 5.427 | 0.000 | 16.845 | 0.000 |
+| CLK=1 D=1 SET_B=0 RESET_B=0 (asserted) | 5.469 | 0.000 | 24.813 | 0.000 |
+
+#### DFSR_1 at tt_025C_1v80
+
+| DFSR_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| CLK=0 D=0 Q=0 SET_B=1 RESET_B=1 | 0.216 | 12.798 | 0.050 | 0.000 | 0.000 | 13.065 | 13.066 |
+| CLK=0 D=0 Q=1 SET_B=1 RESET_B=1 | 0.364 | 10.275 | 0.051 | 0.000 | 0.000 | 10.690 | 10.691 |
+| CLK=0 D=1 Q=0 SET_B=1 RESET_B=1 | 0.236 | 15.342 | 0.055 | 0.000 | 0.000 | 15.633 | 15.633 |
+| CLK=0 D=1 Q=1 SET_B=1 RESET_B=1 | 0.317 | 15.265 | 0.043 | 0.000 | 0.000 | 15.625 | 15.626 |
+| CLK=1 D=0 Q=0 SET_B=1 RESET_B=1 | 0.168 | 15.342 | 0.050 | 0.000 | 0.000 | 15.560 | 15.561 |
+| CLK=1 D=0 Q=1 SET_B=1 RESET_B=1 | 0.313 | 15.364 | 0.048 | 0.000 | 0.000 | 15.725 | 15.725 |
+| CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 0.204 | 15.342 | 0.057 | 0.000 | 0.000 | 15.602 | 15.603 |
+| CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 0.281 | 17.809 | 0.043 | 0.000 | 0.000 | 18.133 | 18.135 |
+| CLK=0 D=0 SET_B=0 RESET_B=1 (asserted) | 0.338 | 7.632 | 0.062 | 0.000 | 0.000 | 8.033 | 8.034 |
+| CLK=0 D=1 SET_B=0 RESET_B=1 (asserted) | 0.222 | 15.265 | 0.043 | 0.000 | 0.000 | 15.530 | 15.530 |
+| CLK=1 D=0 SET_B=0 RESET_B=1 (asserted) | 0.217 | 15.364 | 0.048 | 0.000 | 0.000 | 15.629 | 15.629 |
+| CLK=1 D=1 SET_B=0 RESET_B=1 (asserted) | 0.186 | 17.809 | 0.043 | 0.000 | 0.000 | 18.037 | 18.037 |
+| CLK=0 D=0 SET_B=1 RESET_B=0 (asserted) | 0.173 | 12.798 | 0.040 | 0.000 | 0.000 | 13.011 | 13.012 |
+| CLK=0 D=1 SET_B=1 RESET_B=0 (asserted) | 0.217 | 12.968 | 0.046 | 0.000 | 0.000 | 13.232 | 13.231 |
+| CLK=1 D=0 SET_B=1 RESET_B=0 (asserted) | 0.082 | 15.342 | 0.040 | 0.000 | 0.000 | 15.464 | 15.465 |
+| CLK=1 D=1 SET_B=1 RESET_B=0 (asserted) | 0.118 | 15.342 | 0.047 | 0.000 | 0.000 | 15.506 | 15.507 |
+| CLK=0 D=0 SET_B=0 RESET_B=0 (asserted) | 0.263 | 2.621 | 0.054 | 0.000 | 0.000 | 2.938 | 2.940 |
+| CLK=0 D=1 SET_B=0 RESET_B=0 (asserted) | 0.234 | 7.879 | 0.049 | 0.000 | 0.000 | 8.162 | 8.163 |
+| CLK=1 D=0 SET_B=0 RESET_B=0 (asserted) | 0.206 | 5.165 | 0.053 | 0.000 | 0.000 | 5.425 | 5.427 |
+| CLK=1 D=1 SET_B=0 RESET_B=0 (asserted) | 0.242 | 5.165 | 0.060 | 0.000 | 0.000 | 5.467 | 5.469 |
+| mean of the held states | 0.262 | 14.692 | 0.050 | 0.000 | 0.000 | 15.004 | 15.005 |
+
+The worst held state of DFSR_1 at tt_025C_1v80 (CLK=1 D=1 Q=1 SET_B=1 RESET_B=1) splits over its transistors as follows.
+
+| DFSR_1 at tt_025C_1v80, CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X2 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X3 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.559 |
+| X5 pfet_01v8_hvt W = 0.55 um | 0.003 | 2.544 | 0.005 | 0.000 | 0.000 | 2.551 |
+| X6 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X7 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| X8 pfet_01v8_hvt W = 0.55 um | 0.003 | 2.544 | 0.004 | 0.000 | 0.000 | 2.551 |
+| X9 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X10 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X11 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X12 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X13 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.005 | 0.000 | 0.000 | 2.559 |
+| X14 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.559 |
+| X15 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X16 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X17 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X18 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X19 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X20 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X21 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X22 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X23 nfet_01v8 W = 0.52 um | 0.117 | 0.000 | 0.004 | 0.000 | 0.000 | 0.122 |
+| X24 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X25 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X26 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X27 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X28 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X29 pfet_01v8_hvt W = 0.79 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X30 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X31 pfet_01v8_hvt W = 0.55 um | 0.010 | 2.544 | 0.004 | 0.000 | 0.000 | 2.558 |
+| all | 0.281 | 17.809 | 0.043 | 0.000 | 0.000 | 18.133 |
+
+#### sky130_fd_sc_hd__dfbbp_1 at tt_025C_1v80
+
+| sky130_fd_sc_hd__dfbbp_1 at tt_025C_1v80 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| CLK=0 D=0 Q=0 SET_B=1 RESET_B=1 | 0.484 | 21.213 | 0.067 | 0.000 | 0.000 | 21.765 | 21.767 |
+| CLK=0 D=0 Q=1 SET_B=1 RESET_B=1 | 0.806 | 21.256 | 0.066 | 0.000 | 0.001 | 22.128 | 22.129 |
+| CLK=0 D=1 Q=0 SET_B=1 RESET_B=1 | 0.871 | 22.621 | 0.066 | 0.000 | 0.001 | 23.559 | 23.561 |
+| CLK=0 D=1 Q=1 SET_B=1 RESET_B=1 | 1.130 | 22.664 | 0.065 | 0.000 | 0.001 | 23.860 | 23.862 |
+| CLK=1 D=0 Q=0 SET_B=1 RESET_B=1 | 0.619 | 21.213 | 0.072 | 0.000 | 0.000 | 21.905 | 21.909 |
+| CLK=1 D=0 Q=1 SET_B=1 RESET_B=1 | 1.286 | 18.696 | 0.070 | 0.000 | 0.001 | 20.053 | 20.055 |
+| CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 0.647 | 29.308 | 0.072 | 0.000 | 0.000 | 30.027 | 30.028 |
+| CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 1.159 | 26.791 | 0.070 | 0.000 | 0.001 | 28.020 | 28.023 |
+| CLK=0 D=0 SET_B=0 RESET_B=1 (asserted) | 0.515 | 14.569 | 0.075 | 0.000 | 0.000 | 15.159 | 15.162 |
+| CLK=0 D=1 SET_B=0 RESET_B=1 (asserted) | 0.356 | 22.664 | 0.065 | 0.000 | 0.000 | 23.086 | 23.088 |
+| CLK=1 D=0 SET_B=0 RESET_B=1 (asserted) | 0.513 | 18.696 | 0.071 | 0.000 | 0.000 | 19.279 | 19.281 |
+| CLK=1 D=1 SET_B=0 RESET_B=1 (asserted) | 0.385 | 26.791 | 0.070 | 0.000 | 0.000 | 27.246 | 27.247 |
+| CLK=0 D=0 SET_B=1 RESET_B=0 (asserted) | 0.512 | 18.642 | 0.067 | 0.000 | 0.000 | 19.222 | 19.224 |
+| CLK=0 D=1 SET_B=1 RESET_B=0 (asserted) | 0.493 | 24.195 | 0.071 | 0.000 | 0.000 | 24.759 | 24.761 |
+| CLK=1 D=0 SET_B=1 RESET_B=0 (asserted) | 0.647 | 18.642 | 0.072 | 0.000 | 0.000 | 19.362 | 19.365 |
+| CLK=1 D=1 SET_B=1 RESET_B=0 (asserted) | 0.674 | 26.737 | 0.072 | 0.000 | 0.000 | 27.484 | 27.486 |
+| CLK=0 D=0 SET_B=0 RESET_B=0 (asserted) | 0.596 | 11.998 | 0.084 | 0.000 | 0.000 | 12.678 | 12.681 |
+| CLK=0 D=1 SET_B=0 RESET_B=0 (asserted) | 0.473 | 20.093 | 0.083 | 0.000 | 0.000 | 20.650 | 20.652 |
+| CLK=1 D=0 SET_B=0 RESET_B=0 (asserted) | 0.629 | 16.125 | 0.088 | 0.000 | 0.000 | 16.842 | 16.845 |
+| CLK=1 D=1 SET_B=0 RESET_B=0 (asserted) | 0.502 | 24.220 | 0.088 | 0.000 | 0.000 | 24.810 | 24.813 |
+| mean of the held states | 0.875 | 22.970 | 0.069 | 0.000 | 0.001 | 23.915 | 23.917 |
+
+The worst held state of sky130_fd_sc_hd__dfbbp_1 at tt_025C_1v80 (CLK=1 D=1 Q=0 SET_B=1 RESET_B=1) splits over its transistors as follows.
+
+| sky130_fd_sc_hd__dfbbp_1 at tt_025C_1v80, CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 nfet_01v8 W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 pfet_01v8_hvt W = 0.64 um | 0.011 | 2.571 | 0.004 | 0.000 | 0.000 | 2.586 |
+| X2 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X3 pfet_01v8_hvt W = 0.84 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 0.64 um | 0.011 | 2.571 | 0.004 | 0.000 | 0.000 | 2.586 |
+| X5 pfet_01v8_hvt W = 0.42 um | 0.004 | 4.048 | 0.003 | 0.000 | 0.000 | 4.055 |
+| X6 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X7 nfet_01v8 W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X8 special_nfet_01v8 W = 0.36 um | 0.073 | 0.000 | 0.004 | 0.000 | 0.000 | 0.077 |
+| X9 pfet_01v8_hvt W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X10 pfet_01v8_hvt W = 0.42 um | 0.004 | 4.048 | 0.004 | 0.000 | 0.000 | 4.056 |
+| X11 special_nfet_01v8 W = 0.36 um | 0.007 | 0.000 | 0.006 | 0.000 | 0.000 | 0.014 |
+| X12 nfet_01v8 W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X13 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X14 pfet_01v8_hvt W = 0.84 um | 0.009 | 2.639 | 0.003 | 0.000 | 0.000 | 2.652 |
+| X15 nfet_01v8 W = 0.64 um | 0.122 | 0.000 | 0.003 | 0.000 | 0.000 | 0.125 |
+| X16 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X17 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X18 pfet_01v8_hvt W = 1 um | 0.008 | 2.698 | 0.004 | 0.000 | 0.000 | 2.711 |
+| X19 pfet_01v8_hvt W = 0.42 um | 0.004 | 4.048 | 0.004 | 0.000 | 0.000 | 4.056 |
+| X20 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X21 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X22 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X23 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X24 pfet_01v8_hvt W = 0.84 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X25 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X26 nfet_01v8 W = 0.42 um | 0.035 | 0.000 | 0.003 | 0.000 | 0.000 | 0.038 |
+| X27 pfet_01v8_hvt W = 0.84 um | 0.009 | 2.639 | 0.004 | 0.000 | 0.000 | 2.652 |
+| X28 nfet_01v8 W = 0.42 um | 0.054 | 0.000 | 0.004 | 0.000 | 0.000 | 0.058 |
+| X29 pfet_01v8_hvt W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X30 pfet_01v8_hvt W = 0.42 um | 0.004 | 4.048 | 0.003 | 0.000 | 0.000 | 4.055 |
+| X31 special_nfet_01v8 W = 0.36 um | 0.005 | 0.000 | 0.004 | 0.000 | 0.000 | 0.008 |
+| X32 special_nfet_01v8 W = 0.36 um | 0.027 | 0.000 | 0.006 | 0.000 | 0.000 | 0.033 |
+| X33 nfet_01v8 W = 0.65 um | 0.204 | 0.000 | 0.004 | 0.000 | 0.000 | 0.208 |
+| X34 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X35 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X36 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X37 pfet_01v8_hvt W = 0.84 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X38 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X39 nfet_01v8 W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 0.647 | 29.308 | 0.072 | 0.000 | 0.000 | 30.027 |
+
+### DFSR_1 and sky130_fd_sc_hd__dfbbp_1 at ss_100C_1v60
+
+| State at ss_100C_1v60 | DFSR_1 (pW) | DFSR_1 inputs (pW) | sky130_fd_sc_hd__dfbbp_1 (pW) | sky130_fd_sc_hd__dfbbp_1 inputs (pW) |
+|---|---|---|---|---|
+| CLK=0 D=0 Q=0 SET_B=1 RESET_B=1 | 36.147 | 0.000 | 35.788 | 0.000 |
+| CLK=0 D=0 Q=1 SET_B=1 RESET_B=1 | 37.081 | 0.000 | 43.796 | 0.000 |
+| CLK=0 D=1 Q=0 SET_B=1 RESET_B=1 | 40.101 | 0.000 | 42.673 | 0.000 |
+| CLK=0 D=1 Q=1 SET_B=1 RESET_B=1 | 29.904 | 0.000 | 50.580 | 0.000 |
+| CLK=1 D=0 Q=0 SET_B=1 RESET_B=1 | 37.493 | 0.000 | 40.393 | 0.000 |
+| CLK=1 D=0 Q=1 SET_B=1 RESET_B=1 | 34.471 | 0.000 | 53.869 | 0.000 |
+| CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 41.709 | 0.000 | 42.563 | 0.000 |
+| CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 31.304 | 0.000 | 54.793 | 0.000 |
+| mean of the held states | 36.026 | 0.000 | 45.557 | 0.000 |
+| CLK=0 D=0 SET_B=0 RESET_B=1 (asserted) | 45.470 | 0.000 | 38.793 | 0.000 |
+| CLK=0 D=1 SET_B=0 RESET_B=1 (asserted) | 29.891 | 0.000 | 37.859 | 0.000 |
+| CLK=1 D=0 SET_B=0 RESET_B=1 (asserted) | 34.458 | 0.000 | 41.148 | 0.000 |
+| CLK=1 D=1 SET_B=0 RESET_B=1 (asserted) | 31.293 | 0.000 | 42.073 | 0.000 |
+| CLK=0 D=0 SET_B=1 RESET_B=0 (asserted) | 28.438 | 0.000 | 33.622 | 0.000 |
+| CLK=0 D=1 SET_B=1 RESET_B=0 (asserted) | 32.139 | 0.000 | 35.010 | 0.000 |
+| CLK=1 D=0 SET_B=1 RESET_B=0 (asserted) | 29.783 | 0.000 | 38.228 | 0.000 |
+| CLK=1 D=1 SET_B=1 RESET_B=0 (asserted) | 33.999 | 0.000 | 40.392 | 0.000 |
+| CLK=0 D=0 SET_B=0 RESET_B=0 (asserted) | 36.743 | 0.000 | 38.905 | 0.000 |
+| CLK=0 D=1 SET_B=0 RESET_B=0 (asserted) | 31.947 | 0.000 | 39.445 | 0.000 |
+| CLK=1 D=0 SET_B=0 RESET_B=0 (asserted) | 38.093 | 0.000 | 42.733 | 0.000 |
+| CLK=1 D=1 SET_B=0 RESET_B=0 (asserted) | 42.309 | 0.000 | 43.658 | 0.000 |
+
+#### DFSR_1 at ss_100C_1v60
+
+| DFSR_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| CLK=0 D=0 Q=0 SET_B=1 RESET_B=1 | 5.169 | 3.113 | 27.866 | 0.000 | 0.000 | 36.148 | 36.147 |
+| CLK=0 D=0 Q=1 SET_B=1 RESET_B=1 | 5.290 | 2.640 | 29.151 | 0.000 | 0.001 | 37.081 | 37.081 |
+| CLK=0 D=1 Q=0 SET_B=1 RESET_B=1 | 7.767 | 3.770 | 28.563 | 0.000 | 0.000 | 40.101 | 40.101 |
+| CLK=0 D=1 Q=1 SET_B=1 RESET_B=1 | 4.649 | 3.942 | 21.313 | 0.000 | 0.001 | 29.905 | 29.904 |
+| CLK=1 D=0 Q=0 SET_B=1 RESET_B=1 | 5.476 | 3.770 | 28.247 | 0.000 | 0.000 | 37.494 | 37.493 |
+| CLK=1 D=0 Q=1 SET_B=1 RESET_B=1 | 5.861 | 3.954 | 24.655 | 0.000 | 0.001 | 34.471 | 34.471 |
+| CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 6.476 | 3.770 | 31.464 | 0.000 | 0.000 | 41.710 | 41.709 |
+| CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 5.012 | 4.600 | 21.693 | 0.000 | 0.001 | 31.305 | 31.304 |
+| CLK=0 D=0 SET_B=0 RESET_B=1 (asserted) | 8.706 | 1.971 | 34.793 | 0.000 | 0.001 | 45.471 | 45.470 |
+| CLK=0 D=1 SET_B=0 RESET_B=1 (asserted) | 4.635 | 3.942 | 21.313 | 0.000 | 0.001 | 29.891 | 29.891 |
+| CLK=1 D=0 SET_B=0 RESET_B=1 (asserted) | 5.848 | 3.954 | 24.655 | 0.000 | 0.001 | 34.457 | 34.458 |
+| CLK=1 D=1 SET_B=0 RESET_B=1 (asserted) | 4.998 | 4.600 | 21.693 | 0.000 | 0.001 | 31.292 | 31.293 |
+| CLK=0 D=0 SET_B=1 RESET_B=0 (asserted) | 3.152 | 3.113 | 22.173 | 0.000 | 0.000 | 28.439 | 28.438 |
+| CLK=0 D=1 SET_B=1 RESET_B=0 (asserted) | 5.063 | 3.130 | 23.947 | 0.000 | 0.000 | 32.139 | 32.139 |
+| CLK=1 D=0 SET_B=1 RESET_B=0 (asserted) | 3.459 | 3.770 | 22.555 | 0.000 | 0.000 | 29.784 | 29.783 |
+| CLK=1 D=1 SET_B=1 RESET_B=0 (asserted) | 4.459 | 3.770 | 25.771 | 0.000 | 0.000 | 34.001 | 33.999 |
+| CLK=0 D=0 SET_B=0 RESET_B=0 (asserted) | 6.428 | 0.485 | 29.831 | 0.000 | 0.000 | 36.744 | 36.743 |
+| CLK=0 D=1 SET_B=0 RESET_B=0 (asserted) | 4.953 | 1.816 | 25.180 | 0.000 | 0.000 | 31.948 | 31.947 |
+| CLK=1 D=0 SET_B=0 RESET_B=0 (asserted) | 6.740 | 1.142 | 30.212 | 0.000 | 0.000 | 38.094 | 38.093 |
+| CLK=1 D=1 SET_B=0 RESET_B=0 (asserted) | 7.740 | 1.142 | 33.428 | 0.000 | 0.000 | 42.310 | 42.309 |
+| mean of the held states | 5.712 | 3.695 | 26.619 | 0.000 | 0.000 | 36.027 | 36.026 |
+
+The worst held state of DFSR_1 at ss_100C_1v60 (CLK=1 D=1 Q=0 SET_B=1 RESET_B=1) splits over its transistors as follows.
+
+| DFSR_1 at ss_100C_1v60, CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X1 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X2 nfet_01v8 W = 0.42 um | 0.074 | 0.000 | 1.144 | 0.000 | 0.000 | 1.219 |
+| X3 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X5 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X6 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 3.366 | 0.000 | 0.000 | 3.518 |
+| X7 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.919 | 0.000 | 0.000 | 3.042 |
+| X8 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X9 nfet_01v8 W = 0.42 um | 0.078 | 0.000 | 2.274 | 0.000 | 0.000 | 2.352 |
+| X10 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 3.707 | 0.000 | 0.000 | 4.830 |
+| X11 nfet_01v8 W = 0.42 um | 1.064 | 0.000 | 4.974 | 0.000 | 0.000 | 6.039 |
+| X12 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X13 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X14 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X15 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X16 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X17 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X18 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.303 | 0.000 | 0.000 | 2.426 |
+| X19 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X20 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X21 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 1.303 | 0.000 | 0.000 | 2.426 |
+| X22 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X23 nfet_01v8 W = 0.52 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X24 nfet_01v8 W = 0.42 um | 2.009 | 0.000 | 3.812 | 0.000 | 0.000 | 5.821 |
+| X25 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X26 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X27 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X28 pfet_01v8_hvt W = 0.55 um | 0.466 | 0.657 | 3.707 | 0.000 | 0.000 | 4.830 |
+| X29 pfet_01v8_hvt W = 0.79 um | 0.687 | 0.485 | 2.346 | 0.000 | 0.000 | 3.518 |
+| X30 nfet_01v8 W = 0.42 um | 0.081 | 0.000 | 1.608 | 0.000 | 0.000 | 1.689 |
+| X31 pfet_01v8_hvt W = 0.55 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| all | 6.476 | 3.770 | 31.464 | 0.000 | 0.000 | 41.710 |
+
+#### sky130_fd_sc_hd__dfbbp_1 at ss_100C_1v60
+
+| sky130_fd_sc_hd__dfbbp_1 at ss_100C_1v60 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) | Terminal total (pW) |
+|---|---|---|---|---|---|---|---|
+| CLK=0 D=0 Q=0 SET_B=1 RESET_B=1 | 9.751 | 4.331 | 21.703 | 0.000 | 0.003 | 35.788 | 35.788 |
+| CLK=0 D=0 Q=1 SET_B=1 RESET_B=1 | 18.223 | 4.421 | 21.145 | 0.000 | 0.008 | 43.797 | 43.796 |
+| CLK=0 D=1 Q=0 SET_B=1 RESET_B=1 | 17.790 | 4.814 | 20.061 | 0.000 | 0.008 | 42.672 | 42.673 |
+| CLK=0 D=1 Q=1 SET_B=1 RESET_B=1 | 26.160 | 4.904 | 19.505 | 0.000 | 0.013 | 50.582 | 50.580 |
+| CLK=1 D=0 Q=0 SET_B=1 RESET_B=1 | 12.890 | 4.331 | 23.169 | 0.000 | 0.003 | 40.393 | 40.393 |
+| CLK=1 D=0 Q=1 SET_B=1 RESET_B=1 | 27.994 | 3.958 | 21.905 | 0.000 | 0.013 | 53.870 | 53.869 |
+| CLK=1 D=1 Q=0 SET_B=1 RESET_B=1 | 13.469 | 6.230 | 22.859 | 0.000 | 0.003 | 42.561 | 42.563 |
+| CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | 27.329 | 5.857 | 21.595 | 0.000 | 0.013 | 54.794 | 54.793 |
+| CLK=0 D=0 SET_B=0 RESET_B=1 (asserted) | 12.074 | 3.005 | 23.713 | 0.000 | 0.004 | 38.795 | 38.793 |
+| CLK=0 D=1 SET_B=0 RESET_B=1 (asserted) | 13.302 | 4.904 | 19.649 | 0.000 | 0.005 | 37.860 | 37.859 |
+| CLK=1 D=0 SET_B=0 RESET_B=1 (asserted) | 15.138 | 3.958 | 22.049 | 0.000 | 0.005 | 41.149 | 41.148 |
+| CLK=1 D=1 SET_B=0 RESET_B=1 (asserted) | 14.473 | 5.857 | 21.739 | 0.000 | 0.005 | 42.074 | 42.073 |
+| CLK=0 D=0 SET_B=1 RESET_B=0 (asserted) | 8.668 | 3.787 | 21.165 | 0.000 | 0.003 | 33.623 | 33.622 |
+| CLK=0 D=1 SET_B=1 RESET_B=0 (asserted) | 8.739 | 5.235 | 21.033 | 0.000 | 0.003 | 35.009 | 35.010 |
+| CLK=1 D=0 SET_B=1 RESET_B=0 (asserted) | 11.807 | 3.787 | 22.632 | 0.000 | 0.003 | 38.229 | 38.228 |
+| CLK=1 D=1 SET_B=1 RESET_B=0 (asserted) | 12.415 | 5.686 | 22.321 | 0.000 | 0.003 | 40.425 | 40.392 |
+| CLK=0 D=0 SET_B=0 RESET_B=0 (asserted) | 9.762 | 2.460 | 26.682 | 0.000 | 0.003 | 38.907 | 38.905 |
+| CLK=0 D=1 SET_B=0 RESET_B=0 (asserted) | 9.362 | 4.360 | 25.720 | 0.000 | 0.002 | 39.445 | 39.445 |
+| CLK=1 D=0 SET_B=0 RESET_B=0 (asserted) | 11.197 | 3.414 | 28.120 | 0.000 | 0.003 | 42.733 | 42.733 |
+| CLK=1 D=1 SET_B=0 RESET_B=0 (asserted) | 10.532 | 5.313 | 27.810 | 0.000 | 0.002 | 43.657 | 43.658 |
+| mean of the held states | 19.201 | 4.856 | 21.493 | 0.000 | 0.008 | 45.557 | 45.557 |
+
+The worst held state of sky130_fd_sc_hd__dfbbp_1 at ss_100C_1v60 (CLK=1 D=1 Q=1 SET_B=1 RESET_B=1) splits over its transistors as follows.
+
+| sky130_fd_sc_hd__dfbbp_1 at ss_100C_1v60, CLK=1 D=1 Q=1 SET_B=1 RESET_B=1 | Channel (pW) | Gate-induced drain and source (pW) | Junction (pW) | Gate (pW) | Impact ionisation (pW) | Sum (pW) |
+|---|---|---|---|---|---|---|
+| X0 nfet_01v8 W = 0.64 um | 4.523 | 0.000 | 0.703 | 0.000 | 0.003 | 5.229 |
+| X1 pfet_01v8_hvt W = 0.64 um | 0.637 | 0.544 | 2.061 | 0.000 | 0.000 | 3.243 |
+| X2 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X3 pfet_01v8_hvt W = 0.84 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X4 pfet_01v8_hvt W = 0.64 um | 0.637 | 0.544 | 2.061 | 0.000 | 0.000 | 3.243 |
+| X5 pfet_01v8_hvt W = 0.42 um | 0.109 | 0.950 | 0.563 | 0.000 | 0.000 | 1.621 |
+| X6 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X7 nfet_01v8 W = 0.64 um | 4.523 | 0.000 | 0.703 | 0.000 | 0.003 | 5.229 |
+| X8 special_nfet_01v8 W = 0.36 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X9 pfet_01v8_hvt W = 0.64 um | 0.637 | 0.544 | 2.061 | 0.000 | 0.000 | 3.243 |
+| X10 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X11 special_nfet_01v8 W = 0.36 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X12 nfet_01v8 W = 0.64 um | 4.523 | 0.000 | 0.703 | 0.000 | 0.003 | 5.229 |
+| X13 pfet_01v8_hvt W = 0.42 um | 0.101 | 0.950 | 0.483 | 0.000 | 0.000 | 1.534 |
+| X14 pfet_01v8_hvt W = 0.84 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X15 nfet_01v8 W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X16 nfet_01v8 W = 0.42 um | 0.152 | 0.000 | 1.517 | 0.000 | 0.000 | 1.669 |
+| X17 pfet_01v8_hvt W = 0.42 um | 0.857 | 0.000 | 1.790 | 0.000 | 0.000 | 2.647 |
+| X18 pfet_01v8_hvt W = 1 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X19 pfet_01v8_hvt W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X20 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X21 pfet_01v8_hvt W = 1 um | 0.706 | 0.410 | 2.702 | 0.000 | 0.000 | 3.819 |
+| X22 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X23 nfet_01v8 W = 0.65 um | 4.505 | 0.000 | 2.047 | 0.000 | 0.002 | 6.554 |
+| X24 pfet_01v8_hvt W = 0.84 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X25 pfet_01v8_hvt W = 0.42 um | 0.417 | 0.000 | 1.089 | 0.000 | 0.000 | 1.506 |
+| X26 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X27 pfet_01v8_hvt W = 0.84 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X28 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X29 pfet_01v8_hvt W = 0.64 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X30 pfet_01v8_hvt W = 0.42 um | 0.000 | 1.899 | 1.045 | 0.000 | 0.000 | 2.944 |
+| X31 special_nfet_01v8 W = 0.36 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X32 special_nfet_01v8 W = 0.36 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X33 nfet_01v8 W = 0.65 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X34 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X35 pfet_01v8_hvt W = 0.42 um | 0.070 | 0.012 | 0.607 | 0.000 | 0.000 | 0.688 |
+| X36 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X37 pfet_01v8_hvt W = 0.84 um | 0.407 | 0.004 | 0.756 | 0.000 | 0.000 | 1.167 |
+| X38 nfet_01v8 W = 0.42 um | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| X39 nfet_01v8 W = 0.64 um | 4.523 | 0.000 | 0.703 | 0.000 | 0.003 | 5.229 |
+| all | 27.329 | 5.857 | 21.595 | 0.000 | 0.013 | 54.794 |
+
+
 ## XOR2_1 without its isolation stages
 
 XOR2_1 takes every input through an inverter and drives every output from one, so that its pins follow the library's convention. Its bare core is the extracted netlist less these isolation stages: every transistor whose gate is an input pin (the input inverters) and every transistor whose drain or source is an output pin (the output stages). The stages are found from the netlist's connections, and a cell with an input pin that drives anything but one inverter, or an output pin driven by anything but one inverter between VPWR and VGND, is refused. The core's inputs are the nets that the input inverters drove, and its outputs the nets that the output stages took.
@@ -625,7 +990,7 @@ The mean cost of isolation is 12.308 pW, 26% of the mean of FA_1 with its driver
 | A=1 B=1 CIN=1 | 43.949 | 12.879 | 31.622 | 12.327 | 10.005 | 10.555 |
 | mean | 47.054 | 12.309 | 34.746 | 12.308 | 10.280 | 10.280 |
 
-## Hand sum
+## Hand sum of XOR2_1
 
 The split by mechanism rests on a power sum that is shown here part by part for one state. Each row is one BSIM4 instance quantity of one transistor, taken as a current between two nodes as described under Mechanisms, with the node voltages of the same operating point.
 
@@ -703,5 +1068,157 @@ The quantities `igb`, `igcd`, `igcs`, `igd`, `igs` printed zero for every transi
 | Hand sum, the power of every part | 10.5405 pW |
 | Terminal total from the sources | 10.5397 pW |
 | Difference | +0.0071% |
+
+A transistor that is on has almost no voltage across it and adds little to the power, so the balance of drawn and returned current covers it instead.
+
+## Hand sum of DFSR_1
+
+The split by mechanism rests on a power sum that is shown here part by part for one state. Each row is one BSIM4 instance quantity of one transistor, taken as a current between two nodes as described under Mechanisms, with the node voltages of the same operating point.
+
+The state shown is DFSR_1 at tt_025C_1v80 with CLK=0 D=0 Q=1 SET_B=1 RESET_B=1, chosen with `--hand` (the cell's worst held state at this corner is CLK=1 D=1 Q=1 SET_B=1 RESET_B=1). In it the transistors draw current from VPWR and VPB.
+
+| Transistor (DFSR_1 at tt_025C_1v80, CLK=0 D=0 Q=1 SET_B=1 RESET_B=1) | Part | Quantity | From | To | Current (fA) | Across (V) | Power (pW) |
+|---|---|---|---|---|---|---|---|
+| X0 (pfet_01v8_hvt) | channel | `id` | VPWR | sp1 | 4.19823 | 1.42857 | 0.00599749 |
+| X0 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | sp1 | 4.76867e-06 | 1.42857 | 6.8124e-09 |
+| X0 (pfet_01v8_hvt) | GISL | `igisl` | VPB | sp1 | 69.1731 | 1.42857 | 0.098819 |
+| X0 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 4.12648e-11 | 0 | 0 |
+| X0 (pfet_01v8_hvt) | source junction | `ibs` | VPB | sp1 | 1.89829 | 1.42857 | 0.00271185 |
+| X1 (nfet_01v8) | channel | `id` | ym | ma | 2843.38 | 6.53079e-09 | 1.85695e-08 |
+| X1 (nfet_01v8) | impact ionisation | `isub` | ym | VNB | 6.77792e-22 | 1.30616e-08 | 8.85304e-33 |
+| X1 (nfet_01v8) | drain junction | `ibd` | ma | VNB | 2.91047e-07 | 6.53079e-09 | 1.90076e-18 |
+| X1 (nfet_01v8) | source junction | `ibs` | ym | VNB | 1.89068e-07 | 1.30616e-08 | 2.46953e-18 |
+| X2 (nfet_01v8) | channel | `id` | sn | sn2 | 2922.29 | 6.71204e-09 | 1.96145e-08 |
+| X2 (nfet_01v8) | impact ionisation | `isub` | sn | VNB | 7.15937e-22 | 1.34241e-08 | 9.61079e-33 |
+| X2 (nfet_01v8) | drain junction | `ibd` | sn | VNB | 1.94316e-07 | 1.34241e-08 | 2.60851e-18 |
+| X2 (nfet_01v8) | source junction | `ibs` | sn2 | VNB | 1.11718e-07 | 6.71204e-09 | 7.49854e-19 |
+| X3 (pfet_01v8_hvt) | channel | `id` | VPWR | sp2 | 5.56398 | 4.5e-11 | 2.50379e-13 |
+| X3 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | sp2 | 3.36618e-30 | 4.5e-11 | 1.51478e-43 |
+| X3 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | sp2 | 6.4594e-10 | 4.5e-11 | 2.90673e-23 |
+| X3 (pfet_01v8_hvt) | source junction | `ibs` | VPB | VPWR | 8.85616e-11 | 0 | 0 |
+| X4 (pfet_01v8_hvt) | channel | `id` | VPWR | xs | 5.56467 | 1.8 | 0.0100164 |
+| X4 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xs | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X4 (pfet_01v8_hvt) | GISL | `igisl` | VPB | xs | 1413.42 | 1.8 | 2.54415 |
+| X4 (pfet_01v8_hvt) | drain junction | `ibd` | VPWR | VPB | 2.27882e-10 | 0 | 0 |
+| X4 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xs | 2.44606 | 1.8 | 0.00440291 |
+| X5 (pfet_01v8_hvt) | channel | `id` | mp1 | xm | 40.6594 | 3.25e-10 | 1.32143e-11 |
+| X5 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xm | 1.79753e-28 | 6.51e-10 | 1.17019e-40 |
+| X5 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xm | 1.45005e-08 | 6.51e-10 | 9.43986e-21 |
+| X5 (pfet_01v8_hvt) | source junction | `ibs` | VPB | mp1 | 5.41139e-09 | 3.26e-10 | 1.76411e-21 |
+| X6 (nfet_01v8) | channel | `id` | xm | mk1 | 4.77937 | 1.74851 | 0.00835677 |
+| X6 (nfet_01v8) | impact ionisation | `isub` | xm | VNB | 0.00263241 | 1.8 | 4.73833e-06 |
+| X6 (nfet_01v8) | drain junction | `ibd` | mk1 | VNB | 1.01524 | 0.0514926 | 5.22773e-05 |
+| X6 (nfet_01v8) | source junction | `ibs` | xm | VNB | 2.83316 | 1.8 | 0.00509969 |
+| X7 (pfet_01v8_hvt) | channel | `id` | VPWR | clkn | 32.4822 | 2.6e-10 | 8.44537e-12 |
+| X7 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | clkn | 1.14725e-28 | 2.6e-10 | 2.98285e-41 |
+| X7 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | clkn | 3.77092e-09 | 2.6e-10 | 9.8044e-22 |
+| X7 (pfet_01v8_hvt) | source junction | `ibs` | VPB | VPWR | 5.5302e-10 | 0 | 0 |
+| X8 (pfet_01v8_hvt) | channel | `id` | sp2 | xs | 5.56467 | 1.8 | 0.0100164 |
+| X8 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xs | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X8 (pfet_01v8_hvt) | GISL | `igisl` | VPB | xs | 1413.42 | 1.8 | 2.54415 |
+| X8 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | sp2 | 4.6536e-10 | 4.5e-11 | 2.09412e-23 |
+| X8 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xs | 2.26972 | 1.8 | 0.00408549 |
+| X9 (nfet_01v8) | channel | `id` | sn | sn1 | 6.30241e-07 | 9.07979e-09 | 5.72245e-18 |
+| X9 (nfet_01v8) | impact ionisation | `isub` | sn | VNB | 2.00951e-30 | 1.34241e-08 | 2.69758e-41 |
+| X9 (nfet_01v8) | drain junction | `ibd` | sn | VNB | 3.92565e-07 | 1.34241e-08 | 5.26982e-18 |
+| X9 (nfet_01v8) | source junction | `ibs` | sn1 | VNB | 1.64348e-07 | 4.34429e-09 | 7.13975e-19 |
+| X10 (pfet_01v8_hvt) | channel | `id` | VPWR | ym | 5.56467 | 1.8 | 0.0100164 |
+| X10 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | ym | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X10 (pfet_01v8_hvt) | GIDL | `igidl` | VPB | ym | 1413.42 | 1.8 | 2.54415 |
+| X10 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | ym | 2.70798 | 1.8 | 0.00487437 |
+| X10 (pfet_01v8_hvt) | source junction | `ibs` | VPWR | VPB | 2.27903e-10 | 0 | 0 |
+| X11 (nfet_01v8) | channel | `id` | xm | mn1 | 30.1902 | 1.8 | 0.0543424 |
+| X11 (nfet_01v8) | impact ionisation | `isub` | xm | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X11 (nfet_01v8) | drain junction | `ibd` | xm | VNB | 2.83316 | 1.8 | 0.00509969 |
+| X11 (nfet_01v8) | source junction | `ibs` | mn1 | VNB | 1.56824e-09 | 6.93422e-11 | 1.08745e-22 |
+| X12 (nfet_01v8) | channel | `id` | mk2 | VGND | 1.90285 | 0.0514926 | 9.79828e-05 |
+| X12 (nfet_01v8) | impact ionisation | `isub` | mk2 | VNB | 7.77157e-17 | 0.0514926 | 4.00178e-21 |
+| X12 (nfet_01v8) | drain junction | `ibd` | mk2 | VNB | 0.423016 | 0.0514926 | 2.17822e-05 |
+| X12 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 1.79981e-11 | 0 | 0 |
+| X13 (pfet_01v8_hvt) | channel | `id` | xm | mk | 0.000358963 | 0 | 0 |
+| X13 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | mk | 1.76558e-08 | 6.51e-10 | 1.14939e-20 |
+| X13 (pfet_01v8_hvt) | source junction | `ibs` | VPB | xm | 1.50125e-08 | 6.51e-10 | 9.77315e-21 |
+| X14 (pfet_01v8_hvt) | channel | `id` | sp1 | xs | 77.1679 | 0.371425 | 0.0286621 |
+| X14 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | xs | 9.58834e-15 | 1.8 | 1.7259e-17 |
+| X14 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xs | 2.44606 | 1.8 | 0.00440291 |
+| X14 (pfet_01v8_hvt) | source junction | `ibs` | VPB | sp1 | 1.89829 | 1.42857 | 0.00271185 |
+| X15 (nfet_01v8) | channel | `id` | sa | VGND | 30.1903 | 6.93422e-11 | 2.09346e-12 |
+| X15 (nfet_01v8) | impact ionisation | `isub` | sa | VNB | 7.64098e-26 | 6.93422e-11 | 5.29842e-39 |
+| X15 (nfet_01v8) | drain junction | `ibd` | sa | VNB | 9.36823e-10 | 6.93422e-11 | 6.49613e-23 |
+| X15 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 1.32124e-10 | 0 | 0 |
+| X16 (nfet_01v8) | channel | `id` | clkn | VGND | 30.1902 | 1.8 | 0.0543424 |
+| X16 (nfet_01v8) | impact ionisation | `isub` | clkn | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X16 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 1.3599e-10 | 0 | 0 |
+| X16 (nfet_01v8) | source junction | `ibs` | clkn | VNB | 2.27159 | 1.8 | 0.00408885 |
+| X17 (pfet_01v8_hvt) | channel | `id` | VPWR | mk | 2.49095e-08 | 6.51e-10 | 1.62161e-20 |
+| X17 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | mk | 3.02332e-36 | 6.51e-10 | 1.96818e-48 |
+| X17 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | mk | 1.01317e-08 | 6.51e-10 | 6.59571e-21 |
+| X18 (pfet_01v8_hvt) | channel | `id` | VPWR | ys | 32.482 | 2.6e-10 | 8.44533e-12 |
+| X18 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | ys | 1.14721e-28 | 2.6e-10 | 2.98274e-41 |
+| X18 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 2.76021e-10 | 0 | 0 |
+| X18 (pfet_01v8_hvt) | source junction | `ibs` | VPB | ys | 2.63619e-09 | 2.6e-10 | 6.8541e-22 |
+| X19 (nfet_01v8) | channel | `id` | mk1 | mk2 | 2.74889 | 6.67e-12 | 1.83351e-14 |
+| X19 (nfet_01v8) | impact ionisation | `isub` | mk1 | VNB | 6.82243e-28 | 0.0514926 | 3.51304e-32 |
+| X19 (nfet_01v8) | drain junction | `ibd` | mk2 | VNB | 0.423016 | 0.0514926 | 2.17822e-05 |
+| X19 (nfet_01v8) | source junction | `ibs` | mk1 | VNB | 1.01524 | 0.0514926 | 5.22773e-05 |
+| X20 (nfet_01v8) | channel | `id` | sn1 | VGND | 3.01543e-07 | 4.34429e-09 | 1.30999e-18 |
+| X20 (nfet_01v8) | impact ionisation | `isub` | sn1 | VNB | 4.60018e-31 | 4.34429e-09 | 1.99845e-42 |
+| X20 (nfet_01v8) | drain junction | `ibd` | sn1 | VNB | 1.64348e-07 | 4.34429e-09 | 7.13975e-19 |
+| X20 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 6.48743e-20 | 0 | 0 |
+| X21 (pfet_01v8_hvt) | channel | `id` | VPWR | ys | 9.94968e-09 | 2.6e-10 | 2.58692e-21 |
+| X21 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | ys | 4.82362e-37 | 2.6e-10 | 1.25414e-49 |
+| X21 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | ys | 2.82915e-09 | 2.6e-10 | 7.3558e-22 |
+| X21 (pfet_01v8_hvt) | source junction | `ibs` | VPWR | VPB | 3.58756e-15 | 0 | 0 |
+| X22 (nfet_01v8) | channel | `id` | sn2 | VGND | 2922.29 | 6.71204e-09 | 1.96145e-08 |
+| X22 (nfet_01v8) | impact ionisation | `isub` | sn2 | VNB | 7.15937e-22 | 6.71204e-09 | 4.8054e-33 |
+| X22 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 2.59892e-08 | 0 | 0 |
+| X22 (nfet_01v8) | source junction | `ibs` | sn2 | VNB | 9.23046e-08 | 6.71204e-09 | 6.19553e-19 |
+| X23 (nfet_01v8) | channel | `id` | Q | VGND | 65.1715 | 1.8 | 0.117309 |
+| X23 (nfet_01v8) | impact ionisation | `isub` | Q | VNB | 0.046989 | 1.8 | 8.45802e-05 |
+| X23 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 2.0525e-10 | 0 | 0 |
+| X23 (nfet_01v8) | source junction | `ibs` | Q | VNB | 2.34311 | 1.8 | 0.0042176 |
+| X24 (nfet_01v8) | channel | `id` | xs | sn | 2922.29 | 6.71204e-09 | 1.96145e-08 |
+| X24 (nfet_01v8) | impact ionisation | `isub` | xs | VNB | 7.15937e-22 | 2.01361e-08 | 1.44162e-32 |
+| X24 (nfet_01v8) | drain junction | `ibd` | xs | VNB | 2.96327e-07 | 2.01361e-08 | 5.96688e-18 |
+| X24 (nfet_01v8) | source junction | `ibs` | sn | VNB | 4.11241e-07 | 1.34241e-08 | 5.52053e-18 |
+| X25 (nfet_01v8) | channel | `id` | ys | sa | 30.1903 | 1.8 | 0.0543425 |
+| X25 (nfet_01v8) | impact ionisation | `isub` | ys | VNB | 0.0217819 | 1.8 | 3.92074e-05 |
+| X25 (nfet_01v8) | drain junction | `ibd` | ys | VNB | 2.27159 | 1.8 | 0.00408885 |
+| X25 (nfet_01v8) | source junction | `ibs` | sa | VNB | 1.13363e-09 | 6.93422e-11 | 7.86086e-23 |
+| X26 (nfet_01v8) | channel | `id` | ma | VGND | 2843.38 | 6.53079e-09 | 1.85695e-08 |
+| X26 (nfet_01v8) | impact ionisation | `isub` | ma | VNB | 6.77792e-22 | 6.53079e-09 | 4.42652e-33 |
+| X26 (nfet_01v8) | drain junction | `ibd` | VGND | VNB | 2.70662e-08 | 0 | 0 |
+| X26 (nfet_01v8) | source junction | `ibs` | ma | VNB | 2.40472e-07 | 6.53079e-09 | 1.57047e-18 |
+| X27 (pfet_01v8_hvt) | channel | `id` | VPWR | mp1 | 40.6605 | 3.26e-10 | 1.32553e-11 |
+| X27 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | mp1 | 1.79762e-28 | 3.26e-10 | 5.86025e-41 |
+| X27 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 3.31689e-10 | 0 | 0 |
+| X27 (pfet_01v8_hvt) | source junction | `ibs` | VPB | mp1 | 4.72036e-09 | 3.26e-10 | 1.53884e-21 |
+| X28 (pfet_01v8_hvt) | channel | `id` | VPWR | ym | 5.56467 | 1.8 | 0.0100164 |
+| X28 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | ym | 3.20288e-05 | 1.8 | 5.76518e-08 |
+| X28 (pfet_01v8_hvt) | GISL | `igisl` | VPB | ym | 1413.42 | 1.8 | 2.54415 |
+| X28 (pfet_01v8_hvt) | drain junction | `ibd` | VPWR | VPB | 4.56595e-10 | 0 | 0 |
+| X28 (pfet_01v8_hvt) | source junction | `ibs` | VPB | ym | 2.70798 | 1.8 | 0.00487437 |
+| X29 (pfet_01v8_hvt) | channel | `id` | VPWR | Q | 67.5611 | 3.61e-10 | 2.43896e-11 |
+| X29 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | Q | 3.58183e-28 | 3.61e-10 | 1.29304e-40 |
+| X29 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | VPWR | 3.01299e-10 | 0 | 0 |
+| X29 (pfet_01v8_hvt) | source junction | `ibs` | VPB | Q | 6.34549e-09 | 3.61e-10 | 2.29072e-21 |
+| X30 (nfet_01v8) | channel | `id` | mn1 | VGND | 30.1903 | 6.93422e-11 | 2.09346e-12 |
+| X30 (nfet_01v8) | impact ionisation | `isub` | mn1 | VNB | 7.64098e-26 | 6.93422e-11 | 5.29843e-39 |
+| X30 (nfet_01v8) | drain junction | `ibd` | mn1 | VNB | 1.29603e-09 | 6.93422e-11 | 8.98698e-23 |
+| X30 (nfet_01v8) | source junction | `ibs` | VGND | VNB | 1.36287e-10 | 0 | 0 |
+| X31 (pfet_01v8_hvt) | channel | `id` | xm | mk | 1.10274e-13 | 0 | 0 |
+| X31 (pfet_01v8_hvt) | impact ionisation | `isub` | VPB | mk | 5.97076e-47 | 6.51e-10 | 3.88697e-59 |
+| X31 (pfet_01v8_hvt) | drain junction | `ibd` | VPB | xm | 1.01316e-08 | 6.51e-10 | 6.59569e-21 |
+| X31 (pfet_01v8_hvt) | source junction | `ibs` | VPB | mk | 1.76558e-08 | 6.51e-10 | 1.14939e-20 |
+
+The quantities `igb`, `igcd`, `igcs`, `igd`, `igs` printed zero for every transistor in this state.
+
+| Sum (DFSR_1 at tt_025C_1v80, CLK=0 D=0 Q=1 SET_B=1 RESET_B=1) | Value |
+|---|---|
+| Current that the parts draw from VPWR, VPB, CLK, D, SET_B and RESET_B | 5938.86 fA |
+| Current that the parts return to VGND and VNB | 5938.86 fA |
+| Hand sum, the power of every part | 10.6899 pW |
+| Terminal total from the sources | 10.6906 pW |
+| Difference | -0.0065% |
 
 A transistor that is on has almost no voltage across it and adds little to the power, so the balance of drawn and returned current covers it instead.
