@@ -546,16 +546,22 @@ def simulate(cell, circuit, inputs, corner, spice_options, folder, feeds=None, k
 
     # gather each state
     for levels, group in zip(every, names):
-        currents = {pin: values[group[("i", pin)]] for pin in circuit.sources}
-        voltages = {net: values[group[("v", net)]] for net in circuit.nets}
-        devices = [{quantity: values[group[(number, quantity)]] for quantity in QUANTITIES}
-                   for number in range(len(circuit.devices))]
-        state = State(levels, currents, voltages, devices, driven=source_levels(levels, feeds))
-        state.total, state.inputs = ngspice.delivered(state.driven, currents, corner.vdd, SUPPLIES)
-        run.states.append(state)
+        run.states.append(gathered(values, group, circuit, corner, levels, source_levels(levels, feeds)))
     write_text(folder / "currents.md", currents_text(run))
     run.seconds = time.monotonic() - started
     return run
+
+
+def gathered(values, group, circuit, corner, levels, driven, voltages=None, **details):
+    """One state's currents, voltages and device quantities from the values that ngspice printed."""
+    currents = {pin: values[group[("i", pin)]] for pin in circuit.sources}
+    if voltages is None:
+        voltages = {net: values[group[("v", net)]] for net in circuit.nets}
+    devices = [{quantity: values[group[(number, quantity)]] for quantity in QUANTITIES}
+               for number in range(len(circuit.devices))]
+    state = State(levels, currents, voltages, devices, driven=driven, **details)
+    state.total, state.inputs = ngspice.delivered(state.driven, currents, corner.vdd, SUPPLIES)
+    return state
 
 
 def currents_text(run):
@@ -886,13 +892,8 @@ def simulate_flipflop(cell, circuit, table, corner, spice_options, folder, state
 
         # read the currents only once every state of the batch is at its rails
         for state, group, found in zip(batch, names, voltages):
-            currents = {pin: values[group[("i", pin)]] for pin in circuit.sources}
-            devices = [{quantity: values[group[(index, quantity)]] for quantity in QUANTITIES}
-                       for index in range(len(circuit.devices))]
-            result = State(dict(state.levels), currents, found, devices, driven=dict(state.drive),
-                           asserted=state.asserted, deck=deck, log=log)
-            result.total, result.inputs = ngspice.delivered(result.driven, currents, corner.vdd, SUPPLIES)
-            run.states.append(result)
+            run.states.append(gathered(values, group, circuit, corner, dict(state.levels), dict(state.drive), found,
+                                       asserted=state.asserted, deck=deck, log=log))
     write_text(folder / "currents.md", currents_text(run))
     run.seconds = time.monotonic() - started
     return run
