@@ -109,8 +109,8 @@ def test_flipflop_accepted(root):
 def test_keeper_device_missing_is_found_after_the_clock_edge(cases):
     # XM = 1 is no held state without XMKP2, so only the rise of CLK after XM took 1 finds it
     name = "SWITCH_DFSR_NO_XMKP2"
-    first = ("FLOATS: net XM floats when CLK=1 D=0 RESET_B=1 SET_B=1 after CLK=0, with its level left only as "
-             "charge (every device on it is off, for example XMIP2)")
+    first = ("FLOATS: net XM floats when CLK=1 D=0 RESET_B=1 SET_B=1 after CLK=0, keeping its last level only "
+             "as charge (every device on it is off, for example XMIP2)")
     cell = case(cases, name)
     evaluator = Evaluator(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])
     steady = [problem for values in ((0, 0, 1, 1), (1, 0, 1, 1)) for problem in evaluator.evaluate(values)[1]]
@@ -118,6 +118,20 @@ def test_keeper_device_missing_is_found_after_the_clock_edge(cases):
     assert messages(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])[0] == first
     with pytest.raises(NetlistError, match=re.escape(f"{name}: {first}")):
         check_convention(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])
+
+
+def test_a_change_that_does_not_settle_within_the_passes_is_named(root, monkeypatch):
+    # one round is too few for the rise of CLK to move CLKN and then the nets behind it, so the change is named
+    cell = read(root / "cells" / "DFSR_1.spice", "DFSR_1")
+    evaluator = Evaluator(cell, ["CLK", "D", "RESET_B", "SET_B"], ["Q"])
+    levels = evaluator.evaluate((0, 0, 1, 1))[0][0]
+    assert evaluator.transition(levels, (1, 0, 1, 1), ("CLK", 0)) == []
+    evaluator.changes = 1
+    found = evaluator.transition(levels, (1, 0, 1, 1), ("CLK", 0))
+    print([finding.message() for finding in found])
+    assert [finding.kind for finding in found] == ["UNSETTLED"]
+    assert found[0].message().startswith("UNSETTLED: net ")
+    assert "when CLK=1 D=0 RESET_B=1 SET_B=1 after CLK=0" in found[0].message()
 
 
 def test_every_device_of_the_flipflop_is_needed(root, write_cell):

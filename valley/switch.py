@@ -29,7 +29,7 @@ class Finding:
     def when(self):
         if self.before:
             pin, level = self.before
-            return f"{_when(self.state)} after {pin}={level}, with its level left only as charge"
+            return f"{_when(self.state)} after {pin}={level}"
         if not self.held:
             return _when(self.state)
         levels = " ".join(f"{net}={level}" for net, level in self.held)
@@ -40,7 +40,9 @@ class Finding:
             return (f"FIGHTS: net {self.net} joins VPWR to VGND {self.when} "
                     f"(through devices {' and '.join(self.devices)})")
         if self.kind == "FLOATS":
-            return f"FLOATS: net {self.net} floats {self.when} (every device on it is off, for example {self.devices[0]})"
+            charge = ", keeping its last level only as charge" if self.before else ""
+            return (f"FLOATS: net {self.net} floats {self.when}{charge} (every device on it is off, for example "
+                    f"{self.devices[0]})")
         if self.kind == "WEAK":
             device, kind = self.devices
             return (f"WEAK: net {self.net} settles only to a weak {self.level} {self.when} "
@@ -136,6 +138,7 @@ class Evaluator:
         self.checked = [net for net in nets if net in gates or net in outputs]
         self.checked += [net for net in outputs if net not in self.checked]
         self.limit = len(nets) + 2
+        self.changes = self.limit
 
     def findings(self):
         """Every finding, state by state, in the order that check reports them, then the nets that float
@@ -165,7 +168,7 @@ class Evaluator:
         which a static cell never relies on."""
         state = tuple(zip(self.inputs, values))
         pins = {net: levels[net] for net in self.gates if levels.get(net) is not None}
-        for _ in range(self.limit):
+        for _ in range(self.changes):
             settled = self._settle(state, pins)
             moved = {net: settled.status[net][1] for net in pins
                      if settled.status[net][0] == "driven" and settled.status[net][1] != pins[net]}
@@ -173,7 +176,10 @@ class Evaluator:
                 break
             pins.update(moved)
         else:
-            return []
+            # levels that still move after every pass settle nowhere
+            net = next(iter(moved))
+            gate = next(device.name for device in self.devices if device.g == net)
+            return [Finding("UNSETTLED", net, state, (gate,), before=before)]
         problems = []
         for net in self.checked:
             if net in pins and settled.status[net][0] == "floats":

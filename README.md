@@ -137,9 +137,9 @@ The netlist stage then evaluates every input state at switch level. A device con
 
 A cell with more than 12 inputs is refused, because the check evaluates every input state.
 
-The same holds after any one input changes. Starting from each stable state of the old inputs, every gate net that the new inputs drive takes its driven level, until no net moves. A gate net or output that no device drives at the end would keep its old level only as charge on its gates, and the cell is refused. This finds a keeper device that is missing where the level that it should hold is then no stable state at all, so that the held states alone never see it. DFSR_1 without the master keeper's p device XMKP2 (`tests/cases/SWITCH_DFSR_NO_XMKP2.spice`) stops with
+The same holds after any one input changes. Starting from each stable state of the old inputs, every gate net that the new inputs drive takes its driven level, until no net moves. A gate net or output that no device drives at the end would keep its old level only as charge on its gates, and the cell is refused. Levels that still move after as many rounds as the cell has nets are named UNSETTLED. This finds a keeper device that is missing where the level that it should hold is then no stable state at all, so that the held states alone never see it. DFSR_1 without the master keeper's p device XMKP2 (`tests/cases/SWITCH_DFSR_NO_XMKP2.spice`) stops with
 
-    valley: error: SWITCH_DFSR_NO_XMKP2: FLOATS: net XM floats when CLK=1 D=0 RESET_B=1 SET_B=1 after CLK=0, with its level left only as charge (every device on it is off, for example XMIP2)
+    valley: error: SWITCH_DFSR_NO_XMKP2: FLOATS: net XM floats when CLK=1 D=0 RESET_B=1 SET_B=1 after CLK=0, keeping its last level only as charge (every device on it is off, for example XMIP2)
 
 `tests/test_switch.py` removes each of DFSR_1's 32 devices in turn, and every such netlist is refused, three of them (XMKP2, XSKP1 and XSKP2) only by this rule. In a run over the kit's hd cells with up to seven inputs on 2026-12-20, the rule changed no verdict: all 399 cells that were accepted before, its flip-flops and latches among them, are still accepted.
 
