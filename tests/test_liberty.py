@@ -151,7 +151,8 @@ def test_committed_liberty_reads(root):
     for corner in ("tt_025C_1v80", "ss_100C_1v60"):
         group = liberty.read(root / "lib" / f"valley__{corner}.lib")
         assert group.one("operating_conditions").name == corner
-        assert {cell.name for cell in group.find("cell")} == set(library.load(root / "cells" / "library.toml"))
+        modelled = {name for name, cell in library.load(root / "cells" / "library.toml").items() if not cell.sequential}
+        assert {cell.name for cell in group.find("cell")} == modelled
 
 
 def test_committed_liberty_is_slower_at_ss(root):

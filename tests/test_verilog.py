@@ -43,7 +43,11 @@ def test_each_specify_delay_is_the_stated_table_entry(root):
 def test_committed_models_are_what_the_generator_writes(root, tmp_path, monkeypatch):
     monkeypatch.chdir(root)
     assert verilog.main(["--out", str(tmp_path)]) == 0
-    for name in library.load():
+    # a sequential cell has no model yet, and the writer leaves it out
+    for name, cell in library.load().items():
+        if cell.sequential:
+            assert not (tmp_path / f"{name}.v").exists() and not (root / "verilog" / f"{name}.v").exists(), name
+            continue
         assert (tmp_path / f"{name}.v").read_text() == (root / "verilog" / f"{name}.v").read_text(), name
 
 

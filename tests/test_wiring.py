@@ -180,7 +180,8 @@ def test_readme_wiring_table_names_every_input(root):
     inputs = {(name, pin) for name, cell in cells.items() for pin in cell.inputs
               if (root / FIXTURES / f"{name}.spice").is_file()}
     print(f"wiring: README rows for {', '.join(f'{cell} {pin}' for cell, pin in sorted(inputs))}")
-    assert inputs == {("FA_1", "A"), ("FA_1", "B"), ("FA_1", "CIN"), ("INV_1", "A"), ("XOR2_1", "A"), ("XOR2_1", "B")}
+    assert inputs == {("FA_1", "A"), ("FA_1", "B"), ("FA_1", "CIN"), ("INV_1", "A"), ("XOR2_1", "A"), ("XOR2_1", "B"),
+                      ("DFSR_1", "CLK"), ("DFSR_1", "D"), ("DFSR_1", "RESET_B"), ("DFSR_1", "SET_B")}
     assert inputs <= rows, f"README has no wiring row for {sorted(inputs - rows)}"
 
 

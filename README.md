@@ -32,6 +32,10 @@ The input pins are only as long as their access needs: each is the li1 over its 
 | FA_1 | A | 0.389 | sky130_fd_sc_hd__fa_1 | 3.073 |
 | FA_1 | B | 0.349 | sky130_fd_sc_hd__fa_1 | 2.664 |
 | FA_1 | CIN | 0.368 | sky130_fd_sc_hd__fa_1 | 2.166 |
+| DFSR_1 | CLK | 5.135 | sky130_fd_sc_hd__dfbbp_1 | 0.502 |
+| DFSR_1 | D | 0.327 | sky130_fd_sc_hd__dfbbp_1 | 0.561 |
+| DFSR_1 | RESET_B | 3.944 | sky130_fd_sc_hd__dfbbp_1 | 0.350 |
+| DFSR_1 | SET_B | 3.865 | sky130_fd_sc_hd__dfbbp_1 | 1.751 |
 
 The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
 
@@ -63,7 +67,7 @@ The topology was chosen from a front of four candidates, each run on the leakage
 
 DFSR_1 is the only laid-out candidate below dfbbp_1 in leakage at both corners with the lower worst CLK-to-Q delay at both corners (0.567 against 0.582 ns at tt_025C_1v80 and 0.873 against 0.940 ns at ss_100C_1v60). Its Q falls more slowly than dfbbp_1's (0.567 against 0.478 ns), since its slave node rises through two 0.55 um p devices in series. DFSR_C2MOS leaks least at tt_025C_1v80, but has more contacted diffusion on switching nodes, leaks more at ss_100C_1v60 and is slower. DFSR_P42 gains a little at ss_100C_1v60 and loses at tt_025C_1v80, where an off 0.42 um pfet_01v8_hvt draws more gate-induced drain current than a 0.55 um one. The generator did not route DFSR_TG in 54 placements and 4,000 router passes, so its figures are those of its schematic, which has no diffusion areas and reads far lower at the hot corner than a layout would. None meets the leakage goal of at most 0.5 times dfbbp_1's mean at ss_100C_1v60, and DFSR_1's 0.79 stands in `signoff/pending`.
 
-DFSR_1 is 60 sites (27.60 um, 65.688 um2), against a netlist least of 16 sites, the specification's bound of 26 and the kit's dfbbp_1 at 26 sites of its 2.72 um row (32.531 um2), so it takes 2.02 times that area. The cut budget of its first placements counts 14 crossings at the most crowded boundary (a net that crosses the contact row on met1 counting twice), against the six tracks (five met1 and one li1 above the pads) that pass it. The router settles on the 28th routing attempt, the 16th on the placement that keeps the nets of one stage together, which the build widens at its crowded boundaries after each failure, from 24 to 60 sites. This stands in `signoff/pending` until the template's inner layout gives more room. Its farthest diffusion lies 13.8 um from a side, so a row needs a TAP_1 right beside it on each side rather than one every 14 um, which signoff's drc judges with taps at both sides. `cells/library.toml` gives DFSR_1 a budget of 1,200 router passes (`passes = 1200`), and `make cells` took 325.6 s to lay it out on 2026-12-20.
+DFSR_1 is 60 sites (27.60 um, 65.688 um2), against a netlist least of 16 sites, the specification's bound of 26 and the kit's dfbbp_1 at 26 sites of its 2.72 um row (32.531 um2), so it takes 2.02 times that area. The cut budget of its first placements counts 14 crossings at the most crowded boundary (a net that crosses the contact row on met1 counting twice), against the six tracks (five met1 and one li1 above the pads) that pass it. The router settles on the 28th routing attempt, the 16th on the placement that keeps the nets of one stage together, which the build widens at its crowded boundaries after each failure, from 24 to 60 sites. This stands in `signoff/pending` until the template's inner layout gives more room. Its width also costs wiring: CLK, RESET_B and SET_B each reach gates across the cell and carry 3.9 to 5.1 fF of wiring, against 0.35 to 1.75 fF in dfbbp_1 (see the wiring table under Cells). Its farthest diffusion lies 13.8 um from a side, so a row needs a TAP_1 right beside it on each side rather than one every 14 um, which signoff's drc judges with taps at both sides. `cells/library.toml` gives DFSR_1 a budget of 1,200 router passes (`passes = 1200`), and `make cells` took 325.6 s to lay it out on 2026-12-20.
 
 ## Template
 
