@@ -267,6 +267,7 @@ The figures below were measured on 2026-12-20 on this project's 8-core machine, 
 | the tenth-step and tighter-stop comparisons of `tests/test_characterise.py`, INV_1, XOR2_1 and FA_1 | 63 s of CPU for the runs at the step, 212 s at a tenth of it and 66 s with the tighter stop |
 | `.ci/run` on a clean clone of commit 4238d6e held to 2 cores (taskset) | `make check` 500 s, of which the unit tests 109 s, with XOR2_1 at 0.111 and 0.180 s of CPU a point |
 | `.ci/run` on a clean clone of commit 88b155b held to 2 cores (taskset), with FA_1 | `make check` 1,964 s, of which the unit tests 415 s, FA_1's layout 165 s and its characterisation 635 s of wall time (0.283 and 0.406 s of CPU a point); SIGNOFF PASS with faults 3 of 3 in 332 s, and cases 14 of 14 clean |
+| `.ci/run` on a clean clone of commit 030c8d2 on all 8 cores, with DFSR_1 | `make check` 2,075 s, of which the unit tests 338 s, DFSR_1's layout 252.7 s and FA_1's 150.8 s; SIGNOFF OPEN (the four DFSR_1 model and block rows) with faults 4 of 4 in 419 s, and cases 18 of 21 clean, their fault in 284 s |
 
 FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores on 2026-12-20 (`python -m valley.characterise FA_1 --jobs 7`), it took 0.305 s of CPU a point at tt_025C_1v80 and 0.431 s at ss_100C_1v60, 1,304 s of CPU in all, where XOR2_1 took 0.142 and 0.187 s on the same day. With the stop rule that watches every supply, `make lib JOBS=3` on 2026-12-20 took 0.247 and 0.379 s of CPU a point for FA_1, 0.101 and 0.127 s for XOR2_1 and 0.027 and 0.028 s for INV_1, so the three cells take about 1,200 s of CPU, 10 minutes on 2 cores. DFSR_1's 1,500 points a corner at FA_1's rate would add about 7.8 minutes, over the 15 minutes that the plan allows, and this stands in `signoff/pending`.
 
