@@ -410,7 +410,7 @@ def test_macro_size_reads_the_kit_lef(pdk_root):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("MACRO A\n  SIZE 1.38 2.38 ;\nEND A\n", r"cannot read 'SIZE 1\.38 2\.38 ;' of A"),
+    ("MACRO A\n  SIZE 1.38 2.38 ;\nEND A\n", "macro A has no SIZE"),
     ("MACRO A\n  CLASS CORE ;\nEND A\n", "macro A has no SIZE"),
     ("MACRO B\n  SIZE 1.38 BY 2.38 ;\nEND B\n", "no macro A"),
 ])

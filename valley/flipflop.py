@@ -5,7 +5,6 @@ import dataclasses
 import datetime
 import math
 import os
-import re
 import shlex
 import sys
 import time
@@ -13,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from valley import characterise, leakage, library, ngspice, truth
+from valley import block, characterise, leakage, library, ngspice, truth
 from valley.tech import TEMPLATE
 from valley.write import write_text
 
@@ -355,27 +354,14 @@ def clk2q_all(items, corners, spice_options, folder, jobs=1, progress=print):
 # the front
 
 def macro_size(path, name):
-    """The SIZE of one MACRO in a LEF file, in um."""
-    path = Path(path)
+    """The SIZE of one MACRO in a LEF file, in um, as the block report reads it."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise FlipflopError(f"{path}: cannot read: {error.strerror}") from None
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "MACRO":
-            inside = len(words) > 1 and words[1] == name
-        elif inside and words[0] == "SIZE":
-            match = re.fullmatch(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", line.strip())
-            if not match:
-                raise FlipflopError(f"{path}: cannot read '{line.strip()}' of {name}")
-            return float(match.group(1)), float(match.group(2))
-        elif inside and words[:2] == ["END", name]:
-            raise FlipflopError(f"{path}: macro {name} has no SIZE")
-    raise FlipflopError(f"{path}: no macro {name}")
+        sizes = block.read_sizes([path])
+    except block.ReportError as error:
+        raise FlipflopError(str(error)) from None
+    if name not in sizes:
+        raise FlipflopError(f"{path}: no macro {name}")
+    return sizes[name]
 
 
 def find_lef(name, folders):
