@@ -213,6 +213,8 @@ Each cell is characterised on the netlist that `signoff extract` writes from its
 | tt_025C_1v80 | tt | 1.8 V | 25 C | lib/valley__tt_025C_1v80.lib |
 | ss_100C_1v60 | ss | 1.6 V | 100 C | lib/valley__ss_100C_1v60.lib |
 
+These two corners are the only ones characterised, and ss_100C_1v60 does not bound slow silicon at lower temperatures. At 1.6 V the cells slow down as the temperature falls, most of all on the arcs of XOR2_1 and FA_1 that end in module I's XNOR plateau (A or B falling so that A = B = 0), which XNOR reaches only through the threshold drop of the n pass devices. The tables are nominal, with no local mismatch, and these plateau arcs spread far more with mismatch than those of a static gate, so a derate chosen for static gates does not cover them.
+
 The whole library uses one index grid and one set of thresholds, which the Liberty header repeats.
 
 | Item | Value |
