@@ -29,8 +29,8 @@ This table follows each finding of the review of the library plan to its fix and
      - A one-site tap needs nsdm over its n tap inside the n-well, where logic cells have psdm.
      - high
      - TAP_1 has its own edge profile with nsdm and psdm swapped about the well edge. Rails and n-well are those of the logic profile, and the tap's implants keep 0.38 um from the same implant of a logic cell beside it.
-     - ``tests/test_tech.py`` compares the two profiles. The abutment check of ``signoff run`` places TAP_1 beside INV_1 in every flip, and its drc check runs TAP_1 alone.
-     - built
+     - ``tests/test_tech.py`` compares the two profiles. The abutment check of ``signoff run`` places TAP_1 beside INV_1 in every flip, and its drc check runs TAP_1 alone. The p tap lies 0.11 um inside psdm and from the nsdm under the rail, against psd.5b's 0.125 um and nsd.7's 0.13 um, which neither deck checks. One site cannot meet both together with licon.7 and psd.1 (README, Known issues), and ``tests/test_tech.py`` keeps the p tap's margins as an expected failure.
+     - built, with the p tap short of psd.5b and nsd.7
    * - R4
      - If hvtp were drawn whatever the device, the picker fault would leave the GDS unchanged and lvs would pass.
      - high

@@ -81,10 +81,14 @@ _RULES = [
     Rule("nsd.1", 0.38, "nsdm spacing"),
     Rule("nsd.2", 0.38, "nsdm width"),
     Rule("nsd.5a", 0.125, "nsdm enclosure of n diffusion"),
+    Rule("nsd.5b", 0.125, "nsdm enclosure of n tap, from the kit's rule manual; neither deck checks it"),
+    Rule("nsd.7", 0.13, "nsdm spacing to p diffusion or p tap, from the kit's rule manual; neither deck checks it"),
     Rule("nsd.10b", 0.07011, "n tap area"),
     Rule("psd.1", 0.38, "psdm spacing"),
     Rule("psd.2", 0.38, "psdm width"),
     Rule("psd.5a", 0.125, "psdm enclosure of p diffusion"),
+    Rule("psd.5b", 0.125, "psdm enclosure of p tap, from the kit's rule manual; neither deck checks it"),
+    Rule("psd.7", 0.13, "psdm spacing to n diffusion or n tap, from the kit's rule manual; neither deck checks it"),
     Rule("psd.10b", 0.07011, "p tap area"),
     Rule("hvtp.1", 0.38, "hvtp width"),
     Rule("hvtp.2", 0.38, "hvtp spacing"),
@@ -233,6 +237,8 @@ TEMPLATE = Template(
 
 
 # TAP_1 profile, with nsdm and psdm swapped about the well edge
+# The p tap lies 0.11 um inside psdm and from the nsdm under the rail, short of psd.5b and nsd.7. Its psdm can span
+# only 0.19 to 0.845 um beside a logic cell's psdm, and licon.7 needs 0.41 um of tap, so one site cannot meet both.
 @dataclass(frozen=True)
 class TapProfile:
     p_tap: tuple = (0.30, 0.72)

@@ -174,7 +174,7 @@ The router applies every spacing rule within a net as well as between nets: lico
 
     magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/mag/INV_1.mag
 
-`tests/test_mag.py` has Magic write GDS from each view and compares it with the gdstk GDS in KLayout on diff, tap, poly, licon, li1, mcon, met1 and nwell, and on the implants. All of these agree for INV_1 and TAP_1 but one, TAP_1's psdm. Magic grows psdm 0.125 um around the p tap, which reaches 0.015 um past the drawn psdm edge where it butts nsdm at y = 0.19 um. That case stays in the tests as an expected failure.
+`tests/test_mag.py` has Magic write GDS from each view and compares it with the gdstk GDS in KLayout on diff, tap, poly, licon, li1, mcon, met1 and nwell, and on the implants. All of these agree for INV_1 and TAP_1 but one, TAP_1's psdm. Magic grows psdm 0.125 um around the p tap, which reaches 0.015 um past the drawn psdm edge where it butts nsdm at y = 0.19 um. This is the psd.5b miss of Known issues, and the case stays in the tests as an expected failure.
 
 ## The routed block
 
@@ -368,7 +368,28 @@ The table gives the run of 2026-12-20. The netlist's least is the width that its
 | DFSR_C2MOS | DFSR_1's logic with the clock devices at the outputs | 79 | 17 | dfbbp_1 (26) | 53: routing room; at 36.34 um its middle diffusion lies more than 15 um from the taps beside it, so drc fails LU.2 and LU.3 |
 | DFSR_TG | set/reset flip-flop of transmission gates and NAND2 feedback | not routed | 17 | dfbbp_1 (26) | the router did not settle on any of 54 placements with 4,000 passes |
 
-INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. The fourteen earlier cases and the four latch and flip-flop cases are clean in drc, lvs and abutment in `make cases`. The three DFSR_* cases are the rejected candidates of DFSR_1's front, and take 5 to 12 minutes each, so `make front` lays them out with 4,000 router passes and `make cases` does not. In the run of `make front` and `signoff run signoff/cases.toml --only drc,lvs,abutment` on 2026-12-20, DFSR_P42 was clean, DFSR_C2MOS was clean in lvs and abutment but failed drc on LU.2 and LU.3, and DFSR_TG was refused. In `make cases` their items fail for want of a layout, and the rows `cases:drc:DFSR_*`, `cases:lvs:DFSR_*` and `cases:abutment:DFSR_*` of `signoff/pending` hold them. A cell wider than about 30 um needs a tap inside it, which the generator does not place. The build times that `python -m valley.build` printed for the cases in three runs on 2026-12-20 range from 0.2 s (CASE_INV_3) to about 17 s (CASE_LATCH), most of it in placements that do not route.
+INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. The fourteen earlier cases and the four latch and flip-flop cases are clean in drc, lvs and abutment in `make cases`, apart from the p tap of the TAP_1 beside them (see Known issues). The three DFSR_* cases are the rejected candidates of DFSR_1's front, and take 5 to 12 minutes each, so `make front` lays them out with 4,000 router passes and `make cases` does not. In the run of `make front` and `signoff run signoff/cases.toml --only drc,lvs,abutment` on 2026-12-20, DFSR_P42 was clean, DFSR_C2MOS was clean in lvs and abutment but failed drc on LU.2 and LU.3, and DFSR_TG was refused. In `make cases` their items fail for want of a layout, and the rows `cases:drc:DFSR_*`, `cases:lvs:DFSR_*` and `cases:abutment:DFSR_*` of `signoff/pending` hold them. A cell wider than about 30 um needs a tap inside it, which the generator does not place. The build times that `python -m valley.build` printed for the cases in three runs on 2026-12-20 range from 0.2 s (CASE_INV_3) to about 17 s (CASE_LATCH), most of it in placements that do not route.
+
+## Known issues
+
+TAP_1 breaks two of the kit's implant rules that neither of signoff's decks checks, so signoff passes it. Its p tap starts at 0.30 um and its psdm at 0.19 um, where the nsdm under the VGND rail ends. The bottom edge of the p tap therefore lies 0.11 um inside psdm, against the 0.125 um that the kit's rule manual asks of a tap (psd.5b, which the report below names psd.5a), and 0.11 um from nsdm, against nsd.7's 0.13 um. No other diffusion or tap of the library breaks either rule. These items are not in `signoff/pending`.
+
+A KLayout check of a clean checkout of commit f2de942 reported these items, each under its name in that report. Every marker lies on that edge of a TAP_1, alone, beside a cell in its drc run, in the abutment rows, or at each of the 147 TAP_1 instances of the routed block.
+
+| Item | Markers |
+| --- | --- |
+| valley:drc:TAP_1/psd.5a | 3 |
+| valley:drc:FA_1/psd.5a | 1, in the TAP_1 beside FA_1 |
+| valley:abutment:rows_2.38um/psd.5a | 1,686 |
+| valley:routed:drc/KLayout: psd.5a | 147 |
+| cases:drc:TAP_1/psd.5a | 3 |
+| cases:drc:CASE_INV_3/psd.5a | 1, in the TAP_1 beside CASE_INV_3 |
+| cases:drc:CASE_NAND2_2/psd.5a | 1, in the TAP_1 beside CASE_NAND2_2 |
+| cases:abutment:rows_2.38um/psd.5a | 2,333 |
+
+The nsd.7 miss was not in that report. It was found here from the rule manual, and a KLayout check of nsd.7 written for this reading gave one marker on TAP_1 alone. `tests/test_tech.py` measures both margins of every tap and diffusion from the drawn shapes, and keeps the p tap's as an expected failure.
+
+One site of a 2.38 um row cannot hold a p tap that meets these rules. Its psdm can span only 0.19 to 0.845 um. Below 0.19 um lies the nsdm that a mirrored row below reaches into this one, and above 0.845 um the psdm would come within psd.1's 0.38 um of the psdm of a logic cell beside it, which starts at 1.225 um. That leaves at most 0.40 um of p tap in height, and one site leaves at most 0.19 um in width, so its contact cannot have licon.7's 0.12 um of tap on two opposite sides, which needs 0.41 um. A trial TAP_1 with its p tap from 0.315 to 0.72 um, widened to 0.18 um to keep psd.10b's area, gave licon.7 markers in Magic's full DRC. A trial two-site tap with a p tap 0.42 um wide, drawn on 2026-12-24 in three mirrored rows beside INV_1, gave no marker in Magic's full DRC, in the kit's KLayout deck, or in a KLayout check of psd.5a, psd.5b, nsd.5a, nsd.5b, nsd.7, psd.7 and the implants' width and spacing. A two-site tap leaves gaps of an odd number of sites that it cannot fill in a placed row, so it needs FILL_1 beside it.
 
 ## Repository
 
