@@ -374,7 +374,7 @@ INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a l
 
 TAP_1 breaks two of the kit's implant rules that neither of signoff's decks checks, so signoff passes it. Its p tap starts at 0.30 um and its psdm at 0.19 um, where the nsdm under the VGND rail ends. The bottom edge of the p tap therefore lies 0.11 um inside psdm, against the 0.125 um that the kit's rule manual asks of a tap (psd.5b, which the report below names psd.5a), and 0.11 um from nsdm, against nsd.7's 0.13 um. No other diffusion or tap of the library breaks either rule. These items are not in `signoff/pending`.
 
-A KLayout check of a clean checkout of commit f2de942 reported these items, each under its name in that report. Every marker lies on that edge of a TAP_1, alone, beside a cell in its drc run, in the abutment rows, or at each of the 147 TAP_1 instances of the routed block.
+A KLayout check of a clean checkout of commit f2de942 reported these items, each under its name in that report.
 
 | Item | Markers |
 | --- | --- |
@@ -387,9 +387,9 @@ A KLayout check of a clean checkout of commit f2de942 reported these items, each
 | cases:drc:CASE_NAND2_2/psd.5a | 1, in the TAP_1 beside CASE_NAND2_2 |
 | cases:abutment:rows_2.38um/psd.5a | 2,333 |
 
-The nsd.7 miss was not in that report. It was found here from the rule manual, and a KLayout check of nsd.7 written for this reading gave one marker on TAP_1 alone. `tests/test_tech.py` measures both margins of every tap and diffusion from the drawn shapes, and keeps the p tap's as an expected failure.
+The nsd.7 miss was not in that report. It was found here by reading the rule manual. A KLayout check of psd.5a, psd.5b, nsd.5a, nsd.5b, nsd.7 and psd.7, written for this entry and not kept in the repository, was run on the layouts that `.ci/run` built in a clean clone of commit 6344c05. It gave the report's counts of psd.5a markers for the routed block (147) and for both sets of abutment rows, and one nsd.7 marker beside each of them. In the placements of signoff's drc runs it gave 11 psd.5a markers for the library and 39 for the cases, more than the drc items above count (4 and 5). Every marker touched a p tap 0.245 um from a row boundary, which only TAP_1 draws. Each library cell and case laid out alone gave none, apart from TAP_1 with one of each. `tests/test_tech.py` measures both margins of every tap and diffusion from the drawn shapes, and keeps the p tap's as an expected failure.
 
-One site of a 2.38 um row cannot hold a p tap that meets these rules. Its psdm can span only 0.19 to 0.845 um. Below 0.19 um lies the nsdm that a mirrored row below reaches into this one, and above 0.845 um the psdm would come within psd.1's 0.38 um of the psdm of a logic cell beside it, which starts at 1.225 um. That leaves at most 0.40 um of p tap in height, and one site leaves at most 0.19 um in width, so its contact cannot have licon.7's 0.12 um of tap on two opposite sides, which needs 0.41 um. A trial TAP_1 with its p tap from 0.315 to 0.72 um, widened to 0.18 um to keep psd.10b's area, gave licon.7 markers in Magic's full DRC. A trial two-site tap with a p tap 0.42 um wide, drawn on 2026-12-24 in three mirrored rows beside INV_1, gave no marker in Magic's full DRC, in the kit's KLayout deck, or in a KLayout check of psd.5a, psd.5b, nsd.5a, nsd.5b, nsd.7, psd.7 and the implants' width and spacing. A two-site tap leaves gaps of an odd number of sites that it cannot fill in a placed row, so it needs FILL_1 beside it.
+One site of a 2.38 um row cannot hold a p tap that meets these rules. Its psdm can span only 0.19 to 0.845 um. Below 0.19 um lies the nsdm that a mirrored row below reaches into this one, and above 0.845 um the psdm would come within psd.1's 0.38 um of the psdm of a logic cell beside it, which starts at 1.225 um. That leaves at most 0.40 um of p tap in height, and one site leaves at most 0.19 um in width, so its contact cannot have licon.7's 0.12 um of tap on two opposite sides, which needs 0.41 um. A trial TAP_1 with its p tap from 0.315 to 0.72 um, widened to 0.18 um to keep psd.10b's area, gave licon.7 markers in Magic's full DRC. A trial two-site tap with a p tap 0.42 um wide, drawn on 2026-12-24 in three mirrored rows beside INV_1, gave no marker in Magic's full DRC, in the kit's KLayout deck, or in that check with the implants' width and spacing added. A two-site tap leaves gaps of an odd number of sites that it cannot fill in a placed row, so it needs FILL_1 beside it.
 
 ## Repository
 
