@@ -387,7 +387,7 @@ A KLayout check of a clean checkout of commit f2de942 reported these items, each
 | cases:drc:CASE_NAND2_2/psd.5a | 1, in the TAP_1 beside CASE_NAND2_2 |
 | cases:abutment:rows_2.38um/psd.5a | 2,333 |
 
-The nsd.7 miss was not in that report. It was found here by reading the rule manual. A KLayout check of psd.5a, psd.5b, nsd.5a, nsd.5b, nsd.7 and psd.7, written for this entry and not kept in the repository, was run on the layouts that `.ci/run` built in a clean clone of commit 6344c05. It gave the report's counts of psd.5a markers for the routed block (147) and for both sets of abutment rows, and one nsd.7 marker beside each of them. In the placements of signoff's drc runs it gave 11 psd.5a markers for the library and 39 for the cases, more than the drc items above count (4 and 5). Every marker touched a p tap 0.245 um from a row boundary, which only TAP_1 draws. Each library cell and case laid out alone gave none, apart from TAP_1 with one of each. `tests/test_tech.py` measures both margins of every tap and diffusion from the drawn shapes, and keeps the p tap's as an expected failure.
+The nsd.7 miss was not in that report. It was found here by reading the rule manual. A KLayout check of psd.5a, psd.5b, nsd.5a, nsd.5b, nsd.7 and psd.7, written for this entry and not kept in the repository, was run on the layouts that `.ci/run` built in a clean clone of commit 6344c05. It gave the report's counts of psd.5a markers for the routed block (147) and for both sets of abutment rows, and one nsd.7 marker beside each of them. In the placements of signoff's drc runs it gave 11 psd.5a markers for the library and 39 for the cases, more than the drc items above count (4 and 5). Every marker touched a p tap 0.245 um from a row boundary, which only TAP_1 draws. Each library cell and case laid out alone gave none, apart from TAP_1 with one of each. `tests/test_tech.py` measures both margins of TAP_1's taps and of INV_1's and XOR2_1's diffusions from the drawn shapes, and keeps the p tap's as an expected failure.
 
 One site of a 2.38 um row cannot hold a p tap that meets these rules. Its psdm can span only 0.19 to 0.845 um. Below 0.19 um lies the nsdm that a mirrored row below reaches into this one, and above 0.845 um the psdm would come within psd.1's 0.38 um of the psdm of a logic cell beside it, which starts at 1.225 um. That leaves at most 0.40 um of p tap in height, and one site leaves at most 0.19 um in width, so its contact cannot have licon.7's 0.12 um of tap on two opposite sides, which needs 0.41 um. A trial TAP_1 with its p tap from 0.315 to 0.72 um, widened to 0.18 um to keep psd.10b's area, gave licon.7 markers in Magic's full DRC. A trial two-site tap with a p tap 0.42 um wide, drawn on 2026-12-24 in three mirrored rows beside INV_1, gave no marker in Magic's full DRC, in the kit's KLayout deck, or in that check with the implants' width and spacing added. A two-site tap leaves gaps of an odd number of sites that it cannot fill in a placed row, so it needs FILL_1 beside it.
 
