@@ -24,6 +24,7 @@ set out [setting BLOCK_OUT build/block]
 set die_area [setting DIE_AREA ""]
 set utilization [setting CORE_UTILIZATION 40]
 set tap_cell TAP_1
+set fill_cell FILL_1
 set tap_distance 14
 set threads [setting THREADS 1]
 
@@ -113,7 +114,7 @@ if {[catch {global_placement -density 0.6} message]} {
 if {[catch {detailed_placement} message]} {
   fail "detailed placement failed ($message); the rows between taps may be shorter than the widest cell, so give a larger DIE_AREA"
 }
-filler_placement $tap_cell
+filler_placement $fill_cell
 check_placement -verbose
 
 # routing

@@ -26,11 +26,11 @@ This table follows each finding of the review of the library plan to its fix and
      - ``tests/test_netlist.py`` at 0.35, 0.36, 0.41 and 0.42 um, and ``tests/test_fold.py`` on a fold that would cut an nfet_01v8 under 0.42 um. No library cell and no case has a narrow or a folded device yet, so lvs of one has not been run.
      - reader and folder built, lvs not run
    * - R3
-     - A one-site tap needs nsdm over its n tap inside the n-well, where logic cells have psdm.
+     - A tap needs nsdm over its n tap inside the n-well, where logic cells have psdm.
      - high
-     - TAP_1 has its own edge profile with nsdm and psdm swapped about the well edge. Rails and n-well are those of the logic profile, and the tap's implants keep 0.38 um from the same implant of a logic cell beside it.
-     - ``tests/test_tech.py`` compares the two profiles. The abutment check of ``signoff run`` places TAP_1 beside INV_1 in every flip, and its drc check runs TAP_1 alone. The p tap lies 0.11 um inside psdm and from the nsdm under the rail, against psd.5b's 0.125 um and nsd.7's 0.13 um, which neither deck checks. One site cannot meet both together with licon.7 and psd.1 (README, Known issues), and ``tests/test_tech.py`` keeps the p tap's margins as an expected failure.
-     - built, with the p tap short of psd.5b and nsd.7
+     - TAP_1 has its own edge profile with nsdm and psdm swapped about the well edge. Rails and n-well are those of the logic profile, and the tap's implants keep 0.38 um from the same implant of a logic cell beside it. TAP_1 takes two sites, because one site cannot hold a p tap that meets psd.5b, nsd.7 and licon.7 within the psdm that psd.1 leaves it (README, Template), and FILL_1 fills one-site gaps.
+     - ``tests/test_tech.py`` compares the two profiles and refuses tap profiles that break the implant, licon.7 or difftap.3 margins, the one-site tap among them. ``tests/test_tap_rows.py`` measures psd.5b, nsd.5b, nsd.7, psd.7 and difftap.3, which neither deck checks, at every tap of four mirrored rows of the library cells. The abutment check of ``signoff run`` places TAP_1 beside every row cell in every flip, and its drc check runs TAP_1 alone.
+     - built
    * - R4
      - If hvtp were drawn whatever the device, the picker fault would leave the GDS unchanged and lvs would pass.
      - high
@@ -64,8 +64,8 @@ This table follows each finding of the review of the library plan to its fix and
    * - R9
      - The flow's floorplan and resize steps need tie and buffer cells, and one- and two-site gaps break nwell.2a.
      - high
-     - A project OpenROAD script without resizing, tie repair or clock tree, filled with TAP_1 until FILL_1 and FILL_2 exist.
-     - ``block/flow.tcl`` places and routes the block netlist (the 4-bit ripple adder of four FA_1 cells, with one XOR2_1 for the overflow flag and one INV_1 for the inverted carry out) with taps every 14 um and TAP_1 in every gap, and signoff's routed check passes on the streamed GDS (DRC in both decks and LVS). The platform folder waits for buffers, ties and fillers.
+     - A project OpenROAD script without resizing, tie repair or clock tree, with FILL_1 in every gap.
+     - ``block/flow.tcl`` places and routes the block netlist (the 4-bit ripple adder of four FA_1 cells, with one XOR2_1 for the overflow flag and one INV_1 for the inverted carry out) with taps every 14 um and FILL_1 in every gap, and signoff's routed check passes on the streamed GDS (DRC in both decks and LVS). The platform folder waits for buffers, ties and fillers.
      - built
    * - S1
      - A pass-transistor XOR2_1 holds X from its input pin A, so current enters at the inputs, and VPWR plus VPB misses part of its leakage and energy.
@@ -82,9 +82,9 @@ This table follows each finding of the review of the library plan to its fix and
    * - S3
      - A logic cell and a tap placed diagonally across a VPWR rail, with TAP_1 drawing no hvtp, leave two hvtp regions that meet only at a corner.
      - high
-     - TAP_1 draws the hvtp band across its full width, as the kit's own tap cells do. FILL_1 and FILL_2 must draw it too.
-     - ``tests/test_hvtp_corner.py`` places INV_1 and TAP_1 on two mirrored rows that meet at such a corner and runs the kit's KLayout deck. Without the band it reported hvtp.1 and hvtp.2 markers, and with it none. The abutment check of ``signoff run`` passed both, because it places cells side by side and each above itself only.
-     - built for TAP_1
+     - TAP_1 and FILL_1 draw the hvtp band across their full width, as the kit's own tap cells do. FILL_2 must draw it too.
+     - ``tests/test_hvtp_corner.py`` places INV_1 and TAP_1 on two mirrored rows that meet at such a corner and runs the kit's KLayout deck. Without the band it reported hvtp.1 and hvtp.2 markers, and with it none. The abutment check of ``signoff run`` passed both, because it places cells side by side and each above itself only. ``tests/test_write.py`` reads the band back from the GDS of TAP_1 and FILL_1.
+     - built for TAP_1 and FILL_1
    * - T1
      - COUT = A H' + CIN H is a multiplexer of the inputs A and CIN, and its complement needs A' and CIN', which modules I to III never make.
      - high

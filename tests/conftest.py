@@ -105,6 +105,11 @@ def tap_1():
     return layout_cell("TAP_1", "tap", ROOT / "cells" / "TAP_1.spice")
 
 
+@pytest.fixture(scope="session")
+def fill_1():
+    return layout_cell("FILL_1", "fill", ROOT / "cells" / "FILL_1.spice")
+
+
 @pytest.fixture
 def pdk_root():
     root = os.environ.get("PDK_ROOT")

@@ -253,9 +253,9 @@ class Checker:
 # fixtures
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory, inv_1, tap_1, xor2_1, library_build):
+def gds(tmp_path_factory, inv_1, tap_1, fill_1, xor2_1, library_build):
     folder = tmp_path_factory.mktemp("gds")
-    for name, layout in (("INV_1", inv_1[1]), ("TAP_1", tap_1[1]), ("XOR2_1", xor2_1.layout)):
+    for name, layout in (("INV_1", inv_1[1]), ("TAP_1", tap_1[1]), ("FILL_1", fill_1[1]), ("XOR2_1", xor2_1.layout)):
         write.write_gds(layout, folder / f"{name}.gds")
 
     # take FA_1 from the library laid out once for the tests

@@ -43,10 +43,21 @@ def test_tap_layers(tap_1):
     layout = tap_1[1]
     assert layout.on("hvtp") == [Rect.of(0, TEMPLATE.hvtp[0], layout.width, TEMPLATE.hvtp[1])]
     taps = sorted(layout.on("tap"), key=lambda rect: rect.y0)
-    assert [value for rect in taps for value in (rect.y0, rect.y1)] == pytest.approx([0.30, 0.72, 1.40, 2.06])
-    assert [rect.width for rect in taps] == pytest.approx([0.17, 0.17])
+    assert [value for rect in taps for value in (rect.y0, rect.y1)] == pytest.approx([0.32, 0.72, 1.40, 2.06])
+    assert [rect.width for rect in taps] == pytest.approx([0.42, 0.17])
+    assert [(rect.x0 + rect.x1) / 2 for rect in taps] == pytest.approx([0.46, 0.46])
+    assert layout.width == pytest.approx(0.92)
     assert layout.on("diff") == [] and layout.on("poly") == []
     assert {net for net, shapes in layout.nets.items() if any(layer == "tap" for layer, _ in shapes)} == {"VGND", "VPWR"}
+
+
+def test_fill_layers(fill_1):
+    layout = fill_1[1]
+    assert layout.width == pytest.approx(0.46) and layout.role == "fill"
+    for layer, span in (("nsdm", TEMPLATE.nsdm), ("psdm", TEMPLATE.psdm), ("hvtp", TEMPLATE.hvtp)):
+        assert layout.on(layer) == [Rect.of(0, span[0], layout.width, span[1])]
+    for layer in ("diff", "tap", "poly", "licon", "npc"):
+        assert layout.on(layer) == []
 
 
 def test_labels(inv_1, tap_1):

@@ -26,7 +26,7 @@ def _deck():
 
 
 def _arrangement(folder, tap_layout):
-    # row 0: INV_1, TAP_1, TAP_1; row 1, mirrored: TAP_1, TAP_1, INV_1
+    # row 0: INV_1, TAP_1, TAP_1; row 1, mirrored: TAP_1, INV_1, so each INV_1 meets the other at a corner
     _, inverter = build.layout_cell("INV_1", "logic", ROOT / "cells/INV_1.spice")
     write.write_gds(inverter, folder / "INV_1.gds")
     write.write_gds(tap_layout, folder / "TAP_1.gds")
@@ -37,9 +37,9 @@ def _arrangement(folder, tap_layout):
         cells[name] = source.cells[0]
         library.add(cells[name])
     top = library.new_cell("corner")
-    for name, x in (("INV_1", 0.0), ("TAP_1", 1.38), ("TAP_1", 1.84)):
+    for name, x in (("INV_1", 0.0), ("TAP_1", 1.38), ("TAP_1", 2.30)):
         top.add(gdstk.Reference(cells[name], (x, 0.0)))
-    for name, x in (("TAP_1", 0.46), ("TAP_1", 0.92), ("INV_1", 1.38)):
+    for name, x in (("TAP_1", 0.46), ("INV_1", 1.38)):
         top.add(gdstk.Reference(cells[name], (x, 2 * ROW), x_reflection=True))
     path = folder / "corner.gds"
     library.write_gds(str(path))

@@ -22,6 +22,8 @@ def test_library_table_loads(root):
     assert cells["INV_1"].outputs == ["Y"]
     assert cells["TAP_1"].role == "tap"
     assert cells["TAP_1"].inputs == []
+    assert cells["FILL_1"].role == "fill"
+    assert cells["FILL_1"].inputs == [] and cells["FILL_1"].outputs == []
 
 
 def test_flipflop_entry(tmp_path, root):
@@ -51,6 +53,7 @@ def test_every_library_cell_has_a_netlist(root):
 @pytest.mark.parametrize("text, words", [
     ('[X]\nrole = "logic"\n', "logic cell with no function or flipflop"),
     ('[X]\nrole = "tap"\nfunction = { Y = "!A" }\n', "role tap and a function"),
+    ('[X]\nrole = "fill"\nfunction = { Y = "!A" }\n', "role fill and a function"),
     ('[X]\nrole = "gate"\n', "role 'gate'"),
     ('[X]\nrole = "logic"\nfunction = { Y = "!A" }\npins = 2\n', "unknown keys pins"),
     ('[X]\nrole = "logic"\nfunction = { Y = "A &" }\n', "ends too early"),

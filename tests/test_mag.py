@@ -13,7 +13,7 @@ from valley import build, mag, write
 from valley.shapes import Label, Layout, Rect
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = {"INV_1": "logic", "TAP_1": "tap", "XOR2_1": "logic"}
+CELLS = {"INV_1": "logic", "TAP_1": "tap", "FILL_1": "fill", "XOR2_1": "logic"}
 DRAWN = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
          "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nwell": (64, 20)}
 HINTED = {"nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "npc": (95, 20), "areaid.sc": (81, 4)}
@@ -152,15 +152,8 @@ def test_drawn_layers_match(views, name, layer):
     _assert_same(views, name, layer)
 
 
-TAP_PSDM = ("Magic grows psdm 0.125 um around the p tap, past the drawn psdm edge that butts nsdm "
-            "at y = 0.19 um, and a mask hint can only add to what Magic grows")
-
-
-@pytest.mark.parametrize("name, layer", [
-    pytest.param(name, layer, marks=pytest.mark.xfail(strict=True, reason=TAP_PSDM))
-    if (name, layer) == ("TAP_1", "psdm") else (name, layer)
-    for name in CELLS for layer in HINTED
-])
+@pytest.mark.parametrize("layer", list(HINTED))
+@pytest.mark.parametrize("name", list(CELLS))
 def test_hinted_layers_match(views, name, layer):
     _assert_same(views, name, layer)
 

@@ -329,6 +329,13 @@ def test_tap(root):
         place(networks_of(root / "cells" / "INV_1.spice", "INV_1"), role="tap")
 
 
+def test_fill(root):
+    placement = place(networks_of(root / "cells" / "FILL_1.spice", "FILL_1"), role="fill")
+    assert placement.role == "fill" and placement.columns == []
+    with pytest.raises(PlaceError, match="INV_1: a filler cell has no devices"):
+        place(networks_of(root / "cells" / "INV_1.spice", "INV_1"), role="fill")
+
+
 # small netlists laid out in a given slot order
 
 POLY_HALF = 0.15 / 2

@@ -63,7 +63,8 @@ def arrange(rows):
 
 
 def _enclosure(rect, holders):
-    # the largest margin on the grid that the union of holders keeps around rect
+    # The largest margin on the grid that the union of holders keeps around rect. Growing rect with square
+    # corners reads no more than the Euclidean margin at an inner corner of the implant.
     near = [other for other in holders if other.spacing(rect) < LARGEST + GRID]
     low, high = 0, round(LARGEST / GRID)
     if not covered(rect, near):
@@ -188,11 +189,13 @@ def test_margins_refuse_what_they_cannot_measure(implants, message):
         row_margins(flat)
 
 
-def test_read_rects_refuses_a_garbled_file(tmp_path):
+def test_read_rects_refuses_a_garbled_or_missing_file(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a GDS stream")
-    with pytest.raises(Exception):
+    with pytest.raises(OSError, match="Error reading input file"):
         read_rects(path)
+    with pytest.raises(OSError, match="Error opening input file"):
+        read_rects(tmp_path / "missing.gds")
 
 
 def test_read_rects_refuses_a_cell_without_boundary(tmp_path):
@@ -236,7 +239,6 @@ def library_rows(library_build):
     return arrange([sequence, sequence, sequence, sequence[::-1]])
 
 
-@pytest.mark.xfail(strict=True, reason="known issue: TAP_1's p tap lies 0.11 um inside psdm and from nsdm")
 def test_library_rows_meet_implant_and_spacing_rules(library_rows):
     flat, owners = library_rows
     margins = row_margins(flat)

@@ -68,15 +68,29 @@ def test_li1_rail_width(rail, fits):
         template.check()
 
 
+RAIL_PSDM = dict(nsdm=((1.265, 2.19),), psdm=((-0.19, 0.845), (2.19, 2.57)))
+
+
 @pytest.mark.parametrize("changes, problem", [
-    (dict(p_tap=(0.30, 0.71)), "under psd.10b"),
-    (dict(p_tap=(0.30, 0.715)), None),
-    (dict(n_tap=(1.40, 1.81)), "under nsd.10b"),
+    (dict(p_tap=(0.32, 0.49), p_width=0.41), "p tap area 0.0697 um2 is under psd.10b"),
+    (dict(p_tap=(0.32, 0.495), p_width=0.41), None),
+    (dict(n_tap=(1.40, 1.81)), "n tap area 0.0697 um2 is under nsd.10b"),
     (dict(n_tap=(1.40, 1.815)), None),
-    (dict(p_tap=(0.30, 1.01)), "difftap.11"),
-    (dict(p_tap=(0.30, 1.005)), None),
+    (dict(p_tap=(0.32, 1.01)), "difftap.11"),
     (dict(n_tap=(1.31, 2.06)), "difftap.10"),
-    (dict(n_tap=(1.315, 2.06)), None),
+    (dict(p_tap=(0.32, 0.725)), "p tap has 0.120 um of its implant, under psd.5b"),
+    (dict(p_tap=(0.315, 0.72)), "p tap is 0.125 um from the opposite implant, under nsd.7"),
+    (dict(n_tap=(1.385, 2.06)), "n tap has 0.120 um of its implant, under nsd.5b"),
+    (dict(n_tap=(1.40, 2.065)), "n tap is 0.125 um from the opposite implant, under psd.7"),
+    (dict(p_width=0.65), None),
+    (dict(p_width=0.66), "p tap is 0.130 um from the cell side, under half of difftap.3"),
+    (dict(n_width=0.66), "n tap is 0.130 um from the cell side, under half of difftap.3"),
+    (dict(p_tap=(0.135, 0.72), **RAIL_PSDM), None),
+    (dict(p_tap=(0.13, 0.72), **RAIL_PSDM), "p tap is 0.130 um from its rail, under half of difftap.3"),
+    (dict(p_width=0.41), None),
+    (dict(p_width=0.40), "p tap encloses its licon by 0.115 um, under licon.7"),
+    (dict(n_tap=(1.40, 1.81), n_width=0.17), "under nsd.10b"),
+    (dict(psdm=((0.19, 0.5), (0.5, 0.845), (2.19, 2.57))), "p tap lies in no single psdm band"),
 ])
 def test_tap_profile_limits(changes, problem):
     profile = dataclasses.replace(TAP_PROFILE, **changes)
@@ -89,6 +103,22 @@ def test_tap_profile_limits(changes, problem):
 
 def test_tap_profile_fits():
     assert check_tap_profile() is TAP_PROFILE
+
+
+@pytest.mark.parametrize("changes, problems", [
+    # the one-site TAP_1 of 6adb21c
+    (dict(sites=1, p_tap=(0.30, 0.72), p_width=0.17),
+     ["p tap has 0.110 um of its implant, under psd.5b", "p tap is 0.110 um from the opposite implant, under nsd.7"]),
+    # the one-site trial with its p tap from 0.315 um
+    (dict(sites=1, p_tap=(0.315, 0.72), p_width=0.18),
+     ["p tap is 0.125 um from the opposite implant, under nsd.7", "p tap encloses its licon by 0.117 um, under licon.7"]),
+])
+def test_one_site_profiles_fail(changes, problems):
+    profile = dataclasses.replace(TAP_PROFILE, **changes)
+    with pytest.raises(TemplateError) as caught:
+        check_tap_profile(TEMPLATE, profile)
+    print(caught.value)
+    assert str(caught.value) == "tap profile does not fit: " + "; ".join(problems)
 
 
 # finding R1
@@ -211,15 +241,12 @@ def tap_margins(layout):
 
 
 def test_tap_1_margins_by_hand(root):
-    # psdm from 0.19 um holds the p tap from 0.30 um, and the nsdm under the rail ends at 0.19 um
+    # the p tap from 0.32 to 0.72 um lies in psdm from 0.19 to 0.845 um, above the nsdm under the rail
     _, layout = layout_cell("TAP_1", "tap", root / "cells/TAP_1.spice")
-    assert tap_margins(layout) == {"psdm": (0.11, 0.11), "nsdm": (0.13, 0.13)}
-    assert implant_misses([margin for margin in implant_margins(layout) if margin[1] == "nsdm"]) == []
+    assert tap_margins(layout) == {"psdm": (0.125, 0.13), "nsdm": (0.13, 0.13)}
 
 
-# a known issue: one site holds no p tap that meets psd.5b and nsd.7 with licon.7
-@pytest.mark.xfail(strict=True, reason="known issue: TAP_1's p tap lies 0.11 um inside psdm and from nsdm")
-def test_tap_1_p_tap_meets_implant_rules(root):
+def test_tap_1_meets_implant_rules(root):
     _, layout = layout_cell("TAP_1", "tap", root / "cells/TAP_1.spice")
     assert implant_misses(implant_margins(layout)) == []
 
@@ -234,15 +261,17 @@ def test_logic_diffusions_meet_implant_rules(root, name):
 
 # just at and just past each margin, with the least side at the top and at the bottom
 @pytest.mark.parametrize("changes, misses", [
-    (dict(p_tap=(0.32, 0.72)), []),
+    (dict(), []),
     (dict(p_tap=(0.315, 0.72)), ["nsd.7 0.125"]),
     (dict(p_tap=(0.32, 0.725)), ["psd.5b 0.120"]),
-    (dict(p_tap=(0.32, 0.72), psdm=((0.2, 0.85), (2.19, 2.57))), ["psd.5b 0.120"]),
-    (dict(p_tap=(0.32, 0.72), width=0.21), []),
-    (dict(p_tap=(0.32, 0.72), width=0.22), ["psd.5b 0.120", "nsd.5b 0.120"]),
-    (dict(p_tap=(0.32, 0.72), n_tap=(1.385, 2.06)), ["nsd.5b 0.120"]),
-    (dict(p_tap=(0.32, 0.72), n_tap=(1.40, 2.065)), ["psd.7 0.125"]),
-    (dict(p_tap=(0.32, 0.72), n_tap=(1.40, 2.07)), ["nsd.5b 0.120", "psd.7 0.120"]),
+    (dict(psdm=((0.2, 0.85), (2.19, 2.57))), ["psd.5b 0.120"]),
+    (dict(p_width=0.67), []),
+    (dict(p_width=0.68), ["psd.5b 0.120"]),
+    (dict(n_width=0.67), []),
+    (dict(n_width=0.68), ["nsd.5b 0.120"]),
+    (dict(n_tap=(1.385, 2.06)), ["nsd.5b 0.120"]),
+    (dict(n_tap=(1.40, 2.065)), ["psd.7 0.125"]),
+    (dict(n_tap=(1.40, 2.07)), ["nsd.5b 0.120", "psd.7 0.120"]),
 ])
 def test_implant_margins_just_past(changes, misses):
     assert implant_misses(implant_margins(tap_layout(**changes))) == misses

@@ -71,7 +71,8 @@ def test_inverter_antenna(inv_1):
 
 @pytest.mark.parametrize("name, size, kind", [
     ("INV_1", "SIZE 1.380 BY 2.380 ;", "CLASS CORE ;"),
-    ("TAP_1", "SIZE 0.460 BY 2.380 ;", "CLASS CORE WELLTAP ;"),
+    ("TAP_1", "SIZE 0.920 BY 2.380 ;", "CLASS CORE WELLTAP ;"),
+    ("FILL_1", "SIZE 0.460 BY 2.380 ;", "CLASS CORE SPACER ;"),
 ])
 def test_macro_header(request, name, size, kind):
     cell, layout = request.getfixturevalue(name.lower())
@@ -86,7 +87,7 @@ def test_macro_header(request, name, size, kind):
     assert lines.count("SHAPE ABUTMENT ;") == 2
 
 
-@pytest.mark.parametrize("name", ["INV_1", "TAP_1"])
+@pytest.mark.parametrize("name", ["INV_1", "TAP_1", "FILL_1"])
 def test_committed_lef_matches(request, root, name):
     cell, layout = request.getfixturevalue(name.lower())
     committed = (root / "lef" / f"{name}.lef").read_text()
@@ -113,7 +114,7 @@ def test_committed_site_matches(root):
     assert write.site_lef_text() == (root / "lef" / "unitvs.lef").read_text()
 
 
-@pytest.mark.parametrize("name", ["INV_1", "TAP_1"])
+@pytest.mark.parametrize("name", ["INV_1", "TAP_1", "FILL_1"])
 def test_gds_reads_back(request, tmp_path, name):
     _, layout = request.getfixturevalue(name.lower())
     path = tmp_path / f"{name}.gds"

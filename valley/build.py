@@ -30,8 +30,8 @@ PASSES = 500
 
 def layout_cell(name, role, source, inputs=None, outputs=None, passes=PASSES):
     cell = netlist.read(source, name)
-    if role == "tap":
-        placement = place.place_tap(cell)
+    if role in ("tap", "fill"):
+        placement = place.place_tap(cell, role)
         layout = draw.draw(placement)
         check.check(layout)
         return cell, layout

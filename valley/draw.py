@@ -43,16 +43,17 @@ def _band(layout, layer, span):
 
 
 def draw_tap(cell, template=TEMPLATE, profile=TAP_PROFILE):
-    width = template.site_width
+    width = snap(profile.sites * template.site_width)
     layout = Layout(cell.name, width, template.height, "tap")
     _frame(layout, template)
-    x = template.track_x(0)
-    half = profile.width / 2
+    x = snap(width / 2)
     contact = rule("licon.1") / 2
     over = rule("li.5")
 
-    # p tap to VGND, n tap to VPWR
-    for span, net, edge in ((profile.p_tap, "VGND", 0.0), (profile.n_tap, "VPWR", template.height)):
+    # p tap to VGND, n tap to VPWR, each with a licon in its middle
+    for span, tap_width, net, edge in ((profile.p_tap, profile.p_width, "VGND", 0.0),
+                                       (profile.n_tap, profile.n_width, "VPWR", template.height)):
+        half = tap_width / 2
         layout.add("tap", Rect.of(x - half, span[0], x + half, span[1]), net)
         middle = snap((span[0] + span[1]) / 2)
         licon = Rect.of(x - contact, middle - contact, x + contact, middle + contact)
@@ -72,10 +73,22 @@ def draw_tap(cell, template=TEMPLATE, profile=TAP_PROFILE):
     return layout
 
 
+def draw_fill(cell, template=TEMPLATE):
+    # rails, well and the logic cells' implant and hvtp bands, so that a filler abuts as a logic cell does
+    layout = Layout(cell.name, template.site_width, template.height, "fill")
+    _frame(layout, template)
+    _band(layout, "nsdm", template.nsdm)
+    _band(layout, "psdm", template.psdm)
+    _band(layout, "hvtp", template.hvtp)
+    return layout
+
+
 def draw(placement, routing=None, template=TEMPLATE):
     cell = placement.cell
     if placement.role == "tap":
         return draw_tap(cell, template)
+    if placement.role == "fill":
+        return draw_fill(cell, template)
     layout = Layout(cell.name, routing.width, template.height, "logic")
     layout.picks = dict(placement.picks)
     _frame(layout, template)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from valley.logic import Expression, LogicError
 
-ROLES = ("logic", "tap")
+ROLES = ("logic", "tap", "fill")
 KEYS = {"role", "description", "function", "flipflop", "passes"}
 FLIPFLOP_PINS = ("clock", "data", "set", "reset", "output")
 # what Q does while SET_B and RESET_B are both asserted, and after both are released at once

@@ -250,7 +250,7 @@ def _properties(layout):
         raise MagError(layout.name, "boundary", size, f"is off Magic's {UNIT} um grid")
     lines = [
         f"string FIXED_BBOX 0 0 {width} {height}",
-        "string LEFclass CORE WELLTAP" if layout.role == "tap" else "string LEFclass CORE",
+        "string LEFclass " + {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(layout.role, "CORE"),
         f"string LEFsite {TEMPLATE.site_name}",
         "string LEFsymmetry X Y",
     ]

@@ -428,10 +428,11 @@ def sites_of(width, template=TEMPLATE):
     return math.ceil(snap(width) / template.site_width - 1e-9)
 
 
-def place_tap(cell):
+def place_tap(cell, role="tap"):
     if cell.devices or cell.signal_ports:
-        raise PlaceError(f"{cell.name}: a well-tie cell has no devices and no signal ports")
-    return Placement(cell, "tap")
+        kind = "well-tie" if role == "tap" else "filler"
+        raise PlaceError(f"{cell.name}: a {kind} cell has no devices and no signal ports")
+    return Placement(cell, role)
 
 
 def _check_rows(cell, template):
@@ -455,8 +456,8 @@ def place(networks, role="logic", template=TEMPLATE, spread=0.0):
 def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CANDIDATES, open_cost=0.0):
     """Placements of a cell, with and without the boundaries that their crossing nets open, narrowest first."""
     cell = networks.cell
-    if role == "tap":
-        yield place_tap(cell)
+    if role in ("tap", "fill"):
+        yield place_tap(cell, role)
         return
     _check_rows(cell, template)
     context = context_of(cell, template, spread, open_cost)

@@ -237,13 +237,16 @@ TEMPLATE = Template(
 
 
 # TAP_1 profile, with nsdm and psdm swapped about the well edge
-# The p tap lies 0.11 um inside psdm and from the nsdm under the rail, short of psd.5b and nsd.7. Its psdm can span
-# only 0.19 to 0.845 um beside a logic cell's psdm, and licon.7 needs 0.41 um of tap, so one site cannot meet both.
+# The taps sit in the middle of two sites. One site cannot hold a p tap: its psdm spans only 0.19 to 0.845 um
+# beside a logic cell's psdm, so licon.7 along the row's height leaves the tap short of psd.5b and nsd.7, and
+# licon.7 across the row needs 0.41 um of tap where one site leaves 0.19 um inside difftap.3.
 @dataclass(frozen=True)
 class TapProfile:
-    p_tap: tuple = (0.30, 0.72)
+    sites: int = 2
+    p_tap: tuple = (0.32, 0.72)
     n_tap: tuple = (1.40, 2.06)
-    width: float = 0.17
+    p_width: float = 0.42
+    n_width: float = 0.17
     nsdm: tuple = ((-0.19, 0.19), (1.265, 2.19))
     psdm: tuple = ((0.19, 0.845), (2.19, 2.57))
 
@@ -251,14 +254,49 @@ class TapProfile:
 TAP_PROFILE = TapProfile()
 
 
+def _implant_margins(span, side, own, opposite):
+    # least enclosure by its own implant band and least spacing to the opposite one, taking a neighbour's
+    # opposite implant to reach the cell side
+    holders = [band for band in own if band[0] <= span[0] + 1e-9 and span[1] <= band[1] + 1e-9]
+    if not holders:
+        return None, None
+    enclosure = min(side, span[0] - holders[0][0], holders[0][1] - span[1])
+    spacing = min([side] + [max(band[0], span[0]) - min(band[1], span[1]) for band in opposite])
+    return snap(enclosure), snap(spacing)
+
+
 def check_tap_profile(template=TEMPLATE, profile=TAP_PROFILE):
     problems = []
-    p_area = (profile.p_tap[1] - profile.p_tap[0]) * profile.width
-    n_area = (profile.n_tap[1] - profile.n_tap[0]) * profile.width
-    if p_area < rule("psd.10b") - 1e-9:
-        problems.append(f"p tap area {p_area:.4f} um2 is under psd.10b")
-    if n_area < rule("nsd.10b") - 1e-9:
-        problems.append(f"n tap area {n_area:.4f} um2 is under nsd.10b")
+    cell_width = profile.sites * template.site_width
+    taps = (("p", profile.p_tap, profile.p_width, profile.psdm, profile.nsdm, "psd.5b", "nsd.7", "psd.10b"),
+            ("n", profile.n_tap, profile.n_width, profile.nsdm, profile.psdm, "nsd.5b", "psd.7", "nsd.10b"))
+    for kind, span, width, own, opposite, enclose, space, area in taps:
+        side = snap((cell_width - width) / 2)
+        if (span[1] - span[0]) * width < rule(area) - 1e-9:
+            problems.append(f"{kind} tap area {(span[1] - span[0]) * width:.4f} um2 is under {area}")
+
+        # half of difftap.3 to each side, and to the tap mirrored across its rail
+        rail = span[0] if kind == "p" else template.height - span[1]
+        if side < template.edge_margin - 1e-9:
+            problems.append(f"{kind} tap is {side:.3f} um from the cell side, under half of difftap.3")
+        if 2 * rail < rule("difftap.3") - 1e-9:
+            problems.append(f"{kind} tap is {rail:.3f} um from its rail, under half of difftap.3")
+
+        # a neighbour's opposite implant may reach the cell side
+        enclosure, spacing = _implant_margins(span, side, own, opposite)
+        if enclosure is None:
+            problems.append(f"{kind} tap lies in no single {'psdm' if kind == 'p' else 'nsdm'} band")
+        elif enclosure < rule(enclose) - 1e-9:
+            problems.append(f"{kind} tap has {enclosure:.3f} um of its implant, under {enclose}")
+        if spacing is not None and spacing < rule(space) - 1e-9:
+            problems.append(f"{kind} tap is {spacing:.3f} um from the opposite implant, under {space}")
+
+        # licon.7 along one axis, with the licon in the middle
+        along = (span[1] - span[0] - rule("licon.1")) / 2
+        across = (width - rule("licon.1")) / 2
+        if max(along, across) < rule("licon.7") - 1e-9:
+            problems.append(f"{kind} tap encloses its licon by {max(along, across):.3f} um, under licon.7")
+
     if profile.p_tap[1] > template.nwell_bottom - rule("difftap.11") + 1e-9:
         problems.append("p tap is too close to the n-well (difftap.11)")
     if profile.n_tap[0] < template.nwell_bottom + rule("difftap.10") - 1e-9:

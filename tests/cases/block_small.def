@@ -11,7 +11,7 @@ COMPONENTS 4 ;
     - u1 INV_1 + PLACED ( 1000 1000 ) N ;
     - u2 INV_1 + PLACED ( 2380 3380 ) FS ;
     - TAP_TAPCELL_ROW_0_0 TAP_1 + SOURCE DIST + FIXED ( 3680 1000 ) N ;
-    - FILLER_0_1 TAP_1 + SOURCE DIST + PLACED ( 4140 1000 ) N ;
+    - FILLER_0_1 FILL_1 + SOURCE DIST + PLACED ( 4600 1000 ) N ;
 END COMPONENTS
 SPECIALNETS 1 ;
     - VGND ( PIN VGND ) + USE GROUND

@@ -2,7 +2,7 @@
 
 valley-stack is a low-leakage standard-cell library for SKY130 and the Python package that makes it. The package reads a hand-written SPICE subcircuit, places its transistors in columns on a fixed 2.38 um template, routes the cell on li1 and met1, and writes the layout as GDS (through gdstk) and as Magic .mag text, together with a LEF abstract. Every pull-up is a pfet_01v8_hvt and every pull-down an nfet_01v8, as in the kit's high-density library. The leakage report (see Leakage) shows INV_1 below the kit's inv_1 at both corners, XOR2_1 above the kit's xor2_1 at tt_025C_1v80 (3.5 times its mean) and 5% below it at ss_100C_1v60, and FA_1 above the kit's fa_1 at both corners (1.83 and 2.19 times its mean). The flip-flop DFSR_1 leaks 0.63 and 0.79 times the mean of the kit's dfbbp_1 at the two corners.
 
-The library is being built in stages. This release holds INV_1, XOR2_1, FA_1 and TAP_1 with their Liberty at two corners, Verilog models and datasheets, and a 4-bit ripple adder routed from them. The flip-flop DFSR_1 is laid out and clean in drc, lvs, abutment, pex, lef and original, but is not characterised yet, so it has no Liberty, Verilog model or datasheet. Every part that is not built yet, or built but short of its figure, has a row in `signoff/pending`. DFSR_1 is one such cell: it takes 2.02 times the area of the kit's dfbbp_1. FA_1 is one such cell: it takes 1.53 times the area of the kit's fa_1 and leaks more, and only its carry-in arcs are faster.
+The library is being built in stages. This release holds INV_1, XOR2_1, FA_1, TAP_1 and FILL_1 with their Liberty at two corners, Verilog models and datasheets, and a 4-bit ripple adder routed from them. The flip-flop DFSR_1 is laid out and clean in drc, lvs, abutment, pex, lef and original, but is not characterised yet, so it has no Liberty, Verilog model or datasheet. Every part that is not built yet, or built but short of its figure, has a row in `signoff/pending`. DFSR_1 is one such cell: it takes 2.02 times the area of the kit's dfbbp_1. FA_1 is one such cell: it takes 1.53 times the area of the kit's fa_1 and leaks more, and only its carry-in arcs are faster.
 
 ## Cells
 
@@ -11,10 +11,11 @@ The library is being built in stages. This release holds INV_1, XOR2_1, FA_1 and
 | INV_1 | Y = !A | 3 | 1.38 x 2.38 | 3.2844 | nfet_01v8 W = 0.52 um, pfet_01v8_hvt W = 0.79 um, L = 0.15 um |
 | XOR2_1 | X = A ^ B | 11 | 5.06 x 2.38 | 12.043 | 8 nfet_01v8 and pfet_01v8_hvt of the adder paper's XOR/XNOR core, with inverters on A, B and the output (14 in all, see `cells/XOR2_1.spice`) |
 | FA_1 | SUM = A ^ B ^ CIN, COUT = majority of A, B and CIN | 28 | 12.88 x 2.38 | 30.654 | the adder paper's modules I, II and III with inverters on A, B, CIN, SUM and COUT (28 in all, see `cells/FA_1.spice`) |
-| TAP_1 | ties the n-well to VPWR and the substrate to VGND | 1 | 0.46 x 2.38 | 1.0948 | none |
+| TAP_1 | ties the n-well to VPWR and the substrate to VGND | 2 | 0.92 x 2.38 | 2.1896 | none |
+| FILL_1 | fills a one-site gap with rails, n-well, implants and hvtp | 1 | 0.46 x 2.38 | 1.0948 | none |
 | DFSR_1 | Q takes D at the rising edge of CLK; SET_B low sets Q, RESET_B low clears it, and reset wins | 60 | 27.60 x 2.38 | 65.688 | a static master-slave flip-flop of clocked inverters and NAND2 gates with the clock devices next to the rails (32 in all, see `cells/DFSR_1.spice`) |
 
-The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures CELL.area_um2) on 2026-12-20. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
+The widths, sizes and areas are those of `make cells` and `signoff run signoff/valley.toml` (figures CELL.area_um2) on 2026-12-20, and for TAP_1 and FILL_1 on 2026-12-24. The kit's sky130_fd_sc_hd__inv_1 is also three sites wide, but on a 2.72 um row, so INV_1 takes 12.5% less area.
 
 XOR2_1 is 11 sites (5.06 um), the plan's estimate. Its netlist needs nine gate columns on six gate nets: five with an n and a p device on one gate net, three with a p device alone and one with an n device alone. Each network alone can be walked in one diffusion strip, so the netlist forces no diffusion break, and the least width that its columns allow is 4.43 um, which is 10 sites (see Generator cases). The router settles on the second of the 11-site placements that the build tries, so no gate pitch is widened. The kit's sky130_fd_sc_hd__xor2_1 is 7 sites on its 2.72 um row (8.758 um2), so XOR2_1 takes 1.38 times its area. This stands in `signoff/pending` as an unmet figure.
 
@@ -37,7 +38,7 @@ The input pins are only as long as their access needs: each is the li1 over its 
 | DFSR_1 | RESET_B | 3.944 | sky130_fd_sc_hd__dfbbp_1 | 0.350 |
 | DFSR_1 | SET_B | 3.865 | sky130_fd_sc_hd__dfbbp_1 | 1.751 |
 
-The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um.
+The datasheet of each cell, with its timing, energy and leakage at both corners, is in `doc/datasheets/`. Every cell has the supply pins VPWR, VGND, VPB (n-well) and VNB (substrate). Only TAP_1 ties the wells, so a row of logic cells needs a TAP_1 at least every 14 um. TAP_1 is two sites wide, so a placed row fills its one-site gaps with FILL_1, which carries the rails, the n-well and the logic cells' implant and hvtp bands and has no devices.
 
 ## The flip-flop DFSR_1
 
@@ -78,9 +79,12 @@ DFSR_1 is 60 sites (27.60 um, 65.688 um2), against a netlist least of 16 sites, 
 | Signal pins | li1, centred on the tracks at x = 0.23 + 0.46 k, each with an mcon and met1 landing on a met1 track (y = 0.17 + 0.34 j) |
 | n row, p row | diffusion from 0.235 to 0.755 um and from 1.35 to 2.145 um |
 | Poly contacts | one row between the n and p diffusions, under a full-width NPC strip |
-| hvtp | a band from 1.17 um to the top edge, across the full width of every cell with hvt devices and of TAP_1 |
+| hvtp | a band from 1.17 um to the top edge, across the full width of every cell with hvt devices and of TAP_1 and FILL_1 |
+| TAP_1 | two sites, with a p tap 0.42 um wide from 0.32 to 0.72 um in psdm from 0.19 to 0.845 um and an n tap 0.17 um wide from 1.40 to 2.06 um in nsdm from 1.265 to 2.19 um, both centred, and 0.19 um strips of nsdm and psdm beside the VGND and VPWR rails |
 
 Rows are mirrored about the rails, and any two cells abut in any order and flip. The numbers above are given once, in `valley/tech.py`, which also holds the rule table with each rule's name from the kit's decks.
+
+TAP_1's implants are swapped about the well edge, so its psdm must keep psd.1's 0.38 um from the psdm of a logic cell beside it, which starts at 1.225 um, and must end at 0.19 um, where the nsdm that a mirrored row below reaches into this one ends. A p tap in psdm from 0.19 to 0.845 um can be at most 0.40 um tall with psd.5b's 0.125 um of psdm and nsd.7's 0.13 um from nsdm, and licon.7 needs 0.41 um of tap in one direction. One site leaves at most 0.19 um of width inside half of difftap.3 on each side, so TAP_1 takes two sites and its p tap is 0.42 um wide. `check_tap_profile` in `valley/tech.py` refuses a profile that breaks psd.5b, nsd.5b, nsd.7, psd.7, licon.7, difftap.3, the tap areas or the well rules.
 
 Every width must be on the 0.005 um grid, whole or folded, and the reader refuses any other, naming the widths on the grid either side (0.42 and 0.425 um for 0.4213 um). A device wider than its row is folded into the fewest fingers of at least 0.42 um that its row can hold, so only these widths can be drawn. The fingers are equal where the grid allows, and otherwise differ by one grid step, with the wider ones last: 0.845 um is folded as 0.42 and 0.425 um, and a 1.6 um p device as 0.53, 0.535 and 0.535 um. `valley/tech.py` publishes the drawable widths (`drawable`), the folder splits by the same function, and the netlist stage refuses any other width, naming the nearest drawable widths. For example, an inverter with a 0.64 um n device stops with "the nearest drawable widths are 0.52 and 0.84 um".
 
@@ -174,11 +178,11 @@ The router applies every spacing rule within a net as well as between nets: lico
 
     magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc build/mag/INV_1.mag
 
-`tests/test_mag.py` has Magic write GDS from each view and compares it with the gdstk GDS in KLayout on diff, tap, poly, licon, li1, mcon, met1 and nwell, and on the implants. All of these agree for INV_1 and TAP_1 but one, TAP_1's psdm. Magic grows psdm 0.125 um around the p tap, which reaches 0.015 um past the drawn psdm edge where it butts nsdm at y = 0.19 um. This is the psd.5b miss of Known issues, and the case stays in the tests as an expected failure.
+`tests/test_mag.py` has Magic write GDS from each view and compares it with the gdstk GDS in KLayout on diff, tap, poly, licon, li1, mcon, met1 and nwell, and on the implants. All of these agree for INV_1, TAP_1, FILL_1 and XOR2_1. Magic grows psdm 0.125 um around TAP_1's p tap, which reaches down to y = 0.195 um, inside the drawn psdm that starts at 0.19 um.
 
 ## The routed block
 
-`make block` places and routes the block netlist `block/valley_block.v` on rows of `unitvs` and streams it to GDS. Until DFSR_1 exists the block is the combinational 4-bit ripple adder of four FA_1 cells. Bit 0 takes the pin CIN, and each bit's carry out is the next bit's carry in (C1 to C3, and C4 on the pin COUT). One XOR2_1 gives the overflow flag V from C3 and C4. One INV_1 gives the active-low carry out COUT_N, because signoff's routed check requires the block to use every row cell. TAP_1 goes in as the tap cell and in every gap.
+`make block` places and routes the block netlist `block/valley_block.v` on rows of `unitvs` and streams it to GDS. Until DFSR_1 exists the block is the combinational 4-bit ripple adder of four FA_1 cells. Bit 0 takes the pin CIN, and each bit's carry out is the next bit's carry in (C1 to C3, and C4 on the pin COUT). One XOR2_1 gives the overflow flag V from C3 and C4. One INV_1 gives the active-low carry out COUT_N, because signoff's routed check requires the block to use every row cell. TAP_1 goes in as the tap cell and FILL_1 in every gap.
 
 | Pin | Direction | Function |
 | --- | --- | --- |
@@ -281,7 +285,7 @@ FA_1 has 1,772 points a corner. Characterised alone on 7 of this machine's cores
 
 The Verilog model of a cell takes each specify delay from the tt_025C_1v80 Liberty table at an input transition of 0.07 ns and a load of 4 fF, and says so in its header. The datasheets in `doc/datasheets/` give the function, pins, size, devices, delay, transition and energy at two stated points for both corners, and the leakage of each state, all read from the Liberty, the LEF and the layout, with a picture of the layout that gdstk writes as SVG. After a change to a cell, run `make lib` and then `make views`, copy `build/extracted/CELL.spice` over its fixture in `tests/fixtures/leakage/`, and commit `lib/`, `verilog/`, `doc/datasheets/` and the fixture. `make check` runs `make fixtures`, which fails while a committed extraction differs from a fresh one, and `tests/test_wiring.py` holds the wiring table above to the fixtures.
 
-TAP_1 is in the Liberty with its area, its power pins and a leakage of zero, and has no Verilog logic. Because it has no logic, signoff judges it by the bench `benches/tap.sp`, which measures the power that one TAP_1 draws from VPWR and VPB between the rails. The specification row `tap_leakage` bounds it at 0.01 pW, a tenth of INV_1's smallest state.
+TAP_1 and FILL_1 are in the Liberty with their area, their power pins and a leakage of zero, and have no Verilog logic. Because they have no logic, signoff judges each by a bench, `benches/tap.sp` and `benches/fill.sp`, which measures the power that one cell draws from VPWR and VPB between the rails. The specification rows `tap_leakage` and `fill_leakage` bound it at 0.01 pW, a tenth of INV_1's smallest state.
 
 ## Leakage
 
@@ -336,7 +340,7 @@ The project is judged by the sign-off command `signoff`, which must be installed
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 bench and its specification row, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Four planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells CELLS=XOR2_1` with the invariant "series stacks stay series" (signoff runs the same command on a clean copy first, where it must pass, so the fault lays out XOR2_1 alone rather than the whole library). `tests/faults/dfsr_d_set_b_swapped.patch` writes the label of D on DFSR_1's SET_B pin and that of SET_B on its D pin, and lvs of DFSR_1 must fail (in its dry run on a copy on 2026-12-20, lvs found port D with one more gate of each kind and SET_B with one fewer, and lef found both pins off their nets). Its build lays out DFSR_1 alone (`make cells CELLS=DFSR_1`), since the other cells do not change. No library cell folds yet, so `signoff/cases.toml` plants the fifth, `tests/faults/folder_drops_finger.patch`, which makes the folder drop the last finger of every folded device, and lvs of the folded cases must catch it. The block's two planted faults (see The routed block) are applied by `tests/test_block_bench.py`, which the unit tests run.
+The configuration `signoff/valley.toml` lists the cells, their GDS, netlists, LEF and Verilog models, the Liberty file of each corner, the routed block's ODB and GDS, the TAP_1 and FILL_1 benches and their specification rows, the [[rebuilt]] comparisons of `lef/*.lef` and `lib/*.lib`, and gmin = 1e-15 for every simulation. Four planted faults must be caught: `tests/faults/picker_regular_pfet.patch` must make lvs fail, `tests/faults/liberty_swapped_edges.patch`, which writes each rise table under the fall name, must make arcs fail, and `tests/faults/euler_p_row_reversed.patch`, which reverses the p row of every placement, must stop `make cells CELLS=XOR2_1` with the invariant "series stacks stay series" (signoff runs the same command on a clean copy first, where it must pass, so the fault lays out XOR2_1 alone rather than the whole library). `tests/faults/dfsr_d_set_b_swapped.patch` writes the label of D on DFSR_1's SET_B pin and that of SET_B on its D pin, and lvs of DFSR_1 must fail (in its dry run on a copy on 2026-12-20, lvs found port D with one more gate of each kind and SET_B with one fewer, and lef found both pins off their nets). Its build lays out DFSR_1 alone (`make cells CELLS=DFSR_1`), since the other cells do not change. No library cell folds yet, so `signoff/cases.toml` plants the fifth, `tests/faults/folder_drops_finger.patch`, which makes the folder drop the last finger of every folded device, and lvs of the folded cases must catch it. The block's two planted faults (see The routed block) are applied by `tests/test_block_bench.py`, which the unit tests run.
 
 ## Generator cases
 
@@ -368,28 +372,13 @@ The table gives the run of 2026-12-20. The netlist's least is the width that its
 | DFSR_C2MOS | DFSR_1's logic with the clock devices at the outputs | 79 | 17 | dfbbp_1 (26) | 53: routing room; at 36.34 um its middle diffusion lies more than 15 um from the taps beside it, so drc fails LU.2 and LU.3 |
 | DFSR_TG | set/reset flip-flop of transmission gates and NAND2 feedback | not routed | 17 | dfbbp_1 (26) | the router did not settle on any of 54 placements with 4,000 passes |
 
-INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. The fourteen earlier cases and the four latch and flip-flop cases are clean in drc, lvs and abutment in `make cases`, apart from the p tap of the TAP_1 beside them (see Known issues). The three DFSR_* cases are the rejected candidates of DFSR_1's front, and take 5 to 12 minutes each, so `make front` lays them out with 4,000 router passes and `make cases` does not. In the run of `make front` and `signoff run signoff/cases.toml --only drc,lvs,abutment` on 2026-12-20, DFSR_P42 was clean, DFSR_C2MOS was clean in lvs and abutment but failed drc on LU.2 and LU.3, and DFSR_TG was refused. In `make cases` their items fail for want of a layout, and the rows `cases:drc:DFSR_*`, `cases:lvs:DFSR_*` and `cases:abutment:DFSR_*` of `signoff/pending` hold them. A cell wider than about 30 um needs a tap inside it, which the generator does not place. The build times that `python -m valley.build` printed for the cases in three runs on 2026-12-20 range from 0.2 s (CASE_INV_3) to about 17 s (CASE_LATCH), most of it in placements that do not route.
+INV_1 is 3 sites against a least of 3 and the kit's 3, and XOR2_1 11 against a least of 10 and the kit's 7. The fourteen earlier cases and the four latch and flip-flop cases are clean in drc, lvs and abutment in `make cases`. The three DFSR_* cases are the rejected candidates of DFSR_1's front, and take 5 to 12 minutes each, so `make front` lays them out with 4,000 router passes and `make cases` does not. In the run of `make front` and `signoff run signoff/cases.toml --only drc,lvs,abutment` on 2026-12-20, DFSR_P42 was clean, DFSR_C2MOS was clean in lvs and abutment but failed drc on LU.2 and LU.3, and DFSR_TG was refused. In `make cases` their items fail for want of a layout, and the rows `cases:drc:DFSR_*`, `cases:lvs:DFSR_*` and `cases:abutment:DFSR_*` of `signoff/pending` hold them. A cell wider than about 30 um needs a tap inside it, which the generator does not place. The build times that `python -m valley.build` printed for the cases in three runs on 2026-12-20 range from 0.2 s (CASE_INV_3) to about 17 s (CASE_LATCH), most of it in placements that do not route.
 
 ## Known issues
 
-TAP_1 breaks two of the kit's implant rules that neither of signoff's decks checks, so signoff passes it. Its p tap starts at 0.30 um and its psdm at 0.19 um, where the nsdm under the VGND rail ends. The bottom edge of the p tap therefore lies 0.11 um inside psdm, against the 0.125 um that the kit's rule manual asks of a tap (psd.5b, which the report below names psd.5a), and 0.11 um from nsdm, against nsd.7's 0.13 um. No other diffusion or tap of the library breaks either rule. These items are not in `signoff/pending`.
+No known issue is open. Neither of signoff's decks checks the implant rules of the kit's rule manual for diffusion and taps (psd.5a, psd.5b, nsd.5a and nsd.5b, which ask for 0.125 um of the own implant, and nsd.7 and psd.7, which ask for 0.13 um from the opposite one), so the project measures them itself. `tests/test_tech.py` measures the taps of TAP_1 and the diffusions of INV_1 and XOR2_1, each cell alone. `tests/test_tap_rows.py` measures every tap and diffusion of four mirrored rows in which INV_1, XOR2_1, FA_1 and FILL_1 stand beside TAP_1 in both flips, with the taps stacked over each other across both rails and over the other cells, and difftap.3 from each tap. DFSR_1 draws the same implant bands as the other logic cells, but it is not in these rows, because the unit tests do not lay it out. In the run of 2026-12-24 the least margins in the rows were 0.125 um of the own implant, at the top of TAP_1's p tap, 0.13 um to the opposite implant, at its bottom, and 0.385 um from a tap to other diffusion.
 
-A KLayout check of a clean checkout of commit f2de942 reported these items, each under its name in that report.
-
-| Item | Markers |
-| --- | --- |
-| valley:drc:TAP_1/psd.5a | 3 |
-| valley:drc:FA_1/psd.5a | 1, in the TAP_1 beside FA_1 |
-| valley:abutment:rows_2.38um/psd.5a | 1,686 |
-| valley:routed:drc/KLayout: psd.5a | 147 |
-| cases:drc:TAP_1/psd.5a | 3 |
-| cases:drc:CASE_INV_3/psd.5a | 1, in the TAP_1 beside CASE_INV_3 |
-| cases:drc:CASE_NAND2_2/psd.5a | 1, in the TAP_1 beside CASE_NAND2_2 |
-| cases:abutment:rows_2.38um/psd.5a | 2,333 |
-
-The nsd.7 miss was not in that report. It was found here by reading the rule manual. A KLayout check of psd.5a, psd.5b, nsd.5a, nsd.5b, nsd.7 and psd.7, written for this entry and not kept in the repository, was run on the layouts that `.ci/run` built in a clean clone of commit 6344c05. It gave the report's counts of psd.5a markers for the routed block (147) and for both sets of abutment rows, and one nsd.7 marker beside each of them. In the placements of signoff's drc runs it gave 11 psd.5a markers for the library and 39 for the cases, more than the drc items above count (4 and 5). Every marker touched a p tap 0.245 um from a row boundary, which only TAP_1 draws. Each library cell and case laid out alone gave none, apart from TAP_1 with one of each. `tests/test_tech.py` measures both margins of TAP_1's taps and of INV_1's and XOR2_1's diffusions from the drawn shapes, and keeps the p tap's as an expected failure.
-
-One site of a 2.38 um row cannot hold a p tap that meets these rules. Its psdm can span only 0.19 to 0.845 um. Below 0.19 um lies the nsdm that a mirrored row below reaches into this one, and above 0.845 um the psdm would come within psd.1's 0.38 um of the psdm of a logic cell beside it, which starts at 1.225 um. That leaves at most 0.40 um of p tap in height, and one site leaves at most 0.19 um in width, so its contact cannot have licon.7's 0.12 um of tap on two opposite sides, which needs 0.41 um. A trial TAP_1 with its p tap from 0.315 to 0.72 um, widened to 0.18 um to keep psd.10b's area, gave licon.7 markers in Magic's full DRC. A trial two-site tap with a p tap 0.42 um wide, drawn on 2026-12-24 in three mirrored rows beside INV_1, gave no marker in Magic's full DRC, in the kit's KLayout deck, or in that check with the implants' width and spacing added. A two-site tap leaves gaps of an odd number of sites that it cannot fill in a placed row, so it needs FILL_1 beside it.
+On the same day the same measurement, run by a script that is not kept in the repository, and a KLayout check of the six implant rules, written for that run and not kept either, found no miss in the placements of signoff's drc and abutment checks, of the library (DFSR_1 included) and of the cases, or in the routed block. On the one-site TAP_1 of commit 6adb21c that KLayout check gave one psd.5b and one nsd.7 marker.
 
 ## Repository
 
@@ -400,7 +389,7 @@ One site of a 2.38 um row cannot hold a p tap that meets these rules. Its psdm c
 | lef/ | the generated LEF views and the site |
 | lib/ | the generated Liberty files, one per corner |
 | verilog/ | the generated Verilog models |
-| benches/ | the SPICE bench of TAP_1 that signoff runs, and in sizing/ the module I sizings of the sizing study |
+| benches/ | the SPICE benches of TAP_1 and FILL_1 that signoff runs, and in sizing/ the module I sizings of the sizing study |
 | block/ | the block flow script, the block netlist and its Verilog bench |
 | doc/ | the design review, the block report, the leakage report, the sizing and delay study, the flip-flop front and the datasheets |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |

@@ -8,7 +8,7 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 | Die | 22.57 x 22.57 um |
 | Core | 17.94 x 16.66 um, 7 rows |
 | Core area | 298.9 um2 |
-| Utilisation (netlist cells and taps over core area) | 47.6% |
+| Utilisation (netlist cells and taps over core area) | 49.1% |
 | Router violations | 0 |
 
 ## Instances
@@ -16,10 +16,11 @@ The block `valley_block` was placed and routed by OpenROAD on unitvs rows and st
 | Cell | Netlist | Taps | Fillers | Total |
 |---|---|---|---|---|
 | FA_1 | 4 | 0 | 0 | 4 |
+| FILL_1 | 0 | 0 | 139 | 139 |
 | INV_1 | 1 | 0 | 0 | 1 |
-| TAP_1 | 0 | 4 | 143 | 147 |
+| TAP_1 | 0 | 4 | 0 | 4 |
 | XOR2_1 | 1 | 0 | 0 | 1 |
-| all | 6 | 4 | 143 | 153 |
+| all | 6 | 4 | 139 | 149 |
 
 ## Wire length
 
@@ -29,6 +30,6 @@ Lengths are the sums of the routed path segments in the DEF, signal nets apart f
 |---|---|---|
 | met1 | 23.22 | 143.52 |
 | met2 | 60.66 | 18.48 |
-| met3 | 58.56 | 18.96 |
+| met3 | 58.10 | 18.96 |
 | met4 | 0.00 | 51.42 |
-| all | 142.44 | 232.38 |
+| all | 141.98 | 232.38 |

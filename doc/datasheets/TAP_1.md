@@ -13,11 +13,11 @@ The picture shows the nwell, diff, tap, poly, li1, licon, met1 and mcon shapes o
 
 | Figure | Value |
 |---|---|
-| Width (sites) | 1 |
-| Width (um) | 0.460 |
+| Width (sites) | 2 |
+| Width (um) | 0.920 |
 | Height (um) | 2.380 |
-| Area at tt_025C_1v80 (um2) | 1.0948 |
-| Area at ss_100C_1v60 (um2) | 1.0948 |
+| Area at tt_025C_1v80 (um2) | 2.1896 |
+| Area at ss_100C_1v60 (um2) | 2.1896 |
 
 The width and height are the SIZE of the LEF abstract, and the area is that of the Liberty cell at each corner, which equals their product. A site is 0.46 um wide.
 
