@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from implants import cell_shapes, row_margins, row_misses
 from valley import draw, fold, graph
 from valley.build import ERRORS, layout_cell
 from valley.netlist import Cell, Device
@@ -195,68 +196,37 @@ def test_check_tap_profile_refuses_implant_gap(changes):
 
 
 # implant margins, which neither deck checks
-def implant_margins(layout):
-    """(layer, implant, enclosure, spacing to the opposite implant) of every diffusion and tap, in um."""
-    margins = []
-    for layer in ("diff", "tap"):
-        for rect in layout.on(layer):
-            implants = [name for name in ("nsdm", "psdm") if any(rect.overlaps(other) for other in layout.on(name))]
-            if len(implants) != 1:
-                raise ValueError(f"{layout.name}: {layer} {rect} lies under {' and '.join(implants) or 'no implant'}")
-            (own,) = implants
-
-            # measure inside one implant rectangle, and refuse a union rather than guess its margin
-            holders = [other for other in layout.on(own) if other.contains(rect)]
-            if not holders:
-                raise ValueError(f"{layout.name}: {layer} {rect} is not inside one {own} rectangle")
-            enclosure = max(min(rect.x0 - h.x0, rect.y0 - h.y0, h.x1 - rect.x1, h.y1 - rect.y1) for h in holders)
-            opposite = "psdm" if own == "nsdm" else "nsdm"
-            spacing = min((rect.spacing(other) for other in layout.on(opposite)), default=math.inf)
-            margins.append((layer, own, round(enclosure, 3), round(spacing, 3)))
-    return margins
-
-
-def implant_misses(margins):
-    # name each rule as the kit's rule manual does: 5a for diffusion, 5b for tap, 7 after the spacing implant
-    found = []
-    for layer, own, enclosure, spacing in margins:
-        enclose = f"{own[0]}sd.5{'a' if layer == 'diff' else 'b'}"
-        space = f"{'p' if own == 'nsdm' else 'n'}sd.7"
-        if enclosure < rule(enclose) - 1e-9:
-            found.append(f"{enclose} {enclosure:.3f}")
-        if spacing < rule(space) - 1e-9:
-            found.append(f"{space} {spacing:.3f}")
-    return found
-
-
 def tap_layout(**changes):
     profile = dataclasses.replace(TAP_PROFILE, **changes)
     return draw.draw_tap(SimpleNamespace(name="TAP_TRIAL"), TEMPLATE, profile)
 
 
-def tap_margins(layout):
-    margins = implant_margins(layout)
-    print(f"{layout.name}: {margins}")
-    return {own: (enclosure, spacing) for layer, own, enclosure, spacing in margins if layer == "tap"}
+def misses_alone(layout):
+    found = row_misses(row_margins(cell_shapes(layout)[0]), {})
+    print(f"{layout.name}: {found}")
+    return [" ".join(line.split()[:2]) for line in found]
 
 
 def test_tap_1_margins_by_hand(root):
     # the p tap from 0.32 to 0.72 um lies in psdm from 0.19 to 0.845 um, above the nsdm under the rail
     _, layout = layout_cell("TAP_1", "tap", root / "cells/TAP_1.spice")
-    assert tap_margins(layout) == {"psdm": (0.125, 0.13), "nsdm": (0.13, 0.13)}
+    margins = row_margins(cell_shapes(layout)[0])
+    print(margins)
+    assert {own: (enclosure, spacing) for layer, _, own, enclosure, spacing, _ in margins if layer == "tap"} == \
+        {"psdm": (0.125, 0.13), "nsdm": (0.13, 0.13)}
 
 
 def test_tap_1_meets_implant_rules(root):
     _, layout = layout_cell("TAP_1", "tap", root / "cells/TAP_1.spice")
-    assert implant_misses(implant_margins(layout)) == []
+    assert misses_alone(layout) == []
 
 
 @pytest.mark.parametrize("name", ["INV_1", "XOR2_1"])
 def test_logic_diffusions_meet_implant_rules(root, name):
     _, layout = layout_cell(name, "logic", root / "cells" / f"{name}.spice")
-    margins = implant_margins(layout)
-    print(f"{name}: least enclosure {min(m[2] for m in margins):.3f} um, least spacing {min(m[3] for m in margins):.3f} um")
-    assert implant_misses(margins) == []
+    margins = row_margins(cell_shapes(layout)[0])
+    print(f"{name}: least enclosure {min(m[3] for m in margins):.3f} um, least spacing {min(m[4] for m in margins):.3f} um")
+    assert misses_alone(layout) == []
 
 
 # just at and just past each margin, with the least side at the top and at the bottom
@@ -272,19 +242,21 @@ def test_logic_diffusions_meet_implant_rules(root, name):
     (dict(n_tap=(1.385, 2.06)), ["nsd.5b 0.120"]),
     (dict(n_tap=(1.40, 2.065)), ["psd.7 0.125"]),
     (dict(n_tap=(1.40, 2.07)), ["nsd.5b 0.120", "psd.7 0.120"]),
+    # psdm in two abutting rectangles reads as their union
+    (dict(psdm=((0.19, 0.5), (0.5, 0.845), (2.19, 2.57))), []),
 ])
 def test_implant_margins_just_past(changes, misses):
-    assert implant_misses(implant_margins(tap_layout(**changes))) == misses
+    assert misses_alone(tap_layout(**changes)) == misses
 
 
 @pytest.mark.parametrize("changes, message", [
     (dict(psdm=((2.19, 2.57),)), "lies under no implant"),
     (dict(nsdm=((-0.19, 0.35), (1.265, 2.19))), "lies under nsdm and psdm"),
-    (dict(psdm=((0.19, 0.5), (0.5, 0.845), (2.19, 2.57))), "is not inside one psdm rectangle"),
+    (dict(psdm=((0.5, 0.845), (2.19, 2.57))), "is not inside its implant"),
 ])
 def test_implant_margins_refuse_what_they_cannot_measure(changes, message):
     with pytest.raises(ValueError, match=message):
-        implant_margins(tap_layout(**changes))
+        row_margins(cell_shapes(tap_layout(**changes))[0])
 
 
 # drawable widths

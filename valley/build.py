@@ -30,7 +30,7 @@ PASSES = 500
 
 def layout_cell(name, role, source, inputs=None, outputs=None, passes=PASSES):
     cell = netlist.read(source, name)
-    if role in ("tap", "fill"):
+    if role in place.EMPTY_ROLES:
         placement = place.place_tap(cell, role)
         layout = draw.draw(placement)
         check.check(layout)

@@ -3,7 +3,7 @@
 from bisect import bisect_left
 
 from valley.tech import TEMPLATE, rule
-from valley.write import write_text
+from valley.write import LEF_CLASSES, write_text
 
 UNIT = 0.005
 CONTACTS = {"ndiff": "ndiffc", "pdiff": "pdiffc", "psubdiff": "psubdiffcont",
@@ -250,7 +250,7 @@ def _properties(layout):
         raise MagError(layout.name, "boundary", size, f"is off Magic's {UNIT} um grid")
     lines = [
         f"string FIXED_BBOX 0 0 {width} {height}",
-        "string LEFclass " + {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(layout.role, "CORE"),
+        f"string LEFclass {LEF_CLASSES[layout.role]}",
         f"string LEFsite {TEMPLATE.site_name}",
         "string LEFsymmetry X Y",
     ]

@@ -428,6 +428,10 @@ def sites_of(width, template=TEMPLATE):
     return math.ceil(snap(width) / template.site_width - 1e-9)
 
 
+# roles drawn from a fixed profile, with no devices
+EMPTY_ROLES = ("tap", "fill")
+
+
 def place_tap(cell, role="tap"):
     if cell.devices or cell.signal_ports:
         kind = "well-tie" if role == "tap" else "filler"
@@ -456,7 +460,7 @@ def place(networks, role="logic", template=TEMPLATE, spread=0.0):
 def candidates(networks, role="logic", template=TEMPLATE, spread=0.0, limit=CANDIDATES, open_cost=0.0):
     """Placements of a cell, with and without the boundaries that their crossing nets open, narrowest first."""
     cell = networks.cell
-    if role in ("tap", "fill"):
+    if role in EMPTY_ROLES:
         yield place_tap(cell, role)
         return
     _check_rows(cell, template)
